@@ -1,0 +1,451 @@
+# --------------------------------------------------------------------------
+# characterize.py   nominal characterisation of cells at corners
+# --------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import hashlib
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import grid, kit, models, netlist
+from .config import Config, Corner
+from .decks import (ArcPoint, Estimate, Thresholds, arc_deck, capacitance_deck, leakage_deck)
+from .results import CellResult, LeakageState, PinResult, Table, TimingArc
+from .runner import Runner
+
+GROUND_TYPES = ("primary_ground", "pwell")
+POWER_TYPES = ("primary_power", "backup_power", "nwell")
+CAPACITANCE_SLEW_NS = 0.122474
+POINTS_PER_DECK = 12
+
+
+class CharacterizeError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Boolean functions
+# --------------------------------------------------------------------------
+
+def evaluate(function: str, levels: dict[str, bool]) -> bool:
+    """Evaluate a Liberty function or when string for one assignment."""
+    expression = function.replace("!", " not ").replace("&", " and ").replace("*", " and ")
+    expression = expression.replace("|", " or ").replace("+", " or ")
+    names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expression)) - {"not", "and", "or"}
+    unknown = names - set(levels)
+    if unknown:
+        raise CharacterizeError(f"function {function!r} names unknown pins {sorted(unknown)}")
+    return bool(eval(expression, {"__builtins__": {}}, dict(levels)))
+
+
+def sensitising_states(function: str, pin: str, others: list[str]) -> list[dict[str, bool]]:
+    states = []
+    for values in itertools.product((False, True), repeat=len(others)):
+        levels = dict(zip(others, values))
+        if evaluate(function, {**levels, pin: False}) != evaluate(function, {**levels, pin: True}):
+            states.append(levels)
+    return states
+
+
+def when_levels(when: str, inputs: list[str]) -> dict[str, bool]:
+    """The input levels a leakage when condition fixes; every input must be named."""
+    levels = {}
+    for term in when.split("&"):
+        term = term.strip().strip("()")
+        name = term.lstrip("!").strip()
+        if name not in inputs:
+            raise CharacterizeError(f"when {when!r} names {name}, which is not an input")
+        levels[name] = not term.startswith("!")
+    if set(levels) != set(inputs):
+        raise CharacterizeError(f"when {when!r} does not fix every input of {inputs}")
+    return levels
+
+
+# --------------------------------------------------------------------------
+# Cell context
+# --------------------------------------------------------------------------
+
+@dataclass
+class CellContext:
+    cell: str
+    structure: kit.CellStructure
+    ports: tuple[str, ...]
+    netlist: Path
+    supplies: list[tuple[str, float]]
+    area: float
+
+
+@dataclass
+class ArcJob:
+    cell: CellContext
+    output: str
+    related_pin: str
+    sense: str
+    timing_type: str
+    when: str | None
+    sides: list[tuple[str, float]]
+    index_1: list[float] = field(default_factory=list)
+    index_2: list[float] = field(default_factory=list)
+    points: dict = field(default_factory=dict)
+
+    @property
+    def label(self) -> str:
+        return f"{self.cell.cell}/{self.related_pin}->{self.output}"
+
+
+def supplies_of(structure: kit.CellStructure, corner: Corner) -> list[tuple[str, float]]:
+    supplies = []
+    for name, attributes in structure.pg_pins.items():
+        kind = attributes.get("pg_type")
+        if kind in POWER_TYPES:
+            supplies.append((name, corner.vdd))
+        elif kind in GROUND_TYPES:
+            supplies.append((name, 0.0))
+        else:
+            raise CharacterizeError(f"{structure.name}: pg_pin {name} has pg_type {kind}")
+    return supplies
+
+
+def thresholds_of(header: kit.KitHeader) -> Thresholds:
+    values = {name: value / 100 for name, value in header.thresholds.items()}
+    return Thresholds(
+        input_rise=values["input_threshold_pct_rise"], input_fall=values["input_threshold_pct_fall"],
+        output_rise=values["output_threshold_pct_rise"],
+        output_fall=values["output_threshold_pct_fall"],
+        lower_rise=values["slew_lower_threshold_pct_rise"],
+        upper_rise=values["slew_upper_threshold_pct_rise"],
+        lower_fall=values["slew_lower_threshold_pct_fall"],
+        upper_fall=values["slew_upper_threshold_pct_fall"],
+        derate=header.slew_derate_from_library)
+
+
+def config_hash(config: Config) -> str:
+    return hashlib.sha256(config.path.read_bytes()).hexdigest()[:16]
+
+
+# --------------------------------------------------------------------------
+# Characteriser
+# --------------------------------------------------------------------------
+
+class Characterizer:
+    def __init__(self, config: Config, build: Path, runner: Runner):
+        self.config = config
+        self.build = Path(build)
+        self.runner = runner
+        self.header = kit.read_header(config.kit.liberty)
+        self.structures = kit.read_cells(config.kit.liberty, config.cells)
+        self.thresholds = thresholds_of(self.header)
+        self.time_scale = self.header.time_scale()
+        self.cap_scale = self.header.capacitance_scale()
+        self.devices = models.devices_of(config.kit.netlist, config.cells)
+
+    # ----------------------------------------------------------------------
+    # Set-up
+    # ----------------------------------------------------------------------
+
+    def cell_context(self, cell: str, corner: Corner) -> CellContext:
+        structure = self.structures[cell]
+        sub = netlist.subcircuit(self.config.kit.netlist, cell)
+        path = netlist.write_cell(self.config.kit.netlist, cell, self.build / "cells")
+        return CellContext(cell=cell, structure=structure, ports=sub.ports, netlist=path,
+                           supplies=supplies_of(structure, corner),
+                           area=kit.lef_area(self.config.kit.lef, cell))
+
+    def arc_jobs(self, context: CellContext, corner: Corner) -> list[ArcJob]:
+        jobs = []
+        inputs = [pin.name for pin in context.structure.inputs]
+        for output in context.structure.outputs:
+            for arc in output.timing:
+                if arc.timing_type != "combinational":
+                    raise CharacterizeError(f"{context.cell}: timing_type {arc.timing_type} "
+                                            f"is not characterised yet")
+                others = [pin for pin in inputs if pin != arc.related_pin]
+                states = sensitising_states(output.function, arc.related_pin, others)
+                if len(states) != 1:
+                    raise CharacterizeError(f"{context.cell}: {arc.related_pin}->{output.name} has "
+                                            f"{len(states)} side states; one is supported")
+                sides = [(pin, corner.vdd if level else 0.0) for pin, level in states[0].items()]
+                jobs.append(ArcJob(cell=context, output=output.name, related_pin=arc.related_pin,
+                                   sense=arc.timing_sense, timing_type=arc.timing_type,
+                                   when=arc.when, sides=sides))
+        return jobs
+
+    def full_swing(self, slew_ns: float) -> float:
+        return self.header.ramp_full_swing(slew_ns) * self.time_scale
+
+    # ----------------------------------------------------------------------
+    # Arc decks
+    # ----------------------------------------------------------------------
+
+    def deck_for(self, job: ArcJob, corner: Corner, subset: Path, points: list[ArcPoint],
+                 tag: str):
+        return arc_deck(
+            name=f"{corner.name}/{job.label}/{tag}", cell=job.cell.cell, ports=job.cell.ports,
+            related_pin=job.related_pin, output=job.output, sense=job.sense, corner=corner,
+            models=subset, netlist=job.cell.netlist, options=self.config.options,
+            supplies=job.cell.supplies, sides=job.sides, thresholds=self.thresholds,
+            points=points, step_fraction=self.config.grid.step_fraction)
+
+    def to_library(self, values: dict, position: int) -> dict[str, float]:
+        """Window measures of one point in library time units, keyed by table name."""
+        derate = self.thresholds.derate
+        result = {}
+        for edge in ("r", "f"):
+            result[f"{edge}_d"] = values[f"p{position}_{edge}_d"] / self.time_scale
+            result[f"{edge}_t"] = values[f"p{position}_{edge}_t"] / self.time_scale / derate
+        return result
+
+    def run_points(self, work: list[tuple[ArcJob, list[tuple[float, float]], dict | None]],
+                   corner: Corner, subset: Path, tag: str) -> list[list[dict]]:
+        """Simulate points of several arcs; estimates None means a coarse pass."""
+        decks = []
+        for job, points, estimates in work:
+            arc_points = []
+            for slew, load in points:
+                rise = fall = None
+                if estimates is not None:
+                    rise, fall = estimates[(slew, load)]
+                arc_points.append(ArcPoint(label=f"s{slew:g}_l{load:g}", slew_ns=slew,
+                                           load_pf=load, full_swing_s=self.full_swing(slew),
+                                           rise=rise, fall=fall))
+            decks.append(self.deck_for(job, corner, subset, arc_points, tag))
+        results = self.runner.run(decks, label=f"{corner.name} {tag}")
+        return [[self.to_library(values, position) for position in range(len(points))]
+                for values, (job, points, _) in zip(results, work)]
+
+    def run_chunked(self, work, corner: Corner, subset: Path, tag: str) -> list[list[dict]]:
+        """As run_points, with long point lists cut into decks of POINTS_PER_DECK."""
+        pieces, owners = [], []
+        for position, (job, points, estimates) in enumerate(work):
+            for start in range(0, len(points), POINTS_PER_DECK):
+                pieces.append((job, points[start:start + POINTS_PER_DECK], estimates))
+                owners.append(position)
+        measured = self.run_points(pieces, corner, subset, tag)
+        joined: list[list[dict]] = [[] for _ in work]
+        for position, values in zip(owners, measured):
+            joined[position].extend(values)
+        return joined
+
+    @staticmethod
+    def table_values(job: ArcJob, key: str) -> list[list[float]]:
+        return [[job.points[(slew, load)][key] for load in job.index_2] for slew in job.index_1]
+
+    def estimate_at(self, job: ArcJob, slew: float, load: float) -> tuple[Estimate, Estimate]:
+        estimates = []
+        for edge in ("r", "f"):
+            delay = grid.interpolate(job.index_1, job.index_2,
+                                     self.table_values(job, f"{edge}_d"), slew, load)
+            transition = grid.interpolate(job.index_1, job.index_2,
+                                          self.table_values(job, f"{edge}_t"), slew, load)
+            estimates.append(Estimate(delay * self.time_scale,
+                                      max(transition, 1e-4) * self.time_scale))
+        return estimates[0], estimates[1]
+
+    # ----------------------------------------------------------------------
+    # Grid per arc
+    # ----------------------------------------------------------------------
+
+    def load_axes(self, jobs: list[ArcJob], corner: Corner, subset: Path) -> None:
+        """End each arc's load axis where the worst transition of its output
+        reaches default_max_transition at the largest slew."""
+        slew = self.config.grid.slew_ns[-1]
+        loads = self.config.grid.load_search_pf
+        work = [(job, [(slew, load) for load in loads], None) for job in jobs]
+        sweeps = self.run_chunked(work, corner, subset, "search")
+        limit = self.header.default_max_transition
+        for job, sweep in zip(jobs, sweeps):
+            worst = [max(point["r_t"], point["f_t"]) for point in sweep]
+            crossing = grid.crossing_load(loads, worst, limit)
+            # The coarse sweep can overstate the crossing a little; stop short of
+            # it so that the last column of the real run stays within the limit.
+            top = crossing.load * 0.97 if crossing.reached else crossing.load
+            job.index_1 = list(self.config.grid.slew_ns)
+            job.index_2 = grid.geometric_axis(self.config.grid.load_min_pf, top,
+                                              self.config.grid.start_loads)
+
+    def refine_arcs(self, jobs: list[ArcJob], corner: Corner, subset: Path) -> dict:
+        # Coarse pass on the starting grid sizes the windows of the real run.
+        coarse_work = [(job, list(itertools.product(job.index_1, job.index_2)), None)
+                       for job in jobs]
+        coarse = self.run_chunked(coarse_work, corner, subset, "coarse")
+        coarse_estimates = {}
+        for (job, points, _), measured in zip(coarse_work, coarse):
+            for point, values in zip(points, measured):
+                coarse_estimates[(job.label, point)] = (
+                    Estimate(values["r_d"] * self.time_scale, values["r_t"] * self.time_scale),
+                    Estimate(values["f_d"] * self.time_scale, values["f_t"] * self.time_scale))
+
+        misses = {}
+        active = list(jobs)
+        round_number = 0
+        while active:
+            round_number += 1
+            work = []
+            for job in active:
+                wanted = set(itertools.product(job.index_1, job.index_2))
+                mids_1, mids_2 = grid.midpoints(job.index_1), grid.midpoints(job.index_2)
+                wanted |= set(itertools.product(mids_1, job.index_2))
+                wanted |= set(itertools.product(job.index_1, mids_2))
+                wanted |= set(itertools.product(mids_1, mids_2))
+                missing = sorted(point for point in wanted if point not in job.points)
+                on_grid = [point for point in missing
+                           if point[0] in job.index_1 and point[1] in job.index_2]
+                if round_number == 1:
+                    # Grid points first, so that midpoint estimates come from measured ones.
+                    missing = on_grid
+                if not missing:
+                    continue
+                estimates = {}
+                for point in missing:
+                    key = (job.label, point)
+                    if key in coarse_estimates:
+                        estimates[point] = coarse_estimates[key]
+                    else:
+                        estimates[point] = self.estimate_at(job, *point)
+                work.append((job, missing, estimates))
+            if round_number == 1:
+                for (job, points, _), measured in zip(
+                        work, self.run_chunked(work, corner, subset, "grid")):
+                    job.points.update(zip(points, measured))
+                continue
+            if work:
+                for (job, points, _), measured in zip(
+                        work, self.run_chunked(work, corner, subset, f"round{round_number}")):
+                    job.points.update(zip(points, measured))
+
+            still = []
+            for job in active:
+                outcome = self.refine_one(job)
+                if outcome.split:
+                    still.append(job)
+                elif outcome.misses:
+                    misses[job.label] = outcome
+            active = still
+        return misses
+
+    def refine_one(self, job: ArcJob) -> grid.Refinement:
+        keys = ["r_d", "f_d", "r_t", "f_t"]
+        mids_1, mids_2 = grid.midpoints(job.index_1), grid.midpoints(job.index_2)
+        measured = {key: self.table_values(job, key) for key in keys}
+        slew_mid = {key: [[job.points[(slew, load)][key] for load in job.index_2]
+                          for slew in mids_1] for key in keys}
+        load_mid = {key: [[job.points[(slew, load)][key] for load in mids_2]
+                          for slew in job.index_1] for key in keys}
+        centre = {key: [[job.points[(slew, load)][key] for load in mids_2] for slew in mids_1]
+                  for key in keys}
+        outcome = grid.refine(job.index_1, job.index_2, measured, slew_mid, load_mid, centre,
+                              self.config.grid.split_pct, self.config.grid.split_ps,
+                              self.config.grid.max_points)
+        job.index_1, job.index_2 = list(outcome.index_1), list(outcome.index_2)
+        return outcome
+
+    # ----------------------------------------------------------------------
+    # Pin capacitance and leakage
+    # ----------------------------------------------------------------------
+
+    def capacitance(self, context: CellContext, corner: Corner, subset: Path) -> dict:
+        structure = context.structure
+        inputs = [pin.name for pin in structure.inputs]
+        outputs = [pin.name for pin in structure.outputs]
+        side_levels = {}
+        for pin in inputs:
+            others = [name for name in inputs if name != pin]
+            states = sensitising_states(structure.outputs[0].function, pin, others)
+            if not states:
+                raise CharacterizeError(f"{context.cell}: no state lets {pin} switch the output")
+            side_levels[pin] = [(name, corner.vdd if level else 0.0)
+                                for name, level in states[0].items()]
+        deck = capacitance_deck(
+            name=f"{corner.name}/{context.cell}/capacitance", cell=context.cell,
+            ports=context.ports, corner=corner, models=subset, netlist=context.netlist,
+            options=self.config.options, supplies=context.supplies, inputs=inputs,
+            outputs=outputs, side_levels=side_levels,
+            full_swing_s=self.full_swing(CAPACITANCE_SLEW_NS),
+            load_pf=self.config.grid.load_min_pf)
+        values = self.runner.run([deck], label=f"{corner.name} capacitance")[0]
+        result = {}
+        for pin in inputs:
+            # The source delivers charge on a rising input, so its current is negative.
+            rise = -values[f"{pin.lower()}_r_q"] / corner.vdd / self.cap_scale
+            fall = values[f"{pin.lower()}_f_q"] / corner.vdd / self.cap_scale
+            if rise <= 0 or fall <= 0:
+                raise CharacterizeError(f"{context.cell}: pin {pin} capacitance is not positive "
+                                        f"(rise {rise}, fall {fall})")
+            result[pin] = (rise, fall)
+        return result
+
+    def leakage(self, context: CellContext, corner: Corner, subset: Path) -> list[LeakageState]:
+        inputs = [pin.name for pin in context.structure.inputs]
+        states = []
+        for when in context.structure.leakage_when:
+            if when is None:
+                raise CharacterizeError(f"{context.cell}: leakage group without when")
+            levels = when_levels(when, inputs)
+            states.append((when, [(pin, corner.vdd if level else 0.0)
+                                  for pin, level in levels.items()]))
+        deck = leakage_deck(name=f"{corner.name}/{context.cell}/leakage", cell=context.cell,
+                            ports=context.ports, corner=corner, models=subset,
+                            netlist=context.netlist, options=self.config.options,
+                            supplies=context.supplies, inputs=inputs, states=states)
+        values = self.runner.run([deck], label=f"{corner.name} leakage")[0]
+        scale = self.header.leakage_scale()
+        result = []
+        for position, (when, _) in enumerate(states):
+            power = values[f"s{position}_p"] / scale
+            if power <= 0:
+                raise CharacterizeError(f"{context.cell}: leakage {when} is not positive ({power})")
+            result.append(LeakageState(when=when, value=power))
+        return result
+
+    # ----------------------------------------------------------------------
+    # Corner
+    # ----------------------------------------------------------------------
+
+    def corner(self, corner: Corner, cells: list[str] | None = None) -> tuple[list[CellResult], dict]:
+        cells = list(cells or self.config.cells)
+        subset = models.write_subset(self.config.kit.models, corner.nominal, self.devices,
+                                     self.build / "models")
+        contexts = {cell: self.cell_context(cell, corner) for cell in cells}
+        jobs = [job for cell in cells for job in self.arc_jobs(contexts[cell], corner)]
+
+        self.load_axes(jobs, corner, subset)
+        misses = self.refine_arcs(jobs, corner, subset)
+        limit = self.header.default_max_transition
+
+        results = []
+        for cell in cells:
+            context = contexts[cell]
+            capacitance = self.capacitance(context, corner, subset)
+            pins = []
+            for pin in context.structure.inputs:
+                rise, fall = capacitance[pin.name]
+                pins.append(PinResult(name=pin.name, direction="input",
+                                      rise_capacitance=rise, fall_capacitance=fall))
+            for output in context.structure.outputs:
+                arcs = []
+                transitions = []
+                for job in jobs:
+                    if job.cell is not context or job.output != output.name:
+                        continue
+                    tables = {key: Table(list(job.index_1), list(job.index_2),
+                                         self.table_values(job, key))
+                              for key in ("r_d", "f_d", "r_t", "f_t")}
+                    rise_out = job.sense == "positive_unate"
+                    arcs.append(TimingArc(
+                        related_pin=job.related_pin, timing_sense=job.sense,
+                        timing_type=job.timing_type, when=job.when,
+                        cell_rise=tables["r_d" if rise_out else "f_d"],
+                        cell_fall=tables["f_d" if rise_out else "r_d"],
+                        rise_transition=tables["r_t" if rise_out else "f_t"],
+                        fall_transition=tables["f_t" if rise_out else "r_t"]))
+                    transitions.append((job.index_2, [tables["r_t"].values, tables["f_t"].values]))
+                max_capacitance = min(grid.max_capacitance(index_2, tables, limit)
+                                      for index_2, tables in transitions)
+                pins.append(PinResult(name=output.name, direction="output",
+                                      max_capacitance=max_capacitance, timing=arcs))
+            results.append(CellResult(name=cell, area=context.area, pins=pins,
+                                      leakage=self.leakage(context, corner, subset)))
+        return results, misses

@@ -1,0 +1,204 @@
+# --------------------------------------------------------------------------
+# config.py   bench configuration reader
+# --------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class ConfigError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Data
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    """A PVT point; the name is a label and is never parsed."""
+
+    name: str
+    process: str
+    nominal: str
+    mismatch: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Kit:
+    liberty: Path
+    shipped: str
+    netlist: Path
+    models: Path
+    lef: Path
+
+
+@dataclass(frozen=True)
+class Grid:
+    slew_ns: tuple[float, ...]
+    load_min_pf: float
+    load_search_pf: tuple[float, ...]
+    start_loads: int
+    max_points: int
+    split_pct: float
+    split_ps: float
+    step_fraction: float
+
+
+@dataclass(frozen=True)
+class Config:
+    path: Path
+    kit: Kit
+    options: dict
+    cells: tuple[str, ...]
+    corners: tuple[Corner, ...]
+    grid: Grid
+    jobs: int
+    raw: dict = field(repr=False, compare=False, default_factory=dict)
+
+    def corner(self, name: str) -> Corner:
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise ConfigError(f"{self.path}: no corner named {name}")
+
+
+# --------------------------------------------------------------------------
+# Schema
+# --------------------------------------------------------------------------
+
+# Each key maps to its type; a dict is a table, a list of one dict an array of tables.
+SCHEMA = {
+    "kit": {"liberty": str, "shipped": str, "netlist": str, "models": str, "lef": str},
+    "simulator": {"options": dict},
+    "cells": {"names": list},
+    "corner": [{"name": str, "process": str, "nominal": str, "mismatch": str,
+                "vdd": float, "temp": float}],
+    "grid": {"slew_ns": list, "load_min_pf": float, "load_search_pf": list,
+             "start_loads": int, "max_points": int, "split_pct": float, "split_ps": float,
+             "step_fraction": float},
+    "jobs": int,
+}
+
+OPTION_TYPES = (int, float, str)
+
+
+def _type_ok(value, kind) -> bool:
+    if kind is float:
+        return isinstance(value, (int, float)) and not isinstance(value, bool)
+    if kind is int:
+        return isinstance(value, int) and not isinstance(value, bool)
+    return isinstance(value, kind)
+
+
+def _check(path: Path, data: dict, schema: dict, prefix: str = "") -> None:
+    for key in data:
+        if key not in schema:
+            raise ConfigError(f"{path}: unknown key {prefix}{key}")
+    for key, kind in schema.items():
+        name = f"{prefix}{key}"
+        if key not in data:
+            raise ConfigError(f"{path}: missing key {name}")
+        value = data[key]
+        if isinstance(kind, dict):
+            if not isinstance(value, dict):
+                raise ConfigError(f"{path}: key {name} must be a table")
+            _check(path, value, kind, name + ".")
+        elif isinstance(kind, list):
+            if not isinstance(value, list) or not value:
+                raise ConfigError(f"{path}: key {name} must be a non-empty array of tables")
+            for position, item in enumerate(value):
+                if not isinstance(item, dict):
+                    raise ConfigError(f"{path}: key {name}[{position}] must be a table")
+                _check(path, item, kind[0], f"{name}[{position}].")
+        elif not _type_ok(value, kind):
+            raise ConfigError(f"{path}: key {name} must be of type {kind.__name__}, "
+                              f"not {type(value).__name__}")
+
+
+def _numbers(path: Path, name: str, values: list) -> tuple[float, ...]:
+    if not values or not all(_type_ok(value, float) for value in values):
+        raise ConfigError(f"{path}: key {name} must be a non-empty array of numbers")
+    if any(value <= 0 for value in values) or list(values) != sorted(set(values)):
+        raise ConfigError(f"{path}: key {name} must be positive and strictly increasing")
+    return tuple(float(value) for value in values)
+
+
+def expand(text: str) -> str:
+    """Expand $PDK_ROOT and other environment variables; an unset one is an error."""
+    expanded = os.path.expandvars(text)
+    if "$" in expanded:
+        raise ConfigError(f"unset environment variable in {text}")
+    return expanded
+
+
+# --------------------------------------------------------------------------
+# Loader
+# --------------------------------------------------------------------------
+
+def load(path: str | Path) -> Config:
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ConfigError(f"{path}: no such configuration file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+
+    _check(path, data, SCHEMA)
+
+    try:
+        kit = Kit(liberty=Path(expand(data["kit"]["liberty"])),
+                  shipped=expand(data["kit"]["shipped"]),
+                  netlist=Path(expand(data["kit"]["netlist"])),
+                  models=Path(expand(data["kit"]["models"])),
+                  lef=Path(expand(data["kit"]["lef"])))
+    except ConfigError as error:
+        raise ConfigError(f"{path}: key kit: {error}") from None
+
+    options = data["simulator"]["options"]
+    for key, value in options.items():
+        if not isinstance(value, OPTION_TYPES) or isinstance(value, bool):
+            raise ConfigError(f"{path}: key simulator.options.{key} must be a number or a string")
+
+    cells = data["cells"]["names"]
+    if not cells or not all(isinstance(cell, str) for cell in cells) or len(set(cells)) != len(cells):
+        raise ConfigError(f"{path}: key cells.names must be distinct strings")
+
+    corners = []
+    for position, item in enumerate(data["corner"]):
+        corners.append(Corner(name=item["name"], process=item["process"], nominal=item["nominal"],
+                              mismatch=item["mismatch"], vdd=float(item["vdd"]),
+                              temp=float(item["temp"])))
+        if corners[-1].vdd <= 0:
+            raise ConfigError(f"{path}: key corner[{position}].vdd must be positive")
+    names = [corner.name for corner in corners]
+    if len(set(names)) != len(names):
+        raise ConfigError(f"{path}: key corner: names must be distinct")
+
+    grid_data = data["grid"]
+    grid = Grid(slew_ns=_numbers(path, "grid.slew_ns", grid_data["slew_ns"]),
+                load_min_pf=float(grid_data["load_min_pf"]),
+                load_search_pf=_numbers(path, "grid.load_search_pf", grid_data["load_search_pf"]),
+                start_loads=grid_data["start_loads"], max_points=grid_data["max_points"],
+                split_pct=float(grid_data["split_pct"]), split_ps=float(grid_data["split_ps"]),
+                step_fraction=float(grid_data["step_fraction"]))
+    if grid.start_loads < 2 or grid.max_points < max(grid.start_loads, len(grid.slew_ns)):
+        raise ConfigError(f"{path}: key grid.max_points must be at least the starting point count")
+    if grid.load_min_pf <= 0:
+        raise ConfigError(f"{path}: key grid.load_min_pf must be positive")
+    if not 0 < grid.step_fraction < 1:
+        raise ConfigError(f"{path}: key grid.step_fraction must lie between 0 and 1")
+
+    jobs = data["jobs"]
+    if jobs < 0:
+        raise ConfigError(f"{path}: key jobs must be 0 (one per core) or more")
+
+    return Config(path=path, kit=kit, options=dict(options), cells=tuple(cells),
+                  corners=tuple(corners), grid=grid, jobs=jobs, raw=data)

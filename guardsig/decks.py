@@ -1,0 +1,215 @@
+# --------------------------------------------------------------------------
+# decks.py   SPICE deck rendering from templates
+# --------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from .config import Corner
+from .runner import Deck, Window
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.PackageLoader("guardsig", "decks"),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+
+START_S = 20e-12          # input held still before its edge
+STEP_FLOOR_S = 0.05e-12   # finest step any window asks for
+COARSE_STEPS = 400        # steps across a window without an estimate
+COUNT_FACTOR = 3          # accepted time points per nominal step, with margin
+COUNT_MARGIN = 500
+
+
+class DeckError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Shared pieces
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Threshold fractions of the supply, read from the kit header."""
+
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+    derate: float
+
+
+@dataclass(frozen=True)
+class Estimate:
+    """Expected delay and output transition of one window, in seconds."""
+
+    delay: float
+    transition: float
+
+
+def options_line(options: dict) -> str:
+    return " ".join(f"{key}={value}" for key, value in sorted(options.items()))
+
+
+def number(value: float) -> str:
+    return f"{value:.6e}"
+
+
+def window_count(tstop: float, step: float) -> int:
+    return int(math.ceil(tstop / step)) * COUNT_FACTOR + COUNT_MARGIN
+
+
+def ramp(level_from: float, level_to: float, full_swing: float) -> str:
+    return " ".join(number(value) for value in
+                    (0.0, level_from, START_S, level_from, START_S + full_swing, level_to))
+
+
+def window_span(full_swing: float, input_fraction: float, load_pf: float,
+                estimate: Estimate | None, step_fraction: float) -> tuple[float, float]:
+    """End time and largest step of a window.
+
+    Without an estimate the window is long and coarse; such results serve only
+    to size the windows of the real run.
+    """
+    if estimate is None:
+        tstop = START_S + full_swing + 1e-9 + 15e-9 * load_pf
+        return tstop, tstop / COARSE_STEPS
+    if estimate.transition <= 0:
+        raise DeckError(f"estimated transition {estimate.transition} s is not positive")
+    crossing = START_S + full_swing * input_fraction + estimate.delay
+    tstop = max(START_S + full_swing, crossing + 4 * estimate.transition) + 20e-12
+    step = min(max(step_fraction * estimate.transition, STEP_FLOOR_S), tstop / COARSE_STEPS)
+    return tstop, step
+
+
+def render(template: str, **context) -> str:
+    return TEMPLATES.get_template(template).render(**context)
+
+
+# --------------------------------------------------------------------------
+# Arc deck
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class ArcPoint:
+    label: str
+    slew_ns: float
+    load_pf: float
+    full_swing_s: float
+    rise: Estimate | None = None
+    fall: Estimate | None = None
+
+
+def arc_deck(*, name: str, cell: str, ports: tuple[str, ...], related_pin: str, output: str,
+             sense: str, corner: Corner, models: Path, netlist: Path, options: dict,
+             supplies: list[tuple[str, float]], sides: list[tuple[str, float]],
+             thresholds: Thresholds, points: list[ArcPoint], step_fraction: float) -> Deck:
+    """One deck of one arc: both input edges at every point, one edge per window."""
+    if sense not in ("positive_unate", "negative_unate"):
+        raise DeckError(f"deck {name}: timing_sense {sense} is not supported")
+    vdd = corner.vdd
+    rendered_points = []
+    expected = []
+    windows = []
+    for position, point in enumerate(points):
+        point_windows = []
+        for input_edge in ("rise", "fall"):
+            output_edge = input_edge if sense == "positive_unate" else \
+                ("fall" if input_edge == "rise" else "rise")
+            estimate = point.rise if input_edge == "rise" else point.fall
+            input_fraction = thresholds.input_rise if input_edge == "rise" else thresholds.input_fall
+            tstop, step = window_span(point.full_swing_s, input_fraction, point.load_pf,
+                                      estimate, step_fraction)
+            levels = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+            if output_edge == "rise":
+                slew_from, slew_to = thresholds.lower_rise * vdd, thresholds.upper_rise * vdd
+                output_level = thresholds.output_rise * vdd
+            else:
+                slew_from, slew_to = thresholds.upper_fall * vdd, thresholds.lower_fall * vdd
+                output_level = thresholds.output_fall * vdd
+            window_name = f"p{position}_{input_edge[0]}"
+            point_windows.append(dict(
+                name=window_name, edge=input_edge, input_edge=input_edge, output_edge=output_edge,
+                pwl=ramp(*levels, point.full_swing_s), count=window_count(tstop, step),
+                step=number(step), tstop=number(tstop), input_level=number(input_fraction * vdd),
+                output_level=number(output_level), slew_from=number(slew_from),
+                slew_to=number(slew_to)))
+            expected += [f"{window_name}_d", f"{window_name}_t"]
+            windows.append(Window(point=f"{point.label} input {input_edge}",
+                                  end_measure=f"{window_name}_end", tstop=float(number(tstop))))
+        rendered_points.append(dict(label=point.label, load_f=number(point.load_pf * 1e-12),
+                                    windows=point_windows))
+
+    text = render("arc.sp", cell=cell, related_pin=related_pin, output=output, corner=corner,
+                  models=models, netlist=netlist, options=options_line(options),
+                  supplies=supplies, sides=sides, ports=" ".join(port.lower() for port in ports),
+                  points=rendered_points)
+    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
+                windows=windows)
+
+
+# --------------------------------------------------------------------------
+# Capacitance deck
+# --------------------------------------------------------------------------
+
+def capacitance_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
+                     models: Path, netlist: Path, options: dict,
+                     supplies: list[tuple[str, float]], inputs: list[str], outputs: list[str],
+                     side_levels: dict[str, list[tuple[str, float]]], full_swing_s: float,
+                     load_pf: float) -> Deck:
+    """Charge drawn from each input source over one rising and one falling swing."""
+    vdd = corner.vdd
+    tstop = START_S + full_swing_s + 1e-9
+    step = max(full_swing_s / 200, STEP_FLOOR_S)
+    windows = []
+    expected = []
+    deck_windows = []
+    for pin in inputs:
+        for edge, levels in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
+            window_name = f"{pin.lower()}_{edge[0]}"
+            windows.append(dict(name=window_name, pin=pin, edge=edge, levels=side_levels[pin],
+                                pwl=ramp(*levels, full_swing_s), count=window_count(tstop, step),
+                                step=number(step), tstop=number(tstop), start=number(0.0)))
+            expected.append(f"{window_name}_q")
+            deck_windows.append(Window(point=f"{pin} {edge}", end_measure=f"{window_name}_end",
+                                       tstop=float(number(tstop))))
+    text = render("capacitance.sp", cell=cell, corner=corner, models=models, netlist=netlist,
+                  options=options_line(options), supplies=supplies, inputs=inputs,
+                  outputs=outputs, ports=" ".join(port.lower() for port in ports),
+                  load_f=number(load_pf * 1e-12), windows=windows)
+    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
+                windows=deck_windows)
+
+
+# --------------------------------------------------------------------------
+# Leakage deck
+# --------------------------------------------------------------------------
+
+def leakage_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner, models: Path,
+                 netlist: Path, options: dict, supplies: list[tuple[str, float]],
+                 inputs: list[str], states: list[tuple[str, list[tuple[str, float]]]]) -> Deck:
+    """Static power drawn from every powered supply pin, one op per state."""
+    powered = [(pin, level) for pin, level in supplies if level != 0]
+    if not powered:
+        raise DeckError(f"deck {name}: no powered supply pin")
+    power = "-(" + " + ".join(f"i(v{pin.lower()})*{level}" for pin, level in powered) + ")"
+    rendered = []
+    for position, (when, levels) in enumerate(states):
+        rendered.append(dict(name=f"s{position}", when=when, levels=levels, power=power))
+    text = render("leakage.sp", cell=cell, corner=corner, models=models, netlist=netlist,
+                  options=options_line(options), supplies=supplies, inputs=inputs,
+                  ports=" ".join(port.lower() for port in ports), states=rendered)
+    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)],
+                expected=[f"s{position}_p" for position in range(len(states))])

@@ -1,0 +1,362 @@
+# --------------------------------------------------------------------------
+# grid.py   table indices, lookup and interval splitting
+# --------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from typing import Mapping, NamedTuple, Sequence
+
+import numpy as np
+
+
+# --------------------------------------------------------------------------
+# Input checks
+# --------------------------------------------------------------------------
+
+def _axis(values, label: str, minimum: int = 1) -> np.ndarray:
+    try:
+        axis = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{label} is not a list of numbers: {exc}") from None
+    if axis.ndim != 1:
+        raise ValueError(f"{label} must be one-dimensional, got shape {axis.shape}")
+    if axis.size < minimum:
+        raise ValueError(f"{label} has {axis.size} points, at least {minimum} needed")
+    for k, value in enumerate(axis):
+        if not math.isfinite(value):
+            raise ValueError(f"{label}[{k}] is {value}")
+    for k in range(1, axis.size):
+        if axis[k] <= axis[k - 1]:
+            raise ValueError(f"{label} is not increasing at point {k} "
+                             f"({float(axis[k - 1])!r} then {float(axis[k])!r})")
+    return axis
+
+
+def _table(values, rows: int, columns: int, label: str) -> np.ndarray:
+    try:
+        table = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{label} is not a table of numbers: {exc}") from None
+    if table.shape != (rows, columns):
+        raise ValueError(f"{label} has shape {table.shape}, expected ({rows}, {columns})")
+    bad = np.argwhere(~np.isfinite(table))
+    if bad.size:
+        i, j = bad[0]
+        raise ValueError(f"{label}[{i}][{j}] is {table[i, j]}")
+    return table
+
+
+def _number(value, label: str, positive: bool = False) -> float:
+    if isinstance(value, bool):
+        raise ValueError(f"{label} must be a number, got {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{label} must be a number, got {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{label} is {number}")
+    if positive and number <= 0:
+        raise ValueError(f"{label} must be positive, got {number!r}")
+    return number
+
+
+# --------------------------------------------------------------------------
+# Table lookup
+# --------------------------------------------------------------------------
+
+def _segment(axis: np.ndarray, value: float) -> tuple[int, int, float]:
+    # Same interval choice as OpenSTA's TableAxis::findAxisIndex, so a value
+    # beyond either end extrapolates along the end interval.
+    if axis.size == 1:
+        return 0, 0, 0.0
+    last = axis.size - 1
+    if value <= axis[0]:
+        lower = 0
+    elif value >= axis[last]:
+        lower = last - 1
+    else:
+        lower = int(np.searchsorted(axis, value, side="right")) - 1
+    fraction = (value - axis[lower]) / (axis[lower + 1] - axis[lower])
+    return lower, lower + 1, fraction
+
+
+def _lookup(index_1: np.ndarray, index_2: np.ndarray, values: np.ndarray,
+            x: float, y: float) -> float:
+    i0, i1, dx = _segment(index_1, x)
+    j0, j1, dy = _segment(index_2, y)
+    return float((1 - dx) * (1 - dy) * values[i0, j0]
+                 + dx * (1 - dy) * values[i1, j0]
+                 + dx * dy * values[i1, j1]
+                 + (1 - dx) * dy * values[i0, j1])
+
+
+def interpolate(index_1, index_2, values, x: float, y: float) -> float:
+    """Bilinear lookup at slew x (ns) and load y (pF) as OpenSTA's Table2 makes it."""
+    slews = _axis(index_1, "index_1")
+    loads = _axis(index_2, "index_2")
+    table = _table(values, slews.size, loads.size, "values")
+    return _lookup(slews, loads, table, _number(x, "slew"), _number(y, "load"))
+
+
+# --------------------------------------------------------------------------
+# Axes
+# --------------------------------------------------------------------------
+
+def geometric_axis(low: float, high: float, count: int) -> list[float]:
+    low = _number(low, "low", positive=True)
+    high = _number(high, "high", positive=True)
+    if high <= low:
+        raise ValueError(f"high {high!r} must exceed low {low!r}")
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 2:
+        raise ValueError(f"count must be an integer of at least 2, got {count!r}")
+
+    ratio = high / low
+    points = [low * ratio ** (k / (count - 1)) for k in range(count)]
+    points[-1] = high
+    for k in range(1, count):
+        if points[k] <= points[k - 1]:
+            raise ValueError(f"{count} points between {low!r} and {high!r} do not increase at point {k}")
+    return points
+
+
+def midpoints(index) -> list[float]:
+    axis = _axis(index, "index", minimum=2)
+    return [float((axis[k] + axis[k + 1]) / 2) for k in range(axis.size - 1)]
+
+
+# --------------------------------------------------------------------------
+# Refinement
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class PointError:
+    """Measured against interpolated value at one off-grid point, in ns."""
+
+    table: str
+    slew: float
+    load: float
+    measured: float
+    interpolated: float
+    absolute: float
+    relative: float
+    allowed: float
+
+    @property
+    def out(self) -> bool:
+        return self.absolute > self.allowed
+
+    @property
+    def margin(self) -> float:
+        return self.absolute / self.allowed
+
+
+@dataclass(frozen=True)
+class Miss:
+    """An interval out of bound that the point limit left unsplit."""
+
+    axis: str
+    interval: int
+    low: float
+    high: float
+    error: PointError
+
+
+@dataclass
+class Refinement:
+    """New indices after one pass; worst is the point with the largest margin."""
+
+    index_1: list[float]
+    index_2: list[float]
+    split: bool
+    worst: PointError
+    misses: list[Miss]
+
+
+def _error(table: str, slew: float, load: float, measured: float, interpolated: float,
+           split_pct: float, split_ps: float) -> PointError:
+    absolute = abs(measured - interpolated)
+    if absolute == 0:
+        relative = 0.0
+    elif measured == 0:
+        # A delay can pass through zero at large slews and small loads; its
+        # relative error is unbounded, so such a point ranks first for a split.
+        relative = math.inf
+    else:
+        relative = absolute / abs(measured)
+    allowed = max(split_pct / 100 * abs(measured), split_ps / 1000)
+    return PointError(table, slew, load, measured, interpolated, absolute, relative, allowed)
+
+
+def _flag(flags: dict[int, PointError], interval: int, error: PointError):
+    held = flags.get(interval)
+    if held is None or error.relative > held.relative:
+        flags[interval] = error
+
+
+def _choose(axis: np.ndarray, flags: dict[int, PointError], max_points: int,
+            name: str) -> tuple[list[float], list[Miss]]:
+    room = max_points - axis.size
+    ranked = sorted(flags, key=lambda k: (-flags[k].relative, k))
+    chosen = ranked[:room]
+    left = sorted(ranked[room:])
+
+    points = [float(value) for value in axis]
+    points += [float((axis[k] + axis[k + 1]) / 2) for k in chosen]
+    misses = [Miss(name, k, float(axis[k]), float(axis[k + 1]), flags[k]) for k in left]
+    return sorted(points), misses
+
+
+def refine(index_1, index_2,
+           measured: Mapping[str, Sequence],
+           slew_midpoints: Mapping[str, Sequence],
+           load_midpoints: Mapping[str, Sequence],
+           centre_points: Mapping[str, Sequence],
+           split_pct: float, split_ps: float, max_points: int) -> Refinement:
+    """Split every interval whose off-grid points miss the interpolation bound."""
+    slews = _axis(index_1, "index_1", minimum=2)
+    loads = _axis(index_2, "index_2", minimum=2)
+    split_pct = _number(split_pct, "split_pct", positive=True)
+    split_ps = _number(split_ps, "split_ps", positive=True)
+    if isinstance(max_points, bool) or not isinstance(max_points, (int, np.integer)):
+        raise ValueError(f"max_points must be an integer, got {max_points!r}")
+    if max_points < max(slews.size, loads.size):
+        raise ValueError(f"max_points {max_points} is below the current index "
+                         f"({slews.size} slews, {loads.size} loads)")
+
+    # table names
+    if not measured:
+        raise ValueError("measured holds no tables")
+    groups = {"slew_midpoints": slew_midpoints, "load_midpoints": load_midpoints,
+              "centre_points": centre_points}
+    for label, group in groups.items():
+        for name in measured:
+            if name not in group:
+                raise ValueError(f"{label} has no table {name!r}")
+        for name in group:
+            if name not in measured:
+                raise ValueError(f"{label} has table {name!r}, which measured lacks")
+
+    n, m = slews.size, loads.size
+    slew_centres = midpoints(slews)
+    load_centres = midpoints(loads)
+    flags_1: dict[int, PointError] = {}
+    flags_2: dict[int, PointError] = {}
+    worst = None
+
+    def compare(name, grid, x, y, value):
+        nonlocal worst
+        error = _error(name, x, y, float(value), _lookup(slews, loads, grid, x, y),
+                       split_pct, split_ps)
+        if worst is None or error.margin > worst.margin:
+            worst = error
+        return error
+
+    for name in measured:
+        grid = _table(measured[name], n, m, f"measured[{name!r}]")
+        across_slew = _table(slew_midpoints[name], n - 1, m, f"slew_midpoints[{name!r}]")
+        across_load = _table(load_midpoints[name], n, m - 1, f"load_midpoints[{name!r}]")
+        centres = _table(centre_points[name], n - 1, m - 1, f"centre_points[{name!r}]")
+
+        # slew interval midpoints
+        for i in range(n - 1):
+            for j in range(m):
+                error = compare(name, grid, slew_centres[i], float(loads[j]), across_slew[i, j])
+                if error.out:
+                    _flag(flags_1, i, error)
+
+        # load interval midpoints
+        for i in range(n):
+            for j in range(m - 1):
+                error = compare(name, grid, float(slews[i]), load_centres[j], across_load[i, j])
+                if error.out:
+                    _flag(flags_2, j, error)
+
+        # cell centres
+        for i in range(n - 1):
+            for j in range(m - 1):
+                error = compare(name, grid, slew_centres[i], load_centres[j], centres[i, j])
+                if error.out:
+                    _flag(flags_1, i, error)
+                    _flag(flags_2, j, error)
+
+    new_1, misses_1 = _choose(slews, flags_1, max_points, "index_1")
+    new_2, misses_2 = _choose(loads, flags_2, max_points, "index_2")
+    split = len(new_1) > n or len(new_2) > m
+    return Refinement(new_1, new_2, split, worst, misses_1 + misses_2)
+
+
+# --------------------------------------------------------------------------
+# Load limits
+# --------------------------------------------------------------------------
+
+class Crossing(NamedTuple):
+    load: float
+    reached: bool
+
+
+def crossing_load(loads, worst_transitions, limit: float) -> Crossing:
+    """Load (pF) where the worst transition first reaches limit (ns)."""
+    sweep = _axis(loads, "loads")
+    transitions = _axis_values(worst_transitions, sweep.size, "worst_transitions")
+    limit = _number(limit, "limit", positive=True)
+
+    if transitions[0] > limit:
+        raise ValueError(f"worst transition {float(transitions[0])!r} ns at the first load "
+                         f"{float(sweep[0])!r} pF already exceeds the limit {limit!r} ns")
+    for k in range(sweep.size):
+        if transitions[k] >= limit:
+            if k == 0:
+                return Crossing(float(sweep[0]), True)
+            share = (limit - transitions[k - 1]) / (transitions[k] - transitions[k - 1])
+            return Crossing(float(sweep[k - 1] + share * (sweep[k] - sweep[k - 1])), True)
+    return Crossing(float(sweep[-1]), False)
+
+
+def _axis_values(values, count: int, label: str) -> np.ndarray:
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{label} is not a list of numbers: {exc}") from None
+    if array.shape != (count,):
+        raise ValueError(f"{label} has shape {array.shape}, expected ({count},)")
+    for k, value in enumerate(array):
+        if not math.isfinite(value):
+            raise ValueError(f"{label}[{k}] is {value}")
+    return array
+
+
+def max_capacitance(index_2, transitions, limit: float) -> float:
+    """Last load of the index before any transition table first passes limit."""
+    loads = _axis(index_2, "index_2")
+    limit = _number(limit, "limit", positive=True)
+    try:
+        tables = list(transitions)
+    except TypeError:
+        raise ValueError(f"transitions must be a list of tables, got {transitions!r}") from None
+    if not tables:
+        raise ValueError("no transition tables given")
+
+    checked = []
+    for t, values in enumerate(tables):
+        try:
+            table = np.asarray(values, dtype=float)
+        except (TypeError, ValueError) as exc:
+            raise ValueError(f"transitions[{t}] is not a table of numbers: {exc}") from None
+        if table.ndim != 2 or table.shape[0] == 0:
+            raise ValueError(f"transitions[{t}] has shape {table.shape}, "
+                             f"expected (slews, {loads.size})")
+        checked.append(_table(table, table.shape[0], loads.size, f"transitions[{t}]"))
+
+    # A load past the first failing one is not taken even if its own column
+    # passes, so every load up to max_capacitance is within the limit.
+    for j in range(loads.size):
+        for t, table in enumerate(checked):
+            row = int(np.argmax(table[:, j]))
+            if table[row, j] > limit:
+                if j == 0:
+                    raise ValueError(f"transitions[{t}][{row}][0] is {float(table[row, 0])!r} ns, over "
+                                     f"the limit {limit!r} ns at the first load {float(loads[0])!r} pF")
+                return float(loads[j - 1])
+    return float(loads[-1])

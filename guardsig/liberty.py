@@ -1,0 +1,402 @@
+# --------------------------------------------------------------------------
+# liberty.py   Liberty library writer and table readback
+# --------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, Define, EscapedString, Group
+
+from guardsig.config import Corner
+from guardsig.kit import CellStructure, KitHeader, PinStructure
+from guardsig.results import CellResult, PinResult, Table, TimingArc
+
+
+class LibertyError(Exception):
+    pass
+
+
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_TYPES = {None, "combinational", "rising_edge", "falling_edge", "three_state_enable",
+               "three_state_disable", "preset", "clear"}
+INDENT = "  "
+
+
+# --------------------------------------------------------------------------
+# Formatting
+# --------------------------------------------------------------------------
+
+class NotedGroup(Group):
+    """A liberty-parser group that prints comment lines after its opening line."""
+
+    def __init__(self, group_name: str, args=None, notes=(), **keywords):
+        super().__init__(group_name, args=args, **keywords)
+        self.notes = [_comment_safe(note) for note in notes]
+
+    def _format(self, indent: str = INDENT) -> list[str]:
+        lines = super()._format(indent=indent)
+        return lines[:1] + [f"{indent}/* {note} */" for note in self.notes] + lines[1:]
+
+
+def _comment_safe(text: str) -> str:
+    return text.replace("*/", "* /").replace("\n", " ")
+
+
+def _number(value: float) -> str:
+    """Seven significant digits, enough for a 0.1 % comparison."""
+    return f"{value:.7g}"
+
+
+def _exact(value: float) -> str:
+    """Shortest text that reads back as the same float."""
+    return repr(float(value))
+
+
+def _quoted(value: str) -> EscapedString:
+    return EscapedString(value)
+
+
+def _row(values, style=_number) -> EscapedString:
+    return EscapedString(", ".join(style(value) for value in values))
+
+
+# --------------------------------------------------------------------------
+# Header
+# --------------------------------------------------------------------------
+
+def _template_name(table: Table) -> str:
+    return f"del_1_{len(table.index_1)}_{len(table.index_2)}"
+
+
+def _placeholder(count: int) -> EscapedString:
+    return EscapedString(", ".join(str(position) for position in range(1, count + 1)))
+
+
+def _header(library_name: str, header: KitHeader, corner: Corner, shapes: set) -> Group:
+    library = Group("library", [_quoted(library_name)],
+                    defines=[Define(*define) for define in header.defines])
+    attributes = library.attributes
+
+    def add(name, value):
+        attributes.append(Attribute(name, value))
+
+    if "technology" in header.complex_attributes:
+        add("technology", list(header.complex_attributes["technology"]))
+    add("delay_model", _quoted(header.delay_model))
+    for name in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+                 "pulling_resistance_unit"):
+        add(name, _quoted(getattr(header, name)))
+    number, unit = header.capacitive_load_unit
+    add("capacitive_load_unit", [_exact(number), unit])
+
+    add("default_max_transition", _exact(header.default_max_transition))
+    add("default_arc_mode", _quoted(header.default_arc_mode))
+    for name, value in header.attributes.items():
+        add(name, _quoted(value))
+    if "library_features" in header.complex_attributes:
+        add("library_features", list(header.complex_attributes["library_features"]))
+
+    add("driver_model", _quoted(header.driver_model))
+    for name, value in header.thresholds.items():
+        add(name, _exact(value))
+    add("slew_derate_from_library", _exact(header.slew_derate_from_library))
+
+    # Supplies follow the corner, grounds stay at the kit's 0 V.
+    for name, value in header.voltage_map.items():
+        add("voltage_map", [name, "0" if value == 0.0 else _exact(corner.vdd)])
+
+    add("nom_process", "1.0")
+    add("nom_temperature", _exact(corner.temp))
+    add("nom_voltage", _exact(corner.vdd))
+    add("default_operating_conditions", _quoted(corner.name))
+
+    # Operating conditions and templates
+    conditions = Group("operating_conditions", [_quoted(corner.name)])
+    conditions.attributes += [Attribute("process", "1.0"),
+                              Attribute("temperature", _exact(corner.temp)),
+                              Attribute("voltage", _exact(corner.vdd))]
+    if header.tree_type:
+        conditions.attributes.append(Attribute("tree_type", _quoted(header.tree_type)))
+    library.groups.append(conditions)
+
+    variables = next(iter(header.delay_templates.values()))
+    for rows, columns in sorted(shapes):
+        template = Group("lu_table_template", [_quoted(f"del_1_{rows}_{columns}")])
+        template.attributes += [Attribute("variable_1", _quoted(variables[0])),
+                                Attribute("variable_2", _quoted(variables[1])),
+                                Attribute("index_1", [_placeholder(rows)]),
+                                Attribute("index_2", [_placeholder(columns)])]
+        library.groups.append(template)
+
+    waveform = header.normalized_driver_waveform
+    template = Group("lu_table_template", [_quoted(waveform.template)])
+    for position, variable in enumerate(waveform.template_variables, start=1):
+        template.attributes.append(Attribute(f"variable_{position}", _quoted(variable)))
+    template.attributes += [Attribute("index_1", [_placeholder(len(waveform.index_1))]),
+                            Attribute("index_2", [_placeholder(len(waveform.index_2))])]
+    library.groups.append(template)
+
+    driver = Group("normalized_driver_waveform", [_quoted(waveform.template)])
+    driver.attributes += [Attribute("index_1", [_row(waveform.index_1, _exact)]),
+                          Attribute("index_2", [_row(waveform.index_2, _exact)]),
+                          Attribute("driver_waveform_name", _quoted(waveform.name)),
+                          Attribute("values", [_row(row, _exact) for row in waveform.values])]
+    library.groups.append(driver)
+    return library
+
+
+# --------------------------------------------------------------------------
+# Cells
+# --------------------------------------------------------------------------
+
+def _check_table(where: str, table: Table) -> None:
+    for axis, index in (("index_1", table.index_1), ("index_2", table.index_2)):
+        if not index or any(not math.isfinite(value) for value in index) \
+                or any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise LibertyError(f"{where}: {axis} must be finite and strictly increasing")
+    for row, values in enumerate(table.values):
+        for column, value in enumerate(values):
+            if not math.isfinite(value):
+                raise LibertyError(f"{where}: value at slew {table.index_1[row]}, "
+                                   f"load {table.index_2[column]} is {value}")
+
+
+def _table(kind: str, table: Table, notes: list[str]) -> Group:
+    group = NotedGroup(kind, [_quoted(_template_name(table))], notes=notes)
+    group.attributes += [Attribute("index_1", [_row(table.index_1)]),
+                         Attribute("index_2", [_row(table.index_2)]),
+                         Attribute("values", [_row(row) for row in table.values])]
+    return group
+
+
+def _arc_key(related_pin, timing_type, timing_sense, when) -> tuple:
+    return (related_pin, timing_type or "combinational", timing_sense, when)
+
+
+def _timing(where: str, arc: TimingArc, sdf_cond: str | None, config_hash: str,
+            range_flags: list[str]) -> Group:
+    label = f"configuration {config_hash}"
+    notes = [label]
+    if range_flags:
+        notes.append("outside the kit's validated range: " + "; ".join(range_flags))
+
+    group = NotedGroup("timing", [], notes=[label])
+    group.attributes += [Attribute("related_pin", _quoted(arc.related_pin)),
+                         Attribute("timing_sense", _quoted(arc.timing_sense)),
+                         Attribute("timing_type", _quoted(arc.timing_type))]
+    if arc.when:
+        group.attributes.append(Attribute("when", _quoted(arc.when)))
+    if sdf_cond:
+        group.attributes.append(Attribute("sdf_cond", _quoted(sdf_cond)))
+
+    for kind in TABLE_NAMES:
+        table = getattr(arc, kind)
+        _check_table(f"{where} {kind}", table)
+        group.groups.append(_table(kind, table, notes))
+    return group
+
+
+def _input_pin(where: str, structure: PinStructure, result: PinResult) -> Group:
+    for name in ("rise_capacitance", "fall_capacitance"):
+        value = getattr(result, name)
+        if value is None or not math.isfinite(value):
+            raise LibertyError(f"{where}: {name} is {value}")
+    rise, fall = result.rise_capacitance, result.fall_capacitance
+
+    group = Group("pin", [_quoted(structure.name)])
+    group.attributes += [Attribute(name, _quoted(value))
+                         for name, value in structure.attributes.items()]
+    group.attributes += [Attribute("capacitance", _number((rise + fall) / 2)),
+                         Attribute("rise_capacitance", _number(rise)),
+                         Attribute("fall_capacitance", _number(fall))]
+    return group
+
+
+def _output_pin(where: str, structure: PinStructure, result: PinResult, config_hash: str,
+                range_flags: list[str]) -> Group:
+    if result.max_capacitance is None or not math.isfinite(result.max_capacitance):
+        raise LibertyError(f"{where}: max_capacitance is {result.max_capacitance}")
+
+    expected = {_arc_key(arc.related_pin, arc.timing_type, arc.timing_sense, arc.when): arc
+                for arc in structure.timing if arc.timing_type in DELAY_TYPES}
+    measured = {_arc_key(arc.related_pin, arc.timing_type, arc.timing_sense, arc.when): arc
+                for arc in result.timing}
+    if len(measured) != len(result.timing):
+        raise LibertyError(f"{where}: the same arc is measured twice")
+    for key in expected.keys() - measured.keys():
+        raise LibertyError(f"{where}: no measured arc from {key[0]} ({key[1]}, {key[2]})")
+    for key in measured.keys() - expected.keys():
+        raise LibertyError(f"{where}: measured arc from {key[0]} ({key[1]}, {key[2]}) "
+                           f"is not in the kit's structure")
+
+    group = Group("pin", [_quoted(structure.name)])
+    group.attributes += [Attribute(name, _quoted(value))
+                         for name, value in structure.attributes.items()]
+    group.attributes.append(Attribute("max_capacitance", _number(result.max_capacitance)))
+    for key, arc in measured.items():
+        group.groups.append(_timing(f"{where} arc from {arc.related_pin}", arc,
+                                    expected[key].sdf_cond, config_hash, range_flags))
+    return group
+
+
+def _cell(cell: CellResult, structure: CellStructure, config_hash: str,
+          range_flags: list[str]) -> Group:
+    where = f"cell {cell.name}"
+    if not math.isfinite(cell.area) or cell.area <= 0:
+        raise LibertyError(f"{where}: area is {cell.area}")
+
+    measured_when = [state.when for state in cell.leakage]
+    if sorted(measured_when, key=str) != sorted(structure.leakage_when, key=str):
+        raise LibertyError(f"{where}: leakage states {measured_when} differ from the kit's "
+                           f"{structure.leakage_when}")
+    for state in cell.leakage:
+        if not math.isfinite(state.value):
+            raise LibertyError(f"{where}: leakage at {state.when} is {state.value}")
+
+    group = Group("cell", [_quoted(cell.name)])
+    group.attributes.append(Attribute("area", _number(cell.area)))
+    group.attributes += [Attribute(name, _quoted(value))
+                         for name, value in structure.attributes.items()]
+    group.attributes.append(Attribute("cell_leakage_power", _number(cell.cell_leakage_power)))
+
+    for state in cell.leakage:
+        leakage = Group("leakage_power", [])
+        if state.when:
+            leakage.attributes.append(Attribute("when", _quoted(state.when)))
+        leakage.attributes.append(Attribute("value", _number(state.value)))
+        group.groups.append(leakage)
+
+    for name, attributes in structure.pg_pins.items():
+        pg_pin = Group("pg_pin", [_quoted(name)])
+        pg_pin.attributes += [Attribute(key, _quoted(value)) for key, value in attributes.items()]
+        group.groups.append(pg_pin)
+
+    for sequential in structure.sequential:
+        state = Group(sequential.kind, [_quoted(name) for name in sequential.names])
+        state.attributes += [Attribute(key, _quoted(value))
+                             for key, value in sequential.attributes.items()]
+        group.groups.append(state)
+
+    results = {pin.name: pin for pin in cell.pins}
+    for name in results.keys() - structure.pins.keys():
+        raise LibertyError(f"{where}: measured pin {name} is not in the kit's structure")
+    for pin in structure.pins.values():
+        if pin.name not in results:
+            raise LibertyError(f"{where}: pin {pin.name} has no measured figures")
+        pin_where = f"{where} pin {pin.name}"
+        if pin.direction == "input":
+            group.groups.append(_input_pin(pin_where, pin, results[pin.name]))
+        elif pin.direction == "output":
+            group.groups.append(_output_pin(pin_where, pin, results[pin.name], config_hash,
+                                            range_flags))
+        else:
+            raise LibertyError(f"{pin_where}: direction {pin.direction} is not supported")
+    return group
+
+
+# --------------------------------------------------------------------------
+# Writer
+# --------------------------------------------------------------------------
+
+def write_library(path: str | Path, *, library_name: str, header: KitHeader, corner: Corner,
+                  cells: list[CellResult], structures: dict[str, CellStructure],
+                  range_flags: list[str], config_hash: str, command: str) -> Path:
+    path = Path(path)
+    if not cells:
+        raise LibertyError(f"{path}: no cells to write")
+
+    shapes = set()
+    for cell in cells:
+        for pin in cell.pins:
+            for arc in pin.timing:
+                for kind in TABLE_NAMES:
+                    table = getattr(arc, kind)
+                    shapes.add((len(table.index_1), len(table.index_2)))
+
+    library = _header(library_name, header, corner, shapes)
+    for cell in cells:
+        if cell.name not in structures:
+            raise LibertyError(f"{path}: no kit structure for cell {cell.name}")
+        library.groups.append(_cell(cell, structures[cell.name], config_hash, range_flags))
+
+    banner = [f"Generated by guardsig ({command}). Do not edit this file.",
+              f"configuration {config_hash}",
+              f"corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C"]
+    if range_flags:
+        banner.append("outside the kit's validated range: " + "; ".join(range_flags))
+
+    text = "\n".join(f"/* {_comment_safe(line)} */" for line in banner)
+    text += "\n" + "\n".join(library._format(indent=INDENT)) + "\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# --------------------------------------------------------------------------
+# Readback
+# --------------------------------------------------------------------------
+
+def _plain(value) -> str:
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def _floats(where: str, group: Group, name: str) -> list[list[float]]:
+    values = group.get_attributes(name)
+    if len(values) != 1:
+        raise LibertyError(f"{where}: expected one {name}, found {len(values)}")
+    rows = []
+    for row in values[0]:
+        try:
+            rows.append([float(item) for item in _plain(row).split(",")])
+        except ValueError:
+            raise LibertyError(f"{where}: {name} holds a non-number ({row})") from None
+    return rows
+
+
+def read_tables(path: str | Path) -> dict:
+    """cell -> pin -> related_pin -> table name -> Table from a written library."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read library ({error.strerror})") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"{path}: cannot parse library ({error})") from None
+
+    tables = {}
+    for cell in library.get_groups("cell"):
+        cell_name = _plain(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            pin_name = _plain(pin.args[0])
+            for timing in pin.get_groups("timing"):
+                related = timing.get_attributes("related_pin")
+                if len(related) != 1:
+                    raise LibertyError(f"{path}: cell {cell_name} pin {pin_name} has a timing "
+                                       f"group without one related_pin")
+                related_pin = _plain(related[0])
+                timing_type = _plain(timing.get("timing_type", "combinational"))
+                entry = tables.setdefault(cell_name, {}).setdefault(pin_name, {}) \
+                              .setdefault(related_pin, {})
+
+                for group in timing.groups:
+                    where = f"{path}: cell {cell_name} pin {pin_name} arc from {related_pin} " \
+                            f"{group.group_name}"
+                    name = group.group_name
+                    if timing_type not in DELAY_TYPES:
+                        name = f"{timing_type}.{name}"
+                    if name in entry:
+                        raise LibertyError(f"{where}: table appears twice")
+                    index_1 = _floats(where, group, "index_1")[0]
+                    index_2 = _floats(where, group, "index_2")[0]
+                    try:
+                        entry[name] = Table(index_1, index_2, _floats(where, group, "values"))
+                    except ValueError as error:
+                        raise LibertyError(f"{where}: {error}") from None
+    if not tables:
+        raise LibertyError(f"{path}: no timing tables")
+    return tables

@@ -1,0 +1,99 @@
+# --------------------------------------------------------------------------
+# results.py   measured figures of one cell at one corner
+# --------------------------------------------------------------------------
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field, asdict
+
+
+# --------------------------------------------------------------------------
+# Tables
+# --------------------------------------------------------------------------
+
+@dataclass
+class Table:
+    """A nominal table: index_1 input slew (ns), index_2 load (pF), values (ns)."""
+
+    index_1: list[float]
+    index_2: list[float]
+    values: list[list[float]]
+
+    def __post_init__(self):
+        if len(self.values) != len(self.index_1):
+            raise ValueError(f"table has {len(self.values)} rows for {len(self.index_1)} slews")
+        for row in self.values:
+            if len(row) != len(self.index_2):
+                raise ValueError(f"table row has {len(row)} values for {len(self.index_2)} loads")
+
+
+@dataclass
+class TimingArc:
+    """One timing group of an output pin, tables in library time units."""
+
+    related_pin: str
+    timing_sense: str
+    timing_type: str
+    cell_rise: Table
+    cell_fall: Table
+    rise_transition: Table
+    fall_transition: Table
+    when: str | None = None
+
+
+@dataclass
+class PinResult:
+    name: str
+    direction: str
+    rise_capacitance: float | None = None
+    fall_capacitance: float | None = None
+    max_capacitance: float | None = None
+    timing: list[TimingArc] = field(default_factory=list)
+
+
+@dataclass
+class LeakageState:
+    when: str
+    value: float
+
+
+@dataclass
+class CellResult:
+    """Every number of one cell at one corner; structure comes from the kit."""
+
+    name: str
+    area: float
+    pins: list[PinResult]
+    leakage: list[LeakageState] = field(default_factory=list)
+
+    @property
+    def cell_leakage_power(self) -> float:
+        if not self.leakage:
+            raise ValueError(f"{self.name}: no leakage states measured")
+        return sum(state.value for state in self.leakage) / len(self.leakage)
+
+    def pin(self, name: str) -> PinResult:
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise KeyError(f"{self.name}: no pin {name}")
+
+    def to_dict(self) -> dict:
+        return asdict(self)
+
+    @staticmethod
+    def from_dict(data: dict) -> "CellResult":
+        pins = []
+        for pin in data["pins"]:
+            arcs = []
+            for arc in pin.get("timing", []):
+                tables = {key: Table(**arc[key]) for key in
+                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+                arcs.append(TimingArc(related_pin=arc["related_pin"], timing_sense=arc["timing_sense"],
+                                      timing_type=arc["timing_type"], when=arc.get("when"), **tables))
+            pins.append(PinResult(name=pin["name"], direction=pin["direction"],
+                                  rise_capacitance=pin.get("rise_capacitance"),
+                                  fall_capacitance=pin.get("fall_capacitance"),
+                                  max_capacitance=pin.get("max_capacitance"), timing=arcs))
+        leakage = [LeakageState(**state) for state in data.get("leakage", [])]
+        return CellResult(name=data["name"], area=data["area"], pins=pins, leakage=leakage)

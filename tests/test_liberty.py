@@ -1,0 +1,369 @@
+# --------------------------------------------------------------------------
+# test_liberty.py   written library, readback and tool reads
+# --------------------------------------------------------------------------
+
+import copy
+import itertools
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from guardsig import config, kit, liberty
+from guardsig.results import CellResult, LeakageState, PinResult, Table, TimingArc
+
+ROOT = Path(__file__).resolve().parents[1]
+BASELINE = config.load(ROOT / "configs" / "baseline.toml")
+PREFIX = "sky130_fd_sc_hd__lpflow_"
+CELLS = [PREFIX + name for name in ("inputiso1p_1", "isobufsrc_8", "clkbufkapwr_4",
+                                    "clkinvkapwr_2", "inputisolatch_1")]
+HASH = "5e3c0a9d71f2"
+COMMAND = "guardsig lib configs/baseline.toml"
+
+# One cell gets a second table shape so that two templates are written.
+SHAPES = {PREFIX + "clkinvkapwr_2": (7, 13)}
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.read_header(BASELINE.kit.liberty)
+
+
+@pytest.fixture(scope="module")
+def structures():
+    return kit.read_cells(BASELINE.kit.liberty, CELLS)
+
+
+@pytest.fixture(scope="module")
+def span():
+    return kit.validated_span(BASELINE.kit.shipped)
+
+
+@pytest.fixture(scope="module")
+def cells(structures):
+    return synthetic(structures)
+
+
+def synthetic(structures) -> list[CellResult]:
+    """Cell results whose every table entry, capacitance and leakage differs."""
+    counter = itertools.count(1)
+
+    def table(rows, columns):
+        values = [[0.01 + next(counter) * 1.234567e-4 for _ in range(columns)] for _ in range(rows)]
+        return Table([0.01 * 1.6 ** row for row in range(rows)],
+                     [0.0005 * 1.8 ** column for column in range(columns)], values)
+
+    results = []
+    for name, structure in structures.items():
+        rows, columns = SHAPES.get(name, (9, 11))
+        pins = []
+        for pin in structure.pins.values():
+            if pin.direction == "input":
+                step = next(counter)
+                pins.append(PinResult(pin.name, "input", rise_capacitance=0.0015 + step * 1e-6,
+                                      fall_capacitance=0.0012 + step * 1e-6))
+                continue
+            arcs = [TimingArc(arc.related_pin, arc.timing_sense, arc.timing_type,
+                              *(table(rows, columns) for _ in range(4)), when=arc.when)
+                    for arc in pin.timing]
+            pins.append(PinResult(pin.name, "output", max_capacitance=0.1 + next(counter) * 1e-4,
+                                  timing=arcs))
+        leakage = [LeakageState(when, 0.001 * next(counter)) for when in structure.leakage_when]
+        results.append(CellResult(name, 4.0 + next(counter) * 0.01, pins, leakage))
+    return results
+
+
+def write(path, header, structures, cells, corner, flags):
+    return liberty.write_library(path, library_name=f"guardsig_{corner.name}", header=header,
+                                 corner=corner, cells=cells, structures=structures,
+                                 range_flags=flags, config_hash=HASH, command=COMMAND)
+
+
+@pytest.fixture(scope="module")
+def hot_library(tmp_path_factory, header, structures, cells, span):
+    corner = BASELINE.corner("hot_slow")
+    path = tmp_path_factory.mktemp("lib") / "guardsig_hot_slow.lib"
+    return write(path, header, structures, cells, corner, kit.range_flags(corner, span))
+
+
+@pytest.fixture(scope="module")
+def typical_library(tmp_path_factory, header, structures, cells, span):
+    corner = BASELINE.corner("typical")
+    path = tmp_path_factory.mktemp("lib") / "guardsig_typical.lib"
+    return write(path, header, structures, cells, corner, kit.range_flags(corner, span))
+
+
+def parsed(path):
+    return parse_liberty(path.read_text())
+
+
+def plain(value):
+    return getattr(value, "value", value)
+
+
+# --------------------------------------------------------------------------
+# Round trip
+# --------------------------------------------------------------------------
+
+def test_round_trip(hot_library, cells):
+    tables = liberty.read_tables(hot_library)
+    entries = []
+    for cell in cells:
+        for pin in cell.pins:
+            for arc in pin.timing:
+                for kind in liberty.TABLE_NAMES:
+                    written = getattr(arc, kind)
+                    read = tables[cell.name][pin.name][arc.related_pin][kind]
+                    assert read.index_1 == pytest.approx(written.index_1, rel=1e-6)
+                    assert read.index_2 == pytest.approx(written.index_2, rel=1e-6)
+                    for row_read, row_written in zip(read.values, written.values, strict=True):
+                        assert row_read == pytest.approx(row_written, rel=1e-6)
+                    entries += [value for row in written.values for value in row]
+    assert len(set(entries)) == len(entries) > 1000
+
+
+def test_read_tables_keys(hot_library):
+    tables = liberty.read_tables(hot_library)
+    assert set(tables[PREFIX + "isobufsrc_8"]["X"]) == {"A", "SLEEP"}
+    assert set(tables[PREFIX + "inputisolatch_1"]["Q"]) == {"D", "SLEEP_B"}
+    assert set(tables[PREFIX + "clkinvkapwr_2"]["Y"]["A"]) == set(liberty.TABLE_NAMES)
+
+
+def test_read_tables_missing_file(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="nokit.*cannot read"):
+        liberty.read_tables(tmp_path / "nokit.lib")
+
+
+def test_read_tables_garbled(tmp_path, hot_library):
+    text = hot_library.read_text()
+    path = tmp_path / "garbled.lib"
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(liberty.LibertyError, match=r"garbled\.lib: cannot parse"):
+        liberty.read_tables(path)
+
+
+def test_read_tables_short_row(tmp_path, hot_library):
+    text = hot_library.read_text()
+    path = tmp_path / "short.lib"
+    path.write_text(re.sub(r'values \( \\\n(\s*)"[^,]*, ', r'values ( \\\n\1"', text, count=1))
+    with pytest.raises(liberty.LibertyError, match=r"short\.lib: cell .* pin X arc from A cell_rise"):
+        liberty.read_tables(path)
+
+
+# --------------------------------------------------------------------------
+# Header
+# --------------------------------------------------------------------------
+
+def test_header_written_back(hot_library, header):
+    library = parsed(hot_library)
+    for name, value in header.thresholds.items():
+        assert library[name] == value
+    assert library["slew_derate_from_library"] == header.slew_derate_from_library
+    assert library["default_max_transition"] == header.default_max_transition
+    for name in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+                 "pulling_resistance_unit", "delay_model", "default_arc_mode", "driver_model"):
+        assert plain(library[name]) == getattr(header, name)
+    assert plain(library["in_place_swap_mode"]) == "match_footprint"
+    assert [plain(item) for item in library["capacitive_load_unit"]] == [1.0, "pf"]
+    defines = {(item.attribute_name, item.group_name, item.attribute_type) for item in library.defines}
+    assert defines == set(header.defines)
+
+    waveform = library.get_group("normalized_driver_waveform")
+    assert waveform.get_array("values").tolist() == [list(row) for row in
+                                                     header.normalized_driver_waveform.values]
+
+
+def test_corner_conditions(hot_library, header):
+    library = parsed(hot_library)
+    conditions = library.get_group("operating_conditions", "hot_slow")
+    assert (conditions["voltage"], conditions["temperature"], conditions["process"]) == (1.62, 150.0, 1.0)
+    assert plain(library["default_operating_conditions"]) == "hot_slow"
+    assert (library["nom_voltage"], library["nom_temperature"], library["nom_process"]) == (1.62, 150.0, 1.0)
+
+    voltages = {str(plain(name)): value for name, value in library.get_attributes("voltage_map")}
+    assert voltages.keys() == header.voltage_map.keys()
+    for name, value in voltages.items():
+        assert value == (0.0 if header.voltage_map[name] == 0.0 else 1.62), name
+
+
+def test_templates_per_shape(hot_library):
+    library = parsed(hot_library)
+    names = {plain(group.args[0]) for group in library.get_groups("lu_table_template")}
+    assert {"del_1_9_11", "del_1_7_13", "driver_waveform_template"} <= names
+    template = library.get_group("lu_table_template", "del_1_7_13")
+    assert plain(template["variable_1"]) == "input_net_transition"
+    assert plain(template["variable_2"]) == "total_output_net_capacitance"
+
+
+def test_banner_and_comments(hot_library):
+    text = hot_library.read_text()
+    lines = text.splitlines()
+    assert lines[0] == f"/* Generated by guardsig ({COMMAND}). Do not edit this file. */"
+    assert lines[1] == f"/* configuration {HASH} */"
+
+    tables = len(re.findall(r"^\s*(cell_rise|cell_fall|rise_transition|fall_transition) \(", text, re.M))
+    timings = len(re.findall(r"^\s*timing \(\) \{\n\s*/\* configuration " + HASH, text, re.M))
+    assert timings == len(re.findall(r"^\s*timing \(", text, re.M)) > 0
+    flagged = re.findall(r"\(\"del_1_\d+_\d+\"\) \{\n\s*/\* configuration " + HASH + r" \*/\n"
+                         r"\s*/\* outside the kit's validated range: temperature 150 C lies above "
+                         r"the kit's validated 100 C \*/", text)
+    assert len(flagged) == tables > 0
+
+
+def test_no_flag_inside_span(typical_library):
+    text = typical_library.read_text()
+    assert "outside the kit's validated range" not in text
+    assert f"configuration {HASH}" in text
+
+
+# --------------------------------------------------------------------------
+# Cells
+# --------------------------------------------------------------------------
+
+def test_cell_contents(hot_library, cells):
+    library = parsed(hot_library)
+    result = {cell.name: cell for cell in cells}[PREFIX + "isobufsrc_8"]
+    cell = library.get_group("cell", PREFIX + "isobufsrc_8")
+    assert cell["area"] == pytest.approx(result.area, rel=1e-6)
+    assert cell["cell_leakage_power"] == pytest.approx(result.cell_leakage_power, rel=1e-6)
+    assert plain(cell["is_isolation_cell"]) == "true"
+    leakage = {plain(group["when"]): group["value"] for group in cell.get_groups("leakage_power")}
+    assert leakage == pytest.approx({state.when: state.value for state in result.leakage}, rel=1e-6)
+
+    sleep = cell.get_group("pin", "SLEEP")
+    measured = result.pin("SLEEP")
+    assert sleep["rise_capacitance"] == pytest.approx(measured.rise_capacitance, rel=1e-6)
+    assert sleep["fall_capacitance"] == pytest.approx(measured.fall_capacitance, rel=1e-6)
+    assert sleep["capacitance"] == pytest.approx(
+        (measured.rise_capacitance + measured.fall_capacitance) / 2, rel=1e-6)
+    assert plain(sleep["isolation_cell_enable_pin"]) == "true"
+
+    output = cell.get_group("pin", "X")
+    assert plain(output["function"]) == "(A&!SLEEP)"
+    assert plain(output["power_down_function"]) == "(!VPWR+VGND)"
+    assert output["max_capacitance"] == pytest.approx(result.pin("X").max_capacitance, rel=1e-6)
+    senses = {plain(group["related_pin"]): plain(group["timing_sense"])
+              for group in output.get_groups("timing")}
+    assert senses == {"A": "positive_unate", "SLEEP": "negative_unate"}
+    assert all("when" not in group for group in output.get_groups("timing"))
+
+
+def test_kapwr_and_latch_structure(hot_library):
+    library = parsed(hot_library)
+    buffer = library.get_group("cell", PREFIX + "clkbufkapwr_4")
+    assert plain(buffer.get_group("pg_pin", "KAPWR")["pg_type"]) == "backup_power"
+    assert plain(buffer.get_group("pin", "X")["related_power_pin"]) == "KAPWR"
+    latch = library.get_group("cell", PREFIX + "inputisolatch_1").get_group("latch")
+    assert [plain(name) for name in latch.args] == ["IQ", "IQ_N"]
+    assert plain(latch["enable"]) == "SLEEP_B"
+
+
+# --------------------------------------------------------------------------
+# Tool reads
+# --------------------------------------------------------------------------
+
+def run_sta(tmp_path, library):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    return subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("which", ["hot_library", "typical_library"])
+def test_opensta_reads_without_warning(tmp_path, request, which):
+    run = run_sta(tmp_path, request.getfixturevalue(which))
+    assert run.returncode == 0
+    assert run.stderr == ""
+    assert run.stdout == f"cells {len(CELLS)}\n"
+
+
+def test_opensta_warning_is_seen(tmp_path, hot_library):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(hot_library.read_text().replace('"positive_unate"', '"positive_unite"', 1))
+    run = run_sta(tmp_path, garbled)
+    assert "Warning" in run.stdout and "positive_unite" in run.stdout
+
+
+def test_yosys_reads(hot_library):
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {hot_library}"],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert f"Imported {len(CELLS)} cell types from liberty file." in run.stdout
+    assert "warning" not in run.stdout.lower() and "error" not in run.stdout.lower()
+
+
+# --------------------------------------------------------------------------
+# Refused inputs
+# --------------------------------------------------------------------------
+
+def refused(tmp_path, header, structures, cells, pattern):
+    with pytest.raises(liberty.LibertyError, match=pattern):
+        write(tmp_path / "refused.lib", header, structures, cells, BASELINE.corner("typical"), [])
+    assert not (tmp_path / "refused.lib").exists()
+
+
+def test_nan_entry_fails(tmp_path, header, structures, cells):
+    broken = copy.deepcopy(cells)
+    broken[1].pin("X").timing[1].cell_fall.values[2][3] = math.nan
+    refused(tmp_path, header, structures, broken,
+            r"isobufsrc_8 pin X arc from SLEEP cell_fall: value at slew 0\.0256, load 0\.002916 is nan")
+
+
+def test_unsorted_index_fails(tmp_path, header, structures, cells):
+    broken = copy.deepcopy(cells)
+    index = broken[0].pin("X").timing[0].rise_transition.index_2
+    index[4], index[5] = index[5], index[4]
+    refused(tmp_path, header, structures, broken, "inputiso1p_1 pin X arc from A rise_transition: "
+                                                  "index_2 must be finite and strictly increasing")
+
+
+def test_missing_arc_fails(tmp_path, header, structures, cells):
+    broken = copy.deepcopy(cells)
+    del broken[1].pin("X").timing[0]
+    refused(tmp_path, header, structures, broken, r"isobufsrc_8 pin X: no measured arc from A")
+
+
+def test_extra_arc_fails(tmp_path, header, structures, cells):
+    broken = copy.deepcopy(cells)
+    arc = copy.deepcopy(broken[1].pin("X").timing[0])
+    arc.when = "SLEEP"
+    broken[1].pin("X").timing.append(arc)
+    refused(tmp_path, header, structures, broken, "measured arc from A .* is not in the kit's structure")
+
+
+def test_wrong_sense_fails(tmp_path, header, structures, cells):
+    broken = copy.deepcopy(cells)
+    broken[1].pin("X").timing[1].timing_sense = "positive_unate"
+    refused(tmp_path, header, structures, broken, "isobufsrc_8 pin X: no measured arc from SLEEP")
+
+
+def test_missing_capacitance_fails(tmp_path, header, structures, cells):
+    broken = copy.deepcopy(cells)
+    broken[2].pin("A").fall_capacitance = None
+    refused(tmp_path, header, structures, broken, "clkbufkapwr_4 pin A: fall_capacitance is None")
+
+
+def test_missing_max_capacitance_fails(tmp_path, header, structures, cells):
+    broken = copy.deepcopy(cells)
+    broken[3].pin("Y").max_capacitance = None
+    refused(tmp_path, header, structures, broken, "clkinvkapwr_2 pin Y: max_capacitance is None")
+
+
+def test_missing_pin_fails(tmp_path, header, structures, cells):
+    broken = copy.deepcopy(cells)
+    broken[0].pins = [pin for pin in broken[0].pins if pin.name != "SLEEP"]
+    refused(tmp_path, header, structures, broken, "inputiso1p_1: pin SLEEP has no measured figures")
+
+
+def test_leakage_states_differ_fails(tmp_path, header, structures, cells):
+    broken = copy.deepcopy(cells)
+    broken[2].leakage[0].when = "!A&KAPWR"
+    refused(tmp_path, header, structures, broken, "clkbufkapwr_4: leakage states")
+
+
+def test_cell_without_structure_fails(tmp_path, header, structures, cells):
+    partial = {name: value for name, value in structures.items() if name != CELLS[4]}
+    refused(tmp_path, header, partial, cells, f"no kit structure for cell {CELLS[4]}")
