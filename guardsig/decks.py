@@ -84,7 +84,9 @@ def window_span(full_swing: float, input_fraction: float, load_pf: float,
     to size the windows of the real run.
     """
     if estimate is None:
-        tstop = START_S + full_swing + 1e-9 + 15e-9 * load_pf
+        # Weak cells at the slow hot corner need about 30 ns per pF to reach
+        # their 80 % level; twice that keeps every search load measurable.
+        tstop = START_S + full_swing + 1e-9 + 60e-9 * load_pf
         return tstop, tstop / COARSE_STEPS
     if estimate.transition <= 0:
         raise DeckError(f"estimated transition {estimate.transition} s is not positive")

@@ -160,8 +160,8 @@ def _check_table(where: str, table: Table) -> None:
     for row, values in enumerate(table.values):
         for column, value in enumerate(values):
             if not math.isfinite(value):
-                raise LibertyError(f"{where}: value at slew {table.index_1[row]}, "
-                                   f"load {table.index_2[column]} is {value}")
+                raise LibertyError(f"{where}: value at slew {table.index_1[row]:.6g}, "
+                                   f"load {table.index_2[column]:.6g} is {value}")
 
 
 def _table(kind: str, table: Table, notes: list[str]) -> Group:

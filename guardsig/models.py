@@ -19,6 +19,7 @@ KEPT_STATEMENTS = frozenset({".param", ".option", ".options", ".opt", ".func", "
 INCLUDE_STATEMENTS = frozenset({".include", ".inc"})
 NAME = re.compile(r"[a-z_][a-z0-9_.]*")
 BIN_SUFFIX = re.compile(r"\.\d+$")
+RANDOM_CALL = re.compile(r"\b(?:a?gauss|a?unif|limit)\s*\(", re.IGNORECASE)
 
 
 class ModelError(Exception):
@@ -236,8 +237,14 @@ class Library:
                                 seen.add(used)
                                 pending.append(used)
 
+        # ngspice draws its mismatch numbers in parse order and every top-level
+        # .param takes its draws, so all of them stay. An unused top-level
+        # .model drew nothing in ngspice 45, but one with a random call is
+        # kept anyway so that the sequence does not hang on that behaviour.
         return [item for item in self.items
-                if id(item) in kept or (isinstance(item, Statement) and item.head != ".model")]
+                if id(item) in kept
+                or isinstance(item, Statement)
+                and (item.head != ".model" or RANDOM_CALL.search(item.text))]
 
 
 # --------------------------------------------------------------------------
@@ -255,6 +262,8 @@ def devices_of(netlist_path: Path, cells) -> set[str]:
     current = None
     for statement in statements:
         if statement.head == ".subckt":
+            if len(statement.words) < 2:
+                raise ModelError(f"{statement.where()}: .subckt without a name")
             current = statement.words[1].lower()
             bodies[current] = []
         elif statement.head == ".ends":
@@ -275,7 +284,7 @@ def devices_of(netlist_path: Path, cells) -> set[str]:
             words = re.sub(r"\s*=\s*", "=", statement.text).split()
             positional = [word for word in words if "=" not in word]
             letter = words[0][0].lower()
-            if letter == "x" and len(positional) >= 2:
+            if letter == "x" and len(positional) >= 3:
                 name = positional[-1].lower()
             elif letter == "m" and len(positional) >= 6:
                 name = positional[5].lower()

@@ -148,7 +148,12 @@ def test_read_tables_garbled(tmp_path, hot_library):
 def test_read_tables_short_row(tmp_path, hot_library):
     text = hot_library.read_text()
     path = tmp_path / "short.lib"
-    path.write_text(re.sub(r'values \( \\\n(\s*)"[^,]*, ', r'values ( \\\n\1"', text, count=1))
+    # The first values group of the file is the driver waveform; cut a row of
+    # the first cell_rise table instead.
+    start = text.index("cell_rise")
+    text = text[:start] + re.sub(r'values \( \\\n(\s*)"[^,]*, ', r'values ( \\\n\1"',
+                                 text[start:], count=1)
+    path.write_text(text)
     with pytest.raises(liberty.LibertyError, match=r"short\.lib: cell .* pin X arc from A cell_rise"):
         liberty.read_tables(path)
 
