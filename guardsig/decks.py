@@ -84,8 +84,8 @@ def window_span(full_swing: float, input_fraction: float, load_pf: float,
     to size the windows of the real run.
     """
     if estimate is None:
-        # Weak cells at the slow hot corner need about 30 ns per pF to reach
-        # their 80 % level; twice that keeps every search load measurable.
+        # At 15 ns per pF inputiso1p_1 at hot_slow had not reached its 80 %
+        # level at the 1.4 and 2 pF search loads, so the window is four times that.
         tstop = START_S + full_swing + 1e-9 + 60e-9 * load_pf
         return tstop, tstop / COARSE_STEPS
     if estimate.transition <= 0:
