@@ -133,7 +133,8 @@ def config_hash(config: Config) -> str:
 class Characterizer:
     def __init__(self, config: Config, build: Path, runner: Runner):
         self.config = config
-        self.build = Path(build)
+        # Decks run in their own worker folders, so every path they name is absolute.
+        self.build = Path(build).resolve()
         self.runner = runner
         self.header = kit.read_header(config.kit.liberty)
         self.structures = kit.read_cells(config.kit.liberty, config.cells)

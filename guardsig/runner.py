@@ -125,7 +125,7 @@ class Cache:
 
 class Runner:
     def __init__(self, build: Path, jobs: int = 0, progress: bool = True):
-        self.build = Path(build)
+        self.build = Path(build).resolve()
         self.jobs = jobs or os.cpu_count() or 1
         self.progress = progress
         self.cache = Cache(self.build / "cache")
