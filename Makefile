@@ -6,7 +6,9 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: setup lib test
+JOBS   ?= 0
+
+.PHONY: setup lib figures test
 
 setup: $(BIN)/guardsig
 
@@ -16,7 +18,10 @@ $(BIN)/guardsig: pyproject.toml
 	touch $@
 
 lib: setup
-	$(BIN)/guardsig characterize configs/baseline.toml --quiet
+	$(BIN)/guardsig characterize configs/baseline.toml --jobs $(JOBS) --pending signoff/pending
+
+figures: setup
+	$(BIN)/guardsig figures configs/baseline.toml --jobs $(JOBS)
 
 test: setup
 	$(BIN)/python -m pytest -q

@@ -30,15 +30,88 @@ class CharacterizeError(Exception):
 # Boolean functions
 # --------------------------------------------------------------------------
 
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
+
+
+def _tokens(function: str) -> list[str]:
+    tokens, position = [], 0
+    text = function.rstrip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise CharacterizeError(f"function {function!r}: cannot read {text[position:]!r}")
+        tokens.append(match.group(match.lastindex))
+        position = match.end()
+    return tokens
+
+
 def evaluate(function: str, levels: dict[str, bool]) -> bool:
-    """Evaluate a Liberty function or when string for one assignment."""
-    expression = function.replace("!", " not ").replace("&", " and ").replace("*", " and ")
-    expression = expression.replace("|", " or ").replace("+", " or ")
-    names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expression)) - {"not", "and", "or"}
-    unknown = names - set(levels)
-    if unknown:
-        raise CharacterizeError(f"function {function!r} names unknown pins {sorted(unknown)}")
-    return bool(eval(expression, {"__builtins__": {}}, dict(levels)))
+    """Evaluate a Liberty function or when string for one assignment.
+
+    Precedence follows OpenSTA's Liberty expression grammar: negation, then
+    ^, then & * and juxtaposition, then | +.
+    """
+    tokens = _tokens(function)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        if position >= len(tokens):
+            raise CharacterizeError(f"function {function!r} ends early")
+        position += 1
+        return tokens[position - 1]
+
+    def primary() -> bool:
+        token = take()
+        if token == "!":
+            return not primary()
+        if token == "(":
+            value = either()
+            if take() != ")":
+                raise CharacterizeError(f"function {function!r}: unbalanced parentheses")
+            result = value
+        elif token in ("0", "1"):
+            result = token == "1"
+        elif re.fullmatch(r"[A-Za-z_]\w*", token):
+            if token not in levels:
+                raise CharacterizeError(f"function {function!r} names unknown pin {token}")
+            result = levels[token]
+        else:
+            raise CharacterizeError(f"function {function!r}: unexpected {token!r}")
+        while peek() == "'":
+            take()
+            result = not result
+        return result
+
+    def exclusive() -> bool:
+        value = primary()
+        while peek() == "^":
+            take()
+            value = value != primary()
+        return value
+
+    def both() -> bool:
+        value = exclusive()
+        while peek() is not None and peek() not in ("|", "+", ")"):
+            if peek() in ("&", "*"):
+                take()
+            value = exclusive() and value
+        return value
+
+    def either() -> bool:
+        value = both()
+        while peek() in ("|", "+"):
+            take()
+            value = both() or value
+        return value
+
+    result = either()
+    if position != len(tokens):
+        raise CharacterizeError(f"function {function!r}: unexpected {tokens[position]!r}")
+    return bool(result)
 
 
 def sensitising_states(function: str, pin: str, others: list[str]) -> list[dict[str, bool]]:
@@ -58,6 +131,8 @@ def when_levels(when: str, inputs: list[str]) -> dict[str, bool]:
         name = term.lstrip("!").strip()
         if name not in inputs:
             raise CharacterizeError(f"when {when!r} names {name}, which is not an input")
+        if name in levels:
+            raise CharacterizeError(f"when {when!r} names {name} twice")
         levels[name] = not term.startswith("!")
     if set(levels) != set(inputs):
         raise CharacterizeError(f"when {when!r} does not fix every input of {inputs}")
@@ -90,6 +165,7 @@ class ArcJob:
     index_1: list[float] = field(default_factory=list)
     index_2: list[float] = field(default_factory=list)
     points: dict = field(default_factory=dict)
+    final: grid.PointError | None = None
 
     @property
     def label(self) -> str:
@@ -120,6 +196,15 @@ def thresholds_of(header: kit.KitHeader) -> Thresholds:
         lower_fall=values["slew_lower_threshold_pct_fall"],
         upper_fall=values["slew_upper_threshold_pct_fall"],
         derate=header.slew_derate_from_library)
+
+
+def liberty_table(key: str, sense: str) -> str:
+    """Liberty table of a window measure; r_ and f_ name the input edge."""
+    edge, quantity = key.split("_")
+    if sense == "negative_unate":
+        edge = "f" if edge == "r" else "r"
+    output = "rise" if edge == "r" else "fall"
+    return f"cell_{output}" if quantity == "d" else f"{output}_transition"
 
 
 def config_hash(config: Config) -> str:
@@ -322,22 +407,34 @@ class Characterizer:
                 outcome = self.refine_one(job)
                 if outcome.split:
                     still.append(job)
-                elif outcome.misses:
+                    continue
+                if outcome.misses:
                     misses[job.label] = outcome
+                job.final = grid.final_pass(job.index_1, job.index_2, *self.midpoint_tables(job),
+                                            self.config.grid.final_pct, self.config.grid.final_ps)
             active = still
         return misses
 
-    def refine_one(self, job: ArcJob) -> grid.Refinement:
+    def midpoint_tables(self, job: ArcJob) -> tuple[dict, dict, dict, dict]:
+        """Grid values and the three kinds of off-grid point of every table."""
         keys = ["r_d", "f_d", "r_t", "f_t"]
         mids_1, mids_2 = grid.midpoints(job.index_1), grid.midpoints(job.index_2)
-        measured = {key: self.table_values(job, key) for key in keys}
-        slew_mid = {key: [[job.points[(slew, load)][key] for load in job.index_2]
-                          for slew in mids_1] for key in keys}
-        load_mid = {key: [[job.points[(slew, load)][key] for load in mids_2]
-                          for slew in job.index_1] for key in keys}
-        centre = {key: [[job.points[(slew, load)][key] for load in mids_2] for slew in mids_1]
-                  for key in keys}
-        outcome = grid.refine(job.index_1, job.index_2, measured, slew_mid, load_mid, centre,
+
+        def values(slews, loads, key):
+            try:
+                return [[job.points[(slew, load)][key] for load in loads] for slew in slews]
+            except KeyError as error:
+                raise CharacterizeError(f"{job.label}: no result at slew {error.args[0][0]:g} ns, "
+                                        f"load {error.args[0][1]:g} pF") from None
+
+        measured = {key: values(job.index_1, job.index_2, key) for key in keys}
+        slew_mid = {key: values(mids_1, job.index_2, key) for key in keys}
+        load_mid = {key: values(job.index_1, mids_2, key) for key in keys}
+        centre = {key: values(mids_1, mids_2, key) for key in keys}
+        return measured, slew_mid, load_mid, centre
+
+    def refine_one(self, job: ArcJob) -> grid.Refinement:
+        outcome = grid.refine(job.index_1, job.index_2, *self.midpoint_tables(job),
                               self.config.grid.split_pct, self.config.grid.split_ps,
                               self.config.grid.max_points)
         job.index_1, job.index_2 = list(outcome.index_1), list(outcome.index_2)
@@ -405,7 +502,8 @@ class Characterizer:
     # Corner
     # ----------------------------------------------------------------------
 
-    def corner(self, corner: Corner, cells: list[str] | None = None) -> tuple[list[CellResult], dict]:
+    def corner(self, corner: Corner, cells: list[str] | None = None
+               ) -> tuple[list[CellResult], dict, dict[str, tuple[str, grid.PointError]]]:
         cells = list(cells or self.config.cells)
         subset = models.write_subset(self.config.kit.models, corner.nominal, self.devices,
                                      self.build / "models")
@@ -415,6 +513,11 @@ class Characterizer:
         self.load_axes(jobs, corner, subset)
         misses = self.refine_arcs(jobs, corner, subset)
         limit = self.header.default_max_transition
+        unjudged = [job.label for job in jobs if job.final is None]
+        if unjudged:
+            raise CharacterizeError(f"no final pass for {unjudged}")
+        left_out = {job.label: (liberty_table(job.final.table, job.sense), job.final)
+                    for job in jobs if job.final.out}
 
         results = []
         for cell in cells:
@@ -428,12 +531,21 @@ class Characterizer:
             for output in context.structure.outputs:
                 arcs = []
                 transitions = []
+                omitted = {}
                 for job in jobs:
                     if job.cell is not context or job.output != output.name:
                         continue
                     tables = {key: Table(list(job.index_1), list(job.index_2),
                                          self.table_values(job, key))
                               for key in ("r_d", "f_d", "r_t", "f_t")}
+                    transitions.append((job.index_2, [tables["r_t"].values, tables["f_t"].values]))
+                    if job.label in left_out:
+                        table, final = left_out[job.label]
+                        omitted[job.related_pin] = (
+                            f"{table} off its interpolation by {final.absolute * 1000:.2f} ps at "
+                            f"slew {final.slew:.4g} ns, load {final.load:.4g} pF, past "
+                            f"{final.allowed * 1000:.2f} ps (80 % of the bound between points)")
+                        continue
                     rise_out = job.sense == "positive_unate"
                     arcs.append(TimingArc(
                         related_pin=job.related_pin, timing_sense=job.sense,
@@ -442,11 +554,11 @@ class Characterizer:
                         cell_fall=tables["f_d" if rise_out else "r_d"],
                         rise_transition=tables["r_t" if rise_out else "f_t"],
                         fall_transition=tables["f_t" if rise_out else "r_t"]))
-                    transitions.append((job.index_2, [tables["r_t"].values, tables["f_t"].values]))
                 max_capacitance = min(grid.max_capacitance(index_2, tables, limit)
                                       for index_2, tables in transitions)
                 pins.append(PinResult(name=output.name, direction="output",
-                                      max_capacitance=max_capacitance, timing=arcs))
+                                      max_capacitance=max_capacitance, timing=arcs,
+                                      left_out=omitted))
             results.append(CellResult(name=cell, area=context.area, pins=pins,
                                       leakage=self.leakage(context, corner, subset)))
-        return results, misses
+        return results, misses, left_out

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 import tomllib
 from dataclasses import dataclass, field
@@ -48,6 +49,8 @@ class Grid:
     max_points: int
     split_pct: float
     split_ps: float
+    final_pct: float
+    final_ps: float
     step_fraction: float
 
 
@@ -82,7 +85,7 @@ SCHEMA = {
                 "vdd": float, "temp": float}],
     "grid": {"slew_ns": list, "load_min_pf": float, "load_search_pf": list,
              "start_loads": int, "max_points": int, "split_pct": float, "split_ps": float,
-             "step_fraction": float},
+             "final_pct": float, "final_ps": float, "step_fraction": float},
     "jobs": int,
 }
 
@@ -91,7 +94,8 @@ OPTION_TYPES = (int, float, str)
 
 def _type_ok(value, kind) -> bool:
     if kind is float:
-        return isinstance(value, (int, float)) and not isinstance(value, bool)
+        return isinstance(value, (int, float)) and not isinstance(value, bool) \
+            and math.isfinite(value)
     if kind is int:
         return isinstance(value, int) and not isinstance(value, bool)
     return isinstance(value, kind)
@@ -119,7 +123,7 @@ def _check(path: Path, data: dict, schema: dict, prefix: str = "") -> None:
                 _check(path, item, kind[0], f"{name}[{position}].")
         elif not _type_ok(value, kind):
             raise ConfigError(f"{path}: key {name} must be of type {kind.__name__}, "
-                              f"not {type(value).__name__}")
+                              f"not {type(value).__name__} {value!r}")
 
 
 def _numbers(path: Path, name: str, values: list) -> tuple[float, ...]:
@@ -153,14 +157,15 @@ def load(path: str | Path) -> Config:
 
     _check(path, data, SCHEMA)
 
-    try:
-        kit = Kit(liberty=Path(expand(data["kit"]["liberty"])),
-                  shipped=expand(data["kit"]["shipped"]),
-                  netlist=Path(expand(data["kit"]["netlist"])),
-                  models=Path(expand(data["kit"]["models"])),
-                  lef=Path(expand(data["kit"]["lef"])))
-    except ConfigError as error:
-        raise ConfigError(f"{path}: key kit: {error}") from None
+    paths = {}
+    for key in ("liberty", "shipped", "netlist", "models", "lef"):
+        try:
+            paths[key] = expand(data["kit"][key])
+        except ConfigError as error:
+            raise ConfigError(f"{path}: key kit.{key}: {error}") from None
+    kit = Kit(liberty=Path(paths["liberty"]), shipped=paths["shipped"],
+              netlist=Path(paths["netlist"]), models=Path(paths["models"]),
+              lef=Path(paths["lef"]))
 
     options = data["simulator"]["options"]
     for key, value in options.items():
@@ -188,9 +193,13 @@ def load(path: str | Path) -> Config:
                 load_search_pf=_numbers(path, "grid.load_search_pf", grid_data["load_search_pf"]),
                 start_loads=grid_data["start_loads"], max_points=grid_data["max_points"],
                 split_pct=float(grid_data["split_pct"]), split_ps=float(grid_data["split_ps"]),
+                final_pct=float(grid_data["final_pct"]), final_ps=float(grid_data["final_ps"]),
                 step_fraction=float(grid_data["step_fraction"]))
     if grid.start_loads < 2 or grid.max_points < max(grid.start_loads, len(grid.slew_ns)):
         raise ConfigError(f"{path}: key grid.max_points must be at least the starting point count")
+    for key in ("split_pct", "split_ps", "final_pct", "final_ps"):
+        if getattr(grid, key) <= 0:
+            raise ConfigError(f"{path}: key grid.{key} must be positive")
     if grid.load_min_pf <= 0:
         raise ConfigError(f"{path}: key grid.load_min_pf must be positive")
     if not 0 < grid.step_fraction < 1:

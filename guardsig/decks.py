@@ -88,6 +88,8 @@ def window_span(full_swing: float, input_fraction: float, load_pf: float,
         # level at the 1.4 and 2 pF search loads, so the window is four times that.
         tstop = START_S + full_swing + 1e-9 + 60e-9 * load_pf
         return tstop, tstop / COARSE_STEPS
+    if not (math.isfinite(estimate.delay) and math.isfinite(estimate.transition)):
+        raise DeckError(f"estimate {estimate} is not finite")
     if estimate.transition <= 0:
         raise DeckError(f"estimated transition {estimate.transition} s is not positive")
     crossing = START_S + full_swing * input_fraction + estimate.delay
@@ -150,7 +152,8 @@ def arc_deck(*, name: str, cell: str, ports: tuple[str, ...], related_pin: str, 
                 slew_to=number(slew_to)))
             expected += [f"{window_name}_d", f"{window_name}_t"]
             windows.append(Window(point=f"{point.label} input {input_edge}",
-                                  end_measure=f"{window_name}_end", tstop=float(number(tstop))))
+                                  end_measure=f"{window_name}_end", tstop=float(number(tstop)),
+                                  count=window_count(tstop, step)))
         rendered_points.append(dict(label=point.label, load_f=number(point.load_pf * 1e-12),
                                     windows=point_windows))
 
@@ -186,7 +189,8 @@ def capacitance_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Co
                                 step=number(step), tstop=number(tstop), start=number(0.0)))
             expected.append(f"{window_name}_q")
             deck_windows.append(Window(point=f"{pin} {edge}", end_measure=f"{window_name}_end",
-                                       tstop=float(number(tstop))))
+                                       tstop=float(number(tstop)),
+                                       count=window_count(tstop, step)))
     text = render("capacitance.sp", cell=cell, corner=corner, models=models, netlist=netlist,
                   options=options_line(options), supplies=supplies, inputs=inputs,
                   outputs=outputs, ports=" ".join(port.lower() for port in ports),
@@ -201,17 +205,29 @@ def capacitance_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Co
 
 def leakage_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner, models: Path,
                  netlist: Path, options: dict, supplies: list[tuple[str, float]],
-                 inputs: list[str], states: list[tuple[str, list[tuple[str, float]]]]) -> Deck:
-    """Static power drawn from every powered supply pin, one op per state."""
+                 inputs: list[str], states: list[tuple[str, list[tuple[str, float]]]],
+                 gmin: float = 1e-18, settle: float = 0.01) -> Deck:
+    """Static power drawn from every powered supply pin, one op per state.
+
+    Picowatt leakage needs a gmin far below the default of 1e-12 S. A sweep of
+    every cell, state and corner of the baseline moved by at most 0.27 % from
+    1e-17 to 1e-18 S and 0.13 % from 1e-18 to 1e-19 S, so 1e-18 S is used.
+    """
     powered = [(pin, level) for pin, level in supplies if level != 0]
     if not powered:
         raise DeckError(f"deck {name}: no powered supply pin")
+    if not 0 < gmin or not 0 < settle < 1:
+        raise DeckError(f"deck {name}: gmin {gmin} and settle {settle} are out of range")
     power = "-(" + " + ".join(f"i(v{pin.lower()})*{level}" for pin, level in powered) + ")"
     rendered = []
     for position, (when, levels) in enumerate(states):
         rendered.append(dict(name=f"s{position}", when=when, levels=levels, power=power))
     text = render("leakage.sp", cell=cell, corner=corner, models=models, netlist=netlist,
                   options=options_line(options), supplies=supplies, inputs=inputs,
-                  ports=" ".join(port.lower() for port in ports), states=rendered)
-    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)],
-                expected=[f"s{position}_p" for position in range(len(states))])
+                  ports=" ".join(port.lower() for port in ports), states=rendered,
+                  gmin=f"{gmin:g}", check_gmin=f"{gmin / 10:g}", settle=f"{settle:g}",
+                  settle_pct=f"{settle * 100:g}")
+    expected = []
+    for position in range(len(states)):
+        expected += [f"s{position}_p", f"s{position}_c", f"s{position}_m"]
+    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected)

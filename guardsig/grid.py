@@ -175,30 +175,31 @@ class Refinement:
 
 
 def _error(table: str, slew: float, load: float, measured: float, interpolated: float,
-           split_pct: float, split_ps: float) -> PointError:
+           bound_pct: float, bound_ps: float) -> PointError:
     absolute = abs(measured - interpolated)
     if absolute == 0:
         relative = 0.0
     elif measured == 0:
-        # A delay can pass through zero at large slews and small loads; its
-        # relative error is unbounded, so such a point ranks first for a split.
         relative = math.inf
     else:
         relative = absolute / abs(measured)
-    allowed = max(split_pct / 100 * abs(measured), split_ps / 1000)
+    allowed = max(bound_pct / 100 * abs(measured), bound_ps / 1000)
     return PointError(table, slew, load, measured, interpolated, absolute, relative, allowed)
 
 
 def _flag(flags: dict[int, PointError], interval: int, error: PointError):
     held = flags.get(interval)
-    if held is None or error.relative > held.relative:
+    if held is None or error.margin > held.margin:
         flags[interval] = error
 
 
 def _choose(axis: np.ndarray, flags: dict[int, PointError], max_points: int,
             name: str) -> tuple[list[float], list[Miss]]:
+    # Rank by margin, never by relative error. Near a delay's zero crossing the
+    # relative error is unbounded while the absolute error is a fraction of a
+    # picosecond, and a relative ranking spent every point at small loads.
     room = max_points - axis.size
-    ranked = sorted(flags, key=lambda k: (-flags[k].relative, k))
+    ranked = sorted(flags, key=lambda k: (-flags[k].margin, k))
     chosen = ranked[:room]
     left = sorted(ranked[room:])
 
@@ -206,6 +207,58 @@ def _choose(axis: np.ndarray, flags: dict[int, PointError], max_points: int,
     points += [float((axis[k] + axis[k + 1]) / 2) for k in chosen]
     misses = [Miss(name, k, float(axis[k]), float(axis[k + 1]), flags[k]) for k in left]
     return sorted(points), misses
+
+
+def _off_grid(index_1, index_2, measured, slew_midpoints, load_midpoints, centre_points):
+    """Every off-grid point as (table, interval_1, interval_2, slew, load, measured, lookup).
+
+    An interval number is None where the point lies on a grid line of that axis.
+    """
+    slews = _axis(index_1, "index_1", minimum=2)
+    loads = _axis(index_2, "index_2", minimum=2)
+    if not measured:
+        raise ValueError("measured holds no tables")
+    groups = {"slew_midpoints": slew_midpoints, "load_midpoints": load_midpoints,
+              "centre_points": centre_points}
+    for label, group in groups.items():
+        for name in measured:
+            if name not in group:
+                raise ValueError(f"{label} has no table {name!r}")
+        for name in group:
+            if name not in measured:
+                raise ValueError(f"{label} has table {name!r}, which measured lacks")
+
+    n, m = slews.size, loads.size
+    slew_centres = midpoints(slews)
+    load_centres = midpoints(loads)
+    points = []
+    for name in measured:
+        grid = _table(measured[name], n, m, f"measured[{name!r}]")
+        across_slew = _table(slew_midpoints[name], n - 1, m, f"slew_midpoints[{name!r}]")
+        across_load = _table(load_midpoints[name], n, m - 1, f"load_midpoints[{name!r}]")
+        centres = _table(centre_points[name], n - 1, m - 1, f"centre_points[{name!r}]")
+
+        # slew interval midpoints
+        for i in range(n - 1):
+            for j in range(m):
+                x, y = slew_centres[i], float(loads[j])
+                points.append((name, i, None, x, y, float(across_slew[i, j]),
+                               _lookup(slews, loads, grid, x, y)))
+
+        # load interval midpoints
+        for i in range(n):
+            for j in range(m - 1):
+                x, y = float(slews[i]), load_centres[j]
+                points.append((name, None, j, x, y, float(across_load[i, j]),
+                               _lookup(slews, loads, grid, x, y)))
+
+        # cell centres
+        for i in range(n - 1):
+            for j in range(m - 1):
+                x, y = slew_centres[i], load_centres[j]
+                points.append((name, i, j, x, y, float(centres[i, j]),
+                               _lookup(slews, loads, grid, x, y)))
+    return slews, loads, points
 
 
 def refine(index_1, index_2,
@@ -225,66 +278,44 @@ def refine(index_1, index_2,
         raise ValueError(f"max_points {max_points} is below the current index "
                          f"({slews.size} slews, {loads.size} loads)")
 
-    # table names
-    if not measured:
-        raise ValueError("measured holds no tables")
-    groups = {"slew_midpoints": slew_midpoints, "load_midpoints": load_midpoints,
-              "centre_points": centre_points}
-    for label, group in groups.items():
-        for name in measured:
-            if name not in group:
-                raise ValueError(f"{label} has no table {name!r}")
-        for name in group:
-            if name not in measured:
-                raise ValueError(f"{label} has table {name!r}, which measured lacks")
-
-    n, m = slews.size, loads.size
-    slew_centres = midpoints(slews)
-    load_centres = midpoints(loads)
+    slews, loads, points = _off_grid(slews, loads, measured, slew_midpoints, load_midpoints,
+                                     centre_points)
     flags_1: dict[int, PointError] = {}
     flags_2: dict[int, PointError] = {}
     worst = None
-
-    def compare(name, grid, x, y, value):
-        nonlocal worst
-        error = _error(name, x, y, float(value), _lookup(slews, loads, grid, x, y),
-                       split_pct, split_ps)
+    for name, interval_1, interval_2, x, y, value, lookup in points:
+        error = _error(name, x, y, value, lookup, split_pct, split_ps)
         if worst is None or error.margin > worst.margin:
             worst = error
-        return error
-
-    for name in measured:
-        grid = _table(measured[name], n, m, f"measured[{name!r}]")
-        across_slew = _table(slew_midpoints[name], n - 1, m, f"slew_midpoints[{name!r}]")
-        across_load = _table(load_midpoints[name], n, m - 1, f"load_midpoints[{name!r}]")
-        centres = _table(centre_points[name], n - 1, m - 1, f"centre_points[{name!r}]")
-
-        # slew interval midpoints
-        for i in range(n - 1):
-            for j in range(m):
-                error = compare(name, grid, slew_centres[i], float(loads[j]), across_slew[i, j])
-                if error.out:
-                    _flag(flags_1, i, error)
-
-        # load interval midpoints
-        for i in range(n):
-            for j in range(m - 1):
-                error = compare(name, grid, float(slews[i]), load_centres[j], across_load[i, j])
-                if error.out:
-                    _flag(flags_2, j, error)
-
-        # cell centres
-        for i in range(n - 1):
-            for j in range(m - 1):
-                error = compare(name, grid, slew_centres[i], load_centres[j], centres[i, j])
-                if error.out:
-                    _flag(flags_1, i, error)
-                    _flag(flags_2, j, error)
+        if error.out:
+            if interval_1 is not None:
+                _flag(flags_1, interval_1, error)
+            if interval_2 is not None:
+                _flag(flags_2, interval_2, error)
 
     new_1, misses_1 = _choose(slews, flags_1, max_points, "index_1")
     new_2, misses_2 = _choose(loads, flags_2, max_points, "index_2")
-    split = len(new_1) > n or len(new_2) > m
+    split = len(new_1) > slews.size or len(new_2) > loads.size
     return Refinement(new_1, new_2, split, worst, misses_1 + misses_2)
+
+
+def final_pass(index_1, index_2,
+               measured: Mapping[str, Sequence],
+               slew_midpoints: Mapping[str, Sequence],
+               load_midpoints: Mapping[str, Sequence],
+               centre_points: Mapping[str, Sequence],
+               bound_pct: float, bound_ps: float) -> PointError:
+    """The off-grid point of the final index with the largest margin against the bound."""
+    bound_pct = _number(bound_pct, "bound_pct", positive=True)
+    bound_ps = _number(bound_ps, "bound_ps", positive=True)
+    _, _, points = _off_grid(index_1, index_2, measured, slew_midpoints, load_midpoints,
+                             centre_points)
+    worst = None
+    for name, _, _, x, y, value, lookup in points:
+        error = _error(name, x, y, value, lookup, bound_pct, bound_ps)
+        if worst is None or error.margin > worst.margin:
+            worst = error
+    return worst
 
 
 # --------------------------------------------------------------------------

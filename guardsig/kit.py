@@ -515,7 +515,7 @@ def read_cells(path: str | Path, names) -> dict[str, CellStructure]:
 # Validated range
 # --------------------------------------------------------------------------
 
-def validated_span(pattern: str) -> Span:
+def shipped_span(pattern: str) -> Span:
     paths = sorted(glob.glob(pattern))
     if not paths:
         raise KitError(f"no Liberty file matches {pattern}")
@@ -537,14 +537,16 @@ def validated_span(pattern: str) -> Span:
 
 
 def range_flags(corner: Corner, span: Span) -> list[str]:
-    checks = (("temperature", corner.temp, span.temp_min, span.temp_max, "C"),
-              ("supply", corner.vdd, span.vdd_min, span.vdd_max, "V"))
+    checks = (("temperature", corner.temp, span.temp_min, span.temp_max, "C", "coldest", "hottest"),
+              ("supply", corner.vdd, span.vdd_min, span.vdd_max, "V", "lowest", "highest"))
     flags = []
-    for quantity, value, low, high, unit in checks:
+    for quantity, value, low, high, unit, least, most in checks:
         if value > high:
-            flags.append(f"{quantity} {value:g} {unit} lies above the kit's validated {high:g} {unit}")
+            flags.append(f"{quantity} {value:g} {unit} lies above the {most} shipped corner, "
+                         f"{high:g} {unit}")
         elif value < low:
-            flags.append(f"{quantity} {value:g} {unit} lies below the kit's validated {low:g} {unit}")
+            flags.append(f"{quantity} {value:g} {unit} lies below the {least} shipped corner, "
+                         f"{low:g} {unit}")
     return flags
 
 

@@ -181,7 +181,7 @@ def _timing(where: str, arc: TimingArc, sdf_cond: str | None, config_hash: str,
     label = f"configuration {config_hash}"
     notes = [label]
     if range_flags:
-        notes.append("outside the kit's validated range: " + "; ".join(range_flags))
+        notes.append("outside the span of the kit's shipped corners: " + "; ".join(range_flags))
 
     group = NotedGroup("timing", [], notes=[label])
     group.attributes += [Attribute("related_pin", _quoted(arc.related_pin)),
@@ -227,12 +227,21 @@ def _output_pin(where: str, structure: PinStructure, result: PinResult, config_h
     if len(measured) != len(result.timing):
         raise LibertyError(f"{where}: the same arc is measured twice")
     for key in expected.keys() - measured.keys():
-        raise LibertyError(f"{where}: no measured arc from {key[0]} ({key[1]}, {key[2]})")
+        if key[0] not in result.left_out:
+            raise LibertyError(f"{where}: no measured arc from {key[0]} ({key[1]}, {key[2]})")
+    for related_pin in result.left_out:
+        if any(key[0] == related_pin for key in measured):
+            raise LibertyError(f"{where}: arc from {related_pin} is both measured and left out")
+        if not any(key[0] == related_pin for key in expected):
+            raise LibertyError(f"{where}: left-out arc from {related_pin} is not in the kit's "
+                               f"structure")
     for key in measured.keys() - expected.keys():
         raise LibertyError(f"{where}: measured arc from {key[0]} ({key[1]}, {key[2]}) "
                            f"is not in the kit's structure")
 
-    group = Group("pin", [_quoted(structure.name)])
+    notes = [f"arc from {related_pin} left out: {reason}"
+             for related_pin, reason in sorted(result.left_out.items())]
+    group = NotedGroup("pin", [_quoted(structure.name)], notes=notes)
     group.attributes += [Attribute(name, _quoted(value))
                          for name, value in structure.attributes.items()]
     group.attributes.append(Attribute("max_capacitance", _number(result.max_capacitance)))
@@ -326,7 +335,7 @@ def write_library(path: str | Path, *, library_name: str, header: KitHeader, cor
               f"configuration {config_hash}",
               f"corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C"]
     if range_flags:
-        banner.append("outside the kit's validated range: " + "; ".join(range_flags))
+        banner.append("outside the span of the kit's shipped corners: " + "; ".join(range_flags))
 
     text = "\n".join(f"/* {_comment_safe(line)} */" for line in banner)
     text += "\n" + "\n".join(library._format(indent=INDENT)) + "\n"

@@ -66,11 +66,25 @@ def collect(text: str, expected: list[str], deck: str,
 
 
 def check_window(values: dict[str, float | None], end_name: str, tstop: float,
-                 deck: str, point: str) -> None:
-    """A window whose last time point falls short of tstop hit its step count limit."""
+                 deck: str, point: str, points_name: str | None = None,
+                 count: int | None = None) -> None:
+    """A window short of tstop, or one that used every point of its count, hit its limit.
+
+    ngspice 45 keeps the `stop after` interrupt of a window that used exactly
+    its count and stops the next tran after one point, so such a window fails
+    here although it reached tstop.
+    """
     end = values.get(end_name)
     if end is None:
         raise MeasureError(f"deck {deck}: point {point}: no end time {end_name}")
     if end < tstop * (1 - 1e-9):
         raise MeasureError(f"deck {deck}: point {point}: stopped at {end:.6g} s before "
                            f"the window end {tstop:.6g} s (step count limit reached)")
+    if points_name is None:
+        return
+    points = values.get(points_name)
+    if points is None:
+        raise MeasureError(f"deck {deck}: point {point}: no time point count {points_name}")
+    if count is None or points >= count:
+        raise MeasureError(f"deck {deck}: point {point}: {points:.0f} time points used of "
+                           f"{count} (step count limit reached)")

@@ -49,6 +49,7 @@ class PinResult:
     fall_capacitance: float | None = None
     max_capacitance: float | None = None
     timing: list[TimingArc] = field(default_factory=list)
+    left_out: dict[str, str] = field(default_factory=dict)
 
 
 @dataclass
@@ -94,6 +95,7 @@ class CellResult:
             pins.append(PinResult(name=pin["name"], direction=pin["direction"],
                                   rise_capacitance=pin.get("rise_capacitance"),
                                   fall_capacitance=pin.get("fall_capacitance"),
-                                  max_capacitance=pin.get("max_capacitance"), timing=arcs))
+                                  max_capacitance=pin.get("max_capacitance"), timing=arcs,
+                                  left_out=dict(pin.get("left_out", {}))))
         leakage = [LeakageState(**state) for state in data.get("leakage", [])]
         return CellResult(name=data["name"], area=data["area"], pins=pins, leakage=leakage)

@@ -7,7 +7,9 @@ from __future__ import annotations
 import functools
 import hashlib
 import json
+import math
 import os
+import queue
 import shutil
 import subprocess
 import threading
@@ -17,7 +19,7 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from .measure import MeasureError, check_window, collect
+from .measure import MeasureError, check_window, collect, parse_values
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -32,11 +34,16 @@ class CacheError(Exception):
 
 @dataclass
 class Window:
-    """One transient window of a deck and the measure holding its last time point."""
+    """One transient window of a deck and the measures of its last time point."""
 
     point: str
     end_measure: str
     tstop: float
+    count: int | None = None
+
+    @property
+    def points_measure(self) -> str:
+        return self.end_measure.removesuffix("_end") + "_points"
 
 
 @dataclass
@@ -65,8 +72,7 @@ def ngspice_version() -> str:
     raise RunError(f"ngspice -v printed no version line: {result.stdout[:200]!r}")
 
 
-@functools.lru_cache(maxsize=256)
-def _file_digest(path: str, mtime_ns: int, size: int) -> str:
+def _file_digest(path: str) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
@@ -77,12 +83,16 @@ def deck_key(deck: Deck) -> str:
     digest.update(deck.text.encode())
     for include in deck.includes:
         try:
-            stat = Path(include).stat()
+            content = _file_digest(str(include))
         except FileNotFoundError:
             raise RunError(f"deck {deck.name}: include {include} does not exist") from None
         digest.update(b"\0")
         digest.update(str(include).encode())
-        digest.update(_file_digest(str(include), stat.st_mtime_ns, stat.st_size).encode())
+        digest.update(content.encode())
+
+    # what the run is judged on belongs to the key as much as the text
+    digest.update(b"\0expected\0" + "\0".join(deck.expected).encode())
+    digest.update(b"\0may_fail\0" + "\0".join(sorted(deck.may_fail)).encode())
     return digest.hexdigest()
 
 
@@ -97,16 +107,24 @@ class Cache:
     def path(self, key: str) -> Path:
         return self.folder / key[:2] / f"{key}.json"
 
-    def get(self, key: str) -> dict | None:
+    def get(self, key: str, expected: list[str] = ()) -> dict | None:
         path = self.path(key)
         if not path.exists():
             return None
         try:
             entry = json.loads(path.read_text())
             values = entry["values"]
-            if not isinstance(values, dict) or not all(
-                    value is None or isinstance(value, (int, float)) for value in values.values()):
-                raise ValueError("values are not numbers")
+            if not isinstance(values, dict):
+                raise ValueError("values are not a table")
+            for name, value in values.items():
+                if value is None:
+                    continue
+                if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                        or not math.isfinite(value):
+                    raise ValueError(f"{name} is {value!r}, not a finite number")
+            missing = [name for name in expected if name not in values]
+            if missing:
+                raise ValueError(f"no value for {', '.join(missing)}")
         except (ValueError, KeyError, TypeError) as error:
             raise CacheError(f"cache entry {path} cannot be read: {error}") from None
         return values
@@ -125,70 +143,99 @@ class Cache:
 
 class Runner:
     def __init__(self, build: Path, jobs: int = 0, progress: bool = True):
+        if jobs < 0:
+            raise RunError(f"worker count {jobs} is negative")
         self.build = Path(build).resolve()
         self.jobs = jobs or os.cpu_count() or 1
         self.progress = progress
         self.cache = Cache(self.build / "cache")
-        self._local = threading.local()
-        self._counter = 0
         self._lock = threading.Lock()
+        self._slots: queue.SimpleQueue[Path] = queue.SimpleQueue()
+        for slot in range(1, self.jobs + 1):
+            self._slots.put(self.build / "run" / f"worker{slot}")
         self.simulated = 0
         self.cached = 0
+        self.edges = 0
 
-    def _folder(self) -> Path:
-        folder = getattr(self._local, "folder", None)
-        if folder is None:
-            with self._lock:
-                self._counter += 1
-                folder = self.build / "run" / f"worker{self._counter}"
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(SPICEINIT)
-            self._local.folder = folder
-        return folder
+    def _log(self, folder: Path, deck: Deck, text: str) -> Path:
+        """Keep one log per failed deck, so a later failure cannot overwrite it."""
+        name = hashlib.sha256(deck.name.encode()).hexdigest()[:12]
+        path = folder / f"failed-{name}.log"
+        path.write_text(f"* deck {deck.name}\n" + text)
+        return path
 
     def simulate(self, deck: Deck) -> str:
-        folder = self._folder()
-        path = folder / "deck.sp"
-        path.write_text(deck.text)
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        output = result.stdout + "\n" + result.stderr
-        if result.returncode != 0:
-            (folder / "failed.log").write_text(output)
-            raise RunError(f"deck {deck.name}: ngspice exited {result.returncode}; "
-                           f"log in {folder / 'failed.log'}")
-        return output
+        # One folder per worker slot, taken for the run and given back after it.
+        folder = self._slots.get()
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(SPICEINIT)
+            (folder / "deck.sp").write_text(deck.text)
+            environment = dict(os.environ, OMP_NUM_THREADS="1")
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                    capture_output=True, text=True, stdin=subprocess.DEVNULL)
+            output = result.stdout + "\n" + result.stderr
+            if result.returncode != 0:
+                log = self._log(folder, deck, output)
+                raise RunError(f"deck {deck.name}: ngspice exited {result.returncode}; "
+                               f"log in {log}")
+            return output
+        finally:
+            self._slots.put(folder)
+
+    @staticmethod
+    def names(deck: Deck) -> list[str]:
+        names = list(deck.expected)
+        for window in deck.windows:
+            names.append(window.end_measure)
+            if window.count is not None:
+                names.append(window.points_measure)
+        return names
+
+    @staticmethod
+    def check(values: dict, window: Window, deck: Deck) -> None:
+        if window.count is None:
+            check_window(values, window.end_measure, window.tstop, deck.name, window.point)
+        else:
+            check_window(values, window.end_measure, window.tstop, deck.name, window.point,
+                         points_name=window.points_measure, count=window.count)
 
     def run_one(self, deck: Deck) -> dict[str, float | None]:
         key = deck_key(deck)
-        values = self.cache.get(key)
+        values = self.cache.get(key, self.names(deck))
         if values is not None:
             with self._lock:
                 self.cached += 1
             return values
 
         output = self.simulate(deck)
-        names = list(deck.expected) + [window.end_measure for window in deck.windows]
+        names = self.names(deck)
         try:
+            # A window cut short leaves its edge unmeasured, so the limits are
+            # judged first to name the point rather than the missing measures.
+            printed = parse_values(output)
+            for window in deck.windows:
+                if window.end_measure in printed:
+                    self.check(printed, window, deck)
             values = collect(output, names, deck.name, deck.may_fail)
             for window in deck.windows:
-                check_window(values, window.end_measure, window.tstop, deck.name, window.point)
-        except MeasureError:
-            failed = self._folder() / "failed.log"
-            failed.write_text(deck.text + "\n\n" + output)
-            raise
+                self.check(values, window, deck)
+        except MeasureError as error:
+            log = self._log(self.build / "run", deck, deck.text + "\n\n" + output)
+            raise MeasureError(f"{error}\n  log in {log}") from None
         self.cache.put(key, deck, values)
         with self._lock:
             self.simulated += 1
+            self.edges += len(deck.windows)
         return values
 
     def run(self, decks: list[Deck], label: str = "decks") -> list[dict[str, float | None]]:
         """Run every deck; every failure is collected and reported together."""
         results: list[dict | None] = [None] * len(decks)
         failures = []
-        bar = tqdm(total=len(decks), desc=label, unit="deck", disable=not self.progress,
-                   leave=False)
+        # disable=None shows the bar on a terminal only, so CI logs stay plain
+        bar = tqdm(total=len(decks), desc=label, unit="deck",
+                   disable=None if self.progress else True, leave=False)
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
             futures = {pool.submit(self.run_one, deck): position
                        for position, deck in enumerate(decks)}
@@ -196,7 +243,7 @@ class Runner:
                 position = futures[future]
                 try:
                     results[position] = future.result()
-                except (RunError, MeasureError) as error:
+                except (RunError, MeasureError, CacheError) as error:
                     failures.append(str(error))
                 bar.update(1)
         bar.close()

@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from guardsig.grid import (Crossing, crossing_load, geometric_axis, interpolate,
+from guardsig.grid import (Crossing, crossing_load, final_pass, geometric_axis, interpolate,
                            max_capacitance, midpoints, refine)
 
 
@@ -463,3 +463,111 @@ def test_max_capacitance_garbled_input(loads, tables, limit, match):
 def test_numpy_tables_are_accepted():
     tables = np.array([RISE, FALL])
     assert max_capacitance(np.array(CAP_LOADS), tables, 1.2) == 0.016
+
+
+# --------------------------------------------------------------------------
+# margin ranking
+# --------------------------------------------------------------------------
+
+def flat_case(value):
+    flat = [[value] * 4 for _ in range(4)]
+    case = {group: {"cell_rise": copy.deepcopy(flat)}
+            for group in ("measured", "slew_midpoints", "load_midpoints", "centre_points")}
+    case["slew_midpoints"]["cell_rise"] = [row[:] for row in flat[:3]]
+    case["load_midpoints"]["cell_rise"] = [row[:3] for row in flat]
+    case["centre_points"]["cell_rise"] = [row[:3] for row in flat[:3]]
+    return case
+
+
+@pytest.mark.parametrize("zero_at, large_at", [(0, 2), (2, 0)])
+def test_margin_outranks_infinite_relative_error(zero_at, large_at):
+    # 1.2 ps off a zero crossing has an infinite relative error and a margin
+    # of 1.2; 2 ps off 3.2 ps has a relative error of 0.625 and a margin of 2
+    case = flat_case(0.0012)
+    case["slew_midpoints"]["cell_rise"][zero_at][1] = 0.0
+    case["slew_midpoints"]["cell_rise"][large_at][1] = 0.0032
+    result = run(case, max_points=5)
+    split_at = (GRID_SLEWS[large_at] + GRID_SLEWS[large_at + 1]) / 2
+    assert result.index_1 == pytest.approx(sorted(GRID_SLEWS + [split_at]), abs=1e-15)
+    assert [(miss.axis, miss.interval) for miss in result.misses] == [("index_1", zero_at)]
+    assert result.misses[0].error.relative == math.inf
+    assert result.misses[0].error.margin == pytest.approx(1.2, rel=1e-9)
+    assert result.worst.margin == pytest.approx(2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, last", [(0.0030, 0.0040), (0.0040, 0.0030)])
+def test_unequal_margins_in_both_orders(first, last):
+    # both in the picosecond regime, so margin and relative error disagree
+    # only in scale; the larger absolute error must take the one place
+    case = flat_case(0.0012)
+    case["slew_midpoints"]["cell_rise"][0][2] = 0.0012 + first
+    case["slew_midpoints"]["cell_rise"][2][2] = 0.0012 + last
+    result = run(case, max_points=5)
+    kept = 0 if first > last else 2
+    split_at = (GRID_SLEWS[kept] + GRID_SLEWS[kept + 1]) / 2
+    assert result.index_1 == pytest.approx(sorted(GRID_SLEWS + [split_at]), abs=1e-15)
+    assert result.misses[0].interval == 2 - kept
+
+
+# --------------------------------------------------------------------------
+# final pass
+# --------------------------------------------------------------------------
+
+def judge(case, bound_pct=4.0, bound_ps=1.6, slews=GRID_SLEWS, loads=GRID_LOADS):
+    return final_pass(slews, loads, case["measured"], case["slew_midpoints"],
+                      case["load_midpoints"], case["centre_points"], bound_pct, bound_ps)
+
+
+def test_final_pass_clean():
+    worst = judge(clean_case())
+    assert worst.out is False
+    assert worst.absolute < 1e-12
+
+
+@pytest.mark.parametrize("group, i, j", [("slew_midpoints", 2, 3), ("load_midpoints", 3, 2),
+                                         ("centre_points", 2, 2)])
+def test_final_pass_percentage_just_inside_and_past(group, i, j):
+    # the last interval of either axis, with the 4 % term in charge
+    past = with_relative(clean_case(), group, "cell_rise", i, j, 0.04 * 1.0001)
+    worst = judge(past, bound_ps=0.001)
+    assert worst.out is True
+    assert worst.margin == pytest.approx(1.0001, rel=1e-9)
+    inside = with_relative(clean_case(), group, "cell_rise", i, j, 0.04 * 0.9999)
+    assert judge(inside, bound_ps=0.001).out is False
+
+
+def test_final_pass_picoseconds_just_inside_and_past():
+    # at 1.2 ps the 1.6 ps floor is in charge
+    past = flat_case(0.0012)
+    past["centre_points"]["cell_rise"][1][1] = 0.0012 + 0.0016 * 1.0001
+    worst = judge(past)
+    assert worst.out is True
+    assert worst.absolute == pytest.approx(0.0016 * 1.0001, rel=1e-9)
+    inside = flat_case(0.0012)
+    inside["centre_points"]["cell_rise"][1][1] = 0.0012 + 0.0016 * 0.9999
+    assert judge(inside).out is False
+
+
+@pytest.mark.parametrize("larger", TABLES)
+def test_final_pass_worst_in_either_table(larger):
+    smaller = TABLES[1 - TABLES.index(larger)]
+    case = with_relative(clean_case(), "load_midpoints", larger, 3, 2, 0.05)
+    case = with_relative(case, "load_midpoints", smaller, 1, 0, 0.045)
+    worst = judge(case, bound_ps=0.001)
+    assert worst.table == larger
+    assert worst.margin == pytest.approx(1.25, rel=1e-9)
+
+
+def test_final_pass_missing_midpoint_fails():
+    case = clean_case()
+    case["centre_points"]["cell_rise"][1] = case["centre_points"]["cell_rise"][1][:-1]
+    with pytest.raises(ValueError, match=r"centre_points\['cell_rise'\]"):
+        judge(case)
+    case = clean_case()
+    del case["load_midpoints"]["rise_transition"]
+    with pytest.raises(ValueError, match="load_midpoints has no table 'rise_transition'"):
+        judge(case)
+    case = clean_case()
+    case["slew_midpoints"]["cell_rise"][0][0] = float("nan")
+    with pytest.raises(ValueError, match="is nan"):
+        judge(case)

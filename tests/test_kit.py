@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# test_kit.py   kit header, cell structure, validated range and LEF area
+# test_kit.py   kit header, cell structure, shipped range and LEF area
 # --------------------------------------------------------------------------
 
 import re
@@ -37,7 +37,7 @@ def structures():
 
 @pytest.fixture(scope="module")
 def span():
-    return kit.validated_span(BASELINE.kit.shipped)
+    return kit.shipped_span(BASELINE.kit.shipped)
 
 
 def corner(temp=25.0, vdd=1.80):
@@ -284,25 +284,25 @@ def test_span_takes_extremes_in_either_order(tmp_path, order):
         points.reverse()
     for position, (temp, vdd) in enumerate(points):
         conditions_file(tmp_path / f"case_{position}.lib", temp, vdd)
-    span = kit.validated_span(str(tmp_path / "case_*.lib"))
+    span = kit.shipped_span(str(tmp_path / "case_*.lib"))
     assert (span.temp_min, span.temp_max, span.vdd_min, span.vdd_max) == (-20.0, 85.0, 1.2, 1.9)
 
 
 def test_span_empty_glob():
     with pytest.raises(kit.KitError, match="no Liberty file matches .*nokit"):
-        kit.validated_span("/opt/pdk/nokit/lib/*.lib")
+        kit.shipped_span("/opt/pdk/nokit/lib/*.lib")
 
 
 def test_span_without_conditions(tmp_path):
     (tmp_path / "case.lib").write_text('library ("x") {\n voltage_unit : "1V";\n}\n')
     with pytest.raises(kit.KitError, match=r"case\.lib: library lacks group operating_conditions"):
-        kit.validated_span(str(tmp_path / "*.lib"))
+        kit.shipped_span(str(tmp_path / "*.lib"))
 
 
 def test_span_garbled_conditions(tmp_path):
     conditions_file(tmp_path / "case.lib", '"hot"', 1.8)
     with pytest.raises(kit.KitError, match="temperature is not a number"):
-        kit.validated_span(str(tmp_path / "*.lib"))
+        kit.shipped_span(str(tmp_path / "*.lib"))
 
 
 def test_range_inside(span):
@@ -312,23 +312,23 @@ def test_range_inside(span):
 
 def test_range_temperature_bounds(span):
     assert kit.range_flags(corner(100.001), span) == \
-        ["temperature 100.001 C lies above the kit's validated 100 C"]
+        ["temperature 100.001 C lies above the hottest shipped corner, 100 C"]
     assert kit.range_flags(corner(-40.001), span) == \
-        ["temperature -40.001 C lies below the kit's validated -40 C"]
+        ["temperature -40.001 C lies below the coldest shipped corner, -40 C"]
 
 
 def test_range_supply_bounds(span):
     assert kit.range_flags(corner(vdd=1.951), span) == \
-        ["supply 1.951 V lies above the kit's validated 1.95 V"]
+        ["supply 1.951 V lies above the highest shipped corner, 1.95 V"]
     assert kit.range_flags(corner(vdd=1.279), span) == \
-        ["supply 1.279 V lies below the kit's validated 1.28 V"]
+        ["supply 1.279 V lies below the lowest shipped corner, 1.28 V"]
 
 
 def test_range_mission_corners(span):
     flags = {item.name: kit.range_flags(item, span) for item in BASELINE.corners}
     assert flags["typical"] == []
-    assert flags["hot_slow"] == ["temperature 150 C lies above the kit's validated 100 C"]
-    assert flags["cold_fast"] == ["supply 1.98 V lies above the kit's validated 1.95 V"]
+    assert flags["hot_slow"] == ["temperature 150 C lies above the hottest shipped corner, 100 C"]
+    assert flags["cold_fast"] == ["supply 1.98 V lies above the highest shipped corner, 1.95 V"]
 
 
 # --------------------------------------------------------------------------

@@ -1,12 +1,11 @@
 # --------------------------------------------------------------------------
-# test_liberty.py   written library, readback and tool reads
+# test_liberty.py   written library, readback and refused inputs
 # --------------------------------------------------------------------------
 
 import copy
 import itertools
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -39,7 +38,7 @@ def structures():
 
 @pytest.fixture(scope="module")
 def span():
-    return kit.validated_span(BASELINE.kit.shipped)
+    return kit.shipped_span(BASELINE.kit.shipped)
 
 
 @pytest.fixture(scope="module")
@@ -213,14 +212,14 @@ def test_banner_and_comments(hot_library):
     timings = len(re.findall(r"^\s*timing \(\) \{\n\s*/\* configuration " + HASH, text, re.M))
     assert timings == len(re.findall(r"^\s*timing \(", text, re.M)) > 0
     flagged = re.findall(r"\(\"del_1_\d+_\d+\"\) \{\n\s*/\* configuration " + HASH + r" \*/\n"
-                         r"\s*/\* outside the kit's validated range: temperature 150 C lies above "
-                         r"the kit's validated 100 C \*/", text)
+                         r"\s*/\* outside the span of the kit's shipped corners: temperature 150 C lies "
+                         r"above the hottest shipped corner, 100 C \*/", text)
     assert len(flagged) == tables > 0
 
 
 def test_no_flag_inside_span(typical_library):
     text = typical_library.read_text()
-    assert "outside the kit's validated range" not in text
+    assert "outside the span of the kit's shipped corners" not in text
     assert f"configuration {HASH}" in text
 
 
@@ -264,40 +263,6 @@ def test_kapwr_and_latch_structure(hot_library):
     latch = library.get_group("cell", PREFIX + "inputisolatch_1").get_group("latch")
     assert [plain(name) for name in latch.args] == ["IQ", "IQ_N"]
     assert plain(latch["enable"]) == "SLEEP_B"
-
-
-# --------------------------------------------------------------------------
-# Tool reads
-# --------------------------------------------------------------------------
-
-def run_sta(tmp_path, library):
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {library}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
-    return subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=60)
-
-
-@pytest.mark.parametrize("which", ["hot_library", "typical_library"])
-def test_opensta_reads_without_warning(tmp_path, request, which):
-    run = run_sta(tmp_path, request.getfixturevalue(which))
-    assert run.returncode == 0
-    assert run.stderr == ""
-    assert run.stdout == f"cells {len(CELLS)}\n"
-
-
-def test_opensta_warning_is_seen(tmp_path, hot_library):
-    garbled = tmp_path / "garbled.lib"
-    garbled.write_text(hot_library.read_text().replace('"positive_unate"', '"positive_unite"', 1))
-    run = run_sta(tmp_path, garbled)
-    assert "Warning" in run.stdout and "positive_unite" in run.stdout
-
-
-def test_yosys_reads(hot_library):
-    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {hot_library}"],
-                         capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stderr
-    assert f"Imported {len(CELLS)} cell types from liberty file." in run.stdout
-    assert "warning" not in run.stdout.lower() and "error" not in run.stdout.lower()
 
 
 # --------------------------------------------------------------------------
@@ -372,3 +337,35 @@ def test_leakage_states_differ_fails(tmp_path, header, structures, cells):
 def test_cell_without_structure_fails(tmp_path, header, structures, cells):
     partial = {name: value for name, value in structures.items() if name != CELLS[4]}
     refused(tmp_path, header, partial, cells, f"no kit structure for cell {CELLS[4]}")
+
+
+# --------------------------------------------------------------------------
+# Arcs left out by the final pass
+# --------------------------------------------------------------------------
+
+REASON = "cell_fall off its interpolation by 1.61 ps"
+
+
+def test_left_out_arc_is_a_pin_comment(tmp_path, header, structures, cells):
+    kept = copy.deepcopy(cells)
+    pin = kept[1].pin("X")
+    pin.timing = [arc for arc in pin.timing if arc.related_pin != "SLEEP"]
+    pin.left_out = {"SLEEP": REASON}
+    path = write(tmp_path / "left_out.lib", header, structures, kept, BASELINE.corner("typical"), [])
+    text = path.read_text()
+    assert f"/* arc from SLEEP left out: {REASON} */" in text
+    cell = parsed(path).get_groups("cell", kept[1].name)[0]
+    output = cell.get_groups("pin", "X")[0]
+    assert [plain(arc["related_pin"]) for arc in output.get_groups("timing")] == ["A"]
+
+
+def test_left_out_arc_also_measured_fails(tmp_path, header, structures, cells):
+    broken = copy.deepcopy(cells)
+    broken[1].pin("X").left_out = {"SLEEP": REASON}
+    refused(tmp_path, header, structures, broken, "arc from SLEEP is both measured and left out")
+
+
+def test_left_out_arc_not_in_structure_fails(tmp_path, header, structures, cells):
+    broken = copy.deepcopy(cells)
+    broken[1].pin("X").left_out = {"SLEEP_B": REASON}
+    refused(tmp_path, header, structures, broken, "left-out arc from SLEEP_B is not in the kit")

@@ -37,7 +37,8 @@ tran {{ window.step }} {{ window.tstop }} 0 {{ window.step }}
 meas tran {{ window.name }}_d trig v({{ related_pin|lower }}) val={{ window.input_level }} {{ window.input_edge }}=1 targ v({{ output|lower }}) val={{ window.output_level }} {{ window.output_edge }}=1
 meas tran {{ window.name }}_t trig v({{ output|lower }}) val={{ window.slew_from }} {{ window.output_edge }}=1 targ v({{ output|lower }}) val={{ window.slew_to }} {{ window.output_edge }}=1
 let {{ window.name }}_end = time[length(time)-1]
-print {{ window.name }}_end
+let {{ window.name }}_points = length(time)
+print {{ window.name }}_end {{ window.name }}_points
 {% endfor %}
 {% endfor %}
 .endc

@@ -36,7 +36,8 @@ stop after {{ window.count }}
 tran {{ window.step }} {{ window.tstop }} 0 {{ window.step }}
 meas tran {{ window.name }}_q integ i(v{{ window.pin|lower }}) from={{ window.start }} to={{ window.tstop }}
 let {{ window.name }}_end = time[length(time)-1]
-print {{ window.name }}_end
+let {{ window.name }}_points = length(time)
+print {{ window.name }}_end {{ window.name }}_points
 {% endfor %}
 .endc
 .end

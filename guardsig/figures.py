@@ -1,0 +1,683 @@
+# --------------------------------------------------------------------------
+# figures.py   pin capacitance and leakage against second simulations
+# --------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import dataclasses
+import itertools
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import click
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+from tqdm import tqdm
+
+from . import config as configuration
+from . import kit, models
+from .characterize import CharacterizeError, evaluate
+from .decks import number, render
+from .measure import MeasureError
+from .runner import CacheError, Deck, RunError, Runner, Window
+
+FACTOR = 2.0
+
+# Largest disagreement of one figure with its second simulation (natural log
+# ratio) that the order checks allow for. Two figures are only ordered against
+# each other when they lie more than twice this apart. Over the baseline's
+# three corners the pin figures differed by at most 0.16 % (inputiso1p_1 SLEEP
+# rise at hot_slow, charge on a slow internal node that the longer window
+# collects). A sweep stopped at a 1 % move leaves about 1.1 % to the converged
+# leakage, and 1.07 % was seen.
+CAPACITANCE_SPREAD = 0.002
+LEAKAGE_SPREAD     = 0.015
+
+# Series resistor step
+SERIES_OHMS = 10e3        # 165 ps time constant on the 16.5 fF isobufsrc_8 SLEEP pin
+HOLD_S      = 10e-12      # source held before its edge
+EDGE_S      = 10e-12      # source edge, resolved by 20 steps
+WINDOW_S    = 5e-9        # 30 time constants of the largest pin
+STEP_S      = 0.5e-12     # C within 0.001 % of a 0.1 ps step
+SETTLED     = 1e-4        # largest swing fraction left at the window end
+
+# Operating point sweep
+GMIN_SWEEP  = tuple(f"1e-{exponent}" for exponent in range(12, 22))
+GMIN_SETTLE = 0.01
+
+POWER_TYPES  = ("primary_power", "backup_power", "nwell")
+GROUND_TYPES = ("primary_ground", "pwell")
+FARADS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+WATTS  = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class FiguresError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Boolean functions
+# --------------------------------------------------------------------------
+
+def logic(function: str, levels: dict[str, bool]) -> bool:
+    try:
+        return evaluate(function, levels)
+    except CharacterizeError as error:
+        raise FiguresError(str(error)) from None
+
+
+def side_levels(structure: kit.CellStructure, pin: str) -> dict[str, bool]:
+    """The first state of the other inputs in which the pin moves an output."""
+    others = [other.name for other in structure.inputs if other.name != pin]
+    functions = [output.function for output in structure.outputs if output.function]
+    if not functions:
+        raise FiguresError(f"{structure.name}: no output has a function")
+    for values in itertools.product((False, True), repeat=len(others)):
+        levels = dict(zip(others, values))
+        for function in functions:
+            if logic(function, {**levels, pin: False}) != logic(function, {**levels, pin: True}):
+                return levels
+    raise FiguresError(f"{structure.name}: no state of the other inputs lets {pin} "
+                       f"move an output")
+
+
+def state_levels(structure: kit.CellStructure, when: str) -> dict[str, bool]:
+    """The one input assignment in which a leakage when condition holds."""
+    inputs = [pin.name for pin in structure.inputs]
+    matching = []
+    for values in itertools.product((False, True), repeat=len(inputs)):
+        levels = dict(zip(inputs, values))
+        if logic(when, levels):
+            matching.append(levels)
+    if len(matching) != 1:
+        raise FiguresError(f"{structure.name}: when {when!r} holds in {len(matching)} input "
+                           f"states, not one")
+    return matching[0]
+
+
+# --------------------------------------------------------------------------
+# Comparisons
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Verdict:
+    """passed is None where the check could not separate what it compares."""
+
+    passed: bool | None
+    note: str
+
+
+def factor_verdict(name: str, written: float, second: float, factor: float = FACTOR) -> Verdict:
+    for label, value in (("written", written), ("second", second)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            return Verdict(False, f"{name}: {label} value {value} is not a positive number")
+    ratio = written / second
+    if ratio > factor or ratio < 1 / factor:
+        return Verdict(False, f"{name}: written is {ratio:.4g} times the second simulation, "
+                              f"beyond a factor of {factor:g}")
+    return Verdict(True, f"{name}: ratio {ratio:.4g}")
+
+
+def edge_verdict(written: tuple[float, float], second: tuple[float, float],
+                 spread: float = CAPACITANCE_SPREAD) -> Verdict:
+    """Whether the written rise and fall are the right way round."""
+    for value in (*written, *second):
+        if not (math.isfinite(value) and value > 0):
+            return Verdict(False, f"edge order: value {value} is not a positive number")
+    rise, fall = written
+    second_rise, second_fall = second
+    written_gap = math.log(rise / fall)
+    second_gap = math.log(second_rise / second_fall)
+    resolution = 2 * spread
+    if max(abs(written_gap), abs(second_gap)) <= resolution:
+        return Verdict(None, f"rise and fall not separated: they differ by "
+                             f"{_percent(written_gap)} written and {_percent(second_gap)} "
+                             f"simulated, within the {resolution * 100:.2f} % that the methods "
+                             f"resolve, so an exchange cannot be seen")
+    direct = abs(math.log(rise / second_rise)) + abs(math.log(fall / second_fall))
+    exchanged = abs(math.log(rise / second_fall)) + abs(math.log(fall / second_rise))
+    if direct >= exchanged:
+        return Verdict(False, f"edges do not match: the written pair lies no closer to the "
+                              f"second simulation's pair than to it exchanged (distance "
+                              f"{direct:.4g} as written, {exchanged:.4g} exchanged)")
+    return Verdict(True, f"rise and fall separated ({_percent(second_gap)} simulated)")
+
+
+def order_verdicts(written: dict[str, float], second: dict[str, float],
+                   spread: float = LEAKAGE_SPREAD) -> list[Verdict]:
+    """Every pair of states ordered the same way by value, where the methods resolve it."""
+    verdicts = []
+    resolution = 2 * spread
+    for first, other in itertools.combinations(sorted(second), 2):
+        values = (written.get(first), written.get(other), second[first], second[other])
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+                   for value in values):
+            verdicts.append(Verdict(False, f"order of {first} and {other}: a value is not a "
+                                           f"positive number"))
+            continue
+        written_gap = math.log(values[0] / values[1])
+        second_gap = math.log(values[2] / values[3])
+        pair = f"{first} and {other}"
+        if max(abs(written_gap), abs(second_gap)) <= resolution:
+            verdicts.append(Verdict(None, f"{pair} not ordered: they differ by "
+                                          f"{_percent(written_gap)} written and "
+                                          f"{_percent(second_gap)} simulated, within "
+                                          f"{resolution * 100:.2f} %"))
+        elif written_gap * second_gap <= 0:
+            verdicts.append(Verdict(False, f"{pair} in the wrong order: written "
+                                           f"{_percent(written_gap)}, simulated "
+                                           f"{_percent(second_gap)}"))
+        else:
+            verdicts.append(Verdict(True, f"{pair} in order"))
+    return verdicts
+
+
+def converged_power(name: str, powers: list[float]) -> tuple[float, str]:
+    """The first power of the gmin sweep that moves by less than GMIN_SETTLE a decade lower."""
+    if len(powers) != len(GMIN_SWEEP):
+        raise FiguresError(f"{name}: {len(powers)} sweep values for {len(GMIN_SWEEP)} gmin")
+    for position in range(len(powers) - 1):
+        value, lower = powers[position], powers[position + 1]
+        if abs(value - lower) < GMIN_SETTLE * abs(lower):
+            return value, GMIN_SWEEP[position]
+    raise FiguresError(f"{name}: supply power still moves by {GMIN_SETTLE:.0%} or more "
+                       f"at gmin {GMIN_SWEEP[-1]}")
+
+
+def _percent(log_ratio: float) -> str:
+    return f"{(math.exp(log_ratio) - 1) * 100:+.2f} %" if log_ratio else "0.00 %"
+
+
+# --------------------------------------------------------------------------
+# Written libraries
+# --------------------------------------------------------------------------
+
+@dataclass
+class WrittenCell:
+    capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)
+    leakage: dict[str, float] = field(default_factory=dict)
+    cell_leakage: float | None = None
+
+
+@dataclass
+class WrittenLibrary:
+    path: Path
+    cells: dict[str, WrittenCell]
+    problems: list[str]
+
+
+def _plain(value) -> str:
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def _one(group, name: str, where: str, problems: list[str]):
+    values = group.get_attributes(name)
+    if len(values) != 1:
+        problems.append(f"{where} holds {len(values)} {name} attributes, not one")
+        return None
+    return values[0]
+
+
+def _value(group, name: str, where: str, problems: list[str]) -> float | None:
+    value = _one(group, name, where, problems)
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value):
+        problems.append(f"{where} {name} is not a number ({_plain(value)!r})")
+        return None
+    return float(value)
+
+
+def _scales(library, where: str, problems: list[str]) -> tuple[float, float] | None:
+    """Farads per capacitance unit and watts per leakage unit of a library."""
+    load = _one(library, "capacitive_load_unit", where, problems)
+    power = _one(library, "leakage_power_unit", where, problems)
+    if load is None or power is None:
+        return None
+    farads = watts = None
+    if isinstance(load, list) and len(load) == 2 and isinstance(load[0], (int, float)):
+        farads = float(load[0]) * FARADS.get(_plain(load[1]).lower(), math.nan)
+    match = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([fpnum]?)w\s*", _plain(power).lower())
+    if match:
+        try:
+            watts = float(match.group(1) or 1) * WATTS[match.group(2)]
+        except ValueError:
+            watts = None
+    if farads is None or not math.isfinite(farads):
+        problems.append(f"{where} capacitive_load_unit cannot be read ({load})")
+    if watts is None:
+        problems.append(f"{where} leakage_power_unit cannot be read ({_plain(power)})")
+    if farads is None or watts is None or not math.isfinite(farads):
+        return None
+    return farads, watts
+
+
+def read_library(path: Path, corner: configuration.Corner,
+                 structures: dict[str, kit.CellStructure]) -> WrittenLibrary:
+    """Pin capacitances and leakage of the cells, in farads and watts, with every problem."""
+    problems = []
+    written = WrittenLibrary(path=path, cells={}, problems=problems)
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        problems.append(f"library {path} cannot be read ({error.strerror})")
+        return written
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        problems.append(f"library {path} cannot be parsed ({error})")
+        return written
+
+    where = f"library {path}"
+    scales = _scales(library, where, problems)
+    voltage = _value(library, "nom_voltage", where, problems)
+    temperature = _value(library, "nom_temperature", where, problems)
+    if voltage is not None and not math.isclose(voltage, corner.vdd, rel_tol=1e-9):
+        problems.append(f"{where} nom_voltage {voltage:g} differs from corner {corner.name} "
+                        f"({corner.vdd:g} V)")
+    if temperature is not None and not math.isclose(temperature, corner.temp, abs_tol=1e-9):
+        problems.append(f"{where} nom_temperature {temperature:g} differs from corner "
+                        f"{corner.name} ({corner.temp:g} C)")
+    if scales is None:
+        return written
+    farads, watts = scales
+
+    groups = {}
+    for group in library.get_groups("cell"):
+        groups.setdefault(_plain(group.args[0]) if group.args else "", []).append(group)
+    for name, structure in structures.items():
+        found = groups.get(name, [])
+        if len(found) != 1:
+            problems.append(f"{where} holds {len(found)} cells {name}, not one")
+            continue
+        cell = WrittenCell()
+        written.cells[name] = cell
+        cell_where = f"{where} cell {name}"
+
+        pins = {}
+        for group in found[0].get_groups("pin"):
+            pins.setdefault(_plain(group.args[0]) if group.args else "", []).append(group)
+        for pin in structure.inputs:
+            if len(pins.get(pin.name, [])) != 1:
+                problems.append(f"{cell_where} holds {len(pins.get(pin.name, []))} pins "
+                                f"{pin.name}, not one")
+                continue
+            pin_where = f"{cell_where} pin {pin.name}"
+            rise = _value(pins[pin.name][0], "rise_capacitance", pin_where, problems)
+            fall = _value(pins[pin.name][0], "fall_capacitance", pin_where, problems)
+            if rise is not None and fall is not None:
+                cell.capacitance[pin.name] = (rise * farads, fall * farads)
+
+        total = _value(found[0], "cell_leakage_power", cell_where, problems)
+        cell.cell_leakage = None if total is None else total * watts
+        seen = set()
+        for group in found[0].get_groups("leakage_power"):
+            when = group.get_attributes("when")
+            if len(when) != 1:
+                problems.append(f"{cell_where} has a leakage_power group with {len(when)} when "
+                                f"attributes, not one")
+                continue
+            when = _plain(when[0])
+            if when in seen:
+                problems.append(f"{cell_where} holds leakage_power {when} twice")
+                cell.leakage.pop(when, None)
+                continue
+            seen.add(when)
+            value = _value(group, "value", f"{cell_where} leakage_power {when}", problems)
+            if value is not None:
+                cell.leakage[when] = value * watts
+        for when in structure.leakage_when:
+            if when not in seen:
+                problems.append(f"{cell_where} lacks leakage_power {when}")
+        for when in seen - set(structure.leakage_when):
+            problems.append(f"{cell_where} holds leakage_power {when}, which the kit's "
+                            f"cell lacks")
+    return written
+
+
+# --------------------------------------------------------------------------
+# Second simulations
+# --------------------------------------------------------------------------
+
+def kit_ports(netlist: Path, cell: str) -> tuple[str, ...]:
+    """Port order of a cell, read from the kit netlist itself."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise FiguresError(f"kit netlist {netlist} cannot be read ({error.strerror})") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", text,
+                      re.M | re.I)
+    if match is None:
+        raise FiguresError(f"kit netlist {netlist} has no subcircuit {cell}")
+    return tuple(match.group(1).replace("\n+", " ").split())
+
+
+def supply_levels(structure: kit.CellStructure, vdd: float) -> list[tuple[str, float]]:
+    levels = []
+    for name, attributes in structure.pg_pins.items():
+        kind = attributes.get("pg_type")
+        if kind in POWER_TYPES:
+            levels.append((name, vdd))
+        elif kind in GROUND_TYPES:
+            levels.append((name, 0.0))
+        else:
+            raise FiguresError(f"{structure.name}: pg_pin {name} has pg_type {kind}")
+    return levels
+
+
+@dataclass
+class Bench:
+    """What every deck of one corner shares."""
+
+    corner: configuration.Corner
+    models: Path
+    netlist: Path
+    options: str
+    load_f: float
+
+
+def _common(bench: Bench, structure: kit.CellStructure) -> dict:
+    ports = kit_ports(bench.netlist, structure.name)
+    known = set(structure.pins) | set(structure.pg_pins)
+    if set(ports) != known:
+        raise FiguresError(f"{structure.name}: kit netlist ports {sorted(ports)} differ from "
+                           f"the Liberty pins {sorted(known)}")
+    return dict(cell=structure.name, corner=bench.corner, models=bench.models,
+                netlist=bench.netlist, options=bench.options,
+                supplies=supply_levels(structure, bench.corner.vdd),
+                ports=" ".join(port.lower() for port in ports))
+
+
+def pin_rc_deck(bench: Bench, structure: kit.CellStructure, pin: str, edge: str) -> Deck:
+    vdd = bench.corner.vdd
+    start, final = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    sides = [(name, vdd if level else 0.0)
+             for name, level in side_levels(structure, pin).items()]
+    count = int(math.ceil(WINDOW_S / STEP_S)) * 3 + 500
+    text = render("pin_rc.sp", **_common(bench, structure), pin=pin, edge=edge, sides=sides,
+                  start=number(start), final=number(final), hold=number(HOLD_S),
+                  edge_end=number(HOLD_S + EDGE_S), ohms=number(SERIES_OHMS),
+                  outputs=[output.name for output in structure.outputs],
+                  load=number(bench.load_f), count=count, step=number(STEP_S),
+                  tstop=number(WINDOW_S))
+    name = f"{bench.corner.name}/{structure.name}/{pin} {edge} rc"
+    return Deck(name=name, text=text, includes=[Path(bench.models), Path(bench.netlist)],
+                expected=["rc_area", "rc_residual"],
+                windows=[Window(point=f"{pin} {edge}", end_measure="rc_end",
+                                tstop=float(number(WINDOW_S)), count=count)])
+
+
+def capacitance_of(deck: Deck, values: dict) -> float:
+    """C from the first-moment time constant, less half the source's own edge."""
+    residual = values["rc_residual"]
+    if abs(residual) > SETTLED:
+        raise FiguresError(f"deck {deck.name}: the pin is {abs(residual):.3g} of its swing "
+                           f"short of the step at the window end, more than {SETTLED:g}")
+    return (values["rc_area"] - EDGE_S / 2) / SERIES_OHMS
+
+
+def supply_op_deck(bench: Bench, structure: kit.CellStructure, when: str) -> Deck:
+    vdd = bench.corner.vdd
+    inputs = [(name, vdd if level else 0.0)
+              for name, level in state_levels(structure, when).items()]
+    text = render("supply_op.sp", **_common(bench, structure), when=when, inputs=inputs,
+                  gmins=GMIN_SWEEP)
+    return Deck(name=f"{bench.corner.name}/{structure.name}/{when} op", text=text,
+                includes=[Path(bench.models), Path(bench.netlist)],
+                expected=[f"op{position}_w" for position in range(len(GMIN_SWEEP))])
+
+
+def run_decks(runner: Runner, decks: list[Deck]) -> dict[str, dict | str]:
+    """Values of every deck by name, or the message of its failure."""
+    def one(deck: Deck):
+        try:
+            return runner.run_one(deck)
+        except (RunError, MeasureError, CacheError) as error:
+            return str(error)
+
+    with ThreadPoolExecutor(max_workers=max(1, runner.jobs)) as pool:
+        results = list(tqdm(pool.map(one, decks), total=len(decks), desc="figures", unit="deck",
+                            disable=not runner.progress, leave=False))
+    return {deck.name: result for deck, result in zip(decks, results)}
+
+
+# --------------------------------------------------------------------------
+# Report rows
+# --------------------------------------------------------------------------
+
+@dataclass
+class Row:
+    corner: str
+    cell: str
+    item: str
+    quantity: str
+    written: float | None = None
+    second: float | None = None
+    verdict: str = "ERROR"
+    note: str = ""
+
+
+def _verdict(verdicts: list[Verdict]) -> str:
+    if any(verdict.passed is False for verdict in verdicts):
+        return "FAIL"
+    if any(verdict.passed is None for verdict in verdicts):
+        return "PASS*"
+    return "PASS"
+
+
+def capacitance_rows(corner: str, cell: str, pin: str, written, second) -> list[Row]:
+    """Two rows of one pin: rise and fall, each with the edge verdict."""
+    rows = []
+    if written is None or isinstance(second, str):
+        note = second if isinstance(second, str) else "no written value"
+        for position, quantity in enumerate(("rise_capacitance", "fall_capacitance")):
+            rows.append(Row(corner, cell, pin, quantity,
+                            written[position] if written else None,
+                            None if isinstance(second, str) else second[position], "ERROR",
+                            note))
+        return rows
+    edges = edge_verdict(written, second)
+    for position, quantity in enumerate(("rise_capacitance", "fall_capacitance")):
+        factor = factor_verdict(quantity, written[position], second[position])
+        rows.append(Row(corner, cell, pin, quantity, written[position], second[position],
+                        _verdict([factor, edges]),
+                        factor.note if factor.passed is False else edges.note))
+    return rows
+
+
+def leakage_rows(corner: str, cell: str, written: WrittenCell | None,
+                 second: dict[str, tuple[float, str] | str]) -> list[Row]:
+    rows = []
+    measured = {}
+    for when, result in second.items():
+        value = None if written is None else written.leakage.get(when)
+        if isinstance(result, str) or value is None:
+            rows.append(Row(corner, cell, when, "leakage_power", value,
+                            None if isinstance(result, str) else result[0], "ERROR",
+                            result if isinstance(result, str) else "no written value"))
+            continue
+        power, gmin = result
+        measured[when] = power
+        factor = factor_verdict(f"leakage_power {when}", value, power)
+        rows.append(Row(corner, cell, when, "leakage_power", value, power,
+                        _verdict([factor]), f"{factor.note}, gmin {gmin}"))
+
+    if written is None or len(measured) != len(second) or written.cell_leakage is None:
+        rows.append(Row(corner, cell, "cell", "cell_leakage_power",
+                        None if written is None else written.cell_leakage, None, "ERROR",
+                        "not every state was written and simulated"))
+        return rows
+    mean = sum(measured.values()) / len(measured)
+    factor = factor_verdict("cell_leakage_power", written.cell_leakage, mean)
+    rows.append(Row(corner, cell, "cell", "cell_leakage_power", written.cell_leakage, mean,
+                    _verdict([factor]), factor.note + " (second is the mean of the states)"))
+
+    orders = order_verdicts(written.leakage, measured)
+    if orders:
+        notes = [verdict.note for verdict in orders if verdict.passed is not True]
+        rows.append(Row(corner, cell, "states", "leakage order", None, None, _verdict(orders),
+                        "; ".join(notes) if notes else f"{len(orders)} pairs in order"))
+    return rows
+
+
+def table(rows: list[Row]) -> str:
+    """Aligned text table, capacitance in fF and power in pW."""
+    header = ("corner", "cell", "pin/state", "quantity", "written", "second", "ratio",
+              "verdict", "note")
+    lines = [header]
+    for row in rows:
+        scale = 1e15 if row.quantity.endswith("capacitance") else 1e12
+        written = "-" if row.written is None else f"{row.written * scale:.5g}"
+        second = "-" if row.second is None else f"{row.second * scale:.5g}"
+        ratio = "-" if row.written is None or row.second is None or row.second == 0 \
+            else f"{row.written / row.second:.4f}"
+        unit = " fF" if scale == 1e15 else " pW"
+        lines.append((row.corner, row.cell.removeprefix("sky130_fd_sc_hd__"), row.item,
+                      row.quantity, written + (unit if row.written is not None else ""),
+                      second + (unit if row.second is not None else ""), ratio, row.verdict,
+                      row.note))
+    widths = [max(len(line[column]) for line in lines) for column in range(len(header) - 1)]
+    return "\n".join("  ".join(value.ljust(width) for value, width in zip(line, widths))
+                     + "  " + line[-1] for line in lines)
+
+
+# --------------------------------------------------------------------------
+# Check
+# --------------------------------------------------------------------------
+
+def check(config: configuration.Config, libraries: dict[str, Path], runner: Runner,
+          build: Path) -> tuple[list[Row], list[str]]:
+    """Rows of every corner and cell, and the problems that stopped a comparison."""
+    structures = kit.read_cells(config.kit.liberty, config.cells)
+    devices = models.devices_of(config.kit.netlist, config.cells)
+    options = " ".join(f"{key}={value}" for key, value in sorted(config.options.items()))
+    problems = []
+    plans = []
+    decks = []
+
+    # Decks of every corner
+    for corner in config.corners:
+        if corner.name not in libraries:
+            continue
+        written = read_library(libraries[corner.name], corner, structures)
+        problems += written.problems
+        if not written.cells:
+            continue
+        subset = models.write_subset(config.kit.models, corner.nominal, devices,
+                                     Path(build).resolve() / "models")
+        bench = Bench(corner=corner, models=subset, netlist=config.kit.netlist,
+                      options=options, load_f=config.grid.load_min_pf * 1e-12)
+        for name, structure in structures.items():
+            if name not in written.cells:
+                continue
+            cell_decks = {}
+            try:
+                for pin in structure.inputs:
+                    for edge in ("rise", "fall"):
+                        cell_decks[(pin.name, edge)] = pin_rc_deck(bench, structure, pin.name,
+                                                                   edge)
+                for when in structure.leakage_when:
+                    if when is None:
+                        raise FiguresError(f"{name}: the kit has a leakage_power without when")
+                    cell_decks[when] = supply_op_deck(bench, structure, when)
+            except (FiguresError, kit.KitError) as error:
+                problems.append(f"corner {corner.name}: {error}")
+                continue
+            plans.append((corner, structure, written.cells[name], cell_decks))
+            decks += cell_decks.values()
+
+    results = run_decks(runner, decks)
+
+    # Comparison
+    rows = []
+    for corner, structure, written, cell_decks in plans:
+        for pin in structure.inputs:
+            second = []
+            for edge in ("rise", "fall"):
+                deck = cell_decks[(pin.name, edge)]
+                result = results[deck.name]
+                if isinstance(result, str):
+                    second = result
+                    break
+                try:
+                    second.append(capacitance_of(deck, result))
+                except FiguresError as error:
+                    second = str(error)
+                    break
+            pin_written = None if written is None else written.capacitance.get(pin.name)
+            rows += capacitance_rows(corner.name, structure.name, pin.name, pin_written,
+                                     second if isinstance(second, str) else tuple(second))
+
+        states = {}
+        for when in structure.leakage_when:
+            deck = cell_decks[when]
+            result = results[deck.name]
+            if isinstance(result, str):
+                states[when] = result
+                continue
+            try:
+                states[when] = converged_power(
+                    deck.name, [result[f"op{position}_w"] for position in range(len(GMIN_SWEEP))])
+            except FiguresError as error:
+                states[when] = str(error)
+        rows += leakage_rows(corner.name, structure.name, written, states)
+    return rows, problems
+
+
+# --------------------------------------------------------------------------
+# Command
+# --------------------------------------------------------------------------
+
+@click.command("figures")
+@click.argument("config_path", type=click.Path(path_type=Path))
+@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
+              show_default=True, help="Folder for run folders, cache and model subsets.")
+@click.option("--lib", "library_folder", type=click.Path(path_type=Path), default=None,
+              help="Folder of the written libraries; BUILD/lib by default.")
+@click.option("--corner", "corners", multiple=True, help="Only these corners (repeatable).")
+@click.option("--jobs", type=int, default=None, help="Workers; default from the configuration.")
+@click.option("--quiet", is_flag=True, help="No progress bar.")
+def figures(config_path, build, library_folder, corners, jobs, quiet):
+    """Check written pin capacitance and leakage against second simulations.
+
+    Reads guardsig_CORNER.lib of every corner of CONFIG_PATH and simulates each
+    input pin through a series resistor (C from the time constant, each edge
+    apart) and each leakage state at a converged gmin. A figure fails beyond a
+    factor of 2, a pin fails with rise and fall exchanged and a cell fails with
+    its states out of order. PASS* marks a pin or cell whose edges or states lie
+    too close together for the two methods to order. The exit status is
+    non-zero when a figure fails or a library, cell, pin, attribute or deck is
+    missing or cannot be read.
+    """
+    try:
+        config = configuration.load(config_path)
+        selected = [config.corner(name) for name in corners] if corners else list(config.corners)
+    except configuration.ConfigError as error:
+        raise click.ClickException(str(error)) from None
+    folder = Path(library_folder) if library_folder else Path(build) / "lib"
+    libraries = {corner.name: folder / f"guardsig_{corner.name}.lib" for corner in selected}
+    config = dataclasses.replace(config, corners=tuple(selected))
+    runner = Runner(build, jobs=config.jobs if jobs is None else jobs, progress=not quiet)
+    try:
+        rows, problems = check(config, libraries, runner, build)
+    except (FiguresError, kit.KitError, models.ModelError, RunError, CacheError) as error:
+        raise click.ClickException(str(error)) from None
+
+    click.echo(table(rows))
+    unresolved = [row for row in rows if row.verdict == "PASS*"]
+    if unresolved:
+        click.echo(f"\n{len(unresolved)} rows marked PASS* passed the factor of {FACTOR:g} only; "
+                   f"their edges or states were not ordered.")
+    click.echo(f"simulated {runner.simulated} decks, {runner.cached} from the cache")
+    failed = [row for row in rows if row.verdict in ("FAIL", "ERROR")]
+    if problems or failed:
+        lines = [f"{len(problems)} inputs could not be read and {len(failed)} figures failed "
+                 f"or could not be checked"]
+        lines += problems
+        lines += [f"{row.corner} {row.cell} {row.item} {row.quantity}: {row.verdict} "
+                  f"{row.note}" for row in failed]
+        raise click.ClickException("\n".join(lines))

@@ -1,0 +1,218 @@
+# --------------------------------------------------------------------------
+# test_config.py   bench configuration reader
+# --------------------------------------------------------------------------
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from guardsig import config
+from guardsig.config import ConfigError
+
+ROOT = Path(__file__).resolve().parents[1]
+BASELINE = ROOT / "configs" / "baseline.toml"
+LIMITS = ROOT / "signoff" / "guardsig.limits.toml"
+
+
+def edited(tmp_path, *replacements):
+    text = BASELINE.read_text()
+    for old, new in replacements:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "case.toml"
+    path.write_text(text)
+    return path
+
+
+def fails(path, key_text):
+    with pytest.raises(ConfigError) as caught:
+        config.load(path)
+    message = str(caught.value)
+    assert str(path) in message
+    assert key_text in message, message
+    return message
+
+
+# --------------------------------------------------------------------------
+# Baseline
+# --------------------------------------------------------------------------
+
+def test_baseline_loads():
+    baseline = config.load(BASELINE)
+    assert [corner.name for corner in baseline.corners] == ["cold_fast", "typical", "hot_slow"]
+    assert baseline.corner("hot_slow").temp == 150.0
+    assert baseline.options == {"reltol": 1e-4, "method": "gear"}
+    assert len(baseline.cells) == 4 and len(baseline.grid.slew_ns) == 7
+    assert baseline.kit.liberty.is_file() and "$" not in str(baseline.kit.netlist)
+    assert baseline.jobs == 0
+
+
+def test_baseline_corners_match_signoff_limits():
+    baseline = config.load(BASELINE)
+    limits = tomllib.loads(LIMITS.read_text())
+    ours = [(corner.name, corner.process, corner.vdd, corner.temp) for corner in baseline.corners]
+    theirs = [(entry["name"], entry["process"], entry["vdd"], entry["temp"])
+              for entry in limits["corner"]]
+    assert ours == theirs
+
+
+def test_unknown_corner_name():
+    baseline = config.load(BASELINE)
+    with pytest.raises(ConfigError, match=r"baseline\.toml: no corner named warm_slow"):
+        baseline.corner("warm_slow")
+
+
+# --------------------------------------------------------------------------
+# Keys and types
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("replacement, key_text", [
+    (("jobs = 0\n", "jobs = 0\nworkers = 2\n"), "unknown key workers"),
+    (("step_fraction  = 0.02\n", "step_fraction  = 0.02\nstep_count = 4\n"),
+     "unknown key grid.step_count"),
+    (("temp     = 25\n", "temp     = 25\nvoltage  = 1.8\n"), "unknown key corner[1].voltage"),
+])
+def test_unknown_key(tmp_path, replacement, key_text):
+    fails(edited(tmp_path, replacement), key_text)
+
+
+@pytest.mark.parametrize("replacement, key_text", [
+    (("jobs = 0\n", ""), "missing key jobs"),
+    (("step_fraction  = 0.02\n", ""), "missing key grid.step_fraction"),
+    (("temp     = 25\n", ""), "missing key corner[1].temp"),
+    (('mismatch = "ss_mm"\n', ""), "missing key corner[2].mismatch"),
+])
+def test_missing_key(tmp_path, replacement, key_text):
+    fails(edited(tmp_path, replacement), key_text)
+
+
+@pytest.mark.parametrize("replacement, key_text", [
+    (("jobs = 0\n", 'jobs = "2"\n'), "key jobs must be of type int, not str"),
+    (("jobs = 0\n", "jobs = 2.0\n"), "key jobs must be of type int, not float"),
+    (("split_ps       = 1.0", 'split_ps       = "1 ps"'),
+     "key grid.split_ps must be of type float"),
+    (("vdd      = 1.80", 'vdd      = "1.80"'), "key corner[1].vdd must be of type float, not str"),
+    (('name     = "hot_slow"', "name     = 150"), "key corner[2].name must be of type str"),
+])
+def test_wrong_type(tmp_path, replacement, key_text):
+    fails(edited(tmp_path, replacement), key_text)
+
+
+@pytest.mark.parametrize("replacement, key_text", [
+    (("jobs = 0\n", "jobs = true\n"), "key jobs must be of type int, not bool"),
+    (("vdd      = 1.98", "vdd      = true"), "key corner[0].vdd must be of type float, not bool"),
+    (("temp     = 150", "temp     = false"), "key corner[2].temp must be of type float, not bool"),
+    (("start_loads    = 7", "start_loads    = true"), "key grid.start_loads must be of type int"),
+    (("slew_ns        = [0.01,", "slew_ns        = [true,"), "key grid.slew_ns"),
+    (("reltol = 1e-4", "reltol = true"), "key simulator.options.reltol"),
+])
+def test_bool_is_not_a_number(tmp_path, replacement, key_text):
+    fails(edited(tmp_path, replacement), key_text)
+
+
+def test_table_expected(tmp_path):
+    path = edited(tmp_path, ('[cells]\nnames = [', '[cells.names]\nfirst = ['))
+    fails(path, "key cells.names must be of type list, not dict")
+
+
+# --------------------------------------------------------------------------
+# Unreadable files
+# --------------------------------------------------------------------------
+
+def test_garbled_toml(tmp_path):
+    path = edited(tmp_path, ("[grid]\n", "[grid\n"))
+    fails(path, str(path))
+
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.toml"
+    fails(path, "no such configuration file")
+
+
+def test_unset_variable_in_kit_path(tmp_path, monkeypatch):
+    monkeypatch.delenv("GUARDSIG_NOKIT_ROOT", raising=False)
+    path = edited(tmp_path, ('lef     = "$PDK_ROOT', 'lef     = "$GUARDSIG_NOKIT_ROOT'))
+    message = fails(path, "unset environment variable")
+    assert "$GUARDSIG_NOKIT_ROOT/sky130A/libs.ref" in message
+
+
+def test_unset_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    fails(BASELINE, "unset environment variable in $PDK_ROOT")
+
+
+# --------------------------------------------------------------------------
+# Value limits
+# --------------------------------------------------------------------------
+
+SLEWS = "slew_ns        = [0.01, 0.0230506, 0.0531329,"
+
+
+@pytest.mark.parametrize("slews", [
+    "slew_ns        = [0.0230506, 0.01, 0.0531329,",
+    "slew_ns        = [0.01, 0.0531329, 0.0531329,",
+    "slew_ns        = [0.0, 0.0230506, 0.0531329,",
+])
+def test_slews_not_increasing_or_not_positive(tmp_path, slews):
+    path = edited(tmp_path, (SLEWS, slews))
+    fails(path, "key grid.slew_ns must be positive and strictly increasing")
+
+
+def test_search_loads_not_increasing(tmp_path):
+    path = edited(tmp_path, ("[0.0005, 0.002, 0.008,", "[0.0005, 0.008, 0.002,"))
+    fails(path, "key grid.load_search_pf must be positive and strictly increasing")
+
+
+def test_empty_slews(tmp_path):
+    text = BASELINE.read_text()
+    text = re.sub(r"slew_ns\s*=\s*\[[^\]]*\]", "slew_ns = []", text)
+    path = tmp_path / "case.toml"
+    path.write_text(text)
+    fails(path, "key grid.slew_ns must be a non-empty array of numbers")
+
+
+@pytest.mark.parametrize("old, bad, good, key_text", [
+    ("vdd      = 1.62", "vdd      = 0.0", "vdd      = 0.001", "key corner[2].vdd must be positive"),
+    ("jobs = 0\n", "jobs = -1\n", "jobs = 1\n", "key jobs must be 0"),
+    ("step_fraction  = 0.02", "step_fraction  = 1.0", "step_fraction  = 0.999",
+     "key grid.step_fraction must lie between 0 and 1"),
+    ("step_fraction  = 0.02", "step_fraction  = 0.0", "step_fraction  = 0.001",
+     "key grid.step_fraction must lie between 0 and 1"),
+    ("load_min_pf    = 0.0005", "load_min_pf    = 0.0", "load_min_pf    = 1e-6",
+     "key grid.load_min_pf must be positive"),
+    ("max_points     = 15", "max_points     = 6", "max_points     = 7",
+     "key grid.max_points must be at least"),
+    ("start_loads    = 7", "start_loads    = 1", "start_loads    = 2",
+     "key grid.max_points must be at least"),
+    ("split_pct      = 2.5", "split_pct      = 0.0", "split_pct      = 0.001",
+     "key grid.split_pct must be positive"),
+    ("split_ps       = 1.0", "split_ps       = -0.001", "split_ps       = 0.001",
+     "key grid.split_ps must be positive"),
+])
+def test_value_just_past_and_just_within(tmp_path, old, bad, good, key_text):
+    fails(edited(tmp_path, (old, bad)), key_text)
+    assert config.load(edited(tmp_path, (old, good))).path.name == "case.toml"
+
+
+@pytest.mark.parametrize("old, new, key_text", [
+    ("vdd      = 1.62", "vdd      = nan", "corner[2].vdd"),
+    ("temp     = 150", "temp     = inf", "corner[2].temp"),
+    ("load_min_pf    = 0.0005", "load_min_pf    = nan", "grid.load_min_pf"),
+    ("split_pct      = 2.5", "split_pct      = nan", "grid.split_pct"),
+    ("0.650743, 1.5]", "0.650743, inf]", "grid.slew_ns"),
+])
+def test_value_not_finite(tmp_path, old, new, key_text):
+    fails(edited(tmp_path, (old, new)), key_text)
+
+
+def test_duplicate_corner_names(tmp_path):
+    path = edited(tmp_path, ('name     = "hot_slow"', 'name     = "typical"'))
+    fails(path, "key corner: names must be distinct")
+
+
+def test_duplicate_cells(tmp_path):
+    path = edited(tmp_path, ('"sky130_fd_sc_hd__lpflow_clkinvkapwr_2",',
+                             '"sky130_fd_sc_hd__lpflow_isobufsrc_8",'))
+    fails(path, "key cells.names must be distinct strings")

@@ -1,0 +1,435 @@
+# --------------------------------------------------------------------------
+# test_figures.py   capacitance and leakage second simulations
+# --------------------------------------------------------------------------
+
+import functools
+import math
+import re
+from pathlib import Path
+
+import pytest
+from click.testing import CliRunner
+
+from guardsig import characterize, config, decks, kit, models
+from guardsig.characterize import Characterizer
+from guardsig.figures import (CAPACITANCE_SPREAD, GMIN_SWEEP, LEAKAGE_SPREAD, Bench,
+                              FiguresError, capacitance_of, capacitance_rows, converged_power,
+                              edge_verdict, factor_verdict, figures, logic, order_verdicts,
+                              pin_rc_deck, read_library, run_decks, side_levels, state_levels,
+                              supply_op_deck)
+from guardsig.runner import Deck, RunError, Runner
+
+ROOT = Path(__file__).resolve().parents[1]
+BASELINE = config.load(ROOT / "configs" / "baseline.toml")
+SAMPLE = ROOT / "tests" / "cases" / "liberty" / "guardsig_typical_sample.lib"
+PREFIX = "sky130_fd_sc_hd__lpflow_"
+INVERTER = PREFIX + "clkinvkapwr_2"
+ISOLATION = PREFIX + "inputiso1p_1"
+BUFFER = PREFIX + "isobufsrc_8"
+TYPICAL = BASELINE.corner("typical")
+OPTIONS = " ".join(f"{key}={value}" for key, value in sorted(BASELINE.options.items()))
+
+
+@pytest.fixture(scope="module")
+def structures():
+    return kit.read_cells(BASELINE.kit.liberty, BASELINE.cells)
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    return tmp_path_factory.mktemp("figures")
+
+
+@pytest.fixture(scope="module")
+def runner(build):
+    return Runner(build, jobs=1, progress=False)
+
+
+@pytest.fixture(scope="module")
+def subsets(build):
+    devices = models.devices_of(BASELINE.kit.netlist, BASELINE.cells)
+    return {corner.name: models.write_subset(BASELINE.kit.models, corner.nominal, devices,
+                                             build / "models")
+            for corner in BASELINE.corners}
+
+
+# --------------------------------------------------------------------------
+# Factor of 2
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio, passed", [(1.999, True), (2.001, False),
+                                           (1 / 1.999, True), (1 / 2.001, False)])
+def test_factor_limits(ratio, passed):
+    verdict = factor_verdict("rise_capacitance", 1e-15 * ratio, 1e-15)
+    assert verdict.passed is passed
+    if not passed:
+        assert "rise_capacitance" in verdict.note and "factor of 2" in verdict.note
+
+
+@pytest.mark.parametrize("written", [0.0, -1e-15, math.nan, math.inf, None])
+def test_factor_refuses_a_non_number(written):
+    verdict = factor_verdict("fall_capacitance", written, 1e-15)
+    assert verdict.passed is False
+    assert "fall_capacitance" in verdict.note and "not a positive number" in verdict.note
+
+
+# --------------------------------------------------------------------------
+# Rise and fall
+# --------------------------------------------------------------------------
+
+RESOLUTION = 2 * CAPACITANCE_SPREAD
+
+
+def pair(gap):
+    """Rise and fall whose natural log ratio is gap."""
+    return (1e-15 * math.exp(gap), 1e-15)
+
+
+def exchanged(values):
+    return (values[1], values[0])
+
+
+@pytest.mark.parametrize("gap", [0.02, -0.02])
+def test_exchanged_edges_fail(gap):
+    second = pair(gap)
+    verdict = edge_verdict(exchanged(second), second)
+    assert verdict.passed is False
+    assert "no closer to the second simulation's pair than to it exchanged" in verdict.note
+    assert edge_verdict(second, tuple(value * 1.001 for value in second)).passed is True
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edges_just_past_the_resolution_are_judged(sign):
+    second = pair(sign * RESOLUTION * 1.01)
+    assert edge_verdict(second, second).passed is True
+    assert edge_verdict(exchanged(second), second).passed is False
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edges_just_inside_the_resolution_are_not_separated(sign):
+    second = pair(sign * RESOLUTION * 0.99)
+    verdict = edge_verdict(exchanged(second), second)
+    assert verdict.passed is None
+    assert "not separated" in verdict.note
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edges_at_the_allowed_disagreement_pass(sign):
+    # Each edge off by the full spread in opposite senses, just past the resolution.
+    second = pair(sign * RESOLUTION * 1.01)
+    written = (second[0] * math.exp(-sign * CAPACITANCE_SPREAD),
+               second[1] * math.exp(sign * CAPACITANCE_SPREAD))
+    assert edge_verdict(written, second).passed is True
+
+
+def test_edges_written_alike_fail_where_simulation_separates_them():
+    second = pair(0.02)
+    verdict = edge_verdict((second[0], second[0]), second)
+    assert verdict.passed is False
+
+
+# --------------------------------------------------------------------------
+# Leakage order
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("high, low", [("A", "!A"), ("!A", "A")])
+def test_states_out_of_order_fail(high, low):
+    second = {high: 2e-12, low: 1e-12}
+    verdicts = order_verdicts({high: 1e-12, low: 2e-12}, second)
+    assert [verdict.passed for verdict in verdicts] == [False]
+    assert "wrong order" in verdicts[0].note
+    assert high in verdicts[0].note and low in verdicts[0].note
+    assert [verdict.passed for verdict in order_verdicts(dict(second), second)] == [True]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_order_resolution_limits(sign):
+    resolution = 2 * LEAKAGE_SPREAD
+    past = {"A": 1e-12 * math.exp(sign * resolution * 1.01), "!A": 1e-12}
+    inside = {"A": 1e-12 * math.exp(sign * resolution * 0.99), "!A": 1e-12}
+    assert order_verdicts(past, past)[0].passed is True
+    assert order_verdicts({"A": past["!A"], "!A": past["A"]}, past)[0].passed is False
+    verdict = order_verdicts({"A": inside["!A"], "!A": inside["A"]}, inside)[0]
+    assert verdict.passed is None and "not ordered" in verdict.note
+
+
+def test_order_with_a_missing_state_fails():
+    verdicts = order_verdicts({"A": 1e-12}, {"A": 1e-12, "!A": 2e-12})
+    assert verdicts[0].passed is False and "!A" in verdicts[0].note
+
+
+# --------------------------------------------------------------------------
+# Converged gmin
+# --------------------------------------------------------------------------
+
+def sweep(values):
+    return list(values) + [values[-1]] * (len(GMIN_SWEEP) - len(values))
+
+
+def test_gmin_move_just_inside_the_limit_converges():
+    power, gmin = converged_power("op", sweep([8.0, 4.0, 2.2, 2.0198, 2.0]))
+    assert (power, gmin) == (2.0198, GMIN_SWEEP[3])
+
+
+def test_gmin_move_just_past_the_limit_goes_on():
+    power, gmin = converged_power("op", sweep([8.0, 4.0, 2.2, 2.0202, 2.0]))
+    assert (power, gmin) == (2.0, GMIN_SWEEP[4])
+
+
+def test_gmin_sweep_that_never_settles_fails():
+    with pytest.raises(FiguresError, match="typical/cell/A op: supply power still moves"):
+        converged_power("typical/cell/A op", [2.0 ** -position for position in
+                                              range(len(GMIN_SWEEP))])
+
+
+def test_gmin_sweep_of_the_wrong_length_fails():
+    with pytest.raises(FiguresError, match="3 sweep values"):
+        converged_power("op", [1.0, 1.0, 1.0])
+
+
+# --------------------------------------------------------------------------
+# Functions and states
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("function, levels, value", [
+    ("(A) | (SLEEP)", {"A": False, "SLEEP": True}, True),
+    ("(A&!SLEEP)", {"A": True, "SLEEP": True}, False),
+    ("(!A)", {"A": False}, True),
+    ("A'", {"A": True}, False),
+    ("A SLEEP", {"A": True, "SLEEP": False}, False),
+    ("A ^ SLEEP", {"A": True, "SLEEP": False}, True),
+    ("!(A+SLEEP)*1", {"A": False, "SLEEP": False}, True),
+])
+def test_logic(function, levels, value):
+    assert logic(function, levels) is value
+
+
+@pytest.mark.parametrize("function", ["(A&", "A&", "A # SLEEP", "C", "(A))"])
+def test_logic_refuses_a_garbled_function(function):
+    with pytest.raises(FiguresError, match=re.escape(repr(function))):
+        logic(function, {"A": True, "SLEEP": False})
+
+
+def test_side_levels(structures):
+    assert side_levels(structures[BUFFER], "SLEEP") == {"A": True}
+    assert side_levels(structures[BUFFER], "A") == {"SLEEP": False}
+    assert side_levels(structures[ISOLATION], "SLEEP") == {"A": False}
+    assert side_levels(structures[INVERTER], "A") == {}
+
+
+def test_state_levels(structures):
+    assert state_levels(structures[BUFFER], "!A&SLEEP") == {"A": False, "SLEEP": True}
+    for when, count in (("A", 2), ("A&!A", 0)):
+        with pytest.raises(FiguresError, match=f"when '{re.escape(when)}' holds in {count}"):
+            state_levels(structures[BUFFER], when)
+
+
+# --------------------------------------------------------------------------
+# Written libraries
+# --------------------------------------------------------------------------
+
+def edited(tmp_path, old, new, count=1):
+    text = SAMPLE.read_text()
+    assert text.count(old) >= count
+    path = tmp_path / "guardsig_typical.lib"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def test_sample_library_reads(structures):
+    written = read_library(SAMPLE, TYPICAL, structures)
+    assert written.problems == []
+    assert set(written.cells) == set(BASELINE.cells)
+    rise, fall = written.cells[ISOLATION].capacitance["SLEEP"]
+    assert rise == pytest.approx(0.001076489e-12) and fall == pytest.approx(0.001081578e-12)
+    assert written.cells[ISOLATION].leakage["!A&SLEEP"] == pytest.approx(0.0004163061e-9)
+    assert written.cells[ISOLATION].cell_leakage == pytest.approx(0.002967021e-9)
+
+
+def test_missing_library_is_named(tmp_path, structures):
+    missing = tmp_path / "guardsig_typical.lib"
+    written = read_library(missing, TYPICAL, structures)
+    assert written.cells == {}
+    assert written.problems == [f"library {missing} cannot be read (No such file or directory)"]
+
+
+def test_unparsed_library_is_named(tmp_path, structures):
+    path = tmp_path / "guardsig_typical.lib"
+    path.write_text(SAMPLE.read_text()[:5000])
+    assert read_library(path, TYPICAL, structures).problems[0].startswith(
+        f"library {path} cannot be parsed")
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ('pin ("SLEEP")', 'pin ("SLEEP_B")', f"cell {ISOLATION} holds 0 pins SLEEP, not one"),
+    ("rise_capacitance : 0.001090211;", "",
+     f"cell {ISOLATION} pin A holds 0 rise_capacitance attributes, not one"),
+    ("rise_capacitance : 0.001090211;", "rise_capacitance : 0.00x1090211;",
+     f"cell {ISOLATION} pin A rise_capacitance is not a number ('0.00x1090211')"),
+    ("value : 0.0004163061;", "value : 1.2.3;",
+     f"cell {ISOLATION} leakage_power !A&SLEEP value is not a number ('1.2.3')"),
+    ("cell_leakage_power : 0.002967021;", "",
+     f"cell {ISOLATION} holds 0 cell_leakage_power attributes, not one"),
+    ('when : "!A&SLEEP";', 'when : "!A&SLEEPY";', f"cell {ISOLATION} lacks leakage_power !A&SLEEP"),
+    ('cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1")', 'cell ("inputiso1p_1")',
+     f"holds 0 cells {ISOLATION}, not one"),
+    ("capacitive_load_unit (1.0, pf);", "capacitive_load_unit (1.0, pq);",
+     "capacitive_load_unit cannot be read"),
+])
+def test_library_fault_is_named(tmp_path, structures, old, new, problem):
+    written = read_library(edited(tmp_path, old, new), TYPICAL, structures)
+    assert any(problem in line for line in written.problems), written.problems
+
+
+def test_library_of_another_corner_is_named(structures):
+    problems = read_library(SAMPLE, BASELINE.corner("cold_fast"), structures).problems
+    assert any("nom_voltage 1.8 differs from corner cold_fast" in line for line in problems)
+
+
+# --------------------------------------------------------------------------
+# Command
+# --------------------------------------------------------------------------
+
+def one_cell_config(tmp_path, cell):
+    text = (ROOT / "configs" / "baseline.toml").read_text()
+    text, count = re.subn(r"names = \[[^\]]*\]", f'names = ["{cell}"]', text)
+    assert count == 1
+    path = tmp_path / "one_cell.toml"
+    path.write_text(text)
+    return path
+
+
+def test_command_names_every_missing_library(tmp_path):
+    result = CliRunner().invoke(figures, [str(ROOT / "configs" / "baseline.toml"),
+                                          "--build", str(tmp_path / "build"),
+                                          "--lib", str(tmp_path / "none"), "--jobs", "1",
+                                          "--quiet"])
+    assert result.exit_code != 0
+    for corner in BASELINE.corners:
+        assert f"library {tmp_path / 'none'}/guardsig_{corner.name}.lib cannot be read" \
+            in result.output
+
+
+def test_command_names_a_garbled_value(tmp_path, build):
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    edited(folder, "rise_capacitance : 0.004495572;", "rise_capacitance : garbled;")
+    result = CliRunner().invoke(figures, [str(one_cell_config(tmp_path, INVERTER)),
+                                          "--build", str(build), "--lib", str(folder),
+                                          "--corner", "typical", "--jobs", "1", "--quiet"])
+    assert result.exit_code != 0
+    assert f"cell {INVERTER} pin A rise_capacitance is not a number ('garbled')" in result.output
+    assert re.search(rf"typical\s+lpflow_clkinvkapwr_2\s+A\s+rise_capacitance\s+-\s+\S+ fF"
+                     rf"\s+-\s+ERROR", result.output)
+
+
+def test_failed_deck_is_named(runner):
+    deck = Deck(name="typical/broken op", text="* broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
+                "print v(a)\n.endc\n.end\n", includes=[], expected=["op0_w"])
+    result = run_decks(runner, [deck])["typical/broken op"]
+    assert isinstance(result, str) and "typical/broken op" in result and "op0_w" in result
+    rows = capacitance_rows("typical", INVERTER, "A", (1e-15, 1e-15), result)
+    assert [row.verdict for row in rows] == ["ERROR", "ERROR"]
+    assert "typical/broken op" in rows[0].note
+
+
+# --------------------------------------------------------------------------
+# Hand calculations
+# --------------------------------------------------------------------------
+
+def hand_cell(tmp_path, name, body):
+    netlist = tmp_path / f"{name}.spice"
+    netlist.write_text(f".subckt {name} A VGND VNB VPB VPWR X\n{body}\n.ends\n")
+    pg_pins = {"VGND": {"pg_type": "primary_ground"}, "VNB": {"pg_type": "pwell"},
+               "VPB": {"pg_type": "nwell"}, "VPWR": {"pg_type": "primary_power"}}
+    pins = {"A": kit.PinStructure("A", {"direction": "input"}),
+            "X": kit.PinStructure("X", {"direction": "output", "function": "A"})}
+    structure = kit.CellStructure(name=name, attributes={}, pg_pins=pg_pins, pins=pins,
+                                  leakage_when=["A", "!A"])
+    return netlist, structure
+
+
+def test_plain_capacitor_gives_its_capacitance(tmp_path, runner, subsets):
+    netlist, structure = hand_cell(tmp_path, "plain_capacitor",
+                                   "c1 A VGND 2f\nr1 X VGND 1k")
+    bench = Bench(corner=TYPICAL, models=subsets["typical"], netlist=netlist, options=OPTIONS,
+                  load_f=0.5e-15)
+    for edge in ("rise", "fall"):
+        deck = pin_rc_deck(bench, structure, "A", edge)
+        assert capacitance_of(deck, runner.run_one(deck)) == pytest.approx(2e-15, rel=0.01)
+
+
+def test_plain_resistor_gives_its_power(tmp_path, runner, subsets):
+    netlist, structure = hand_cell(tmp_path, "plain_resistor",
+                                   "r1 VPWR VGND 1e12\nr2 X VGND 1k")
+    bench = Bench(corner=TYPICAL, models=subsets["typical"], netlist=netlist, options=OPTIONS,
+                  load_f=0.5e-15)
+    for when in ("A", "!A"):
+        deck = supply_op_deck(bench, structure, when)
+        values = runner.run_one(deck)
+        power, gmin = converged_power(deck.name, [values[f"op{position}_w"] for position
+                                                  in range(len(GMIN_SWEEP))])
+        assert power == pytest.approx(1.8 ** 2 / 1e12, rel=1e-6)
+        assert gmin == GMIN_SWEEP[0]
+
+
+def test_inverter_at_typical_against_the_product(structures, build, runner, subsets):
+    bench = Characterizer(BASELINE, build, runner)
+    context = bench.cell_context(INVERTER, TYPICAL)
+    subset = subsets["typical"]
+    written_rise, written_fall = bench.capacitance(context, TYPICAL, subset)["A"]
+    scale = bench.header.capacitance_scale()
+    written_leakage = {state.when: state.value * bench.header.leakage_scale()
+                       for state in bench.leakage(context, TYPICAL, subset)}
+
+    second = Bench(corner=TYPICAL, models=subset, netlist=BASELINE.kit.netlist, options=OPTIONS,
+                   load_f=BASELINE.grid.load_min_pf * 1e-12)
+    capacitance = []
+    for edge in ("rise", "fall"):
+        deck = pin_rc_deck(second, structures[INVERTER], "A", edge)
+        capacitance.append(capacitance_of(deck, runner.run_one(deck)))
+    leakage = {}
+    for when in structures[INVERTER].leakage_when:
+        deck = supply_op_deck(second, structures[INVERTER], when)
+        values = runner.run_one(deck)
+        leakage[when] = converged_power(deck.name, [values[f"op{position}_w"] for position
+                                                    in range(len(GMIN_SWEEP))])[0]
+
+    written = (written_rise * scale, written_fall * scale)
+    for position in range(2):
+        assert abs(math.log(written[position] / capacitance[position])) < CAPACITANCE_SPREAD
+    assert edge_verdict(written, tuple(capacitance)).passed is not False
+    for when, power in leakage.items():
+        assert abs(math.log(written_leakage[when] / power)) < LEAKAGE_SPREAD
+    assert all(verdict.passed for verdict in order_verdicts(written_leakage, leakage))
+
+
+# --------------------------------------------------------------------------
+# Product leakage gmin
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner_name", [corner.name for corner in BASELINE.corners])
+def test_written_leakage_holds_at_a_tenfold_lower_gmin(corner_name, build, runner, subsets,
+                                                       monkeypatch):
+    bench = Characterizer(BASELINE, build, runner)
+    corner = BASELINE.corner(corner_name)
+    context = bench.cell_context(INVERTER, corner)
+    written = bench.leakage(context, corner, subsets[corner_name])
+
+    gmin = decks.leakage_deck.__kwdefaults__["gmin"]
+    monkeypatch.setattr(characterize, "leakage_deck",
+                        functools.partial(decks.leakage_deck, gmin=gmin / 10))
+    lower = bench.leakage(context, corner, subsets[corner_name])
+    assert [state.when for state in written] == [state.when for state in lower]
+    for state, moved in zip(written, lower):
+        assert abs(state.value - moved.value) <= 0.01 * moved.value, state.when
+
+
+def test_leakage_at_the_default_gmin_fails(build, runner, subsets, monkeypatch):
+    bench = Characterizer(BASELINE, build, runner)
+    context = bench.cell_context(INVERTER, TYPICAL)
+    monkeypatch.setattr(characterize, "leakage_deck",
+                        functools.partial(decks.leakage_deck, gmin=1e-12))
+    with pytest.raises(RunError, match="leakage state !A moves by more than 1 % from gmin "
+                                       "1e-12 to 1e-13"):
+        bench.leakage(context, TYPICAL, subsets["typical"])

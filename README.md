@@ -4,17 +4,35 @@ guardsig is a regression bench that characterises a fixed sample of sky130_fd_sc
 
 ## 1. Use
 
-Two commands do all set-up on a fresh machine:
+Two commands do all set-up on a fresh machine.
 
 | command | does |
 |---|---|
 | `make lib` | sets up `.venv`, installs the package and writes build/lib/guardsig_CORNER.lib for configs/baseline.toml |
 | `make test` | sets up the same environment and runs the tests |
 
+The package installs one command, `guardsig`, with these subcommands.
+
+| subcommand | does |
+|---|---|
+| `characterize CONFIG` | characterises every cell at every corner and writes the libraries, with edges, CPU and wall time per corner in build/characterize.json |
+| `figures CONFIG` | compares written pin capacitance and leakage with a second, separately written simulation |
+| `bench CONFIG` | measures the cost of an edge, of a reset and of a model load, and prints the cost table of doc/cost.rst |
+
 ## 2. Requirements
 
-The bench needs ngspice, OpenSTA (`sta`), Yosys and the sky130A kit at `$PDK_ROOT`. Sign-off is the machine's `signoff` command, configured in signoff/guardsig.toml. Only a last line of SIGNOFF PASS is signed off. What is not built or met yet stands in signoff/pending, which CI prints.
+The bench needs ngspice, OpenSTA (`sta`), Yosys, Python 3.11 and the sky130A kit at `$PDK_ROOT`. The Python packages come from PyPI when `make` sets up the environment.
+
+Sign-off is the machine's `signoff` command, which the project needs and does not contain. It is configured in signoff/guardsig.toml, which includes the specification's locked limits in signoff/guardsig.limits.toml. Only a last line of SIGNOFF PASS is signed off. What is not built or met yet stands in signoff/pending, which CI prints.
 
 ## 3. State
 
-This stage characterises the four combinational cells nominally at cold_fast, typical and hot_slow. Monte Carlo and sensitivity sigma, the latch, the diff and the STA layer are not built yet and stand as plan: rows in signoff/pending.
+This stage characterises the four combinational cells nominally at cold_fast, typical and hot_slow. An arc whose table misses 80 % of the bound between points at some midpoint is left out of that corner's library and stands in signoff/pending with its measured error. The latch, Monte Carlo and sensitivity sigma, the diff and the STA layer are not built yet and stand as plan: rows in signoff/pending.
+
+## 4. Documents
+
+| document | contents |
+|---|---|
+| doc/design_review.rst | review findings, their fixes and what covers each |
+| doc/kit_median.rst | median error against the kit's tables at typical, delays and transitions apart |
+| doc/cost.rst | measured cost per edge and the two-core estimate of a CI run |
