@@ -2,20 +2,19 @@
 .. design_review.rst   review findings and what covers them
 .. --------------------------------------------------------------------------
 
-=====================
+======================
 guardsig design review
-=====================
+======================
 
 1. Scope
 ========
 
-The plan of the bench was reviewed before design work by reviewers who had no
-part in it and were given only the requirements and the plan. They worked
-concrete cases through it with short ngspice runs on the kit's netlists and
-reported the faults they could show. A second review read the plan after the
-first stage was built, and a third read the change to indices of record. The
-plan was fixed after each review. The table in section 2 keeps each finding,
-its severity, the fix and the test or run that covers it here. Where the part
+The findings below are those of the design review of the plan (guardsig
+design review, sections 2, 4 and 5). The first review worked concrete cases
+through the plan with short ngspice runs on the kit's netlists, the second
+read the plan after the first stage was built, and the third read the change
+to indices of record. The table in section 2 keeps each finding, its
+severity, the fix and the test or run that covers it here. Where the part
 is not built yet, the row names the ``plan:`` row of signoff/pending that
 holds it, and that row carries the rule.
 

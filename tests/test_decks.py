@@ -19,8 +19,9 @@ from guardsig.kit import CellStructure
 CELL    = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
 PORTS   = ("A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X")
 CORNER  = Corner(name="typical", process="tt", nominal="tt", mismatch="tt_mm", vdd=1.8, temp=25.0)
-MODELS  = Path("/tmp/guardsig_case/models.spice")
-NETLIST = Path("/tmp/guardsig_case/cell.spice")
+# rendered only, never opened
+MODELS  = Path("build/models/subset.spice")
+NETLIST = Path("build/cells/cell.spice")
 OPTIONS = {"reltol": 1e-4, "method": "gear"}
 SUPPLIES = [("VGND", 0.0), ("VNB", 0.0), ("VPB", 1.8), ("VPWR", 1.8)]
 
