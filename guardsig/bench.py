@@ -621,7 +621,7 @@ def measure(config_path, build, jobs, record, corner_names, slews, repeat, side_
     build = Path(build).resolve()
     characterize_folder = build / "characterize"
     report = {"config": str(config_path), "commit": source_state(),
-              "cores": os.cpu_count(), "workers": jobs,
+              "cores": len(os.sched_getaffinity(0)), "workers": jobs,
               "ngspice": ngspice_version(), "load_average_start": os.getloadavg(),
               "repeat": repeat, "failed": ""}
 

@@ -146,7 +146,8 @@ class Runner:
         if jobs < 0:
             raise RunError(f"worker count {jobs} is negative")
         self.build = Path(build).resolve()
-        self.jobs = jobs or os.cpu_count() or 1
+        # cores this process may run on, which taskset or a CI runner can narrow
+        self.jobs = jobs or len(os.sched_getaffinity(0)) or 1
         self.progress = progress
         self.cache = Cache(self.build / "cache")
         self._lock = threading.Lock()

@@ -377,3 +377,9 @@ def test_installed_simulator(tmp_path, include):
                    includes=[include], expected=["rc_d", "rc_f"], windows=[window])
     with pytest.raises(MeasureError, match=r"(?s)deck probe/rc_fall:.*meas tran rc_f .*failed!"):
         bench.run_one(failing)
+
+
+def test_default_workers_follow_the_cores_allowed(tmp_path):
+    allowed = len(os.sched_getaffinity(0))
+    assert Runner(tmp_path / "build", jobs=0, progress=False).jobs == allowed
+    assert Runner(tmp_path / "build", jobs=3, progress=False).jobs == 3
