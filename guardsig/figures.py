@@ -441,7 +441,7 @@ def run_decks(runner: Runner, decks: list[Deck]) -> dict[str, dict | str]:
 
     with ThreadPoolExecutor(max_workers=max(1, runner.jobs)) as pool:
         results = list(tqdm(pool.map(one, decks), total=len(decks), desc="figures", unit="deck",
-                            disable=not runner.progress, leave=False))
+                            disable=None if runner.progress else True, leave=False))
     return {deck.name: result for deck, result in zip(decks, results)}
 
 
