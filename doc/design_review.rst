@@ -187,7 +187,10 @@ cross-check and the CI sub-sample, which are not built, and their rules stand
 in the ``plan:`` rows named in section 2.
 
 DR12 was run by refining clkinvkapwr_2 A to Y at hot_slow as configured
-(150 C) and again at 125 C, with configs/baseline.toml otherwise unchanged.
+(150 C) and again at 125 C, with configs/baseline.toml otherwise unchanged,
+by a short script (not committed) that called the load search and the
+refinement of ``guardsig.characterize.Characterizer`` at the commit that
+added this section.
 The table below compares the two indices.
 
 .. list-table::

@@ -313,13 +313,8 @@ class Timer:
             raise BenchError(f"deck {deck.name}: ngspice exited {process.returncode}; "
                              f"output in {folder}")
 
-        names = list(deck.expected)
-        for window in deck.windows:
-            names.append(window.end_measure)
-            if window.count is not None:
-                names.append(window.points_measure)
         try:
-            values = collect(output, names, deck.name, deck.may_fail)
+            values = collect(output, Runner.names(deck), deck.name, deck.may_fail)
             for window in deck.windows:
                 Runner.check(values, window, deck)
             usages = increments(parse_rusage(stdout, len(deck.windows)),

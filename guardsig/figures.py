@@ -19,7 +19,10 @@ from tqdm import tqdm
 
 from . import config as configuration
 from . import kit, models
-from .characterize import CharacterizeError, evaluate
+from . import netlist
+from .characterize import (CharacterizeError, evaluate, sensitising_states,
+                           supplies_of)
+from .netlist import NetlistError
 from .decks import number, render
 from .measure import MeasureError
 from .runner import CacheError, Deck, RunError, Runner, Window
@@ -48,8 +51,6 @@ SETTLED     = 1e-4        # largest swing fraction left at the window end
 GMIN_SWEEP  = tuple(f"1e-{exponent}" for exponent in range(12, 22))
 GMIN_SETTLE = 0.01
 
-POWER_TYPES  = ("primary_power", "backup_power", "nwell")
-GROUND_TYPES = ("primary_ground", "pwell")
 FARADS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
 WATTS  = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -70,18 +71,19 @@ def logic(function: str, levels: dict[str, bool]) -> bool:
 
 
 def side_levels(structure: kit.CellStructure, pin: str) -> dict[str, bool]:
-    """The first state of the other inputs in which the pin moves an output."""
-    others = [other.name for other in structure.inputs if other.name != pin]
-    functions = [output.function for output in structure.outputs if output.function]
-    if not functions:
+    """The side state in which the product measured the pin's capacitance."""
+    inputs = [other.name for other in structure.inputs]
+    if not structure.outputs or not structure.outputs[0].function:
         raise FiguresError(f"{structure.name}: no output has a function")
-    for values in itertools.product((False, True), repeat=len(others)):
-        levels = dict(zip(others, values))
-        for function in functions:
-            if logic(function, {**levels, pin: False}) != logic(function, {**levels, pin: True}):
-                return levels
-    raise FiguresError(f"{structure.name}: no state of the other inputs lets {pin} "
-                       f"move an output")
+    try:
+        states = sensitising_states(structure.outputs[0].function, pin,
+                                    [name for name in inputs if name != pin])
+    except CharacterizeError as error:
+        raise FiguresError(str(error)) from None
+    if not states:
+        raise FiguresError(f"{structure.name}: no state of the other inputs lets {pin} "
+                           f"move an output")
+    return states[0]
 
 
 def state_levels(structure: kit.CellStructure, when: str) -> dict[str, bool]:
@@ -343,30 +345,19 @@ def read_library(path: Path, corner: configuration.Corner,
 # Second simulations
 # --------------------------------------------------------------------------
 
-def kit_ports(netlist: Path, cell: str) -> tuple[str, ...]:
-    """Port order of a cell, read from the kit netlist itself."""
+def kit_ports(netlist_path: Path, cell: str) -> tuple[str, ...]:
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise FiguresError(f"kit netlist {netlist} cannot be read ({error.strerror})") from None
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", text,
-                      re.M | re.I)
-    if match is None:
-        raise FiguresError(f"kit netlist {netlist} has no subcircuit {cell}")
-    return tuple(match.group(1).replace("\n+", " ").split())
+        return netlist.subcircuit(netlist_path, cell).ports
+    except NetlistError as error:
+        raise FiguresError(str(error)) from None
 
 
-def supply_levels(structure: kit.CellStructure, vdd: float) -> list[tuple[str, float]]:
-    levels = []
-    for name, attributes in structure.pg_pins.items():
-        kind = attributes.get("pg_type")
-        if kind in POWER_TYPES:
-            levels.append((name, vdd))
-        elif kind in GROUND_TYPES:
-            levels.append((name, 0.0))
-        else:
-            raise FiguresError(f"{structure.name}: pg_pin {name} has pg_type {kind}")
-    return levels
+def supply_levels(structure: kit.CellStructure, corner: configuration.Corner
+                  ) -> list[tuple[str, float]]:
+    try:
+        return supplies_of(structure, corner)
+    except CharacterizeError as error:
+        raise FiguresError(str(error)) from None
 
 
 @dataclass
@@ -388,7 +379,7 @@ def _common(bench: Bench, structure: kit.CellStructure) -> dict:
                            f"the Liberty pins {sorted(known)}")
     return dict(cell=structure.name, corner=bench.corner, models=bench.models,
                 netlist=bench.netlist, options=bench.options,
-                supplies=supply_levels(structure, bench.corner.vdd),
+                supplies=supply_levels(structure, bench.corner),
                 ports=" ".join(port.lower() for port in ports))
 
 
