@@ -8,7 +8,7 @@ BIN    := $(VENV)/bin
 
 JOBS   ?= 0
 
-.PHONY: setup lib figures test
+.PHONY: setup grid lib figures test
 
 setup: $(BIN)/guardsig
 
@@ -16,6 +16,9 @@ $(BIN)/guardsig: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install -q -e ".[test]"
 	touch $@
+
+grid: setup
+	$(BIN)/guardsig grid configs/baseline.toml --jobs $(JOBS)
 
 lib: setup
 	$(BIN)/guardsig characterize configs/baseline.toml --jobs $(JOBS) --pending signoff/pending

@@ -151,7 +151,9 @@ what covers it in this repository.
      - high
      - A stale entry is refined again, and the reltol fault is a diff
        command entry.
-     - not built, ``plan:indices_of_record`` and ``plan:fault_reltol``
+     - tests/test_record.py (a changed simulator option makes characterize
+       refine the entry, name it with its edges and write the library); the
+       fault entry under ``plan:fault_reltol``
    * - DR17
      - The budget left out the simulations inside the fault copies.
      - high
@@ -167,7 +169,9 @@ what covers it in this repository.
      - The index hash depended on absolute paths and the machine.
      - medium
      - Hash over a canonical form with includes replaced by content hashes.
-     - not built, ``plan:indices_of_record``
+     - tests/test_record.py (the kit copied to another folder and the build
+       folder moved keep the hash; another ngspice version line makes the
+       entry stale)
    * - DR20
      - A midpoint at 0.97 of the bound passes the refinement while signoff's
        own point between grid points can fall past it.
@@ -175,8 +179,8 @@ what covers it in this repository.
      - A final pass at 80 % of the bound (4 % or 1.6 ps). An arc past it is
        left out and listed.
      - tests/test_grid.py (final pass just inside and past both terms) and
-       tests/test_left_out.py; the list in configuration of arcs that
-       signoff finds past the bound is under ``plan:indices_of_record``
+       tests/test_left_out.py, which also covers the list in the
+       configuration of arcs that signoff finds past the bound
 
 3. Cases run for the second review
 ==================================

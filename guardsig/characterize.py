@@ -4,17 +4,18 @@
 
 from __future__ import annotations
 
+import dataclasses
 import hashlib
 import itertools
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import grid, kit, models, netlist
+from . import grid, kit, models, netlist, record
 from .config import Config, Corner
 from .decks import (ArcPoint, Estimate, Thresholds, arc_deck, capacitance_deck, leakage_deck)
 from .results import CellResult, LeakageState, PinResult, Table, TimingArc
-from .runner import Runner
+from .runner import Runner, ngspice_version
 
 GROUND_TYPES = ("primary_ground", "pwell")
 POWER_TYPES = ("primary_power", "backup_power", "nwell")
@@ -166,10 +167,37 @@ class ArcJob:
     index_2: list[float] = field(default_factory=list)
     points: dict = field(default_factory=dict)
     final: grid.PointError | None = None
+    corner: str = ""
+    hash: str = ""
+    edges: int = 0
+    stale: str | None = None
+
+    @property
+    def arc(self) -> str:
+        return f"{self.related_pin}->{self.output}"
 
     @property
     def label(self) -> str:
-        return f"{self.cell.cell}/{self.related_pin}->{self.output}"
+        return f"{self.cell.cell}/{self.arc}"
+
+
+@dataclass
+class LeftOut:
+    """An arc kept out of the written library, with the reason its pin comment gives."""
+
+    table: str
+    reason: str
+    error: grid.PointError | None = None
+
+
+@dataclass
+class CornerOutcome:
+    cells: list[CellResult]
+    misses: dict
+    left_out: dict[str, LeftOut]
+    entries: list[record.Entry]
+    stale: dict[str, tuple[str, int]]
+    gmin_move: tuple[float, str] = (0.0, "")
 
 
 def supplies_of(structure: kit.CellStructure, corner: Corner) -> list[tuple[str, float]]:
@@ -227,6 +255,7 @@ class Characterizer:
         self.time_scale = self.header.time_scale()
         self.cap_scale = self.header.capacitance_scale()
         self.devices = models.devices_of(config.kit.netlist, config.cells)
+        self.gmin_moves: list[tuple[float, str]] = []
 
     # ----------------------------------------------------------------------
     # Set-up
@@ -256,7 +285,7 @@ class Characterizer:
                 sides = [(pin, corner.vdd if level else 0.0) for pin, level in states[0].items()]
                 jobs.append(ArcJob(cell=context, output=output.name, related_pin=arc.related_pin,
                                    sense=arc.timing_sense, timing_type=arc.timing_type,
-                                   when=arc.when, sides=sides))
+                                   when=arc.when, sides=sides, corner=corner.name))
         return jobs
 
     def full_swing(self, slew_ns: float) -> float:
@@ -284,9 +313,8 @@ class Characterizer:
             result[f"{edge}_t"] = values[f"p{position}_{edge}_t"] / self.time_scale / derate
         return result
 
-    def run_points(self, work: list[tuple[ArcJob, list[tuple[float, float]], dict | None]],
-                   corner: Corner, subset: Path, tag: str) -> list[list[dict]]:
-        """Simulate points of several arcs; estimates None means a coarse pass."""
+    def decks_for(self, work: list[tuple[ArcJob, list[tuple[float, float]], dict | None]],
+                  corner: Corner, subset: Path, tag: str):
         decks = []
         for job, points, estimates in work:
             arc_points = []
@@ -298,17 +326,30 @@ class Characterizer:
                                            load_pf=load, full_swing_s=self.full_swing(slew),
                                            rise=rise, fall=fall))
             decks.append(self.deck_for(job, corner, subset, arc_points, tag))
+        return decks
+
+    def run_points(self, work: list[tuple[ArcJob, list[tuple[float, float]], dict | None]],
+                   corner: Corner, subset: Path, tag: str) -> list[list[dict]]:
+        """Simulate points of several arcs; estimates None means a coarse pass."""
+        decks = self.decks_for(work, corner, subset, tag)
+        for job, points, _ in work:
+            job.edges += 2 * len(points)
         results = self.runner.run(decks, label=f"{corner.name} {tag}")
         return [[self.to_library(values, position) for position in range(len(points))]
                 for values, (job, points, _) in zip(results, work)]
 
-    def run_chunked(self, work, corner: Corner, subset: Path, tag: str) -> list[list[dict]]:
-        """As run_points, with long point lists cut into decks of POINTS_PER_DECK."""
+    @staticmethod
+    def chunks(work) -> tuple[list, list[int]]:
         pieces, owners = [], []
         for position, (job, points, estimates) in enumerate(work):
             for start in range(0, len(points), POINTS_PER_DECK):
                 pieces.append((job, points[start:start + POINTS_PER_DECK], estimates))
                 owners.append(position)
+        return pieces, owners
+
+    def run_chunked(self, work, corner: Corner, subset: Path, tag: str) -> list[list[dict]]:
+        """As run_points, with long point lists cut into decks of POINTS_PER_DECK."""
+        pieces, owners = self.chunks(work)
         measured = self.run_points(pieces, corner, subset, tag)
         joined: list[list[dict]] = [[] for _ in work]
         for position, values in zip(owners, measured):
@@ -334,12 +375,34 @@ class Characterizer:
     # Grid per arc
     # ----------------------------------------------------------------------
 
+    def search_work(self, jobs: list[ArcJob]) -> list:
+        slew = self.config.grid.slew_ns[-1]
+        loads = self.config.grid.load_search_pf
+        return [(job, [(slew, load) for load in loads], None) for job in jobs]
+
+    def grid_settings(self) -> dict:
+        """Everything besides the search decks that shapes an arc's final index."""
+        settings = dataclasses.asdict(self.config.grid)
+        settings["default_max_transition"] = self.header.default_max_transition
+        settings["points_per_deck"] = POINTS_PER_DECK
+        return settings
+
+    def input_hash(self, job: ArcJob, corner: Corner, subset: Path) -> str:
+        """Hash of the decks an arc's refinement starts from, in canonical form.
+
+        The starting load axis is a result of the search decks, so the hash
+        covers those decks and the grid settings that turn them into the 7x7
+        starting grid and refine it.
+        """
+        pieces, _ = self.chunks(self.search_work([job]))
+        decks = self.decks_for(pieces, corner, subset, "search")
+        return record.inputs_hash(decks, self.grid_settings())
+
     def load_axes(self, jobs: list[ArcJob], corner: Corner, subset: Path) -> None:
         """End each arc's load axis where the worst transition of its output
         reaches default_max_transition at the largest slew."""
-        slew = self.config.grid.slew_ns[-1]
         loads = self.config.grid.load_search_pf
-        work = [(job, [(slew, load) for load in loads], None) for job in jobs]
+        work = self.search_work(jobs)
         sweeps = self.run_chunked(work, corner, subset, "search")
         limit = self.header.default_max_transition
         for job, sweep in zip(jobs, sweeps):
@@ -424,7 +487,8 @@ class Characterizer:
             try:
                 return [[job.points[(slew, load)][key] for load in loads] for slew in slews]
             except KeyError as error:
-                raise CharacterizeError(f"{job.label}: no result at slew {error.args[0][0]:g} ns, "
+                raise CharacterizeError(f"corner {job.corner}, cell {job.cell.cell}, arc {job.arc}: "
+                                        f"no midpoint result at slew {error.args[0][0]:g} ns, "
                                         f"load {error.args[0][1]:g} pF") from None
 
         measured = {key: values(job.index_1, job.index_2, key) for key in keys}
@@ -493,6 +557,8 @@ class Characterizer:
         result = []
         for position, (when, _) in enumerate(states):
             power = values[f"s{position}_p"] / scale
+            move = values[f"s{position}_m"] / abs(values[f"s{position}_c"])
+            self.gmin_moves.append((move, f"{context.cell} {when}"))
             if power <= 0:
                 raise CharacterizeError(f"{context.cell}: leakage {when} is not positive ({power})")
             result.append(LeakageState(when=when, value=power))
@@ -502,22 +568,97 @@ class Characterizer:
     # Corner
     # ----------------------------------------------------------------------
 
-    def corner(self, corner: Corner, cells: list[str] | None = None
-               ) -> tuple[list[CellResult], dict, dict[str, tuple[str, grid.PointError]]]:
+    def recorded_points(self, jobs: list[ArcJob], corner: Corner, subset: Path) -> None:
+        """Simulate the recorded points only, the coarse pass sizing the windows."""
+        work = [(job, list(itertools.product(job.index_1, job.index_2)), None) for job in jobs]
+        coarse = self.run_chunked(work, corner, subset, "coarse")
+        fine = []
+        for (job, points, _), measured in zip(work, coarse):
+            estimates = {point: (Estimate(values["r_d"] * self.time_scale,
+                                          values["r_t"] * self.time_scale),
+                                 Estimate(values["f_d"] * self.time_scale,
+                                          values["f_t"] * self.time_scale))
+                         for point, values in zip(points, measured)}
+            fine.append((job, points, estimates))
+        for (job, points, _), measured in zip(fine, self.run_chunked(fine, corner, subset,
+                                                                     "recorded")):
+            job.points.update(zip(points, measured))
+
+    def classify(self, jobs: list[ArcJob], corner: Corner, subset: Path,
+                 indices: record.Record | None, version: str) -> None:
+        """Take each arc's index from the record, or mark it stale with the reason."""
+        for job in jobs:
+            job.hash = self.input_hash(job, corner, subset)
+            if indices is None:
+                job.stale = "no indices of record given"
+                continue
+            entry = indices.lookup(corner.name, job.cell.cell, job.arc)
+            if entry is None:
+                job.stale = f"no entry in {indices.path}"
+            elif indices.ngspice != version:
+                job.stale = f"recorded with {indices.ngspice}, running {version}"
+            elif entry.hash != job.hash:
+                job.stale = "the hash of its starting decks differs"
+            else:
+                job.index_1, job.index_2 = list(entry.index_1), list(entry.index_2)
+                job.final = entry.worst
+
+    def entry_of(self, job: ArcJob) -> record.Entry:
+        tables = [self.table_values(job, key) for key in ("r_t", "f_t")]
+        return record.Entry(
+            corner=job.corner, cell=job.cell.cell, arc=job.arc, hash=job.hash,
+            index_1=list(job.index_1), index_2=list(job.index_2),
+            max_capacitance=grid.max_capacitance(job.index_2, tables,
+                                                 self.header.default_max_transition),
+            worst=job.final, worst_table=liberty_table(job.final.table, job.sense))
+
+    def left_out_of(self, jobs: list[ArcJob], corner: Corner) -> dict[str, LeftOut]:
+        left_out = {}
+        for job in jobs:
+            if job.final.out:
+                final = job.final
+                table = liberty_table(final.table, job.sense)
+                left_out[job.label] = LeftOut(table, (
+                    f"{table} off its interpolation by {final.absolute * 1000:.2f} ps at "
+                    f"slew {final.slew:.4g} ns, load {final.load:.4g} pF, past "
+                    f"{final.allowed * 1000:.2f} ps (80 % of the bound between points)"), final)
+        for listed in self.config.left_out:
+            label = f"{listed.cell}/{listed.arc}"
+            if listed.corner != corner.name or label in left_out:
+                continue
+            if not any(job.label == label for job in jobs):
+                raise CharacterizeError(f"{self.config.path}: left_out names {label} at "
+                                        f"{corner.name}, which is no arc of the cell")
+            left_out[label] = LeftOut(listed.table, (
+                f"{listed.table} {listed.error_ps:.2f} ps beyond the bound in signoff's "
+                f"direct run ({listed.run})"))
+        return left_out
+
+    def corner(self, corner: Corner, cells: list[str] | None = None,
+               indices: record.Record | None = None) -> CornerOutcome:
+        """Characterise one corner on the indices of record; without them, or
+        where an entry is stale, refine the arc's index first."""
         cells = list(cells or self.config.cells)
         subset = models.write_subset(self.config.kit.models, corner.nominal, self.devices,
                                      self.build / "models")
         contexts = {cell: self.cell_context(cell, corner) for cell in cells}
         jobs = [job for cell in cells for job in self.arc_jobs(contexts[cell], corner)]
+        self.gmin_moves = []
+        self.classify(jobs, corner, subset, indices, ngspice_version())
 
-        self.load_axes(jobs, corner, subset)
-        misses = self.refine_arcs(jobs, corner, subset)
-        limit = self.header.default_max_transition
+        stale = [job for job in jobs if job.stale]
+        recorded = [job for job in jobs if not job.stale]
+        misses = {}
+        if stale:
+            self.load_axes(stale, corner, subset)
+            misses = self.refine_arcs(stale, corner, subset)
+        if recorded:
+            self.recorded_points(recorded, corner, subset)
         unjudged = [job.label for job in jobs if job.final is None]
         if unjudged:
             raise CharacterizeError(f"no final pass for {unjudged}")
-        left_out = {job.label: (liberty_table(job.final.table, job.sense), job.final)
-                    for job in jobs if job.final.out}
+        left_out = self.left_out_of(jobs, corner)
+        limit = self.header.default_max_transition
 
         results = []
         for cell in cells:
@@ -540,11 +681,7 @@ class Characterizer:
                               for key in ("r_d", "f_d", "r_t", "f_t")}
                     transitions.append((job.index_2, [tables["r_t"].values, tables["f_t"].values]))
                     if job.label in left_out:
-                        table, final = left_out[job.label]
-                        omitted[job.related_pin] = (
-                            f"{table} off its interpolation by {final.absolute * 1000:.2f} ps at "
-                            f"slew {final.slew:.4g} ns, load {final.load:.4g} pF, past "
-                            f"{final.allowed * 1000:.2f} ps (80 % of the bound between points)")
+                        omitted[job.related_pin] = left_out[job.label].reason
                         continue
                     rise_out = job.sense == "positive_unate"
                     arcs.append(TimingArc(
@@ -561,4 +698,7 @@ class Characterizer:
                                       left_out=omitted))
             results.append(CellResult(name=cell, area=context.area, pins=pins,
                                       leakage=self.leakage(context, corner, subset)))
-        return results, misses, left_out
+        return CornerOutcome(cells=results, misses=misses, left_out=left_out,
+                             entries=[self.entry_of(job) for job in jobs],
+                             stale={job.label: (job.stale, job.edges) for job in stale},
+                             gmin_move=max(self.gmin_moves))

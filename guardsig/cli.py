@@ -13,7 +13,7 @@ from pathlib import Path
 import click
 
 from . import config as configuration
-from . import kit, liberty
+from . import kit, liberty, record
 from .characterize import CharacterizeError, Characterizer, config_hash
 from .decks import DeckError
 from .bench import bench
@@ -21,10 +21,11 @@ from .figures import figures
 from .measure import MeasureError
 from .models import ModelError
 from .netlist import NetlistError
-from .runner import CacheError, RunError, Runner
+from .runner import CacheError, RunError, Runner, ngspice_version
 
 ERRORS = (configuration.ConfigError, kit.KitError, liberty.LibertyError, CharacterizeError,
-          DeckError, MeasureError, ModelError, NetlistError, CacheError, RunError)
+          DeckError, MeasureError, ModelError, NetlistError, CacheError, RunError,
+          record.RecordError)
 
 
 @click.group()
@@ -51,20 +52,69 @@ def left_out_key(corner: str, label: str) -> str:
     return f"grid:{corner}:{cell}:{arc}"
 
 
+def default_record(config_path: Path) -> Path:
+    return Path("grids") / f"{Path(config_path).stem}.toml"
+
+
+class Stage:
+    """Edges and CPU seconds of one stage, for the log and build/characterize.json."""
+
+    def __init__(self, runner: Runner):
+        self.runner = runner
+        self.started = time.monotonic()
+        self.own, self.children = _cpu_seconds()
+        self.edges, self.decks = runner.edges, runner.simulated
+
+    def figures(self) -> dict:
+        own, children = _cpu_seconds()
+        return {"workers": self.runner.jobs,
+                "wall_s": round(time.monotonic() - self.started, 1),
+                "ngspice_cpu_s": round(children - self.children, 1),
+                "python_cpu_s": round(own - self.own, 1),
+                "decks_simulated": self.runner.simulated - self.decks,
+                "edges_simulated": self.runner.edges - self.edges}
+
+    @staticmethod
+    def line(figures: dict) -> str:
+        return (f"{figures['edges_simulated']} edges in {figures['decks_simulated']} decks, "
+                f"ngspice {figures['ngspice_cpu_s']} CPU s, python {figures['python_cpu_s']} "
+                f"CPU s, {figures['wall_s']} s wall on {figures['workers']} workers")
+
+
+def _report_outcome(corner_name: str, outcome, listed, unlisted: list[str]) -> None:
+    for label, result in outcome.misses.items():
+        click.echo(f"{corner_name} {label}: {len(result.misses)} intervals past half the "
+                   f"bound where fifteen points allowed no further split", err=True)
+    for label, (reason, edges) in outcome.stale.items():
+        click.echo(f"{corner_name} {label}: index refined again ({reason}), {edges} edges",
+                   err=True)
+    for label, omitted in outcome.left_out.items():
+        key = left_out_key(corner_name, label)
+        click.echo(f"{corner_name} {label}: left out, {omitted.reason}; pending key {key}",
+                   err=True)
+        if listed is not None and key not in listed:
+            unlisted.append(key)
+
+
 @main.command()
 @click.argument("config_path", type=click.Path(path_type=Path))
 @click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
               show_default=True, help="Folder for run folders, cache and libraries.")
+@click.option("--record", "record_path", type=click.Path(path_type=Path), default=None,
+              help="Indices of record; default grids/NAME.toml for configs/NAME.toml.")
 @click.option("--corner", "corners", multiple=True, help="Only these corners (repeatable).")
 @click.option("--jobs", type=click.IntRange(min=0), default=None,
               help="Workers, 0 for one per core; default from the configuration.")
 @click.option("--pending", type=click.Path(path_type=Path), default=None,
               help="Pending list that must name every arc left out (key grid:CORNER:CELL:ARC).")
 @click.option("--quiet", is_flag=True, help="No progress bar.")
-def characterize(config_path, build, corners, jobs, pending, quiet):
-    """Characterise every cell at every corner and write build/lib/guardsig_CORNER.lib."""
+def characterize(config_path, build, record_path, corners, jobs, pending, quiet):
+    """Characterise every cell at every corner on the indices of record and
+    write build/lib/guardsig_CORNER.lib."""
     try:
         config = configuration.load(config_path)
+        record_path = record_path or default_record(config_path)
+        indices = record.read(record_path)
         runner = Runner(build, jobs=config.jobs if jobs is None else jobs, progress=not quiet)
         bench = Characterizer(config, build, runner)
         span = kit.shipped_span(config.kit.shipped)
@@ -75,11 +125,9 @@ def characterize(config_path, build, corners, jobs, pending, quiet):
         unlisted = []
         report = {}
         for corner in selected:
-            started = time.monotonic()
-            own_before, children_before = _cpu_seconds()
-            edges_before, decks_before = runner.edges, runner.simulated
+            stage = Stage(runner)
             try:
-                cells, misses, left_out = bench.corner(corner)
+                outcome = bench.corner(corner, indices=indices)
             except ERRORS as error:
                 failed.append(corner.name)
                 click.echo(f"corner {corner.name} failed, no library written:\n{error}", err=True)
@@ -87,42 +135,30 @@ def characterize(config_path, build, corners, jobs, pending, quiet):
             path = build / "lib" / f"guardsig_{corner.name}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
             liberty.write_library(path, library_name=f"guardsig_{corner.name}",
-                                  header=bench.header, corner=corner, cells=cells,
+                                  header=bench.header, corner=corner, cells=outcome.cells,
                                   structures=bench.structures,
                                   range_flags=kit.range_flags(corner, span),
                                   config_hash=config_hash(config), command=command)
-            own_after, children_after = _cpu_seconds()
+            figures = stage.figures()
             report[corner.name] = {
                 "library": str(path),
-                "workers": runner.jobs,
-                "wall_s": round(time.monotonic() - started, 1),
-                "ngspice_cpu_s": round(children_after - children_before, 1),
-                "python_cpu_s": round(own_after - own_before, 1),
-                "decks_simulated": runner.simulated - decks_before,
-                "edges_simulated": runner.edges - edges_before,
-                "left_out": {label: {"table": table, "slew_ns": final.slew,
-                                     "load_pf": final.load, "error_ps": final.absolute * 1000,
-                                     "allowed_ps": final.allowed * 1000}
-                             for label, (table, final) in left_out.items()},
-                "grid_misses": {label: [str(miss) for miss in outcome.misses]
-                                for label, outcome in misses.items()},
+                "nominal": figures,
+                "stale": {label: {"reason": reason, "edges": edges}
+                          for label, (reason, edges) in outcome.stale.items()},
+                "left_out": {label: {"table": omitted.table,
+                                     "reason": omitted.reason}
+                             for label, omitted in outcome.left_out.items()},
+                "leakage_gmin_move_pct": round(outcome.gmin_move[0] * 100, 4),
+                "leakage_gmin_move_state": outcome.gmin_move[1],
+                "grid_misses": {label: [str(miss) for miss in result.misses]
+                                for label, result in outcome.misses.items()},
             }
-            for label, outcome in misses.items():
-                click.echo(f"{corner.name} {label}: {len(outcome.misses)} intervals past half the "
-                           f"bound where fifteen points allowed no further split", err=True)
-            for label, (table, final) in left_out.items():
-                key = left_out_key(corner.name, label)
-                click.echo(f"{corner.name} {label}: left out, {table} off by "
-                           f"{final.absolute * 1000:.2f} ps ({final.relative:.1%}) at slew "
-                           f"{final.slew:.4g} ns, load {final.load:.4g} pF, allowed "
-                           f"{final.allowed * 1000:.2f} ps; pending key {key}", err=True)
-                if listed is not None and key not in listed:
-                    unlisted.append(key)
-            row = report[corner.name]
-            click.echo(f"{corner.name}: wrote {path}; {row['edges_simulated']} edges in "
-                       f"{row['decks_simulated']} decks, ngspice {row['ngspice_cpu_s']} CPU s, "
-                       f"python {row['python_cpu_s']} CPU s, {row['wall_s']} s wall on "
-                       f"{runner.jobs} workers")
+            _report_outcome(corner.name, outcome, listed, unlisted)
+            stale_edges = sum(edges for _, edges in outcome.stale.values())
+            click.echo(f"{corner.name}: wrote {path}; nominal stage {Stage.line(figures)}; "
+                       f"{len(outcome.stale)} stale entries refined in {stale_edges} of "
+                       f"those edges; leakage moves at most {outcome.gmin_move[0]:.3%} from "
+                       f"gmin 1e-18 to 1e-19 S ({outcome.gmin_move[1]})")
         build.mkdir(parents=True, exist_ok=True)
         (build / "characterize.json").write_text(json.dumps(report, indent=2))
         click.echo(f"simulated {runner.simulated} decks ({runner.edges} edges), "
@@ -131,6 +167,49 @@ def characterize(config_path, build, corners, jobs, pending, quiet):
             raise click.ClickException(f"corners failed: {', '.join(failed)}")
         if unlisted:
             raise click.ClickException(f"arcs left out but not on {pending}: {', '.join(unlisted)}")
+    except ERRORS as error:
+        raise click.ClickException(str(error)) from None
+
+
+@main.command("grid")
+@click.argument("config_path", type=click.Path(path_type=Path))
+@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
+              show_default=True, help="Folder for run folders and cache.")
+@click.option("--record", "record_path", type=click.Path(path_type=Path), default=None,
+              help="Indices file to write; default grids/NAME.toml for configs/NAME.toml.")
+@click.option("--corner", "corners", multiple=True,
+              help="Only these corners (repeatable); other corners' entries are kept.")
+@click.option("--jobs", type=click.IntRange(min=0), default=None,
+              help="Workers, 0 for one per core; default from the configuration.")
+@click.option("--quiet", is_flag=True, help="No progress bar.")
+def grid_command(config_path, build, record_path, corners, jobs, quiet):
+    """Refine every arc's index from the starting grid and write the indices of record."""
+    try:
+        config = configuration.load(config_path)
+        record_path = record_path or default_record(config_path)
+        runner = Runner(build, jobs=config.jobs if jobs is None else jobs, progress=not quiet)
+        bench = Characterizer(config, build, runner)
+        selected = [config.corner(name) for name in corners] if corners else list(config.corners)
+        kept = []
+        if corners:
+            previous = record.read(record_path)
+            if previous.ngspice != ngspice_version():
+                raise record.RecordError(f"{record_path} was recorded with {previous.ngspice}; "
+                                         f"rebuild every corner, not only {', '.join(corners)}")
+            names = {corner.name for corner in selected}
+            kept = [entry for entry in previous.entries.values() if entry.corner not in names]
+        entries = []
+        for corner in selected:
+            stage = Stage(runner)
+            outcome = bench.corner(corner)
+            entries += outcome.entries
+            for label, omitted in outcome.left_out.items():
+                click.echo(f"{corner.name} {label}: would be left out, {omitted.reason}", err=True)
+            click.echo(f"{corner.name}: {len(outcome.entries)} arcs refined; "
+                       f"{Stage.line(stage.figures())}")
+        command = f"guardsig grid {config_path}"
+        record.write(record_path, ngspice_version(), kept + entries, command)
+        click.echo(f"wrote {record_path} ({len(kept) + len(entries)} entries)")
     except ERRORS as error:
         raise click.ClickException(str(error)) from None
 

@@ -55,6 +55,18 @@ class Grid:
 
 
 @dataclass(frozen=True)
+class LeftOut:
+    """An arc that signoff's own runs found beyond the bound, kept out of the library."""
+
+    corner: str
+    cell: str
+    arc: str
+    table: str
+    error_ps: float
+    run: str
+
+
+@dataclass(frozen=True)
 class Config:
     path: Path
     kit: Kit
@@ -63,6 +75,7 @@ class Config:
     corners: tuple[Corner, ...]
     grid: Grid
     jobs: int
+    left_out: tuple[LeftOut, ...] = ()
     raw: dict = field(repr=False, compare=False, default_factory=dict)
 
     def corner(self, name: str) -> Corner:
@@ -87,7 +100,11 @@ SCHEMA = {
              "start_loads": int, "max_points": int, "split_pct": float, "split_ps": float,
              "final_pct": float, "final_ps": float, "step_fraction": float},
     "jobs": int,
+    "left_out": [{"corner": str, "cell": str, "arc": str, "table": str, "error_ps": float,
+                  "run": str}],
 }
+OPTIONAL = frozenset({"left_out"})
+LIBERTY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 OPTION_TYPES = (int, float, str)
 
@@ -108,6 +125,8 @@ def _check(path: Path, data: dict, schema: dict, prefix: str = "") -> None:
     for key, kind in schema.items():
         name = f"{prefix}{key}"
         if key not in data:
+            if not prefix and key in OPTIONAL:
+                continue
             raise ConfigError(f"{path}: missing key {name}")
         value = data[key]
         if isinstance(kind, dict):
@@ -209,5 +228,28 @@ def load(path: str | Path) -> Config:
     if jobs < 0:
         raise ConfigError(f"{path}: key jobs must be 0 (one per core) or more")
 
+    left_out = []
+    for position, item in enumerate(data.get("left_out", [])):
+        name = f"left_out[{position}]"
+        entry = LeftOut(corner=item["corner"], cell=item["cell"], arc=item["arc"],
+                        table=item["table"], error_ps=float(item["error_ps"]), run=item["run"])
+        if entry.corner not in names:
+            raise ConfigError(f"{path}: key {name}.corner names no corner ({entry.corner})")
+        if entry.cell not in cells:
+            raise ConfigError(f"{path}: key {name}.cell is not in cells.names ({entry.cell})")
+        if "->" not in entry.arc:
+            raise ConfigError(f"{path}: key {name}.arc must read RELATED->OUTPUT ({entry.arc})")
+        if entry.table not in LIBERTY_TABLES:
+            raise ConfigError(f"{path}: key {name}.table must be one of {LIBERTY_TABLES}")
+        if entry.error_ps <= 0 or not entry.run.strip():
+            raise ConfigError(f"{path}: key {name} needs a positive error_ps and the run "
+                              f"that measured it")
+        if any((other.corner, other.cell, other.arc) == (entry.corner, entry.cell, entry.arc)
+               for other in left_out):
+            raise ConfigError(f"{path}: key {name} lists {entry.cell}/{entry.arc} at "
+                              f"{entry.corner} twice")
+        left_out.append(entry)
+
     return Config(path=path, kit=kit, options=dict(options), cells=tuple(cells),
-                  corners=tuple(corners), grid=grid, jobs=jobs, raw=data)
+                  corners=tuple(corners), grid=grid, jobs=jobs, left_out=tuple(left_out),
+                  raw=data)

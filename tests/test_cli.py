@@ -14,6 +14,7 @@ from guardsig.runner import Runner, RunError
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = ROOT / "configs" / "baseline.toml"
+RECORD = ROOT / "grids" / "baseline.toml"
 NOKIT = "/opt/pdk/nokit"
 
 NOKIT_PATHS = {
@@ -48,7 +49,8 @@ def configuration(tmp_path, key=None, value=None, extra=None):
 def characterize(tmp_path, path, *options):
     build = tmp_path / "build"
     result = CliRunner().invoke(cli.main, ["characterize", str(path), "--build", str(build),
-                                           "--jobs", "1", "--quiet", *options])
+                                           "--record", str(RECORD), "--jobs", "1", "--quiet",
+                                           *options])
     return result, build
 
 
@@ -95,7 +97,7 @@ def test_unknown_corner(tmp_path):
 
 
 def test_negative_jobs(tmp_path, monkeypatch):
-    def corner(self, corner, cells=None):
+    def corner(self, corner, cells=None, indices=None):
         self.runner.run([])
         raise RunError(f"corner {corner.name} reached the pool")
     monkeypatch.setattr(Characterizer, "corner", corner)
@@ -109,7 +111,7 @@ def test_negative_jobs(tmp_path, monkeypatch):
 # --------------------------------------------------------------------------
 
 def test_failed_corners_write_no_library(tmp_path, monkeypatch):
-    def corner(self, corner, cells=None):
+    def corner(self, corner, cells=None, indices=None):
         raise RunError(f"1 of 1 decks failed:\ndeck {corner.name}/arc/0: ngspice exited 1")
     monkeypatch.setattr(Characterizer, "corner", corner)
     result, build = characterize(tmp_path, BASELINE)
@@ -121,7 +123,7 @@ def test_failed_corners_write_no_library(tmp_path, monkeypatch):
 
 
 def test_one_named_corner_fails(tmp_path, monkeypatch):
-    def corner(self, corner, cells=None):
+    def corner(self, corner, cells=None, indices=None):
         raise RunError(f"deck {corner.name}/arc/0: ngspice exited 1")
     monkeypatch.setattr(Characterizer, "corner", corner)
     result, build = characterize(tmp_path, BASELINE, "--corner", "hot_slow")

@@ -2,17 +2,20 @@
 # test_left_out.py   arcs left out by the final pass
 # --------------------------------------------------------------------------
 
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 from click.testing import CliRunner
 
-from guardsig import cli, liberty
-from guardsig.characterize import Characterizer, liberty_table
+from guardsig import cli, config as configuration, liberty
+from guardsig.characterize import CharacterizeError, Characterizer, CornerOutcome, LeftOut, liberty_table
 from guardsig.grid import PointError
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = ROOT / "configs" / "baseline.toml"
+RECORD = ROOT / "grids" / "baseline.toml"
 LABEL = "sky130_fd_sc_hd__lpflow_isobufsrc_8/SLEEP->X"
 KEY = "grid:typical:sky130_fd_sc_hd__lpflow_isobufsrc_8:SLEEP->X"
 
@@ -45,8 +48,11 @@ def run_with_left_out(tmp_path, monkeypatch, pending_text):
     """characterize with the corner stubbed to leave one arc out at typical."""
     miss = PointError("r_d", 1.39, 0.078, 0.0279, 0.0263, 0.0016, 0.0577, 0.0016 * 0.99)
 
-    def corner(self, corner, cells=None):
-        return [], {}, {LABEL: ("cell_fall", miss)}
+    def corner(self, corner, cells=None, indices=None):
+        reason = "cell_fall off its interpolation by 1.60 ps"
+        return CornerOutcome(cells=[], misses={}, left_out={LABEL: LeftOut("cell_fall", reason,
+                                                                           miss)},
+                             entries=[], stale={})
 
     def write_library(path, **_):
         Path(path).write_text("library (stub) { }\n")
@@ -54,7 +60,7 @@ def run_with_left_out(tmp_path, monkeypatch, pending_text):
     monkeypatch.setattr(Characterizer, "corner", corner)
     monkeypatch.setattr(liberty, "write_library", write_library)
     arguments = ["characterize", str(BASELINE), "--build", str(tmp_path / "build"),
-                 "--corner", "typical", "--quiet"]
+                 "--record", str(RECORD), "--corner", "typical", "--quiet"]
     if pending_text is not None:
         pending = tmp_path / "pending"
         pending.write_text(pending_text)
@@ -65,7 +71,7 @@ def run_with_left_out(tmp_path, monkeypatch, pending_text):
 def test_left_out_arc_is_reported(tmp_path, monkeypatch):
     result = run_with_left_out(tmp_path, monkeypatch, None)
     assert result.exit_code == 0, result.output
-    assert "left out, cell_fall off by 1.60 ps" in result.output
+    assert "left out, cell_fall off its interpolation by 1.60 ps" in result.output
     assert KEY in result.output
 
 
@@ -83,7 +89,81 @@ def test_left_out_arc_missing_from_pending_list_fails(tmp_path, monkeypatch):
 def test_unreadable_pending_list_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(Characterizer, "corner", lambda *_: pytest.fail("ran a corner"))
     result = CliRunner().invoke(cli.main, ["characterize", str(BASELINE), "--build",
-                                           str(tmp_path / "build"), "--pending",
+                                           str(tmp_path / "build"), "--record", str(RECORD),
+                                           "--pending",
                                            str(tmp_path / "absent"), "--quiet"])
     assert result.exit_code != 0
     assert f"pending list {tmp_path / 'absent'} cannot be read" in result.output
+
+
+# --------------------------------------------------------------------------
+# Arcs listed in the configuration
+# --------------------------------------------------------------------------
+
+LISTED = """
+[[left_out]]
+corner   = "typical"
+cell     = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
+arc      = "SLEEP->X"
+table    = "cell_fall"
+error_ps = 2.4
+run      = "signoff run of the baseline build"
+"""
+
+
+def listed_config(tmp_path, text=LISTED):
+    path = tmp_path / "listed.toml"
+    path.write_text(BASELINE.read_text() + text)
+    return configuration.load(path)
+
+
+def fake_job(label, margin):
+    final = PointError("r_d", 0.3, 0.02, 0.1, 0.1 - margin * 0.0016, margin * 0.0016, 0.01,
+                       0.0016)
+    return SimpleNamespace(label=label, final=final, sense="negative_unate")
+
+
+def test_listed_arc_is_left_out_with_its_run(tmp_path):
+    bench = SimpleNamespace(config=listed_config(tmp_path))
+    jobs = [fake_job(LABEL, 0.5), fake_job("sky130_fd_sc_hd__lpflow_isobufsrc_8/A->X", 0.5)]
+    typical = bench.config.corner("typical")
+    left_out = Characterizer.left_out_of(bench, jobs, typical)
+    assert list(left_out) == [LABEL]
+    assert left_out[LABEL].reason == ("cell_fall 2.40 ps beyond the bound in signoff's direct "
+                                      "run (signoff run of the baseline build)")
+    assert Characterizer.left_out_of(bench, jobs, bench.config.corner("hot_slow")) == {}
+
+
+def test_final_pass_miss_and_listed_arc_are_both_left_out(tmp_path):
+    bench = SimpleNamespace(config=listed_config(tmp_path))
+    other = "sky130_fd_sc_hd__lpflow_isobufsrc_8/A->X"
+    jobs = [fake_job(LABEL, 0.5), fake_job(other, 1.01)]
+    left_out = Characterizer.left_out_of(bench, jobs, bench.config.corner("typical"))
+    assert sorted(left_out) == sorted([LABEL, other])
+    assert "off its interpolation" in left_out[other].reason
+
+
+def test_listed_arc_that_does_not_exist_fails(tmp_path):
+    bench = SimpleNamespace(config=listed_config(tmp_path))
+    with pytest.raises(CharacterizeError, match="left_out names .*SLEEP->X at typical"):
+        Characterizer.left_out_of(bench, [fake_job("other/A->X", 0.5)],
+                                  bench.config.corner("typical"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('corner   = "typical"', 'corner   = "warm"', "left_out[0].corner names no corner"),
+    ('table    = "cell_fall"', 'table    = "cell_fell"', "left_out[0].table must be one of"),
+    ('error_ps = 2.4', 'error_ps = 0.0', "left_out[0] needs a positive error_ps"),
+    ('run      = "signoff run of the baseline build"', 'run      = " "',
+     "left_out[0] needs a positive error_ps and the run"),
+    ('arc      = "SLEEP->X"', 'arc      = "SLEEP"', "left_out[0].arc must read RELATED->OUTPUT"),
+    ('run      = "signoff run of the baseline build"\n', '', "missing key left_out[0].run"),
+])
+def test_bad_listed_arc_fails(tmp_path, old, new, message):
+    with pytest.raises(configuration.ConfigError, match=re.escape(message)):
+        listed_config(tmp_path, LISTED.replace(old, new))
+
+
+def test_arc_listed_twice_fails(tmp_path):
+    with pytest.raises(configuration.ConfigError, match="twice"):
+        listed_config(tmp_path, LISTED + LISTED)

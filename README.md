@@ -15,7 +15,8 @@ The package installs one command, `guardsig`, with these subcommands.
 
 | subcommand | does |
 |---|---|
-| `characterize CONFIG` | characterises every cell at every corner and writes the libraries, with edges, CPU and wall time per corner in build/characterize.json |
+| `grid CONFIG` | refines each arc's index from the 7×7 starting grid and writes the indices of record, grids/NAME.toml (`make grid`) |
+| `characterize CONFIG` | simulates the recorded points of every cell at every corner and writes the libraries, with edges, CPU and wall time per corner in build/characterize.json |
 | `figures CONFIG` | compares written pin capacitance and leakage with a second, separately written simulation |
 | `bench CONFIG` | measures the cost of an edge, of a reset and of a model load, and prints the cost table of doc/cost.rst |
 
@@ -27,7 +28,7 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 
 ## 3. State
 
-This stage characterises the four combinational cells nominally at cold_fast, typical and hot_slow. An arc whose table misses 80 % of the bound between points at some midpoint is left out of that corner's library and stands in signoff/pending with its measured error. The latch, Monte Carlo and sensitivity sigma, the diff and the STA layer are not built yet and stand as plan: rows in signoff/pending.
+This stage characterises the four combinational cells nominally at cold_fast, typical and hot_slow. The table indices are built once by `guardsig grid` and committed in grids/baseline.toml, a generated file. `characterize` simulates only the recorded points. Where an entry's hash of its starting decks or the ngspice version differs from the running configuration, it refines that arc again, names it in the log with the edges it cost, and goes on. Run `make grid` and commit the result after a change of the grid's inputs. An arc whose table misses 80 % of the bound between points at some midpoint is left out of that corner's library and stands in signoff/pending with its measured error. The latch, Monte Carlo and sensitivity sigma, the diff and the STA layer are not built yet and stand as plan: rows in signoff/pending.
 
 ## 4. Documents
 
