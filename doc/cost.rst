@@ -625,15 +625,65 @@ Python took 0.9 % of the CPU time. The ngspice cost of 0.120 s per edge is
 higher than in the two-worker run, as expected with six workers and other
 processes sharing eight cores.
 
+6.1 On the indices of record
+----------------------------
+
+Since the indices of record, ``guardsig characterize`` simulates only the
+points of grids/baseline.toml. Each arc runs a coarse pass at its recorded
+points, which sizes the windows, and then the recorded points themselves.
+The table below comes from the CI run of commit f1076ce, ``.ci/run`` on a
+clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1``,
+while other work used the remaining six cores of the machine. The figures
+are those of the per-corner line that the CI log prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 10 16 16 14
+
+   * - corner
+     - edges
+     - decks
+     - ngspice CPU (s)
+     - Python CPU (s)
+     - wall (s)
+   * - cold_fast
+     - 4,128
+     - 182
+     - 351.5
+     - 3.2
+     - 180.3
+   * - typical
+     - 3,204
+     - 148
+     - 277.6
+     - 2.4
+     - 142.5
+   * - hot_slow
+     - 2,688
+     - 126
+     - 192.5
+     - 2.0
+     - 99.3
+   * - total
+     - 10,020
+     - 456
+     - 821.6
+     - 7.6
+     - 422.1
+
+The nominal stage fell from 20,572 edges to 10,020 and from 2,019 s of
+ngspice CPU in the two-core CI run of commit b1c2d1d to 822 s, which is
+0.082 s of ngspice CPU per edge. Half of the edges are the coarse pass. The
+whole CI run took 10.0 minutes of wall time.
+
 7. Two-core estimate
 ====================
 
-The budget of section 15 of the architecture is rebuilt below at the measured
-0.110 s per edge, on two cores with both kept busy. Only the first row exists
-now and is measured. Every other row is an estimate that keeps the edge count
-of the architecture and assumes that an edge of that stage costs what a
-nominal edge costs. The row of signoff, unit tests, STA and synthesis is the
-architecture's figure and was not measured.
+The budget of section 15 of the architecture is rebuilt below. The nominal
+row is measured (section 6.1). Every other row keeps the edge count of the
+architecture and assumes the measured 0.083 s per edge of the nominal stage
+(ngspice and Python), with both cores kept busy. The row of signoff, unit
+tests, STA and synthesis is the architecture's figure and was not measured.
 
 .. list-table::
    :header-rows: 1
@@ -644,71 +694,69 @@ architecture's figure and was not measured.
      - CPU (min)
      - 2 cores (min)
      - basis
-   * - nominal, 3 corners, refined from the 7×7 start (as built now)
-     - 20,572
-     - 37.6
-     - 19.0
-     - measured
-   * - nominal on the indices of record, 3 corners, 8 arcs
-     - 6,700
-     - 12.2
-     - 6.1
-     - estimate
+   * - nominal on the indices of record, 3 corners, 6 arcs
+     - 10,020
+     - 13.8
+     - 7.0
+     - measured, CI run of f1076ce
    * - Monte Carlo, 50 samples, 3 corners, 3×3 sigma grid, 8 arcs
      - 21,600
-     - 39.5
-     - 19.7
+     - 29.9
+     - 14.9
      - estimate
    * - sensitivity, 3 corners, grouped devices
      - 8,000
-     - 14.6
-     - 7.3
+     - 11.1
+     - 5.5
      - estimate
    * - cross-check Monte Carlo, 2 points per arc and edge
      - 4,800
-     - 8.8
-     - 4.4
+     - 6.6
+     - 3.3
      - estimate
    * - diff single-corner case
      - 9,400
-     - 17.2
-     - 8.6
+     - 13.0
+     - 6.5
      - estimate
    * - constraints, capacitance, leakage, energy
      - 3,000
-     - 5.5
-     - 2.7
+     - 4.2
+     - 2.1
      - estimate
    * - nominal at the 3 reference corners, on their indices of record
-     - 6,700
-     - 12.2
-     - 6.1
-     - estimate
+     - 10,020
+     - 13.8
+     - 6.9
+     - estimate from the nominal row
    * - fault copies (reltol, mismatch off)
      - 700
-     - 1.3
-     - 0.6
+     - 1.0
+     - 0.5
      - estimate
    * - signoff run, unit tests, STA, synthesis, path replay
      -
      - 20
      - 10
      - architecture, not measured
-   * - total of a full CI run (rows 2 to 10)
-     - 60,900
-     - 131.3
-     - 65.7
+   * - total of a full CI run
+     - 67,540
+     - 113.4
+     - 56.7
      - estimate
    * - grid build of 6 corners, not in CI
-     - 42,000
-     - 76.8
-     - 38.4
-     - estimate
+     - 41,000
+     - 56.7
+     - 28.4
+     - estimate, twice the 20,572 edges of three corners
 
-At the measured cost a full CI run does not fit in 60 minutes on two cores on
-this machine. The estimate leaves out the cost of a reset in the sensitivity
-stage (24 ms per reset, section 4) and any difference in the cost of an edge
-with the mismatch sections or the latch, which are not built yet.
+The estimate fits in 60 minutes on two cores on this machine with 3 minutes
+to spare, and it does not fit on a machine 2.2 times slower. It leaves out
+any difference in the cost of an edge with the mismatch sections, where the
+3×3 sigma grid holds the most expensive points of each index (its largest
+slew and load), and the cost of a reset in the sensitivity stage (24 ms per
+reset, section 4). The coarse pass of the nominal stage is the first lever
+that weakens nothing: it is half of the nominal edges.
 
 8. Limits of the figures
 ========================
