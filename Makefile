@@ -20,11 +20,15 @@ $(BIN)/guardsig: pyproject.toml
 grid: setup
 	$(BIN)/guardsig grid configs/baseline.toml --jobs $(JOBS)
 
+CORNERS := cold_fast typical hot_slow
+
 lib: setup
 	$(BIN)/guardsig characterize configs/baseline.toml --jobs $(JOBS) --pending signoff/pending
+	$(BIN)/guardsig readback $(foreach corner,$(CORNERS),build/lib/guardsig_$(corner).lib build/lvf/guardsig_$(corner).json)
 
 figures: setup
 	$(BIN)/guardsig figures configs/baseline.toml --jobs $(JOBS)
+	$(BIN)/guardsig sigmacheck configs/baseline.toml --jobs $(JOBS)
 
 test: setup
 	$(BIN)/python -m pytest -q

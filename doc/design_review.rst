@@ -135,7 +135,9 @@ what covers it in this repository.
      - medium
      - The sub-sample applies to Monte Carlo, sensitivity and cross-check
        runs only. CI characterises all cells nominally today.
-     - not built, ``plan:montecarlo``
+     - CI runs the Monte Carlo stage on every kept arc of the four
+       combinational cells with no sub-sample (doc/cost.rst); the mapping of
+       iso_island that the rule protects is under ``plan:yosys_mapping``
    * - DR15
      - Capacitance, leakage, energy and constraints had no independent check,
        and an exchange of rise and fall would pass signoff's factor of 1.35.

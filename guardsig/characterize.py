@@ -11,11 +11,12 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import grid, kit, models, netlist, record
+from . import grid, kit, models, montecarlo, netlist, record
 from .config import Config, Corner
 from .decks import (ArcPoint, Estimate, Thresholds, arc_deck, capacitance_deck, leakage_deck)
 from .results import CellResult, LeakageState, PinResult, Table, TimingArc
-from .runner import Runner, ngspice_version
+from .runner import Runner, Stage, ngspice_version
+from .statistics import Statistic, StatisticsError, reduce_samples
 
 GROUND_TYPES = ("primary_ground", "pwell")
 POWER_TYPES = ("primary_power", "backup_power", "nwell")
@@ -198,6 +199,9 @@ class CornerOutcome:
     entries: list[record.Entry]
     stale: dict[str, tuple[str, int]]
     gmin_move: tuple[float, str] = (0.0, "")
+    statistics: list[dict] = field(default_factory=list)
+    samples: list[dict] = field(default_factory=list)
+    stages: dict[str, dict] = field(default_factory=dict)
 
 
 def supplies_of(structure: kit.CellStructure, corner: Corner) -> list[tuple[str, float]]:
@@ -568,6 +572,111 @@ class Characterizer:
     # Corner
     # ----------------------------------------------------------------------
 
+    # ----------------------------------------------------------------------
+    # Monte Carlo
+    # ----------------------------------------------------------------------
+
+    def sigma_grid(self, job: ArcJob) -> list[tuple[float, float]]:
+        slews = montecarlo.sigma_axis(job.index_1)
+        loads = montecarlo.sigma_axis(job.index_2)
+        return [(slew, load) for slew in slews for load in loads]
+
+    def sample_arc(self, job: ArcJob, points: list[tuple[float, float]]) -> montecarlo.SampleArc:
+        """An arc of a sample deck, its windows sized from the nominal run."""
+        arc_points = []
+        for slew, load in points:
+            try:
+                values = job.points[(slew, load)]
+            except KeyError:
+                raise CharacterizeError(f"corner {job.corner}, cell {job.cell.cell}, arc "
+                                        f"{job.arc}: no nominal result at slew {slew:g} ns, "
+                                        f"load {load:g} pF to size a sample window") from None
+            rise = Estimate(values["r_d"] * self.time_scale, values["r_t"] * self.time_scale)
+            fall = Estimate(values["f_d"] * self.time_scale, values["f_t"] * self.time_scale)
+            arc_points.append(ArcPoint(label=f"s{slew:g}_l{load:g}", slew_ns=slew, load_pf=load,
+                                       full_swing_s=self.full_swing(slew), rise=rise, fall=fall))
+        return montecarlo.SampleArc(related_pin=job.related_pin, output=job.output,
+                                    sense=job.sense, sides=tuple(job.sides),
+                                    points=tuple(arc_points))
+
+    def sample_decks(self, cell_jobs: list[ArcJob], points: dict, corner: Corner,
+                     subset: Path, seeds: range, tag: str) -> list:
+        context = cell_jobs[0].cell
+        arcs = [self.sample_arc(job, points[job.label]) for job in cell_jobs]
+        return [montecarlo.sample_deck(
+            name=f"{corner.name}/{context.cell}/{tag}{seed}", cell=context.cell,
+            ports=context.ports, corner=corner, models=subset, netlist=context.netlist,
+            options=self.config.options, supplies=context.supplies, thresholds=self.thresholds,
+            arcs=arcs, seed=seed, step_fraction=self.config.grid.step_fraction)
+            for seed in seeds]
+
+    def sample_values(self, cell_jobs: list[ArcJob], points: dict, results: list[dict],
+                      decks: list) -> dict:
+        """Samples of every entry, keyed by (label, Liberty table, slew, load)."""
+        derate = self.thresholds.derate
+        samples: dict = {}
+        for values, deck in zip(results, decks):
+            for arc_position, job in enumerate(cell_jobs):
+                for point_position, (slew, load) in enumerate(points[job.label]):
+                    for edge in ("r", "f"):
+                        prefix = f"a{arc_position}_p{point_position}_{edge}"
+                        delay, transition = values.get(f"{prefix}_d"), values.get(f"{prefix}_t")
+                        if delay is None or transition is None:
+                            raise CharacterizeError(f"deck {deck.name}: no {prefix} measure at "
+                                                    f"slew {slew:g} ns, load {load:g} pF")
+                        for key, value in ((f"{edge}_d", delay / self.time_scale),
+                                           (f"{edge}_t", transition / self.time_scale / derate)):
+                            table = liberty_table(key, job.sense)
+                            samples.setdefault((job.label, table, slew, load), []).append(value)
+        return samples
+
+    def sigma_stage(self, jobs: list[ArcJob], corner: Corner, samples: int, seed: int
+                    ) -> tuple[dict[tuple, Statistic], dict[tuple, list[float]]]:
+        """Monte Carlo on the sigma grid of every arc, one deck per cell and sample."""
+        subset = models.write_subset(self.config.kit.models, corner.mismatch, self.devices,
+                                     self.build / "models")
+        by_cell: dict[str, list[ArcJob]] = {}
+        for job in jobs:
+            by_cell.setdefault(job.cell.cell, []).append(job)
+        points = {job.label: self.sigma_grid(job) for job in jobs}
+        seeds = range(seed, seed + samples)
+
+        decks, owners = [], []
+        for cell, cell_jobs in by_cell.items():
+            cell_decks = self.sample_decks(cell_jobs, points, corner, subset, seeds, "sample")
+            decks += cell_decks
+            owners += [cell] * len(cell_decks)
+        results = self.runner.run(decks, label=f"{corner.name} Monte Carlo")
+
+        statistics, raw = {}, {}
+        for cell, cell_jobs in by_cell.items():
+            chosen = [(values, deck) for values, deck, owner in zip(results, decks, owners)
+                      if owner == cell]
+            values = self.sample_values(cell_jobs, points, [item[0] for item in chosen],
+                                        [item[1] for item in chosen])
+            raw.update(values)
+            for key, entry_samples in values.items():
+                label, table, slew, load = key
+                where = (f"corner {corner.name}, {label} {table} at slew {slew:g} ns, "
+                         f"load {load:g} pF")
+                try:
+                    statistics[key] = reduce_samples(entry_samples, samples, where)
+                except StatisticsError as error:
+                    raise CharacterizeError(str(error)) from None
+        return statistics, raw
+
+    def sigma_tables(self, job: ArcJob, statistics: dict) -> dict:
+        slews = montecarlo.sigma_axis(job.index_1)
+        loads = montecarlo.sigma_axis(job.index_2)
+        tables = {}
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for sigma_type in ("early", "late"):
+                values = [[getattr(statistics[(job.label, table, slew, load)], sigma_type)
+                           for load in loads] for slew in slews]
+                tables[(f"ocv_sigma_{table}", sigma_type)] = Table(list(slews), list(loads),
+                                                                   values)
+        return tables
+
     def recorded_points(self, jobs: list[ArcJob], corner: Corner, subset: Path) -> None:
         """Simulate the recorded points only, the coarse pass sizing the windows."""
         work = [(job, list(itertools.product(job.index_1, job.index_2)), None) for job in jobs]
@@ -635,7 +744,8 @@ class Characterizer:
         return left_out
 
     def corner(self, corner: Corner, cells: list[str] | None = None,
-               indices: record.Record | None = None) -> CornerOutcome:
+               indices: record.Record | None = None, samples: int = 0,
+               seed: int | None = None) -> CornerOutcome:
         """Characterise one corner on the indices of record; without them, or
         where an entry is stale, refine the arc's index first."""
         cells = list(cells or self.config.cells)
@@ -644,6 +754,7 @@ class Characterizer:
         contexts = {cell: self.cell_context(cell, corner) for cell in cells}
         jobs = [job for cell in cells for job in self.arc_jobs(contexts[cell], corner)]
         self.gmin_moves = []
+        nominal = Stage(self.runner)
         self.classify(jobs, corner, subset, indices, ngspice_version())
 
         stale = [job for job in jobs if job.stale]
@@ -659,6 +770,14 @@ class Characterizer:
             raise CharacterizeError(f"no final pass for {unjudged}")
         left_out = self.left_out_of(jobs, corner)
         limit = self.header.default_max_transition
+        statistics, raw = {}, {}
+        stages = {}
+        if samples:
+            stage = Stage(self.runner)
+            kept = [job for job in jobs if job.label not in left_out]
+            statistics, raw = self.sigma_stage(kept, corner, samples,
+                                          self.config.montecarlo.seed if seed is None else seed)
+            stages["montecarlo"] = stage.figures()
 
         results = []
         for cell in cells:
@@ -684,13 +803,14 @@ class Characterizer:
                         omitted[job.related_pin] = left_out[job.label].reason
                         continue
                     rise_out = job.sense == "positive_unate"
+                    sigma = self.sigma_tables(job, statistics) if statistics else {}
                     arcs.append(TimingArc(
                         related_pin=job.related_pin, timing_sense=job.sense,
                         timing_type=job.timing_type, when=job.when,
                         cell_rise=tables["r_d" if rise_out else "f_d"],
                         cell_fall=tables["f_d" if rise_out else "r_d"],
                         rise_transition=tables["r_t" if rise_out else "f_t"],
-                        fall_transition=tables["f_t" if rise_out else "r_t"]))
+                        fall_transition=tables["f_t" if rise_out else "r_t"], sigma=sigma))
                 max_capacitance = min(grid.max_capacitance(index_2, tables, limit)
                                       for index_2, tables in transitions)
                 pins.append(PinResult(name=output.name, direction="output",
@@ -698,7 +818,23 @@ class Characterizer:
                                       left_out=omitted))
             results.append(CellResult(name=cell, area=context.area, pins=pins,
                                       leakage=self.leakage(context, corner, subset)))
-        return CornerOutcome(cells=results, misses=misses, left_out=left_out,
+        # the nominal stage is all of the corner but the Monte Carlo, so it
+        # holds capacitance and leakage
+        stages["nominal"] = nominal.figures()
+        for key, value in stages.get("montecarlo", {}).items():
+            if key != "workers":
+                stages["nominal"][key] = round(stages["nominal"][key] - value, 1)
+        return CornerOutcome(cells=results, stages=stages, misses=misses, left_out=left_out,
                              entries=[self.entry_of(job) for job in jobs],
                              stale={job.label: (job.stale, job.edges) for job in stale},
-                             gmin_move=max(self.gmin_moves))
+                             gmin_move=max(self.gmin_moves),
+                             statistics=[{"cell": label.split("/")[0], "arc": label.split("/")[1],
+                                          "table": table, "slew": slew, "load": load,
+                                          "mean": value.mean, "sigma": value.sigma,
+                                          "early": value.early, "late": value.late}
+                                         for (label, table, slew, load), value
+                                         in statistics.items()],
+                             samples=[{"cell": label.split("/")[0], "arc": label.split("/")[1],
+                                       "table": table, "slew": slew, "load": load,
+                                       "values": values}
+                                      for (label, table, slew, load), values in raw.items()])

@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 import json
-import resource
 import sys
 import time
 from pathlib import Path
@@ -18,10 +17,13 @@ from .characterize import CharacterizeError, Characterizer, config_hash
 from .decks import DeckError
 from .bench import bench
 from .figures import figures
+from .lvfreport import lvf_report
+from .readback import readback_command
+from .sigmacheck import sigmacheck
 from .measure import MeasureError
 from .models import ModelError
 from .netlist import NetlistError
-from .runner import CacheError, RunError, Runner, ngspice_version
+from .runner import CacheError, RunError, Runner, Stage, ngspice_version
 
 ERRORS = (configuration.ConfigError, kit.KitError, liberty.LibertyError, CharacterizeError,
           DeckError, MeasureError, ModelError, NetlistError, CacheError, RunError,
@@ -31,12 +33,6 @@ ERRORS = (configuration.ConfigError, kit.KitError, liberty.LibertyError, Charact
 @click.group()
 def main():
     """guardsig: LVF regression bench for sky130_fd_sc_hd lpflow cells."""
-
-
-def _cpu_seconds() -> tuple[float, float]:
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
 
 
 def _pending_keys(path: Path) -> set[str]:
@@ -54,31 +50,6 @@ def left_out_key(corner: str, label: str) -> str:
 
 def default_record(config_path: Path) -> Path:
     return Path("grids") / f"{Path(config_path).stem}.toml"
-
-
-class Stage:
-    """Edges and CPU seconds of one stage, for the log and build/characterize.json."""
-
-    def __init__(self, runner: Runner):
-        self.runner = runner
-        self.started = time.monotonic()
-        self.own, self.children = _cpu_seconds()
-        self.edges, self.decks = runner.edges, runner.simulated
-
-    def figures(self) -> dict:
-        own, children = _cpu_seconds()
-        return {"workers": self.runner.jobs,
-                "wall_s": round(time.monotonic() - self.started, 1),
-                "ngspice_cpu_s": round(children - self.children, 1),
-                "python_cpu_s": round(own - self.own, 1),
-                "decks_simulated": self.runner.simulated - self.decks,
-                "edges_simulated": self.runner.edges - self.edges}
-
-    @staticmethod
-    def line(figures: dict) -> str:
-        return (f"{figures['edges_simulated']} edges in {figures['decks_simulated']} decks, "
-                f"ngspice {figures['ngspice_cpu_s']} CPU s, python {figures['python_cpu_s']} "
-                f"CPU s, {figures['wall_s']} s wall on {figures['workers']} workers")
 
 
 def _report_outcome(corner_name: str, outcome, listed, unlisted: list[str]) -> None:
@@ -107,12 +78,19 @@ def _report_outcome(corner_name: str, outcome, listed, unlisted: list[str]) -> N
               help="Workers, 0 for one per core; default from the configuration.")
 @click.option("--pending", type=click.Path(path_type=Path), default=None,
               help="Pending list that must name every arc left out (key grid:CORNER:CELL:ARC).")
+@click.option("--samples", type=int, default=None,
+              help="Monte Carlo samples, 50 to 200; default montecarlo.samples (200 for a "
+                   "release library).")
 @click.option("--quiet", is_flag=True, help="No progress bar.")
-def characterize(config_path, build, record_path, corners, jobs, pending, quiet):
+def characterize(config_path, build, record_path, corners, jobs, pending, samples, quiet):
     """Characterise every cell at every corner on the indices of record and
     write build/lib/guardsig_CORNER.lib."""
     try:
         config = configuration.load(config_path)
+        if samples is None:
+            samples = config.montecarlo.samples
+        else:
+            samples = configuration.sample_count(samples, "--samples")
         record_path = record_path or default_record(config_path)
         indices = record.read(record_path)
         runner = Runner(build, jobs=config.jobs if jobs is None else jobs, progress=not quiet)
@@ -125,9 +103,8 @@ def characterize(config_path, build, record_path, corners, jobs, pending, quiet)
         unlisted = []
         report = {}
         for corner in selected:
-            stage = Stage(runner)
             try:
-                outcome = bench.corner(corner, indices=indices)
+                outcome = bench.corner(corner, indices=indices, samples=samples)
             except ERRORS as error:
                 failed.append(corner.name)
                 click.echo(f"corner {corner.name} failed, no library written:\n{error}", err=True)
@@ -139,10 +116,18 @@ def characterize(config_path, build, record_path, corners, jobs, pending, quiet)
                                   structures=bench.structures,
                                   range_flags=kit.range_flags(corner, span),
                                   config_hash=config_hash(config), command=command)
-            figures = stage.figures()
+            statistics = build / "lvf" / f"guardsig_{corner.name}.json"
+            statistics.parent.mkdir(parents=True, exist_ok=True)
+            statistics.write_text(json.dumps({
+                "corner": corner.name, "samples": samples, "seed": config.montecarlo.seed,
+                "entries": outcome.statistics}, indent=1))
+            statistics.with_suffix(".samples.json").write_text(json.dumps({
+                "corner": corner.name, "samples": samples, "seed": config.montecarlo.seed,
+                "entries": outcome.samples}))
             report[corner.name] = {
                 "library": str(path),
-                "nominal": figures,
+                "statistics": str(statistics),
+                **outcome.stages,
                 "stale": {label: {"reason": reason, "edges": edges}
                           for label, (reason, edges) in outcome.stale.items()},
                 "left_out": {label: {"table": omitted.table,
@@ -155,10 +140,16 @@ def characterize(config_path, build, record_path, corners, jobs, pending, quiet)
             }
             _report_outcome(corner.name, outcome, listed, unlisted)
             stale_edges = sum(edges for _, edges in outcome.stale.values())
-            click.echo(f"{corner.name}: wrote {path}; nominal stage {Stage.line(figures)}; "
-                       f"{len(outcome.stale)} stale entries refined in {stale_edges} of "
-                       f"those edges; leakage moves at most {outcome.gmin_move[0]:.3%} from "
-                       f"gmin 1e-18 to 1e-19 S ({outcome.gmin_move[1]})")
+            click.echo(f"{corner.name}: wrote {path}; nominal stage "
+                       f"{Stage.line(outcome.stages['nominal'])}; {len(outcome.stale)} stale "
+                       f"entries refined in {stale_edges} of those edges; leakage moves at most "
+                       f"{outcome.gmin_move[0]:.3%} from gmin 1e-18 to 1e-19 S "
+                       f"({outcome.gmin_move[1]})")
+            if "montecarlo" in outcome.stages:
+                click.echo(f"{corner.name}: Monte Carlo stage, {samples} samples from seed "
+                           f"{config.montecarlo.seed}, "
+                           f"{Stage.line(outcome.stages['montecarlo'])}; "
+                           f"{len(outcome.statistics)} entries in {statistics}")
         build.mkdir(parents=True, exist_ok=True)
         (build / "characterize.json").write_text(json.dumps(report, indent=2))
         click.echo(f"simulated {runner.simulated} decks ({runner.edges} edges), "
@@ -200,13 +191,12 @@ def grid_command(config_path, build, record_path, corners, jobs, quiet):
             kept = [entry for entry in previous.entries.values() if entry.corner not in names]
         entries = []
         for corner in selected:
-            stage = Stage(runner)
             outcome = bench.corner(corner)
             entries += outcome.entries
             for label, omitted in outcome.left_out.items():
                 click.echo(f"{corner.name} {label}: would be left out, {omitted.reason}", err=True)
             click.echo(f"{corner.name}: {len(outcome.entries)} arcs refined; "
-                       f"{Stage.line(stage.figures())}")
+                       f"{Stage.line(outcome.stages['nominal'])}")
         command = f"guardsig grid {config_path}"
         record.write(record_path, ngspice_version(), kept + entries, command)
         click.echo(f"wrote {record_path} ({len(kept) + len(entries)} entries)")
@@ -216,6 +206,9 @@ def grid_command(config_path, build, record_path, corners, jobs, quiet):
 
 main.add_command(bench)
 main.add_command(figures)
+main.add_command(readback_command)
+main.add_command(sigmacheck)
+main.add_command(lvf_report)
 
 
 if __name__ == "__main__":

@@ -55,6 +55,25 @@ class Grid:
 
 
 @dataclass(frozen=True)
+class SigmaCheck:
+    """One entry simulated again with a fresh seed to check the library's sigma."""
+
+    corner: str
+    cell: str
+    arc: str
+    table: str
+    samples: int
+    seed: int
+
+
+@dataclass(frozen=True)
+class MonteCarlo:
+    samples: int
+    seed: int
+    check: SigmaCheck
+
+
+@dataclass(frozen=True)
 class LeftOut:
     """An arc that signoff's own runs found beyond the bound, kept out of the library."""
 
@@ -75,6 +94,7 @@ class Config:
     corners: tuple[Corner, ...]
     grid: Grid
     jobs: int
+    montecarlo: MonteCarlo
     left_out: tuple[LeftOut, ...] = ()
     raw: dict = field(repr=False, compare=False, default_factory=dict)
 
@@ -100,10 +120,14 @@ SCHEMA = {
              "start_loads": int, "max_points": int, "split_pct": float, "split_ps": float,
              "final_pct": float, "final_ps": float, "step_fraction": float},
     "jobs": int,
+    "montecarlo": {"samples": int, "seed": int,
+                   "check": {"corner": str, "cell": str, "arc": str, "table": str,
+                             "samples": int, "seed": int}},
     "left_out": [{"corner": str, "cell": str, "arc": str, "table": str, "error_ps": float,
                   "run": str}],
 }
 OPTIONAL = frozenset({"left_out"})
+SAMPLES = (50, 200)
 LIBERTY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 OPTION_TYPES = (int, float, str)
@@ -159,6 +183,47 @@ def expand(text: str) -> str:
     if "$" in expanded:
         raise ConfigError(f"unset environment variable in {text}")
     return expanded
+
+
+def sample_count(value: int, name: str) -> int:
+    low, high = SAMPLES
+    if not low <= value <= high:
+        raise ConfigError(f"{name} must lie between {low} and {high}, got {value}")
+    return value
+
+
+def _montecarlo(path: Path, data: dict, corners: list[str], cells) -> MonteCarlo:
+    try:
+        samples = sample_count(data["samples"], "key montecarlo.samples")
+        check_samples = sample_count(data["check"]["samples"], "key montecarlo.check.samples")
+    except ConfigError as error:
+        raise ConfigError(f"{path}: {error}") from None
+    check = data["check"]
+    # ngspice takes seeds from 1 to 2**31 - 1 and draws unseeded, with a
+    # warning only, outside that range.
+    for name, first, count in (("montecarlo.seed", data["seed"], samples),
+                               ("montecarlo.check.seed", check["seed"], check_samples)):
+        if first < 1 or first + count - 1 > 2**31 - 1:
+            raise ConfigError(f"{path}: key {name} must lie between 1 and "
+                              f"{2**31 - count} for {count} samples")
+    first, last = data["seed"], data["seed"] + samples - 1
+    if first <= check["seed"] + check_samples - 1 and check["seed"] <= last:
+        raise ConfigError(f"{path}: key montecarlo.check.seed overlaps the library's seeds "
+                          f"{first} to {last}; the check needs fresh ones")
+    if check["corner"] not in corners:
+        raise ConfigError(f"{path}: key montecarlo.check.corner names no corner "
+                          f"({check['corner']})")
+    if check["cell"] not in cells:
+        raise ConfigError(f"{path}: key montecarlo.check.cell is not in cells.names "
+                          f"({check['cell']})")
+    if check["table"] not in LIBERTY_TABLES:
+        raise ConfigError(f"{path}: key montecarlo.check.table must be one of {LIBERTY_TABLES}")
+    if "->" not in check["arc"]:
+        raise ConfigError(f"{path}: key montecarlo.check.arc must read RELATED->OUTPUT")
+    return MonteCarlo(samples=samples, seed=data["seed"],
+                      check=SigmaCheck(corner=check["corner"], cell=check["cell"],
+                                       arc=check["arc"], table=check["table"],
+                                       samples=check_samples, seed=check["seed"]))
 
 
 # --------------------------------------------------------------------------
@@ -228,6 +293,8 @@ def load(path: str | Path) -> Config:
     if jobs < 0:
         raise ConfigError(f"{path}: key jobs must be 0 (one per core) or more")
 
+    montecarlo = _montecarlo(path, data["montecarlo"], names, cells)
+
     left_out = []
     for position, item in enumerate(data.get("left_out", [])):
         name = f"left_out[{position}]"
@@ -251,5 +318,6 @@ def load(path: str | Path) -> Config:
         left_out.append(entry)
 
     return Config(path=path, kit=kit, options=dict(options), cells=tuple(cells),
-                  corners=tuple(corners), grid=grid, jobs=jobs, left_out=tuple(left_out),
+                  corners=tuple(corners), grid=grid, jobs=jobs, montecarlo=montecarlo,
+                  left_out=tuple(left_out),
                   raw=data)

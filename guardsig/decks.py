@@ -77,7 +77,8 @@ def ramp(level_from: float, level_to: float, full_swing: float) -> str:
 
 
 def window_span(full_swing: float, input_fraction: float, load_pf: float,
-                estimate: Estimate | None, step_fraction: float) -> tuple[float, float]:
+                estimate: Estimate | None, step_fraction: float,
+                through_ramp: bool = False) -> tuple[float, float]:
     """End time and largest step of a window.
 
     Without an estimate the window is long and coarse; such results serve only
@@ -92,8 +93,16 @@ def window_span(full_swing: float, input_fraction: float, load_pf: float,
         raise DeckError(f"estimate {estimate} is not finite")
     if estimate.transition <= 0:
         raise DeckError(f"estimated transition {estimate.transition} s is not positive")
+    # The window ends four expected transitions after the output crossing.
+    # The rest of a slow input ramp moves no measure, and at the finest steps
+    # it was 13 % of the CPU of a sample deck. A Monte Carlo sample runs to
+    # the end of the ramp anyway, because a threshold shift moves its crossing
+    # by the shift over the slew rate: 8 of 400 inputiso1p_1 samples at the
+    # 1.5 ns slew crossed after the tight window had ended.
     crossing = START_S + full_swing * input_fraction + estimate.delay
-    tstop = max(START_S + full_swing, crossing + 4 * estimate.transition) + 20e-12
+    tstop = crossing + 4 * estimate.transition + 20e-12
+    if through_ramp:
+        tstop = max(tstop, START_S + full_swing + 20e-12)
     step = min(max(step_fraction * estimate.transition, STEP_FLOOR_S), tstop / COARSE_STEPS)
     return tstop, step
 

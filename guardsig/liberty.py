@@ -12,14 +12,15 @@ from liberty.types import Attribute, Define, EscapedString, Group
 
 from guardsig.config import Corner
 from guardsig.kit import CellStructure, KitHeader, PinStructure
-from guardsig.results import CellResult, PinResult, Table, TimingArc
+from guardsig.results import (NOMINAL_TABLES, SIGMA_TABLES, SIGMA_TYPES, CellResult, PinResult,
+                              Table, TimingArc)
 
 
 class LibertyError(Exception):
     pass
 
 
-TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TABLE_NAMES = NOMINAL_TABLES
 DELAY_TYPES = {None, "combinational", "rising_edge", "falling_edge", "three_state_enable",
                "three_state_disable", "preset", "clear"}
 INDENT = "  "
@@ -71,11 +72,16 @@ def _template_name(table: Table) -> str:
     return f"del_1_{len(table.index_1)}_{len(table.index_2)}"
 
 
+def _sigma_template_name(table: Table) -> str:
+    return f"sigma_{len(table.index_1)}_{len(table.index_2)}"
+
+
 def _placeholder(count: int) -> EscapedString:
     return EscapedString(", ".join(str(position) for position in range(1, count + 1)))
 
 
-def _header(library_name: str, header: KitHeader, corner: Corner, shapes: set) -> Group:
+def _header(library_name: str, header: KitHeader, corner: Corner, shapes: set,
+            sigma_shapes: set) -> Group:
     library = Group("library", [_quoted(library_name)],
                     defines=[Define(*define) for define in header.defines])
     attributes = library.attributes
@@ -122,9 +128,14 @@ def _header(library_name: str, header: KitHeader, corner: Corner, shapes: set) -
         conditions.attributes.append(Attribute("tree_type", _quoted(header.tree_type)))
     library.groups.append(conditions)
 
+    # Sigma tables get lu_table_template groups of their own, because OpenSTA
+    # looks the template of an ocv_sigma table up among the delay templates.
     variables = next(iter(header.delay_templates.values()))
-    for rows, columns in sorted(shapes):
-        template = Group("lu_table_template", [_quoted(f"del_1_{rows}_{columns}")])
+    templates = [(f"del_1_{rows}_{columns}", rows, columns) for rows, columns in sorted(shapes)]
+    templates += [(f"sigma_{rows}_{columns}", rows, columns)
+                  for rows, columns in sorted(sigma_shapes)]
+    for name, rows, columns in templates:
+        template = Group("lu_table_template", [_quoted(name)])
         template.attributes += [Attribute("variable_1", _quoted(variables[0])),
                                 Attribute("variable_2", _quoted(variables[1])),
                                 Attribute("index_1", [_placeholder(rows)]),
@@ -164,9 +175,38 @@ def _check_table(where: str, table: Table) -> None:
                                    f"load {table.index_2[column]:.6g} is {value}")
 
 
+def _check_sigma(where: str, arc: TimingArc) -> None:
+    expected = {(SIGMA_TABLES[kind], sigma_type) for kind in TABLE_NAMES
+                for sigma_type in SIGMA_TYPES}
+    missing = sorted(expected - arc.sigma.keys())
+    if missing:
+        raise LibertyError(f"{where}: sigma tables incomplete, no "
+                           + ", ".join(f"{name} {sigma_type}" for name, sigma_type in missing))
+    for name, sigma_type in sorted(arc.sigma.keys() - expected):
+        raise LibertyError(f"{where}: unknown sigma table {name} {sigma_type}")
+
+    for (name, sigma_type), table in arc.sigma.items():
+        table_where = f"{where} {name} {sigma_type}"
+        _check_table(table_where, table)
+        for row, values in enumerate(table.values):
+            for column, value in enumerate(values):
+                if value < 0:
+                    raise LibertyError(f"{table_where}: sigma at slew {table.index_1[row]:.6g}, "
+                                       f"load {table.index_2[column]:.6g} is negative ({value})")
+
+
 def _table(kind: str, table: Table, notes: list[str]) -> Group:
     group = NotedGroup(kind, [_quoted(_template_name(table))], notes=notes)
     group.attributes += [Attribute("index_1", [_row(table.index_1)]),
+                         Attribute("index_2", [_row(table.index_2)]),
+                         Attribute("values", [_row(row) for row in table.values])]
+    return group
+
+
+def _sigma_table(name: str, sigma_type: str, table: Table, notes: list[str]) -> Group:
+    group = NotedGroup(name, [_quoted(_sigma_template_name(table))], notes=notes)
+    group.attributes += [Attribute("sigma_type", sigma_type),
+                         Attribute("index_1", [_row(table.index_1)]),
                          Attribute("index_2", [_row(table.index_2)]),
                          Attribute("values", [_row(row) for row in table.values])]
     return group
@@ -192,10 +232,19 @@ def _timing(where: str, arc: TimingArc, sdf_cond: str | None, config_hash: str,
     if sdf_cond:
         group.attributes.append(Attribute("sdf_cond", _quoted(sdf_cond)))
 
+    if arc.sigma:
+        _check_sigma(where, arc)
     for kind in TABLE_NAMES:
         table = getattr(arc, kind)
         _check_table(f"{where} {kind}", table)
         group.groups.append(_table(kind, table, notes))
+
+        # Sigma tables beside their nominal table
+        if arc.sigma:
+            name = SIGMA_TABLES[kind]
+            for sigma_type in SIGMA_TYPES:
+                group.groups.append(_sigma_table(name, sigma_type, arc.sigma[name, sigma_type],
+                                                 notes))
     return group
 
 
@@ -318,14 +367,17 @@ def write_library(path: str | Path, *, library_name: str, header: KitHeader, cor
         raise LibertyError(f"{path}: no cells to write")
 
     shapes = set()
+    sigma_shapes = set()
     for cell in cells:
         for pin in cell.pins:
             for arc in pin.timing:
                 for kind in TABLE_NAMES:
                     table = getattr(arc, kind)
                     shapes.add((len(table.index_1), len(table.index_2)))
+                for table in arc.sigma.values():
+                    sigma_shapes.add((len(table.index_1), len(table.index_2)))
 
-    library = _header(library_name, header, corner, shapes)
+    library = _header(library_name, header, corner, shapes, sigma_shapes)
     for cell in cells:
         if cell.name not in structures:
             raise LibertyError(f"{path}: no kit structure for cell {cell.name}")
@@ -366,7 +418,12 @@ def _floats(where: str, group: Group, name: str) -> list[list[float]]:
 
 
 def read_tables(path: str | Path) -> dict:
-    """cell -> pin -> related_pin -> table name -> Table from a written library."""
+    """cell -> pin -> related_pin -> table -> Table from a written library.
+
+    Nominal tables are keyed by their name (cell_rise), sigma tables by their
+    name and sigma type (("ocv_sigma_cell_rise", "late")). A sigma table
+    without sigma_type is read as early_and_late, the Liberty default.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -398,6 +455,12 @@ def read_tables(path: str | Path) -> dict:
                     name = group.group_name
                     if timing_type not in DELAY_TYPES:
                         name = f"{timing_type}.{name}"
+                    if group.group_name.startswith("ocv_sigma_"):
+                        sigma_type = _plain(group.get("sigma_type", "early_and_late"))
+                        if sigma_type not in (*SIGMA_TYPES, "early_and_late"):
+                            raise LibertyError(f"{where}: unknown sigma_type {sigma_type}")
+                        name = (name, sigma_type)
+                        where += f" {sigma_type}"
                     if name in entry:
                         raise LibertyError(f"{where}: table appears twice")
                     index_1 = _floats(where, group, "index_1")[0]

@@ -13,11 +13,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .grid import PointError
-from .runner import Deck
+from .runner import Deck, canonical_text
 
-# Part of every hash, so that a change of the refinement method makes every
-# entry stale even where the decks are unchanged.
-METHOD = "guardsig-grid-2 margin-ranked, final pass at 80 % of the bound"
+# Part of every hash, so that a change of the refinement method or of the
+# window sizing makes every entry stale even where the starting decks are
+# unchanged.
+METHOD = "guardsig-grid-3 margin-ranked, final pass at 80 % of the bound, window to 4 transitions"
 
 ENTRY_KEYS = ("corner", "cell", "arc", "hash", "index_1", "index_2", "max_capacitance", "worst")
 WORST_KEYS = ("measure", "table", "slew", "load", "measured", "interpolated", "error_ps",
@@ -32,28 +33,6 @@ class RecordError(Exception):
 # Canonical hash
 # --------------------------------------------------------------------------
 
-def _content_digest(path: Path) -> str:
-    """SHA-256 of an include with its comment lines dropped.
-
-    The model subset and the cell copy name the kit's folder in their
-    comments, and a kit moved elsewhere must keep its hash.
-    """
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise RecordError(f"include {path} cannot be read: {error.strerror}") from None
-    kept = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
-    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
-
-
-def canonical(deck: Deck) -> str:
-    """Deck text with each include path replaced by the digest of its content."""
-    text = deck.text
-    for include in sorted(deck.includes, key=lambda path: -len(str(path))):
-        text = text.replace(str(include), _content_digest(include))
-    return text
-
-
 def inputs_hash(decks: list[Deck], settings: dict) -> str:
     if not decks:
         raise RecordError("no starting decks to hash")
@@ -61,7 +40,7 @@ def inputs_hash(decks: list[Deck], settings: dict) -> str:
     digest.update(METHOD.encode() + b"\0")
     digest.update(json.dumps(settings, sort_keys=True).encode() + b"\0")
     for deck in decks:
-        digest.update(canonical(deck).encode() + b"\0")
+        digest.update(canonical_text(deck).encode() + b"\0")
     return digest.hexdigest()
 
 

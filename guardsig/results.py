@@ -7,6 +7,11 @@ from __future__ import annotations
 from dataclasses import dataclass, field, asdict
 
 
+NOMINAL_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SIGMA_TABLES   = {name: f"ocv_sigma_{name}" for name in NOMINAL_TABLES}
+SIGMA_TYPES    = ("early", "late")
+
+
 # --------------------------------------------------------------------------
 # Tables
 # --------------------------------------------------------------------------
@@ -29,7 +34,12 @@ class Table:
 
 @dataclass
 class TimingArc:
-    """One timing group of an output pin, tables in library time units."""
+    """One timing group of an output pin, tables in library time units.
+
+    sigma maps (Liberty table name, sigma type), for example
+    ("ocv_sigma_cell_rise", "late"), to a table on the sigma grid. An arc
+    without sigma tables is nominal only.
+    """
 
     related_pin: str
     timing_sense: str
@@ -39,6 +49,13 @@ class TimingArc:
     rise_transition: Table
     fall_transition: Table
     when: str | None = None
+    sigma: dict[tuple[str, str], Table] = field(default_factory=dict)
+
+    def __post_init__(self):
+        for name, sigma_type in self.sigma:
+            if name not in SIGMA_TABLES.values() or sigma_type not in SIGMA_TYPES:
+                raise ValueError(f"arc from {self.related_pin}: unknown sigma table "
+                                 f"{name} {sigma_type}")
 
 
 @dataclass
@@ -80,7 +97,14 @@ class CellResult:
         raise KeyError(f"{self.name}: no pin {name}")
 
     def to_dict(self) -> dict:
-        return asdict(self)
+        data = asdict(self)
+
+        # Sigma keys are tuples, so they become list items to stay JSON.
+        for pin, pin_data in zip(self.pins, data["pins"], strict=True):
+            for arc, arc_data in zip(pin.timing, pin_data["timing"], strict=True):
+                arc_data["sigma"] = [{"table": name, "sigma_type": sigma_type, **asdict(table)}
+                                     for (name, sigma_type), table in arc.sigma.items()]
+        return data
 
     @staticmethod
     def from_dict(data: dict) -> "CellResult":
@@ -88,10 +112,17 @@ class CellResult:
         for pin in data["pins"]:
             arcs = []
             for arc in pin.get("timing", []):
-                tables = {key: Table(**arc[key]) for key in
-                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+                tables = {key: Table(**arc[key]) for key in NOMINAL_TABLES}
+                sigma = {}
+                for item in arc.get("sigma", []):
+                    key = (item["table"], item["sigma_type"])
+                    if key in sigma:
+                        raise ValueError(f"{data['name']} arc from {arc['related_pin']}: "
+                                         f"{key[0]} {key[1]} appears twice")
+                    sigma[key] = Table(item["index_1"], item["index_2"], item["values"])
                 arcs.append(TimingArc(related_pin=arc["related_pin"], timing_sense=arc["timing_sense"],
-                                      timing_type=arc["timing_type"], when=arc.get("when"), **tables))
+                                      timing_type=arc["timing_type"], when=arc.get("when"),
+                                      sigma=sigma, **tables))
             pins.append(PinResult(name=pin["name"], direction=pin["direction"],
                                   rise_capacitance=pin.get("rise_capacitance"),
                                   fall_capacitance=pin.get("fall_capacitance"),

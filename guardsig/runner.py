@@ -10,9 +10,11 @@ import json
 import math
 import os
 import queue
+import resource
 import shutil
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -72,23 +74,38 @@ def ngspice_version() -> str:
     raise RunError(f"ngspice -v printed no version line: {result.stdout[:200]!r}")
 
 
-def _file_digest(path: str) -> str:
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+def content_digest(path: Path, deck_name: str) -> str:
+    """SHA-256 of an include with its comment lines dropped.
+
+    The model subset and the cell copy name the kit's folder in their
+    comments, and a kit or build folder moved elsewhere must keep its key.
+    """
+    try:
+        text = Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise RunError(f"deck {deck_name}: include {path} does not exist") from None
+    except OSError as error:
+        raise RunError(f"deck {deck_name}: include {path} cannot be read: "
+                       f"{error.strerror}") from None
+    kept = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
+
+
+def canonical_text(deck: Deck) -> str:
+    """Deck text with each include path replaced by the digest of its content."""
+    text = deck.text
+    for include in sorted(deck.includes, key=lambda path: -len(str(path))):
+        text = text.replace(str(include), content_digest(include, deck.name))
+    return text
 
 
 def deck_key(deck: Deck) -> str:
     digest = hashlib.sha256()
     digest.update(ngspice_version().encode())
     digest.update(b"\0")
-    digest.update(deck.text.encode())
+    digest.update(canonical_text(deck).encode())
     for include in deck.includes:
-        try:
-            content = _file_digest(str(include))
-        except FileNotFoundError:
-            raise RunError(f"deck {deck.name}: include {include} does not exist") from None
-        digest.update(b"\0")
-        digest.update(str(include).encode())
-        digest.update(content.encode())
+        digest.update(b"\0" + content_digest(include, deck.name).encode())
 
     # what the run is judged on belongs to the key as much as the text
     digest.update(b"\0expected\0" + "\0".join(deck.expected).encode())
@@ -135,6 +152,41 @@ class Cache:
         temporary = path.with_suffix(f".tmp{os.getpid()}.{threading.get_ident()}")
         temporary.write_text(json.dumps({"deck": deck.name, "values": values}))
         temporary.replace(path)
+
+
+# --------------------------------------------------------------------------
+# Stage figures
+# --------------------------------------------------------------------------
+
+def cpu_seconds() -> tuple[float, float]:
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
+
+
+class Stage:
+    """Edges and CPU seconds of one stage, for the log and build/characterize.json."""
+
+    def __init__(self, runner: "Runner"):
+        self.runner = runner
+        self.started = time.monotonic()
+        self.own, self.children = cpu_seconds()
+        self.edges, self.decks = runner.edges, runner.simulated
+
+    def figures(self) -> dict:
+        own, children = cpu_seconds()
+        return {"workers": self.runner.jobs,
+                "wall_s": round(time.monotonic() - self.started, 1),
+                "ngspice_cpu_s": round(children - self.children, 1),
+                "python_cpu_s": round(own - self.own, 1),
+                "decks_simulated": self.runner.simulated - self.decks,
+                "edges_simulated": self.runner.edges - self.edges}
+
+    @staticmethod
+    def line(figures: dict) -> str:
+        return (f"{figures['edges_simulated']} edges in {figures['decks_simulated']} decks, "
+                f"ngspice {figures['ngspice_cpu_s']} CPU s, python {figures['python_cpu_s']} "
+                f"CPU s, {figures['wall_s']} s wall on {figures['workers']} workers")
 
 
 # --------------------------------------------------------------------------

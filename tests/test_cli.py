@@ -97,7 +97,7 @@ def test_unknown_corner(tmp_path):
 
 
 def test_negative_jobs(tmp_path, monkeypatch):
-    def corner(self, corner, cells=None, indices=None):
+    def corner(self, corner, cells=None, indices=None, **_):
         self.runner.run([])
         raise RunError(f"corner {corner.name} reached the pool")
     monkeypatch.setattr(Characterizer, "corner", corner)
@@ -111,7 +111,7 @@ def test_negative_jobs(tmp_path, monkeypatch):
 # --------------------------------------------------------------------------
 
 def test_failed_corners_write_no_library(tmp_path, monkeypatch):
-    def corner(self, corner, cells=None, indices=None):
+    def corner(self, corner, cells=None, indices=None, **_):
         raise RunError(f"1 of 1 decks failed:\ndeck {corner.name}/arc/0: ngspice exited 1")
     monkeypatch.setattr(Characterizer, "corner", corner)
     result, build = characterize(tmp_path, BASELINE)
@@ -123,7 +123,7 @@ def test_failed_corners_write_no_library(tmp_path, monkeypatch):
 
 
 def test_one_named_corner_fails(tmp_path, monkeypatch):
-    def corner(self, corner, cells=None, indices=None):
+    def corner(self, corner, cells=None, indices=None, **_):
         raise RunError(f"deck {corner.name}/arc/0: ngspice exited 1")
     monkeypatch.setattr(Characterizer, "corner", corner)
     result, build = characterize(tmp_path, BASELINE, "--corner", "hot_slow")

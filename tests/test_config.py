@@ -216,3 +216,58 @@ def test_duplicate_cells(tmp_path):
     path = edited(tmp_path, ('"sky130_fd_sc_hd__lpflow_clkinvkapwr_2",',
                              '"sky130_fd_sc_hd__lpflow_isobufsrc_8",'))
     fails(path, "key cells.names must be distinct strings")
+
+
+# --------------------------------------------------------------------------
+# Monte Carlo
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count, good", [(49, False), (50, True), (200, True), (201, False)])
+def test_sample_count_limits(tmp_path, count, good):
+    path = edited(tmp_path, ("samples = 50\n", f"samples = {count}\n"))
+    if good:
+        assert config.load(path).montecarlo.samples == count
+    else:
+        fails(path, "montecarlo.samples must lie between 50 and 200")
+
+
+@pytest.mark.parametrize("count, good", [(49, False), (201, False), (50, True)])
+def test_check_sample_count_limits(tmp_path, count, good):
+    path = edited(tmp_path, ("samples = 200\n", f"samples = {count}\n"))
+    if good:
+        assert config.load(path).montecarlo.check.samples == count
+    else:
+        fails(path, "montecarlo.check.samples must lie between 50 and 200")
+
+
+def test_missing_base_seed(tmp_path):
+    fails(edited(tmp_path, ("seed    = 1000\n", "")), "missing key montecarlo.seed")
+
+
+@pytest.mark.parametrize("seed, good", [(0, False), (1, True), (2**31 - 50, True),
+                                        (2**31 - 49, False)])
+def test_seed_range(tmp_path, seed, good):
+    path = edited(tmp_path, ("seed    = 1000\n", f"seed    = {seed}\n"))
+    if good:
+        assert config.load(path).montecarlo.seed == seed
+    else:
+        fails(path, "montecarlo.seed must lie between 1 and 2147483598 for 50 samples")
+
+
+@pytest.mark.parametrize("seed, good", [(1049, False), (1050, True), (801, False), (800, True)])
+def test_check_seeds_must_be_fresh(tmp_path, seed, good):
+    # library seeds 1000 to 1049; check seeds run from seed to seed + 199
+    path = edited(tmp_path, ("seed    = 500000\n", f"seed    = {seed}\n"))
+    if good:
+        assert config.load(path).montecarlo.check.seed == seed
+    else:
+        fails(path, "montecarlo.check.seed overlaps the library's seeds 1000 to 1049")
+
+
+@pytest.mark.parametrize("old, new, key_text", [
+    ('corner  = "typical"\ncell', 'corner  = "warm"\ncell', "montecarlo.check.corner names no"),
+    ('table   = "cell_rise"', 'table   = "cell_rose"', "montecarlo.check.table must be one"),
+    ('arc     = "A->X"', 'arc     = "A"', "montecarlo.check.arc must read"),
+])
+def test_bad_check_entry(tmp_path, old, new, key_text):
+    fails(edited(tmp_path, (old, new)), key_text)

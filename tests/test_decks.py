@@ -88,7 +88,7 @@ def test_span_step_from_transition():
 def test_span_step_floor():
     tstop, step = window_span(SWING, 0.5, 0.0005, Estimate(10e-12, 1e-12), 0.02)
     assert step == STEP_FLOOR_S == 0.05e-12
-    assert tstop == pytest.approx(START_S + SWING + 20e-12, rel=1e-12)
+    assert tstop == pytest.approx((20 + 83.3333333 + 10 + 4 + 20) * 1e-12, rel=1e-8)
 
 
 def test_span_step_never_coarser_than_window_share():
@@ -98,10 +98,12 @@ def test_span_step_never_coarser_than_window_share():
     assert step == pytest.approx(tstop / 400, rel=1e-12)
 
 
-def test_span_slow_input_outlasts_output():
+def test_span_ends_after_the_output_not_the_input_ramp():
+    # the output settles 1.55 ns before a 2.5 ns input ramp ends
     swing = 1.5e-9 / 0.6
     tstop, _ = window_span(swing, 0.5, 0.002, Estimate(100e-12, 50e-12), 0.02)
-    assert tstop == pytest.approx(START_S + swing + 20e-12, rel=1e-12)
+    assert tstop == pytest.approx(START_S + swing / 2 + 100e-12 + 200e-12 + 20e-12, rel=1e-12)
+    assert tstop < START_S + swing
 
 
 @pytest.mark.parametrize("transition", [0.0, -1e-12])
@@ -112,7 +114,8 @@ def test_span_transition_not_positive(transition):
 
 def test_span_smallest_positive_transition():
     tstop, step = window_span(SWING, 0.5, 0.002, Estimate(30e-12, 1e-18), 0.02)
-    assert step == STEP_FLOOR_S and tstop > START_S + SWING
+    assert step == STEP_FLOOR_S
+    assert tstop == pytest.approx(START_S + SWING / 2 + 30e-12 + 20e-12, rel=1e-9)
 
 
 @pytest.mark.parametrize("estimate", [Estimate(30e-12, math.nan), Estimate(math.nan, 20e-12),
@@ -359,3 +362,18 @@ def test_supplies_unknown_pg_type(kind):
     message = f"sky130_fd_sc_hd__lpflow_clkbufkapwr_4: pg_pin VPWRIN has pg_type {kind}"
     with pytest.raises(CharacterizeError, match=message):
         supplies_of(cell, CORNER)
+
+
+def test_span_through_ramp_for_samples():
+    swing = 1.5e-9 / 0.6
+    tight, _ = window_span(swing, 0.5, 0.002, Estimate(100e-12, 50e-12), 0.02)
+    through, _ = window_span(swing, 0.5, 0.002, Estimate(100e-12, 50e-12), 0.02,
+                             through_ramp=True)
+    assert tight < START_S + swing
+    assert through == pytest.approx(START_S + swing + 20e-12, rel=1e-12)
+
+
+def test_span_through_ramp_keeps_a_later_output():
+    tstop, _ = window_span(SWING, 0.5, 0.002, Estimate(30e-12, 50e-12), 0.02,
+                           through_ramp=True)
+    assert tstop == pytest.approx((20 + 83.3333333 + 30 + 200 + 20) * 1e-12, rel=1e-8)

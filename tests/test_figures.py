@@ -294,6 +294,8 @@ def one_cell_config(tmp_path, cell):
     text = (ROOT / "configs" / "baseline.toml").read_text()
     text, count = re.subn(r"names = \[[^\]]*\]", f'names = ["{cell}"]', text)
     assert count == 1
+    text, count = re.subn(r'^cell    = ".*"$', f'cell    = "{cell}"', text, flags=re.M)
+    assert count == 1
     path = tmp_path / "one_cell.toml"
     path.write_text(text)
     return path

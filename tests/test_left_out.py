@@ -17,6 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BASELINE = ROOT / "configs" / "baseline.toml"
 RECORD = ROOT / "grids" / "baseline.toml"
 LABEL = "sky130_fd_sc_hd__lpflow_isobufsrc_8/SLEEP->X"
+STAGE = {"workers": 1, "wall_s": 0.0, "ngspice_cpu_s": 0.0, "python_cpu_s": 0.0,
+         "decks_simulated": 0, "edges_simulated": 0}
 KEY = "grid:typical:sky130_fd_sc_hd__lpflow_isobufsrc_8:SLEEP->X"
 
 
@@ -48,11 +50,11 @@ def run_with_left_out(tmp_path, monkeypatch, pending_text):
     """characterize with the corner stubbed to leave one arc out at typical."""
     miss = PointError("r_d", 1.39, 0.078, 0.0279, 0.0263, 0.0016, 0.0577, 0.0016 * 0.99)
 
-    def corner(self, corner, cells=None, indices=None):
+    def corner(self, corner, cells=None, indices=None, **_):
         reason = "cell_fall off its interpolation by 1.60 ps"
         return CornerOutcome(cells=[], misses={}, left_out={LABEL: LeftOut("cell_fall", reason,
                                                                            miss)},
-                             entries=[], stale={})
+                             entries=[], stale={}, stages={"nominal": STAGE})
 
     def write_library(path, **_):
         Path(path).write_text("library (stub) { }\n")

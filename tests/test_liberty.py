@@ -4,6 +4,7 @@
 
 import copy
 import itertools
+import json
 import math
 import re
 from pathlib import Path
@@ -12,7 +13,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from guardsig import config, kit, liberty
-from guardsig.results import CellResult, LeakageState, PinResult, Table, TimingArc
+from guardsig.results import SIGMA_TABLES, CellResult, LeakageState, PinResult, Table, TimingArc
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")
@@ -369,3 +370,186 @@ def test_left_out_arc_not_in_structure_fails(tmp_path, header, structures, cells
     broken = copy.deepcopy(cells)
     broken[1].pin("X").left_out = {"SLEEP_B": REASON}
     refused(tmp_path, header, structures, broken, "left-out arc from SLEEP_B is not in the kit")
+
+
+# --------------------------------------------------------------------------
+# Sigma tables
+# --------------------------------------------------------------------------
+
+SIGMA_TYPES = ("early", "late")
+
+
+def with_sigma(cells) -> list[CellResult]:
+    """The cells with early and late tables on a 3x3 grid, every entry distinct."""
+    counter = itertools.count(1)
+    sigma_cells = copy.deepcopy(cells)
+    for cell in sigma_cells:
+        for pin in cell.pins:
+            for arc in pin.timing:
+                slews = [arc.cell_rise.index_1[k] for k in (0, 4, -1)]
+                loads = [arc.cell_rise.index_2[k] for k in (0, 5, -1)]
+                arc.sigma = {(SIGMA_TABLES[kind], sigma_type):
+                             Table(list(slews), list(loads),
+                                   [[0.001 + next(counter) * 2.345678e-6 for _ in loads]
+                                    for _ in slews])
+                             for kind in liberty.TABLE_NAMES for sigma_type in SIGMA_TYPES}
+    return sigma_cells
+
+
+@pytest.fixture(scope="module")
+def sigma_cells(cells):
+    return with_sigma(cells)
+
+
+@pytest.fixture(scope="module")
+def sigma_library(tmp_path_factory, header, structures, sigma_cells, span):
+    corner = BASELINE.corner("hot_slow")
+    path = tmp_path_factory.mktemp("lib") / "guardsig_hot_slow.lib"
+    return write(path, header, structures, sigma_cells, corner, kit.range_flags(corner, span))
+
+
+def test_sigma_groups_beside_nominal_tables(sigma_library):
+    library = parsed(sigma_library)
+    timings = [timing for cell in library.get_groups("cell") for pin in cell.get_groups("pin")
+               for timing in pin.get_groups("timing")]
+    assert len(timings) == 8
+    expected = []
+    for kind in liberty.TABLE_NAMES:
+        expected += [(kind, None)]
+        expected += [(f"ocv_sigma_{kind}", sigma_type) for sigma_type in SIGMA_TYPES]
+    for timing in timings:
+        written = [(group.group_name, group.get("sigma_type")) for group in timing.groups]
+        assert written == expected
+        for group in timing.groups:
+            if group.group_name.startswith("ocv_sigma_"):
+                assert [plain(arg) for arg in group.args] == ["sigma_3_3"]
+
+
+def test_sigma_type_written_bare(sigma_library):
+    text = sigma_library.read_text()
+    assert len(re.findall(r"^\s*sigma_type : early;$", text, re.M)) == 8 * 4
+    assert len(re.findall(r"^\s*sigma_type : late;$", text, re.M)) == 8 * 4
+    assert "sigma_type" not in text.split("cell (")[0]
+
+
+def test_sigma_template_declared(sigma_library):
+    library = parsed(sigma_library)
+    template = library.get_group("lu_table_template", "sigma_3_3")
+    assert plain(template["variable_1"]) == "input_net_transition"
+    assert plain(template["variable_2"]) == "total_output_net_capacitance"
+    assert template.get_array("index_1").tolist() == [[1.0, 2.0, 3.0]]
+    assert template.get_array("index_2").tolist() == [[1.0, 2.0, 3.0]]
+    names = [plain(group.args[0]) for group in library.get_groups("lu_table_template")]
+    assert names.count("sigma_3_3") == 1
+    assert {"del_1_9_11", "del_1_7_13"} <= set(names)
+
+
+def test_no_sigma_template_for_nominal_only(hot_library):
+    library = parsed(hot_library)
+    names = {plain(group.args[0]) for group in library.get_groups("lu_table_template")}
+    assert not any(name.startswith("sigma_") for name in names)
+    assert "ocv_sigma" not in hot_library.read_text()
+
+
+def test_sigma_groups_carry_the_table_comments(sigma_library):
+    text = sigma_library.read_text()
+    flagged = re.findall(r"ocv_sigma_\w+ \(\"sigma_3_3\"\) \{\n\s*/\* configuration " + HASH
+                         + r" \*/\n\s*/\* outside the span of the kit's shipped corners: "
+                         r"temperature 150 C lies above the hottest shipped corner, 100 C \*/\n"
+                         r"\s*sigma_type : (early|late);", text)
+    assert len(flagged) == 8 * 8
+
+
+def test_sigma_round_trip(sigma_library, sigma_cells):
+    tables = liberty.read_tables(sigma_library)
+    entries = []
+    for cell in sigma_cells:
+        for pin in cell.pins:
+            for arc in pin.timing:
+                read_arc = tables[cell.name][pin.name][arc.related_pin]
+                assert set(read_arc) == set(liberty.TABLE_NAMES) | set(arc.sigma)
+                for key, written in arc.sigma.items():
+                    read = read_arc[key]
+                    assert read.index_1 == pytest.approx(written.index_1, rel=1e-6)
+                    assert read.index_2 == pytest.approx(written.index_2, rel=1e-6)
+                    for row_read, row_written in zip(read.values, written.values, strict=True):
+                        assert row_read == pytest.approx(row_written, rel=1e-6)
+                    entries += [value for row in written.values for value in row]
+    assert len(set(entries)) == len(entries) == 8 * 8 * 9
+
+
+def test_read_tables_sigma_type_default_and_unknown(tmp_path, sigma_library):
+    text = sigma_library.read_text()
+    path = tmp_path / "default.lib"
+    path.write_text(text.replace("sigma_type : late;", "", 1))
+    tables = liberty.read_tables(path)
+    first = tables[CELLS[0]]["X"]["A"]
+    assert ("ocv_sigma_cell_rise", "early_and_late") in first
+    assert ("ocv_sigma_cell_rise", "late") not in first
+
+    path.write_text(text.replace("sigma_type : late;", "sigma_type : latest;", 1))
+    with pytest.raises(liberty.LibertyError, match="arc from A ocv_sigma_cell_rise: unknown "
+                                                   "sigma_type latest"):
+        liberty.read_tables(path)
+
+
+def test_mixed_nominal_only_and_sigma_arcs(tmp_path, header, structures, sigma_cells):
+    mixed = copy.deepcopy(sigma_cells)
+    mixed[1].pin("X").timing[1].sigma = {}
+    path = write(tmp_path / "mixed.lib", header, structures, mixed, BASELINE.corner("typical"), [])
+    tables = liberty.read_tables(path)
+    assert set(tables[CELLS[1]]["X"]["SLEEP"]) == set(liberty.TABLE_NAMES)
+    assert len(tables[CELLS[1]]["X"]["A"]) == 12
+
+
+def test_incomplete_sigma_tables_fail(tmp_path, header, structures, sigma_cells):
+    broken = copy.deepcopy(sigma_cells)
+    del broken[3].pin("Y").timing[0].sigma["ocv_sigma_fall_transition", "early"]
+    refused(tmp_path, header, structures, broken, "clkinvkapwr_2 pin Y arc from A: sigma tables "
+                                                  "incomplete, no ocv_sigma_fall_transition early")
+
+
+def test_negative_sigma_fails(tmp_path, header, structures, sigma_cells):
+    broken = copy.deepcopy(sigma_cells)
+    broken[2].pin("X").timing[0].sigma["ocv_sigma_cell_fall", "late"].values[1][2] = -1e-6
+    refused(tmp_path, header, structures, broken,
+            r"clkbufkapwr_4 pin X arc from A ocv_sigma_cell_fall late: sigma at slew 0\.065536, "
+            r"load [0-9.e-]+ is negative")
+
+
+def test_nan_sigma_fails(tmp_path, header, structures, sigma_cells):
+    broken = copy.deepcopy(sigma_cells)
+    broken[0].pin("X").timing[1].sigma["ocv_sigma_rise_transition", "early"].values[2][0] = math.nan
+    refused(tmp_path, header, structures, broken,
+            r"inputiso1p_1 pin X arc from SLEEP ocv_sigma_rise_transition early: value at slew "
+            r"[0-9.]+, load 0\.0005 is nan")
+
+
+def test_unsorted_sigma_index_fails(tmp_path, header, structures, sigma_cells):
+    broken = copy.deepcopy(sigma_cells)
+    index = broken[1].pin("X").timing[0].sigma["ocv_sigma_cell_rise", "early"].index_1
+    index[0], index[1] = index[1], index[0]
+    refused(tmp_path, header, structures, broken,
+            "isobufsrc_8 pin X arc from A ocv_sigma_cell_rise early: index_1 must be finite and "
+            "strictly")
+
+
+def test_unknown_sigma_key_fails():
+    table = Table([0.01, 0.1], [0.001, 0.01], [[0.001, 0.002], [0.003, 0.004]])
+    with pytest.raises(ValueError, match="arc from A: unknown sigma table ocv_sigma_cell_rise "
+                                         "early_and_late"):
+        TimingArc("A", "positive_unate", "combinational", table, table, table, table,
+                  sigma={("ocv_sigma_cell_rise", "early_and_late"): table})
+
+
+def test_results_dict_round_trip_with_sigma(sigma_cells):
+    for cell in sigma_cells:
+        data = json.loads(json.dumps(cell.to_dict()))
+        assert CellResult.from_dict(data) == cell
+    nominal = copy.deepcopy(sigma_cells[0])
+    for arc in nominal.pin("X").timing:
+        arc.sigma = {}
+    data = nominal.to_dict()
+    for arc in data["pins"][-1]["timing"]:
+        del arc["sigma"]
+    assert CellResult.from_dict(data) == nominal

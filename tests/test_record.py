@@ -22,6 +22,8 @@ KIT = Path("/opt/pdk/sky130A")
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 
 # One cell at one corner on a 3x3 starting grid, so a refinement costs seconds.
+# Four points an axis miss the product's final bound by far, so the final
+# bound is loosened here to keep the arc in the written library.
 SMALL_GRID = """[grid]
 slew_ns        = [0.01, 0.122474, 1.5]
 load_min_pf    = 0.0005
@@ -30,8 +32,8 @@ start_loads    = 3
 max_points     = 4
 split_pct      = 2.5
 split_ps       = 1.0
-final_pct      = 4.0
-final_ps       = 1.6
+final_pct      = 40.0
+final_ps       = 20.0
 step_fraction  = 0.02
 """
 
@@ -41,7 +43,10 @@ def small_config(tmp_path, name="small", text_edit=None, kit_root=None):
     text = re.sub(r"names = \[.*?\]", f'names = ["{CELL}"]', text, flags=re.S)
     head = text.split("[[corner]]")[0]
     typical = re.search(r"\[\[corner\]\]\nname\s*=\s*\"typical\".*?\n\n", text, flags=re.S)
-    text = head + typical.group(0) + SMALL_GRID
+    montecarlo = re.search(r"\[montecarlo\].*?\n\n(?=# -)", text, flags=re.S).group(0)
+    montecarlo = re.sub(r'cell    = ".*"', f'cell    = "{CELL}"', montecarlo)
+    montecarlo = re.sub(r'arc     = ".*"', 'arc     = "A->Y"', montecarlo)
+    text = head + typical.group(0) + montecarlo + SMALL_GRID
     if kit_root:
         text = text.replace("$PDK_ROOT/sky130A", str(kit_root))
     if text_edit:
@@ -174,7 +179,7 @@ def test_hash_kept_when_kit_and_build_move(tmp_path, moved_kit):
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("temp     = 25", "temp     = 26"),
     lambda text: text.replace("reltol = 1e-4", "reltol = 1e-3"),
-    lambda text: text.replace("final_pct      = 4.0", "final_pct      = 4.5"),
+    lambda text: text.replace("final_pct      = 40.0", "final_pct      = 45.0"),
 ])
 def test_changed_input_changes_hash(tmp_path, edit):
     assert hash_of(small_config(tmp_path), tmp_path / "build") != \

@@ -383,3 +383,21 @@ def test_default_workers_follow_the_cores_allowed(tmp_path):
     allowed = len(os.sched_getaffinity(0))
     assert Runner(tmp_path / "build", jobs=0, progress=False).jobs == allowed
     assert Runner(tmp_path / "build", jobs=3, progress=False).jobs == 3
+
+
+def test_key_kept_when_build_folder_moves(fake, tmp_path):
+    # A fault copy of the project reuses the copied cache, so the key must not
+    # hold the absolute path of a file the deck includes.
+    first = tmp_path / "one" / "build" / "models.spice"
+    second = tmp_path / "two" / "elsewhere" / "models.spice"
+    for path in (first, second):
+        path.parent.mkdir(parents=True)
+    first.write_text(f"* generated from {first.parent}\n.param corner_shift = 1\n")
+    second.write_text(f"* generated from {second.parent}\n.param corner_shift = 1\n")
+    deck_one = make_deck("typical/arc/0", first)
+    deck_two = make_deck("typical/arc/0", second)
+    deck_one.text += f'.include "{first}"\n'
+    deck_two.text += f'.include "{second}"\n'
+    assert deck_key(deck_one) == deck_key(deck_two)
+    second.write_text(".param corner_shift = 2\n")
+    assert deck_key(deck_one) != deck_key(deck_two)

@@ -1,0 +1,155 @@
+# --------------------------------------------------------------------------
+# sigmacheck.py   library sigma against a fresh Monte Carlo run
+# --------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import click
+
+from . import config as configuration
+from . import models, montecarlo, record
+from .characterize import Characterizer
+from .runner import Runner, Stage, ngspice_version
+from .statistics import StatisticsError, reduce_samples
+
+STANDARD_ERRORS = 4
+
+
+class SigmaCheckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Comparison:
+    library: float
+    library_count: int
+    fresh: float
+    fresh_count: int
+
+    @property
+    def difference(self) -> float:
+        return self.fresh - self.library
+
+    @property
+    def bound(self) -> float:
+        """Four standard errors of the difference of two sample sigmas.
+
+        The standard error of a sigma from N samples is sigma / sqrt(2 (N - 1)).
+        """
+        variance = (self.library ** 2 / (2 * (self.library_count - 1))
+                    + self.fresh ** 2 / (2 * (self.fresh_count - 1)))
+        return STANDARD_ERRORS * math.sqrt(variance)
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.difference) <= self.bound
+
+
+def compare(library: float, library_count: int, fresh: float, fresh_count: int) -> Comparison:
+    for name, value in (("library sigma", library), ("fresh sigma", fresh)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < 0:
+            raise SigmaCheckError(f"{name} is {value!r}")
+    for name, count in (("library", library_count), ("fresh", fresh_count)):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 2:
+            raise SigmaCheckError(f"{name} sample count is {count!r}, at least 2 needed")
+    if library == 0 and fresh == 0:
+        raise SigmaCheckError("both sigmas are 0, so the comparison decides nothing")
+    return Comparison(float(library), library_count, float(fresh), fresh_count)
+
+
+def library_entry(path: Path, cell: str, arc: str, table: str, slew: float,
+                  load: float) -> tuple[float, int, int]:
+    """Sigma, sample count and base seed of one entry of a statistics file."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SigmaCheckError(f"statistics {path} do not exist; run guardsig characterize "
+                              f"first") from None
+    except (OSError, ValueError) as error:
+        raise SigmaCheckError(f"statistics {path} cannot be read: {error}") from None
+    try:
+        samples, seed = data["samples"], data["seed"]
+        found = [entry for entry in data["entries"]
+                 if entry["cell"] == cell and entry["arc"] == arc and entry["table"] == table
+                 and math.isclose(entry["slew"], slew, rel_tol=1e-9)
+                 and math.isclose(entry["load"], load, rel_tol=1e-9)]
+    except (KeyError, TypeError) as error:
+        raise SigmaCheckError(f"statistics {path} are garbled: {error!r}") from None
+    if len(found) != 1:
+        raise SigmaCheckError(f"statistics {path} hold {len(found)} entries for {cell} {arc} "
+                              f"{table} at slew {slew:g} ns, load {load:g} pF, not one")
+    return found[0]["sigma"], samples, seed
+
+
+@click.command("sigmacheck")
+@click.argument("config_path", type=click.Path(path_type=Path))
+@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
+              show_default=True, help="Build folder of the characterisation.")
+@click.option("--record", "record_path", type=click.Path(path_type=Path), default=None,
+              help="Indices of record; default grids/NAME.toml for configs/NAME.toml.")
+@click.option("--jobs", type=click.IntRange(min=0), default=None,
+              help="Workers, 0 for one per core; default from the configuration.")
+@click.option("--quiet", is_flag=True, help="No progress bar.")
+def sigmacheck(config_path, build, record_path, jobs, quiet):
+    """Simulate the check entry of montecarlo.check again with fresh seeds and
+    compare its sigma with the library's."""
+    from .cli import ERRORS, default_record
+    try:
+        config = configuration.load(config_path)
+        check = config.montecarlo.check
+        indices = record.read(record_path or default_record(config_path))
+        runner = Runner(build, jobs=config.jobs if jobs is None else jobs, progress=not quiet)
+        bench = Characterizer(config, build, runner)
+        corner = config.corner(check.corner)
+        subset = models.write_subset(config.kit.models, corner.nominal, bench.devices,
+                                     bench.build / "models")
+        context = bench.cell_context(check.cell, corner)
+        jobs_of_cell = bench.arc_jobs(context, corner)
+        matching = [job for job in jobs_of_cell if job.arc == check.arc]
+        if not matching:
+            raise SigmaCheckError(f"{check.cell} has no arc {check.arc}")
+        job = matching[0]
+        bench.classify([job], corner, subset, indices, ngspice_version())
+        if job.stale:
+            raise SigmaCheckError(f"the record of {job.label} at {corner.name} is stale "
+                                  f"({job.stale}); run guardsig grid")
+
+        # nominal points from the characterisation's cache size the windows
+        bench.recorded_points([job], corner, subset)
+        slews = montecarlo.sigma_axis(job.index_1)
+        loads = montecarlo.sigma_axis(job.index_2)
+        point = (slews[1], loads[1])
+        library, library_count, library_seed = library_entry(
+            build / "lvf" / f"guardsig_{corner.name}.json", check.cell, check.arc, check.table,
+            *point)
+
+        stage = Stage(runner)
+        mismatch = models.write_subset(config.kit.models, corner.mismatch, bench.devices,
+                                       bench.build / "models")
+        points = {job.label: [point]}
+        seeds = range(check.seed, check.seed + check.samples)
+        decks = bench.sample_decks([job], points, corner, mismatch, seeds, "check")
+        results = runner.run(decks, label=f"{corner.name} sigma check")
+        values = bench.sample_values([job], points, results, decks)
+        where = f"{corner.name} {job.label} {check.table} at slew {point[0]:g} ns, " \
+                f"load {point[1]:g} pF"
+        fresh = reduce_samples(values[(job.label, check.table, *point)], check.samples, where)
+        result = compare(library, library_count, fresh.sigma, fresh.count)
+        verdict = "PASS" if result.passed else "FAIL"
+        click.echo(
+            f"sigma check {where}: library {library * 1000:.3f} ps from {library_count} "
+            f"samples (seeds {library_seed} to {library_seed + library_count - 1}), fresh "
+            f"{fresh.sigma * 1000:.3f} ps from {fresh.count} samples (seeds {check.seed} to "
+            f"{check.seed + check.samples - 1}), difference {result.difference * 1000:+.3f} ps "
+            f"against {result.bound * 1000:.3f} ps (4 standard errors): {verdict}")
+        click.echo(f"sigma check stage: {Stage.line(stage.figures())}")
+        if not result.passed:
+            raise click.ClickException(f"sigma check failed at {where}")
+    except (SigmaCheckError, StatisticsError, *ERRORS) as error:
+        raise click.ClickException(str(error)) from None

@@ -1,0 +1,62 @@
+# --------------------------------------------------------------------------
+# statistics.py   mean, sigma and one-sided sigmas of samples
+# --------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+import numbers
+from dataclasses import dataclass
+
+
+class StatisticsError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Statistic:
+    """One table entry: mean, sample sigma and the early and late sigmas."""
+
+    mean: float
+    sigma: float
+    early: float
+    late: float
+    count: int
+
+
+def reduce_samples(samples, expected: int, label: str) -> Statistic:
+    """Reduce the samples of one table entry, numbered from 0 in the order given.
+
+    The one-sided sums of squares are divided by (N - 1) / 2, half the
+    denominator of the sample variance, so that early^2 + late^2 = 2 sigma^2
+    and both equal sigma for a sample that is symmetric about its mean.
+    Dividing each side by its own count of samples would not hold that: for
+    two samples each side holds one deviation d while sigma is d * sqrt(2).
+    """
+    try:
+        values = list(samples)
+    except TypeError:
+        raise StatisticsError(f"{label}: samples are not a sequence ({samples!r})") from None
+
+    if len(values) < 2:
+        raise StatisticsError(f"{label}: {len(values)} samples, at least two needed")
+    if len(values) != expected:
+        raise StatisticsError(f"{label}: {len(values)} samples, expected {expected}")
+
+    for number, value in enumerate(values):
+        if value is None:
+            raise StatisticsError(f"{label}: sample {number} is None")
+        if isinstance(value, bool) or not isinstance(value, numbers.Real):
+            raise StatisticsError(f"{label}: sample {number} is not a number ({value!r})")
+        if not math.isfinite(value):
+            raise StatisticsError(f"{label}: sample {number} is {value}")
+
+    # Moments
+    count = len(values)
+    mean = math.fsum(values) / count
+    deviations = [float(value) - mean for value in values]
+    half = (count - 1) / 2
+    sigma = math.sqrt(math.fsum(deviation ** 2 for deviation in deviations) / (count - 1))
+    late = math.sqrt(math.fsum(deviation ** 2 for deviation in deviations if deviation > 0) / half)
+    early = math.sqrt(math.fsum(deviation ** 2 for deviation in deviations if deviation < 0) / half)
+    return Statistic(mean=mean, sigma=sigma, early=early, late=late, count=count)

@@ -8,7 +8,7 @@ Two commands do all set-up on a fresh machine.
 
 | command | does |
 |---|---|
-| `make lib` | sets up `.venv`, installs the package and writes build/lib/guardsig_CORNER.lib for configs/baseline.toml |
+| `make lib` | sets up `.venv`, installs the package, writes build/lib/guardsig_CORNER.lib for configs/baseline.toml and reads every sigma entry back |
 | `make test` | sets up the same environment and runs the tests |
 
 The package installs one command, `guardsig`, with these subcommands.
@@ -16,8 +16,11 @@ The package installs one command, `guardsig`, with these subcommands.
 | subcommand | does |
 |---|---|
 | `grid CONFIG` | refines each arc's index from the 7×7 starting grid and writes the indices of record, grids/NAME.toml (`make grid`) |
-| `characterize CONFIG` | simulates the recorded points of every cell at every corner and writes the libraries, with edges, CPU and wall time per corner in build/characterize.json |
-| `figures CONFIG` | compares written pin capacitance and leakage with a second, separately written simulation |
+| `characterize CONFIG` | simulates the recorded points of every cell at every corner, runs the Monte Carlo samples on each arc's 3×3 sigma grid and writes the libraries with their ocv_sigma tables, the statistics in build/lvf/ and the edges and CPU of each stage in build/characterize.json |
+| `readback LIBRARY STATISTICS ...` | reads each written library with liberty-parser and compares every sigma entry with its statistic |
+| `sigmacheck CONFIG` | simulates the entry of `montecarlo.check` again with 200 fresh seeds and compares its sigma with the library's |
+| `lvf-report CONFIG` | writes doc/lvf_table.rst and doc/lvf_samples.png from build/lvf/ |
+| `figures CONFIG` | compares written pin capacitance and leakage with a second, separately written simulation (`make figures` runs `sigmacheck` too) |
 | `bench CONFIG` | measures the cost of an edge, of a reset and of a model load, and prints the cost table of doc/cost.rst |
 
 ## 2. Requirements
@@ -28,7 +31,7 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 
 ## 3. State
 
-This stage characterises the four combinational cells nominally at cold_fast, typical and hot_slow. The table indices are built once by `guardsig grid` and committed in grids/baseline.toml, a generated file. `characterize` simulates only the recorded points. Where an entry's hash of its starting decks or the ngspice version differs from the running configuration, it refines that arc again, names it in the log with the edges it cost, and goes on. Run `make grid` and commit the result after a change of the grid's inputs. An arc whose table misses 80 % of the bound between points at some midpoint is left out of that corner's library and stands in signoff/pending with its measured error. The latch, Monte Carlo and sensitivity sigma, the diff and the STA layer are not built yet and stand as plan: rows in signoff/pending.
+This stage characterises the four combinational cells nominally at cold_fast, typical and hot_slow. The table indices are built once by `guardsig grid` and committed in grids/baseline.toml, a generated file. `characterize` simulates only the recorded points. Where an entry's hash of its starting decks or the ngspice version differs from the running configuration, it refines that arc again, names it in the log with the edges it cost, and goes on. Run `make grid` and commit the result after a change of the grid's inputs. An arc whose table misses 80 % of the bound between points at some midpoint is left out of that corner's library and stands in signoff/pending with its measured error. Each kept arc carries ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition, early and late, from 50 Monte Carlo samples with the kit's mismatch sections (`montecarlo.samples`; `--samples 200` for a release library). The latch, the sensitivity sigma and its cross-check, the diff and the STA layer are not built yet and stand as plan: rows in signoff/pending.
 
 ## 4. Documents
 
@@ -37,3 +40,4 @@ This stage characterises the four combinational cells nominally at cold_fast, ty
 | doc/design_review.rst | review findings, their fixes and what covers each |
 | doc/kit_median.rst | median error against the kit's tables at typical, delays and transitions apart |
 | doc/cost.rst | measured cost per edge and the two-core estimate of a CI run |
+| doc/lvf.rst | sigma over mean at the centre of each sigma grid, the second simulation of one entry and a plot of its samples |
