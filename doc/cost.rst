@@ -676,14 +676,92 @@ ngspice CPU in the two-core CI run of commit b1c2d1d to 822 s, which is
 0.082 s of ngspice CPU per edge. Half of the edges are the coarse pass. The
 whole CI run took 10.0 minutes of wall time.
 
+6.2 Monte Carlo stage
+---------------------
+
+The CI run of commit 71d8dbf, ``.ci/run`` on a clean clone with an empty
+HOME pinned to two cores, printed the stage lines below. The Monte Carlo
+stage runs 50 samples of every kept arc on its 3×3 sigma grid, one deck per
+cell, corner and sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 10 16 16 14
+
+   * - corner
+     - stage
+     - edges
+     - decks
+     - ngspice CPU (s)
+     - Python CPU (s)
+     - wall (s)
+   * - cold_fast
+     - nominal
+     - 4,128
+     - 182
+     - 308.3
+     - 4.5
+     - 158.6
+   * - cold_fast
+     - Monte Carlo
+     - 4,500
+     - 200
+     - 581.3
+     - 5.3
+     - 294.1
+   * - typical
+     - nominal
+     - 3,204
+     - 148
+     - 295.7
+     - 3.9
+     - 151.9
+   * - typical
+     - Monte Carlo
+     - 5,400
+     - 200
+     - 697.3
+     - 5.9
+     - 352.5
+   * - hot_slow
+     - nominal
+     - 2,688
+     - 126
+     - 207.7
+     - 3.1
+     - 107.7
+   * - hot_slow
+     - Monte Carlo
+     - 5,400
+     - 200
+     - 559.1
+     - 5.4
+     - 283.1
+   * - all
+     - second simulation of one sigma
+     - 400
+     - 200
+     - 136.5
+     - 3.4
+     - 70.5
+
+The Monte Carlo stage cost 0.120 s of ngspice CPU per edge and the nominal
+stage 0.081 s. A sample window runs to the end of its input ramp (doc/lvf.rst),
+and the sigma grid holds the largest slew of every index, so its edges are
+the dearer ones. The whole CI run took 28.7 minutes.
+
 7. Two-core estimate
 ====================
 
-The budget of section 15 of the architecture is rebuilt below. The nominal
-row is measured (section 6.1). Every other row keeps the edge count of the
-architecture and assumes the measured 0.083 s per edge of the nominal stage
-(ngspice and Python), with both cores kept busy. The row of signoff, unit
-tests, STA and synthesis is the architecture's figure and was not measured.
+The budget of section 15 of the architecture is rebuilt below from the CI
+run of commit 71d8dbf. Measured rows give that run's figures. The rows not
+built yet keep the edge count of the architecture and take the measured cost
+per edge of the stage they resemble: 0.082 s for nominal runs and 0.120 s for
+Monte Carlo and sensitivity runs, both with the Python work, and both cores
+busy. The diff row counts the hot_slow nominal and Monte Carlo edges of the
+measured run. The reltol fault runs one cell at typical twice (the clean copy
+and the patched one), about 1,100 edges of isobufsrc_8 each at the 0.15 s of
+that cell. The STA row is the architecture's figure.
 
 .. list-table::
    :header-rows: 1
@@ -696,67 +774,78 @@ tests, STA and synthesis is the architecture's figure and was not measured.
      - basis
    * - nominal on the indices of record, 3 corners, 6 arcs
      - 10,020
-     - 13.8
+     - 13.7
      - 7.0
-     - measured, CI run of f1076ce
-   * - Monte Carlo, 50 samples, 3 corners, 3×3 sigma grid, 8 arcs
-     - 21,600
-     - 29.9
-     - 14.9
-     - estimate
+     - measured
+   * - Monte Carlo, 50 samples, 3 corners, 3×3 sigma grid, 17 arc corners
+     - 15,300
+     - 30.9
+     - 15.5
+     - measured
+   * - second simulation of one sigma, 200 samples
+     - 400
+     - 2.3
+     - 1.2
+     - measured
    * - sensitivity, 3 corners, grouped devices
      - 8,000
-     - 11.1
-     - 5.5
+     - 16.0
+     - 8.0
      - estimate
    * - cross-check Monte Carlo, 2 points per arc and edge
      - 4,800
-     - 6.6
-     - 3.3
+     - 9.6
+     - 4.8
      - estimate
-   * - diff single-corner case
-     - 9,400
-     - 13.0
+   * - diff single-corner case (hot_slow nominal and Monte Carlo again)
+     - 8,088
+     - 12.9
      - 6.5
-     - estimate
+     - estimate from the measured hot_slow rows
    * - constraints, capacitance, leakage, energy
      - 3,000
-     - 4.2
+     - 4.1
      - 2.1
      - estimate
    * - nominal at the 3 reference corners, on their indices of record
      - 10,020
-     - 13.8
+     - 13.7
      - 6.9
      - estimate from the nominal row
-   * - fault copies (reltol, mismatch off)
-     - 700
-     - 1.0
-     - 0.5
+   * - fault copies (reltol twice, mismatch off)
+     - 2,900
+     - 6.9
+     - 3.5
      - estimate
-   * - signoff run, unit tests, STA, synthesis, path replay
+   * - set-up, unit tests, figures, signoff run
+     -
+     -
+     - 5.0
+     - measured, the rest of the CI run
+   * - STA, synthesis, path replay
      -
      - 20
      - 10
      - architecture, not measured
    * - total of a full CI run
-     - 67,540
-     - 113.4
-     - 56.7
+     - 62,528
+     -
+     - 70.5
      - estimate
-   * - grid build of 6 corners, not in CI
-     - 41,000
-     - 56.7
-     - 28.4
-     - estimate, twice the 20,572 edges of three corners
 
-The estimate fits in 60 minutes on two cores on this machine with 3 minutes
-to spare, and it does not fit on a machine 2.2 times slower. It leaves out
-any difference in the cost of an edge with the mismatch sections, where the
-3×3 sigma grid holds the most expensive points of each index (its largest
-slew and load), and the cost of a reset in the sensitivity stage (24 ms per
-reset, section 4). The coarse pass of the nominal stage is the first lever
-that weakens nothing: it is half of the nominal edges.
+The estimate exceeds 60 minutes on two cores by about 10 minutes on this
+machine. The cost of an edge was cut first: the nominal windows now end four
+transitions after the output crossing, which cut 13 % of the CPU of a deck
+at the largest slew and changed no printed value. The next levers that
+weaken nothing are the coarse pass of the nominal stage (half of its edges)
+and the windows of the sample decks, which must run through the input ramp
+at the step of the output transition. The fixed sub-sample of section 15 of
+the architecture is not applied yet. Today's CI run, with the diff of the
+next stage, measures well within the budget, and a sub-sample would drop
+ocv_sigma tables that every CI library carries today. It applies to the
+Monte Carlo, sensitivity and cross-check runs once the sensitivity stage is
+built and measured, and it will be a fixed list of arcs, never one chosen by
+a hash or a count of commits.
 
 8. Limits of the figures
 ========================
