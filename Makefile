@@ -8,7 +8,7 @@ BIN    := $(VENV)/bin
 
 JOBS   ?= 0
 
-.PHONY: setup grid lib figures test
+.PHONY: setup grid lib figures diff test
 
 setup: $(BIN)/guardsig
 
@@ -29,6 +29,9 @@ lib: setup
 figures: setup
 	$(BIN)/guardsig figures configs/baseline.toml --jobs $(JOBS)
 	$(BIN)/guardsig sigmacheck configs/baseline.toml --jobs $(JOBS)
+
+diff: setup
+	$(BIN)/guardsig diff configs/baseline.toml configs/diff_corner.toml --jobs $(JOBS) --out build/diff/corner
 
 test: setup
 	$(BIN)/python -m pytest -q

@@ -120,8 +120,11 @@ what covers it in this repository.
      - high
      - B is simulated on A's indices, and an entry without a partner is an
        error naming it.
-     - not built, ``plan:diff``. The case was run at one arc
-       (section 3).
+     - tests/test_diffrun.py (B with hot_slow at 125 C on A's indices: every
+       typical entry has its partner and is held exactly, from the cache;
+       an unpartnered or unreadable side fails), tests/test_diff.py, and the
+       single-corner diff that CI runs (``make diff``). The case was run at
+       one arc (section 3).
    * - DR13
      - With 384 comparisons the class figure is 0.59 of the largest sigma, so
        a zero sigma on a member at half the largest passes.
@@ -155,12 +158,15 @@ what covers it in this repository.
        command entry.
      - tests/test_record.py (a changed simulator option makes characterize
        refine the entry, name it with its edges and write the library); the
-       fault entry under ``plan:fault_reltol``
+       reltol fault entry of signoff/guardsig.toml, caught by ``guardsig diff
+       --check`` on its arc
    * - DR17
      - The budget left out the simulations inside the fault copies.
      - high
      - Each fault that changes decks narrows its build.
-     - not built, ``plan:fault_reltol`` and ``plan:fault_mismatch_off``
+     - the reltol fault narrows its command to isobufsrc_8 at typical,
+       nominal only, and its edges are a row of doc/cost.rst; the mismatch
+       fault under ``plan:fault_mismatch_off``
    * - DR18
      - The kit reference corners were in neither the budget nor the grid
        build.

@@ -677,6 +677,61 @@ class Characterizer:
                                                                    values)
         return tables
 
+    # ----------------------------------------------------------------------
+    # Values on given indices
+    # ----------------------------------------------------------------------
+
+    def values_on(self, corner: Corner, indices: dict[tuple[str, str], tuple[list, list]],
+                  samples: int, seed: int) -> tuple[dict, dict]:
+        """Nominal and sigma entries of the arcs named in indices, simulated on
+        those indices and never refined.
+
+        Entries are keyed (corner, cell, arc, quantity, slew, load), quantity a
+        nominal table name or ocv_sigma_TABLE/early and /late. The second
+        mapping gives each output pin's max_capacitance on these indices.
+        """
+        cells = sorted({cell for cell, _ in indices})
+        unknown = [cell for cell in cells if cell not in self.config.cells]
+        if unknown:
+            raise CharacterizeError(f"{self.config.path} does not characterise {unknown}")
+        subset = models.write_subset(self.config.kit.models, corner.nominal, self.devices,
+                                     self.build / "models")
+        jobs = []
+        for cell in cells:
+            context = self.cell_context(cell, corner)
+            for job in self.arc_jobs(context, corner):
+                if (cell, job.arc) in indices:
+                    job.index_1, job.index_2 = (list(axis) for axis in indices[(cell, job.arc)])
+                    jobs.append(job)
+        missing = sorted(set(indices) - {(job.cell.cell, job.arc) for job in jobs})
+        if missing:
+            raise CharacterizeError(f"{self.config.path} has no arc {missing} at {corner.name}")
+        self.recorded_points(jobs, corner, subset)
+
+        entries = {}
+        transitions: dict[tuple[str, str], list] = {}
+        for job in jobs:
+            for key in ("r_d", "f_d", "r_t", "f_t"):
+                table = liberty_table(key, job.sense)
+                for slew in job.index_1:
+                    for load in job.index_2:
+                        entries[(corner.name, job.cell.cell, job.arc, table, slew, load)] = \
+                            job.points[(slew, load)][key]
+            transitions.setdefault((job.cell.cell, job.output), []).append(
+                (job.index_2, [self.table_values(job, "r_t"), self.table_values(job, "f_t")]))
+        limit = self.header.default_max_transition
+        max_capacitance = {(corner.name, cell, pin): min(grid.max_capacitance(index_2, tables, limit)
+                                                         for index_2, tables in items)
+                           for (cell, pin), items in transitions.items()}
+        if samples:
+            statistics, _ = self.sigma_stage(jobs, corner, samples, seed)
+            for (label, table, slew, load), value in statistics.items():
+                cell, arc = label.split("/", 1)
+                for sigma_type in ("early", "late"):
+                    entries[(corner.name, cell, arc, f"ocv_sigma_{table}/{sigma_type}", slew,
+                             load)] = getattr(value, sigma_type)
+        return entries, max_capacitance
+
     def recorded_points(self, jobs: list[ArcJob], corner: Corner, subset: Path) -> None:
         """Simulate the recorded points only, the coarse pass sizing the windows."""
         work = [(job, list(itertools.product(job.index_1, job.index_2)), None) for job in jobs]

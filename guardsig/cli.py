@@ -16,6 +16,7 @@ from . import kit, liberty, record
 from .characterize import CharacterizeError, Characterizer, config_hash
 from .decks import DeckError
 from .bench import bench
+from .diffrun import diff
 from .figures import figures
 from .lvfreport import lvf_report
 from .readback import readback_command
@@ -209,6 +210,7 @@ main.add_command(figures)
 main.add_command(readback_command)
 main.add_command(sigmacheck)
 main.add_command(lvf_report)
+main.add_command(diff)
 
 
 if __name__ == "__main__":

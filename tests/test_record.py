@@ -38,15 +38,16 @@ step_fraction  = 0.02
 """
 
 
-def small_config(tmp_path, name="small", text_edit=None, kit_root=None):
+def small_config(tmp_path, name="small", text_edit=None, kit_root=None, corners=("typical",)):
     text = BASELINE.read_text()
     text = re.sub(r"names = \[.*?\]", f'names = ["{CELL}"]', text, flags=re.S)
     head = text.split("[[corner]]")[0]
-    typical = re.search(r"\[\[corner\]\]\nname\s*=\s*\"typical\".*?\n\n", text, flags=re.S)
+    kept = "".join(re.search(rf"\[\[corner\]\]\nname\s*=\s*\"{corner}\".*?\n\n", text,
+                             flags=re.S).group(0) for corner in corners)
     montecarlo = re.search(r"\[montecarlo\].*?\n\n(?=# -)", text, flags=re.S).group(0)
     montecarlo = re.sub(r'cell    = ".*"', f'cell    = "{CELL}"', montecarlo)
     montecarlo = re.sub(r'arc     = ".*"', 'arc     = "A->Y"', montecarlo)
-    text = head + typical.group(0) + montecarlo + SMALL_GRID
+    text = head + kept + montecarlo + SMALL_GRID
     if kit_root:
         text = text.replace("$PDK_ROOT/sky130A", str(kit_root))
     if text_edit:

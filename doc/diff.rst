@@ -1,0 +1,319 @@
+.. --------------------------------------------------------------------------
+.. diff.rst   three kinds of change against the baseline
+.. --------------------------------------------------------------------------
+
+=============
+guardsig diff
+=============
+
+1. Design
+=========
+
+``guardsig diff A B`` simulates configuration B on the indices of A and
+compares the two entry by entry. A is a configuration, whose indices of
+record are read from grids/NAME.toml, or a written library, whose table
+indices are used as printed. B is never refined, so every entry of A has a
+partner in B, and an entry without one is an error that names it. Entries
+are matched by corner, cell, arc, quantity (a nominal table, or an
+ocv_sigma table with its sigma type), slew and load. Arcs that A's own
+library leaves out are not compared.
+
+An entry moved when its limit below is exceeded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - moved when the shift exceeds
+   * - nominal mean (cell_rise, cell_fall, rise_transition, fall_transition)
+     - 1 % of A or 0.5 ps, whichever is larger
+   * - sigma (ocv_sigma tables, early and late)
+     - 2 % of A or 0.1 ps, whichever is larger
+
+The report gives per corner the moved and held counts, the arcs ranked by
+their largest shift over its own limit, text histograms of the mean and sigma
+shifts, and, under the output folder, the same histograms as PNG files, a CSV
+of every entry and summary.txt. An entry at a load beyond B's max_capacitance
+of the pin is compared and counted apart, and every row of a corner outside
+the shipped range carries the range flag. ``--check`` exits non-zero when an
+entry moved and names the arcs. Both sides share one build folder, so a deck
+that the change leaves unchanged is served from the cache.
+
+2. Runs
+=======
+
+The three configurations below each change one thing in configs/baseline.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - change
+   * - configs/diff_section.toml
+     - typical on the sf and sf_mm model sections in place of tt and tt_mm
+   * - configs/diff_options.toml
+     - ``method = "trap"`` in place of gear
+   * - configs/diff_corner.toml
+     - hot_slow at 125 C in place of 150 C
+
+Each was run as ``guardsig diff configs/baseline.toml configs/diff_KIND.toml
+--jobs 5 --out build/diff/KIND`` on the tree committed with this document,
+with the baseline's decks in the cache from a characterisation of the same
+tree. The first runs of the corner and section cases still compared the arc
+that cold_fast leaves out (isobufsrc_8 SLEEP->X). The counts below come from
+a second run of all three after that arc was dropped, which took every deck
+but 50 from the cache. The simulation cost of the first runs is given in the
+table below, on five workers of an eight-core machine shared with other work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - edges
+     - decks
+     - ngspice CPU (s)
+     - wall (s)
+   * - model section
+     - 8,592
+     - 340
+     - 948.9
+     - 227.4
+   * - simulator options
+     - 26,184
+     - 1,032
+     - 2,776.2
+     - 597.7
+   * - corner definition
+     - 9,876
+     - 368
+     - 1,229.7
+     - 285.9
+
+3. Moved and held entries
+=========================
+
+The counts of the second runs are given below per change and corner. The
+column "beyond" counts entries at loads past B's max_capacitance of the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - corner
+     - means moved
+     - means held
+     - sigmas moved
+     - sigmas held
+     - identical
+     - beyond
+   * - model section
+     - cold_fast
+     - 0
+     - 3,216
+     - 0
+     - 360
+     - 3,576
+     - 72
+   * - model section
+     - typical
+     - 2,907
+     - 285
+     - 283
+     - 149
+     - 0
+     - 496
+   * - model section
+     - hot_slow
+     - 0
+     - 2,676
+     - 0
+     - 432
+     - 3,108
+     - 112
+   * - simulator options
+     - cold_fast
+     - 0
+     - 3,216
+     - 0
+     - 360
+     - 17
+     - 72
+   * - simulator options
+     - typical
+     - 0
+     - 3,192
+     - 0
+     - 432
+     - 22
+     - 116
+   * - simulator options
+     - hot_slow
+     - 0
+     - 2,676
+     - 0
+     - 432
+     - 11
+     - 112
+   * - corner definition
+     - cold_fast
+     - 0
+     - 3,216
+     - 0
+     - 360
+     - 3,576
+     - 72
+   * - corner definition
+     - typical
+     - 0
+     - 3,192
+     - 0
+     - 432
+     - 3,624
+     - 116
+   * - corner definition
+     - hot_slow
+     - 1,970
+     - 706
+     - 199
+     - 233
+     - 0
+     - 392
+
+The corners that a change leaves alone are held with every entry identical,
+because their decks are the same and come from the cache. The switch from
+gear to trapezoidal integration moves no entry. Its largest shift is 0.38 of
+its limit (isobufsrc_8 A to X cell_rise at cold_fast, +0.95 ps at 0.1225 ns
+and 0.6815 pF), and most entries differ in the last digits.
+
+4. Ranked arcs
+==============
+
+The six arcs that moved most under each change are listed below, with the
+entry of the largest mean shift and that of the largest sigma shift, each
+over its own limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - arc
+     - margin
+     - mean shift
+     - mean entry
+     - sigma shift
+     - sigma entry
+   * - model section
+     - clkinvkapwr_2 A to Y
+     - 307
+     - −153.4 ps (−389 %)
+     - cell_fall, 1.5 ns, 2.316 fF
+     - +12.24 ps (+55.8 %)
+     - rise_transition late, 1.5 ns, 409.4 fF
+   * - model section
+     - isobufsrc_8 SLEEP to X
+     - 238
+     - −118.8 ps (−245 %)
+     - cell_fall, 1.5 ns, 5.139 fF
+     - +4.58 ps (+62.4 %)
+     - rise_transition late, 1.5 ns, 542.9 fF
+   * - model section
+     - inputiso1p_1 A to X
+     - 167
+     - −154.0 ps (−167 %)
+     - cell_rise, 1.5 ns, 0.5 fF
+     - +14.50 ps (+43.7 %)
+     - rise_transition late, 1.5 ns, 138 fF
+   * - model section
+     - inputiso1p_1 SLEEP to X
+     - 134
+     - −159.0 ps (−134 %)
+     - cell_rise, 1.5 ns, 0.5 fF
+     - +2.22 ps (+44.6 %)
+     - cell_fall late, 0.01 ns, 0.5 fF
+   * - model section
+     - clkbufkapwr_4 A to X
+     - 60.8
+     - −143.2 ps (−60.8 %)
+     - cell_rise, 1.5 ns, 0.5 fF
+     - +7.96 ps (+43.7 %)
+     - rise_transition late, 1.5 ns, 551.1 fF
+   * - model section
+     - isobufsrc_8 A to X
+     - 44.1
+     - −100.1 ps (−44.1 %)
+     - cell_rise, 1.5 ns, 0.5 fF
+     - +4.02 ps (+47.8 %)
+     - rise_transition late, 0.01 ns, 550.9 fF
+   * - corner definition
+     - clkinvkapwr_2 A to Y
+     - 41.9
+     - +38.92 ps (+41.9 %)
+     - cell_rise, 1.5 ns, 0.5 fF
+     - +1.26 ps (+33.3 %)
+     - rise_transition early, 1.5 ns, 0.5 fF
+   * - corner definition
+     - isobufsrc_8 SLEEP to X
+     - 12.4
+     - +29.13 ps (+12.4 %)
+     - cell_rise, 1.5 ns, 0.5 fF
+     - +1.10 ps (+16.5 %)
+     - rise_transition late, 1.5 ns, 416.6 fF
+   * - corner definition
+     - clkbufkapwr_4 A to X
+     - 9.48
+     - +50.77 ps (+9.5 %)
+     - cell_fall, 1.5 ns, 0.5 fF
+     - +1.97 ps (+11.3 %)
+     - rise_transition late, 1.5 ns, 441.2 fF
+   * - corner definition
+     - isobufsrc_8 A to X
+     - 7.73
+     - +46.53 ps (+7.7 %)
+     - cell_fall, 1.5 ns, 0.5 fF
+     - +0.96 ps (+12.2 %)
+     - rise_transition late, 0.1225 ns, 424.8 fF
+   * - corner definition
+     - inputiso1p_1 SLEEP to X
+     - 6.99
+     - +46.00 ps (+7.0 %)
+     - cell_fall, 1.5 ns, 0.5 fF
+     - +3.59 ps (+11.3 %)
+     - rise_transition late, 1.5 ns, 110.6 fF
+   * - corner definition
+     - inputiso1p_1 A to X
+     - 6.88
+     - +17.15 ps (+6.9 %)
+     - cell_rise, 1.5 ns, 0.5 fF
+     - +3.59 ps (+11.3 %)
+     - rise_transition late, 0.01 ns, 110.6 fF
+
+On the sf section the largest mean shifts lie at the 1.5 ns slew, where the
+moved switching threshold changes the time at which the slow input ramp
+crosses it. Several of these delays change sign, which gives shifts of more
+than 100 %. At hot_slow the largest mean shift of every arc is an increase at 125 C
+against 150 C, up to 42 % at the 1.5 ns slew. The cause of this inversion at 1.62 V was not
+studied.
+
+5. Single-corner case in CI
+===========================
+
+CI runs ``make diff``, the corner-definition case above, after the
+libraries are written and prints its summary and its stage line (edges and
+CPU). tests/test_diffrun.py runs the same case on one cell at typical and
+hot_slow and requires every typical entry to be held with A and B identical,
+no typical deck to be simulated again, and hot_slow to move.
+
+6. The reltol fault
+===================
+
+The planted reltol fault sets ``reltol = 0.1`` in the baseline's simulator
+options (tests/faults/reltol.patch). Its value comes from the sweep of
+doc/reltol_sweep.rst. Its [[fault]] entry runs ``guardsig diff --check
+lib/guardsig_typical.lib configs/baseline.toml`` narrowed to
+isobufsrc_8, nominal only. A run of that command in a patched copy of this
+tree found 89 moved entries, all on A to X (margin 3.83), and exited
+non-zero naming ``typical sky130_fd_sc_hd__lpflow_isobufsrc_8 A->X``. The
+same command in an unpatched copy held all 1,252 entries and exited 0. Each
+run simulated 1,252 edges (54 decks, about 175 s of ngspice CPU), because
+the library's printed indices differ from the recorded ones in the last
+digits and its decks are therefore new.

@@ -20,6 +20,7 @@ The package installs one command, `guardsig`, with these subcommands.
 | `readback LIBRARY STATISTICS ...` | reads each written library with liberty-parser and compares every sigma entry with its statistic |
 | `sigmacheck CONFIG` | simulates the entry of `montecarlo.check` again with 200 fresh seeds and compares its sigma with the library's |
 | `lvf-report CONFIG` | writes doc/lvf_table.rst and doc/lvf_samples.png from build/lvf/ |
+| `diff A B` | simulates configuration B on the indices of A (a configuration or a written library) and reports per corner which entries moved, a ranked list of arcs, histograms and a CSV under build/diff/ (`make diff` runs the single-corner case) |
 | `figures CONFIG` | compares written pin capacitance and leakage with a second, separately written simulation (`make figures` runs `sigmacheck` too) |
 | `bench CONFIG` | measures the cost of an edge, of a reset and of a model load, and prints the cost table of doc/cost.rst |
 
@@ -31,7 +32,7 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 
 ## 3. State
 
-This stage characterises the four combinational cells nominally at cold_fast, typical and hot_slow. The table indices are built once by `guardsig grid` and committed in grids/baseline.toml, a generated file. `characterize` simulates only the recorded points. Where an entry's hash of its starting decks or the ngspice version differs from the running configuration, it refines that arc again, names it in the log with the edges it cost, and goes on. Run `make grid` and commit the result after a change of the grid's inputs. An arc whose table misses 80 % of the bound between points at some midpoint is left out of that corner's library and stands in signoff/pending with its measured error. Each kept arc carries ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition, early and late, from 50 Monte Carlo samples with the kit's mismatch sections (`montecarlo.samples`; `--samples 200` for a release library). The latch, the sensitivity sigma and its cross-check, the diff and the STA layer are not built yet and stand as plan: rows in signoff/pending.
+This stage characterises the four combinational cells nominally at cold_fast, typical and hot_slow. The table indices are built once by `guardsig grid` and committed in grids/baseline.toml, a generated file. `characterize` simulates only the recorded points. Where an entry's hash of its starting decks or the ngspice version differs from the running configuration, it refines that arc again, names it in the log with the edges it cost, and goes on. Run `make grid` and commit the result after a change of the grid's inputs. An arc whose table misses 80 % of the bound between points at some midpoint is left out of that corner's library and stands in signoff/pending with its measured error. Each kept arc carries ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition, early and late, from 50 Monte Carlo samples with the kit's mismatch sections (`montecarlo.samples`; `--samples 200` for a release library). The latch, the sensitivity sigma and its cross-check and the STA layer are not built yet and stand as plan: rows in signoff/pending.
 
 ## 4. Documents
 
@@ -41,3 +42,4 @@ This stage characterises the four combinational cells nominally at cold_fast, ty
 | doc/kit_median.rst | median error against the kit's tables at typical, delays and transitions apart |
 | doc/cost.rst | measured cost per edge and the two-core estimate of a CI run |
 | doc/lvf.rst | sigma over mean at the centre of each sigma grid, the second simulation of one entry and a plot of its samples |
+| doc/diff.rst | the three kinds of change (model section, simulator options, corner definition) against the baseline, and the reltol sweep behind the planted fault |
