@@ -754,14 +754,12 @@ the dearer ones. The whole CI run took 28.7 minutes.
 ====================
 
 The budget of section 15 of the architecture is rebuilt below from the CI
-run of commit 71d8dbf. Measured rows give that run's figures. The rows not
+runs of commits 71d8dbf and 6f9dcdf. The second took 33.7 minutes in all. Measured rows give that run's figures. The rows not
 built yet keep the edge count of the architecture and take the measured cost
 per edge of the stage they resemble: 0.082 s for nominal runs and 0.120 s for
 Monte Carlo and sensitivity runs, both with the Python work, and both cores
-busy. The diff row counts the hot_slow nominal and Monte Carlo edges of the
-measured run. The reltol fault runs one cell at typical twice (the clean copy
-and the patched one), about 1,100 edges of isobufsrc_8 each at the 0.15 s of
-that cell. The STA row is the architecture's figure.
+busy. The reltol fault runs isobufsrc_8 at typical twice (the clean copy
+and the patched one), 1,252 edges each. The STA row is the architecture's figure.
 
 .. list-table::
    :header-rows: 1
@@ -798,10 +796,10 @@ that cell. The STA row is the architecture's figure.
      - 4.8
      - estimate
    * - diff single-corner case (hot_slow nominal and Monte Carlo again)
-     - 8,088
-     - 12.9
-     - 6.5
-     - estimate from the measured hot_slow rows
+     - 8,076
+     - 11.9
+     - 6.2
+     - measured, CI run of 6f9dcdf
    * - constraints, capacitance, leakage, energy
      - 3,000
      - 4.1
@@ -812,11 +810,12 @@ that cell. The STA row is the architecture's figure.
      - 13.7
      - 6.9
      - estimate from the nominal row
-   * - fault copies (reltol twice, mismatch off)
-     - 2,900
-     - 6.9
-     - 3.5
-     - estimate
+   * - fault copies (reltol clean and patched, two writer faults, mismatch off)
+     - 3,204
+     - 7.6
+     - 3.8
+     - 3.1 min measured for the first three (signoff's faults check of
+       6f9dcdf), 0.7 min estimated for mismatch off
    * - set-up, unit tests, figures, signoff run
      -
      -
@@ -828,21 +827,23 @@ that cell. The STA row is the architecture's figure.
      - 10
      - architecture, not measured
    * - total of a full CI run
-     - 62,528
+     - 62,820
      -
      - 70.5
      - estimate
 
 The estimate exceeds 60 minutes on two cores by about 10 minutes on this
-machine. The cost of an edge was cut first: the nominal windows now end four
-transitions after the output crossing, which cut 13 % of the CPU of a deck
-at the largest slew and changed no printed value. The next levers that
+machine. The cost of an edge was cut first. The nominal windows now end four
+transitions after the output crossing instead of at the end of the input
+ramp. Tried on one sample deck of isobufsrc_8 at typical, this cut 13 % of
+its CPU and changed no printed value. Sample decks keep the longer window,
+because a sample's crossing can move past the shorter one (doc/lvf.rst). The next levers that
 weaken nothing are the coarse pass of the nominal stage (half of its edges)
 and the windows of the sample decks, which must run through the input ramp
 at the step of the output transition. The fixed sub-sample of section 15 of
-the architecture is not applied yet. Today's CI run, with the diff of the
-next stage, measures well within the budget, and a sub-sample would drop
-ocv_sigma tables that every CI library carries today. It applies to the
+the architecture is not applied yet. The CI run of 6f9dcdf, with the
+diff, took 33.7 minutes, and a sub-sample would drop ocv_sigma tables that
+every CI library carries today. It applies to the
 Monte Carlo, sensitivity and cross-check runs once the sensitivity stage is
 built and measured, and it will be a fixed list of arcs, never one chosen by
 a hash or a count of commits.

@@ -125,6 +125,40 @@ class ArcPoint:
     fall: Estimate | None = None
 
 
+def point_windows(prefix: str, where: str, point: ArcPoint, sense: str, vdd: float,
+                  thresholds: Thresholds, step_fraction: float, through_ramp: bool = False
+                  ) -> tuple[list[dict], list[str], list[Window]]:
+    """Template values, measure names and runner windows of one point's two edges."""
+    rendered, expected, windows = [], [], []
+    for input_edge in ("rise", "fall"):
+        output_edge = input_edge if sense == "positive_unate" else \
+            ("fall" if input_edge == "rise" else "rise")
+        estimate = point.rise if input_edge == "rise" else point.fall
+        input_fraction = thresholds.input_rise if input_edge == "rise" else thresholds.input_fall
+        tstop, step = window_span(point.full_swing_s, input_fraction, point.load_pf,
+                                  estimate, step_fraction, through_ramp)
+        levels = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+        if output_edge == "rise":
+            slew_from, slew_to = thresholds.lower_rise * vdd, thresholds.upper_rise * vdd
+            output_level = thresholds.output_rise * vdd
+        else:
+            slew_from, slew_to = thresholds.upper_fall * vdd, thresholds.lower_fall * vdd
+            output_level = thresholds.output_fall * vdd
+        window_name = f"{prefix}_{input_edge[0]}"
+        count = window_count(tstop, step)
+        rendered.append(dict(
+            name=window_name, edge=input_edge, input_edge=input_edge, output_edge=output_edge,
+            pwl=ramp(*levels, point.full_swing_s), count=count, step=number(step),
+            tstop=number(tstop), input_level=number(input_fraction * vdd),
+            output_level=number(output_level), slew_from=number(slew_from),
+            slew_to=number(slew_to)))
+        expected += [f"{window_name}_d", f"{window_name}_t"]
+        windows.append(Window(point=f"{where} input {input_edge}",
+                              end_measure=f"{window_name}_end", tstop=float(number(tstop)),
+                              count=count))
+    return rendered, expected, windows
+
+
 def arc_deck(*, name: str, cell: str, ports: tuple[str, ...], related_pin: str, output: str,
              sense: str, corner: Corner, models: Path, netlist: Path, options: dict,
              supplies: list[tuple[str, float]], sides: list[tuple[str, float]],
@@ -132,39 +166,16 @@ def arc_deck(*, name: str, cell: str, ports: tuple[str, ...], related_pin: str, 
     """One deck of one arc: both input edges at every point, one edge per window."""
     if sense not in ("positive_unate", "negative_unate"):
         raise DeckError(f"deck {name}: timing_sense {sense} is not supported")
-    vdd = corner.vdd
     rendered_points = []
     expected = []
     windows = []
     for position, point in enumerate(points):
-        point_windows = []
-        for input_edge in ("rise", "fall"):
-            output_edge = input_edge if sense == "positive_unate" else \
-                ("fall" if input_edge == "rise" else "rise")
-            estimate = point.rise if input_edge == "rise" else point.fall
-            input_fraction = thresholds.input_rise if input_edge == "rise" else thresholds.input_fall
-            tstop, step = window_span(point.full_swing_s, input_fraction, point.load_pf,
-                                      estimate, step_fraction)
-            levels = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-            if output_edge == "rise":
-                slew_from, slew_to = thresholds.lower_rise * vdd, thresholds.upper_rise * vdd
-                output_level = thresholds.output_rise * vdd
-            else:
-                slew_from, slew_to = thresholds.upper_fall * vdd, thresholds.lower_fall * vdd
-                output_level = thresholds.output_fall * vdd
-            window_name = f"p{position}_{input_edge[0]}"
-            point_windows.append(dict(
-                name=window_name, edge=input_edge, input_edge=input_edge, output_edge=output_edge,
-                pwl=ramp(*levels, point.full_swing_s), count=window_count(tstop, step),
-                step=number(step), tstop=number(tstop), input_level=number(input_fraction * vdd),
-                output_level=number(output_level), slew_from=number(slew_from),
-                slew_to=number(slew_to)))
-            expected += [f"{window_name}_d", f"{window_name}_t"]
-            windows.append(Window(point=f"{point.label} input {input_edge}",
-                                  end_measure=f"{window_name}_end", tstop=float(number(tstop)),
-                                  count=window_count(tstop, step)))
+        point_rendered, point_expected, point_runner_windows = point_windows(
+            f"p{position}", point.label, point, sense, corner.vdd, thresholds, step_fraction)
+        expected += point_expected
+        windows += point_runner_windows
         rendered_points.append(dict(label=point.label, load_f=number(point.load_pf * 1e-12),
-                                    windows=point_windows))
+                                    windows=point_rendered))
 
     text = render("arc.sp", cell=cell, related_pin=related_pin, output=output, corner=corner,
                   models=models, netlist=netlist, options=options_line(options),

@@ -237,10 +237,11 @@ class Library:
                                 seen.add(used)
                                 pending.append(used)
 
-        # ngspice draws its mismatch numbers in parse order and every top-level
-        # .param takes its draws, so all of them stay. An unused top-level
-        # .model drew nothing in ngspice 45, but one with a random call is
-        # kept anyway so that the sequence does not hang on that behaviour.
+        # ngspice 45 draws the mismatch numbers as the cell's instances are
+        # expanded, in instance order. An unused top-level .param or .model
+        # with a random call drew nothing, and a used .param drew again at each
+        # use. Every top-level statement is kept anyway, and a .model with a
+        # random call too, so that the draws do not rest on that behaviour.
         return [item for item in self.items
                 if id(item) in kept
                 or isinstance(item, Statement)

@@ -8,10 +8,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import decks
 from .config import Corner
-from .decks import (ArcPoint, DeckError, Thresholds, number, options_line, ramp, render,
-                    window_count, window_span)
-from .runner import Deck, Window
+from .decks import ArcPoint, DeckError, Thresholds, number, options_line, render
+from .runner import Deck
 
 # ngspice 45 skips a seed of 0, a negative one or one of 2**31 and above with
 # a warning and draws unseeded, and it wraps 2**32 + 1 silently to 1.
@@ -94,44 +94,20 @@ def sample_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
               if port.lower() not in powered and port.lower() not in outputs]
     check_arcs(name, inputs, arcs)
 
-    vdd = corner.vdd
     rendered_arcs = []
     expected = []
     windows = []
     for arc_position, arc in enumerate(arcs):
         rendered_points = []
         for point_position, point in enumerate(arc.points):
-            point_windows = []
-            for input_edge in ("rise", "fall"):
-                output_edge = input_edge if arc.sense == "positive_unate" else \
-                    ("fall" if input_edge == "rise" else "rise")
-                estimate = point.rise if input_edge == "rise" else point.fall
-                input_fraction = thresholds.input_rise if input_edge == "rise" \
-                    else thresholds.input_fall
-                tstop, step = window_span(point.full_swing_s, input_fraction, point.load_pf,
-                                          estimate, step_fraction, through_ramp=True)
-                levels = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-                if output_edge == "rise":
-                    slew_from, slew_to = thresholds.lower_rise * vdd, thresholds.upper_rise * vdd
-                    output_level = thresholds.output_rise * vdd
-                else:
-                    slew_from, slew_to = thresholds.upper_fall * vdd, thresholds.lower_fall * vdd
-                    output_level = thresholds.output_fall * vdd
-
-                window_name = f"a{arc_position}_p{point_position}_{input_edge[0]}"
-                count = window_count(tstop, step)
-                point_windows.append(dict(
-                    name=window_name, edge=input_edge, input_edge=input_edge,
-                    output_edge=output_edge, pwl=ramp(*levels, point.full_swing_s), count=count,
-                    step=number(step), tstop=number(tstop),
-                    input_level=number(input_fraction * vdd), output_level=number(output_level),
-                    slew_from=number(slew_from), slew_to=number(slew_to)))
-                expected += [f"{window_name}_d", f"{window_name}_t"]
-                windows.append(Window(point=f"{arc.label} {point.label} input {input_edge}",
-                                      end_measure=f"{window_name}_end",
-                                      tstop=float(number(tstop)), count=count))
+            # a sample's crossing can move far past the nominal estimate
+            point_rendered, point_expected, point_windows = decks.point_windows(
+                f"a{arc_position}_p{point_position}", f"{arc.label} {point.label}", point,
+                arc.sense, corner.vdd, thresholds, step_fraction, through_ramp=True)
+            expected += point_expected
+            windows += point_windows
             rendered_points.append(dict(label=point.label, load_f=number(point.load_pf * 1e-12),
-                                        windows=point_windows))
+                                        windows=point_rendered))
         rendered_arcs.append(dict(name=f"a{arc_position}", related_pin=arc.related_pin,
                                   output=arc.output,
                                   sides=[(pin, number(level)) for pin, level in arc.sides],

@@ -4,7 +4,7 @@
 
 # Generates the result tables of doc/reltol_sweep.rst on standard output and
 # every compared entry in BUILD/sweep.csv. Run from the repository root:
-#   .venv/bin/python tests/cases/reltol_sweep.py --build /tmp/reltol --jobs 3
+#   .venv/bin/python tests/cases/reltol_sweep.py --build build/reltol --jobs 3
 
 from __future__ import annotations
 
