@@ -1,0 +1,121 @@
+# --------------------------------------------------------------------------
+# test_deck_hashes.py   every baseline deck against its recorded hash
+# --------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import hashlib
+import json
+import sys
+import tempfile
+import threading
+from pathlib import Path
+
+import pytest
+
+from guardsig import config, record
+from guardsig.characterize import Characterizer
+from guardsig.runner import Runner, canonical_text
+
+ROOT = Path(__file__).resolve().parents[1]
+BASELINE = ROOT / "configs" / "baseline.toml"
+INDICES = ROOT / "grids" / "baseline.toml"
+HASHES = ROOT / "tests" / "cases" / "deck_hashes.json"
+SAMPLES = 50
+
+
+# --------------------------------------------------------------------------
+# Runner that renders and records
+# --------------------------------------------------------------------------
+
+class Recorder(Runner):
+    """Keeps the canonical hash of every deck and answers with made-up measures.
+
+    The answers only size later windows, so they need to be the same on every
+    run and no more. They are a function of the measure's position in its deck.
+    """
+
+    def __init__(self, build: Path):
+        super().__init__(build, jobs=2, progress=False)
+        self.hashes: list[tuple[str, str]] = []
+        self._record_lock = threading.Lock()
+
+    def run_one(self, deck):
+        digest = hashlib.sha256()
+        digest.update(canonical_text(deck).encode())
+        digest.update(b"\0expected\0" + "\0".join(deck.expected).encode())
+        digest.update(b"\0may_fail\0" + "\0".join(sorted(deck.may_fail)).encode())
+        with self._record_lock:
+            self.hashes.append((deck.name, digest.hexdigest()))
+
+        values = {}
+        for position, name in enumerate(deck.expected):
+            if name.endswith("_d"):
+                values[name] = (50 + position % 7) * 1e-12
+            elif name.endswith("_t"):
+                values[name] = (30 + position % 5) * 1e-12
+            elif name.endswith("_r_q"):
+                values[name] = -2e-15 * (1 + position % 3)
+            elif name.endswith("_f_q"):
+                values[name] = 2e-15 * (1 + position % 3)
+            elif name.endswith("_m"):
+                values[name] = 1e-15
+            else:
+                values[name] = 1e-9 * (1 + position % 4)
+        for window in deck.windows:
+            values[window.end_measure] = window.tstop
+            if window.count is not None:
+                values[window.points_measure] = 10
+        return values
+
+
+# --------------------------------------------------------------------------
+# Decks of the baseline
+# --------------------------------------------------------------------------
+
+def baseline_decks(build: Path) -> dict[str, list[list[str]]]:
+    """Every deck that characterize renders for the baseline, by corner.
+
+    The corners run on the indices of record, so a stale entry, which would
+    refine with made-up measures, is an error.
+    """
+    settings = config.load(BASELINE)
+    indices = record.read(INDICES)
+    found = {}
+    for corner in settings.corners:
+        runner = Recorder(build)
+        outcome = Characterizer(settings, build, runner).corner(corner, indices=indices,
+                                                                samples=SAMPLES)
+        if outcome.stale:
+            raise AssertionError(f"stale entries at {corner.name}: {sorted(outcome.stale)}")
+        found[corner.name] = sorted([name, digest] for name, digest in runner.hashes)
+    return found
+
+
+def write_hashes() -> None:
+    with tempfile.TemporaryDirectory() as folder:
+        found = baseline_decks(Path(folder))
+    HASHES.write_text(json.dumps({
+        "generator": "tests/test_deck_hashes.py, run as a script",
+        "samples": SAMPLES,
+        "corners": found}, indent=1) + "\n")
+
+
+# --------------------------------------------------------------------------
+# Test
+# --------------------------------------------------------------------------
+
+def test_every_baseline_deck_keeps_its_hash(tmp_path):
+    recorded = json.loads(HASHES.read_text())
+    assert recorded["samples"] == SAMPLES
+    found = baseline_decks(tmp_path)
+    assert sorted(found) == sorted(recorded["corners"])
+    for corner, decks in recorded["corners"].items():
+        now = sorted(digest for _, digest in found[corner])
+        assert len(now) == len(decks), f"{corner}: {len(now)} decks, {len(decks)} recorded"
+        missing = [name for name, digest in decks if digest not in set(now)]
+        assert not missing, f"{corner}: {len(missing)} decks differ, first {missing[0]}"
+        assert now == sorted(digest for _, digest in decks)
+
+if __name__ == "__main__":
+    sys.exit(write_hashes())
