@@ -6,232 +6,241 @@
 guardsig design review
 ======================
 
-1. Scope
-========
-
-The findings below are those of the design review of the plan (guardsig
-design review, sections 2, 4 and 5). The first review worked concrete cases
-through the plan with short ngspice runs on the kit's netlists, the second
-read the plan after the first stage was built, and the third read the change
-to indices of record. The table in section 2 keeps each finding, its
-severity, the fix and the test or run that covers it here. Where the part
-is not built yet, the row names the ``plan:`` row of signoff/pending that
-holds it, and that row carries the rule.
-
-2. Findings
+1. Findings
 ===========
 
-Each finding is listed below with its failing case, its severity, the fix and
-what covers it in this repository.
+Each finding of the design review is kept in the table below with the case
+that fails without its fix, its severity, the fix or the reason for none, and
+the test or run that covers it in this repository. A finding about a part
+that is not built names the ``plan:`` row of signoff/pending that holds the
+part. Where several functions of one test file cover a finding, the file is
+named once before them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 26 26
+   :widths: 6 30 8 28 28
 
    * - id
      - failing case
      - severity
-     - fix
+     - fix or reason for none
      - covered by
    * - DR1
-     - The CI budget counted 0.15 s per transient at a 20 ps step that moves
-       a transition by 8 %, and left out the reference corners, the diff
-       case, the fault rebuilds and the latch.
+     - The CI budget took the cost of a transient at a coarse step and left
+       out the reference corners, the single-corner diff, the fault copies and
+       the latch, so a full CI run would not end within the specification's
+       60 minutes.
      - high
-     - Cost per edge is measured and the budget rebuilt from it. The CI log
-       prints edges, ngspice CPU seconds and wall time per corner.
-     - ``guardsig bench`` and doc/cost.rst; the per-corner line of
-       ``guardsig characterize`` in the CI log
+     - The budget is counted in edges and rebuilt from measured CI runs.
+       Every stage prints its edges and its ngspice and Python CPU per corner.
+     - doc/cost.rst (CI runs of 71d8dbf and 6f9dcdf),
+       tests/test_montecarlo.py::test_log_gives_the_monte_carlo_stage,
+       tests/test_bench.py
    * - DR2
-     - A 5×5 grid misses 5 % or 2 ps between points on 30 of 32 kit tables.
+     - A 5×5 geometric grid misses the specification's 5 % or 2 ps between
+       points on most of the kit's own tables.
      - high
-     - Each table starts at 7×7 and splits intervals past half the bound, up
-       to fifteen points per axis.
-     - tests/test_grid.py (refinement); every CI characterisation
+     - Each arc starts at 7×7, and every interval whose midpoint error
+       exceeds 2.5 % or 1 ps is split, ranked by margin, up to fifteen points
+       per axis.
+     - tests/test_grid.py::test_split_pct_just_past_and_just_within,
+       test_split_ps_just_past_and_just_within,
+       test_margin_outranks_infinite_relative_error, grids/baseline.toml
    * - DR3
-     - At a 20 ps step the transition of isobufsrc_8 was 3.8 ps off its 1 ps
-       value, because ngspice interpolates crossings between time points.
+     - ngspice interpolates the measure crossings between time points, so a
+       fixed coarse step moves a transition far past 0.1 % or 0.1 ps.
      - high
-     - The step of each window is 0.02 of its expected output transition.
-     - tests/test_convergence.py, step halving at the worst point of every
-       cell and corner
+     - The largest step of each window is 0.02 of its expected output
+       transition, with one output edge per window.
+     - tests/test_convergence.py::test_step_halving, at 1.5 ns and 0.5 fF
+       for every cell and corner
    * - DR4
-     - A parameter substituted into the kit's model subcircuit moves all
-       devices of a cell at once and inflates the sensitivity sigma.
+     - The kit's netlist passes only w and l, so a mismatch parameter
+       substituted into a model moves every device of that model at once and
+       inflates the sensitivity sigma.
      - high
      - A per-cell copy of the subcircuit with one parameter per device and
        mismatch term.
-     - not built, ``plan:sensitivity``
+     - Not built, ``plan:sensitivity``.
    * - DR5
-     - special_nfet_01v8 has three live mismatch terms per bin and
+     - special_nfet_01v8 has three live mismatch terms in each bin, and
        commented-out lines match the same pattern.
      - medium
-     - Only live terms of the bin each device selects are parameterised.
-     - not built, ``plan:sensitivity``
+     - Only the live terms of the bin that each device selects are
+       parameterised.
+     - Not built, ``plan:sensitivity``.
    * - DR6
-     - A 100-fold looser reltol moved isobufsrc_8 A to X by 0.1 ps, within
-       every bound, so the fault could not be caught as planned.
+     - A reltol looser by a factor of 100 moves no table entry past any
+       limit, so a planted reltol fault would not be caught.
      - high
-     - The patch's reltol comes from a recorded sweep and is caught by the
-       diff against the committed sample.
-     - not built, ``plan:fault_reltol``
+     - The fault's reltol of 0.1 comes from a recorded sweep, and the fault
+       is caught by ``guardsig diff --check`` of the committed typical sample
+       against the patched baseline.
+     - reltol entry of signoff/guardsig.toml with tests/faults/reltol.patch,
+       doc/reltol_sweep.rst,
+       tests/test_diffrun.py::test_check_fails_naming_the_arc
    * - DR7
-     - With SLEEP_B low at t = 0 the latch's DC state gives Q = D, so the
-       enable edge never moves Q.
+     - With SLEEP_B low at the start the latch's DC state gives Q = D, so an
+       enable edge with D held never moves Q and its measure fails.
      - high
-     - Latch sequence that opens with D opposite, closes, moves D and then
+     - A latch sequence that opens with D opposite, closes, moves D and then
        applies the measured edge.
-     - not built, ``plan:latch``
+     - Not built, ``plan:latch``.
    * - DR8
-     - The failed-run rule stops every bisection on its first violating
-       probe.
+     - The failed-run rule stops every bisection at its first probe on the
+       violating side.
      - medium
-     - A template may name measures that may fail, and only searches use it.
-     - tests/test_measure.py (may_fail); the searches themselves under
-       ``plan:latch``
+     - A template may name measures that are allowed to fail, and only a
+       search uses this.
+     - tests/test_measure.py::test_measure_allowed_to_fail,
+       test_collect_allowed_failure_gives_none,
+       tests/test_runner.py::test_same_text_without_allowed_failure. The
+       searches are not built, ``plan:latch``.
    * - DR9
-     - ``.options itl5`` is ignored and ``stop after N`` exits 0 after its
-       interrupt.
+     - ngspice ignores ``.options itl5``, and ``stop after N`` exits 0 after
+       its interrupt.
      - medium
-     - ``stop after N`` before every ``tran``. A window that ends short of its
-       end time, or that used every one of its N points, fails on its point.
-       The second rule is there because ngspice 45 keeps the interrupt of a
-       window that used exactly N points and stops the next ``tran``.
-     - tests/test_convergence.py (N one below the need, equal to it, one
-       above it, and N stopping before the input edge)
+     - ``stop after N`` before every ``tran``. A window that ends short of
+       its end time, or that used all N points, fails on its point.
+     - tests/test_convergence.py::test_count_one_below_need_fails,
+       test_count_equal_to_need_fails_on_its_point,
+       test_count_one_above_need_passes,
+       test_count_before_edge_names_limit,
+       tests/test_measure.py::test_window_just_short_fails
    * - DR10
-     - One figure per class let a zero Monte Carlo sigma pass at small-slew
-       points and raised false alarms at the class maximum.
+     - One figure per arc class lets a zero Monte Carlo sigma pass at the
+       small-slew points and raises false alarms at the class maximum.
      - medium
-     - Figure from the one-sided standard error and a 1 % false-alarm rate
-       over the run, classes within a factor of two.
-     - not built, ``plan:crosscheck``
+     - A class figure from the one-sided standard error and a 1 % false-alarm
+       rate over a run, with classes whose members lie within a factor of two.
+     - Not built, ``plan:crosscheck``.
    * - DR11
-     - The kit median at typical was close to 25 %, and the kit's
-       transitions at large loads match 10 % to 90 % times.
+     - The kit median at typical can lie close to the specification's 25 %,
+       and copying the kit's header does not make the bench measure what the
+       kit's transition tables hold.
      - medium
-     - The median is measured on the nominal path and reported for delays
-       and transitions apart.
-     - doc/kit_median.rst at typical; the other shipped corners under
-       ``plan:reference_corners``
+     - The median is measured on the nominal path and reported for delays and
+       transitions apart.
+     - signoff's reference check in every CI run, doc/kit_median.rst at
+       typical. The other shipped corners are not built,
+       ``plan:reference_corners``.
    * - DR12
-     - Each configuration of a diff builds its own grid, so most entries of
-       A have no partner in B.
+     - Each configuration of a diff builds its own grid, so most entries of A
+       have no partner in B.
      - high
-     - B is simulated on A's indices, and an entry without a partner is an
-       error naming it.
-     - tests/test_diffrun.py (B with hot_slow at 125 C on A's indices: every
-       typical entry has its partner and is held exactly, from the cache;
-       an unpartnered or unreadable side fails), tests/test_diff.py, and the
-       single-corner diff that CI runs (``make diff``). The case was run at
-       one arc (section 3).
+     - B is simulated on A's indices, an entry without a partner is an error
+       naming it, and entries beyond B's max_capacitance are flagged.
+     - tests/test_diffrun.py::test_single_corner_change,
+       tests/test_diff.py::test_unpartnered_entry_fails_naming_it,
+       test_max_capacitance_flag, ``make diff`` in CI
    * - DR13
-     - With 384 comparisons the class figure is 0.59 of the largest sigma, so
-       a zero sigma on a member at half the largest passes.
+     - With hundreds of comparisons in a run the class figure lets a zero
+       sigma pass on a member at half the class's largest sigma.
      - high
-     - A ratio bound per point, Monte Carlo sigma within a factor of three of
-       its own sensitivity sigma, tested with mismatch off on the smallest
+     - A ratio bound per point (Monte Carlo sigma within a factor of three of
+       its own sensitivity sigma), tested with mismatch off on the smallest
        member.
-     - not built, ``plan:crosscheck``
+     - Not built, ``plan:crosscheck``.
    * - DR14
-     - A CI sub-sample that drops the latch leaves iso_island unlinked.
+     - A CI sub-sample that drops a cell leaves the STA design unlinked.
      - medium
-     - The sub-sample applies to Monte Carlo, sensitivity and cross-check
-       runs only. CI characterises all cells nominally today.
-     - CI runs the Monte Carlo stage on every kept arc of the four
-       combinational cells with no sub-sample (doc/cost.rst); the mapping of
-       iso_island that the rule protects is under ``plan:yosys_mapping``
+     - A sub-sample may apply to the Monte Carlo, sensitivity and cross-check
+       runs only.
+     - Not built, ``plan:yosys_mapping``, ``plan:dcalc`` and
+       ``plan:path_replay``. CI applies no sub-sample and characterises every
+       cell of configs/baseline.toml.
    * - DR15
      - Capacitance, leakage, energy and constraints had no independent check,
-       and an exchange of rise and fall would pass signoff's factor of 1.35.
+       and rise and fall exchanged pass signoff's factor of 1.35.
      - medium
-     - One comparison per kind with a second simulation at one point per
-       cell.
-     - ``guardsig figures`` and tests/test_figures.py for capacitance and
-       leakage; energy under ``plan:energy``; constraints under
-       ``plan:latch``
+     - One comparison per kind with a second simulation, tight enough for a
+       factor of 2 and a swapped edge. Rise and fall capacitances within
+       0.4 % of each other cannot be told apart and are printed as PASS*.
+     - ``make figures`` in CI, tests/test_figures.py::test_factor_limits,
+       test_exchanged_edges_fail, test_states_out_of_order_fail,
+       test_inverter_at_typical_against_the_product. Energy is not built,
+       ``plan:energy``, and constraints are not built, ``plan:latch``.
    * - DR16
-     - A patch that changes every deck stops characterize on stale recorded
-       hashes.
+     - A patch that changes every deck made characterize stop on stale
+       recorded hashes, so the reltol fault could not be caught.
      - high
-     - A stale entry is refined again, and the reltol fault is a diff
-       command entry.
-     - tests/test_record.py (a changed simulator option makes characterize
-       refine the entry, name it with its edges and write the library); the
-       reltol fault entry of signoff/guardsig.toml, caught by ``guardsig diff
-       --check`` on its arc
+     - A stale entry is refined again and named in the log, and the run goes
+       on. The reltol fault is a diff command entry.
+     - tests/test_record.py::test_changed_option_refines_and_finishes, reltol
+       entry of signoff/guardsig.toml
    * - DR17
      - The budget left out the simulations inside the fault copies.
      - high
-     - Each fault that changes decks narrows its build.
-     - the reltol fault narrows its command to isobufsrc_8 at typical,
-       nominal only, and its edges are a row of doc/cost.rst; the mismatch
-       fault under ``plan:fault_mismatch_off``
+     - A fault that changes decks narrows its command. The writer faults
+       re-write typical from the copied cache and simulate nothing.
+     - fault entries of signoff/guardsig.toml (reltol narrowed to isobufsrc_8
+       at typical, nominal only), fault row of doc/cost.rst. The mismatch
+       fault is not built, ``plan:fault_mismatch_off``.
    * - DR18
-     - The kit reference corners were in neither the budget nor the grid
+     - The kit's reference corners were in neither the budget nor the grid
        build.
      - medium
      - Budget rows and indices of record for them.
-     - not built, ``plan:reference_corners``
+     - Budget row of doc/cost.rst. The corners are not built,
+       ``plan:reference_corners``.
    * - DR19
-     - The index hash depended on absolute paths and the machine.
+     - The record hash depended on absolute include paths and on the machine.
      - medium
-     - Hash over a canonical form with includes replaced by content hashes.
-     - tests/test_record.py (the kit copied to another folder and the build
-       folder moved keep the hash; another ngspice version line makes the
-       entry stale)
+     - The hash is taken over a canonical text with every include replaced by
+       its content hash, and the ngspice version is a field of its own.
+     - tests/test_record.py::test_hash_kept_when_kit_and_build_move,
+       test_other_ngspice_version_is_stale,
+       tests/test_runner.py::test_key_kept_when_build_folder_moves
    * - DR20
-     - A midpoint at 0.97 of the bound passes the refinement while signoff's
+     - A midpoint just inside the bound passes the refinement, while signoff's
        own point between grid points can fall past it.
      - medium
      - A final pass at 80 % of the bound (4 % or 1.6 ps). An arc past it is
-       left out and listed.
-     - tests/test_grid.py (final pass just inside and past both terms) and
-       tests/test_left_out.py, which also covers the list in the
-       configuration of arcs that signoff finds past the bound
-
-3. Cases run for the second review
-==================================
-
-Two of the four cases of the second review concern parts that exist, and each
-was run at one cell and one corner. The other two (DR13 and DR14) concern the
-cross-check and the CI sub-sample, which are not built, and their rules stand
-in the ``plan:`` rows named in section 2.
-
-DR12 was run by refining clkinvkapwr_2 A to Y at hot_slow as configured
-(150 C) and again at 125 C, with configs/baseline.toml otherwise unchanged,
-by a short script (not committed) that called the load search and the
-refinement of ``guardsig.characterize.Characterizer`` at the commit that
-added this section.
-The table below compares the two indices.
-
-.. list-table::
-   :header-rows: 1
-
-   * - axis
-     - 150 C
-     - 125 C
-     - points in common
-   * - slew (ns)
-     - 12 points, 0.01 to 1.5, with 0.03809
-     - 11 points, without 0.03809
-     - 11
-   * - load (pF)
-     - 13 points, 0.0005 to 0.23918
-     - 13 points, 0.0005 to 0.24661
-     - 1 (0.0005)
-
-Only 11 of the 156 grid entries of the 150 C table have a partner at 125 C,
-so the case holds. The diff must run B on A's indices (``plan:diff``).
-
-DR15 was run with ``guardsig figures`` on the libraries of
-configs/baseline.toml. The written rise and fall capacitances are charge
-over a full swing between settled states, so they differ by 0.03 % or less on
-every pin except inputiso1p_1 SLEEP (0.47 % at typical, 0.62 % at hot_slow,
-0.39 % at cold_fast). Signoff's factor of 1.35 cannot see an exchange of
-values that close, and the project's check can see it only where the pair
-differs by more than 0.4 %. Every other pin is reported as PASS* with a note
-that an exchange cannot be seen there. The same run found the written leakage
-up to 45 times too high, because the leakage deck ran at ngspice's default
-gmin of 1e-12 S. The deck now solves each state at 1e-18 S and again at
-1e-19 S and fails a state that moves by more than 1 %.
+       left out and listed, and an arc that signoff finds past the bound is
+       left out through the configuration's left_out list.
+     - tests/test_grid.py::test_final_pass_percentage_just_inside_and_past,
+       test_final_pass_picoseconds_just_inside_and_past, tests/test_left_out.py
+   * - DR21
+     - Setup and hold searched on one side of the closing edge pass every
+       probe where the kit's entries are negative.
+     - high
+     - A signed bisection over −4 ns to +4 ns whose two ends are simulated
+       first and must disagree.
+     - Not built, ``plan:latch``.
+   * - DR22
+     - The budget applied its margin to the faster of two machines and
+       undercounted the latch, the sensitivity variables and the tests.
+     - high
+     - Not fixed. The estimate of doc/cost.rst comes from two-core CI runs on
+       one machine, is not scaled to a slower one, and lies past the
+       specification's 60 minutes. No sub-sample is applied, because it
+       would drop ocv_sigma tables that every CI library carries, and the
+       sensitivity and cross-check runs that it is meant for are not built.
+     - doc/cost.rst, section 3. No row of signoff/pending holds it.
+   * - DR23
+     - A pulse-width search can end below the time that the edges need from
+       rail to rail, so the written pulse never reaches the rail.
+     - medium
+     - The pulse is built from two complete edges, and the written value is at
+       least that floor.
+     - Not built, ``plan:latch``.
+   * - DR24
+     - A base configuration that replaces whole tables drops a sibling key
+       without an error.
+     - medium
+     - There are no base configurations. Every configuration under configs/
+       is complete, and an unknown or missing key is an error naming the file
+       and the key.
+     - tests/test_config.py::test_unknown_key, test_missing_key
+   * - DR25
+     - A failed corner kept another configuration's figures in the build
+       folder.
+     - medium
+     - Partly fixed. A failed corner writes no library, the command exits
+       non-zero, and build/characterize.json is written whole by every run. A
+       library that an earlier run of another configuration left in build/lib
+       is not removed, and no reader compares the configuration hash in its
+       header.
+     - tests/test_cli.py::test_failed_corners_write_no_library,
+       test_one_named_corner_fails. The rest is open, and no row of
+       signoff/pending holds it.

@@ -42,7 +42,8 @@ that the change leaves unchanged is served from the cache.
 2. Runs
 =======
 
-The three configurations below each change one thing in configs/baseline.toml.
+The three configurations below each change one setting of
+configs/baseline.toml.
 
 .. list-table::
    :header-rows: 1
@@ -56,44 +57,17 @@ The three configurations below each change one thing in configs/baseline.toml.
    * - configs/diff_corner.toml
      - hot_slow at 125 C in place of 150 C
 
-Each was run as ``guardsig diff configs/baseline.toml configs/diff_KIND.toml
---jobs 5 --out build/diff/KIND`` on the tree committed with this document,
-with the baseline's decks in the cache from a characterisation of the same
-tree. The first runs of the corner and section cases still compared the arc
-that cold_fast leaves out (isobufsrc_8 SLEEP->X). The counts below come from
-a second run of all three after that arc was dropped, which took every deck
-but 50 from the cache. The simulation cost of the first runs is given in the
-table below, on five workers of an eight-core machine shared with other work.
-
-.. list-table::
-   :header-rows: 1
-
-   * - change
-     - edges
-     - decks
-     - ngspice CPU (s)
-     - wall (s)
-   * - model section
-     - 8,592
-     - 340
-     - 948.9
-     - 227.4
-   * - simulator options
-     - 26,184
-     - 1,032
-     - 2,776.2
-     - 597.7
-   * - corner definition
-     - 9,876
-     - 368
-     - 1,229.7
-     - 285.9
+The figures of sections 3 and 4 come from ``guardsig diff
+configs/baseline.toml configs/diff_KIND.toml --jobs 5 --out
+build/diff/KIND``, run for each of the three at commit 6f9dcdf with the
+baseline's decks in the cache from ``guardsig characterize
+configs/baseline.toml`` of the same commit.
 
 3. Moved and held entries
 =========================
 
-The counts of the second runs are given below per change and corner. The
-column "beyond" counts entries at loads past B's max_capacitance of the pin.
+The counts are given below per change and corner. The column "beyond"
+counts entries at loads past B's max_capacitance of the pin.
 
 .. list-table::
    :header-rows: 1
@@ -290,9 +264,9 @@ over its own limit.
 On the sf section the largest mean shifts lie at the 1.5 ns slew, where the
 moved switching threshold changes the time at which the slow input ramp
 crosses it. Several of these delays change sign, which gives shifts of more
-than 100 %. At hot_slow the largest mean shift of every arc is an increase at 125 C
-against 150 C, up to 42 % at the 1.5 ns slew. The cause of this inversion at 1.62 V was not
-studied.
+than 100 %. At hot_slow the largest mean shift of every arc is an increase
+at 125 C against 150 C, up to 42 % at the 1.5 ns slew. The cause of this
+inversion at 1.62 V was not studied.
 
 5. Single-corner case in CI
 ===========================
@@ -310,10 +284,10 @@ The planted reltol fault sets ``reltol = 0.1`` in the baseline's simulator
 options (tests/faults/reltol.patch). Its value comes from the sweep of
 doc/reltol_sweep.rst. Its [[fault]] entry runs ``guardsig diff --check
 lib/guardsig_typical.lib configs/baseline.toml`` narrowed to
-isobufsrc_8, nominal only. A run of that command in a patched copy of this
-tree found 89 moved entries, all on A to X (margin 3.83), and exited
-non-zero naming ``typical sky130_fd_sc_hd__lpflow_isobufsrc_8 A->X``. The
-same command in an unpatched copy held all 1,252 entries and exited 0. Each
-run simulated 1,252 edges (54 decks, about 175 s of ngspice CPU), because
-the library's printed indices differ from the recorded ones in the last
-digits and its decks are therefore new.
+isobufsrc_8, nominal only. The fault's command, run at commit 6f9dcdf in a
+copy with the patch applied, found 89 moved entries, all on A to X (margin
+3.83), and exited non-zero naming ``typical
+sky130_fd_sc_hd__lpflow_isobufsrc_8 A->X``. The same command in an unpatched
+copy held all 1,252 entries and exited 0. Each run simulated 1,252 edges
+(54 decks, about 175 s of ngspice CPU), because the library's printed indices
+differ from the recorded ones in the last digits, so its decks are new.

@@ -10,25 +10,25 @@ guardsig kit median error
 =========
 
 signoff's reference check compares every delay and transition entry of a
-written library with the kit's shipped table at the same corner, and bounds
-the median error at 25 % for a plain netlist. Of the three corners of
-configs/baseline.toml only typical (tt, 1.80 V, 25 C) is shipped by the kit,
-so the figure exists there alone. The kit's reference corners of the plan
-(tt at 100 C, ff at −40 C and 1.95 V, ss at 100 C and 1.60 V) are not built
-yet and stand as ``plan:reference_corners`` in signoff/pending.
+written library with the kit's shipped table at the same corner, and holds
+the median error to the specification's 25 % for a plain netlist. Of the
+three corners of configs/baseline.toml only typical (tt, 1.80 V, 25 C) is
+shipped by the kit, so the figure exists there alone. The kit's reference
+corners (tt at 100 C, ff at −40 C and 1.95 V, ss at 100 C and 1.60 V) are
+not built and stand as ``plan:reference_corners`` in signoff/pending.
 
-The split into delays and transitions below was taken from the per-entry file
-that signoff writes for this purpose (build/signoff/guardsig/models/
-reference.typical.csv), as the median of ``|own − kit| / kit`` over the rows
-of each table kind. signoff's own figure is the first row.
+The split into delays and transitions below is the median of
+``|own − kit| / kit`` over the rows of each table kind in the per-entry file
+that signoff writes (build/signoff/guardsig/models/reference.typical.csv).
+signoff's own figure is the first row.
 
 2. Run
 ======
 
 The figures come from ``make lib JOBS=6`` (``guardsig characterize
-configs/baseline.toml``) followed by ``signoff run signoff/guardsig.toml``,
-which ended SIGNOFF PASS, on the working tree committed with this document.
-The run's figure ``kit_median_error_typical_plain_pct`` was 15.85.
+configs/baseline.toml``) followed by ``signoff run signoff/guardsig.toml``
+at commit e985eef, which ended SIGNOFF PASS. The run's figure
+``kit_median_error_typical_plain_pct`` was 15.85.
 
 3. Results
 ==========
@@ -107,9 +107,6 @@ Both kinds meet the 25 % bound. The bench's values lie below the kit's on
 almost every entry, since the median error and the median signed error are
 equal in size. The bench simulates the kit's plain SPICE netlist, the netlist
 that signoff also simulates, and the kit's tables were made by another flow.
-The cause of the offset was not measured here. The design review notes that
-at 420 fF the kit's transitions of isobufsrc_8 are 1.33 (rise) and 1.60
-(fall) times the 20 % to 80 % times of ngspice, close to 10 % to 90 % times,
-and isobufsrc_8 transitions are the kind nearest the bound (24.4 %). A change
-of the kit's own tables or of the bench's thresholds would move this cell
-first.
+The cause of the offset was not measured. The transitions of isobufsrc_8 lie
+nearest the bound (24.4 %), so a change of the kit's tables or of the bench's
+thresholds would move this cell first.

@@ -17,19 +17,19 @@ cell at typical. An entry has moved when its mean shifts by more than 1 % or
 proportion, so the value of the fault is taken from the sweep below.
 
 The sweep characterises sky130_fd_sc_hd__lpflow_isobufsrc_8 at typical (tt,
-1.80 V, 25 C), nominal tables only, with ``Characterizer.corner`` and the
+1.80 V, 25 C), nominal tables only, with the bench's own corner stage and the
 baseline configuration in which only reltol is replaced (method gear is
 kept). Every value runs on the indices of record in grids/baseline.toml, A->X
 on 8 slews by 11 loads and SLEEP->X on 15 by 15, so each run gives the same
 1,252 entries (352 and 900 over the four nominal tables).
 
 A changed option changes the hash of an arc's starting decks, and
-characterize refines a stale entry again. The script therefore passes
+characterize refines a stale entry again. The sweep script therefore passes
 characterize a copy of the record in which the cell's two entries keep their
-indices and carry the hash that characterize computes for the swept
-configuration (``Characterizer.input_hash``). The script fails if
-characterize reports a stale entry or returns another index. At reltol 1e-4
-the computed hashes equal the recorded ones.
+indices and carry the hash that the bench computes for the swept
+configuration. The script fails if characterize reports a stale entry or
+returns another index. At reltol 1e-4 the computed hashes equal the recorded
+ones.
 
 The window and time step of each point are set from a coarse pass at the same
 reltol, as in the diff, so a shift includes any change of step that the
@@ -50,18 +50,18 @@ past 2x  more than twice that limit
 2. Run
 ======
 
-The tables were printed by
+The tables of section 3 were printed by the command below, with the sweep
+script tests/cases/reltol_sweep.py as committed with them in 6f9dcdf.
 
 .. code-block:: sh
 
-   .venv/bin/python tests/cases/reltol_sweep.py --build /tmp/reltol --jobs 3
+   .venv/bin/python tests/cases/reltol_sweep.py --build build/reltol --jobs 3
 
-with ngspice-45 on three workers of a shared eight-core machine, in 12 min
-32 s of wall time. The run at reltol 1e-4 agrees with lib/guardsig_typical.lib
-to all seven printed digits on every entry of the cell, so the sweep's
-baseline is the sample that the fault's diff reads. Two earlier runs of the
-same script on fewer values gave identical shifts. Every compared entry is
-written to sweep.csv in the build folder.
+The run used ngspice-45 on three workers of an eight-core machine shared with
+other work, and took 12 min 32 s of wall time. Its values at reltol 1e-4
+agree with lib/guardsig_typical.lib to all seven printed digits on every
+entry of the cell, so the sweep's baseline is the sample that the fault's
+diff reads. Every compared entry is written to sweep.csv in the build folder.
 
 3. Results
 ==========
@@ -171,6 +171,5 @@ may move it. The sweep must therefore be run again, and the fault checked,
 after such a change.
 
 The ngspice CPU of a run fell from 215 s at reltol 1e-4 to between 154 s and
-179 s at 0.01 and above. On the shared machine the CPU of one run varied by
-about 10 % between repeats (190 s to 231 s at reltol 1e-4 over three runs),
-so the figures of neighbouring values cannot be told apart.
+179 s at 0.01 and above. The machine was shared with other work, so the CPU
+of neighbouring values cannot be told apart.

@@ -4,31 +4,30 @@
 
 from __future__ import annotations
 
+import dataclasses
 import json
 import sys
-import time
 from pathlib import Path
 
 import click
 
+from . import bench as cost
+from . import characterize as corners_stage
 from . import config as configuration
-from . import kit, liberty, record
-from .characterize import CharacterizeError, Characterizer, config_hash
-from .decks import DeckError
-from .bench import bench
-from .diffrun import diff
-from .figures import figures
-from .lvfreport import lvf_report
-from .readback import readback_command
-from .sigmacheck import sigmacheck
-from .measure import MeasureError
-from .models import ModelError
-from .netlist import NetlistError
-from .runner import CacheError, RunError, Runner, Stage, ngspice_version
+from . import diff as diff_stage
+from . import figures as figures_stage
+from . import kit, lvfreport, readback, record
+from . import sigmacheck as sigma_stage
+from .diffreport import write_report
+from .errors import GuardsigError
+from .runner import Runner, Stage, ngspice_version
+from .session import Session
 
-ERRORS = (configuration.ConfigError, kit.KitError, liberty.LibertyError, CharacterizeError,
-          DeckError, MeasureError, ModelError, NetlistError, CacheError, RunError,
-          record.RecordError)
+BUILD = click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
+                     show_default=True, help="Folder for run folders, cache and libraries.")
+JOBS  = click.option("--jobs", type=click.IntRange(min=0), default=None,
+                     help="Workers, 0 for one per core; default from the configuration.")
+QUIET = click.option("--quiet", is_flag=True, help="No progress bar.")
 
 
 @click.group()
@@ -36,7 +35,15 @@ def main():
     """guardsig: LVF regression bench for sky130_fd_sc_hd lpflow cells."""
 
 
-def _pending_keys(path: Path) -> set[str]:
+# --------------------------------------------------------------------------
+# Shared pieces
+# --------------------------------------------------------------------------
+
+def default_record(config_path: Path) -> Path:
+    return Path("grids") / f"{Path(config_path).stem}.toml"
+
+
+def pending_keys(path: Path) -> set[str]:
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -49,11 +56,12 @@ def left_out_key(corner: str, label: str) -> str:
     return f"grid:{corner}:{cell}:{arc}"
 
 
-def default_record(config_path: Path) -> Path:
-    return Path("grids") / f"{Path(config_path).stem}.toml"
+def runner_for(config: configuration.Config, build: Path, jobs: int | None,
+               quiet: bool) -> Runner:
+    return Runner(build, jobs=config.jobs if jobs is None else jobs, progress=not quiet)
 
 
-def _report_outcome(corner_name: str, outcome, listed, unlisted: list[str]) -> None:
+def report_outcome(corner_name: str, outcome, listed, unlisted: list[str]) -> None:
     for label, result in outcome.misses.items():
         click.echo(f"{corner_name} {label}: {len(result.misses)} intervals past half the "
                    f"bound where fifteen points allowed no further split", err=True)
@@ -68,21 +76,23 @@ def _report_outcome(corner_name: str, outcome, listed, unlisted: list[str]) -> N
             unlisted.append(key)
 
 
+# --------------------------------------------------------------------------
+# Characterisation and indices
+# --------------------------------------------------------------------------
+
 @main.command()
 @click.argument("config_path", type=click.Path(path_type=Path))
-@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
-              show_default=True, help="Folder for run folders, cache and libraries.")
+@BUILD
 @click.option("--record", "record_path", type=click.Path(path_type=Path), default=None,
               help="Indices of record; default grids/NAME.toml for configs/NAME.toml.")
 @click.option("--corner", "corners", multiple=True, help="Only these corners (repeatable).")
-@click.option("--jobs", type=click.IntRange(min=0), default=None,
-              help="Workers, 0 for one per core; default from the configuration.")
+@JOBS
 @click.option("--pending", type=click.Path(path_type=Path), default=None,
               help="Pending list that must name every arc left out (key grid:CORNER:CELL:ARC).")
 @click.option("--samples", type=int, default=None,
               help="Monte Carlo samples, 50 to 200; default montecarlo.samples (200 for a "
                    "release library).")
-@click.option("--quiet", is_flag=True, help="No progress bar.")
+@QUIET
 def characterize(config_path, build, record_path, corners, jobs, pending, samples, quiet):
     """Characterise every cell at every corner on the indices of record and
     write build/lib/guardsig_CORNER.lib."""
@@ -92,56 +102,27 @@ def characterize(config_path, build, record_path, corners, jobs, pending, sample
             samples = config.montecarlo.samples
         else:
             samples = configuration.sample_count(samples, "--samples")
-        record_path = record_path or default_record(config_path)
-        indices = record.read(record_path)
-        runner = Runner(build, jobs=config.jobs if jobs is None else jobs, progress=not quiet)
-        bench = Characterizer(config, build, runner)
+        indices = record.read(record_path or default_record(config_path))
+        runner = runner_for(config, build, jobs, quiet)
+        session = Session(config, build, runner)
         span = kit.shipped_span(config.kit.shipped)
         selected = [config.corner(name) for name in corners] if corners else list(config.corners)
-        listed = _pending_keys(pending) if pending else None
+        listed = pending_keys(pending) if pending else None
         command = f"guardsig characterize {config_path}"
-        failed = []
-        unlisted = []
-        report = {}
+        failed, unlisted, report = [], [], {}
         for corner in selected:
             try:
-                outcome = bench.corner(corner, indices=indices, samples=samples)
-            except ERRORS as error:
+                outcome = corners_stage.run_corner(session, corner, indices=indices,
+                                                   samples=samples)
+            except GuardsigError as error:
                 failed.append(corner.name)
                 click.echo(f"corner {corner.name} failed, no library written:\n{error}", err=True)
                 continue
-            path = build / "lib" / f"guardsig_{corner.name}.lib"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            liberty.write_library(path, library_name=f"guardsig_{corner.name}",
-                                  header=bench.header, corner=corner, cells=outcome.cells,
-                                  structures=bench.structures,
-                                  range_flags=kit.range_flags(corner, span),
-                                  config_hash=config_hash(config), command=command)
-            statistics = build / "lvf" / f"guardsig_{corner.name}.json"
-            statistics.parent.mkdir(parents=True, exist_ok=True)
-            statistics.write_text(json.dumps({
-                "corner": corner.name, "samples": samples, "seed": config.montecarlo.seed,
-                "entries": outcome.statistics}, indent=1))
-            statistics.with_suffix(".samples.json").write_text(json.dumps({
-                "corner": corner.name, "samples": samples, "seed": config.montecarlo.seed,
-                "entries": outcome.samples}))
-            report[corner.name] = {
-                "library": str(path),
-                "statistics": str(statistics),
-                **outcome.stages,
-                "stale": {label: {"reason": reason, "edges": edges}
-                          for label, (reason, edges) in outcome.stale.items()},
-                "left_out": {label: {"table": omitted.table,
-                                     "reason": omitted.reason}
-                             for label, omitted in outcome.left_out.items()},
-                "leakage_gmin_move_pct": round(outcome.gmin_move[0] * 100, 4),
-                "leakage_gmin_move_state": outcome.gmin_move[1],
-                "grid_misses": {label: [str(miss) for miss in result.misses]
-                                for label, result in outcome.misses.items()},
-            }
-            _report_outcome(corner.name, outcome, listed, unlisted)
+            report[corner.name] = corners_stage.write_corner(session, corner, outcome, build,
+                                                             span, command, samples)
+            report_outcome(corner.name, outcome, listed, unlisted)
             stale_edges = sum(edges for _, edges in outcome.stale.values())
-            click.echo(f"{corner.name}: wrote {path}; nominal stage "
+            click.echo(f"{corner.name}: wrote {report[corner.name]['library']}; nominal stage "
                        f"{Stage.line(outcome.stages['nominal'])}; {len(outcome.stale)} stale "
                        f"entries refined in {stale_edges} of those edges; leakage moves at most "
                        f"{outcome.gmin_move[0]:.3%} from gmin 1e-18 to 1e-19 S "
@@ -150,7 +131,8 @@ def characterize(config_path, build, record_path, corners, jobs, pending, sample
                 click.echo(f"{corner.name}: Monte Carlo stage, {samples} samples from seed "
                            f"{config.montecarlo.seed}, "
                            f"{Stage.line(outcome.stages['montecarlo'])}; "
-                           f"{len(outcome.statistics)} entries in {statistics}")
+                           f"{len(outcome.statistics)} entries in "
+                           f"{report[corner.name]['statistics']}")
         build.mkdir(parents=True, exist_ok=True)
         (build / "characterize.json").write_text(json.dumps(report, indent=2))
         click.echo(f"simulated {runner.simulated} decks ({runner.edges} edges), "
@@ -159,28 +141,25 @@ def characterize(config_path, build, record_path, corners, jobs, pending, sample
             raise click.ClickException(f"corners failed: {', '.join(failed)}")
         if unlisted:
             raise click.ClickException(f"arcs left out but not on {pending}: {', '.join(unlisted)}")
-    except ERRORS as error:
+    except GuardsigError as error:
         raise click.ClickException(str(error)) from None
 
 
 @main.command("grid")
 @click.argument("config_path", type=click.Path(path_type=Path))
-@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
-              show_default=True, help="Folder for run folders and cache.")
+@BUILD
 @click.option("--record", "record_path", type=click.Path(path_type=Path), default=None,
               help="Indices file to write; default grids/NAME.toml for configs/NAME.toml.")
 @click.option("--corner", "corners", multiple=True,
               help="Only these corners (repeatable); other corners' entries are kept.")
-@click.option("--jobs", type=click.IntRange(min=0), default=None,
-              help="Workers, 0 for one per core; default from the configuration.")
-@click.option("--quiet", is_flag=True, help="No progress bar.")
+@JOBS
+@QUIET
 def grid_command(config_path, build, record_path, corners, jobs, quiet):
     """Refine every arc's index from the starting grid and write the indices of record."""
     try:
         config = configuration.load(config_path)
         record_path = record_path or default_record(config_path)
-        runner = Runner(build, jobs=config.jobs if jobs is None else jobs, progress=not quiet)
-        bench = Characterizer(config, build, runner)
+        session = Session(config, build, runner_for(config, build, jobs, quiet))
         selected = [config.corner(name) for name in corners] if corners else list(config.corners)
         kept = []
         if corners:
@@ -192,25 +171,216 @@ def grid_command(config_path, build, record_path, corners, jobs, quiet):
             kept = [entry for entry in previous.entries.values() if entry.corner not in names]
         entries = []
         for corner in selected:
-            outcome = bench.corner(corner)
+            outcome = corners_stage.run_corner(session, corner)
             entries += outcome.entries
             for label, omitted in outcome.left_out.items():
                 click.echo(f"{corner.name} {label}: would be left out, {omitted.reason}", err=True)
             click.echo(f"{corner.name}: {len(outcome.entries)} arcs refined; "
                        f"{Stage.line(outcome.stages['nominal'])}")
-        command = f"guardsig grid {config_path}"
-        record.write(record_path, ngspice_version(), kept + entries, command)
+        record.write(record_path, ngspice_version(), kept + entries,
+                     f"guardsig grid {config_path}")
         click.echo(f"wrote {record_path} ({len(kept) + len(entries)} entries)")
-    except ERRORS as error:
+    except GuardsigError as error:
         raise click.ClickException(str(error)) from None
 
 
-main.add_command(bench)
-main.add_command(figures)
-main.add_command(readback_command)
-main.add_command(sigmacheck)
-main.add_command(lvf_report)
-main.add_command(diff)
+# --------------------------------------------------------------------------
+# Sigma checks
+# --------------------------------------------------------------------------
+
+@main.command("readback")
+@click.argument("paths", nargs=-1, required=True, type=click.Path(path_type=Path),
+                metavar="LIBRARY STATISTICS [LIBRARY STATISTICS]...")
+def readback_command(paths):
+    """Compare every sigma entry of each LIBRARY with its STATISTICS file."""
+    if len(paths) % 2:
+        raise click.UsageError("give a statistics file after each library")
+
+    failed = []
+    for library, statistics in zip(paths[::2], paths[1::2]):
+        try:
+            count = readback.readback(library, statistics)
+        except readback.ReadbackError as error:
+            failed.append(str(error))
+            continue
+        click.echo(f"{library}: {count} sigma entries match {statistics}")
+    if failed:
+        raise click.ClickException("\n".join(failed))
+
+
+@main.command("sigmacheck")
+@click.argument("config_path", type=click.Path(path_type=Path))
+@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
+              show_default=True, help="Build folder of the characterisation.")
+@click.option("--record", "record_path", type=click.Path(path_type=Path), default=None,
+              help="Indices of record; default grids/NAME.toml for configs/NAME.toml.")
+@JOBS
+@QUIET
+def sigmacheck(config_path, build, record_path, jobs, quiet):
+    """Simulate the check entry of montecarlo.check again with fresh seeds and
+    compare its sigma with the library's."""
+    try:
+        config = configuration.load(config_path)
+        indices = record.read(record_path or default_record(config_path))
+        found = sigma_stage.run(config, build, indices, runner_for(config, build, jobs, quiet))
+    except GuardsigError as error:
+        raise click.ClickException(str(error)) from None
+
+    result, seeds = found.result, found.fresh_seeds
+    verdict = "PASS" if result.passed else "FAIL"
+    click.echo(
+        f"sigma check {found.where}: library {result.library * 1000:.3f} ps from "
+        f"{result.library_count} samples (seeds {found.library_seed} to "
+        f"{found.library_seed + result.library_count - 1}), fresh {result.fresh * 1000:.3f} ps "
+        f"from {result.fresh_count} samples (seeds {seeds.start} to {seeds.stop - 1}), "
+        f"difference {result.difference * 1000:+.3f} ps against {result.bound * 1000:.3f} ps "
+        f"(4 standard errors): {verdict}")
+    click.echo(f"sigma check stage: {Stage.line(found.stage)}")
+    if not result.passed:
+        raise click.ClickException(f"sigma check failed at {found.where}")
+
+
+@main.command("lvf-report")
+@click.argument("config_path", type=click.Path(path_type=Path))
+@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
+              show_default=True, help="Build folder of the characterisation.")
+@click.option("--table", "table_path", type=click.Path(path_type=Path),
+              default=Path("doc/lvf_table.rst"), show_default=True,
+              help="reStructuredText table of sigma over mean to write.")
+@click.option("--plot", "plot_path", type=click.Path(path_type=Path),
+              default=Path("doc/lvf_samples.png"), show_default=True,
+              help="PNG of the samples of the check entry at its corner.")
+def lvf_report(config_path, build, table_path, plot_path):
+    """Write the sigma over mean of every arc and table at the centre of its
+    sigma grid, and a plot of the library's samples of the check entry."""
+    try:
+        lvfreport.write(configuration.load(config_path), build, table_path, plot_path)
+    except GuardsigError as error:
+        raise click.ClickException(str(error)) from None
+    click.echo(f"wrote {table_path} and {plot_path}")
+
+
+# --------------------------------------------------------------------------
+# Diff
+# --------------------------------------------------------------------------
+
+@main.command("diff")
+@click.argument("side_a", metavar="A", type=click.Path(path_type=Path))
+@click.argument("side_b", metavar="B", type=click.Path(path_type=Path))
+@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
+              show_default=True, help="Build folder whose cache both sides share.")
+@click.option("--out", type=click.Path(path_type=Path), default=Path("build/diff"),
+              show_default=True, help="Folder for the summary, CSV and histograms.")
+@click.option("--record", "record_path", type=click.Path(path_type=Path), default=None,
+              help="Indices of record of configuration A; default grids/NAME.toml.")
+@click.option("--cells", multiple=True, help="Only these cells (repeatable).")
+@click.option("--corners", multiple=True, help="Only these corners (repeatable).")
+@click.option("--nominal", is_flag=True, help="Compare nominal tables only, no Monte Carlo.")
+@click.option("--check", is_flag=True, help="Exit non-zero when an entry moved.")
+@click.option("--jobs", type=click.IntRange(min=0), default=None,
+              help="Workers, 0 for one per core; default from configuration B.")
+@QUIET
+def diff(side_a, side_b, build, out, record_path, cells, corners, nominal, check, jobs, quiet):
+    """Simulate configuration B on the indices of A (a configuration or a
+    written library) and report which entries moved."""
+    try:
+        config_b = configuration.load(side_b)
+        runner = runner_for(config_b, build, jobs, quiet)
+        stage = Stage(runner)
+        result = diff_stage.run(side_a, config_b, build, runner,
+                                record_path or default_record(side_a), cells, corners, nominal)
+        summary = write_report(result, out, f"guardsig diff {side_a} {side_b}")
+    except GuardsigError as error:
+        raise click.ClickException(str(error)) from None
+
+    click.echo(summary)
+    click.echo(f"diff stage: {Stage.line(stage.figures())}")
+    if check and result.moved:
+        arcs = [f"{shift.corner} {shift.cell} {shift.arc} (margin {shift.margin:.3g})"
+                for shift in result.ranking if shift.moved]
+        raise click.ClickException(f"{result.moved} entries moved (--check) on "
+                                   f"{len(arcs)} arcs: {', '.join(arcs)}")
+
+
+# --------------------------------------------------------------------------
+# Second simulations and cost
+# --------------------------------------------------------------------------
+
+@main.command("figures")
+@click.argument("config_path", type=click.Path(path_type=Path))
+@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
+              show_default=True, help="Folder for run folders, cache and model subsets.")
+@click.option("--lib", "library_folder", type=click.Path(path_type=Path), default=None,
+              help="Folder of the written libraries; BUILD/lib by default.")
+@click.option("--corner", "corners", multiple=True, help="Only these corners (repeatable).")
+@click.option("--jobs", type=int, default=None, help="Workers; default from the configuration.")
+@QUIET
+def figures(config_path, build, library_folder, corners, jobs, quiet):
+    """Check written pin capacitance and leakage against second simulations.
+
+    Reads guardsig_CORNER.lib of every corner of CONFIG_PATH and simulates each
+    input pin through a series resistor (C from the time constant, each edge
+    apart) and each leakage state at a converged gmin. A figure fails beyond a
+    factor of 2, a pin fails with rise and fall exchanged and a cell fails with
+    its states out of order. PASS* marks a pin or cell whose edges or states lie
+    too close together for the two methods to order. The exit status is
+    non-zero when a figure fails or a library, cell, pin, attribute or deck is
+    missing or cannot be read.
+    """
+    try:
+        config = configuration.load(config_path)
+        selected = [config.corner(name) for name in corners] if corners else list(config.corners)
+        folder = Path(library_folder) if library_folder else Path(build) / "lib"
+        libraries = {corner.name: folder / f"guardsig_{corner.name}.lib" for corner in selected}
+        config = dataclasses.replace(config, corners=tuple(selected))
+        runner = runner_for(config, build, jobs, quiet)
+        rows, problems = figures_stage.check(config, libraries, runner, build)
+    except GuardsigError as error:
+        raise click.ClickException(str(error)) from None
+
+    click.echo(figures_stage.table(rows))
+    unresolved = [row for row in rows if row.verdict == "PASS*"]
+    if unresolved:
+        click.echo(f"\n{len(unresolved)} rows marked PASS* passed the factor of "
+                   f"{figures_stage.FACTOR:g} only; their edges or states were not ordered.")
+    click.echo(f"simulated {runner.simulated} decks, {runner.cached} from the cache")
+    failed = [row for row in rows if row.verdict in ("FAIL", "ERROR")]
+    if problems or failed:
+        lines = [f"{len(problems)} inputs could not be read and {len(failed)} figures failed "
+                 f"or could not be checked"]
+        lines += problems
+        lines += [f"{row.corner} {row.cell} {row.item} {row.quantity}: {row.verdict} "
+                  f"{row.note}" for row in failed]
+        raise click.ClickException("\n".join(lines))
+
+
+@main.command("bench")
+@click.argument("config_path", type=click.Path(path_type=Path))
+@click.option("--build", type=click.Path(path_type=Path), default=Path("build/bench"),
+              show_default=True, help="Own folder for the characterisation and the timed runs.")
+@click.option("--jobs", type=int, default=2, show_default=True,
+              help="ngspice processes at a time.")
+@click.option("--record", type=click.Path(path_type=Path), default=None,
+              help="Read the characterisation cost from this characterize.json instead of "
+                   "running one.")
+@click.option("--corner", "corner_names", multiple=True, help="Only these corners (repeatable).")
+@click.option("--slews", default=",".join(str(k) for k in cost.DEFAULT_SLEWS), show_default=True,
+              help="Positions in grid.slew_ns of the slews timed in every load column.")
+@click.option("--repeat", type=int, default=3, show_default=True,
+              help="Runs of every timed deck; the median CPU time is used.")
+@click.option("--side-cell", default="sky130_fd_sc_hd__lpflow_isobufsrc_8", show_default=True)
+@click.option("--side-corner", default="typical", show_default=True)
+@click.option("--quiet", is_flag=True, help="No progress lines.")
+def bench(config_path, build, jobs, record, corner_names, slews, repeat, side_cell,
+          side_corner, quiet):
+    """Measure ngspice time per edge and per reset, and the cost of a characterisation."""
+    try:
+        report = cost.measure(config_path, build, jobs, record, corner_names, slews, repeat,
+                              side_cell, side_corner, quiet)
+    except GuardsigError as error:
+        raise click.ClickException(str(error)) from None
+    if report["failed"]:
+        raise click.ClickException("characterisation failed: " + report["failed"])
 
 
 if __name__ == "__main__":

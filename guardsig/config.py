@@ -10,8 +10,11 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .errors import GuardsigError
+from .names import TABLES
 
-class ConfigError(Exception):
+
+class ConfigError(GuardsigError):
     pass
 
 
@@ -128,7 +131,6 @@ SCHEMA = {
 }
 OPTIONAL = frozenset({"left_out"})
 SAMPLES = (50, 200)
-LIBERTY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 OPTION_TYPES = (int, float, str)
 
@@ -216,8 +218,8 @@ def _montecarlo(path: Path, data: dict, corners: list[str], cells) -> MonteCarlo
     if check["cell"] not in cells:
         raise ConfigError(f"{path}: key montecarlo.check.cell is not in cells.names "
                           f"({check['cell']})")
-    if check["table"] not in LIBERTY_TABLES:
-        raise ConfigError(f"{path}: key montecarlo.check.table must be one of {LIBERTY_TABLES}")
+    if check["table"] not in TABLES:
+        raise ConfigError(f"{path}: key montecarlo.check.table must be one of {TABLES}")
     if "->" not in check["arc"]:
         raise ConfigError(f"{path}: key montecarlo.check.arc must read RELATED->OUTPUT")
     return MonteCarlo(samples=samples, seed=data["seed"],
@@ -306,8 +308,8 @@ def load(path: str | Path) -> Config:
             raise ConfigError(f"{path}: key {name}.cell is not in cells.names ({entry.cell})")
         if "->" not in entry.arc:
             raise ConfigError(f"{path}: key {name}.arc must read RELATED->OUTPUT ({entry.arc})")
-        if entry.table not in LIBERTY_TABLES:
-            raise ConfigError(f"{path}: key {name}.table must be one of {LIBERTY_TABLES}")
+        if entry.table not in TABLES:
+            raise ConfigError(f"{path}: key {name}.table must be one of {TABLES}")
         if entry.error_ps <= 0 or not entry.run.strip():
             raise ConfigError(f"{path}: key {name} needs a positive error_ps and the run "
                               f"that measured it")

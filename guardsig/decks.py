@@ -11,6 +11,8 @@ from pathlib import Path
 import jinja2
 
 from .config import Corner
+from .errors import GuardsigError
+from .names import EDGES, SENSES, output_edge
 from .runner import Deck, Window
 
 TEMPLATES = jinja2.Environment(
@@ -27,8 +29,13 @@ COARSE_STEPS = 400        # steps across a window without an estimate
 COUNT_FACTOR = 3          # accepted time points per nominal step, with margin
 COUNT_MARGIN = 500
 
+# ngspice 45 skips a seed of 0, a negative one or one of 2**31 and above with
+# a warning and draws unseeded, and it wraps 2**32 + 1 silently to 1.
+SEED_MIN = 1
+SEED_MAX = 2**31 - 1
 
-class DeckError(Exception):
+
+class DeckError(GuardsigError):
     pass
 
 
@@ -130,15 +137,14 @@ def point_windows(prefix: str, where: str, point: ArcPoint, sense: str, vdd: flo
                   ) -> tuple[list[dict], list[str], list[Window]]:
     """Template values, measure names and runner windows of one point's two edges."""
     rendered, expected, windows = [], [], []
-    for input_edge in ("rise", "fall"):
-        output_edge = input_edge if sense == "positive_unate" else \
-            ("fall" if input_edge == "rise" else "rise")
+    for input_edge in EDGES:
+        output = output_edge(input_edge, sense)
         estimate = point.rise if input_edge == "rise" else point.fall
         input_fraction = thresholds.input_rise if input_edge == "rise" else thresholds.input_fall
         tstop, step = window_span(point.full_swing_s, input_fraction, point.load_pf,
                                   estimate, step_fraction, through_ramp)
         levels = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-        if output_edge == "rise":
+        if output == "rise":
             slew_from, slew_to = thresholds.lower_rise * vdd, thresholds.upper_rise * vdd
             output_level = thresholds.output_rise * vdd
         else:
@@ -147,7 +153,7 @@ def point_windows(prefix: str, where: str, point: ArcPoint, sense: str, vdd: flo
         window_name = f"{prefix}_{input_edge[0]}"
         count = window_count(tstop, step)
         rendered.append(dict(
-            name=window_name, edge=input_edge, input_edge=input_edge, output_edge=output_edge,
+            name=window_name, edge=input_edge, input_edge=input_edge, output_edge=output,
             pwl=ramp(*levels, point.full_swing_s), count=count, step=number(step),
             tstop=number(tstop), input_level=number(input_fraction * vdd),
             output_level=number(output_level), slew_from=number(slew_from),
@@ -164,7 +170,7 @@ def arc_deck(*, name: str, cell: str, ports: tuple[str, ...], related_pin: str, 
              supplies: list[tuple[str, float]], sides: list[tuple[str, float]],
              thresholds: Thresholds, points: list[ArcPoint], step_fraction: float) -> Deck:
     """One deck of one arc: both input edges at every point, one edge per window."""
-    if sense not in ("positive_unate", "negative_unate"):
+    if sense not in SENSES:
         raise DeckError(f"deck {name}: timing_sense {sense} is not supported")
     rendered_points = []
     expected = []
@@ -181,6 +187,90 @@ def arc_deck(*, name: str, cell: str, ports: tuple[str, ...], related_pin: str, 
                   models=models, netlist=netlist, options=options_line(options),
                   supplies=supplies, sides=sides, ports=" ".join(port.lower() for port in ports),
                   points=rendered_points)
+    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
+                windows=windows)
+
+
+# --------------------------------------------------------------------------
+# Sample deck
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SampleArc:
+    """One arc of a sample deck, with its side input levels in volts."""
+
+    related_pin: str
+    output: str
+    sense: str
+    sides: tuple[tuple[str, float], ...]
+    points: tuple[ArcPoint, ...]
+
+    @property
+    def label(self) -> str:
+        return f"{self.related_pin}->{self.output}"
+
+
+def check_arcs(name: str, inputs: list[str], arcs: list[SampleArc]) -> None:
+    if not arcs:
+        raise DeckError(f"deck {name}: no arcs")
+    for arc in arcs:
+        if arc.sense not in SENSES:
+            raise DeckError(f"deck {name}: arc {arc.label}: timing_sense {arc.sense} "
+                            f"is not supported")
+        if not arc.points:
+            raise DeckError(f"deck {name}: arc {arc.label}: no points")
+        # A coarse window moves a transition by more than the mismatch does, so
+        # every window is sized from the nominal run.
+        for point in arc.points:
+            if point.rise is None or point.fall is None:
+                raise DeckError(f"deck {name}: arc {arc.label}: point {point.label} has no "
+                                f"estimate for both input edges")
+
+        driven = [arc.related_pin.lower()] + [pin.lower() for pin, _ in arc.sides]
+        if sorted(driven) != sorted(inputs):
+            raise DeckError(f"deck {name}: arc {arc.label} drives {', '.join(driven)} but the "
+                            f"cell's inputs are {', '.join(inputs)}")
+
+
+def sample_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner, models: Path,
+                netlist: Path, options: dict, supplies: list[tuple[str, float]],
+                thresholds: Thresholds, arcs: list[SampleArc], seed: int,
+                step_fraction: float) -> Deck:
+    """One deck of one sample: every arc, both input edges, one edge per window."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or not SEED_MIN <= seed <= SEED_MAX:
+        raise DeckError(f"deck {name}: seed {seed!r} lies outside {SEED_MIN} to {SEED_MAX}")
+    if any(key.lower() == "seed" for key in options):
+        raise DeckError(f"deck {name}: simulator option seed would replace the sample seed")
+
+    outputs = list(dict.fromkeys(arc.output.lower() for arc in arcs))
+    powered = {pin.lower() for pin, _ in supplies}
+    inputs = [port.lower() for port in ports
+              if port.lower() not in powered and port.lower() not in outputs]
+    check_arcs(name, inputs, arcs)
+
+    rendered_arcs = []
+    expected = []
+    windows = []
+    for arc_position, arc in enumerate(arcs):
+        rendered_points = []
+        for point_position, point in enumerate(arc.points):
+            # a sample's crossing can move far past the nominal estimate
+            point_rendered, point_expected, runner_windows = point_windows(
+                f"a{arc_position}_p{point_position}", f"{arc.label} {point.label}", point,
+                arc.sense, corner.vdd, thresholds, step_fraction, through_ramp=True)
+            expected += point_expected
+            windows += runner_windows
+            rendered_points.append(dict(label=point.label, load_f=number(point.load_pf * 1e-12),
+                                        windows=point_rendered))
+        rendered_arcs.append(dict(name=f"a{arc_position}", related_pin=arc.related_pin,
+                                  output=arc.output,
+                                  sides=[(pin, number(level)) for pin, level in arc.sides],
+                                  points=rendered_points))
+
+    text = render("sample.sp", cell=cell, corner=corner, seed=seed, models=models,
+                  netlist=netlist, options=options_line(options), supplies=supplies,
+                  inputs=inputs, outputs=outputs, ports=" ".join(port.lower() for port in ports),
+                  arcs=rendered_arcs)
     return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
                 windows=windows)
 

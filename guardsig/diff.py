@@ -4,22 +4,26 @@
 
 from __future__ import annotations
 
-import csv
-import io
 import math
-import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Mapping, Sequence
 
 import numpy as np
 
-DIGITS = 7                                  # significant digits the writer prints
-SHOWN  = 10                                 # entries listed in one message
+from . import config as configuration
+from . import kit, liberty, montecarlo, nominal, record
+from .config import Config, Corner
+from .errors import GuardsigError
+from .names import DIGITS, SIGMA_TABLES, SIGMA_TYPES, TABLES, printed
+from .runner import Runner
+from .session import Session
 
-MEANS  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-SIGMAS = tuple(f"ocv_sigma_{table}/{side}" for table in MEANS for side in ("early", "late"))
-QUANTITIES = MEANS + SIGMAS
+SHOWN = 10                                  # entries listed in one message
+
+SIGMAS     = tuple(f"{SIGMA_TABLES[table]}/{side}" for table in TABLES for side in SIGMA_TYPES)
+QUANTITIES = TABLES + SIGMAS
 
 # Moved limits (ns)
 MEAN_RELATIVE  = 0.01
@@ -27,17 +31,9 @@ MEAN_ABSOLUTE  = 0.5e-3
 SIGMA_RELATIVE = 0.02
 SIGMA_ABSOLUTE = 0.1e-3
 
-# Report
-BINS      = 16
-BAR_WIDTH = 40
-CSV_NAME  = "entries.csv"
-MEAN_PNG  = "mean_shift.png"
-SIGMA_PNG = "sigma_shift.png"
-SUMMARY   = "summary.txt"
-BEYOND    = "beyond B's max_capacitance"
 
 
-class DiffError(Exception):
+class DiffError(GuardsigError):
     pass
 
 
@@ -141,7 +137,7 @@ class DiffResult:
 # --------------------------------------------------------------------------
 
 def _rounded(value: float) -> float:
-    return float(f"{value:.{DIGITS}g}")
+    return float(printed(value))
 
 
 def describe(key) -> str:
@@ -312,192 +308,162 @@ def _rank(result: DiffResult) -> tuple[ArcShift, ...]:
 
 
 # --------------------------------------------------------------------------
-# Text report
+# Side A from a written library
 # --------------------------------------------------------------------------
 
-def _short(cell: str) -> str:
-    return cell.removeprefix("sky130_fd_sc_hd__")
+LIBRARY_NAME = re.compile(r'^\s*library\s*\(\s*"?guardsig_(\w+)"?\s*\)', re.M)
 
 
-def _percent_text(value: float) -> str:
-    return f"{value:+.2f}" if math.isfinite(value) else ("+inf" if value > 0 else "-inf")
-
-
-def _table(header: list[str], body: list[list[str]]) -> list[str]:
-    widths = [max(len(line[column]) for line in [header, *body]) for column in range(len(header))]
-    lines = ["  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip()]
-    lines.append("  ".join("-" * width for width in widths))
-    lines += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip()
-              for line in body]
-    return lines
-
-
-def _percents(result: DiffResult, sigma: bool) -> tuple[np.ndarray, int]:
-    values = [row.percent for row in result.rows if row.sigma == sigma]
-    finite = np.asarray([value for value in values if math.isfinite(value)], dtype=float)
-    return finite, len(values) - finite.size
-
-
-def _edges(values: np.ndarray) -> np.ndarray:
-    low, high = float(values.min()), float(values.max())
-    if low == high:
-        low, high = low - 0.5, high + 0.5
-    return np.linspace(low, high, BINS + 1)
-
-
-def histogram_text(result: DiffResult, sigma: bool) -> list[str]:
-    kind = "sigma" if sigma else "mean"
-    values, infinite = _percents(result, sigma)
-    lines = [f"{kind} shift histogram (%)"]
-    if values.size == 0 and infinite == 0:
-        return lines + ["  no entries"]
-    if values.size:
-        counts, edges = np.histogram(values, bins=_edges(values))
-        largest = int(counts.max())
-        for count, low, high in zip(counts, edges[:-1], edges[1:]):
-            bar = "#" * math.ceil(BAR_WIDTH * count / largest) if count else ""
-            lines.append(f"  {low:+9.3f} .. {high:+9.3f}  {int(count):6d}  {bar}".rstrip())
-    if infinite:
-        lines.append(f"  {infinite} entries with A at zero and B not, left out of the bars")
-    return lines
-
-
-def summary_text(result: DiffResult, title: str) -> str:
-    lines = [title, ""]
-
-    # Counts per corner
-    lines.append("moved and held entries per corner")
-    body = [[count.corner, str(count.mean_moved), str(count.mean_held), str(count.sigma_moved),
-             str(count.sigma_held), str(count.identical), str(count.beyond), count.range_flag]
-            for count in result.counts]
-    lines += _table(["corner", "means moved", "means held", "sigmas moved", "sigmas held",
-                     "identical", BEYOND, "range flag"], body)
-    lines.append("")
-    lines.append(f"limits: mean {MEAN_RELATIVE * 100:g} % or {MEAN_ABSOLUTE * 1e3:g} ps, sigma "
-                 f"{SIGMA_RELATIVE * 100:g} % or {SIGMA_ABSOLUTE * 1e3:g} ps, whichever is larger")
-    lines.append("")
-
-    # Ranked arcs
-    lines.append("arcs ranked by margin (largest shift over its own limit)")
-    body = []
-    for place, shift in enumerate(result.ranking, start=1):
-        cells = [str(place), shift.corner, _short(shift.cell), shift.arc, f"{shift.margin:.3g}",
-                 "moved" if shift.moved else "held"]
-        for row in (shift.mean, shift.sigma):
-            if row is None:
-                cells += ["-", "-", "-"]
-            else:
-                cells += [f"{row.shift * 1e3:+.3f}", _percent_text(row.percent),
-                          f"{row.quantity} at {row.slew:.4g} ns, {row.load:.4g} pF"]
-        cells.append(shift.range_flag)
-        body.append(cells)
-    lines += _table(["rank", "corner", "cell", "arc", "margin", "verdict", "mean (ps)",
-                     "mean (%)", "mean entry", "sigma (ps)", "sigma (%)", "sigma entry",
-                     "range flag"], body)
-    lines.append("")
-
-    # Histograms
-    lines += histogram_text(result, sigma=False)
-    lines.append("")
-    lines += histogram_text(result, sigma=True)
-    lines.append("")
-
-    moved = result.moved
-    lines.append(f"{moved} of {len(result.rows)} entries moved" if moved
-                 else f"all {len(result.rows)} entries held")
-    return "\n".join(lines) + "\n"
-
-
-def csv_text(result: DiffResult) -> str:
-    stream = io.StringIO()
-    writer = csv.writer(stream, lineterminator="\n")
-    writer.writerow(["corner", "cell", "arc", "quantity", "slew_ns", "load_pf", "a_ns", "b_ns",
-                     "shift_ps", "shift_percent", "threshold_ps", "margin", "verdict", BEYOND,
-                     "b_max_capacitance_pf", "range_flag"])
-    for row in result.rows:
-        writer.writerow([row.corner, row.cell, row.arc, row.quantity, f"{row.slew:.{DIGITS}g}",
-                         f"{row.load:.{DIGITS}g}", repr(row.a), repr(row.b),
-                         f"{row.shift * 1e3:.6g}", f"{row.percent:.6g}",
-                         f"{row.threshold * 1e3:.6g}", f"{row.margin:.6g}",
-                         "moved" if row.moved else "held", "yes" if row.beyond else "no",
-                         f"{row.max_capacitance:.{DIGITS}g}", row.range_flag])
-    return stream.getvalue()
-
-
-# --------------------------------------------------------------------------
-# Figures
-# --------------------------------------------------------------------------
-
-def _plot(path: Path, result: DiffResult, sigma: bool, title: str) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-
-    kind = "sigma" if sigma else "mean"
-    limit = (SIGMA_RELATIVE if sigma else MEAN_RELATIVE) * 100
-    values, infinite = _percents(result, sigma)
-    figure, axes = pyplot.subplots(figsize=(5.0, 3.2), dpi=100)
+def library_corner(path: Path) -> str:
     try:
-        if values.size:
-            axes.hist(values, bins=_edges(values), color="#9db4d0", edgecolor="#3b5b80",
-                      label=f"{values.size} entries")
-            for side in (-limit, limit):
-                axes.axvline(side, color="#b03a2e", linewidth=0.8, linestyle="--")
-            axes.plot([], [], color="#b03a2e", linewidth=0.8, linestyle="--",
-                      label=f"relative limit, {limit:g} %")
-            axes.legend(fontsize=7)
-        else:
-            axes.text(0.5, 0.5, "no finite shifts", ha="center", va="center",
-                      transform=axes.transAxes)
-        note = f", {infinite} with A at zero left out" if infinite else ""
-        axes.set_xlabel(f"{kind} shift B - A (% of A){note}", fontsize=8)
-        axes.set_ylabel("entries")
-        axes.set_title(f"{title}: {kind} shifts", fontsize=8)
-        figure.tight_layout()
-        figure.savefig(path, format="png")
-    finally:
-        pyplot.close(figure)
-
-
-# --------------------------------------------------------------------------
-# Report folder
-# --------------------------------------------------------------------------
-
-def _partial(folder: Path, name: str) -> Path:
-    return folder / f".{name}.partial"
-
-
-def write_report(result: DiffResult, folder: str | Path, title: str) -> str:
-    """Write the report and return the summary text for the terminal."""
-    folder = Path(folder)
-    names = (CSV_NAME, MEAN_PNG, SIGMA_PNG, SUMMARY)
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-        # Drop the old summary first, so a failure below leaves no folder that
-        # reads as a finished report.
-        (folder / SUMMARY).unlink(missing_ok=True)
+        text = Path(path).read_text()
     except OSError as error:
-        raise DiffError(f"report folder {folder} cannot be written: "
-                        f"{error.strerror or error}") from None
+        raise DiffError(f"library {path} cannot be read: {error.strerror}") from None
+    match = LIBRARY_NAME.search(text)
+    if not match:
+        raise DiffError(f"library {path} is not named guardsig_CORNER")
+    return match.group(1)
 
-    summary = summary_text(result, title)
+
+def library_entries(path: Path, cells, nominal_only: bool) -> tuple[str, dict, dict]:
+    """Entries and indices of a written library, narrowed to cells."""
+    corner = library_corner(path)
     try:
-        _partial(folder, CSV_NAME).write_text(csv_text(result))
-        _plot(_partial(folder, MEAN_PNG), result, False, title)
-        _plot(_partial(folder, SIGMA_PNG), result, True, title)
-        _partial(folder, SUMMARY).write_text(summary)
+        tables = liberty.read_tables(path)
+    except liberty.LibertyError as error:
+        raise DiffError(f"library {path} cannot be read: {error}") from None
+    entries, indices = {}, {}
+    for cell, pins in tables.items():
+        if cells and cell not in cells:
+            continue
+        for pin, arcs in pins.items():
+            for related, groups in arcs.items():
+                arc = f"{related}->{pin}"
+                first = groups[TABLES[0]]
+                indices[(cell, arc)] = (list(first.index_1), list(first.index_2))
+                for name, table in groups.items():
+                    if isinstance(name, tuple):
+                        if nominal_only:
+                            continue
+                        quantity = f"{name[0]}/{name[1]}"
+                    elif name in TABLES:
+                        quantity = name
+                    else:
+                        continue
+                    for i, slew in enumerate(table.index_1):
+                        for j, load in enumerate(table.index_2):
+                            entries[(corner, cell, arc, quantity, slew, load)] = table.values[i][j]
+    if not entries:
+        raise DiffError(f"library {path} holds no timing tables for {sorted(cells or [])}")
+    return corner, entries, indices
 
-        # Summary last, as the mark of a finished report
-        for name in names:
-            os.replace(_partial(folder, name), folder / name)
-    except BaseException as error:
-        for name in names:
-            try:
-                _partial(folder, name).unlink(missing_ok=True)
-            except OSError:
-                pass
-        if isinstance(error, OSError):
-            raise DiffError(f"report folder {folder} cannot be written: "
-                            f"{error.strerror or error}") from None
-        raise
-    return summary
+
+def has_sigma(entries: dict) -> bool:
+    return any("/" in key[3] for key in entries)
+
+
+# --------------------------------------------------------------------------
+# Simulated sides
+# --------------------------------------------------------------------------
+
+def values_on(session: Session, corner: Corner, indices: dict[tuple[str, str], tuple[list, list]],
+              samples: int, seed: int) -> tuple[dict, dict]:
+    """Nominal and sigma entries of the arcs named in indices, simulated on
+    those indices and never refined.
+
+    Entries are keyed (corner, cell, arc, quantity, slew, load), quantity a
+    nominal table name or ocv_sigma_TABLE/early and /late. The second
+    mapping gives each output pin's max_capacitance on these indices.
+    """
+    config = session.config
+    cells = sorted({cell for cell, _ in indices})
+    unknown = [cell for cell in cells if cell not in config.cells]
+    if unknown:
+        raise DiffError(f"{config.path} does not characterise {unknown}")
+    subset = session.subset(corner.nominal)
+    jobs = []
+    for cell in cells:
+        context = session.cell_context(cell, corner)
+        for job in session.arc_jobs(context, corner):
+            if (cell, job.arc) in indices:
+                job.index_1, job.index_2 = (list(axis) for axis in indices[(cell, job.arc)])
+                jobs.append(job)
+    missing = sorted(set(indices) - {(job.cell.cell, job.arc) for job in jobs})
+    if missing:
+        raise DiffError(f"{config.path} has no arc {missing} at {corner.name}")
+    nominal.recorded_points(session, jobs, corner, subset)
+
+    entries = {}
+    by_pin: dict[tuple[str, str], list] = {}
+    for job in jobs:
+        for table in TABLES:
+            for slew in job.index_1:
+                for load in job.index_2:
+                    entries[(corner.name, job.cell.cell, job.arc, table, slew, load)] = \
+                        job.points[(slew, load)][table]
+        by_pin.setdefault((job.cell.cell, job.output), []).append(job)
+    max_capacitance = {(corner.name, cell, pin): nominal.max_capacitance(session, pin_jobs)
+                       for (cell, pin), pin_jobs in by_pin.items()}
+    if samples:
+        statistics, _ = montecarlo.run(session, jobs, corner, samples, seed)
+        for (label, table, slew, load), value in statistics.items():
+            cell, arc = label.split("/", 1)
+            for sigma_type in SIGMA_TYPES:
+                entries[(corner.name, cell, arc, f"{SIGMA_TABLES[table]}/{sigma_type}", slew,
+                         load)] = getattr(value, sigma_type)
+    return entries, max_capacitance
+
+
+def run(side_a: Path, config_b: Config, build: Path, runner: Runner, record_path: Path,
+        cells: tuple[str, ...], corners: tuple[str, ...], nominal_only: bool) -> DiffResult:
+    """Configuration B simulated on the indices of side A, a configuration or a
+    written library, and compared entry by entry."""
+    for cell in cells:
+        if cell not in config_b.cells:
+            raise DiffError(f"{config_b.path} does not characterise {cell}")
+    session_b = Session(config_b, build, runner)
+    span = kit.shipped_span(config_b.kit.shipped)
+
+    # side A and its indices per corner
+    sides: dict[str, tuple[dict, dict]] = {}
+    if side_a.suffix == ".lib":
+        corner, entries, indices = library_entries(side_a, set(cells), nominal_only)
+        if corners and corner not in corners:
+            raise DiffError(f"library {side_a} is for corner {corner}, not {list(corners)}")
+        sides[corner] = (entries, indices)
+    else:
+        config_a = configuration.load(side_a)
+        if set(config_a.cells) != set(config_b.cells):
+            raise DiffError(f"{side_a} and {config_b.path} characterise different cells: "
+                            f"{sorted(set(config_a.cells) ^ set(config_b.cells))}")
+        session_a = Session(config_a, build, runner)
+        indices_a = record.read(record_path)
+        for name in corners or [corner.name for corner in config_a.corners]:
+            # arcs that A's own library leaves out are not compared
+            listed = {(item.cell, item.arc) for item in config_a.left_out if item.corner == name}
+            indices = {(entry.cell, entry.arc): (entry.index_1, entry.index_2)
+                       for entry in indices_a.entries.values()
+                       if entry.corner == name and (not cells or entry.cell in cells)
+                       and not entry.worst.out and (entry.cell, entry.arc) not in listed}
+            if not indices:
+                raise DiffError(f"{indices_a.path} holds no entry at {name}")
+            samples = 0 if nominal_only else config_a.montecarlo.samples
+            entries, _ = values_on(session_a, config_a.corner(name), indices, samples,
+                                   config_a.montecarlo.seed)
+            sides[name] = (entries, indices)
+
+    # side B on A's indices
+    entries_a, entries_b, max_capacitance, flags = {}, {}, {}, {}
+    for name, (entries, indices) in sides.items():
+        try:
+            corner_b = config_b.corner(name)
+        except configuration.ConfigError:
+            raise DiffError(f"corner {name} of {side_a} is not defined by {config_b.path}") from None
+        samples = config_b.montecarlo.samples if has_sigma(entries) else 0
+        values, capacitance = values_on(session_b, corner_b, indices, samples,
+                                        config_b.montecarlo.seed)
+        entries_a.update(entries)
+        entries_b.update(values)
+        max_capacitance.update(capacitance)
+        flags[name] = "; ".join(kit.range_flags(corner_b, span))
+    return compare(entries_a, entries_b, max_capacitance, flags)

@@ -4,28 +4,24 @@
 
 from __future__ import annotations
 
-import dataclasses
 import itertools
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-import click
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString
 from tqdm import tqdm
 
-from . import config as configuration
-from . import kit, models
-from . import netlist
-from .characterize import (CharacterizeError, evaluate, sensitising_states,
-                           supplies_of)
-from .netlist import NetlistError
+from . import models, netlist
+from .config import Config, Corner
 from .decks import number, render
+from .errors import GuardsigError
+from .logic import FunctionError, sensitising_states, state_levels
 from .measure import MeasureError
 from .runner import CacheError, Deck, RunError, Runner, Window
+from .session import supplies_of
+from .structure import CellStructure, read_cells
+from .written import WrittenCell, read_library
 
 FACTOR = 2.0
 
@@ -51,53 +47,34 @@ SETTLED     = 1e-4        # largest swing fraction left at the window end
 GMIN_SWEEP  = tuple(f"1e-{exponent}" for exponent in range(12, 22))
 GMIN_SETTLE = 0.01
 
-FARADS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
-WATTS  = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
-
-class FiguresError(Exception):
+class FiguresError(GuardsigError):
     pass
 
 
 # --------------------------------------------------------------------------
-# Boolean functions
+# Input states
 # --------------------------------------------------------------------------
 
-def logic(function: str, levels: dict[str, bool]) -> bool:
-    try:
-        return evaluate(function, levels)
-    except CharacterizeError as error:
-        raise FiguresError(str(error)) from None
-
-
-def side_levels(structure: kit.CellStructure, pin: str) -> dict[str, bool]:
+def side_levels(structure: CellStructure, pin: str) -> dict[str, bool]:
     """The side state in which the product measured the pin's capacitance."""
     inputs = [other.name for other in structure.inputs]
     if not structure.outputs or not structure.outputs[0].function:
         raise FiguresError(f"{structure.name}: no output has a function")
-    try:
-        states = sensitising_states(structure.outputs[0].function, pin,
-                                    [name for name in inputs if name != pin])
-    except CharacterizeError as error:
-        raise FiguresError(str(error)) from None
+    states = sensitising_states(structure.outputs[0].function, pin,
+                                [name for name in inputs if name != pin])
     if not states:
         raise FiguresError(f"{structure.name}: no state of the other inputs lets {pin} "
                            f"move an output")
     return states[0]
 
 
-def state_levels(structure: kit.CellStructure, when: str) -> dict[str, bool]:
+def when_state(structure: CellStructure, when: str) -> dict[str, bool]:
     """The one input assignment in which a leakage when condition holds."""
-    inputs = [pin.name for pin in structure.inputs]
-    matching = []
-    for values in itertools.product((False, True), repeat=len(inputs)):
-        levels = dict(zip(inputs, values))
-        if logic(when, levels):
-            matching.append(levels)
-    if len(matching) != 1:
-        raise FiguresError(f"{structure.name}: when {when!r} holds in {len(matching)} input "
-                           f"states, not one")
-    return matching[0]
+    try:
+        return state_levels(when, [pin.name for pin in structure.inputs])
+    except FunctionError as error:
+        raise FiguresError(f"{structure.name}: {error}") from None
 
 
 # --------------------------------------------------------------------------
@@ -194,196 +171,33 @@ def _percent(log_ratio: float) -> str:
 
 
 # --------------------------------------------------------------------------
-# Written libraries
-# --------------------------------------------------------------------------
-
-@dataclass
-class WrittenCell:
-    capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)
-    leakage: dict[str, float] = field(default_factory=dict)
-    cell_leakage: float | None = None
-
-
-@dataclass
-class WrittenLibrary:
-    path: Path
-    cells: dict[str, WrittenCell]
-    problems: list[str]
-
-
-def _plain(value) -> str:
-    return value.value if isinstance(value, EscapedString) else str(value)
-
-
-def _one(group, name: str, where: str, problems: list[str]):
-    values = group.get_attributes(name)
-    if len(values) != 1:
-        problems.append(f"{where} holds {len(values)} {name} attributes, not one")
-        return None
-    return values[0]
-
-
-def _value(group, name: str, where: str, problems: list[str]) -> float | None:
-    value = _one(group, name, where, problems)
-    if value is None:
-        return None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) \
-            or not math.isfinite(value):
-        problems.append(f"{where} {name} is not a number ({_plain(value)!r})")
-        return None
-    return float(value)
-
-
-def _scales(library, where: str, problems: list[str]) -> tuple[float, float] | None:
-    """Farads per capacitance unit and watts per leakage unit of a library."""
-    load = _one(library, "capacitive_load_unit", where, problems)
-    power = _one(library, "leakage_power_unit", where, problems)
-    if load is None or power is None:
-        return None
-    farads = watts = None
-    if isinstance(load, list) and len(load) == 2 and isinstance(load[0], (int, float)):
-        farads = float(load[0]) * FARADS.get(_plain(load[1]).lower(), math.nan)
-    match = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([fpnum]?)w\s*", _plain(power).lower())
-    if match:
-        try:
-            watts = float(match.group(1) or 1) * WATTS[match.group(2)]
-        except ValueError:
-            watts = None
-    if farads is None or not math.isfinite(farads):
-        problems.append(f"{where} capacitive_load_unit cannot be read ({load})")
-    if watts is None:
-        problems.append(f"{where} leakage_power_unit cannot be read ({_plain(power)})")
-    if farads is None or watts is None or not math.isfinite(farads):
-        return None
-    return farads, watts
-
-
-def read_library(path: Path, corner: configuration.Corner,
-                 structures: dict[str, kit.CellStructure]) -> WrittenLibrary:
-    """Pin capacitances and leakage of the cells, in farads and watts, with every problem."""
-    problems = []
-    written = WrittenLibrary(path=path, cells={}, problems=problems)
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        problems.append(f"library {path} cannot be read ({error.strerror})")
-        return written
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        problems.append(f"library {path} cannot be parsed ({error})")
-        return written
-
-    where = f"library {path}"
-    scales = _scales(library, where, problems)
-    voltage = _value(library, "nom_voltage", where, problems)
-    temperature = _value(library, "nom_temperature", where, problems)
-    if voltage is not None and not math.isclose(voltage, corner.vdd, rel_tol=1e-9):
-        problems.append(f"{where} nom_voltage {voltage:g} differs from corner {corner.name} "
-                        f"({corner.vdd:g} V)")
-    if temperature is not None and not math.isclose(temperature, corner.temp, abs_tol=1e-9):
-        problems.append(f"{where} nom_temperature {temperature:g} differs from corner "
-                        f"{corner.name} ({corner.temp:g} C)")
-    if scales is None:
-        return written
-    farads, watts = scales
-
-    groups = {}
-    for group in library.get_groups("cell"):
-        groups.setdefault(_plain(group.args[0]) if group.args else "", []).append(group)
-    for name, structure in structures.items():
-        found = groups.get(name, [])
-        if len(found) != 1:
-            problems.append(f"{where} holds {len(found)} cells {name}, not one")
-            continue
-        cell = WrittenCell()
-        written.cells[name] = cell
-        cell_where = f"{where} cell {name}"
-
-        pins = {}
-        for group in found[0].get_groups("pin"):
-            pins.setdefault(_plain(group.args[0]) if group.args else "", []).append(group)
-        for pin in structure.inputs:
-            if len(pins.get(pin.name, [])) != 1:
-                problems.append(f"{cell_where} holds {len(pins.get(pin.name, []))} pins "
-                                f"{pin.name}, not one")
-                continue
-            pin_where = f"{cell_where} pin {pin.name}"
-            rise = _value(pins[pin.name][0], "rise_capacitance", pin_where, problems)
-            fall = _value(pins[pin.name][0], "fall_capacitance", pin_where, problems)
-            if rise is not None and fall is not None:
-                cell.capacitance[pin.name] = (rise * farads, fall * farads)
-
-        total = _value(found[0], "cell_leakage_power", cell_where, problems)
-        cell.cell_leakage = None if total is None else total * watts
-        seen = set()
-        for group in found[0].get_groups("leakage_power"):
-            when = group.get_attributes("when")
-            if len(when) != 1:
-                problems.append(f"{cell_where} has a leakage_power group with {len(when)} when "
-                                f"attributes, not one")
-                continue
-            when = _plain(when[0])
-            if when in seen:
-                problems.append(f"{cell_where} holds leakage_power {when} twice")
-                cell.leakage.pop(when, None)
-                continue
-            seen.add(when)
-            value = _value(group, "value", f"{cell_where} leakage_power {when}", problems)
-            if value is not None:
-                cell.leakage[when] = value * watts
-        for when in structure.leakage_when:
-            if when not in seen:
-                problems.append(f"{cell_where} lacks leakage_power {when}")
-        for when in seen - set(structure.leakage_when):
-            problems.append(f"{cell_where} holds leakage_power {when}, which the kit's "
-                            f"cell lacks")
-    return written
-
-
-# --------------------------------------------------------------------------
 # Second simulations
 # --------------------------------------------------------------------------
-
-def kit_ports(netlist_path: Path, cell: str) -> tuple[str, ...]:
-    try:
-        return netlist.subcircuit(netlist_path, cell).ports
-    except NetlistError as error:
-        raise FiguresError(str(error)) from None
-
-
-def supply_levels(structure: kit.CellStructure, corner: configuration.Corner
-                  ) -> list[tuple[str, float]]:
-    try:
-        return supplies_of(structure, corner)
-    except CharacterizeError as error:
-        raise FiguresError(str(error)) from None
-
 
 @dataclass
 class Bench:
     """What every deck of one corner shares."""
 
-    corner: configuration.Corner
+    corner: Corner
     models: Path
     netlist: Path
     options: str
     load_f: float
 
 
-def _common(bench: Bench, structure: kit.CellStructure) -> dict:
-    ports = kit_ports(bench.netlist, structure.name)
+def _common(bench: Bench, structure: CellStructure) -> dict:
+    ports = netlist.subcircuit(bench.netlist, structure.name).ports
     known = set(structure.pins) | set(structure.pg_pins)
     if set(ports) != known:
         raise FiguresError(f"{structure.name}: kit netlist ports {sorted(ports)} differ from "
                            f"the Liberty pins {sorted(known)}")
     return dict(cell=structure.name, corner=bench.corner, models=bench.models,
                 netlist=bench.netlist, options=bench.options,
-                supplies=supply_levels(structure, bench.corner),
+                supplies=supplies_of(structure, bench.corner),
                 ports=" ".join(port.lower() for port in ports))
 
 
-def pin_rc_deck(bench: Bench, structure: kit.CellStructure, pin: str, edge: str) -> Deck:
+def pin_rc_deck(bench: Bench, structure: CellStructure, pin: str, edge: str) -> Deck:
     vdd = bench.corner.vdd
     start, final = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     sides = [(name, vdd if level else 0.0)
@@ -411,10 +225,10 @@ def capacitance_of(deck: Deck, values: dict) -> float:
     return (values["rc_area"] - EDGE_S / 2) / SERIES_OHMS
 
 
-def supply_op_deck(bench: Bench, structure: kit.CellStructure, when: str) -> Deck:
+def supply_op_deck(bench: Bench, structure: CellStructure, when: str) -> Deck:
     vdd = bench.corner.vdd
     inputs = [(name, vdd if level else 0.0)
-              for name, level in state_levels(structure, when).items()]
+              for name, level in when_state(structure, when).items()]
     text = render("supply_op.sp", **_common(bench, structure), when=when, inputs=inputs,
                   gmins=GMIN_SWEEP)
     return Deck(name=f"{bench.corner.name}/{structure.name}/{when} op", text=text,
@@ -540,10 +354,10 @@ def table(rows: list[Row]) -> str:
 # Check
 # --------------------------------------------------------------------------
 
-def check(config: configuration.Config, libraries: dict[str, Path], runner: Runner,
+def check(config: Config, libraries: dict[str, Path], runner: Runner,
           build: Path) -> tuple[list[Row], list[str]]:
     """Rows of every corner and cell, and the problems that stopped a comparison."""
-    structures = kit.read_cells(config.kit.liberty, config.cells)
+    structures = read_cells(config.kit.liberty, config.cells)
     devices = models.devices_of(config.kit.netlist, config.cells)
     options = " ".join(f"{key}={value}" for key, value in sorted(config.options.items()))
     problems = []
@@ -575,7 +389,7 @@ def check(config: configuration.Config, libraries: dict[str, Path], runner: Runn
                     if when is None:
                         raise FiguresError(f"{name}: the kit has a leakage_power without when")
                     cell_decks[when] = supply_op_deck(bench, structure, when)
-            except (FiguresError, kit.KitError) as error:
+            except GuardsigError as error:
                 problems.append(f"corner {corner.name}: {error}")
                 continue
             plans.append((corner, structure, written.cells[name], cell_decks))
@@ -617,58 +431,3 @@ def check(config: configuration.Config, libraries: dict[str, Path], runner: Runn
                 states[when] = str(error)
         rows += leakage_rows(corner.name, structure.name, written, states)
     return rows, problems
-
-
-# --------------------------------------------------------------------------
-# Command
-# --------------------------------------------------------------------------
-
-@click.command("figures")
-@click.argument("config_path", type=click.Path(path_type=Path))
-@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
-              show_default=True, help="Folder for run folders, cache and model subsets.")
-@click.option("--lib", "library_folder", type=click.Path(path_type=Path), default=None,
-              help="Folder of the written libraries; BUILD/lib by default.")
-@click.option("--corner", "corners", multiple=True, help="Only these corners (repeatable).")
-@click.option("--jobs", type=int, default=None, help="Workers; default from the configuration.")
-@click.option("--quiet", is_flag=True, help="No progress bar.")
-def figures(config_path, build, library_folder, corners, jobs, quiet):
-    """Check written pin capacitance and leakage against second simulations.
-
-    Reads guardsig_CORNER.lib of every corner of CONFIG_PATH and simulates each
-    input pin through a series resistor (C from the time constant, each edge
-    apart) and each leakage state at a converged gmin. A figure fails beyond a
-    factor of 2, a pin fails with rise and fall exchanged and a cell fails with
-    its states out of order. PASS* marks a pin or cell whose edges or states lie
-    too close together for the two methods to order. The exit status is
-    non-zero when a figure fails or a library, cell, pin, attribute or deck is
-    missing or cannot be read.
-    """
-    try:
-        config = configuration.load(config_path)
-        selected = [config.corner(name) for name in corners] if corners else list(config.corners)
-    except configuration.ConfigError as error:
-        raise click.ClickException(str(error)) from None
-    folder = Path(library_folder) if library_folder else Path(build) / "lib"
-    libraries = {corner.name: folder / f"guardsig_{corner.name}.lib" for corner in selected}
-    config = dataclasses.replace(config, corners=tuple(selected))
-    runner = Runner(build, jobs=config.jobs if jobs is None else jobs, progress=not quiet)
-    try:
-        rows, problems = check(config, libraries, runner, build)
-    except (FiguresError, kit.KitError, models.ModelError, RunError, CacheError) as error:
-        raise click.ClickException(str(error)) from None
-
-    click.echo(table(rows))
-    unresolved = [row for row in rows if row.verdict == "PASS*"]
-    if unresolved:
-        click.echo(f"\n{len(unresolved)} rows marked PASS* passed the factor of {FACTOR:g} only; "
-                   f"their edges or states were not ordered.")
-    click.echo(f"simulated {runner.simulated} decks, {runner.cached} from the cache")
-    failed = [row for row in rows if row.verdict in ("FAIL", "ERROR")]
-    if problems or failed:
-        lines = [f"{len(problems)} inputs could not be read and {len(failed)} figures failed "
-                 f"or could not be checked"]
-        lines += problems
-        lines += [f"{row.corner} {row.cell} {row.item} {row.quantity}: {row.verdict} "
-                  f"{row.note}" for row in failed]
-        raise click.ClickException("\n".join(lines))

@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# kit.py   Liberty conventions, cell structure and LEF area
+# kit.py   Liberty header conventions, shipped span and LEF area
 # --------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -11,12 +11,14 @@ from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
-from liberty.types import EscapedString, Group
+from liberty.types import Group
 
-from guardsig.config import Corner
+from .config import Corner
+from .errors import GuardsigError
+from .names import plain
 
 
-class KitError(Exception):
+class KitError(GuardsigError):
     pass
 
 
@@ -116,90 +118,10 @@ class Span:
 
 
 # --------------------------------------------------------------------------
-# Cell structure data
-# --------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class ArcStructure:
-    """One timing group without its tables; tables names the kinds it holds."""
-
-    related_pin: str
-    timing_type: str | None
-    timing_sense: str | None = None
-    when: str | None = None
-    sdf_cond: str | None = None
-    related_output_pin: str | None = None
-    tables: tuple[str, ...] = ()
-
-
-@dataclass(frozen=True)
-class PulseStructure:
-    when: str | None
-    sdf_cond: str | None
-    constraints: tuple[str, ...]
-
-
-@dataclass
-class PinStructure:
-    name: str
-    attributes: dict[str, str]
-    timing: list[ArcStructure] = field(default_factory=list)
-    min_pulse_width: list[PulseStructure] = field(default_factory=list)
-
-    @property
-    def direction(self) -> str:
-        return self.attributes["direction"]
-
-    @property
-    def function(self) -> str | None:
-        return self.attributes.get("function")
-
-
-@dataclass(frozen=True)
-class SequentialStructure:
-    """A latch or ff group: its state names and its string attributes."""
-
-    kind: str
-    names: tuple[str, ...]
-    attributes: dict[str, str]
-
-
-@dataclass
-class CellStructure:
-    name: str
-    attributes: dict[str, str]
-    pg_pins: dict[str, dict[str, str]]
-    pins: dict[str, PinStructure]
-    sequential: list[SequentialStructure] = field(default_factory=list)
-    leakage_when: list[str | None] = field(default_factory=list)
-
-    def pin(self, name: str) -> PinStructure:
-        if name not in self.pins:
-            raise KitError(f"{self.name}: no pin {name}")
-        return self.pins[name]
-
-    @property
-    def inputs(self) -> list[PinStructure]:
-        return [pin for pin in self.pins.values() if pin.direction == "input"]
-
-    @property
-    def outputs(self) -> list[PinStructure]:
-        return [pin for pin in self.pins.values() if pin.direction == "output"]
-
-
-# --------------------------------------------------------------------------
 # Liberty text access
 # --------------------------------------------------------------------------
 
 CELL_START = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^"\s)]+)"?[ \t]*\)[ \t]*\{', re.M)
-BRACE_TOKEN = re.compile(r'[{}"]|/\*')
-
-
-def _read_text(path: Path) -> str:
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise KitError(f"{path}: cannot read Liberty file ({error.strerror})") from None
 
 
 def _header_text(path: Path) -> str:
@@ -216,51 +138,20 @@ def _header_text(path: Path) -> str:
     return "".join(lines)
 
 
-def _parse(path: Path, text: str, what: str) -> Group:
+def parse_text(path: Path, text: str, what: str) -> Group:
     try:
         return parse_liberty(text)
     except Exception as error:
         raise KitError(f"{path}: cannot parse the {what} ({error})") from None
 
 
-def _group_end(path: Path, text: str, start: int) -> int:
-    """Index just past the brace that closes the group opened at text[start]."""
-    depth = 0
-    position = start
-    while True:
-        match = BRACE_TOKEN.search(text, position)
-        if match is None:
-            raise KitError(f"{path}: unbalanced braces after offset {start}")
-        token = match.group()
-        if token == '"':
-            close = text.find('"', match.end())
-            if close < 0:
-                raise KitError(f"{path}: unterminated string after offset {start}")
-            position = close + 1
-            continue
-        if token == "/*":
-            close = text.find("*/", match.end())
-            if close < 0:
-                raise KitError(f"{path}: unterminated comment after offset {start}")
-            position = close + 2
-            continue
-        depth += 1 if token == "{" else -1
-        position = match.end()
-        if depth == 0:
-            return position
-
-
-def _plain(value) -> str:
-    return value.value if isinstance(value, EscapedString) else str(value)
-
-
 def _is_number(value) -> bool:
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
-def _strings(group: Group) -> dict[str, str]:
+def string_attributes(group: Group) -> dict[str, str]:
     """Simple attributes of a group that are not numbers, in file order."""
-    return {attribute.name: _plain(attribute.value) for attribute in group.attributes
+    return {attribute.name: plain(attribute.value) for attribute in group.attributes
             if not _is_number(attribute.value) and not isinstance(attribute.value, list)}
 
 
@@ -296,7 +187,7 @@ def _string(path: Path, group: Group, name: str, where: str = "library") -> str:
     value = _require(path, group, name, where)
     if _is_number(value) or isinstance(value, list):
         raise KitError(f"{path}: {where} attribute {name} is not a string ({value})")
-    return _plain(value)
+    return plain(value)
 
 
 def _number_list(path: Path, group: Group, name: str, where: str) -> list[list[float]]:
@@ -306,7 +197,7 @@ def _number_list(path: Path, group: Group, name: str, where: str) -> list[list[f
     rows = []
     for row in value:
         try:
-            rows.append([float(item) for item in _plain(row).replace("\\", "").split(",")])
+            rows.append([float(item) for item in plain(row).replace("\\", "").split(",")])
         except ValueError:
             raise KitError(f"{path}: {where} attribute {name} holds a non-number ({row})") from None
     return rows
@@ -316,8 +207,8 @@ def _templates(path: Path, library: Group) -> tuple[dict, dict]:
     delay = {}
     constraint = {}
     for template in library.get_groups("lu_table_template"):
-        name = _plain(template.args[0]) if template.args else ""
-        variables = tuple(_plain(template.get_attributes(f"variable_{index}")[0])
+        name = plain(template.args[0]) if template.args else ""
+        variables = tuple(plain(template.get_attributes(f"variable_{index}")[0])
                           for index in (1, 2, 3) if template.get_attributes(f"variable_{index}"))
         where = f"lu_table_template {name}"
         if "normalized_voltage" in variables:
@@ -354,11 +245,11 @@ def _driver_waveform(path: Path, library: Group) -> DriverWaveform:
     if index_2[0] > 0.0 or index_2[-1] < 1.0:
         raise KitError(f"{path}: {where} index_2 does not span normalized voltage 0 to 1")
 
-    template = _plain(group.args[0]) if group.args else ""
+    template = plain(group.args[0]) if group.args else ""
     templates = library.get_groups("lu_table_template", template)
     if not templates:
         raise KitError(f"{path}: {where} names lu_table_template {template!r}, which is missing")
-    variables = tuple(_plain(templates[0].get_attributes(f"variable_{index}")[0])
+    variables = tuple(plain(templates[0].get_attributes(f"variable_{index}")[0])
                       for index in (1, 2) if templates[0].get_attributes(f"variable_{index}"))
 
     return DriverWaveform(name=_string(path, group, "driver_waveform_name", where),
@@ -369,7 +260,7 @@ def _driver_waveform(path: Path, library: Group) -> DriverWaveform:
 
 def read_header(path: str | Path) -> KitHeader:
     path = Path(path)
-    library = _parse(path, _header_text(path), "library header")
+    library = parse_text(path, _header_text(path), "library header")
 
     units = {name: _string(path, library, name) for name in UNIT_ATTRIBUTES}
     load_unit = _require(path, library, "capacitive_load_unit")
@@ -383,23 +274,23 @@ def read_header(path: str | Path) -> KitHeader:
     for entry in library.get_attributes("voltage_map"):
         if len(entry) != 2 or not _is_number(entry[1]):
             raise KitError(f"{path}: library attribute voltage_map is garbled ({entry})")
-        voltage_map[_plain(entry[0])] = float(entry[1])
+        voltage_map[plain(entry[0])] = float(entry[1])
     if not voltage_map:
         raise KitError(f"{path}: library lacks attribute voltage_map")
 
     conditions = library.get_groups("operating_conditions")
-    tree_type = _strings(conditions[0]).get("tree_type") if conditions else None
+    tree_type = string_attributes(conditions[0]).get("tree_type") if conditions else None
 
-    attributes = {name: value for name, value in _strings(library).items()
+    attributes = {name: value for name, value in string_attributes(library).items()
                   if name not in HANDLED_ATTRIBUTES}
-    complex_attributes = {attribute.name: tuple(_plain(item) for item in attribute.value)
+    complex_attributes = {attribute.name: tuple(plain(item) for item in attribute.value)
                           for attribute in library.attributes
                           if isinstance(attribute.value, list)
                           and attribute.name in ("technology", "library_features")}
 
     header = KitHeader(
         path=path,
-        capacitive_load_unit=(float(load_unit[0]), _plain(load_unit[1])),
+        capacitive_load_unit=(float(load_unit[0]), plain(load_unit[1])),
         thresholds=thresholds,
         slew_derate_from_library=_number(path, library, "slew_derate_from_library"),
         delay_templates=delay,
@@ -425,93 +316,6 @@ def read_header(path: str | Path) -> KitHeader:
 
 
 # --------------------------------------------------------------------------
-# Cell structure reader
-# --------------------------------------------------------------------------
-
-CELL_GROUPS = {"leakage_power", "pg_pin", "pin", "latch", "ff"}
-PIN_GROUPS = {"timing", "internal_power", "min_pulse_width"}
-
-
-def _arc(path: Path, where: str, group: Group) -> ArcStructure:
-    strings = _strings(group)
-    if "related_pin" not in strings:
-        raise KitError(f"{path}: {where} timing group lacks attribute related_pin")
-    return ArcStructure(related_pin=strings["related_pin"],
-                        timing_type=strings.get("timing_type"),
-                        timing_sense=strings.get("timing_sense"),
-                        when=strings.get("when"),
-                        sdf_cond=strings.get("sdf_cond"),
-                        related_output_pin=strings.get("related_output_pin"),
-                        tables=tuple(table.group_name for table in group.groups))
-
-
-def _pin(path: Path, cell: str, group: Group) -> PinStructure:
-    name = _plain(group.args[0])
-    where = f"cell {cell} pin {name}"
-    pin = PinStructure(name=name, attributes=_strings(group))
-    if "direction" not in pin.attributes:
-        raise KitError(f"{path}: {where} lacks attribute direction")
-
-    for child in group.groups:
-        if child.group_name not in PIN_GROUPS:
-            raise KitError(f"{path}: {where} holds unsupported group {child.group_name}")
-        if child.group_name == "timing":
-            pin.timing.append(_arc(path, where, child))
-        elif child.group_name == "min_pulse_width":
-            strings = _strings(child)
-            pin.min_pulse_width.append(PulseStructure(
-                when=strings.get("when"), sdf_cond=strings.get("sdf_cond"),
-                constraints=tuple(sorted({attribute.name for attribute in child.attributes}
-                                         - {"when", "sdf_cond"}))))
-    return pin
-
-
-def _cell(path: Path, group: Group) -> CellStructure:
-    name = _plain(group.args[0])
-    cell = CellStructure(name=name, attributes=_strings(group), pg_pins={}, pins={})
-
-    for child in group.groups:
-        kind = child.group_name
-        if kind not in CELL_GROUPS:
-            raise KitError(f"{path}: cell {name} holds unsupported group {kind}")
-        if kind == "leakage_power":
-            cell.leakage_when.append(_strings(child).get("when"))
-        elif kind == "pg_pin":
-            cell.pg_pins[_plain(child.args[0])] = _strings(child)
-        elif kind == "pin":
-            pin = _pin(path, name, child)
-            cell.pins[pin.name] = pin
-        else:
-            cell.sequential.append(SequentialStructure(
-                kind=kind, names=tuple(_plain(arg) for arg in child.args),
-                attributes=_strings(child)))
-
-    if not cell.pins:
-        raise KitError(f"{path}: cell {name} has no pins")
-    return cell
-
-
-def read_cells(path: str | Path, names) -> dict[str, CellStructure]:
-    path = Path(path)
-    text = _read_text(path)
-    starts = {match.group(1): match for match in CELL_START.finditer(text)}
-
-    pieces = []
-    for name in names:
-        if name not in starts:
-            raise KitError(f"{path}: no cell {name}")
-        match = starts[name]
-        pieces.append(text[match.start():_group_end(path, text, match.end() - 1)])
-
-    library = _parse(path, "library (cells) {\n" + "\n".join(pieces) + "\n}\n", "cell groups")
-    cells = {}
-    for group in library.get_groups("cell"):
-        cell = _cell(path, group)
-        cells[cell.name] = cell
-    return {name: cells[name] for name in names}
-
-
-# --------------------------------------------------------------------------
 # Validated range
 # --------------------------------------------------------------------------
 
@@ -524,12 +328,12 @@ def shipped_span(pattern: str) -> Span:
     vdds = []
     for name in paths:
         path = Path(name)
-        library = _parse(path, _header_text(path), "library header")
+        library = parse_text(path, _header_text(path), "library header")
         conditions = library.get_groups("operating_conditions")
         if not conditions:
             raise KitError(f"{path}: library lacks group operating_conditions")
         for group in conditions:
-            where = f"operating_conditions {_plain(group.args[0]) if group.args else ''}".strip()
+            where = f"operating_conditions {plain(group.args[0]) if group.args else ''}".strip()
             temps.append(_number(path, group, "temperature", where))
             vdds.append(_number(path, group, "voltage", where))
 

@@ -10,17 +10,18 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, Define, EscapedString, Group
 
-from guardsig.config import Corner
-from guardsig.kit import CellStructure, KitHeader, PinStructure
-from guardsig.results import (NOMINAL_TABLES, SIGMA_TABLES, SIGMA_TYPES, CellResult, PinResult,
-                              Table, TimingArc)
+from .config import Corner
+from .errors import GuardsigError
+from .kit import KitHeader
+from .names import SIGMA_TABLES, SIGMA_TYPES, TABLES, plain, printed
+from .results import CellResult, PinResult, Table, TimingArc
+from .structure import CellStructure, PinStructure
 
 
-class LibertyError(Exception):
+class LibertyError(GuardsigError):
     pass
 
 
-TABLE_NAMES = NOMINAL_TABLES
 DELAY_TYPES = {None, "combinational", "rising_edge", "falling_edge", "three_state_enable",
                "three_state_disable", "preset", "clear"}
 INDENT = "  "
@@ -48,7 +49,7 @@ def _comment_safe(text: str) -> str:
 
 def _number(value: float) -> str:
     """Seven significant digits, enough for a 0.1 % comparison."""
-    return f"{value:.7g}"
+    return printed(value)
 
 
 def _exact(value: float) -> str:
@@ -176,7 +177,7 @@ def _check_table(where: str, table: Table) -> None:
 
 
 def _check_sigma(where: str, arc: TimingArc) -> None:
-    expected = {(SIGMA_TABLES[kind], sigma_type) for kind in TABLE_NAMES
+    expected = {(SIGMA_TABLES[kind], sigma_type) for kind in TABLES
                 for sigma_type in SIGMA_TYPES}
     missing = sorted(expected - arc.sigma.keys())
     if missing:
@@ -216,14 +217,12 @@ def _arc_key(related_pin, timing_type, timing_sense, when) -> tuple:
     return (related_pin, timing_type or "combinational", timing_sense, when)
 
 
-def _timing(where: str, arc: TimingArc, sdf_cond: str | None, config_hash: str,
-            range_flags: list[str]) -> Group:
-    label = f"configuration {config_hash}"
-    notes = [label]
+def _timing(where: str, arc: TimingArc, sdf_cond: str | None, range_flags: list[str]) -> Group:
+    notes = []
     if range_flags:
         notes.append("outside the span of the kit's shipped corners: " + "; ".join(range_flags))
 
-    group = NotedGroup("timing", [], notes=[label])
+    group = Group("timing", [])
     group.attributes += [Attribute("related_pin", _quoted(arc.related_pin)),
                          Attribute("timing_sense", _quoted(arc.timing_sense)),
                          Attribute("timing_type", _quoted(arc.timing_type))]
@@ -234,7 +233,7 @@ def _timing(where: str, arc: TimingArc, sdf_cond: str | None, config_hash: str,
 
     if arc.sigma:
         _check_sigma(where, arc)
-    for kind in TABLE_NAMES:
+    for kind in TABLES:
         table = getattr(arc, kind)
         _check_table(f"{where} {kind}", table)
         group.groups.append(_table(kind, table, notes))
@@ -264,7 +263,7 @@ def _input_pin(where: str, structure: PinStructure, result: PinResult) -> Group:
     return group
 
 
-def _output_pin(where: str, structure: PinStructure, result: PinResult, config_hash: str,
+def _output_pin(where: str, structure: PinStructure, result: PinResult,
                 range_flags: list[str]) -> Group:
     if result.max_capacitance is None or not math.isfinite(result.max_capacitance):
         raise LibertyError(f"{where}: max_capacitance is {result.max_capacitance}")
@@ -296,7 +295,7 @@ def _output_pin(where: str, structure: PinStructure, result: PinResult, config_h
     group.attributes.append(Attribute("max_capacitance", _number(result.max_capacitance)))
     for key, arc in measured.items():
         group.groups.append(_timing(f"{where} arc from {arc.related_pin}", arc,
-                                    expected[key].sdf_cond, config_hash, range_flags))
+                                    expected[key].sdf_cond, range_flags))
     return group
 
 
@@ -314,7 +313,7 @@ def _cell(cell: CellResult, structure: CellStructure, config_hash: str,
         if not math.isfinite(state.value):
             raise LibertyError(f"{where}: leakage at {state.when} is {state.value}")
 
-    group = Group("cell", [_quoted(cell.name)])
+    group = NotedGroup("cell", [_quoted(cell.name)], notes=[f"configuration {config_hash}"])
     group.attributes.append(Attribute("area", _number(cell.area)))
     group.attributes += [Attribute(name, _quoted(value))
                          for name, value in structure.attributes.items()]
@@ -348,8 +347,7 @@ def _cell(cell: CellResult, structure: CellStructure, config_hash: str,
         if pin.direction == "input":
             group.groups.append(_input_pin(pin_where, pin, results[pin.name]))
         elif pin.direction == "output":
-            group.groups.append(_output_pin(pin_where, pin, results[pin.name], config_hash,
-                                            range_flags))
+            group.groups.append(_output_pin(pin_where, pin, results[pin.name], range_flags))
         else:
             raise LibertyError(f"{pin_where}: direction {pin.direction} is not supported")
     return group
@@ -371,7 +369,7 @@ def write_library(path: str | Path, *, library_name: str, header: KitHeader, cor
     for cell in cells:
         for pin in cell.pins:
             for arc in pin.timing:
-                for kind in TABLE_NAMES:
+                for kind in TABLES:
                     table = getattr(arc, kind)
                     shapes.add((len(table.index_1), len(table.index_2)))
                 for table in arc.sigma.values():
@@ -400,10 +398,6 @@ def write_library(path: str | Path, *, library_name: str, header: KitHeader, cor
 # Readback
 # --------------------------------------------------------------------------
 
-def _plain(value) -> str:
-    return value.value if isinstance(value, EscapedString) else str(value)
-
-
 def _floats(where: str, group: Group, name: str) -> list[list[float]]:
     values = group.get_attributes(name)
     if len(values) != 1:
@@ -411,7 +405,7 @@ def _floats(where: str, group: Group, name: str) -> list[list[float]]:
     rows = []
     for row in values[0]:
         try:
-            rows.append([float(item) for item in _plain(row).split(",")])
+            rows.append([float(item) for item in plain(row).split(",")])
         except ValueError:
             raise LibertyError(f"{where}: {name} holds a non-number ({row})") from None
     return rows
@@ -436,16 +430,16 @@ def read_tables(path: str | Path) -> dict:
 
     tables = {}
     for cell in library.get_groups("cell"):
-        cell_name = _plain(cell.args[0])
+        cell_name = plain(cell.args[0])
         for pin in cell.get_groups("pin"):
-            pin_name = _plain(pin.args[0])
+            pin_name = plain(pin.args[0])
             for timing in pin.get_groups("timing"):
                 related = timing.get_attributes("related_pin")
                 if len(related) != 1:
                     raise LibertyError(f"{path}: cell {cell_name} pin {pin_name} has a timing "
                                        f"group without one related_pin")
-                related_pin = _plain(related[0])
-                timing_type = _plain(timing.get("timing_type", "combinational"))
+                related_pin = plain(related[0])
+                timing_type = plain(timing.get("timing_type", "combinational"))
                 entry = tables.setdefault(cell_name, {}).setdefault(pin_name, {}) \
                               .setdefault(related_pin, {})
 
@@ -456,7 +450,7 @@ def read_tables(path: str | Path) -> dict:
                     if timing_type not in DELAY_TYPES:
                         name = f"{timing_type}.{name}"
                     if group.group_name.startswith("ocv_sigma_"):
-                        sigma_type = _plain(group.get("sigma_type", "early_and_late"))
+                        sigma_type = plain(group.get("sigma_type", "early_and_late"))
                         if sigma_type not in (*SIGMA_TYPES, "early_and_late"):
                             raise LibertyError(f"{where}: unknown sigma_type {sigma_type}")
                         name = (name, sigma_type)

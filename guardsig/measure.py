@@ -6,6 +6,8 @@ from __future__ import annotations
 
 import re
 
+from .errors import GuardsigError
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^\s*([a-z][a-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)", re.IGNORECASE)
 
@@ -23,7 +25,7 @@ ERROR_PATTERNS = (
 FAILED_MEASURE = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!", re.IGNORECASE)
 
 
-class MeasureError(Exception):
+class MeasureError(GuardsigError):
     pass
 
 

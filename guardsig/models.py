@@ -12,6 +12,8 @@ from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 
+from .errors import GuardsigError
+
 # Bumped whenever the written subset changes form, so old subsets are not reused.
 FORMAT = "guardsig-models-1"
 
@@ -22,7 +24,7 @@ BIN_SUFFIX = re.compile(r"\.\d+$")
 RANDOM_CALL = re.compile(r"\b(?:a?gauss|a?unif|limit)\s*\(", re.IGNORECASE)
 
 
-class ModelError(Exception):
+class ModelError(GuardsigError):
     pass
 
 

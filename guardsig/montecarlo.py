@@ -1,39 +1,22 @@
 # --------------------------------------------------------------------------
-# montecarlo.py   Monte Carlo sample decks
+# montecarlo.py   Monte Carlo stage on the sigma grid
 # --------------------------------------------------------------------------
 
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
 from pathlib import Path
 
-from . import decks
 from .config import Corner
-from .decks import ArcPoint, DeckError, Thresholds, number, options_line, render
+from .decks import ArcPoint, DeckError, SampleArc, sample_deck
+from .names import EDGES, SIGMA_TABLES, SIGMA_TYPES, TABLES, output_tables
+from .results import Table
 from .runner import Deck
+from .session import ArcJob, CharacterizeError, Session
+from .statistics import Statistic, StatisticsError, reduce_samples
 
-# ngspice 45 skips a seed of 0, a negative one or one of 2**31 and above with
-# a warning and draws unseeded, and it wraps 2**32 + 1 silently to 1.
-SEED_MIN = 1
-SEED_MAX = 2**31 - 1
-
-SENSES = ("positive_unate", "negative_unate")
-
-
-@dataclass(frozen=True)
-class SampleArc:
-    """One arc of a sample deck, with its side input levels in volts."""
-
-    related_pin: str
-    output: str
-    sense: str
-    sides: tuple[tuple[str, float], ...]
-    points: tuple[ArcPoint, ...]
-
-    @property
-    def label(self) -> str:
-        return f"{self.related_pin}->{self.output}"
+# entry key: (cell/arc label, Liberty table, slew, load)
+Key = tuple[str, str, float, float]
 
 
 def sigma_axis(index) -> tuple[float, float, float]:
@@ -52,70 +35,126 @@ def sigma_axis(index) -> tuple[float, float, float]:
     return values[0], values[(len(values) - 1) // 2], values[-1]
 
 
+def sigma_grid(job: ArcJob) -> list[tuple[float, float]]:
+    slews = sigma_axis(job.index_1)
+    loads = sigma_axis(job.index_2)
+    return [(slew, load) for slew in slews for load in loads]
+
+
 # --------------------------------------------------------------------------
-# Sample deck
+# Sample decks
 # --------------------------------------------------------------------------
 
-def check_arcs(name: str, inputs: list[str], arcs: list[SampleArc]) -> None:
-    if not arcs:
-        raise DeckError(f"deck {name}: no arcs")
-    for arc in arcs:
-        if arc.sense not in SENSES:
-            raise DeckError(f"deck {name}: arc {arc.label}: timing_sense {arc.sense} "
-                            f"is not supported")
-        if not arc.points:
-            raise DeckError(f"deck {name}: arc {arc.label}: no points")
-        # A coarse window moves a transition by more than the mismatch does, so
-        # every window is sized from the nominal run.
-        for point in arc.points:
-            if point.rise is None or point.fall is None:
-                raise DeckError(f"deck {name}: arc {arc.label}: point {point.label} has no "
-                                f"estimate for both input edges")
-
-        driven = [arc.related_pin.lower()] + [pin.lower() for pin, _ in arc.sides]
-        if sorted(driven) != sorted(inputs):
-            raise DeckError(f"deck {name}: arc {arc.label} drives {', '.join(driven)} but the "
-                            f"cell's inputs are {', '.join(inputs)}")
+def sample_arc(session: Session, job: ArcJob, points: list[tuple[float, float]]) -> SampleArc:
+    """An arc of a sample deck, its windows sized from the nominal run."""
+    arc_points = []
+    for slew, load in points:
+        try:
+            values = job.points[(slew, load)]
+        except KeyError:
+            raise CharacterizeError(f"corner {job.corner}, cell {job.cell.cell}, arc "
+                                    f"{job.arc}: no nominal result at slew {slew:g} ns, "
+                                    f"load {load:g} pF to size a sample window") from None
+        rise, fall = session.estimates(values, job.sense)
+        arc_points.append(ArcPoint(label=f"s{slew:g}_l{load:g}", slew_ns=slew, load_pf=load,
+                                   full_swing_s=session.full_swing(slew), rise=rise, fall=fall))
+    return SampleArc(related_pin=job.related_pin, output=job.output, sense=job.sense,
+                     sides=tuple(job.sides), points=tuple(arc_points))
 
 
-def sample_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner, models: Path,
-                netlist: Path, options: dict, supplies: list[tuple[str, float]],
-                thresholds: Thresholds, arcs: list[SampleArc], seed: int,
-                step_fraction: float) -> Deck:
-    """One deck of one sample: every arc, both input edges, one edge per window."""
-    if isinstance(seed, bool) or not isinstance(seed, int) or not SEED_MIN <= seed <= SEED_MAX:
-        raise DeckError(f"deck {name}: seed {seed!r} lies outside {SEED_MIN} to {SEED_MAX}")
-    if any(key.lower() == "seed" for key in options):
-        raise DeckError(f"deck {name}: simulator option seed would replace the sample seed")
+def sample_decks(session: Session, cell_jobs: list[ArcJob], points: dict, corner: Corner,
+                 subset: Path, seeds: range, tag: str) -> list[Deck]:
+    """One deck per seed holding every arc of one cell."""
+    context = cell_jobs[0].cell
+    arcs = [sample_arc(session, job, points[job.label]) for job in cell_jobs]
+    return [sample_deck(
+        name=f"{corner.name}/{context.cell}/{tag}{seed}", cell=context.cell,
+        ports=context.ports, corner=corner, models=subset, netlist=context.netlist,
+        options=session.config.options, supplies=context.supplies,
+        thresholds=session.thresholds, arcs=arcs, seed=seed,
+        step_fraction=session.config.grid.step_fraction)
+        for seed in seeds]
 
-    outputs = list(dict.fromkeys(arc.output.lower() for arc in arcs))
-    powered = {pin.lower() for pin, _ in supplies}
-    inputs = [port.lower() for port in ports
-              if port.lower() not in powered and port.lower() not in outputs]
-    check_arcs(name, inputs, arcs)
 
-    rendered_arcs = []
-    expected = []
-    windows = []
-    for arc_position, arc in enumerate(arcs):
-        rendered_points = []
-        for point_position, point in enumerate(arc.points):
-            # a sample's crossing can move far past the nominal estimate
-            point_rendered, point_expected, point_windows = decks.point_windows(
-                f"a{arc_position}_p{point_position}", f"{arc.label} {point.label}", point,
-                arc.sense, corner.vdd, thresholds, step_fraction, through_ramp=True)
-            expected += point_expected
-            windows += point_windows
-            rendered_points.append(dict(label=point.label, load_f=number(point.load_pf * 1e-12),
-                                        windows=point_rendered))
-        rendered_arcs.append(dict(name=f"a{arc_position}", related_pin=arc.related_pin,
-                                  output=arc.output,
-                                  sides=[(pin, number(level)) for pin, level in arc.sides],
-                                  points=rendered_points))
+def sample_values(session: Session, cell_jobs: list[ArcJob], points: dict,
+                  results: list[dict], decks: list[Deck]) -> dict[Key, list[float]]:
+    """Samples of every entry, keyed by (label, Liberty table, slew, load)."""
+    derate = session.thresholds.derate
+    samples: dict = {}
+    for values, deck in zip(results, decks):
+        for arc_position, job in enumerate(cell_jobs):
+            for point_position, (slew, load) in enumerate(points[job.label]):
+                for edge in EDGES:
+                    prefix = f"a{arc_position}_p{point_position}_{edge[0]}"
+                    delay, transition = values.get(f"{prefix}_d"), values.get(f"{prefix}_t")
+                    if delay is None or transition is None:
+                        raise CharacterizeError(f"deck {deck.name}: no {prefix} measure at "
+                                                f"slew {slew:g} ns, load {load:g} pF")
+                    delay_table, transition_table = output_tables(edge, job.sense)
+                    for table, value in ((delay_table, delay / session.time_scale),
+                                         (transition_table,
+                                          transition / session.time_scale / derate)):
+                        samples.setdefault((job.label, table, slew, load), []).append(value)
+    return samples
 
-    text = render("sample.sp", cell=cell, corner=corner, seed=seed, models=models,
-                  netlist=netlist, options=options_line(options), supplies=supplies,
-                  inputs=inputs, outputs=outputs, ports=" ".join(port.lower() for port in ports),
-                  arcs=rendered_arcs)
-    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
-                windows=windows)
+
+# --------------------------------------------------------------------------
+# Stage
+# --------------------------------------------------------------------------
+
+def run(session: Session, jobs: list[ArcJob], corner: Corner, samples: int, seed: int,
+        tag: str = "sample") -> tuple[dict[Key, Statistic], dict[Key, list[float]]]:
+    """Monte Carlo on the sigma grid of every arc, one deck per cell and sample."""
+    subset = session.subset(corner.mismatch)
+    by_cell: dict[str, list[ArcJob]] = {}
+    for job in jobs:
+        by_cell.setdefault(job.cell.cell, []).append(job)
+    points = {job.label: sigma_grid(job) for job in jobs}
+    seeds = range(seed, seed + samples)
+
+    decks, owners = [], []
+    for cell, cell_jobs in by_cell.items():
+        cell_decks = sample_decks(session, cell_jobs, points, corner, subset, seeds, tag)
+        decks += cell_decks
+        owners += [cell] * len(cell_decks)
+    results = session.runner.run(decks, label=f"{corner.name} Monte Carlo")
+
+    statistics, raw = {}, {}
+    for cell, cell_jobs in by_cell.items():
+        chosen = [(values, deck) for values, deck, owner in zip(results, decks, owners)
+                  if owner == cell]
+        values = sample_values(session, cell_jobs, points, [item[0] for item in chosen],
+                               [item[1] for item in chosen])
+        raw.update(values)
+        for key, entry_samples in values.items():
+            label, table, slew, load = key
+            where = (f"corner {corner.name}, {label} {table} at slew {slew:g} ns, "
+                     f"load {load:g} pF")
+            try:
+                statistics[key] = reduce_samples(entry_samples, samples, where)
+            except StatisticsError as error:
+                raise CharacterizeError(str(error)) from None
+    return statistics, raw
+
+
+def sigma_tables(job: ArcJob, statistics: dict[Key, Statistic]) -> dict[tuple[str, str], Table]:
+    """The eight ocv_sigma tables of one arc, early and late."""
+    slews = sigma_axis(job.index_1)
+    loads = sigma_axis(job.index_2)
+    tables = {}
+    for table in TABLES:
+        for sigma_type in SIGMA_TYPES:
+            values = [[getattr(statistics[(job.label, table, slew, load)], sigma_type)
+                       for load in loads] for slew in slews]
+            tables[(SIGMA_TABLES[table], sigma_type)] = Table(list(slews), list(loads), values)
+    return tables
+
+
+def entry_rows(found: dict[Key, object], fields) -> list[dict]:
+    """Statistics or samples as rows of the statistics files."""
+    rows = []
+    for (label, table, slew, load), value in found.items():
+        cell, arc = label.split("/", 1)
+        rows.append({"cell": cell, "arc": arc, "table": table, "slew": slew, "load": load,
+                     **fields(value)})
+    return rows

@@ -10,8 +10,10 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import GuardsigError
 
-class NetlistError(Exception):
+
+class NetlistError(GuardsigError):
     pass
 
 

@@ -10,13 +10,11 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-import click
 from liberty.parser import parse_liberty
-from liberty.types import EscapedString
 
-DIGITS      = 7                      # significant digits the writer prints
-TABLES      = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-SIGMA_TYPES = ("early", "late")
+from .errors import GuardsigError
+from .names import DIGITS, SIGMA_TYPES, TABLES, plain, printed
+
 PREFIX      = "ocv_sigma_"
 
 TOP_KEYS    = {"corner": str, "samples": int, "seed": int, "entries": list}
@@ -25,7 +23,7 @@ ENTRY_KEYS  = {"cell": str, "arc": str, "table": str, "slew": float, "load": flo
 SHOWN       = 10                     # misses listed in one message
 
 
-class ReadbackError(Exception):
+class ReadbackError(GuardsigError):
     pass
 
 
@@ -61,7 +59,7 @@ def _typed(where: str, data: dict, keys: dict) -> None:
 
 
 def _rounded(value: float) -> float:
-    return float(f"{value:.{DIGITS}g}")
+    return float(printed(value))
 
 
 def load_statistics(path: str | Path) -> tuple[str, dict]:
@@ -111,15 +109,11 @@ def load_statistics(path: str | Path) -> tuple[str, dict]:
 # Library
 # --------------------------------------------------------------------------
 
-def _plain(value) -> str:
-    return value.value if isinstance(value, EscapedString) else str(value)
-
-
 def _tokens(where: str, group, name: str) -> list[list[str]]:
     values = group.get_attributes(name)
     if len(values) != 1:
         raise ReadbackError(f"{where}: expected one {name}, found {len(values)}")
-    rows = [[token.strip() for token in _plain(row).split(",")] for row in values[0]]
+    rows = [[token.strip() for token in plain(row).split(",")] for row in values[0]]
     for row in rows:
         for token in row:
             try:
@@ -140,10 +134,10 @@ def _allowed(statistic: float) -> Decimal:
 
 
 def _units(path: Path, library) -> None:
-    time_unit = _plain(library.get("time_unit", "")).strip().lower()
+    time_unit = plain(library.get("time_unit", "")).strip().lower()
     if time_unit != "1ns":
         raise ReadbackError(f"{path}: time_unit is {time_unit!r}; the statistics are in ns")
-    load_unit = [[_plain(item).strip().lower() for item in value]
+    load_unit = [[plain(item).strip().lower() for item in value]
                  for value in library.get_attributes("capacitive_load_unit")]
     if load_unit not in ([["1", "pf"]], [["1.0", "pf"]]):
         raise ReadbackError(f"{path}: capacitive_load_unit is {load_unit}, not (1, pf); the "
@@ -155,15 +149,15 @@ def _units(path: Path, library) -> None:
 def _sigma_groups(path: Path, library):
     """(cell, arc, table, sigma type, group) of every sigma table, in library order."""
     for cell in library.get_groups("cell"):
-        cell_name = _plain(cell.args[0])
+        cell_name = plain(cell.args[0])
         for pin in cell.get_groups("pin"):
-            pin_name = _plain(pin.args[0])
+            pin_name = plain(pin.args[0])
             for timing in pin.get_groups("timing"):
                 related = timing.get_attributes("related_pin")
                 if len(related) != 1:
                     raise ReadbackError(f"{path}: cell {cell_name} pin {pin_name} has a timing "
                                         f"group without one related_pin")
-                arc = f"{_plain(related[0])}->{pin_name}"
+                arc = f"{plain(related[0])}->{pin_name}"
                 for group in timing.groups:
                     if not group.group_name.startswith(PREFIX):
                         continue
@@ -171,7 +165,7 @@ def _sigma_groups(path: Path, library):
                     table = group.group_name[len(PREFIX):]
                     if table not in TABLES:
                         raise ReadbackError(f"{where}: not one of the written sigma tables")
-                    sigma_type = _plain(group.get("sigma_type", ""))
+                    sigma_type = plain(group.get("sigma_type", ""))
                     if sigma_type not in SIGMA_TYPES:
                         raise ReadbackError(f"{where}: sigma_type is {sigma_type!r}, "
                                             f"not early or late")
@@ -195,7 +189,7 @@ def readback(library_path: str | Path, statistics_path: str | Path) -> int:
     except Exception as error:
         raise ReadbackError(f"{library_path}: cannot parse library ({error})") from None
 
-    conditions = _plain(library.get("default_operating_conditions", ""))
+    conditions = plain(library.get("default_operating_conditions", ""))
     if conditions != corner:
         raise ReadbackError(f"{library_path}: corner {conditions!r} differs from the statistics' "
                             f"{corner!r} in {statistics_path}")
@@ -203,8 +197,8 @@ def readback(library_path: str | Path, statistics_path: str | Path) -> int:
 
     def place(cell, arc, table, sigma_type, slew, load) -> str:
         return (f"{library_path}: cell {cell}, arc {arc}, {PREFIX}{table} ({table}), corner "
-                f"{corner}, sigma_type {sigma_type}, slew {slew:.{DIGITS}g} ns, load "
-                f"{load:.{DIGITS}g} pF")
+                f"{corner}, sigma_type {sigma_type}, slew {printed(slew)} ns, load "
+                f"{printed(load)} pF")
 
     # Every sigma entry of the library
     misses = []
@@ -261,27 +255,3 @@ def readback(library_path: str | Path, statistics_path: str | Path) -> int:
         raise ReadbackError(f"readback of {library_path} against {statistics_path}: {count}\n"
                             + "\n".join(lines))
     return len(matched)
-
-
-# --------------------------------------------------------------------------
-# Command
-# --------------------------------------------------------------------------
-
-@click.command("readback")
-@click.argument("paths", nargs=-1, required=True, type=click.Path(path_type=Path),
-                metavar="LIBRARY STATISTICS [LIBRARY STATISTICS]...")
-def readback_command(paths):
-    """Compare every sigma entry of each LIBRARY with its STATISTICS file."""
-    if len(paths) % 2:
-        raise click.UsageError("give a statistics file after each library")
-
-    failed = []
-    for library, statistics in zip(paths[::2], paths[1::2]):
-        try:
-            count = readback(library, statistics)
-        except ReadbackError as error:
-            failed.append(str(error))
-            continue
-        click.echo(f"{library}: {count} sigma entries match {statistics}")
-    if failed:
-        raise click.ClickException("\n".join(failed))

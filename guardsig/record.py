@@ -13,7 +13,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .grid import PointError
+from .names import TABLES
 from .runner import Deck, canonical_text
+from .errors import GuardsigError
 
 # Part of every hash, so that a change of the refinement method or of the
 # window sizing makes every entry stale even where the starting decks are
@@ -21,11 +23,11 @@ from .runner import Deck, canonical_text
 METHOD = "guardsig-grid-3 margin-ranked, final pass at 80 % of the bound, window to 4 transitions"
 
 ENTRY_KEYS = ("corner", "cell", "arc", "hash", "index_1", "index_2", "max_capacitance", "worst")
-WORST_KEYS = ("measure", "table", "slew", "load", "measured", "interpolated", "error_ps",
-              "allowed_ps", "margin")
+WORST_KEYS = ("table", "slew", "load", "measured", "interpolated", "error_ps", "allowed_ps",
+              "margin")
 
 
-class RecordError(Exception):
+class RecordError(GuardsigError):
     pass
 
 
@@ -58,7 +60,6 @@ class Entry:
     index_2: list[float]
     max_capacitance: float
     worst: PointError
-    worst_table: str
 
     @property
     def key(self) -> tuple[str, str, str]:
@@ -121,10 +122,13 @@ def _entry(path: Path, position: int, table) -> Entry:
     missing = [name for name in WORST_KEYS if name not in worst]
     if missing:
         raise RecordError(f"{where}: worst midpoint result lacks {', '.join(missing)}")
+    unknown = [name for name in worst if name not in WORST_KEYS]
+    if unknown:
+        raise RecordError(f"{where}: worst midpoint result has unknown key {', '.join(unknown)}")
     numbers = {name: _float(worst[name], where, f"worst.{name}")
-               for name in WORST_KEYS if name not in ("measure", "table")}
-    if worst["measure"] not in ("r_d", "f_d", "r_t", "f_t"):
-        raise RecordError(f"{where}: worst.measure {worst['measure']!r} is not a measure")
+               for name in WORST_KEYS if name != "table"}
+    if worst["table"] not in TABLES:
+        raise RecordError(f"{where}: worst.table {worst['table']!r} is not a timing table")
     absolute = abs(numbers["measured"] - numbers["interpolated"])
     allowed = numbers["allowed_ps"] / 1000
     if allowed <= 0 or not math.isclose(absolute * 1000, numbers["error_ps"], rel_tol=1e-6,
@@ -132,7 +136,7 @@ def _entry(path: Path, position: int, table) -> Entry:
         raise RecordError(f"{where}: worst.error_ps {numbers['error_ps']} does not match "
                           f"measured less interpolated ({absolute * 1000} ps)")
     relative = absolute / abs(numbers["measured"]) if numbers["measured"] else math.inf
-    error = PointError(table=worst["measure"], slew=numbers["slew"], load=numbers["load"],
+    error = PointError(table=worst["table"], slew=numbers["slew"], load=numbers["load"],
                        measured=numbers["measured"], interpolated=numbers["interpolated"],
                        absolute=absolute, relative=relative, allowed=allowed)
     return Entry(corner=table["corner"], cell=table["cell"], arc=table["arc"],
@@ -140,7 +144,7 @@ def _entry(path: Path, position: int, table) -> Entry:
                  index_2=_axis(table["index_2"], where, "index_2"),
                  max_capacitance=_float(table["max_capacitance"], where, "max_capacitance",
                                         positive=True),
-                 worst=error, worst_table=str(worst["table"]))
+                 worst=error)
 
 
 def read(path: Path) -> Record:
@@ -199,8 +203,7 @@ def write(path: Path, ngspice: str, entries: list[Entry], command: str) -> None:
             f"max_capacitance = {float(entry.max_capacitance)!r}",
             "",
             "[entry.worst]",
-            f"measure      = {_quote(worst.table)}",
-            f"table        = {_quote(entry.worst_table)}",
+            f"table        = {_quote(worst.table)}",
             f"slew         = {float(worst.slew)!r}",
             f"load         = {float(worst.load)!r}",
             f"measured     = {float(worst.measured)!r}",

@@ -4,12 +4,9 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field, asdict
+from dataclasses import asdict, dataclass, field
 
-
-NOMINAL_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-SIGMA_TABLES   = {name: f"ocv_sigma_{name}" for name in NOMINAL_TABLES}
-SIGMA_TYPES    = ("early", "late")
+from .names import SIGMA_TABLES, SIGMA_TYPES, TABLES
 
 
 # --------------------------------------------------------------------------
@@ -112,7 +109,7 @@ class CellResult:
         for pin in data["pins"]:
             arcs = []
             for arc in pin.get("timing", []):
-                tables = {key: Table(**arc[key]) for key in NOMINAL_TABLES}
+                tables = {key: Table(**arc[key]) for key in TABLES}
                 sigma = {}
                 for item in arc.get("sigma", []):
                     key = (item["table"], item["sigma_type"])

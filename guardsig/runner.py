@@ -22,15 +22,16 @@ from pathlib import Path
 from tqdm import tqdm
 
 from .measure import MeasureError, check_window, collect, parse_values
+from .errors import GuardsigError
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-class RunError(Exception):
+class RunError(GuardsigError):
     pass
 
 
-class CacheError(Exception):
+class CacheError(GuardsigError):
     pass
 
 
@@ -72,6 +73,20 @@ def ngspice_version() -> str:
         if "ngspice-" in line:
             return line.strip(" *")
     raise RunError(f"ngspice -v printed no version line: {result.stdout[:200]!r}")
+
+
+def source_state() -> str:
+    """Commit of the package folder, with a note when its tree has local changes."""
+    folder = Path(__file__).resolve().parent
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                 cwd=folder, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return f"{commit} with local changes" if changed else commit
 
 
 def content_digest(path: Path, deck_name: str) -> str:

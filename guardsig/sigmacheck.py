@@ -9,18 +9,17 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import click
-
-from . import config as configuration
-from . import models, montecarlo, record
-from .characterize import Characterizer
+from . import montecarlo, nominal, record, refine
+from .config import Config
+from .errors import GuardsigError
 from .runner import Runner, Stage, ngspice_version
-from .statistics import StatisticsError, reduce_samples
+from .session import Session
+from .statistics import reduce_samples
 
 STANDARD_ERRORS = 4
 
 
-class SigmaCheckError(Exception):
+class SigmaCheckError(GuardsigError):
     pass
 
 
@@ -87,69 +86,50 @@ def library_entry(path: Path, cell: str, arc: str, table: str, slew: float,
     return found[0]["sigma"], samples, seed
 
 
-@click.command("sigmacheck")
-@click.argument("config_path", type=click.Path(path_type=Path))
-@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
-              show_default=True, help="Build folder of the characterisation.")
-@click.option("--record", "record_path", type=click.Path(path_type=Path), default=None,
-              help="Indices of record; default grids/NAME.toml for configs/NAME.toml.")
-@click.option("--jobs", type=click.IntRange(min=0), default=None,
-              help="Workers, 0 for one per core; default from the configuration.")
-@click.option("--quiet", is_flag=True, help="No progress bar.")
-def sigmacheck(config_path, build, record_path, jobs, quiet):
-    """Simulate the check entry of montecarlo.check again with fresh seeds and
+@dataclass(frozen=True)
+class CheckRun:
+    where: str
+    result: Comparison
+    library_seed: int
+    fresh_seeds: range
+    stage: dict
+
+
+def run(config: Config, build: Path, indices: record.Record, runner: Runner) -> CheckRun:
+    """Simulate the entry of montecarlo.check again with fresh seeds and
     compare its sigma with the library's."""
-    from .cli import ERRORS, default_record
-    try:
-        config = configuration.load(config_path)
-        check = config.montecarlo.check
-        indices = record.read(record_path or default_record(config_path))
-        runner = Runner(build, jobs=config.jobs if jobs is None else jobs, progress=not quiet)
-        bench = Characterizer(config, build, runner)
-        corner = config.corner(check.corner)
-        subset = models.write_subset(config.kit.models, corner.nominal, bench.devices,
-                                     bench.build / "models")
-        context = bench.cell_context(check.cell, corner)
-        jobs_of_cell = bench.arc_jobs(context, corner)
-        matching = [job for job in jobs_of_cell if job.arc == check.arc]
-        if not matching:
-            raise SigmaCheckError(f"{check.cell} has no arc {check.arc}")
-        job = matching[0]
-        bench.classify([job], corner, subset, indices, ngspice_version())
-        if job.stale:
-            raise SigmaCheckError(f"the record of {job.label} at {corner.name} is stale "
-                                  f"({job.stale}); run guardsig grid")
+    check = config.montecarlo.check
+    session = Session(config, build, runner)
+    corner = config.corner(check.corner)
+    subset = session.subset(corner.nominal)
+    context = session.cell_context(check.cell, corner)
+    matching = [job for job in session.arc_jobs(context, corner) if job.arc == check.arc]
+    if not matching:
+        raise SigmaCheckError(f"{check.cell} has no arc {check.arc}")
+    job = matching[0]
+    refine.classify(session, [job], corner, subset, indices, ngspice_version())
+    if job.stale:
+        raise SigmaCheckError(f"the record of {job.label} at {corner.name} is stale "
+                              f"({job.stale}); run guardsig grid")
 
-        # nominal points from the characterisation's cache size the windows
-        bench.recorded_points([job], corner, subset)
-        slews = montecarlo.sigma_axis(job.index_1)
-        loads = montecarlo.sigma_axis(job.index_2)
-        point = (slews[1], loads[1])
-        library, library_count, library_seed = library_entry(
-            build / "lvf" / f"guardsig_{corner.name}.json", check.cell, check.arc, check.table,
-            *point)
+    # nominal points from the characterisation's cache size the windows
+    nominal.recorded_points(session, [job], corner, subset)
+    slews = montecarlo.sigma_axis(job.index_1)
+    loads = montecarlo.sigma_axis(job.index_2)
+    point = (slews[1], loads[1])
+    library, library_count, library_seed = library_entry(
+        build / "lvf" / f"guardsig_{corner.name}.json", check.cell, check.arc, check.table,
+        *point)
 
-        stage = Stage(runner)
-        mismatch = models.write_subset(config.kit.models, corner.mismatch, bench.devices,
-                                       bench.build / "models")
-        points = {job.label: [point]}
-        seeds = range(check.seed, check.seed + check.samples)
-        decks = bench.sample_decks([job], points, corner, mismatch, seeds, "check")
-        results = runner.run(decks, label=f"{corner.name} sigma check")
-        values = bench.sample_values([job], points, results, decks)
-        where = f"{corner.name} {job.label} {check.table} at slew {point[0]:g} ns, " \
-                f"load {point[1]:g} pF"
-        fresh = reduce_samples(values[(job.label, check.table, *point)], check.samples, where)
-        result = compare(library, library_count, fresh.sigma, fresh.count)
-        verdict = "PASS" if result.passed else "FAIL"
-        click.echo(
-            f"sigma check {where}: library {library * 1000:.3f} ps from {library_count} "
-            f"samples (seeds {library_seed} to {library_seed + library_count - 1}), fresh "
-            f"{fresh.sigma * 1000:.3f} ps from {fresh.count} samples (seeds {check.seed} to "
-            f"{check.seed + check.samples - 1}), difference {result.difference * 1000:+.3f} ps "
-            f"against {result.bound * 1000:.3f} ps (4 standard errors): {verdict}")
-        click.echo(f"sigma check stage: {Stage.line(stage.figures())}")
-        if not result.passed:
-            raise click.ClickException(f"sigma check failed at {where}")
-    except (SigmaCheckError, StatisticsError, *ERRORS) as error:
-        raise click.ClickException(str(error)) from None
+    stage = Stage(runner)
+    points = {job.label: [point]}
+    seeds = range(check.seed, check.seed + check.samples)
+    decks = montecarlo.sample_decks(session, [job], points, corner,
+                                    session.subset(corner.mismatch), seeds, "check")
+    results = runner.run(decks, label=f"{corner.name} sigma check")
+    values = montecarlo.sample_values(session, [job], points, results, decks)
+    where = f"{corner.name} {job.label} {check.table} at slew {point[0]:g} ns, " \
+            f"load {point[1]:g} pF"
+    fresh = reduce_samples(values[(job.label, check.table, *point)], check.samples, where)
+    return CheckRun(where=where, result=compare(library, library_count, fresh.sigma, fresh.count),
+                    library_seed=library_seed, fresh_seeds=seeds, stage=stage.figures())

@@ -8,8 +8,10 @@ import math
 import numbers
 from dataclasses import dataclass
 
+from .errors import GuardsigError
 
-class StatisticsError(Exception):
+
+class StatisticsError(GuardsigError):
     pass
 
 

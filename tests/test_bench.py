@@ -10,8 +10,9 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from guardsig.bench import (BenchError, Usage, bench, fit_cost, increments, instrument,
-                            load_only, median, parse_rusage, read_record, reset_cost)
+from guardsig.bench import Usage, increments, instrument, load_only, parse_rusage
+from guardsig.benchreport import BenchError, fit_cost, median, read_record, reset_cost
+from guardsig.cli import bench
 from guardsig.runner import Deck, Window
 
 BASELINE = Path(__file__).parent.parent / "configs" / "baseline.toml"

@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
+from guardsig import characterize as corners_stage
 from guardsig import cli
-from guardsig.characterize import Characterizer
 from guardsig.runner import Runner, RunError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -97,10 +97,10 @@ def test_unknown_corner(tmp_path):
 
 
 def test_negative_jobs(tmp_path, monkeypatch):
-    def corner(self, corner, cells=None, indices=None, **_):
-        self.runner.run([])
+    def corner(session, corner, cells=None, indices=None, **_):
+        session.runner.run([])
         raise RunError(f"corner {corner.name} reached the pool")
-    monkeypatch.setattr(Characterizer, "corner", corner)
+    monkeypatch.setattr(corners_stage, "run_corner", corner)
     result, build = characterize(tmp_path, BASELINE, "--jobs", "-1")
     assert_clean_failure(result, "jobs")
     assert libraries(build) == []
@@ -111,9 +111,9 @@ def test_negative_jobs(tmp_path, monkeypatch):
 # --------------------------------------------------------------------------
 
 def test_failed_corners_write_no_library(tmp_path, monkeypatch):
-    def corner(self, corner, cells=None, indices=None, **_):
+    def corner(session, corner, cells=None, indices=None, **_):
         raise RunError(f"1 of 1 decks failed:\ndeck {corner.name}/arc/0: ngspice exited 1")
-    monkeypatch.setattr(Characterizer, "corner", corner)
+    monkeypatch.setattr(corners_stage, "run_corner", corner)
     result, build = characterize(tmp_path, BASELINE)
     assert_clean_failure(result, "corners failed: cold_fast, typical, hot_slow")
     for name in ("cold_fast", "typical", "hot_slow"):
@@ -123,9 +123,9 @@ def test_failed_corners_write_no_library(tmp_path, monkeypatch):
 
 
 def test_one_named_corner_fails(tmp_path, monkeypatch):
-    def corner(self, corner, cells=None, indices=None, **_):
+    def corner(session, corner, cells=None, indices=None, **_):
         raise RunError(f"deck {corner.name}/arc/0: ngspice exited 1")
-    monkeypatch.setattr(Characterizer, "corner", corner)
+    monkeypatch.setattr(corners_stage, "run_corner", corner)
     result, build = characterize(tmp_path, BASELINE, "--corner", "hot_slow")
     assert_clean_failure(result, "corners failed: hot_slow", "deck hot_slow/arc/0")
     assert "typical" not in result.output

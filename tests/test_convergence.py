@@ -11,11 +11,12 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, models
-from guardsig.characterize import Characterizer
+from guardsig import config
 from guardsig.decks import START_S, ArcPoint, Estimate
 from guardsig.measure import parse_values
+from guardsig.names import output_tables
 from guardsig.runner import Deck, Runner, RunError
+from guardsig.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")
@@ -32,12 +33,7 @@ STEP_PS  = 0.1
 STOP_LINE = re.compile(r"^stop after (\d+)$", re.MULTILINE)
 TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.MULTILINE)
 EDGES = {"rise": 0, "fall": 1}
-MEASURES = {
-    "r_d": ("delay",      "rise"),
-    "f_d": ("delay",      "fall"),
-    "r_t": ("transition", "rise"),
-    "f_t": ("transition", "fall"),
-}
+QUANTITIES = ("delay", "transition")
 
 
 # --------------------------------------------------------------------------
@@ -51,13 +47,13 @@ def runner(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def product(runner):
-    return Characterizer(BASELINE, runner.build, runner)
+    return Session(BASELINE, runner.build, runner)
 
 
 @pytest.fixture(scope="module")
 def halved(runner):
     grid = dataclasses.replace(BASELINE.grid, step_fraction=BASELINE.grid.step_fraction / 2)
-    return Characterizer(dataclasses.replace(BASELINE, grid=grid), runner.build, runner)
+    return Session(dataclasses.replace(BASELINE, grid=grid), runner.build, runner)
 
 
 @pytest.fixture(scope="module")
@@ -66,8 +62,7 @@ def subsets(product):
 
     def subset(corner):
         if corner.name not in written:
-            written[corner.name] = models.write_subset(BASELINE.kit.models, corner.nominal,
-                                                       product.devices, product.build / "models")
+            written[corner.name] = product.subset(corner.nominal)
         return written[corner.name]
 
     return subset
@@ -76,16 +71,14 @@ def subsets(product):
 def coarse_estimates(bench, jobs, corner, subset, point) -> list[tuple[Estimate, Estimate]]:
     """Window estimates from a run without estimates, as the grid refinement makes them."""
     measured = bench.run_points([(job, [point], None) for job in jobs], corner, subset, "coarse")
-    scale = bench.time_scale
-    return [(Estimate(values["r_d"] * scale, values["r_t"] * scale),
-             Estimate(values["f_d"] * scale, values["f_t"] * scale)) for [values] in measured]
+    return [bench.estimates(values, job.sense) for job, [values] in zip(jobs, measured)]
 
 
 def point_deck(bench, job, corner, subset, point, estimate, tag) -> Deck:
     slew, load = point
     arc_point = ArcPoint(label=f"s{slew:g}_l{load:g}", slew_ns=slew, load_pf=load,
                          full_swing_s=bench.full_swing(slew), rise=estimate[0], fall=estimate[1])
-    return bench.deck_for(job, corner, subset, [arc_point], tag)
+    return bench.deck(job, corner, subset, [arc_point], tag)
 
 
 # --------------------------------------------------------------------------
@@ -287,15 +280,16 @@ def test_step_halving(product, halved, subsets, cell, corner_name):
     scale = product.time_scale * 1e12
     misses = []
     for job, step_values, half_values in zip(jobs, results[:len(jobs)], results[len(jobs):]):
-        step_library = product.to_library(step_values, 0)
-        half_library = product.to_library(half_values, 0)
-        for key, (quantity, edge) in MEASURES.items():
-            step_ps, half_ps = step_library[key] * scale, half_library[key] * scale
-            moved, allowed = step_shift(step_ps, half_ps)
-            if abs(moved) >= allowed:
-                step = steps[(job.label, edge)] * 1e12
-                misses.append(f"{job.label} {quantity}, input {edge}: {step_ps:.4f} ps at "
-                              f"a {step:.4f} ps step, {half_ps:.4f} ps at half the step, "
-                              f"moved {moved:+.4f} ps (allowed {allowed:.4f} ps)")
+        step_library = product.measures(step_values, "p0", job.sense)
+        half_library = product.measures(half_values, "p0", job.sense)
+        for edge in EDGES:
+            for quantity, table in zip(QUANTITIES, output_tables(edge, job.sense)):
+                step_ps, half_ps = step_library[table] * scale, half_library[table] * scale
+                moved, allowed = step_shift(step_ps, half_ps)
+                if abs(moved) >= allowed:
+                    step = steps[(job.label, edge)] * 1e12
+                    misses.append(f"{job.label} {quantity}, input {edge}: {step_ps:.4f} ps at "
+                                  f"a {step:.4f} ps step, {half_ps:.4f} ps at half the step, "
+                                  f"moved {moved:+.4f} ps (allowed {allowed:.4f} ps)")
     assert not misses, (f"{short(cell)} at {corner.name}, slew {WORST_POINT[0]} ns, "
                         f"load {WORST_POINT[1]} pF:\n" + "\n".join(misses))

@@ -14,8 +14,9 @@ from pathlib import Path
 import pytest
 
 from guardsig import config, record
-from guardsig.characterize import Characterizer
+from guardsig.characterize import run_corner
 from guardsig.runner import Runner, canonical_text
+from guardsig.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = ROOT / "configs" / "baseline.toml"
@@ -84,8 +85,8 @@ def baseline_decks(build: Path) -> dict[str, list[list[str]]]:
     found = {}
     for corner in settings.corners:
         runner = Recorder(build)
-        outcome = Characterizer(settings, build, runner).corner(corner, indices=indices,
-                                                                samples=SAMPLES)
+        outcome = run_corner(Session(settings, build, runner), corner, indices=indices,
+                             samples=SAMPLES)
         if outcome.stale:
             raise AssertionError(f"stale entries at {corner.name}: {sorted(outcome.stale)}")
         found[corner.name] = sorted([name, digest] for name, digest in runner.hashes)

@@ -8,13 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from guardsig.characterize import (CharacterizeError, evaluate, sensitising_states, supplies_of,
-                                   when_levels)
 from guardsig.config import Corner
 from guardsig.decks import (COARSE_STEPS, START_S, STEP_FLOOR_S, ArcPoint, DeckError, Estimate,
                             Thresholds, arc_deck, capacitance_deck, leakage_deck, ramp,
                             window_span)
-from guardsig.kit import CellStructure
+from guardsig.logic import FunctionError, evaluate, sensitising_states, when_levels
+from guardsig.session import CharacterizeError, supplies_of
+from guardsig.structure import CellStructure
 
 CELL    = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
 PORTS   = ("A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X")
@@ -288,13 +288,13 @@ def test_evaluate(function, levels, expected):
 
 
 def test_evaluate_unknown_pin():
-    with pytest.raises(CharacterizeError, match=r"names unknown pin SLEEP_B"):
+    with pytest.raises(FunctionError, match=r"names unknown pin SLEEP_B"):
         evaluate("(A&!SLEEP_B)", {"A": True})
 
 
 @pytest.mark.parametrize("function", ["(A&)", "(A&!SLEEP", "A||SLEEP", "A)", "A%SLEEP"])
 def test_evaluate_unparsed_function(function):
-    with pytest.raises(CharacterizeError):
+    with pytest.raises(FunctionError):
         evaluate(function, {"A": True, "SLEEP": False})
 
 
@@ -326,18 +326,18 @@ def test_when_levels():
 
 
 def test_when_names_a_non_input():
-    with pytest.raises(CharacterizeError, match="when '!A&X' names X, which is not an input"):
+    with pytest.raises(FunctionError, match="when '!A&X' names X, which is not an input"):
         when_levels("!A&X", ["A", "SLEEP"])
 
 
 def test_when_leaves_an_input_unfixed():
-    with pytest.raises(CharacterizeError, match=r"does not fix every input of \['A', 'SLEEP'\]"):
+    with pytest.raises(FunctionError, match=r"does not fix every input of \['A', 'SLEEP'\]"):
         when_levels("!A", ["A", "SLEEP"])
 
 
 @pytest.mark.parametrize("when", ["A&!A", "!SLEEP&SLEEP&A"])
 def test_when_contradiction(when):
-    with pytest.raises(CharacterizeError):
+    with pytest.raises(FunctionError):
         when_levels(when, ["A", "SLEEP"] if "SLEEP" in when else ["A"])
 
 

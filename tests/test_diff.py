@@ -8,8 +8,9 @@ import math
 
 import pytest
 
-from guardsig import diff
-from guardsig.diff import DiffError, compare, write_report
+from guardsig import diff, diffreport
+from guardsig.diff import DiffError, compare
+from guardsig.diffreport import write_report
 
 PREFIX = "sky130_fd_sc_hd__lpflow_"
 CELL = PREFIX + "inputiso1p_1"
@@ -300,9 +301,9 @@ def test_max_capacitance_flag_reaches_csv(tmp_path):
     limits = {(CORNER, CELL, "X"): 0.03}
     a = {key(load=0.03): 0.1, key(load=0.0300001): 0.1}
     write_report(compare(a, dict(a), limits, FLAGS), tmp_path, "flag")
-    with open(tmp_path / diff.CSV_NAME, newline="") as stream:
+    with open(tmp_path / diffreport.CSV_NAME, newline="") as stream:
         rows = list(csv.DictReader(stream))
-    assert [(row["load_pf"], row[diff.BEYOND]) for row in rows] == [("0.03", "no"),
+    assert [(row["load_pf"], row[diffreport.BEYOND]) for row in rows] == [("0.03", "no"),
                                                                    ("0.0300001", "yes")]
 
 
@@ -315,7 +316,7 @@ def test_csv_holds_every_entry(tmp_path):
     flags = {"typical": "", "hot_slow": HOT_FLAG}
     result = compare(a, b, LIMITS, flags)
     write_report(result, tmp_path / "diff", "full set")
-    with open(tmp_path / "diff" / diff.CSV_NAME, newline="") as stream:
+    with open(tmp_path / "diff" / diffreport.CSV_NAME, newline="") as stream:
         rows = list(csv.DictReader(stream))
     assert len(rows) == len(a) == 2 * 2 * 2 * 12 * 2 * 2
     seen = {}
@@ -335,7 +336,7 @@ def test_csv_holds_every_entry(tmp_path):
 def test_histograms_are_png_files(tmp_path):
     a, b = full_set(corners=("typical",))
     summary = write_report(compare(a, b, LIMITS, FLAGS), tmp_path, "png")
-    for name in (diff.MEAN_PNG, diff.SIGMA_PNG):
+    for name in (diffreport.MEAN_PNG, diffreport.SIGMA_PNG):
         data = (tmp_path / name).read_bytes()
         assert data.startswith(PNG_MAGIC)
         assert len(data) > 1000
@@ -348,16 +349,16 @@ def test_summary_file_matches_terminal_text(tmp_path):
     a, b = full_set()
     flags = {"typical": "", "hot_slow": HOT_FLAG}
     summary = write_report(compare(a, b, LIMITS, flags), tmp_path, "summary")
-    assert (tmp_path / diff.SUMMARY).read_text() == summary
+    assert (tmp_path / diffreport.SUMMARY).read_text() == summary
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
-        [diff.CSV_NAME, diff.MEAN_PNG, diff.SIGMA_PNG, diff.SUMMARY])
+        [diffreport.CSV_NAME, diffreport.MEAN_PNG, diffreport.SIGMA_PNG, diffreport.SUMMARY])
 
 
 def test_rows_at_flagged_corner_carry_flag_in_summary():
     a, b = full_set()
     flags = {"typical": "", "hot_slow": HOT_FLAG}
     result = compare(a, b, LIMITS, flags)
-    text = diff.summary_text(result, "flags")
+    text = diffreport.summary_text(result, "flags")
     for line in text.splitlines():
         words = line.split()
         if len(words) > 1 and (words[0] == "hot_slow" or words[1] == "hot_slow"):
@@ -392,17 +393,17 @@ def test_failure_while_writing_leaves_no_finished_report(tmp_path, monkeypatch):
     a, b = full_set(corners=("typical",))
     result = compare(a, b, LIMITS, FLAGS)
     write_report(result, tmp_path, "first")
-    assert (tmp_path / diff.SUMMARY).exists()
+    assert (tmp_path / diffreport.SUMMARY).exists()
 
-    plot = diff._plot
+    plot = diffreport._plot
 
     def failing(path, result, sigma, title):
         if sigma:
             raise OSError(28, "No space left on device")
         plot(path, result, sigma, title)
 
-    monkeypatch.setattr(diff, "_plot", failing)
+    monkeypatch.setattr(diffreport, "_plot", failing)
     with pytest.raises(DiffError, match=f"report folder {tmp_path} cannot be written"):
         write_report(result, tmp_path, "second")
-    assert not (tmp_path / diff.SUMMARY).exists()
+    assert not (tmp_path / diffreport.SUMMARY).exists()
     assert not [path for path in tmp_path.iterdir() if path.name.endswith(".partial")]

@@ -10,14 +10,17 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from guardsig import characterize, config, decks, kit, models
-from guardsig.characterize import Characterizer
+from guardsig import config, decks, models, nominal
+from guardsig.cli import figures
 from guardsig.figures import (CAPACITANCE_SPREAD, GMIN_SWEEP, LEAKAGE_SPREAD, Bench,
                               FiguresError, capacitance_of, capacitance_rows, converged_power,
-                              edge_verdict, factor_verdict, figures, logic, order_verdicts,
-                              pin_rc_deck, read_library, run_decks, side_levels, state_levels,
-                              supply_op_deck)
+                              edge_verdict, factor_verdict, order_verdicts, pin_rc_deck,
+                              run_decks, side_levels, supply_op_deck, when_state)
+from guardsig.logic import FunctionError, evaluate
 from guardsig.runner import Deck, RunError, Runner
+from guardsig.session import Session
+from guardsig.structure import CellStructure, PinStructure, read_cells
+from guardsig.written import read_library
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")
@@ -32,7 +35,7 @@ OPTIONS = " ".join(f"{key}={value}" for key, value in sorted(BASELINE.options.it
 
 @pytest.fixture(scope="module")
 def structures():
-    return kit.read_cells(BASELINE.kit.liberty, BASELINE.cells)
+    return read_cells(BASELINE.kit.liberty, BASELINE.cells)
 
 
 @pytest.fixture(scope="module")
@@ -201,13 +204,13 @@ def test_gmin_sweep_of_the_wrong_length_fails():
     ("!(A+SLEEP)*1", {"A": False, "SLEEP": False}, True),
 ])
 def test_logic(function, levels, value):
-    assert logic(function, levels) is value
+    assert evaluate(function, levels) is value
 
 
 @pytest.mark.parametrize("function", ["(A&", "A&", "A # SLEEP", "C", "(A))"])
 def test_logic_refuses_a_garbled_function(function):
-    with pytest.raises(FiguresError, match=re.escape(repr(function))):
-        logic(function, {"A": True, "SLEEP": False})
+    with pytest.raises(FunctionError, match=re.escape(repr(function))):
+        evaluate(function, {"A": True, "SLEEP": False})
 
 
 def test_side_levels(structures):
@@ -218,10 +221,10 @@ def test_side_levels(structures):
 
 
 def test_state_levels(structures):
-    assert state_levels(structures[BUFFER], "!A&SLEEP") == {"A": False, "SLEEP": True}
+    assert when_state(structures[BUFFER], "!A&SLEEP") == {"A": False, "SLEEP": True}
     for when, count in (("A", 2), ("A&!A", 0)):
         with pytest.raises(FiguresError, match=f"when '{re.escape(when)}' holds in {count}"):
-            state_levels(structures[BUFFER], when)
+            when_state(structures[BUFFER], when)
 
 
 # --------------------------------------------------------------------------
@@ -344,9 +347,9 @@ def hand_cell(tmp_path, name, body):
     netlist.write_text(f".subckt {name} A VGND VNB VPB VPWR X\n{body}\n.ends\n")
     pg_pins = {"VGND": {"pg_type": "primary_ground"}, "VNB": {"pg_type": "pwell"},
                "VPB": {"pg_type": "nwell"}, "VPWR": {"pg_type": "primary_power"}}
-    pins = {"A": kit.PinStructure("A", {"direction": "input"}),
-            "X": kit.PinStructure("X", {"direction": "output", "function": "A"})}
-    structure = kit.CellStructure(name=name, attributes={}, pg_pins=pg_pins, pins=pins,
+    pins = {"A": PinStructure("A", {"direction": "input"}),
+            "X": PinStructure("X", {"direction": "output", "function": "A"})}
+    structure = CellStructure(name=name, attributes={}, pg_pins=pg_pins, pins=pins,
                                   leakage_when=["A", "!A"])
     return netlist, structure
 
@@ -376,13 +379,14 @@ def test_plain_resistor_gives_its_power(tmp_path, runner, subsets):
 
 
 def test_inverter_at_typical_against_the_product(structures, build, runner, subsets):
-    bench = Characterizer(BASELINE, build, runner)
+    bench = Session(BASELINE, build, runner)
     context = bench.cell_context(INVERTER, TYPICAL)
     subset = subsets["typical"]
-    written_rise, written_fall = bench.capacitance(context, TYPICAL, subset)["A"]
+    written_rise, written_fall = nominal.capacitance(bench, context, TYPICAL, subset)["A"]
     scale = bench.header.capacitance_scale()
+    states, _ = nominal.leakage(bench, context, TYPICAL, subset)
     written_leakage = {state.when: state.value * bench.header.leakage_scale()
-                       for state in bench.leakage(context, TYPICAL, subset)}
+                       for state in states}
 
     second = Bench(corner=TYPICAL, models=subset, netlist=BASELINE.kit.netlist, options=OPTIONS,
                    load_f=BASELINE.grid.load_min_pf * 1e-12)
@@ -413,25 +417,25 @@ def test_inverter_at_typical_against_the_product(structures, build, runner, subs
 @pytest.mark.parametrize("corner_name", [corner.name for corner in BASELINE.corners])
 def test_written_leakage_holds_at_a_tenfold_lower_gmin(corner_name, build, runner, subsets,
                                                        monkeypatch):
-    bench = Characterizer(BASELINE, build, runner)
+    bench = Session(BASELINE, build, runner)
     corner = BASELINE.corner(corner_name)
     context = bench.cell_context(INVERTER, corner)
-    written = bench.leakage(context, corner, subsets[corner_name])
+    written, _ = nominal.leakage(bench, context, corner, subsets[corner_name])
 
     gmin = decks.leakage_deck.__kwdefaults__["gmin"]
-    monkeypatch.setattr(characterize, "leakage_deck",
+    monkeypatch.setattr(nominal, "leakage_deck",
                         functools.partial(decks.leakage_deck, gmin=gmin / 10))
-    lower = bench.leakage(context, corner, subsets[corner_name])
+    lower, _ = nominal.leakage(bench, context, corner, subsets[corner_name])
     assert [state.when for state in written] == [state.when for state in lower]
     for state, moved in zip(written, lower):
         assert abs(state.value - moved.value) <= 0.01 * moved.value, state.when
 
 
 def test_leakage_at_the_default_gmin_fails(build, runner, subsets, monkeypatch):
-    bench = Characterizer(BASELINE, build, runner)
+    bench = Session(BASELINE, build, runner)
     context = bench.cell_context(INVERTER, TYPICAL)
-    monkeypatch.setattr(characterize, "leakage_deck",
+    monkeypatch.setattr(nominal, "leakage_deck",
                         functools.partial(decks.leakage_deck, gmin=1e-12))
     with pytest.raises(RunError, match="leakage state !A moves by more than 1 % from gmin "
                                        "1e-12 to 1e-13"):
-        bench.leakage(context, TYPICAL, subsets["typical"])
+        nominal.leakage(bench, context, TYPICAL, subsets["typical"])

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, kit
+from guardsig import config, kit, structure
 from guardsig.config import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,7 +32,7 @@ def header():
 
 @pytest.fixture(scope="module")
 def structures():
-    return kit.read_cells(LIBERTY, CELLS)
+    return structure.read_cells(LIBERTY, CELLS)
 
 
 @pytest.fixture(scope="module")
@@ -235,24 +235,24 @@ def test_structure_holds_no_numbers(structures):
 
 def test_missing_cell_fails():
     with pytest.raises(kit.KitError, match=r"tt_025C_1v80\.lib: no cell sky130_fd_sc_hd__lpflow_nocell_1"):
-        kit.read_cells(LIBERTY, [PREFIX + "nocell_1"])
+        structure.read_cells(LIBERTY, [PREFIX + "nocell_1"])
 
 
 def test_cells_nokit_path():
     with pytest.raises(kit.KitError, match="nokit.*cannot read"):
-        kit.read_cells(NOKIT, CELLS[:1])
+        structure.read_cells(NOKIT, CELLS[:1])
 
 
 def test_unsupported_cell_group(tmp_path):
     path = header_case(tmp_path, replace=('pin ("A") {', 'statetable ("A", "S") {\n        }\n        pin ("A") {'))
     with pytest.raises(kit.KitError, match="cell case_buf_1 holds unsupported group statetable"):
-        kit.read_cells(path, ["case_buf_1"])
+        structure.read_cells(path, ["case_buf_1"])
 
 
 def test_timing_without_related_pin(tmp_path):
     path = header_case(tmp_path, replace=('related_pin : "A";', ''))
     with pytest.raises(kit.KitError, match="pin X timing group lacks attribute related_pin"):
-        kit.read_cells(path, ["case_buf_1"])
+        structure.read_cells(path, ["case_buf_1"])
 
 
 def test_unbalanced_cell(tmp_path):
@@ -260,7 +260,7 @@ def test_unbalanced_cell(tmp_path):
     path = tmp_path / "case.lib"
     path.write_text(text[:text.index('pin ("X")')])
     with pytest.raises(kit.KitError, match="unbalanced braces"):
-        kit.read_cells(path, ["case_buf_1"])
+        structure.read_cells(path, ["case_buf_1"])
 
 
 # --------------------------------------------------------------------------

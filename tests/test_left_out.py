@@ -9,9 +9,12 @@ from types import SimpleNamespace
 import pytest
 from click.testing import CliRunner
 
-from guardsig import cli, config as configuration, liberty
-from guardsig.characterize import CharacterizeError, Characterizer, CornerOutcome, LeftOut, liberty_table
+from guardsig import characterize, cli, config as configuration, liberty, nominal
+from guardsig.characterize import CornerOutcome
 from guardsig.grid import PointError
+from guardsig.names import output_tables
+from guardsig.nominal import LeftOut
+from guardsig.session import CharacterizeError
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = ROOT / "configs" / "baseline.toml"
@@ -33,7 +36,9 @@ KEY = "grid:typical:sky130_fd_sc_hd__lpflow_isobufsrc_8:SLEEP->X"
     ("f_t", "negative_unate", "rise_transition"),
 ])
 def test_liberty_table_of_each_measure(key, sense, table):
-    assert liberty_table(key, sense) == table
+    edge, quantity = key.split("_")
+    delay, transition = output_tables("rise" if edge == "r" else "fall", sense)
+    assert (delay if quantity == "d" else transition) == table
 
 
 def test_left_out_key():
@@ -43,23 +48,25 @@ def test_left_out_key():
 def test_pending_keys_skip_comments(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text(f"# header\n\n{KEY}   reason words\nplan:x  more\n")
-    assert cli._pending_keys(pending) == {KEY, "plan:x"}
+    assert cli.pending_keys(pending) == {KEY, "plan:x"}
 
 
 def run_with_left_out(tmp_path, monkeypatch, pending_text):
     """characterize with the corner stubbed to leave one arc out at typical."""
-    miss = PointError("r_d", 1.39, 0.078, 0.0279, 0.0263, 0.0016, 0.0577, 0.0016 * 0.99)
+    miss = PointError("cell_fall", 1.39, 0.078, 0.0279, 0.0263, 0.0016, 0.0577, 0.0016 * 0.99)
 
-    def corner(self, corner, cells=None, indices=None, **_):
+    def corner(session, corner, cells=None, indices=None, **_):
         reason = "cell_fall off its interpolation by 1.60 ps"
         return CornerOutcome(cells=[], misses={}, left_out={LABEL: LeftOut("cell_fall", reason,
                                                                            miss)},
                              entries=[], stale={}, stages={"nominal": STAGE})
 
     def write_library(path, **_):
+        # the writer makes its own folder, as liberty.write_library does
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text("library (stub) { }\n")
 
-    monkeypatch.setattr(Characterizer, "corner", corner)
+    monkeypatch.setattr(characterize, "run_corner", corner)
     monkeypatch.setattr(liberty, "write_library", write_library)
     arguments = ["characterize", str(BASELINE), "--build", str(tmp_path / "build"),
                  "--record", str(RECORD), "--corner", "typical", "--quiet"]
@@ -89,7 +96,7 @@ def test_left_out_arc_missing_from_pending_list_fails(tmp_path, monkeypatch):
 
 
 def test_unreadable_pending_list_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(Characterizer, "corner", lambda *_: pytest.fail("ran a corner"))
+    monkeypatch.setattr(characterize, "run_corner", lambda *_, **__: pytest.fail("ran a corner"))
     result = CliRunner().invoke(cli.main, ["characterize", str(BASELINE), "--build",
                                            str(tmp_path / "build"), "--record", str(RECORD),
                                            "--pending",
@@ -120,7 +127,7 @@ def listed_config(tmp_path, text=LISTED):
 
 
 def fake_job(label, margin):
-    final = PointError("r_d", 0.3, 0.02, 0.1, 0.1 - margin * 0.0016, margin * 0.0016, 0.01,
+    final = PointError("cell_fall", 0.3, 0.02, 0.1, 0.1 - margin * 0.0016, margin * 0.0016, 0.01,
                        0.0016)
     return SimpleNamespace(label=label, final=final, sense="negative_unate")
 
@@ -129,18 +136,18 @@ def test_listed_arc_is_left_out_with_its_run(tmp_path):
     bench = SimpleNamespace(config=listed_config(tmp_path))
     jobs = [fake_job(LABEL, 0.5), fake_job("sky130_fd_sc_hd__lpflow_isobufsrc_8/A->X", 0.5)]
     typical = bench.config.corner("typical")
-    left_out = Characterizer.left_out_of(bench, jobs, typical)
+    left_out = nominal.left_out_of(bench, jobs, typical)
     assert list(left_out) == [LABEL]
     assert left_out[LABEL].reason == ("cell_fall 2.40 ps beyond the bound in signoff's direct "
                                       "run (signoff run of the baseline build)")
-    assert Characterizer.left_out_of(bench, jobs, bench.config.corner("hot_slow")) == {}
+    assert nominal.left_out_of(bench, jobs, bench.config.corner("hot_slow")) == {}
 
 
 def test_final_pass_miss_and_listed_arc_are_both_left_out(tmp_path):
     bench = SimpleNamespace(config=listed_config(tmp_path))
     other = "sky130_fd_sc_hd__lpflow_isobufsrc_8/A->X"
     jobs = [fake_job(LABEL, 0.5), fake_job(other, 1.01)]
-    left_out = Characterizer.left_out_of(bench, jobs, bench.config.corner("typical"))
+    left_out = nominal.left_out_of(bench, jobs, bench.config.corner("typical"))
     assert sorted(left_out) == sorted([LABEL, other])
     assert "off its interpolation" in left_out[other].reason
 
@@ -148,7 +155,7 @@ def test_final_pass_miss_and_listed_arc_are_both_left_out(tmp_path):
 def test_listed_arc_that_does_not_exist_fails(tmp_path):
     bench = SimpleNamespace(config=listed_config(tmp_path))
     with pytest.raises(CharacterizeError, match="left_out names .*SLEEP->X at typical"):
-        Characterizer.left_out_of(bench, [fake_job("other/A->X", 0.5)],
+        nominal.left_out_of(bench, [fake_job("other/A->X", 0.5)],
                                   bench.config.corner("typical"))
 
 

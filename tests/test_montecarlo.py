@@ -8,8 +8,9 @@ import pytest
 from click.testing import CliRunner
 
 from guardsig import cli, config as configuration, liberty, readback, record
-from guardsig.characterize import CharacterizeError, Characterizer
+from guardsig.characterize import run_corner
 from guardsig.runner import Runner
+from guardsig.session import CharacterizeError, Session
 from test_record import CELL, small_config
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -94,10 +95,10 @@ def test_missing_sample_measure_names_the_deck(built, monkeypatch):
 
     monkeypatch.setattr(Runner, "run", drop)
     config = configuration.load(config_path)
-    bench = Characterizer(config, build, Runner(build, jobs=2, progress=False))
+    bench = Session(config, build, Runner(build, jobs=2, progress=False))
     with pytest.raises(CharacterizeError, match=r"deck typical/.*/sample1003: no a0_p4_f "
                                                 r"measure at slew"):
-        bench.corner(config.corners[0], indices=record.read(grids), samples=50)
+        run_corner(bench, config.corners[0], indices=record.read(grids), samples=50)
 
 
 def test_failed_sample_is_never_reduced(built, monkeypatch):
@@ -111,6 +112,6 @@ def test_failed_sample_is_never_reduced(built, monkeypatch):
 
     monkeypatch.setattr(Runner, "run", fewer)
     config = configuration.load(config_path)
-    bench = Characterizer(config, build, Runner(build, jobs=2, progress=False))
+    bench = Session(config, build, Runner(build, jobs=2, progress=False))
     with pytest.raises(CharacterizeError, match="49 samples, expected 50"):
-        bench.corner(config.corners[0], indices=record.read(grids), samples=50)
+        run_corner(bench, config.corners[0], indices=record.read(grids), samples=50)

@@ -15,9 +15,11 @@ import pytest
 from click.testing import CliRunner
 
 from guardsig import config, kit, liberty
-from guardsig.readback import ReadbackError, readback, readback_command
-from guardsig.results import (SIGMA_TABLES, CellResult, LeakageState, PinResult, Table,
-                              TimingArc)
+from guardsig.cli import readback_command
+from guardsig.names import SIGMA_TABLES, TABLES
+from guardsig.readback import ReadbackError, readback
+from guardsig.results import CellResult, LeakageState, PinResult, Table, TimingArc
+from guardsig.structure import read_cells
 from guardsig.statistics import reduce_samples
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,7 +45,7 @@ def header():
 
 @pytest.fixture(scope="module")
 def structures():
-    return kit.read_cells(BASELINE.kit.liberty, CELLS)
+    return read_cells(BASELINE.kit.liberty, CELLS)
 
 
 # --------------------------------------------------------------------------
@@ -61,7 +63,7 @@ def made_up_statistics(structures) -> list[dict]:
     for cell, structure in structures.items():
         for pin in structure.outputs:
             for arc in pin.timing:
-                for table in liberty.TABLE_NAMES:
+                for table in TABLES:
                     for slew in SIGMA_SLEWS:
                         for load in SIGMA_LOADS:
                             step = next(counter)
@@ -81,7 +83,7 @@ def document(entries, corner=CORNER) -> dict:
 
 def sigma_tables(entries, cell, arc) -> dict:
     tables = {}
-    for table in liberty.TABLE_NAMES:
+    for table in TABLES:
         points = {(entry["slew"], entry["load"]): entry for entry in entries
                   if (entry["cell"], entry["arc"], entry["table"]) == (cell, arc, table)}
         if not points:

@@ -10,10 +10,10 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from guardsig import cli, config as configuration, decks, models, record
-from guardsig.characterize import Characterizer
+from guardsig import cli, config as configuration, decks, record, refine
 from guardsig.grid import PointError
 from guardsig.runner import Runner, ngspice_version
+from guardsig.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = ROOT / "configs" / "baseline.toml"
@@ -58,11 +58,11 @@ def small_config(tmp_path, name="small", text_edit=None, kit_root=None, corners=
 
 
 def entry(corner="typical", cell=CELL, arc="A->Y", margin=0.5):
-    worst = PointError("r_d", 0.3, 0.02, 0.1, 0.1 - margin * 0.0016, margin * 0.0016,
+    worst = PointError("cell_fall", 0.3, 0.02, 0.1, 0.1 - margin * 0.0016, margin * 0.0016,
                        margin * 0.016, 0.0016)
     return record.Entry(corner=corner, cell=cell, arc=arc, hash="ab" * 32,
                         index_1=[0.01, 0.1, 1.5], index_2=[0.0005, 0.01, 0.2],
-                        max_capacitance=0.2, worst=worst, worst_table="cell_fall")
+                        max_capacitance=0.2, worst=worst)
 
 
 # --------------------------------------------------------------------------
@@ -123,6 +123,16 @@ def test_inconsistent_error_fails(tmp_path):
         record.read(path)
 
 
+def test_old_measure_key_fails(tmp_path):
+    path = tmp_path / "case.toml"
+    record.write(path, "ngspice-45", [entry()], "guardsig grid case.toml")
+    text = path.read_text()
+    assert 'table        = "cell_fall"' in text and not re.search(r"^measure\s", text, re.M)
+    path.write_text(text.replace("[entry.worst]\n", '[entry.worst]\nmeasure      = "r_d"\n'))
+    with pytest.raises(record.RecordError, match="worst midpoint result has unknown key measure"):
+        record.read(path)
+
+
 def test_falling_index_fails(tmp_path):
     path = tmp_path / "case.toml"
     record.write(path, "ngspice-45", [entry()], "guardsig grid case.toml")
@@ -145,13 +155,12 @@ def test_entry_twice_fails(tmp_path):
 def hash_of(config_path, build):
     config = configuration.load(config_path)
     runner = Runner(build, jobs=1, progress=False)
-    bench = Characterizer(config, build, runner)
+    bench = Session(config, build, runner)
     corner = config.corners[0]
-    subset = models.write_subset(config.kit.models, corner.nominal, bench.devices,
-                                 bench.build / "models")
+    subset = bench.subset(corner.nominal)
     context = bench.cell_context(CELL, corner)
     [job] = bench.arc_jobs(context, corner)
-    return bench.input_hash(job, corner, subset)
+    return refine.input_hash(bench, job, corner, subset)
 
 
 @pytest.fixture(scope="module")

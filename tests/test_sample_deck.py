@@ -10,11 +10,12 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, models
-from guardsig.characterize import Characterizer
-from guardsig.decks import START_S, ArcPoint, DeckError, Estimate, number
-from guardsig.montecarlo import SEED_MAX, SampleArc, sample_deck, sigma_axis
+from guardsig import config
+from guardsig.decks import SEED_MAX, START_S, ArcPoint, DeckError, SampleArc, number, sample_deck
+from guardsig.montecarlo import sigma_axis
+from guardsig.names import EDGES, output_tables
 from guardsig.runner import Deck, Runner, RunError
+from guardsig.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")
@@ -39,7 +40,7 @@ WINDOW = re.compile(r"^\* point (\S+) (\S+) (rise|fall)$", re.MULTILINE)
 def product(tmp_path_factory):
     build = tmp_path_factory.mktemp("sample_deck")
     runner = Runner(build, jobs=JOBS, progress=False)
-    return Characterizer(BASELINE, runner.build, runner)
+    return Session(BASELINE, runner.build, runner)
 
 
 @pytest.fixture(scope="module")
@@ -56,9 +57,7 @@ def jobs(product, context):
 
 @pytest.fixture(scope="module")
 def subsets(product):
-    return {section: models.write_subset(BASELINE.kit.models, section, product.devices,
-                                         product.build / "models")
-            for section in (CORNER.nominal, CORNER.mismatch)}
+    return {section: product.subset(section) for section in (CORNER.nominal, CORNER.mismatch)}
 
 
 @pytest.fixture(scope="module")
@@ -68,11 +67,8 @@ def nominal(product, jobs, subsets):
     coarse = product.run_points([(job, grid, None) for job in jobs], CORNER,
                                 subsets[CORNER.nominal], "sample_coarse")
     estimates = []
-    for measured in coarse:
-        estimates.append({point: (Estimate(values["r_d"] * product.time_scale,
-                                           values["r_t"] * product.time_scale),
-                                  Estimate(values["f_d"] * product.time_scale,
-                                           values["f_t"] * product.time_scale))
+    for job, measured in zip(jobs, coarse):
+        estimates.append({point: product.estimates(values, job.sense)
                           for point, values in zip(grid, measured)})
     fine = product.run_points([(job, grid, found) for job, found in zip(jobs, estimates)],
                               CORNER, subsets[CORNER.nominal], "sample_fine")
@@ -185,7 +181,7 @@ def test_window_sizes_follow_arc_deck(product, context, jobs, nominal, subsets):
     points, _ = nominal
     deck = deck_of(product, context, subsets[CORNER.mismatch], sample_arcs(jobs, points))
     for position, job in enumerate(jobs):
-        arc = product.deck_for(job, CORNER, subsets[CORNER.nominal], points[position], "check")
+        arc = product.deck(job, CORNER, subsets[CORNER.nominal], points[position], "check")
         ours = deck.windows[position * 8:(position + 1) * 8]
         ramp_ends = [START_S + point.full_swing_s + 20e-12
                      for point in points[position] for _ in range(2)]
@@ -275,15 +271,16 @@ def test_nominal_section_matches_arc_deck(product, context, jobs, nominal, subse
         "nominal_section")
 
     moved = 0
-    for arc in range(2):
+    for arc, job in enumerate(jobs):
         for point, reference in enumerate(arc_values[arc]):
-            for key, value in reference.items():
-                name = f"a{arc}_p{point}_{key}"
-                measured = values[name] / product.time_scale
-                if key.endswith("_t"):
-                    measured /= product.thresholds.derate
-                assert abs(measured - value) * 1000 <= NOMINAL_PS, name
-                moved += values[name] != mismatch[name]
+            for edge in EDGES:
+                for quantity, table in zip("dt", output_tables(edge, job.sense)):
+                    name = f"a{arc}_p{point}_{edge[0]}_{quantity}"
+                    measured = values[name] / product.time_scale
+                    if quantity == "t":
+                        measured /= product.thresholds.derate
+                    assert abs(measured - reference[table]) * 1000 <= NOMINAL_PS, name
+                    moved += values[name] != mismatch[name]
     assert moved == 16 * 2
 
 

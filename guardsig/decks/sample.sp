@@ -33,6 +33,7 @@ set num_threads=1
 if $rndseed <> {{ seed }}
 echo error: ngspice drew with seed $rndseed and not {{ seed }}
 end
+{% from "window.sp" import window_run %}
 {% for arc in arcs %}
 
 * arc {{ arc.name }} {{ arc.related_pin }} to {{ arc.output }}
@@ -44,18 +45,7 @@ alter @v{{ pin|lower }}[pwl] = [ 0 {{ level }} ]
 {% endfor %}
 {% for point in arc.points %}
 {% for window in point.windows %}
-
-* point {{ arc.name }} {{ point.label }} {{ window.edge }}
-alter cload_{{ arc.output|lower }} {{ point.load_f }}
-alter @v{{ arc.related_pin|lower }}[pwl] = [ {{ window.pwl }} ]
-delete all
-stop after {{ window.count }}
-tran {{ window.step }} {{ window.tstop }} 0 {{ window.step }}
-meas tran {{ window.name }}_d trig v({{ arc.related_pin|lower }}) val={{ window.input_level }} {{ window.input_edge }}=1 targ v({{ arc.output|lower }}) val={{ window.output_level }} {{ window.output_edge }}=1
-meas tran {{ window.name }}_t trig v({{ arc.output|lower }}) val={{ window.slew_from }} {{ window.output_edge }}=1 targ v({{ arc.output|lower }}) val={{ window.slew_to }} {{ window.output_edge }}=1
-let {{ window.name }}_end = time[length(time)-1]
-let {{ window.name }}_points = length(time)
-print {{ window.name }}_end {{ window.name }}_points
+{{ window_run(window, arc.name ~ " " ~ point.label, "cload_" ~ arc.output|lower, point.load_f, "v" ~ arc.related_pin|lower, arc.related_pin|lower, arc.output|lower) -}}
 {% endfor %}
 {% endfor %}
 {% endfor %}

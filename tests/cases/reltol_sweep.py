@@ -15,10 +15,11 @@ import sys
 from pathlib import Path
 
 from guardsig import config as configuration
-from guardsig import liberty, models, record
-from guardsig.characterize import Characterizer
-from guardsig.results import NOMINAL_TABLES
+from guardsig import liberty, record, refine
+from guardsig.characterize import run_corner
+from guardsig.names import TABLES
 from guardsig.runner import Runner
+from guardsig.session import Session
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -43,15 +44,14 @@ def swept_config(base: configuration.Config, reltol: float) -> configuration.Con
     return dataclasses.replace(base, options={**base.options, "reltol": reltol})
 
 
-def rehashed(indices: record.Record, bench: Characterizer, corner) -> tuple[record.Record, dict]:
+def rehashed(indices: record.Record, bench: Session, corner) -> tuple[record.Record, dict]:
     """The record with this configuration's own hash on the cell's entries.
 
     A changed option changes the hash, and characterize would refine a stale
     entry again. The sweep must compare on the recorded points, so the entries
     are given the hash that classify computes and keep their indices.
     """
-    subset = models.write_subset(bench.config.kit.models, corner.nominal, bench.devices,
-                                 bench.build / "models")
+    subset = bench.subset(corner.nominal)
     context = bench.cell_context(CELL, corner)
     entries = dict(indices.entries)
     as_recorded = {}
@@ -59,7 +59,7 @@ def rehashed(indices: record.Record, bench: Characterizer, corner) -> tuple[reco
         entry = indices.lookup(corner.name, CELL, job.arc)
         if entry is None:
             raise SweepError(f"{indices.path} has no entry for {CELL} {job.arc} at {corner.name}")
-        own = bench.input_hash(job, corner, subset)
+        own = refine.input_hash(bench, job, corner, subset)
         as_recorded[job.arc] = own == entry.hash
         entries[entry.key] = dataclasses.replace(entry, hash=own)
     return dataclasses.replace(indices, entries=entries), as_recorded
@@ -76,7 +76,7 @@ def tables_of(outcome, time_scale: float) -> dict:
             raise SweepError(f"{CELL} pin {pin.name}: arcs left out {pin.left_out}")
         for arc in pin.timing:
             name = f"{arc.related_pin}->{pin.name}"
-            for table_name in NOMINAL_TABLES:
+            for table_name in TABLES:
                 table = getattr(arc, table_name)
                 for i, slew in enumerate(table.index_1):
                     for j, load in enumerate(table.index_2):
@@ -88,11 +88,11 @@ def tables_of(outcome, time_scale: float) -> dict:
 def run_one(base, indices, reltol: float, build: Path, jobs: int) -> dict:
     config = swept_config(base, reltol)
     folder = build / f"reltol_{reltol:g}"
-    bench = Characterizer(config, folder, Runner(folder, jobs=jobs, progress=False))
+    bench = Session(config, folder, Runner(folder, jobs=jobs, progress=False))
     corner = config.corner(CORNER)
     patched, as_recorded = rehashed(indices, bench, corner)
 
-    outcome = bench.corner(corner, cells=[CELL], indices=patched, samples=0)
+    outcome = run_corner(bench, corner, cells=[CELL], indices=patched, samples=0)
 
     if outcome.stale:
         raise SweepError(f"reltol {reltol:g}: entries refined again {outcome.stale}")
@@ -154,7 +154,7 @@ def committed_check(base: dict, path: Path, time_scale: float) -> str:
     for pin, arcs in tables.items():
         for related, groups in arcs.items():
             arc = f"{related}->{pin}"
-            for table_name in NOMINAL_TABLES:
+            for table_name in TABLES:
                 table = groups[table_name]
                 ours = sorted((slew, load) for (name, kind, slew, load) in base
                               if name == arc and kind == table_name)

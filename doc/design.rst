@@ -1,0 +1,706 @@
+.. --------------------------------------------------------------------------
+.. design.rst   data flow, stages, commands and rules of the bench
+.. --------------------------------------------------------------------------
+
+===============
+guardsig design
+===============
+
+1. Design
+=========
+
+guardsig characterises a fixed sample of sky130_fd_sc_hd lpflow cells with
+ngspice at each corner of a bench configuration, and writes one Liberty
+library per corner with nominal tables and, beside them, early and late
+ocv_sigma tables from Monte Carlo runs. Every number in a written library
+comes from the bench's own runs of the kit's SPICE netlist and device models.
+The kit's Liberty supplies the header conventions and the cell structure, and
+its LEF supplies the cell area. The kit's files are read where they lie, and
+none of them is copied into the repository.
+
+Data flows in one direction, as shown below. A configuration names the kit
+files, the simulator options, the corners, the grid settings and the Monte
+Carlo settings. Deck templates are rendered for each cell, arc, corner and
+sample. The runner executes the decks on a pool of ngspice workers and caches
+each result under the hash of its deck. The measured values are read from the
+ngspice output, Monte Carlo samples are reduced to a mean and three sigmas,
+and the Liberty writer emits one library per corner. The readback, the diff
+and the figures check read the written data back and compare it with its
+source, with another configuration or with a second simulation.
+
+.. code-block:: text
+
+   configs/NAME.toml + grids/NAME.toml + kit files
+        |
+   deck templates (guardsig/decks/*.sp)
+        |
+   runner: worker pool, build/run/workerN, cache build/cache
+        |
+   measures -> statistics -> Liberty writer -> build/lib/guardsig_CORNER.lib
+                                               build/lvf/guardsig_CORNER.json
+        |
+   readback, sigma check, diff, figures
+
+Parts of the mission that are not built yet, and arcs that are left out of a
+library, stand as rows of signoff/pending (section 7).
+
+2. Inputs
+=========
+
+2.1 Kit files
+-------------
+
+The kit files are named by the configuration and listed in the table below.
+A file that cannot be opened stops the run with its path in the message.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 48 36
+
+   * - key
+     - file under $PDK_ROOT/sky130A
+     - use
+   * - kit.liberty
+     - libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+     - header conventions and cell structure
+   * - kit.shipped
+     - libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__*.lib
+     - span of the shipped corners (section 2.3)
+   * - kit.netlist
+     - libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+     - cell subcircuits, the netlist that signoff simulates too
+   * - kit.models
+     - libs.tech/combined/sky130.lib.spice
+     - nominal and mismatch model sections
+   * - kit.lef
+     - libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+     - cell area from the macro's SIZE
+
+The header attributes are read from the kit's Liberty and written back
+unchanged. They are the units, the input, output and slew thresholds,
+slew_derate_from_library, the variables of the delay and constraint
+templates, driver_model and normalized_driver_waveform, the voltage_map
+names, default_max_transition, delay_model and default_arc_mode. A header
+that lacks one of them stops the run. A measured transition is the time
+between the slew thresholds divided by slew_derate_from_library. The input
+edge is a straight ramp whose 0 % to 100 % time is that of the kit's
+normalized driver waveform at the index slew.
+
+The non-numeric structure of each cell is carried from the kit's Liberty.
+This covers pins and their directions, the string attributes of cells and
+pins (function, the isolation-cell attributes, related power and ground pins),
+related_pin, timing_sense, timing_type, when and sdf_cond of each timing
+group, the leakage when states, the pg_pin groups including the KAPWR
+backup_power pin, and the latch group.
+
+The decks load only the subcircuits that the sampled cells instantiate. For
+each model section the bench writes a subset of the combined library under
+build/models that holds the section's parameters and those subcircuits, and
+it writes a copy of each cell's subcircuit under build/cells.
+
+2.2 Configuration
+-----------------
+
+A configuration is one TOML file under configs/. The baseline is
+configs/baseline.toml, and each example change for the diff is a complete copy
+that differs in one setting. An unknown key, a missing key or a value of the
+wrong type is an error naming the file and the key. Only ``left_out`` may be
+omitted, and nothing else is defaulted. The keys and the baseline's values
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - key
+     - baseline
+     - meaning
+   * - jobs
+     - 0
+     - ngspice workers, 0 for one per core that the process may use
+   * - simulator.options
+     - reltol = 1e-4, method = "gear"
+     - written into the ``.options`` line of every deck
+   * - cells.names
+     - inputiso1p_1, isobufsrc_8, clkbufkapwr_4, clkinvkapwr_2
+     - cells characterised, by full name
+   * - corner[]
+     - section 2.3
+     - PVT points with their model sections
+   * - montecarlo.samples
+     - 50
+     - samples per library, 50 to 200 (200 for a release library)
+   * - montecarlo.seed
+     - 1000
+     - seed of sample 0, sample k runs with seed + k
+   * - montecarlo.check
+     - typical, isobufsrc_8, A->X, cell_rise, 200 samples from seed 500000
+     - entry simulated again with fresh seeds (doc/lvf.rst)
+   * - grid.slew_ns
+     - 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5
+     - starting slew index (ns)
+   * - grid.load_min_pf
+     - 0.0005
+     - first load of every index (pF)
+   * - grid.load_search_pf
+     - twelve loads from 0.0005 to 2.0
+     - loads of the load search (pF)
+   * - grid.start_loads
+     - 7
+     - loads of the starting index
+   * - grid.max_points
+     - 15
+     - largest number of points on an axis
+   * - grid.split_pct, grid.split_ps
+     - 2.5, 1.0
+     - midpoint error past which an interval is split
+   * - grid.final_pct, grid.final_ps
+     - 4.0, 1.6
+     - midpoint error past which an arc is left out
+   * - grid.step_fraction
+     - 0.02
+     - largest time step over the expected output transition
+   * - left_out[]
+     - none
+     - arcs that signoff finds beyond the bound, each with its table, its
+       error in ps and the run that measured it
+
+2.3 Corners
+-----------
+
+Corners are data. A corner is declared with its process, its nominal and
+mismatch model sections, its supply and its temperature, and its name is a
+label that is never parsed (Tcl Module 26, Chapter 26.3: Corners, sections 2
+and 4). The baseline's corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - process
+     - nominal
+     - mismatch
+     - vdd (V)
+     - temp (°C)
+     - outside the shipped span
+   * - cold_fast
+     - ff
+     - ff
+     - ff_mm
+     - 1.98
+     - −40
+     - supply, above 1.95 V
+   * - typical
+     - tt
+     - tt
+     - tt_mm
+     - 1.80
+     - 25
+     - no
+   * - hot_slow
+     - ss
+     - ss
+     - ss_mm
+     - 1.62
+     - 150
+     - temperature, above 100 °C
+
+The kit's model files state no temperature or supply range. The shipped span
+is therefore taken from the operating_conditions groups of every Liberty file
+that kit.shipped matches, which gives −40 °C to 100 °C and 1.28 V to 1.95 V
+for sky130_fd_sc_hd. A library built at a corner outside the span names the
+quantity and the bound in its banner and on every table, and the diff prints
+the same flag on every row of that corner.
+
+Every supply pin of a cell (pg_type primary_power, backup_power or nwell) is
+driven at the corner's vdd, and every ground pin (primary_ground or pwell) at
+0 V. The voltage_map and operating_conditions of a written library carry the
+corner's values.
+
+3. Stages
+=========
+
+3.1 Nominal tables
+------------------
+
+Each arc of a cell is simulated with its side inputs held at the state that
+sensitises it, found from the output's function. An arc with more than one
+such state is refused with an error that names it.
+
+The load axis of an arc is found first. A load search at the largest slew
+runs over grid.load_search_pf, and the axis ends at 0.97 of the load at which
+the worst transition of the output reaches default_max_transition, because
+the coarse windows of the search can overstate that load a little. The
+starting index has the slews of grid.slew_ns and grid.start_loads loads spaced
+geometrically from grid.load_min_pf to that end.
+
+The index is then refined. Each round simulates the midpoint of every
+interval on both axes and the centre of every cell of the grid, and compares
+each with the bilinear interpolation of the table, made with the same choice
+of interval as OpenSTA. An interval whose error exceeds grid.split_pct or
+grid.split_ps, whichever is larger, is split at its midpoint. Flagged
+intervals are ranked by margin (the error over the allowed error), never by
+relative error, because the relative error near the zero crossing of a delay
+is unbounded while its absolute error is a fraction of a picosecond. An axis
+gains points up to grid.max_points, and an interval still flagged beyond that
+is reported as a miss.
+
+After the last split the final pass judges every midpoint of the final index
+against grid.final_pct or grid.final_ps, 80 % of the specification's bound
+between points (5 % or 2 ps). The margin is kept because signoff simulates
+its own point between grid points with its own deck. An arc with a midpoint
+past it is left out of that corner's library (section 6).
+
+The max_capacitance of an output pin is the last load of its index before any
+of its transition tables passes default_max_transition.
+
+3.2 Indices of record
+---------------------
+
+Refinement costs several times the final table, so the indices are built once
+by ``guardsig grid`` and committed in grids/NAME.toml, a generated file whose
+first line names the command that wrote it. Each entry holds the corner,
+cell and arc, the slew and load indices, the max_capacitance, the worst final
+midpoint with its margin, and the hash of the inputs that shaped the index.
+The ngspice version line is a field of the file.
+
+``guardsig characterize`` simulates only the recorded points of an entry whose
+hash and ngspice version match the running configuration. A coarse pass over
+the recorded points sizes the windows, and the recorded points are then
+simulated. An entry whose hash or version differs is stale. It is refined
+again as ``guardsig grid`` would, the log names it with the reason and the
+edges it cost, and the run goes on. ``make grid`` then writes the new record
+to be committed.
+
+The record hash is the SHA-256 of a method string, the grid settings (with
+default_max_transition and the points per deck) and the canonical text of
+the arc's load-search decks. In the canonical text each include path is
+replaced by the SHA-256 of the file's content, so the location of the kit and
+of the build folder does not enter the hash.
+
+3.3 Windows and time steps
+--------------------------
+
+Each transient window holds one output edge, and a deck holds the windows of
+up to twelve points. A deck loads the models once, changes the load with
+``alter`` and the input ramp with ``alter`` of its pwl, and uses no
+``reset``. The window of each point is set from an estimate of its delay and
+output transition, because ngspice interpolates the measure crossings between
+time points. The estimate comes from a coarse pass, from the measured points
+around a midpoint, or, for a Monte Carlo window, from the nominal result at
+the same point. The window values are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - window
+     - value
+   * - start of the input ramp
+     - 20 ps
+   * - end without an estimate
+     - 20 ps + full swing + 1 ns + 60 ns/pF × load, in 400 steps
+   * - end with an estimate
+     - four expected output transitions plus 20 ps after the expected output
+       crossing
+   * - end of a Monte Carlo window
+     - as above, and at least 20 ps past the end of the input ramp
+   * - largest time step
+     - grid.step_fraction × the expected transition, at least 0.05 ps and at
+       most a 400th of the window
+   * - count N of ``stop after N``
+     - 3 × the window over the step, rounded up, plus 500
+
+A Monte Carlo window runs through the whole input ramp because a threshold
+shift moves a sample's crossing by the shift over the slew rate, which can
+place it past a window sized from the nominal result.
+
+3.4 Monte Carlo
+---------------
+
+Each kept arc is simulated on a 3×3 sigma grid, the smallest, middle and
+largest slew and load of its recorded index, with the kit's mismatch
+section through the same model subset. One deck holds every kept arc of a
+cell for one sample. The statistics, the checks of the sigma tables and their
+figures are given in doc/lvf.rst.
+
+3.5 Pin capacitance and leakage
+-------------------------------
+
+The capacitance of each input pin is the charge drawn from its source over
+one rising and one falling swing at a slew of 0.122474 ns, divided by vdd,
+with the other inputs at a state in which the pin switches the output and
+every output loaded with grid.load_min_pf. Leakage is the static power drawn
+from the powered supply pins at each when state of the kit. Each state is
+solved at gmin 1e-18 S and again at 1e-19 S, and a state that moves by more
+than 1 % fails, because at ngspice's default gmin of 1e-12 S the shunts carry
+more current than the cell leaks. cell_leakage_power is the mean over the
+states.
+
+3.6 Liberty writer
+------------------
+
+One library is written per corner, build/lib/guardsig_CORNER.lib, with the
+header of section 2.1 and the corner's operating conditions. Each timing
+group holds cell_rise, cell_fall, rise_transition and fall_transition, and
+beside each the matching ocv_sigma table twice, with sigma_type early and
+late. Nominal tables use the templates del_1_R_C and sigma tables sigma_R_C
+(R slews by C loads). Values are printed to seven significant digits. The
+configuration hash, the first 16 hexadecimal digits of the SHA-256 of the
+configuration file, is written once in the library's banner and once per
+cell, and the range flag of section 2.3 stands on every table. An arc that is
+left out is named in a comment of its output pin with the reason.
+
+3.7 Checks on written data
+--------------------------
+
+The written data is read back and compared as listed below. The readback, the
+sigma check and the diff are described with their bounds in doc/lvf.rst and
+doc/diff.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - check
+     - compares
+     - fails when
+   * - readback
+     - every sigma entry of a written library with its statistic
+     - an entry differs beyond its printed precision
+   * - sigma check
+     - the sigma of the montecarlo.check entry with 200 fresh-seed samples
+     - the difference exceeds four standard errors
+   * - pin capacitance
+     - each written rise and fall capacitance with a second deck that steps
+       the pin through 10 kΩ and takes C from the first-moment time constant
+     - a factor of 2, or rise and fall exchanged where the two differ by more
+       than 0.4 %
+   * - leakage
+     - each written state with an operating point swept from gmin 1e-12 S to
+       1e-21 S, taken where it moves by less than 1 % a decade lower
+     - a factor of 2, or two states in the other order where they differ by
+       more than 3 %
+   * - diff
+     - configuration B on A's indices with A, entry by entry
+     - ``--check`` only, when an entry moved
+
+A rise and fall capacitance closer than 0.4 %, or two leakage states closer
+than 3 %, cannot be ordered by the second simulation, and the row is printed
+as PASS* with that note.
+
+3.8 Files
+---------
+
+The files that each stage reads and writes are listed below. Every stage that
+simulates also uses build/run/workerN, build/models, build/cells and the
+cache under build/cache. grids/NAME.toml, each written library and
+doc/lvf_table.rst name the command that wrote them on their first lines, and
+``guardsig lvf-report`` and ``guardsig bench`` also record the commit of the
+package.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - stage
+     - reads
+     - writes
+   * - grid
+     - configs/NAME.toml, kit files
+     - grids/NAME.toml
+   * - characterize
+     - configs/NAME.toml, grids/NAME.toml, kit files, signoff/pending
+       (``--pending``)
+     - build/lib/guardsig_CORNER.lib, build/lvf/guardsig_CORNER.json (mean and
+       sigmas), build/lvf/guardsig_CORNER.samples.json (samples),
+       build/characterize.json (edges and CPU per stage and corner, stale
+       entries, arcs left out)
+   * - readback
+     - build/lib/guardsig_CORNER.lib, build/lvf/guardsig_CORNER.json
+     - nothing
+   * - sigmacheck
+     - configs/NAME.toml, grids/NAME.toml, build/lvf/guardsig_CORNER.json
+     - nothing
+   * - lvf-report
+     - build/lvf/guardsig_CORNER.json and .samples.json
+     - doc/lvf_table.rst, doc/lvf_samples.png
+   * - diff
+     - configuration A or a written library, configuration B,
+       grids/NAME.toml of A
+     - summary.txt, entries.csv, mean_shift.png and sigma_shift.png under
+       ``--out`` (build/diff)
+   * - figures
+     - configs/NAME.toml, build/lib/guardsig_CORNER.lib
+     - nothing
+   * - bench
+     - configs/NAME.toml, build/characterize.json of its own run
+     - build/bench
+
+4. Commands
+===========
+
+The package installs one command, ``guardsig``, whose subcommands are listed
+below with the make target that runs each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 56 18
+
+   * - subcommand
+     - does
+     - make
+   * - ``grid CONFIG``
+     - refines every arc's index from the starting grid and writes the indices
+       of record
+     - ``make grid``
+   * - ``characterize CONFIG``
+     - simulates the recorded points and the Monte Carlo samples of every
+       cell at every corner and writes the libraries and statistics
+       (``--samples 200`` for a release library)
+     - ``make lib``
+   * - ``readback LIBRARY STATISTICS ...``
+     - compares every sigma entry of each library with its statistic
+     - ``make lib``
+   * - ``sigmacheck CONFIG``
+     - simulates the montecarlo.check entry again with fresh seeds
+     - ``make figures``
+   * - ``figures CONFIG``
+     - compares written pin capacitance and leakage with second simulations
+     - ``make figures``
+   * - ``lvf-report CONFIG``
+     - writes doc/lvf_table.rst and doc/lvf_samples.png
+     -
+   * - ``diff A B``
+     - simulates configuration B on the indices of A and reports the entries
+       that moved (``--check``, ``--cells``, ``--corners``, ``--nominal``)
+     - ``make diff``
+   * - ``bench CONFIG``
+     - measures the cost of an edge, of a reset and of a model load
+       (doc/cost.rst)
+     -
+
+The subcommands that simulate take ``--jobs`` (workers), ``--build`` (build
+folder) and ``--quiet``. An error is printed as one message without a
+traceback, and the command exits non-zero.
+
+5. Code layout
+==============
+
+The package has three layers, and imports run downward only. A command
+imports stages and shared modules. A stage imports shared modules and, where
+it builds on one, another stage. No shared module imports a stage, and
+nothing imports the command layer. The modules are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - module
+     - layer
+     - holds
+   * - cli.py
+     - command
+     - every ``guardsig`` subcommand
+   * - characterize.py
+     - stage
+     - one corner assembled from the stages, its library and statistics
+   * - refine.py
+     - stage
+     - refinement of the indices, for ``guardsig grid`` and stale entries
+   * - nominal.py
+     - stage
+     - recorded points, pin capacitance, leakage and arcs left out
+   * - montecarlo.py
+     - stage
+     - Monte Carlo on the 3×3 sigma grid
+   * - sigmacheck.py
+     - stage
+     - one sigma entry simulated again with fresh seeds
+   * - diff.py
+     - stage
+     - configuration B on A's indices, entry matching, moved and held
+   * - diffreport.py
+     - stage
+     - summary, ranked list, histograms and CSV of a diff
+   * - figures.py
+     - stage
+     - pin capacitance and leakage against second simulations
+   * - lvfreport.py
+     - stage
+     - sigma table and sample plot for doc/
+   * - bench.py
+     - stage
+     - cost per edge, reset and model load
+   * - benchreport.py
+     - stage
+     - cost arithmetic and the cost report of ``guardsig bench``
+   * - names.py
+     - shared
+     - the four table names, sigma types, printed digits and the Liberty
+       value helper
+   * - errors.py
+     - shared
+     - the base error class
+   * - config.py
+     - shared
+     - configuration reader
+   * - kit.py
+     - shared
+     - kit Liberty header, shipped span and LEF area
+   * - structure.py
+     - shared
+     - cell structure from the kit's Liberty
+   * - logic.py
+     - shared
+     - Boolean function and when-string parser
+   * - models.py
+     - shared
+     - model subset
+   * - netlist.py
+     - shared
+     - copy of a cell's subcircuit
+   * - decks.py, decks/\*.sp
+     - shared
+     - deck templates and their rendering
+   * - session.py
+     - shared
+     - per-run set-up of the stages (kit header, cell contexts, arc jobs,
+       points run in decks of twelve)
+   * - runner.py
+     - shared
+     - worker pool and cache by deck hash
+   * - measure.py
+     - shared
+     - ngspice output to named measures
+   * - statistics.py
+     - shared
+     - mean, sigma, early and late sigma
+   * - grid.py
+     - shared
+     - interpolation, axes, interval splitting and final pass
+   * - record.py
+     - shared
+     - indices of record and their hash
+   * - results.py
+     - shared
+     - measured cells, pins, arcs and tables
+   * - liberty.py
+     - shared
+     - Liberty writer and table reader
+   * - readback.py
+     - shared
+     - sigma readback
+   * - written.py
+     - shared
+     - pin capacitance and leakage read back from a written library
+
+The deck templates are arc.sp and sample.sp, which share one window macro in
+window.sp, capacitance.sp, leakage.sp, and pin_rc.sp and supply_op.sp for the
+second simulations. Inside the bench a measure is keyed by the Liberty table
+of its output edge (cell_rise, cell_fall, rise_transition or
+fall_transition). The ngspice vector names in the decks stay short.
+
+6. Rules held by the tests
+==========================
+
+The rules below hold for every stage, and each is held by the tests named
+beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - rule
+     - held by
+   * - Every limit is a count, never seconds. Each ``tran`` is preceded by
+       ``stop after N`` (section 3.3). A window whose last time point falls
+       short of its end, or that used all N points, fails and names its deck
+       and point, because ngspice 45 exits 0 after the interrupt and keeps it
+       for the next ``tran`` when exactly N points were used.
+     - tests/test_convergence.py (N one below the need, equal to it, one above
+       it, and stopping before the input edge), tests/test_measure.py
+   * - A missing measure fails the run, and no value is substituted. ngspice
+       exits 0 after a failed ``meas``, so every expected measure is read and
+       error lines of the output fail the deck. A failed run names its deck,
+       point and missing measure, keeps its log under build/run, and every
+       failure of a stage is reported together. A template may name measures
+       that are allowed to fail, and only a search may use this.
+     - tests/test_measure.py, tests/test_runner.py,
+       tests/test_montecarlo.py (a missing sample measure names the deck, and
+       a failed sample is never reduced)
+   * - Each time step halved at the worst point of every cell and corner
+       (1.5 ns, 0.5 fF) moves every measure by less than 0.1 % or 0.1 ps.
+     - tests/test_convergence.py::test_step_halving
+   * - One thread per ngspice run (OMP_NUM_THREADS=1 and ``set
+       num_threads=1``) and one run folder per worker.
+     - tests/test_runner.py::test_run_folder_settings,
+       test_one_folder_per_worker
+   * - Seeds are fixed. Sample k runs with ``.option seed`` equal to
+       montecarlo.seed + k, every seed lies between 1 and 2^31 − 1, the check
+       seeds must not overlap the library's, and a deck whose ngspice drew
+       with another seed fails.
+     - tests/test_config.py (seed range, fresh check seeds),
+       tests/test_sample_deck.py (seed repeats and differs, limits)
+   * - A deck's cache key is the SHA-256 of the ngspice version line, its
+       canonical text, the content of every include and the names of its
+       expected measures and of those allowed to fail. An entry is written
+       under a temporary name and renamed, and an entry that cannot be parsed
+       is an error naming the file.
+     - tests/test_runner.py (key follows text, include content and version,
+       key kept when the build folder moves, garbled entry)
+   * - Every deck of the baseline (every corner, cell, nominal, capacitance,
+       leakage and Monte Carlo sample deck) keeps the hash recorded in
+       tests/cases/deck_hashes.json, which the test file writes when it is
+       run as a script.
+     - tests/test_deck_hashes.py
+   * - The record hash (section 3.2) is kept when the kit and the build
+       folder move and changes with a deck's input or template. Another
+       ngspice version line makes an entry stale.
+     - tests/test_record.py
+   * - A stale record entry is refined again, named in the log with its
+       reason and edges, and the library is still written.
+     - tests/test_record.py::test_changed_option_refines_and_finishes,
+       test_other_ngspice_version_is_stale
+   * - An arc with a final midpoint past grid.final_pct or grid.final_ps, or
+       named in left_out of the configuration, is left out of the library
+       with a pin comment, and must stand in signoff/pending under the key
+       grid:CORNER:CELL:ARC. ``characterize --pending`` fails when it does
+       not.
+     - tests/test_left_out.py, tests/test_grid.py (final pass just inside
+       and just past both terms)
+   * - Each interpolation is tested off the grid in both axes and in the last
+       interval, on a table whose corners all differ, and beyond both ends.
+     - tests/test_grid.py
+   * - Intervals are split and ranked by margin, with unequal errors given in
+       both orders.
+     - tests/test_grid.py
+   * - The model subset gives the same printed values as the full section,
+       nominal and with mismatch at the same seed.
+     - tests/test_models.py::test_subset_matches_full,
+       tests/test_sample_deck.py::test_subset_matches_full_section
+   * - A configuration with an unknown, missing or mistyped key, or a value
+       just past a limit, fails naming the file and the key. A test of a
+       wrong kit passes the made-up name nokit.
+     - tests/test_config.py, tests/test_cli.py, tests/test_kit.py
+   * - A corner that fails writes no library, and the command exits non-zero
+       naming it.
+     - tests/test_cli.py
+   * - Every module belongs to one layer of section 5, imports run downward
+       only with no circle, and no module passes 520 lines.
+     - tests/test_layout.py
+   * - Planted faults are patches under tests/faults, whose first lines say
+       that each is a deliberate test bug. signoff applies each to a copy of
+       the project through its [[fault]] entry in signoff/guardsig.toml, and
+       the copy must fail on the arc that the patch touches.
+     - signoff run in CI (faults sigma_variance, early_late and reltol)
+
+7. Parts not built
+==================
+
+signoff/pending holds a row for every part of the mission that is not built
+yet (key prefix ``plan:``) and for every arc left out of a library (key prefix
+``grid:``). CI prints it, and CI fails when a row names one of signoff's
+accuracy checks. The fifth cell of the sample, lpflow_inputisolatch_1, the
+sensitivity sigma and its cross-check, the STA layer, the kit's reference
+corners, the energy tables and the mismatch fault stand there.

@@ -1,0 +1,7 @@
+# --------------------------------------------------------------------------
+# errors.py   base error of the bench
+# --------------------------------------------------------------------------
+
+
+class GuardsigError(Exception):
+    """An error that a command reports as its message, without a traceback."""

@@ -1,0 +1,156 @@
+# --------------------------------------------------------------------------
+# nominal.py   recorded points, pin capacitance and leakage
+# --------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import grid, record
+from .config import Corner
+from .decks import capacitance_deck, leakage_deck
+from .grid import PointError
+from .logic import sensitising_states, when_levels
+from .results import LeakageState
+from .session import ArcJob, CellContext, CharacterizeError, Session
+
+CAPACITANCE_SLEW_NS = 0.122474
+
+
+# --------------------------------------------------------------------------
+# Recorded points
+# --------------------------------------------------------------------------
+
+def recorded_points(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path) -> None:
+    """Simulate the recorded points only, the coarse pass sizing the windows."""
+    work = [(job, list(itertools.product(job.index_1, job.index_2)), None) for job in jobs]
+    coarse = session.run_chunked(work, corner, subset, "coarse")
+    fine = []
+    for (job, points, _), measured in zip(work, coarse):
+        estimates = {point: session.estimates(values, job.sense)
+                     for point, values in zip(points, measured)}
+        fine.append((job, points, estimates))
+    for (job, points, _), measured in zip(fine, session.run_chunked(fine, corner, subset,
+                                                                      "recorded")):
+        job.points.update(zip(points, measured))
+
+
+def max_capacitance(session: Session, jobs: list[ArcJob]) -> float:
+    """Last load of the arcs' indices at which every transition stays within the limit."""
+    return min(grid.max_capacitance(job.index_2,
+                                    [job.table("rise_transition"), job.table("fall_transition")],
+                                    session.header.default_max_transition)
+               for job in jobs)
+
+
+def record_entry(session: Session, job: ArcJob) -> record.Entry:
+    return record.Entry(
+        corner=job.corner, cell=job.cell.cell, arc=job.arc, hash=job.hash,
+        index_1=list(job.index_1), index_2=list(job.index_2),
+        max_capacitance=max_capacitance(session, [job]), worst=job.final)
+
+
+# --------------------------------------------------------------------------
+# Arcs left out
+# --------------------------------------------------------------------------
+
+@dataclass
+class LeftOut:
+    """An arc kept out of the written library, with the reason its pin comment gives."""
+
+    table: str
+    reason: str
+    error: PointError | None = None
+
+
+def left_out_of(session: Session, jobs: list[ArcJob], corner: Corner) -> dict[str, LeftOut]:
+    """Arcs past the final pass, and those that the configuration lists, by label."""
+    left_out = {}
+    for job in jobs:
+        if job.final.out:
+            final = job.final
+            left_out[job.label] = LeftOut(final.table, (
+                f"{final.table} off its interpolation by {final.absolute * 1000:.2f} ps at "
+                f"slew {final.slew:.4g} ns, load {final.load:.4g} pF, past "
+                f"{final.allowed * 1000:.2f} ps (80 % of the bound between points)"), final)
+    for listed in session.config.left_out:
+        label = f"{listed.cell}/{listed.arc}"
+        if listed.corner != corner.name or label in left_out:
+            continue
+        if not any(job.label == label for job in jobs):
+            raise CharacterizeError(f"{session.config.path}: left_out names {label} at "
+                                    f"{corner.name}, which is no arc of the cell")
+        left_out[label] = LeftOut(listed.table, (
+            f"{listed.table} {listed.error_ps:.2f} ps beyond the bound in signoff's "
+            f"direct run ({listed.run})"))
+    return left_out
+
+
+# --------------------------------------------------------------------------
+# Pin capacitance and leakage
+# --------------------------------------------------------------------------
+
+def capacitance(session: Session, context: CellContext, corner: Corner,
+                subset: Path) -> dict[str, tuple[float, float]]:
+    """Rise and fall capacitance of every input pin, in library units."""
+    structure = context.structure
+    inputs = [pin.name for pin in structure.inputs]
+    outputs = [pin.name for pin in structure.outputs]
+    side_levels = {}
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        states = sensitising_states(structure.outputs[0].function, pin, others)
+        if not states:
+            raise CharacterizeError(f"{context.cell}: no state lets {pin} switch the output")
+        side_levels[pin] = [(name, corner.vdd if level else 0.0)
+                            for name, level in states[0].items()]
+    deck = capacitance_deck(
+        name=f"{corner.name}/{context.cell}/capacitance", cell=context.cell,
+        ports=context.ports, corner=corner, models=subset, netlist=context.netlist,
+        options=session.config.options, supplies=context.supplies, inputs=inputs,
+        outputs=outputs, side_levels=side_levels,
+        full_swing_s=session.full_swing(CAPACITANCE_SLEW_NS),
+        load_pf=session.config.grid.load_min_pf)
+    values = session.runner.run([deck], label=f"{corner.name} capacitance")[0]
+
+    result = {}
+    for pin in inputs:
+        # The source delivers charge on a rising input, so its current is negative.
+        rise = -values[f"{pin.lower()}_r_q"] / corner.vdd / session.cap_scale
+        fall = values[f"{pin.lower()}_f_q"] / corner.vdd / session.cap_scale
+        if rise <= 0 or fall <= 0:
+            raise CharacterizeError(f"{context.cell}: pin {pin} capacitance is not positive "
+                                    f"(rise {rise}, fall {fall})")
+        result[pin] = (rise, fall)
+    return result
+
+
+def leakage(session: Session, context: CellContext, corner: Corner, subset: Path
+            ) -> tuple[list[LeakageState], list[tuple[float, str]]]:
+    """Leakage of every when state, and how far each moves with gmin a decade lower."""
+    inputs = [pin.name for pin in context.structure.inputs]
+    states = []
+    for when in context.structure.leakage_when:
+        if when is None:
+            raise CharacterizeError(f"{context.cell}: leakage group without when")
+        levels = when_levels(when, inputs)
+        states.append((when, [(pin, corner.vdd if level else 0.0)
+                              for pin, level in levels.items()]))
+    deck = leakage_deck(name=f"{corner.name}/{context.cell}/leakage", cell=context.cell,
+                        ports=context.ports, corner=corner, models=subset,
+                        netlist=context.netlist, options=session.config.options,
+                        supplies=context.supplies, inputs=inputs, states=states)
+    values = session.runner.run([deck], label=f"{corner.name} leakage")[0]
+
+    scale = session.header.leakage_scale()
+    result, moves = [], []
+    for position, (when, _) in enumerate(states):
+        power = values[f"s{position}_p"] / scale
+        moves.append((values[f"s{position}_m"] / abs(values[f"s{position}_c"]),
+                      f"{context.cell} {when}"))
+        if power <= 0:
+            raise CharacterizeError(f"{context.cell}: leakage {when} is not positive ({power})")
+        result.append(LeakageState(when=when, value=power))
+    return result, moves

@@ -1,0 +1,184 @@
+# --------------------------------------------------------------------------
+# refine.py   refinement of each arc's index from the starting grid
+# --------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import dataclasses
+import itertools
+from pathlib import Path
+
+from . import grid, record
+from .config import Corner
+from .decks import Estimate
+from .names import TABLES
+from .session import POINTS_PER_DECK, ArcJob, CharacterizeError, Session, Work, chunks
+
+
+# --------------------------------------------------------------------------
+# Indices of record
+# --------------------------------------------------------------------------
+
+def search_work(session: Session, jobs: list[ArcJob]) -> list[Work]:
+    slew = session.config.grid.slew_ns[-1]
+    loads = session.config.grid.load_search_pf
+    return [(job, [(slew, load) for load in loads], None) for job in jobs]
+
+
+def grid_settings(session: Session) -> dict:
+    """Everything besides the search decks that shapes an arc's final index."""
+    settings = dataclasses.asdict(session.config.grid)
+    settings["default_max_transition"] = session.header.default_max_transition
+    settings["points_per_deck"] = POINTS_PER_DECK
+    return settings
+
+
+def input_hash(session: Session, job: ArcJob, corner: Corner, subset: Path) -> str:
+    """Hash of the decks an arc's refinement starts from, in canonical form.
+
+    The starting load axis is a result of the search decks, so the hash
+    covers those decks and the grid settings that turn them into the 7x7
+    starting grid and refine it.
+    """
+    pieces, _ = chunks(search_work(session, [job]))
+    return record.inputs_hash(session.decks(pieces, corner, subset, "search"),
+                              grid_settings(session))
+
+
+def classify(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path,
+             indices: record.Record | None, version: str) -> None:
+    """Take each arc's index from the record, or mark it stale with the reason."""
+    for job in jobs:
+        job.hash = input_hash(session, job, corner, subset)
+        if indices is None:
+            job.stale = "no indices of record given"
+            continue
+        entry = indices.lookup(corner.name, job.cell.cell, job.arc)
+        if entry is None:
+            job.stale = f"no entry in {indices.path}"
+        elif indices.ngspice != version:
+            job.stale = f"recorded with {indices.ngspice}, running {version}"
+        elif entry.hash != job.hash:
+            job.stale = "the hash of its starting decks differs"
+        else:
+            job.index_1, job.index_2 = list(entry.index_1), list(entry.index_2)
+            job.final = entry.worst
+
+
+# --------------------------------------------------------------------------
+# Starting grid
+# --------------------------------------------------------------------------
+
+def load_axes(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path) -> None:
+    """End each arc's load axis where the worst transition of its output
+    reaches default_max_transition at the largest slew."""
+    settings = session.config.grid
+    sweeps = session.run_chunked(search_work(session, jobs), corner, subset, "search")
+    limit = session.header.default_max_transition
+    for job, sweep in zip(jobs, sweeps):
+        worst = [max(point["rise_transition"], point["fall_transition"]) for point in sweep]
+        crossing = grid.crossing_load(settings.load_search_pf, worst, limit)
+        # The coarse sweep can overstate the crossing a little; stop short of
+        # it so that the last column of the real run stays within the limit.
+        top = crossing.load * 0.97 if crossing.reached else crossing.load
+        job.index_1 = list(settings.slew_ns)
+        job.index_2 = grid.geometric_axis(settings.load_min_pf, top, settings.start_loads)
+
+
+def estimate_at(session: Session, job: ArcJob, slew: float, load: float
+                ) -> tuple[Estimate, Estimate]:
+    """Window estimates at an off-grid point, interpolated from the arc's tables."""
+    values = {table: grid.interpolate(job.index_1, job.index_2, job.table(table), slew, load)
+              for table in TABLES}
+
+    # 0.1 ps floor, because a window needs a positive transition to size its step
+    for table in ("rise_transition", "fall_transition"):
+        values[table] = max(values[table], 1e-4)
+    return session.estimates(values, job.sense)
+
+
+# --------------------------------------------------------------------------
+# Refinement
+# --------------------------------------------------------------------------
+
+def midpoint_tables(job: ArcJob) -> tuple[dict, dict, dict, dict]:
+    """Grid values and the three kinds of off-grid point of every table."""
+    mids_1, mids_2 = grid.midpoints(job.index_1), grid.midpoints(job.index_2)
+
+    def values(slews, loads, table):
+        try:
+            return [[job.points[(slew, load)][table] for load in loads] for slew in slews]
+        except KeyError as error:
+            raise CharacterizeError(f"corner {job.corner}, cell {job.cell.cell}, arc {job.arc}: "
+                                    f"no midpoint result at slew {error.args[0][0]:g} ns, "
+                                    f"load {error.args[0][1]:g} pF") from None
+
+    measured = {table: values(job.index_1, job.index_2, table) for table in TABLES}
+    slew_mid = {table: values(mids_1, job.index_2, table) for table in TABLES}
+    load_mid = {table: values(job.index_1, mids_2, table) for table in TABLES}
+    centre = {table: values(mids_1, mids_2, table) for table in TABLES}
+    return measured, slew_mid, load_mid, centre
+
+
+def wanted_points(job: ArcJob) -> set[tuple[float, float]]:
+    """Grid points and midpoints of the arc's index in both axes."""
+    mids_1, mids_2 = grid.midpoints(job.index_1), grid.midpoints(job.index_2)
+    wanted = set(itertools.product(job.index_1, job.index_2))
+    wanted |= set(itertools.product(mids_1, job.index_2))
+    wanted |= set(itertools.product(job.index_1, mids_2))
+    wanted |= set(itertools.product(mids_1, mids_2))
+    return wanted
+
+
+def refine_arcs(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path) -> dict:
+    """Split intervals until every arc passes or runs out of points; the misses by arc."""
+    settings = session.config.grid
+
+    # coarse pass on the starting grid sizes the windows of the real run
+    coarse_work = [(job, list(itertools.product(job.index_1, job.index_2)), None)
+                   for job in jobs]
+    coarse = session.run_chunked(coarse_work, corner, subset, "coarse")
+    coarse_estimates = {}
+    for (job, points, _), measured in zip(coarse_work, coarse):
+        for point, values in zip(points, measured):
+            coarse_estimates[(job.label, point)] = session.estimates(values, job.sense)
+
+    misses = {}
+    active = list(jobs)
+    round_number = 0
+    while active:
+        round_number += 1
+        work = []
+        for job in active:
+            missing = sorted(point for point in wanted_points(job) if point not in job.points)
+            if round_number == 1:
+                # Grid points first, so that midpoint estimates come from measured ones.
+                missing = [point for point in missing
+                           if point[0] in job.index_1 and point[1] in job.index_2]
+            if not missing:
+                continue
+            estimates = {point: coarse_estimates.get((job.label, point))
+                         or estimate_at(session, job, *point) for point in missing}
+            work.append((job, missing, estimates))
+        tag = "grid" if round_number == 1 else f"round{round_number}"
+        if work:
+            for (job, points, _), measured in zip(
+                    work, session.run_chunked(work, corner, subset, tag)):
+                job.points.update(zip(points, measured))
+        if round_number == 1:
+            continue
+
+        still = []
+        for job in active:
+            outcome = grid.refine(job.index_1, job.index_2, *midpoint_tables(job),
+                                  settings.split_pct, settings.split_ps, settings.max_points)
+            job.index_1, job.index_2 = list(outcome.index_1), list(outcome.index_2)
+            if outcome.split:
+                still.append(job)
+                continue
+            if outcome.misses:
+                misses[job.label] = outcome
+            job.final = grid.final_pass(job.index_1, job.index_2, *midpoint_tables(job),
+                                        settings.final_pct, settings.final_ps)
+        active = still
+    return misses

@@ -1,45 +1,46 @@
 # guardsig
 
-guardsig is a regression bench that characterises a fixed sample of sky130_fd_sc_hd lpflow cells with ngspice at PVT corners, writes Liberty for each corner, and is built to report arc by arc what a change of model section, simulator options or corner definition did. Every number in a written library comes from the bench's own ngspice runs on the kit's transistor netlist and models.
+guardsig is a regression bench that characterises a fixed sample of sky130_fd_sc_hd lpflow cells with ngspice at PVT corners, writes Liberty with LVF sigma tables for each corner, and reports arc by arc what a change of model section, simulator options or corner definition did to the tables. Every number in a written library comes from the bench's own ngspice runs on the kit's transistor netlist and models. doc/design.rst describes the data flow, the stages, the commands and the rules that the tests hold.
 
 ## 1. Use
 
-Two commands do all set-up on a fresh machine.
+`make setup` creates a virtual environment in `.venv` and installs the package into it with its test dependencies. The other targets run it first, so one command does all set-up on a fresh machine. The targets are listed below.
 
-| command | does |
+| target | does |
 |---|---|
-| `make lib` | sets up `.venv`, installs the package, writes build/lib/guardsig_CORNER.lib for configs/baseline.toml and reads every sigma entry back |
-| `make test` | sets up the same environment and runs the tests |
+| `make setup` | creates `.venv` and installs the package |
+| `make lib` | writes build/lib/guardsig_CORNER.lib for configs/baseline.toml and reads every sigma entry back |
+| `make test` | runs the tests |
+| `make figures` | compares the written pin capacitance and leakage with second simulations, and simulates one sigma entry again with fresh seeds |
+| `make diff` | diffs configs/baseline.toml against configs/diff_corner.toml (hot_slow at 125 C) |
+| `make grid` | refines the indices of record and rewrites grids/baseline.toml, which is then committed |
 
-The package installs one command, `guardsig`, with these subcommands.
+`JOBS=N` sets the number of ngspice workers, and the default of 0 takes one per core that the process may use. `make lib` characterises the three corners of configs/baseline.toml on the indices of record in grids/baseline.toml, with 50 Monte Carlo samples on each arc's sigma grid.
 
-| subcommand | does |
-|---|---|
-| `grid CONFIG` | refines each arc's index from the 7×7 starting grid and writes the indices of record, grids/NAME.toml (`make grid`) |
-| `characterize CONFIG` | simulates the recorded points of every cell at every corner, runs the Monte Carlo samples on each arc's 3×3 sigma grid and writes the libraries with their ocv_sigma tables, the statistics in build/lvf/ and the edges and CPU of each stage in build/characterize.json |
-| `readback LIBRARY STATISTICS ...` | reads each written library with liberty-parser and compares every sigma entry with its statistic |
-| `sigmacheck CONFIG` | simulates the entry of `montecarlo.check` again with 200 fresh seeds and compares its sigma with the library's |
-| `lvf-report CONFIG` | writes doc/lvf_table.rst and doc/lvf_samples.png from build/lvf/ |
-| `diff A B` | simulates configuration B on the indices of A (a configuration or a written library) and reports per corner which entries moved, a ranked list of arcs, histograms and a CSV under build/diff/ (`make diff` runs the single-corner case) |
-| `figures CONFIG` | compares written pin capacitance and leakage with a second, separately written simulation (`make figures` runs `sigmacheck` too) |
-| `bench CONFIG` | measures the cost of an edge, of a reset and of a model load, and prints the cost table of doc/cost.rst |
+The package installs one command, `guardsig`. Run it as `.venv/bin/guardsig`, or activate the environment with `. .venv/bin/activate` and run `guardsig`. Its subcommands are listed in doc/design.rst, section 4, and `guardsig SUBCOMMAND --help` gives their options.
 
 ## 2. Requirements
 
-The bench needs ngspice, OpenSTA (`sta`), Yosys, Python 3.11 and the sky130A kit at `$PDK_ROOT`. The Python packages come from PyPI when `make` sets up the environment.
+The bench needs ngspice, OpenSTA (`sta`), Yosys, Python 3.11 or later with its venv module, and the sky130A kit at `$PDK_ROOT`. The Python packages come from PyPI when `make setup` builds the environment.
 
-Sign-off is the machine's `signoff` command, which the project needs and does not contain. It is configured in signoff/guardsig.toml, which includes the specification's locked limits in signoff/guardsig.limits.toml. Only a last line of SIGNOFF PASS is signed off. What is not built or met yet stands in signoff/pending, which CI prints.
+Sign-off is the machine's `signoff` command, which the project uses and does not contain. It is configured in signoff/guardsig.toml, which includes the specification's locked limits in signoff/guardsig.limits.toml. Only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests, writes the libraries afresh, runs `make figures` and `make diff`, prints signoff/pending, and runs `signoff run signoff/guardsig.toml` on what it has built. CI passes on SIGNOFF PASS and on SIGNOFF OPEN, in which every failure stands on the pending list, and fails when a pending row names one of signoff's accuracy checks.
 
 ## 3. State
 
-This stage characterises the four combinational cells nominally at cold_fast, typical and hot_slow. The table indices are built once by `guardsig grid` and committed in grids/baseline.toml, a generated file. `characterize` simulates only the recorded points. Where an entry's hash of its starting decks or the ngspice version differs from the running configuration, it refines that arc again, names it in the log with the edges it cost, and goes on. Run `make grid` and commit the result after a change of the grid's inputs. An arc whose table misses 80 % of the bound between points at some midpoint is left out of that corner's library and stands in signoff/pending with its measured error. Each kept arc carries ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition, early and late, from 50 Monte Carlo samples with the kit's mismatch sections (`montecarlo.samples`; `--samples 200` for a release library). The latch, the sensitivity sigma and its cross-check and the STA layer are not built yet and stand as plan: rows in signoff/pending.
+The bench characterises four cells of the sample (lpflow_inputiso1p_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4 and lpflow_clkinvkapwr_2) at cold_fast, typical and hot_slow. Each library holds the nominal delay and transition tables of every kept arc on its index of record, the ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition tables, early and late, from the kit's mismatch sections, and the pin capacitance, leakage, max_capacitance and area of each cell. The header conventions and the cell structure, including the KAPWR pg_pin, are the kit's. Tables built at cold_fast and hot_slow are flagged as outside the span of the kit's shipped corners. `guardsig diff` compares two configurations, or a written library and a configuration, entry by entry. The planted faults sigma_variance, early_late and reltol are applied by signoff to copies of the project.
+
+Every part of the mission that is not built, and every arc left out of a library with its measured error, stands as a row of signoff/pending.
 
 ## 4. Documents
 
+The documents under doc/ are listed below.
+
 | document | contents |
 |---|---|
+| doc/design.rst | data flow, stages and their files, commands, code layout and the rules that the tests hold |
 | doc/design_review.rst | review findings, their fixes and what covers each |
+| doc/lvf.rst | the sigma tables, their checks, sigma over mean at the centre of each sigma grid and the second simulation of one entry |
+| doc/diff.rst | the diff and its three example changes against the baseline, and the reltol fault |
+| doc/reltol_sweep.rst | the reltol sweep from which the reltol fault takes its value |
 | doc/kit_median.rst | median error against the kit's tables at typical, delays and transitions apart |
-| doc/cost.rst | measured cost per edge and the two-core estimate of a CI run |
-| doc/lvf.rst | sigma over mean at the centre of each sigma grid, the second simulation of one entry and a plot of its samples |
-| doc/diff.rst | the three kinds of change (model section, simulator options, corner definition) against the baseline, and the reltol sweep behind the planted fault |
+| doc/cost.rst | measured cost of the CI build and the two-core estimate of a full CI run |
