@@ -74,14 +74,13 @@ agree to seven digits, nor a squared sigma where the sigma is 0 or 1 ns.
 3. Sigma over mean
 ==================
 
-The table below gives, for every kept arc and table at each corner, the
+doc/lvf_table.rst gives, for every kept arc and table at each corner, the
 mean, the sigma and the sigma over mean at the centre of the arc's sigma
-grid, with the early and late sigmas. It was generated at commit 71d8dbf by
-``guardsig lvf-report configs/baseline.toml`` from the statistics that
-``guardsig characterize configs/baseline.toml`` of the same commit wrote to
-build/lvf/.
-
-.. include:: lvf_table.rst
+grid, with the early and late sigmas. It was written by ``guardsig lvf-report
+configs/baseline.toml`` at commit e9f187c from the statistics that ``make
+lib`` wrote to build/lvf/ at the same commit, with every deck served from
+the cache of a run at commit d93c623, whose decks have the same hashes. Its
+values are those of the table written at commit 71d8dbf, digit for digit.
 
 The summary below gives the range of sigma over mean at the centre point
 over each cell's arcs and tables at typical, delays and transitions apart.
@@ -138,8 +137,8 @@ The difference is +0.290 ps against a bound of 1.220 ps, so the check
 passes. CI runs the same command and prints its line.
 
 The figure below shows the library's 50 samples of the same entry against
-the normal density of their mean and sigma. It was written at commit 71d8dbf
-by the ``guardsig lvf-report configs/baseline.toml`` run of section 3.
+the normal density of their mean and sigma. It was written by the
+``guardsig lvf-report configs/baseline.toml`` run of section 3.
 
 .. image:: lvf_samples.png
    :alt: histogram of 50 delay samples of isobufsrc_8 A to X cell_rise at typical with the normal curve of their mean and sigma
