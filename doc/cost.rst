@@ -38,15 +38,16 @@ not used.
 2. Characterisation in CI
 =========================
 
-The CI run of commit 71d8dbf (``.ci/run`` on a clean clone with an empty
-HOME, pinned to two cores) printed the stage lines below. The nominal stage
-runs a coarse pass and the recorded points of grids/baseline.toml, and the
-Monte Carlo stage runs 50 samples of every kept arc on its 3×3 sigma grid,
-one deck per cell, corner and sample.
+The CI run of commit 6aa5f4f (``.ci/run`` on a clean clone with an empty
+HOME, pinned to two cores with ``taskset -c 0,1``) printed the stage lines
+below. The nominal stage runs a coarse pass and the recorded points of
+grids/baseline.toml, with capacitance and leakage, and the Monte Carlo stage
+runs 50 samples of every kept arc on its 3×3 sigma grid, one deck per cell,
+corner and sample. The last two rows are ``make figures`` and ``make diff``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 18 12 10 16 16 12
+   :widths: 16 22 10 10 14 14 14
 
    * - corner
      - stage
@@ -59,56 +60,68 @@ one deck per cell, corner and sample.
      - nominal
      - 4,128
      - 182
-     - 308.3
-     - 4.5
-     - 158.6
+     - 203.6
+     - 3.1
+     - 105.1
    * - cold_fast
      - Monte Carlo
      - 4,500
      - 200
-     - 581.3
-     - 5.3
-     - 294.1
+     - 355.1
+     - 3.2
+     - 179.5
    * - typical
      - nominal
      - 3,204
      - 148
-     - 295.7
-     - 3.9
-     - 151.9
+     - 170.8
+     - 2.2
+     - 87.8
    * - typical
      - Monte Carlo
      - 5,400
      - 200
-     - 697.3
-     - 5.9
-     - 352.5
+     - 433.1
+     - 3.9
+     - 219.1
    * - hot_slow
      - nominal
      - 2,688
      - 126
-     - 207.7
-     - 3.1
-     - 107.7
+     - 121.5
+     - 1.7
+     - 63.2
    * - hot_slow
      - Monte Carlo
      - 5,400
      - 200
-     - 559.1
-     - 5.4
-     - 283.1
+     - 363.3
+     - 3.5
+     - 183.8
    * - typical
      - second simulation of one sigma
      - 400
      - 200
-     - 136.5
-     - 3.4
-     - 70.5
+     - 77.6
+     - 2.1
+     - 40.4
+   * - hot_slow
+     - diff single-corner case
+     - 8,076
+     - 318
+     - 564.1
+     - 24.1
+     - 304.5
 
-The Monte Carlo stage cost 0.120 s of ngspice CPU per edge and the nominal
-stage 0.081 s. A sample window runs to the end of its input ramp, and the
+The nominal stage cost 0.049 s of ngspice CPU per edge and the Monte Carlo
+stage 0.075 s. A sample window runs to the end of its input ramp, and the
 sigma grid holds the largest slew of every index, so its edges are the dearer
-ones. The whole CI run took 28.7 minutes.
+ones. In the same run ``make lib`` took 841 s of wall time, the tests 190 s,
+signoff's faults check 155 s, and the whole run 26.5 minutes. The decks of
+this run are those of commit d93c623. The same decks took 26.3 minutes in a
+CI run on two pinned cores of one machine, and 33.7 minutes (commit 6f9dcdf)
+and 44.4 minutes (commit d93c623) on two pinned cores of another, so a figure
+of this section holds for its own machine only.
 
 3. Two-core estimate
 ====================

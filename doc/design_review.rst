@@ -216,7 +216,7 @@ named once before them.
        specification's 60 minutes. No sub-sample is applied, because it
        would drop ocv_sigma tables that every CI library carries, and the
        sensitivity and cross-check runs that it is meant for are not built.
-     - doc/cost.rst, section 3. No row of signoff/pending holds it.
+     - doc/cost.rst, section 3. Open as ``plan:ci_subsample``.
    * - DR23
      - A pulse-width search can end below the time that the edges need from
        rail to rail, so the written pulse never reaches the rail.
@@ -242,5 +242,4 @@ named once before them.
        is not removed, and no reader compares the configuration hash in its
        header.
      - tests/test_cli.py::test_failed_corners_write_no_library,
-       test_one_named_corner_fails. The rest is open, and no row of
-       signoff/pending holds it.
+       test_one_named_corner_fails. The rest is open as ``plan:corner_hash``.

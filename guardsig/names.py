@@ -6,6 +6,8 @@ from __future__ import annotations
 
 from liberty.types import EscapedString
 
+from .errors import GuardsigError
+
 TABLES       = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SIGMA_TYPES  = ("early", "late")
 SIGMA_TABLES = {name: f"ocv_sigma_{name}" for name in TABLES}
@@ -27,7 +29,7 @@ def plain(value) -> str:
 
 def output_edge(input_edge: str, sense: str) -> str:
     if sense not in SENSES:
-        raise ValueError(f"timing_sense {sense} is not supported")
+        raise GuardsigError(f"timing_sense {sense} is not supported")
     if sense == "positive_unate":
         return input_edge
     return "fall" if input_edge == "rise" else "rise"
