@@ -30,8 +30,12 @@ figures: setup
 	$(BIN)/guardsig figures configs/baseline.toml --jobs $(JOBS)
 	$(BIN)/guardsig sigmacheck configs/baseline.toml --jobs $(JOBS)
 
+# CI's single-corner case runs on two cells; doc/diff.rst holds the full report
+DIFF_CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc_8
+
 diff: setup
-	$(BIN)/guardsig diff configs/baseline.toml configs/diff_corner.toml --jobs $(JOBS) --out build/diff/corner
+	$(BIN)/guardsig diff configs/baseline.toml configs/diff_corner.toml --jobs $(JOBS) \
+	    $(foreach cell,$(DIFF_CELLS),--cells $(cell)) --out build/diff/corner
 
 test: setup
 	$(BIN)/python -m pytest -q

@@ -102,11 +102,20 @@ it writes a copy of each cell's subcircuit under build/cells.
 -----------------
 
 A configuration is one TOML file under configs/. The baseline is
-configs/baseline.toml, and each example change for the diff is a complete copy
-that differs in one setting. An unknown key, a missing key or a value of the
+configs/baseline.toml. A changed configuration names its base
+(``base = "baseline.toml"``, relative to its own folder) and holds only what
+it changes. It is merged into the base key by key down to the leaves, so
+``options = {reltol = 1e-3}`` keeps the base's ``method = "gear"``. A corner
+is merged into the base's corner of the same name, and every other array
+(cells.names, grid.slew_ns, left_out) replaces the base's whole. A base may
+name a base of its own. A missing or garbled base, a cycle of bases, a corner
+name that the base lacks, an unknown key, a missing key or a value of the
 wrong type is an error naming the file and the key. Only ``left_out`` may be
-omitted, and nothing else is defaulted. The keys and the baseline's values
-are listed below.
+omitted from the resolved settings, and nothing else is defaulted. The
+configuration hash written into the libraries and into
+build/characterize.json is taken over the resolved settings, so a base with
+its changes and a complete copy of the same settings share it. The keys and
+the baseline's values are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +257,16 @@ is reported as a miss.
 After the last split the final pass judges every midpoint of the final index
 against grid.final_pct or grid.final_ps, 80 % of the specification's bound
 between points (5 % or 2 ps). The margin is kept because signoff simulates
-its own point between grid points with its own deck. An arc with a midpoint
-past it is left out of that corner's library (section 6).
+its own point between grid points with its own deck. Where a midpoint is past
+it, the intervals past it are split further on that bound alone, ranked by
+margin, up to 21 points on an axis (``grid.EXTENDED_POINTS``, which enters the
+record hash). An arc with a midpoint still past it is left out of that
+corner's library (section 6). The extension was added for isobufsrc_8 SLEEP
+to X at cold_fast, which kept a cell_fall midpoint 1.61 ps off with fifteen
+points on both axes against 1.60 ps. With the extension its index has 16
+slews and 16 loads, and its worst final midpoint lies at 0.80 of the final
+bound (grids/baseline.toml as written by ``make grid`` at the commit that
+added the extension).
 
 The max_capacitance of an output pin is the last load of its index before any
 of its transition tables passes default_max_transition.
@@ -262,14 +279,20 @@ by ``guardsig grid`` and committed in grids/NAME.toml, a generated file whose
 first line names the command that wrote it. Each entry holds the corner,
 cell and arc, the slew and load indices, the max_capacitance, the worst final
 midpoint with its margin, and the hash of the inputs that shaped the index.
-The ngspice version line is a field of the file.
+The ngspice version line and the count of entries are fields of the file, so
+a file cut between two entries, which still parses, is an error. A
+configuration without a record of its own uses its base's record, and the
+log says so.
 
 ``guardsig characterize`` simulates only the recorded points of an entry whose
 hash and ngspice version match the running configuration. A coarse pass over
 the recorded points sizes the windows, and the recorded points are then
 simulated. An entry whose hash or version differs is stale. It is refined
 again as ``guardsig grid`` would, the log names it with the reason and the
-edges it cost, and the run goes on. ``make grid`` then writes the new record
+edges it cost, and the run goes on. An arc without an entry is refined the
+same way. The diff and the sigma check never refine, so an entry that they
+need and the record lacks is an error naming the corner, the cell and the
+arc. ``make grid`` then writes the new record
 to be committed.
 
 The record hash is the SHA-256 of a method string, the grid settings (with
@@ -414,24 +437,28 @@ package.
        (``--pending``)
      - build/lib/guardsig_CORNER.lib, build/lvf/guardsig_CORNER.json (mean and
        sigmas), build/lvf/guardsig_CORNER.samples.json (samples),
-       build/characterize.json (edges and CPU per stage and corner, stale
-       entries, arcs left out)
+       build/characterize.json (per corner: status, configuration hash,
+       edges and CPU per stage, stale entries, arcs left out)
    * - readback
      - build/lib/guardsig_CORNER.lib, build/lvf/guardsig_CORNER.json
      - nothing
    * - sigmacheck
-     - configs/NAME.toml, grids/NAME.toml, build/lvf/guardsig_CORNER.json
+     - configs/NAME.toml, grids/NAME.toml, build/characterize.json,
+       build/lvf/guardsig_CORNER.json
      - nothing
    * - lvf-report
-     - build/lvf/guardsig_CORNER.json and .samples.json
+     - build/characterize.json, build/lvf/guardsig_CORNER.json and
+       .samples.json
      - doc/lvf_table.rst, doc/lvf_samples.png
    * - diff
      - configuration A or a written library, configuration B,
        grids/NAME.toml of A
-     - summary.txt, entries.csv, mean_shift.png and sigma_shift.png under
+     - summary.txt, entries.csv, mean_shift.png and sigma_shift.png,
+       lib/guardsig_CORNER.lib and lvf/guardsig_CORNER.json of B, all under
        ``--out`` (build/diff)
    * - figures
-     - configs/NAME.toml, build/lib/guardsig_CORNER.lib
+     - configs/NAME.toml, build/characterize.json,
+       build/lib/guardsig_CORNER.lib
      - nothing
    * - bench
      - configs/NAME.toml, build/characterize.json of its own run
@@ -483,6 +510,29 @@ below with the make target that runs each.
 The subcommands that simulate take ``--jobs`` (workers), ``--build`` (build
 folder) and ``--quiet``. An error is printed as one message without a
 traceback, and the command exits non-zero.
+
+A run holds a lock on its build folder (build/.lock, an ``flock`` with the
+holder's process id and command in the file). A second run on the same
+folder stops at once with a message naming the holder. A lock file left by a
+process that no longer exists is taken over with a message, and a garbled
+one is an error naming the file. The build folder, and the folder that a
+command writes its report or record to, is checked for writing before the
+first simulation.
+
+SIGINT and SIGTERM cancel the queued decks, end the running ngspice
+processes, keep every finished cache entry and exit with status 130 or 143.
+A cache entry is written to a temporary name and renamed, so no partial
+entry is left. A corner's library and statistics are removed when the corner
+starts and written again when it ends, and build/characterize.json is
+rewritten by rename after every corner. Each corner's entry there carries the
+hash of the configuration that made it and its status, written or failed.
+sigmacheck, lvf-report, figures and bench refuse an entry that failed or was
+written under another hash, so the figures of one configuration are never
+read as another's.
+
+On a terminal a progress bar shows decks done and decks left. Off a terminal
+one line is printed for every 5 % of a run of decks, with the decks done and
+left.
 
 5. Code layout
 ==============

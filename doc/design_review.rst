@@ -195,11 +195,13 @@ named once before them.
      - A midpoint just inside the bound passes the refinement, while signoff's
        own point between grid points can fall past it.
      - medium
-     - A final pass at 80 % of the bound (4 % or 1.6 ps). An arc past it is
+     - A final pass at 80 % of the bound (4 % or 1.6 ps). Intervals past it
+       are split further, up to 21 points on an axis. An arc still past it is
        left out and listed, and an arc that signoff finds past the bound is
        left out through the configuration's left_out list.
      - tests/test_grid.py::test_final_pass_percentage_just_inside_and_past,
-       test_final_pass_picoseconds_just_inside_and_past, tests/test_left_out.py
+       test_final_pass_picoseconds_just_inside_and_past,
+       tests/test_grid_extension.py, tests/test_left_out.py
    * - DR21
      - Setup and hold searched on one side of the closing edge pass every
        probe where the kit's entries are negative.
@@ -228,18 +230,23 @@ named once before them.
      - A base configuration that replaces whole tables drops a sibling key
        without an error.
      - medium
-     - There are no base configurations. Every configuration under configs/
-       is complete, and an unknown or missing key is an error naming the file
-       and the key.
-     - tests/test_config.py::test_unknown_key, test_missing_key
+     - A configuration names its base and is merged into it down to the leaf
+       keys, corners by name. A corner name that the base lacks, a missing or
+       garbled base, a cycle of bases and an unknown key are errors naming
+       the file. The diff's report begins with every resolved setting that
+       differs between A and B.
+     - tests/test_base_config.py, tests/test_example_decks.py (the three
+       examples, rewritten on the baseline, render the decks of their
+       complete copies at bc986a3, and ``options = {reltol = 1e-3}`` keeps
+       ``method = "gear"``), tests/test_diffrun.py
    * - DR25
      - A failed corner kept another configuration's figures in the build
        folder.
      - medium
-     - Partly fixed. A failed corner writes no library, the command exits
-       non-zero, and build/characterize.json is written whole by every run. A
-       library that an earlier run of another configuration left in build/lib
-       is not removed, and no reader compares the configuration hash in its
-       header.
-     - tests/test_cli.py::test_failed_corners_write_no_library,
-       test_one_named_corner_fails. The rest is open as ``plan:corner_hash``.
+     - build/characterize.json holds one entry per corner with its status
+       and the hash of the resolved configuration, rewritten by rename after
+       each corner. A corner's library and statistics are removed when it
+       starts. sigmacheck, lvf-report, figures and bench refuse an entry that
+       failed or carries another hash.
+     - tests/test_corner_hash.py::test_interrupted_second_configuration_leaves_no_stale_corner,
+       test_failed_corner_is_recorded_as_failed, tests/test_figuresfile.py

@@ -22,12 +22,12 @@ from pathlib import Path
 import click
 
 from . import config as configuration
-from . import refine
+from . import figuresfile, refine
 from .benchreport import (BenchError, arc_summary, column_rows, median, read_record,
                           render_report, side_rows, spread)
 from .measure import MeasureError, collect
 from .runner import SPICEINIT, Deck, Runner, ngspice_version, source_state
-from .session import POINTS_PER_DECK, Session
+from .session import POINTS_PER_DECK, Session, config_hash
 
 RUSAGE_MARK = "guardsig_rusage"
 RUSAGE_LINES = {
@@ -358,6 +358,7 @@ def measure(config_path, build, jobs, record, corner_names, slews, repeat, side_
         raise BenchError(f"--side-corner {side_corner} is not among the corners measured")
 
     build = Path(build).resolve()
+    digest = config_hash(config)
     characterize_folder = build / "characterize"
     report = {"config": str(config_path), "commit": source_state(),
               "cores": len(os.sched_getaffinity(0)), "workers": jobs,
@@ -367,7 +368,8 @@ def measure(config_path, build, jobs, record, corner_names, slews, repeat, side_
     # whole characterisation
     if record is not None:
         report["characterization"] = {"source": str(record),
-                                      "corners": read_record(record, [c.name for c in corners])}
+                                      "corners": read_record(record, [c.name for c in corners],
+                                                             digest)}
     else:
         command, result, cpu, wall = run_characterization(
             Path(config_path), characterize_folder, [corner.name for corner in corners], jobs)
@@ -377,13 +379,12 @@ def measure(config_path, build, jobs, record, corner_names, slews, repeat, side_
         names = [corner.name for corner in corners]
         if result.returncode != 0:
             report["failed"] = f"exit {result.returncode}: {result.stderr.strip()[-2000:]}"
-            try:
-                done = json.loads((characterize_folder / "characterize.json").read_text())
-            except (OSError, ValueError):
-                done = {}
-            names = [name for name in names if name in done]
-        entry["corners"] = read_record(characterize_folder / "characterize.json", names) \
-            if names else {}
+            done = figuresfile.load(figuresfile.path_of(characterize_folder))
+            names = [name for name in names if name in done
+                     and done[name]["status"] == figuresfile.WRITTEN
+                     and done[name]["config_hash"] == digest]
+        entry["corners"] = read_record(figuresfile.path_of(characterize_folder), names,
+                                       digest) if names else {}
         report["characterization"] = entry
 
     # timed decks

@@ -4,12 +4,12 @@
 
 from __future__ import annotations
 
-import json
 import math
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import figuresfile
 from .errors import GuardsigError
 
 RECORD_KEYS = ("workers", "wall_s", "ngspice_cpu_s", "python_cpu_s", "decks_simulated",
@@ -99,22 +99,18 @@ def median(values, label: str) -> float:
 # Characterisation record
 # --------------------------------------------------------------------------
 
-def read_record(path: Path, corners: list[str]) -> dict[str, dict]:
-    """Per-corner cost rows of a characterize.json; every named corner must be there."""
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise BenchError(f"record {path} cannot be read: {error.strerror}") from None
-    except ValueError as error:
-        raise BenchError(f"record {path} is not JSON: {error}") from None
-    if not isinstance(data, dict):
-        raise BenchError(f"record {path} is not a table of corners")
-
+def read_record(path: Path, corners: list[str], config_hash: str) -> dict[str, dict]:
+    """Per-corner cost rows of a characterize.json; every named corner must be
+    there, written under the given configuration hash."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"record {path} cannot be read: no such file")
     rows = {}
     for corner in corners:
-        row = data.get(corner)
-        if not isinstance(row, dict):
-            raise BenchError(f"record {path} has no corner {corner}")
+        try:
+            row = figuresfile.corner_entry(path, corner, config_hash)
+        except figuresfile.FiguresError as error:
+            raise BenchError(f"record {error}") from None
         missing = [key for key in RECORD_KEYS if key not in row]
         if missing:
             raise BenchError(f"record {path} corner {corner} lacks {', '.join(missing)}")

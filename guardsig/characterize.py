@@ -134,22 +134,32 @@ def run_corner(session: Session, corner: Corner, cells: list[str] | None = None,
 # Files of a corner
 # --------------------------------------------------------------------------
 
+def corner_files(build: Path, corner: str) -> list[Path]:
+    statistics = build / "lvf" / f"guardsig_{corner}.json"
+    return [build / "lib" / f"guardsig_{corner}.lib", statistics,
+            statistics.with_suffix(".samples.json")]
+
+
+def remove_corner(build: Path, corner: str) -> None:
+    for path in corner_files(build, corner):
+        path.unlink(missing_ok=True)
+
+
 def write_corner(session: Session, corner: Corner, outcome: CornerOutcome, build: Path,
                  span: kit.Span, command: str, samples: int) -> dict:
     """Library and statistics of one corner; the corner's entry of characterize.json."""
-    path = build / "lib" / f"guardsig_{corner.name}.lib"
+    path, statistics, samples_path = corner_files(build, corner.name)
     liberty.write_library(path, library_name=f"guardsig_{corner.name}", header=session.header,
                           corner=corner, cells=outcome.cells, structures=session.structures,
                           range_flags=kit.range_flags(corner, span),
                           config_hash=config_hash(session.config), command=command)
 
-    statistics = build / "lvf" / f"guardsig_{corner.name}.json"
     statistics.parent.mkdir(parents=True, exist_ok=True)
     seed = session.config.montecarlo.seed
     statistics.write_text(json.dumps({
         "corner": corner.name, "samples": samples, "seed": seed,
         "entries": outcome.statistics}, indent=1))
-    statistics.with_suffix(".samples.json").write_text(json.dumps({
+    samples_path.write_text(json.dumps({
         "corner": corner.name, "samples": samples, "seed": seed,
         "entries": outcome.samples}))
 

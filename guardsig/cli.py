@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 import dataclasses
-import json
 import sys
 from pathlib import Path
 
@@ -16,21 +15,32 @@ from . import characterize as corners_stage
 from . import config as configuration
 from . import diff as diff_stage
 from . import figures as figures_stage
-from . import kit, lvfreport, readback, record
+from . import buildlock, figuresfile, kit, lvfreport, readback, record
 from . import sigmacheck as sigma_stage
 from .diffreport import write_report
 from .errors import GuardsigError
-from .runner import Runner, Stage, ngspice_version
-from .session import Session
+from .runner import Interrupted, Runner, Stage, ngspice_version
+from .session import Session, config_hash
 
 BUILD = click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
                      show_default=True, help="Folder for run folders, cache and libraries.")
 JOBS  = click.option("--jobs", type=click.IntRange(min=0), default=None,
                      help="Workers, 0 for one per core; default from the configuration.")
-QUIET = click.option("--quiet", is_flag=True, help="No progress bar.")
+QUIET = click.option("--quiet", is_flag=True, help="No progress bar or progress lines.")
 
 
-@click.group()
+class Commands(click.Group):
+    """Ctrl-C outside a run of decks exits 130 as inside one, not as click's abort."""
+
+    def invoke(self, context):
+        try:
+            return super().invoke(context)
+        except KeyboardInterrupt:
+            click.echo("interrupted by SIGINT", err=True)
+            raise SystemExit(130) from None
+
+
+@click.group(cls=Commands)
 def main():
     """guardsig: LVF regression bench for sky130_fd_sc_hd lpflow cells."""
 
@@ -41,6 +51,37 @@ def main():
 
 def default_record(config_path: Path) -> Path:
     return Path("grids") / f"{Path(config_path).stem}.toml"
+
+
+def record_for(config: configuration.Config, config_path: Path,
+               given: Path | None) -> Path:
+    """Indices of record: the one given, the configuration's own, or its base's."""
+    if given is not None:
+        return given
+    own = default_record(config_path)
+    if own.exists():
+        return own
+    base = config.base
+    while base is not None:
+        candidate = default_record(base)
+        if candidate.exists():
+            click.echo(f"indices of record: {candidate}, of base {base.name}, as "
+                       f"{config_path} has none of its own", err=True)
+            return candidate
+        base = configuration.load(base).base
+    raise record.RecordError(
+        f"{config_path} has no indices of record ({own}) and no base configuration that has "
+        f"them; name a base in the file (base = \"baseline.toml\") or give --record "
+        f"grids/baseline.toml, and run guardsig grid {config_path} only to refine every arc "
+        f"afresh")
+
+
+def fail(error: GuardsigError):
+    """Exit status 128 + signal for an interrupt, otherwise a message and status 1."""
+    if isinstance(error, Interrupted):
+        click.echo(str(error), err=True)
+        raise SystemExit(error.status)
+    raise click.ClickException(str(error))
 
 
 def pending_keys(path: Path) -> set[str]:
@@ -102,47 +143,67 @@ def characterize(config_path, build, record_path, corners, jobs, pending, sample
             samples = config.montecarlo.samples
         else:
             samples = configuration.sample_count(samples, "--samples")
-        indices = record.read(record_path or default_record(config_path))
-        runner = runner_for(config, build, jobs, quiet)
-        session = Session(config, build, runner)
-        span = kit.shipped_span(config.kit.shipped)
+        indices = record.read(record_for(config, config_path, record_path))
         selected = [config.corner(name) for name in corners] if corners else list(config.corners)
         listed = pending_keys(pending) if pending else None
         command = f"guardsig characterize {config_path}"
-        failed, unlisted, report = [], [], {}
-        for corner in selected:
-            try:
-                outcome = corners_stage.run_corner(session, corner, indices=indices,
-                                                   samples=samples)
-            except GuardsigError as error:
-                failed.append(corner.name)
-                click.echo(f"corner {corner.name} failed, no library written:\n{error}", err=True)
-                continue
-            report[corner.name] = corners_stage.write_corner(session, corner, outcome, build,
-                                                             span, command, samples)
-            report_outcome(corner.name, outcome, listed, unlisted)
-            stale_edges = sum(edges for _, edges in outcome.stale.values())
-            click.echo(f"{corner.name}: wrote {report[corner.name]['library']}; nominal stage "
-                       f"{Stage.line(outcome.stages['nominal'])}; {len(outcome.stale)} stale "
-                       f"entries refined in {stale_edges} of those edges; leakage moves at most "
-                       f"{outcome.gmin_move[0]:.3%} from gmin 1e-18 to 1e-19 S "
-                       f"({outcome.gmin_move[1]})")
-            if "montecarlo" in outcome.stages:
-                click.echo(f"{corner.name}: Monte Carlo stage, {samples} samples from seed "
-                           f"{config.montecarlo.seed}, "
-                           f"{Stage.line(outcome.stages['montecarlo'])}; "
-                           f"{len(outcome.statistics)} entries in "
-                           f"{report[corner.name]['statistics']}")
-        build.mkdir(parents=True, exist_ok=True)
-        (build / "characterize.json").write_text(json.dumps(report, indent=2))
-        click.echo(f"simulated {runner.simulated} decks ({runner.edges} edges), "
-                   f"{runner.cached} from the cache")
+        with buildlock.hold(build, command):
+            for folder in ("lib", "lvf"):
+                buildlock.check_writable(build / folder, "library folder")
+            runner = runner_for(config, build, jobs, quiet)
+            session = Session(config, build, runner)
+            span = kit.shipped_span(config.kit.shipped)
+            failed, unlisted = [], []
+            for corner in selected:
+                if not characterize_corner(session, build, corner, indices, samples, span,
+                                           command, listed, unlisted):
+                    failed.append(corner.name)
+            click.echo(f"simulated {runner.simulated} decks ({runner.edges} edges), "
+                       f"{runner.cached} from the cache")
         if failed:
             raise click.ClickException(f"corners failed: {', '.join(failed)}")
         if unlisted:
             raise click.ClickException(f"arcs left out but not on {pending}: {', '.join(unlisted)}")
     except GuardsigError as error:
-        raise click.ClickException(str(error)) from None
+        fail(error)
+
+
+def characterize_corner(session: Session, build: Path, corner, indices, samples: int, span,
+                        command: str, listed, unlisted: list[str]) -> bool:
+    """One corner's library, statistics and figures entry; False when it failed.
+
+    The corner's earlier library and statistics go first, so that a failed or
+    interrupted corner never leaves another configuration's files in place.
+    """
+    name = corner.name
+    digest = config_hash(session.config)
+    corners_stage.remove_corner(build, name)
+    try:
+        outcome = corners_stage.run_corner(session, corner, indices=indices, samples=samples)
+        figures = corners_stage.write_corner(session, corner, outcome, build, span, command,
+                                             samples)
+    except Interrupted as error:
+        figuresfile.record_failure(build, name, digest, str(error))
+        raise
+    except GuardsigError as error:
+        figuresfile.record_failure(build, name, digest, str(error))
+        click.echo(f"corner {name} failed, no library written:\n{error}", err=True)
+        return False
+    figuresfile.record_corner(build, name, digest, figures)
+
+    report_outcome(name, outcome, listed, unlisted)
+    stale_edges = sum(edges for _, edges in outcome.stale.values())
+    click.echo(f"{name}: wrote {figures['library']}; nominal stage "
+               f"{Stage.line(outcome.stages['nominal'])}; {len(outcome.stale)} stale "
+               f"entries refined in {stale_edges} of those edges; leakage moves at most "
+               f"{outcome.gmin_move[0]:.3%} from gmin 1e-18 to 1e-19 S "
+               f"({outcome.gmin_move[1]})")
+    if "montecarlo" in outcome.stages:
+        click.echo(f"{name}: Monte Carlo stage, {samples} samples from seed "
+                   f"{session.config.montecarlo.seed}, "
+                   f"{Stage.line(outcome.stages['montecarlo'])}; "
+                   f"{len(outcome.statistics)} entries in {figures['statistics']}")
+    return True
 
 
 @main.command("grid")
@@ -159,7 +220,6 @@ def grid_command(config_path, build, record_path, corners, jobs, quiet):
     try:
         config = configuration.load(config_path)
         record_path = record_path or default_record(config_path)
-        session = Session(config, build, runner_for(config, build, jobs, quiet))
         selected = [config.corner(name) for name in corners] if corners else list(config.corners)
         kept = []
         if corners:
@@ -169,19 +229,23 @@ def grid_command(config_path, build, record_path, corners, jobs, quiet):
                                          f"rebuild every corner, not only {', '.join(corners)}")
             names = {corner.name for corner in selected}
             kept = [entry for entry in previous.entries.values() if entry.corner not in names]
+        buildlock.check_writable(record_path.parent, "folder of the indices of record")
         entries = []
-        for corner in selected:
-            outcome = corners_stage.run_corner(session, corner)
-            entries += outcome.entries
-            for label, omitted in outcome.left_out.items():
-                click.echo(f"{corner.name} {label}: would be left out, {omitted.reason}", err=True)
-            click.echo(f"{corner.name}: {len(outcome.entries)} arcs refined; "
-                       f"{Stage.line(outcome.stages['nominal'])}")
+        with buildlock.hold(build, f"guardsig grid {config_path}"):
+            session = Session(config, build, runner_for(config, build, jobs, quiet))
+            for corner in selected:
+                outcome = corners_stage.run_corner(session, corner)
+                entries += outcome.entries
+                for label, omitted in outcome.left_out.items():
+                    click.echo(f"{corner.name} {label}: would be left out, {omitted.reason}",
+                               err=True)
+                click.echo(f"{corner.name}: {len(outcome.entries)} arcs refined; "
+                           f"{Stage.line(outcome.stages['nominal'])}")
         record.write(record_path, ngspice_version(), kept + entries,
                      f"guardsig grid {config_path}")
         click.echo(f"wrote {record_path} ({len(kept) + len(entries)} entries)")
     except GuardsigError as error:
-        raise click.ClickException(str(error)) from None
+        fail(error)
 
 
 # --------------------------------------------------------------------------
@@ -221,10 +285,14 @@ def sigmacheck(config_path, build, record_path, jobs, quiet):
     compare its sigma with the library's."""
     try:
         config = configuration.load(config_path)
-        indices = record.read(record_path or default_record(config_path))
-        found = sigma_stage.run(config, build, indices, runner_for(config, build, jobs, quiet))
+        indices = record.read(record_for(config, config_path, record_path))
+        figuresfile.corner_entry(figuresfile.path_of(build), config.montecarlo.check.corner,
+                                 config_hash(config))
+        with buildlock.hold(build, f"guardsig sigmacheck {config_path}"):
+            found = sigma_stage.run(config, build, indices,
+                                    runner_for(config, build, jobs, quiet))
     except GuardsigError as error:
-        raise click.ClickException(str(error)) from None
+        fail(error)
 
     result, seeds = found.result, found.fresh_seeds
     verdict = "PASS" if result.passed else "FAIL"
@@ -254,9 +322,13 @@ def lvf_report(config_path, build, table_path, plot_path):
     """Write the sigma over mean of every arc and table at the centre of its
     sigma grid, and a plot of the library's samples of the check entry."""
     try:
-        lvfreport.write(configuration.load(config_path), build, table_path, plot_path)
+        config = configuration.load(config_path)
+        for corner in config.corners:
+            figuresfile.corner_entry(figuresfile.path_of(build), corner.name,
+                                     config_hash(config))
+        lvfreport.write(config, build, table_path, plot_path)
     except GuardsigError as error:
-        raise click.ClickException(str(error)) from None
+        fail(error)
     click.echo(f"wrote {table_path} and {plot_path}")
 
 
@@ -270,7 +342,8 @@ def lvf_report(config_path, build, table_path, plot_path):
 @click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
               show_default=True, help="Build folder whose cache both sides share.")
 @click.option("--out", type=click.Path(path_type=Path), default=Path("build/diff"),
-              show_default=True, help="Folder for the summary, CSV and histograms.")
+              show_default=True,
+              help="Folder for the summary, CSV, histograms and B's libraries.")
 @click.option("--record", "record_path", type=click.Path(path_type=Path), default=None,
               help="Indices of record of configuration A; default grids/NAME.toml.")
 @click.option("--cells", multiple=True, help="Only these cells (repeatable).")
@@ -285,13 +358,25 @@ def diff(side_a, side_b, build, out, record_path, cells, corners, nominal, check
     written library) and report which entries moved."""
     try:
         config_b = configuration.load(side_b)
-        runner = runner_for(config_b, build, jobs, quiet)
-        stage = Stage(runner)
-        result = diff_stage.run(side_a, config_b, build, runner,
-                                record_path or default_record(side_a), cells, corners, nominal)
-        summary = write_report(result, out, f"guardsig diff {side_a} {side_b}")
+        if side_a.suffix != ".lib":
+            config_a = configuration.load(side_a)
+            settings = configuration.differences(config_a.raw, config_b.raw)
+            record_path = record_for(config_a, side_a, record_path)
+        elif config_b.base_raw is not None:
+            settings = configuration.differences(config_b.base_raw, config_b.raw)
+        else:
+            settings = None
+        buildlock.check_writable(out, "report folder")
+        title = f"guardsig diff {side_a} {side_b}"
+        with buildlock.hold(build, title):
+            runner = runner_for(config_b, build, jobs, quiet)
+            stage = Stage(runner)
+            result = diff_stage.run(side_a, config_b, build, runner,
+                                    record_path or default_record(side_a), cells, corners,
+                                    nominal, out=out, command=title)
+            summary = write_report(result, out, title, settings)
     except GuardsigError as error:
-        raise click.ClickException(str(error)) from None
+        fail(error)
 
     click.echo(summary)
     click.echo(f"diff stage: {Stage.line(stage.figures())}")
@@ -331,12 +416,18 @@ def figures(config_path, build, library_folder, corners, jobs, quiet):
         config = configuration.load(config_path)
         selected = [config.corner(name) for name in corners] if corners else list(config.corners)
         folder = Path(library_folder) if library_folder else Path(build) / "lib"
+        if library_folder is None:
+            # libraries of the build folder must be this configuration's own
+            for corner in selected:
+                figuresfile.corner_entry(figuresfile.path_of(build), corner.name,
+                                         config_hash(config))
         libraries = {corner.name: folder / f"guardsig_{corner.name}.lib" for corner in selected}
         config = dataclasses.replace(config, corners=tuple(selected))
-        runner = runner_for(config, build, jobs, quiet)
-        rows, problems = figures_stage.check(config, libraries, runner, build)
+        with buildlock.hold(build, f"guardsig figures {config_path}"):
+            runner = runner_for(config, build, jobs, quiet)
+            rows, problems = figures_stage.check(config, libraries, runner, build)
     except GuardsigError as error:
-        raise click.ClickException(str(error)) from None
+        fail(error)
 
     click.echo(figures_stage.table(rows))
     unresolved = [row for row in rows if row.verdict == "PASS*"]
@@ -375,10 +466,11 @@ def bench(config_path, build, jobs, record, corner_names, slews, repeat, side_ce
           side_corner, quiet):
     """Measure ngspice time per edge and per reset, and the cost of a characterisation."""
     try:
-        report = cost.measure(config_path, build, jobs, record, corner_names, slews, repeat,
-                              side_cell, side_corner, quiet)
+        with buildlock.hold(build, f"guardsig bench {config_path}"):
+            report = cost.measure(config_path, build, jobs, record, corner_names, slews, repeat,
+                                  side_cell, side_corner, quiet)
     except GuardsigError as error:
-        raise click.ClickException(str(error)) from None
+        fail(error)
     if report["failed"]:
         raise click.ClickException("characterisation failed: " + report["failed"])
 

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import copy
 import math
 import os
 import tomllib
@@ -100,6 +101,8 @@ class Config:
     montecarlo: MonteCarlo
     left_out: tuple[LeftOut, ...] = ()
     raw: dict = field(repr=False, compare=False, default_factory=dict)
+    base: Path | None = None
+    base_raw: dict | None = field(repr=False, compare=False, default=None)
 
     def corner(self, name: str) -> Corner:
         for corner in self.corners:
@@ -144,30 +147,47 @@ def _type_ok(value, kind) -> bool:
     return isinstance(value, kind)
 
 
-def _check(path: Path, data: dict, schema: dict, prefix: str = "") -> None:
-    for key in data:
+def _item(name: str, position: int, item: dict) -> dict:
+    """Where a table of an array stands in messages: a corner by its name where it has one."""
+    if name == "corner" and isinstance(item.get("name"), str):
+        return {"lead": f'corner "{item["name"]}": ', "prefix": ""}
+    return {"lead": "", "prefix": f"{name}[{position}]."}
+
+
+def _unknown_keys(path: Path, data: dict, schema: dict, prefix: str = "", lead: str = "") -> None:
+    for key, value in data.items():
         if key not in schema:
-            raise ConfigError(f"{path}: unknown key {prefix}{key}")
+            raise ConfigError(f"{path}: {lead}unknown key {prefix}{key}")
+        kind = schema[key]
+        if isinstance(kind, dict) and isinstance(value, dict):
+            _unknown_keys(path, value, kind, f"{prefix}{key}.", lead)
+        elif isinstance(kind, list) and isinstance(value, list):
+            for position, item in enumerate(value):
+                if isinstance(item, dict):
+                    _unknown_keys(path, item, kind[0], **_item(prefix + key, position, item))
+
+
+def _check(path: Path, data: dict, schema: dict, prefix: str = "", lead: str = "") -> None:
     for key, kind in schema.items():
         name = f"{prefix}{key}"
         if key not in data:
             if not prefix and key in OPTIONAL:
                 continue
-            raise ConfigError(f"{path}: missing key {name}")
+            raise ConfigError(f"{path}: {lead}missing key {name}")
         value = data[key]
         if isinstance(kind, dict):
             if not isinstance(value, dict):
-                raise ConfigError(f"{path}: key {name} must be a table")
-            _check(path, value, kind, name + ".")
+                raise ConfigError(f"{path}: {lead}key {name} must be a table")
+            _check(path, value, kind, name + ".", lead)
         elif isinstance(kind, list):
             if not isinstance(value, list) or not value:
                 raise ConfigError(f"{path}: key {name} must be a non-empty array of tables")
             for position, item in enumerate(value):
                 if not isinstance(item, dict):
                     raise ConfigError(f"{path}: key {name}[{position}] must be a table")
-                _check(path, item, kind[0], f"{name}[{position}].")
+                _check(path, item, kind[0], **_item(name, position, item))
         elif not _type_ok(value, kind):
-            raise ConfigError(f"{path}: key {name} must be of type {kind.__name__}, "
+            raise ConfigError(f"{path}: {lead}key {name} must be of type {kind.__name__}, "
                               f"not {type(value).__name__} {value!r}")
 
 
@@ -229,18 +249,121 @@ def _montecarlo(path: Path, data: dict, corners: list[str], cells) -> MonteCarlo
 
 
 # --------------------------------------------------------------------------
+# Base configurations
+# --------------------------------------------------------------------------
+
+def _read(path: Path) -> dict:
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ConfigError(f"{path}: no such configuration file") from None
+    except OSError as error:
+        raise ConfigError(f"{path}: cannot read the file ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise ConfigError(f"{path}: not UTF-8 text") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+
+
+def _merged(base: dict, changes: dict) -> dict:
+    merged = dict(base)
+    for key, value in changes.items():
+        if isinstance(value, dict) and isinstance(base.get(key), dict):
+            merged[key] = _merged(base[key], value)
+        else:
+            merged[key] = value
+    return merged
+
+
+def _merged_corners(path: Path, base_path: Path, base: list, changes: list) -> list:
+    merged = list(base)
+    positions = {item["name"]: position for position, item in enumerate(base)
+                 if isinstance(item, dict) and isinstance(item.get("name"), str)}
+    changed = set()
+    for position, item in enumerate(changes):
+        if not isinstance(item, dict):
+            raise ConfigError(f"{path}: key corner[{position}] must be a table")
+        name = item.get("name")
+        if not isinstance(name, str):
+            raise ConfigError(f"{path}: key corner[{position}] needs a name, which picks the "
+                              f"corner of the base {base_path} that it changes")
+        if name not in positions:
+            raise ConfigError(f'{path}: corner "{name}" is not a corner of the base {base_path}')
+        if name in changed:
+            raise ConfigError(f'{path}: corner "{name}" is changed twice')
+        changed.add(name)
+        merged[positions[name]] = _merged(merged[positions[name]], item)
+    return merged
+
+
+def _resolve(path: Path, chain: tuple[Path, ...] = ()) -> tuple[dict, Path | None, dict | None]:
+    """The file's data merged into its bases, with its direct base and that base's data."""
+    data = _read(path)
+    base = data.pop("base", None)
+    _unknown_keys(path, data, SCHEMA)
+    if base is None:
+        return data, None, None
+    if not isinstance(base, str):
+        raise ConfigError(f"{path}: key base must be a file name string, "
+                          f"not {type(base).__name__} {base!r}")
+
+    chain = chain + (path.resolve(),)
+    base_path = (path.parent / base).resolve()
+    if base_path == chain[-1]:
+        raise ConfigError(f"{path}: key base names the file itself")
+    if base_path in chain:
+        cycle = chain[chain.index(base_path):] + (base_path,)
+        raise ConfigError(f"{path}: key base closes a cycle of bases: "
+                          + " -> ".join(str(step) for step in cycle))
+    if not base_path.is_file():
+        raise ConfigError(f"{path}: key base names {base_path}, which is no configuration file")
+    base_data, _, _ = _resolve(base_path, chain)
+
+    merged = _merged(base_data, {key: value for key, value in data.items() if key != "corner"})
+    if "corner" in data:
+        if isinstance(data["corner"], list) and isinstance(base_data.get("corner"), list):
+            merged["corner"] = _merged_corners(path, base_path, base_data["corner"],
+                                               data["corner"])
+        else:
+            merged["corner"] = data["corner"]
+    return merged, base_path, base_data
+
+
+def _leaves(data: dict, prefix: str = "") -> dict:
+    found = {}
+    for key, value in data.items():
+        if not prefix and key == "corner" and isinstance(value, list):
+            for position, item in enumerate(value):
+                if isinstance(item, dict) and isinstance(item.get("name"), str):
+                    found.update({f"corner.{item['name']}.{name}": leaf
+                                  for name, leaf in item.items() if name != "name"})
+                else:
+                    found[f"corner[{position}]"] = item
+        elif isinstance(value, dict):
+            found.update(_leaves(value, f"{prefix}{key}."))
+        else:
+            found[f"{prefix}{key}"] = value
+    return found
+
+
+def differences(before: dict, after: dict) -> list[tuple[str, object, object]]:
+    """Every leaf that differs between two resolved configurations, by dotted key.
+
+    Corners are matched by name (corner.NAME.KEY), other arrays are compared
+    whole, and a key missing on one side reads None there.
+    """
+    old, new = _leaves(before), _leaves(after)
+    return [(key, old.get(key), new.get(key)) for key in sorted(old.keys() | new.keys())
+            if old.get(key) != new.get(key)]
+
+
+# --------------------------------------------------------------------------
 # Loader
 # --------------------------------------------------------------------------
 
 def load(path: str | Path) -> Config:
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ConfigError(f"{path}: no such configuration file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from None
-
+    data, base, base_raw = _resolve(path)
     _check(path, data, SCHEMA)
 
     paths = {}
@@ -259,19 +382,27 @@ def load(path: str | Path) -> Config:
             raise ConfigError(f"{path}: key simulator.options.{key} must be a number or a string")
 
     cells = data["cells"]["names"]
-    if not cells or not all(isinstance(cell, str) for cell in cells) or len(set(cells)) != len(cells):
-        raise ConfigError(f"{path}: key cells.names must be distinct strings")
+    if not cells:
+        raise ConfigError(f"{path}: key cells.names: the cells list is empty")
+    for position, cell in enumerate(cells):
+        if not isinstance(cell, str):
+            raise ConfigError(f"{path}: key cells.names[{position}] must be a cell name string, "
+                              f"not {type(cell).__name__} {cell!r}")
+        if cell in cells[:position]:
+            raise ConfigError(f"{path}: key cells.names lists {cell} twice")
 
     corners = []
-    for position, item in enumerate(data["corner"]):
-        corners.append(Corner(name=item["name"], process=item["process"], nominal=item["nominal"],
-                              mismatch=item["mismatch"], vdd=float(item["vdd"]),
-                              temp=float(item["temp"])))
-        if corners[-1].vdd <= 0:
-            raise ConfigError(f"{path}: key corner[{position}].vdd must be positive")
+    for item in data["corner"]:
+        corner = Corner(name=item["name"], process=item["process"], nominal=item["nominal"],
+                        mismatch=item["mismatch"], vdd=float(item["vdd"]),
+                        temp=float(item["temp"]))
+        if corner.vdd <= 0:
+            raise ConfigError(f'{path}: corner "{corner.name}": vdd must be positive, '
+                              f"got {corner.vdd:g}")
+        if corner.name in [other.name for other in corners]:
+            raise ConfigError(f'{path}: corner "{corner.name}" is given twice')
+        corners.append(corner)
     names = [corner.name for corner in corners]
-    if len(set(names)) != len(names):
-        raise ConfigError(f"{path}: key corner: names must be distinct")
 
     grid_data = data["grid"]
     grid = Grid(slew_ns=_numbers(path, "grid.slew_ns", grid_data["slew_ns"]),
@@ -321,5 +452,5 @@ def load(path: str | Path) -> Config:
 
     return Config(path=path, kit=kit, options=dict(options), cells=tuple(cells),
                   corners=tuple(corners), grid=grid, jobs=jobs, montecarlo=montecarlo,
-                  left_out=tuple(left_out),
-                  raw=data)
+                  left_out=tuple(left_out), raw=copy.deepcopy(data), base=base,
+                  base_raw=copy.deepcopy(base_raw))

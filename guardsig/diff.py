@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import math
 import re
 from dataclasses import dataclass, field
@@ -13,12 +14,13 @@ from typing import Mapping, Sequence
 import numpy as np
 
 from . import config as configuration
-from . import kit, liberty, montecarlo, nominal, record
+from . import difflib, kit, liberty, montecarlo, nominal, record
 from .config import Config, Corner
+from .difflib import CornerLibrary
 from .errors import GuardsigError
 from .names import DIGITS, SIGMA_TABLES, SIGMA_TYPES, TABLES, printed
 from .runner import Runner
-from .session import Session
+from .session import ArcJob, Session
 
 SHOWN = 10                                  # entries listed in one message
 
@@ -72,6 +74,10 @@ class Row:
         return self.shift / abs(self.a) * 100
 
     @property
+    def signed_margin(self) -> float:
+        return self.shift / self.threshold
+
+    @property
     def margin(self) -> float:
         return abs(self.shift) / self.threshold
 
@@ -120,6 +126,7 @@ class ArcShift:
 class DiffResult:
     corners: tuple[str, ...]
     rows: tuple[Row, ...]
+    libraries: tuple[CornerLibrary, ...] = ()
     counts: tuple[CornerCount, ...] = field(init=False)
     ranking: tuple[ArcShift, ...] = field(init=False)
 
@@ -366,15 +373,25 @@ def has_sigma(entries: dict) -> bool:
 # Simulated sides
 # --------------------------------------------------------------------------
 
-def values_on(session: Session, corner: Corner, indices: dict[tuple[str, str], tuple[list, list]],
-              samples: int, seed: int) -> tuple[dict, dict]:
-    """Nominal and sigma entries of the arcs named in indices, simulated on
-    those indices and never refined.
+@dataclass
+class Simulated:
+    """One side at one corner.
 
     Entries are keyed (corner, cell, arc, quantity, slew, load), quantity a
-    nominal table name or ocv_sigma_TABLE/early and /late. The second
-    mapping gives each output pin's max_capacitance on these indices.
+    nominal table name or ocv_sigma_TABLE/early and /late. max_capacitance
+    maps (corner, cell, output pin) to the pin's limit on these indices.
     """
+
+    entries: dict
+    max_capacitance: dict
+    jobs: list[ArcJob]
+    statistics: dict = field(default_factory=dict)
+    samples: dict = field(default_factory=dict)
+
+
+def values_on(session: Session, corner: Corner, indices: dict[tuple[str, str], tuple[list, list]],
+              samples: int, seed: int) -> Simulated:
+    """The arcs named in indices, simulated on those indices and never refined."""
     config = session.config
     cells = sorted({cell for cell, _ in indices})
     unknown = [cell for cell in cells if cell not in config.cells]
@@ -404,20 +421,52 @@ def values_on(session: Session, corner: Corner, indices: dict[tuple[str, str], t
         by_pin.setdefault((job.cell.cell, job.output), []).append(job)
     max_capacitance = {(corner.name, cell, pin): nominal.max_capacitance(session, pin_jobs)
                        for (cell, pin), pin_jobs in by_pin.items()}
+
+    statistics, raw = {}, {}
     if samples:
-        statistics, _ = montecarlo.run(session, jobs, corner, samples, seed)
+        statistics, raw = montecarlo.run(session, jobs, corner, samples, seed)
         for (label, table, slew, load), value in statistics.items():
             cell, arc = label.split("/", 1)
             for sigma_type in SIGMA_TYPES:
                 entries[(corner.name, cell, arc, f"{SIGMA_TABLES[table]}/{sigma_type}", slew,
                          load)] = getattr(value, sigma_type)
-    return entries, max_capacitance
+    return Simulated(entries, max_capacitance, jobs, statistics, raw)
+
+
+def record_indices(session: Session, indices: record.Record, corner: str,
+                   cells: Sequence[str]) -> dict[tuple[str, str], tuple[list, list]]:
+    """Recorded indices of every arc that the configuration characterises at
+    the corner, less the arcs that its own library leaves out."""
+    config = session.config
+    definition = config.corner(corner)
+    listed = {(item.cell, item.arc) for item in config.left_out if item.corner == corner}
+    found, missing = {}, []
+    for cell in cells:
+        for job in session.arc_jobs(session.cell_context(cell, definition), definition):
+            if (cell, job.arc) in listed:
+                continue
+            entry = indices.lookup(corner, cell, job.arc)
+            if entry is None:
+                missing.append(f"  corner {corner}, cell {cell}, arc {job.arc}")
+            elif not entry.worst.out:
+                found[(cell, job.arc)] = (entry.index_1, entry.index_2)
+    if missing:
+        more = len(missing) - SHOWN
+        tail = [f"  and {more} more"] if more > 0 else []
+        raise DiffError(f"indices of record {indices.path} lack {len(missing)} arcs that "
+                        f"{config.path} characterises; rerun guardsig grid:\n"
+                        + "\n".join(missing[:SHOWN] + tail))
+    if not found:
+        raise DiffError(f"{config.path} leaves every arc at {corner} out of its library, so "
+                        f"nothing is compared")
+    return found
 
 
 def run(side_a: Path, config_b: Config, build: Path, runner: Runner, record_path: Path,
-        cells: tuple[str, ...], corners: tuple[str, ...], nominal_only: bool) -> DiffResult:
+        cells: tuple[str, ...], corners: tuple[str, ...], nominal_only: bool, *,
+        out: Path, command: str) -> DiffResult:
     """Configuration B simulated on the indices of side A, a configuration or a
-    written library, and compared entry by entry."""
+    written library, compared entry by entry; B's libraries go under out."""
     for cell in cells:
         if cell not in config_b.cells:
             raise DiffError(f"{config_b.path} does not characterise {cell}")
@@ -439,31 +488,26 @@ def run(side_a: Path, config_b: Config, build: Path, runner: Runner, record_path
         session_a = Session(config_a, build, runner)
         indices_a = record.read(record_path)
         for name in corners or [corner.name for corner in config_a.corners]:
-            # arcs that A's own library leaves out are not compared
-            listed = {(item.cell, item.arc) for item in config_a.left_out if item.corner == name}
-            indices = {(entry.cell, entry.arc): (entry.index_1, entry.index_2)
-                       for entry in indices_a.entries.values()
-                       if entry.corner == name and (not cells or entry.cell in cells)
-                       and not entry.worst.out and (entry.cell, entry.arc) not in listed}
-            if not indices:
-                raise DiffError(f"{indices_a.path} holds no entry at {name}")
+            indices = record_indices(session_a, indices_a, name, cells or config_a.cells)
             samples = 0 if nominal_only else config_a.montecarlo.samples
-            entries, _ = values_on(session_a, config_a.corner(name), indices, samples,
-                                   config_a.montecarlo.seed)
-            sides[name] = (entries, indices)
+            simulated = values_on(session_a, config_a.corner(name), indices, samples,
+                                  config_a.montecarlo.seed)
+            sides[name] = (simulated.entries, indices)
 
-    # side B on A's indices
-    entries_a, entries_b, max_capacitance, flags = {}, {}, {}, {}
+    # side B on A's indices, and its library
+    entries_a, entries_b, max_capacitance, flags, libraries = {}, {}, {}, {}, []
     for name, (entries, indices) in sides.items():
         try:
             corner_b = config_b.corner(name)
         except configuration.ConfigError:
             raise DiffError(f"corner {name} of {side_a} is not defined by {config_b.path}") from None
         samples = config_b.montecarlo.samples if has_sigma(entries) else 0
-        values, capacitance = values_on(session_b, corner_b, indices, samples,
-                                        config_b.montecarlo.seed)
+        simulated = values_on(session_b, corner_b, indices, samples, config_b.montecarlo.seed)
+        libraries.append(difflib.write(session_b, corner_b, simulated.jobs, simulated.statistics,
+                                       simulated.samples, samples, out, span, command))
         entries_a.update(entries)
-        entries_b.update(values)
-        max_capacitance.update(capacitance)
+        entries_b.update(simulated.entries)
+        max_capacitance.update(simulated.max_capacitance)
         flags[name] = "; ".join(kit.range_flags(corner_b, span))
-    return compare(entries_a, entries_b, max_capacitance, flags)
+    result = compare(entries_a, entries_b, max_capacitance, flags)
+    return dataclasses.replace(result, libraries=tuple(libraries))

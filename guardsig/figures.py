@@ -6,19 +6,15 @@ from __future__ import annotations
 
 import itertools
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
-
-from tqdm import tqdm
 
 from . import models, netlist
 from .config import Config, Corner
 from .decks import number, render
 from .errors import GuardsigError
 from .logic import FunctionError, sensitising_states, state_levels
-from .measure import MeasureError
-from .runner import CacheError, Deck, RunError, Runner, Window
+from .runner import Deck, Runner, Window
 from .session import supplies_of
 from .structure import CellStructure, read_cells
 from .written import WrittenCell, read_library
@@ -238,15 +234,7 @@ def supply_op_deck(bench: Bench, structure: CellStructure, when: str) -> Deck:
 
 def run_decks(runner: Runner, decks: list[Deck]) -> dict[str, dict | str]:
     """Values of every deck by name, or the message of its failure."""
-    def one(deck: Deck):
-        try:
-            return runner.run_one(deck)
-        except (RunError, MeasureError, CacheError) as error:
-            return str(error)
-
-    with ThreadPoolExecutor(max_workers=max(1, runner.jobs)) as pool:
-        results = list(tqdm(pool.map(one, decks), total=len(decks), desc="figures", unit="deck",
-                            disable=None if runner.progress else True, leave=False))
+    results = runner.run(decks, label="figures", keep_failures=True)
     return {deck.name: result for deck, result in zip(decks, results)}
 
 

@@ -10,6 +10,10 @@ from typing import Mapping, NamedTuple, Sequence
 
 import numpy as np
 
+# An interval whose final midpoint misses 80 % of the bound may be split past
+# grid.max_points, up to this count on that axis.
+EXTENDED_POINTS = 21
+
 
 # --------------------------------------------------------------------------
 # Input checks

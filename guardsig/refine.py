@@ -30,6 +30,7 @@ def grid_settings(session: Session) -> dict:
     settings = dataclasses.asdict(session.config.grid)
     settings["default_max_transition"] = session.header.default_max_transition
     settings["points_per_deck"] = POINTS_PER_DECK
+    settings["extended_points"] = grid.EXTENDED_POINTS
     return settings
 
 
@@ -130,6 +131,38 @@ def wanted_points(job: ArcJob) -> set[tuple[float, float]]:
     return wanted
 
 
+def next_index(job: ArcJob, settings, extending: set[str], misses: dict) -> bool:
+    """Split the arc's index once more, or judge its final index; True when split.
+
+    Intervals past half the bound are split up to grid.max_points. Where the
+    final index still misses 80 % of the bound, the intervals past it are
+    split up to grid.EXTENDED_POINTS, and those arcs are judged on that
+    bound alone from then on.
+    """
+    tables = midpoint_tables(job)
+    if job.label not in extending:
+        outcome = grid.refine(job.index_1, job.index_2, *tables, settings.split_pct,
+                              settings.split_ps, settings.max_points)
+        job.index_1, job.index_2 = list(outcome.index_1), list(outcome.index_2)
+        if outcome.split:
+            return True
+        if outcome.misses:
+            misses[job.label] = outcome
+
+    job.final = grid.final_pass(job.index_1, job.index_2, *tables, settings.final_pct,
+                                settings.final_ps)
+    if not job.final.out:
+        return False
+    extension = grid.refine(job.index_1, job.index_2, *tables, settings.final_pct,
+                            settings.final_ps, max(grid.EXTENDED_POINTS, settings.max_points))
+    if not extension.split:
+        return False
+    job.index_1, job.index_2 = list(extension.index_1), list(extension.index_2)
+    job.final = None
+    extending.add(job.label)
+    return True
+
+
 def refine_arcs(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path) -> dict:
     """Split intervals until every arc passes or runs out of points; the misses by arc."""
     settings = session.config.grid
@@ -144,6 +177,7 @@ def refine_arcs(session: Session, jobs: list[ArcJob], corner: Corner, subset: Pa
             coarse_estimates[(job.label, point)] = session.estimates(values, job.sense)
 
     misses = {}
+    extending: set[str] = set()
     active = list(jobs)
     round_number = 0
     while active:
@@ -170,15 +204,7 @@ def refine_arcs(session: Session, jobs: list[ArcJob], corner: Corner, subset: Pa
 
         still = []
         for job in active:
-            outcome = grid.refine(job.index_1, job.index_2, *midpoint_tables(job),
-                                  settings.split_pct, settings.split_ps, settings.max_points)
-            job.index_1, job.index_2 = list(outcome.index_1), list(outcome.index_2)
-            if outcome.split:
+            if next_index(job, settings, extending, misses):
                 still.append(job)
-                continue
-            if outcome.misses:
-                misses[job.label] = outcome
-            job.final = grid.final_pass(job.index_1, job.index_2, *midpoint_tables(job),
-                                        settings.final_pct, settings.final_ps)
         active = still
     return misses

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import contextlib
 import functools
 import hashlib
 import json
@@ -12,7 +13,9 @@ import os
 import queue
 import resource
 import shutil
+import signal
 import subprocess
+import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -26,6 +29,10 @@ from .errors import GuardsigError
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
+# interrupt timing, in seconds
+GRACE = 2.0     # SIGTERM to SIGKILL for a live ngspice run
+POLL  = 0.1     # main thread check of the interrupt flag
+
 
 class RunError(GuardsigError):
     pass
@@ -33,6 +40,30 @@ class RunError(GuardsigError):
 
 class CacheError(GuardsigError):
     pass
+
+
+class Interrupted(GuardsigError):
+    """A run ended by SIGINT or SIGTERM, with every finished cache entry kept."""
+
+    def __init__(self, number: int, message: str):
+        super().__init__(message)
+        self.signal = number
+
+    @property
+    def status(self) -> int:
+        return 128 + self.signal
+
+
+class Stopped(GuardsigError):
+    """A deck given up at an interrupt, before or during its ngspice run."""
+
+    def __init__(self, deck: str, started: bool):
+        super().__init__(f"deck {deck}: {'ended' if started else 'not started'} at interrupt")
+        self.started = started
+
+
+# failures of one deck, reported together at the end of a call
+KNOWN = (RunError, CacheError, MeasureError)
 
 
 @dataclass
@@ -163,10 +194,14 @@ class Cache:
 
     def put(self, key: str, deck: Deck, values: dict) -> None:
         path = self.path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
+        # A writer killed half way leaves only the temporary name, which get never reads.
         temporary = path.with_suffix(f".tmp{os.getpid()}.{threading.get_ident()}")
-        temporary.write_text(json.dumps({"deck": deck.name, "values": values}))
-        temporary.replace(path)
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporary.write_text(json.dumps({"deck": deck.name, "values": values}))
+            temporary.replace(path)
+        except OSError as error:
+            raise CacheError(f"cache entry {path} cannot be written: {error.strerror}") from None
 
 
 # --------------------------------------------------------------------------
@@ -205,6 +240,35 @@ class Stage:
 
 
 # --------------------------------------------------------------------------
+# Progress off a terminal
+# --------------------------------------------------------------------------
+
+class Progress:
+    """Plain lines for a log, one for each 5 % of the decks of one call."""
+
+    def __init__(self, label: str, total: int):
+        self.label = label
+        self.total = total
+        self.step = 0
+
+    def update(self, done: int) -> None:
+        step = done * 20 // self.total
+        if step <= self.step:
+            return
+        self.step = step
+        sys.stderr.write(f"{self.label}: {done * 100 // self.total} % ({done} of {self.total} "
+                         f"decks done, {self.total - done} left)\n")
+        sys.stderr.flush()
+
+
+def signal_name(number: int) -> str:
+    try:
+        return signal.Signals(number).name
+    except ValueError:
+        return f"signal {number}"
+
+
+# --------------------------------------------------------------------------
 # Pool
 # --------------------------------------------------------------------------
 
@@ -221,6 +285,9 @@ class Runner:
         self._slots: queue.SimpleQueue[Path] = queue.SimpleQueue()
         for slot in range(1, self.jobs + 1):
             self._slots.put(self.build / "run" / f"worker{slot}")
+        self._processes: set[subprocess.Popen] = set()
+        self._stop = False
+        self._signal: int | None = None
         self.simulated = 0
         self.cached = 0
         self.edges = 0
@@ -232,21 +299,50 @@ class Runner:
         path.write_text(f"* deck {deck.name}\n" + text)
         return path
 
+    def _ngspice(self, folder: Path, deck: Deck) -> tuple[str, int]:
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+        # Each run is started in a process group of its own, so Ctrl-C on the
+        # terminal reaches guardsig alone, which then ends the runs itself.
+        with self._lock:
+            if self._stop:
+                raise Stopped(deck.name, started=False)
+            try:
+                process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                           env=environment, stdin=subprocess.DEVNULL,
+                                           stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                           text=True, process_group=0)
+            except OSError as error:
+                raise RunError(f"deck {deck.name}: ngspice cannot be started: "
+                               f"{error.strerror}") from None
+            self._processes.add(process)
+        try:
+            stdout, stderr = process.communicate()
+        finally:
+            with self._lock:
+                self._processes.discard(process)
+
+        if self._stop and process.returncode != 0:
+            raise Stopped(deck.name, started=True)
+        return stdout + "\n" + stderr, process.returncode
+
     def simulate(self, deck: Deck) -> str:
         # One folder per worker slot, taken for the run and given back after it.
         folder = self._slots.get()
         try:
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(SPICEINIT)
-            (folder / "deck.sp").write_text(deck.text)
-            environment = dict(os.environ, OMP_NUM_THREADS="1")
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                    capture_output=True, text=True, stdin=subprocess.DEVNULL)
-            output = result.stdout + "\n" + result.stderr
-            if result.returncode != 0:
+            try:
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / ".spiceinit").write_text(SPICEINIT)
+                (folder / "deck.sp").write_text(deck.text)
+            except OSError as error:
+                raise RunError(f"deck {deck.name}: run folder {folder} cannot be written: "
+                               f"{error.strerror}") from None
+            output, status = self._ngspice(folder, deck)
+            if status != 0:
                 log = self._log(folder, deck, output)
-                raise RunError(f"deck {deck.name}: ngspice exited {result.returncode}; "
-                               f"log in {log}")
+                how = (f"was ended by {signal_name(-status)}" if status < 0
+                       else f"exited {status}")
+                raise RunError(f"deck {deck.name}: ngspice {how}; log in {log}")
             return output
         finally:
             self._slots.put(folder)
@@ -297,24 +393,126 @@ class Runner:
             self.edges += len(deck.windows)
         return values
 
-    def run(self, decks: list[Deck], label: str = "decks") -> list[dict[str, float | None]]:
-        """Run every deck; every failure is collected and reported together."""
+    # ----------------------------------------------------------------------
+    # Interrupt
+    # ----------------------------------------------------------------------
+
+    def _interrupt(self, number: int, frame) -> None:
+        # Flags only: the handler runs in the main thread between two bytecodes,
+        # and that thread may hold any lock at the moment.
+        if self._signal is None:
+            self._signal = number
+        self._stop = True
+
+    def _catch(self) -> dict:
+        if threading.current_thread() is not threading.main_thread():
+            return {}
+        # A signal ignored on entry stays ignored, as for a job started by nohup or with &.
+        return {number: signal.signal(number, self._interrupt)
+                for number in (signal.SIGINT, signal.SIGTERM)
+                if signal.getsignal(number) is not signal.SIG_IGN}
+
+    @staticmethod
+    def _restore(previous: dict) -> None:
+        for number, handler in previous.items():
+            # None is a handler set outside Python, which cannot be put back
+            if handler is not None:
+                signal.signal(number, handler)
+
+    @staticmethod
+    def _send(process: subprocess.Popen, number: int) -> None:
+        # poll first, as the pid of a reaped run may already belong to another process
+        if process.poll() is None:
+            with contextlib.suppress(ProcessLookupError, PermissionError):
+                os.killpg(process.pid, number)
+
+    def _end_processes(self) -> None:
+        """SIGTERM to every live ngspice run, then SIGKILL to those left after GRACE."""
+        with self._lock:
+            live = list(self._processes)
+        for process in live:
+            self._send(process, signal.SIGTERM)
+
+        deadline = time.monotonic() + GRACE
+        while time.monotonic() < deadline:
+            with self._lock:
+                if not self._processes:
+                    return
+            time.sleep(0.02)
+        with self._lock:
+            left = list(self._processes)
+        for process in left:
+            self._send(process, signal.SIGKILL)
+
+    def run(self, decks: list[Deck], label: str = "decks",
+            keep_failures: bool = False) -> list[dict[str, float | None] | str]:
+        """Run every deck; every failure is collected and reported together, or
+        with keep_failures given in the place of its values as a message."""
         results: list[dict | None] = [None] * len(decks)
-        failures = []
         # disable=None shows the bar on a terminal only, so CI logs stay plain
         bar = tqdm(total=len(decks), desc=label, unit="deck",
                    disable=None if self.progress else True, leave=False)
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+        lines = Progress(label, len(decks)) if self.progress and not sys.stderr.isatty() else None
+
+        self._stop, self._signal = False, None
+        pool = ThreadPoolExecutor(max_workers=self.jobs)
+        futures = {}
+        previous = self._catch()
+        try:
             futures = {pool.submit(self.run_one, deck): position
                        for position, deck in enumerate(decks)}
-            for future in as_completed(futures):
-                position = futures[future]
-                try:
-                    results[position] = future.result()
-                except (RunError, MeasureError, CacheError) as error:
-                    failures.append(str(error))
-                bar.update(1)
-        bar.close()
-        if failures:
+            pending = set(futures)
+            while pending and not self._stop:
+                # A short timeout lets the loop see the interrupt flag while the
+                # waiters stay on the futures between completions.
+                with contextlib.suppress(TimeoutError):
+                    for future in as_completed(pending, timeout=POLL):
+                        pending.discard(future)
+                        error = future.exception()
+                        if error is not None and not isinstance(error, (*KNOWN, Stopped)):
+                            raise error
+                        bar.update(1)
+                        if lines is not None:
+                            lines.update(len(futures) - len(pending))
+                        if self._stop:
+                            break
+        finally:
+            # Queued decks are dropped and live runs ended, on an interrupt as on
+            # any error, before the handlers are given back.
+            self._stop = True
+            pool.shutdown(wait=False, cancel_futures=True)
+            self._end_processes()
+            pool.shutdown(wait=True)
+            bar.close()
+            self._restore(previous)
+            self._stop = False
+
+        failures = []
+        ended = 0
+        for future, position in futures.items():
+            if future.cancelled():
+                continue
+            error = future.exception()
+            if error is None:
+                results[position] = future.result()
+            elif isinstance(error, Stopped):
+                ended += error.started
+            elif isinstance(error, KNOWN):
+                failures.append(str(error))
+                if keep_failures:
+                    results[position] = str(error)
+            else:
+                raise error
+
+        if self._signal is not None:
+            finished = sum(result is not None for result in results)
+            waiting = len(decks) - finished - len(failures) - ended
+            failed = f"{len(failures)} failed, " if failures else ""
+            raise Interrupted(self._signal,
+                              f"interrupted by {signal_name(self._signal)}: "
+                              f"{finished} of {len(decks)} decks finished and cached, {failed}"
+                              f"{ended} ngspice run{'' if ended == 1 else 's'} ended, "
+                              f"{waiting} not started")
+        if failures and not keep_failures:
             raise RunError(f"{len(failures)} of {len(decks)} decks failed:\n" + "\n".join(failures))
         return results

@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import hashlib
+import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -106,7 +107,9 @@ def thresholds_of(header: kit.KitHeader) -> Thresholds:
 
 
 def config_hash(config: Config) -> str:
-    return hashlib.sha256(config.path.read_bytes()).hexdigest()[:16]
+    """Hash of the resolved settings, so a base-plus-changes file and its full copy agree."""
+    text = json.dumps(config.raw, sort_keys=True, separators=(",", ":"))
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
 def chunks(work: list[Work]) -> tuple[list[Work], list[int]]:

@@ -107,6 +107,9 @@ def run(config: Config, build: Path, indices: record.Record, runner: Runner) -> 
     if not matching:
         raise SigmaCheckError(f"{check.cell} has no arc {check.arc}")
     job = matching[0]
+    if indices.lookup(corner.name, check.cell, check.arc) is None:
+        raise SigmaCheckError(f"indices of record {indices.path} have no entry for corner "
+                              f"{corner.name}, cell {check.cell}, arc {check.arc}")
     refine.classify(session, [job], corner, subset, indices, ngspice_version())
     if job.stale:
         raise SigmaCheckError(f"the record of {job.label} at {corner.name} is stale "

@@ -10,10 +10,12 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
+from guardsig import config as configuration
 from guardsig.bench import Usage, increments, instrument, load_only, parse_rusage
 from guardsig.benchreport import BenchError, fit_cost, median, read_record, reset_cost
 from guardsig.cli import bench
 from guardsig.runner import Deck, Window
+from guardsig.session import config_hash
 
 BASELINE = Path(__file__).parent.parent / "configs" / "baseline.toml"
 
@@ -219,16 +221,23 @@ def test_load_only_refuses_a_deck_with_windows():
 
 ROW = {"workers": 2, "wall_s": 610.2, "ngspice_cpu_s": 1150.4, "python_cpu_s": 60.1,
        "decks_simulated": 700, "edges_simulated": 9000, "library": "x.lib"}
+HASH = "0123456789abcdef"
 
 
-def write(tmp_path: Path, data) -> Path:
+def write(tmp_path: Path, data, digest: str = HASH) -> Path:
+    """A figures file of written corners under a configuration hash, or the text given."""
     path = tmp_path / "characterize.json"
-    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    if isinstance(data, str):
+        path.write_text(data)
+    else:
+        path.write_text(json.dumps({"corners": {
+            name: {"status": "written", "config_hash": digest, **row}
+            for name, row in data.items()}}))
     return path
 
 
 def test_record_read(tmp_path):
-    rows = read_record(write(tmp_path, {"typical": ROW}), ["typical"])
+    rows = read_record(write(tmp_path, {"typical": ROW}), ["typical"], HASH)
     assert rows["typical"]["edges_simulated"] == 9000
     assert "library" not in rows["typical"]
 
@@ -236,29 +245,46 @@ def test_record_read(tmp_path):
 def test_record_missing_key(tmp_path):
     row = {key: value for key, value in ROW.items() if key != "ngspice_cpu_s"}
     with pytest.raises(BenchError, match="typical lacks ngspice_cpu_s"):
-        read_record(write(tmp_path, {"typical": row}), ["typical"])
+        read_record(write(tmp_path, {"typical": row}), ["typical"], HASH)
 
 
 def test_record_missing_corner(tmp_path):
     with pytest.raises(BenchError, match="no corner hot_slow"):
-        read_record(write(tmp_path, {"typical": ROW}), ["typical", "hot_slow"])
+        read_record(write(tmp_path, {"typical": ROW}), ["typical", "hot_slow"], HASH)
+
+
+def test_record_of_another_configuration_fails(tmp_path):
+    with pytest.raises(BenchError, match="typical was written under configuration hash "
+                                         f"{HASH}, not fedcba9876543210"):
+        read_record(write(tmp_path, {"typical": ROW}), ["typical"], "fedcba9876543210")
+
+
+def test_record_of_a_failed_corner_fails(tmp_path):
+    path = tmp_path / "characterize.json"
+    path.write_text(json.dumps({"corners": {"typical": {
+        "status": "failed", "config_hash": HASH, "reason": "deck x failed"}}}))
+    with pytest.raises(BenchError, match="typical failed .deck x failed"):
+        read_record(path, ["typical"], HASH)
 
 
 def test_record_garbled(tmp_path):
     with pytest.raises(BenchError, match="not JSON"):
-        read_record(write(tmp_path, '{"typical": {"workers": 2,'), ["typical"])
+        read_record(write(tmp_path, '{"typical": {"workers": 2,'), ["typical"], HASH)
+    with pytest.raises(BenchError, match="no table of corners"):
+        read_record(write(tmp_path, json.dumps({"typical": ROW})), ["typical"], HASH)
     with pytest.raises(BenchError, match="not a number"):
-        read_record(write(tmp_path, {"typical": dict(ROW, wall_s="slow")}), ["typical"])
+        read_record(write(tmp_path, {"typical": dict(ROW, wall_s="slow")}), ["typical"], HASH)
 
 
 def test_record_of_a_cached_run_fails(tmp_path):
     with pytest.raises(BenchError, match="0 edges"):
-        read_record(write(tmp_path, {"typical": dict(ROW, edges_simulated=0)}), ["typical"])
+        read_record(write(tmp_path, {"typical": dict(ROW, edges_simulated=0)}), ["typical"],
+                    HASH)
 
 
 def test_record_file_missing(tmp_path):
     with pytest.raises(BenchError, match="cannot be read"):
-        read_record(tmp_path / "none.json", ["typical"])
+        read_record(tmp_path / "none.json", ["typical"], HASH)
 
 
 # --------------------------------------------------------------------------
@@ -284,7 +310,8 @@ def test_command_wrong_kit_fails(tmp_path):
     text = BASELINE.read_text().replace("$PDK_ROOT/sky130A", "$PDK_ROOT/nokit")
     config = tmp_path / "nokit.toml"
     config.write_text(text)
-    record = write(tmp_path, {name: ROW for name in ("cold_fast", "typical", "hot_slow")})
+    record = write(tmp_path, {name: ROW for name in ("cold_fast", "typical", "hot_slow")},
+                   config_hash(configuration.load(config)))
     result = CliRunner().invoke(bench, [str(config), "--build", str(tmp_path / "b"),
                                         "--record", str(record)])
     assert result.exit_code == 1

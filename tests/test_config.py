@@ -72,7 +72,7 @@ def test_unknown_corner_name():
     (("jobs = 0\n", "jobs = 0\nworkers = 2\n"), "unknown key workers"),
     (("step_fraction  = 0.02\n", "step_fraction  = 0.02\nstep_count = 4\n"),
      "unknown key grid.step_count"),
-    (("temp     = 25\n", "temp     = 25\nvoltage  = 1.8\n"), "unknown key corner[1].voltage"),
+    (("temp     = 25\n", "temp     = 25\nvoltage  = 1.8\n"), 'corner "typical": unknown key voltage'),
 ])
 def test_unknown_key(tmp_path, replacement, key_text):
     fails(edited(tmp_path, replacement), key_text)
@@ -81,8 +81,8 @@ def test_unknown_key(tmp_path, replacement, key_text):
 @pytest.mark.parametrize("replacement, key_text", [
     (("jobs = 0\n", ""), "missing key jobs"),
     (("step_fraction  = 0.02\n", ""), "missing key grid.step_fraction"),
-    (("temp     = 25\n", ""), "missing key corner[1].temp"),
-    (('mismatch = "ss_mm"\n', ""), "missing key corner[2].mismatch"),
+    (("temp     = 25\n", ""), 'corner "typical": missing key temp'),
+    (('mismatch = "ss_mm"\n', ""), 'corner "hot_slow": missing key mismatch'),
 ])
 def test_missing_key(tmp_path, replacement, key_text):
     fails(edited(tmp_path, replacement), key_text)
@@ -93,7 +93,8 @@ def test_missing_key(tmp_path, replacement, key_text):
     (("jobs = 0\n", "jobs = 2.0\n"), "key jobs must be of type int, not float"),
     (("split_ps       = 1.0", 'split_ps       = "1 ps"'),
      "key grid.split_ps must be of type float"),
-    (("vdd      = 1.80", 'vdd      = "1.80"'), "key corner[1].vdd must be of type float, not str"),
+    (("vdd      = 1.80", 'vdd      = "1.80"'),
+     'corner "typical": key vdd must be of type float, not str'),
     (('name     = "hot_slow"', "name     = 150"), "key corner[2].name must be of type str"),
 ])
 def test_wrong_type(tmp_path, replacement, key_text):
@@ -102,8 +103,10 @@ def test_wrong_type(tmp_path, replacement, key_text):
 
 @pytest.mark.parametrize("replacement, key_text", [
     (("jobs = 0\n", "jobs = true\n"), "key jobs must be of type int, not bool"),
-    (("vdd      = 1.98", "vdd      = true"), "key corner[0].vdd must be of type float, not bool"),
-    (("temp     = 150", "temp     = false"), "key corner[2].temp must be of type float, not bool"),
+    (("vdd      = 1.98", "vdd      = true"),
+     'corner "cold_fast": key vdd must be of type float, not bool'),
+    (("temp     = 150", "temp     = false"),
+     'corner "hot_slow": key temp must be of type float, not bool'),
     (("start_loads    = 7", "start_loads    = true"), "key grid.start_loads must be of type int"),
     (("slew_ns        = [0.01,", "slew_ns        = [true,"), "key grid.slew_ns"),
     (("reltol = 1e-4", "reltol = true"), "key simulator.options.reltol"),
@@ -129,6 +132,16 @@ def test_garbled_toml(tmp_path):
 def test_missing_file(tmp_path):
     path = tmp_path / "absent.toml"
     fails(path, "no such configuration file")
+
+
+def test_folder_in_place_of_a_file(tmp_path):
+    fails(tmp_path, "cannot read the file")
+
+
+def test_not_utf8(tmp_path):
+    path = tmp_path / "latin.toml"
+    path.write_bytes(BASELINE.read_bytes().replace(b"# PVT corners", b"# PVT corners \xb0C"))
+    fails(path, "not UTF-8 text")
 
 
 def test_unset_variable_in_kit_path(tmp_path, monkeypatch):
@@ -174,7 +187,8 @@ def test_empty_slews(tmp_path):
 
 
 @pytest.mark.parametrize("old, bad, good, key_text", [
-    ("vdd      = 1.62", "vdd      = 0.0", "vdd      = 0.001", "key corner[2].vdd must be positive"),
+    ("vdd      = 1.62", "vdd      = 0.0", "vdd      = 0.001",
+     'corner "hot_slow": vdd must be positive, got 0'),
     ("jobs = 0\n", "jobs = -1\n", "jobs = 1\n", "key jobs must be 0"),
     ("step_fraction  = 0.02", "step_fraction  = 1.0", "step_fraction  = 0.999",
      "key grid.step_fraction must lie between 0 and 1"),
@@ -197,8 +211,8 @@ def test_value_just_past_and_just_within(tmp_path, old, bad, good, key_text):
 
 
 @pytest.mark.parametrize("old, new, key_text", [
-    ("vdd      = 1.62", "vdd      = nan", "corner[2].vdd"),
-    ("temp     = 150", "temp     = inf", "corner[2].temp"),
+    ("vdd      = 1.62", "vdd      = nan", 'corner "hot_slow": key vdd'),
+    ("temp     = 150", "temp     = inf", 'corner "hot_slow": key temp'),
     ("load_min_pf    = 0.0005", "load_min_pf    = nan", "grid.load_min_pf"),
     ("split_pct      = 2.5", "split_pct      = nan", "grid.split_pct"),
     ("0.650743, 1.5]", "0.650743, inf]", "grid.slew_ns"),
@@ -209,13 +223,29 @@ def test_value_not_finite(tmp_path, old, new, key_text):
 
 def test_duplicate_corner_names(tmp_path):
     path = edited(tmp_path, ('name     = "hot_slow"', 'name     = "typical"'))
-    fails(path, "key corner: names must be distinct")
+    fails(path, 'corner "typical" is given twice')
+
+
+def test_corner_without_a_name_named_by_position(tmp_path):
+    fails(edited(tmp_path, ('name     = "hot_slow"\n', "")), "missing key corner[2].name")
 
 
 def test_duplicate_cells(tmp_path):
     path = edited(tmp_path, ('"sky130_fd_sc_hd__lpflow_clkinvkapwr_2",',
                              '"sky130_fd_sc_hd__lpflow_isobufsrc_8",'))
-    fails(path, "key cells.names must be distinct strings")
+    fails(path, "key cells.names lists sky130_fd_sc_hd__lpflow_isobufsrc_8 twice")
+
+
+def test_empty_cells(tmp_path):
+    text = re.sub(r"names = \[[^\]]*\]", "names = []", BASELINE.read_text())
+    path = tmp_path / "case.toml"
+    path.write_text(text)
+    fails(path, "key cells.names: the cells list is empty")
+
+
+def test_cell_not_a_string(tmp_path):
+    path = edited(tmp_path, ('"sky130_fd_sc_hd__lpflow_clkinvkapwr_2",', "7,"))
+    fails(path, "key cells.names[3] must be a cell name string, not int 7")
 
 
 # --------------------------------------------------------------------------

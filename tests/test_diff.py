@@ -340,8 +340,8 @@ def test_histograms_are_png_files(tmp_path):
         data = (tmp_path / name).read_bytes()
         assert data.startswith(PNG_MAGIC)
         assert len(data) > 1000
-    assert "mean shift histogram (%)" in summary
-    assert "sigma shift histogram (%)" in summary
+    assert "mean shift histogram (shift / allowed shift)" in summary
+    assert "sigma shift histogram (shift / allowed shift)" in summary
     assert "#" in summary
 
 

@@ -12,11 +12,11 @@ import pytest
 PACKAGE = Path(__file__).resolve().parents[1] / "guardsig"
 
 COMMANDS = {"cli"}
-STAGES   = {"refine", "nominal", "montecarlo", "characterize", "diff", "diffreport",
+STAGES   = {"refine", "nominal", "montecarlo", "characterize", "diff", "difflib", "diffreport",
             "sigmacheck", "figures", "lvfreport", "bench", "benchreport"}
 SHARED   = {"errors", "names", "logic", "config", "kit", "structure", "models", "netlist",
             "runner", "measure", "statistics", "decks", "session", "grid", "record", "results",
-            "liberty", "readback", "written"}
+            "liberty", "readback", "written", "buildlock", "figuresfile"}
 
 # a module of about 500 lines at most
 LONGEST = 520

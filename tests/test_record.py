@@ -148,6 +148,40 @@ def test_entry_twice_fails(tmp_path):
         record.read(path)
 
 
+def cut_after(text: str, kept: int) -> str:
+    """The text of a record cut just before entry number kept + 1."""
+    starts = [match.start() for match in re.finditer(r"^\[\[entry\]\]$", text, re.M)]
+    return text[:starts[kept]]
+
+
+def test_record_cut_between_entries_fails(tmp_path):
+    path = tmp_path / "case.toml"
+    record.write(path, "ngspice-45", [entry(), entry(corner="hot_slow"),
+                                      entry(corner="cold_fast")], "guardsig grid case.toml")
+    assert "entries = 3" in path.read_text()
+    path.write_text(cut_after(path.read_text(), 2))
+    with pytest.raises(record.RecordError, match="holds 2 entries where its header names 3; "
+                                                 "the file is cut"):
+        record.read(path)
+
+
+def test_committed_record_cut_fails(tmp_path):
+    path = tmp_path / "cut.toml"
+    text = COMMITTED.read_text()
+    path.write_text(cut_after(text, len(record.read(COMMITTED).entries) // 2))
+    with pytest.raises(record.RecordError, match="the file is cut"):
+        record.read(path)
+
+
+@pytest.mark.parametrize("line", ["", "entries = 0", "entries = \"3\"", "entries = true"])
+def test_missing_or_garbled_count_fails(tmp_path, line):
+    path = tmp_path / "case.toml"
+    record.write(path, "ngspice-45", [entry()], "guardsig grid case.toml")
+    path.write_text(re.sub(r"^entries = 1$", line, path.read_text(), flags=re.M))
+    with pytest.raises(record.RecordError, match="no entry count"):
+        record.read(path)
+
+
 # --------------------------------------------------------------------------
 # Hash
 # --------------------------------------------------------------------------
@@ -243,7 +277,7 @@ def test_characterize_simulates_only_recorded_points(recorded, tmp_path, monkeyp
     entry = record.read(path).lookup("typical", CELL, "A->Y")
     points = len(entry.index_1) * len(entry.index_2)
     report = json.loads((tmp_path / "build" / "characterize.json").read_text())
-    assert report["typical"]["nominal"]["edges_simulated"] == 2 * 2 * points + 2
+    assert report["corners"]["typical"]["nominal"]["edges_simulated"] == 2 * 2 * points + 2
 
 
 def test_changed_option_refines_and_finishes(recorded, tmp_path):

@@ -401,3 +401,132 @@ def test_key_kept_when_build_folder_moves(fake, tmp_path):
     assert deck_key(deck_one) == deck_key(deck_two)
     second.write_text(".param corner_shift = 2\n")
     assert deck_key(deck_one) != deck_key(deck_two)
+
+
+# --------------------------------------------------------------------------
+# Cache writes
+# --------------------------------------------------------------------------
+
+def test_entry_written_under_a_temporary_name(tmp_path, include, monkeypatch):
+    cache = Cache(tmp_path / "cache")
+    moves = []
+    replace = Path.replace
+
+    def watched(source, target):
+        moves.append((source.name, Path(target).name, json.loads(source.read_text())))
+        return replace(source, target)
+
+    monkeypatch.setattr(Path, "replace", watched)
+    cache.put(KEY, make_deck("typical/arc/0", include), {"p0_r_d": 1.25e-11})
+    assert len(moves) == 1
+    source, target, entry = moves[0]
+    assert re.fullmatch(rf"{KEY}\.tmp{os.getpid()}\.\d+", source) and target == f"{KEY}.json"
+    assert entry == {"deck": "typical/arc/0", "values": {"p0_r_d": 1.25e-11}}
+    assert [path.name for path in cache.path(KEY).parent.iterdir()] == [target]
+
+
+def test_temporary_file_of_killed_writer_is_never_read(fake, tmp_path, include):
+    deck = make_deck("typical/arc/0", include)
+    bench = make_runner(tmp_path)
+    path = bench.cache.path(deck_key(deck))
+    path.parent.mkdir(parents=True)
+    left = path.with_suffix(".tmp4242.1")
+    left.write_text('{"deck": "typical/arc/0", "values": {"p0_r_d": 9')
+    assert bench.cache.get(deck_key(deck)) is None
+    assert bench.run([deck])[0] == {"p0_r_d": 1.25e-11, "p0_r_t": 3e-11}
+    assert len(calls_of(fake)) == 1
+    assert make_runner(tmp_path).run([deck])[0] == {"p0_r_d": 1.25e-11, "p0_r_t": 3e-11}
+    assert len(calls_of(fake)) == 1
+
+
+def test_cache_folder_cannot_be_written(tmp_path, include):
+    blocker = tmp_path / "some_file"
+    blocker.write_text("")
+    cache = Cache(blocker / "cache")
+    with pytest.raises(CacheError, match=re.escape(f"cache entry {cache.path(KEY)} cannot be "
+                                                   "written: Not a directory")):
+        cache.put(KEY, make_deck("typical/arc/0", include), {"p0_r_d": 1.25e-11})
+
+
+def test_run_folder_cannot_be_written(fake, tmp_path, include):
+    bench = make_runner(tmp_path)
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "run").write_text("")
+    with pytest.raises(RunError, match=r"deck typical/arc/0: run folder .*worker1 cannot be "
+                                       "written: Not a directory"):
+        bench.run_one(make_deck("typical/arc/0", include))
+
+
+# --------------------------------------------------------------------------
+# Progress lines off a terminal
+# --------------------------------------------------------------------------
+
+PLAIN = re.compile(r"^typical coarse: (\d+) % \((\d+) of (\d+) decks done, (\d+) left\)$")
+
+
+def plain_lines(text: str) -> list[tuple[int, ...]]:
+    lines = [line for line in text.splitlines() if line]
+    assert all(PLAIN.match(line) for line in lines), lines
+    return [tuple(int(group) for group in PLAIN.match(line).groups()) for line in lines]
+
+
+@pytest.mark.parametrize("count, percents", [
+    (1,  [100]),
+    (3,  [33, 66, 100]),
+    (7,  [14, 28, 42, 57, 71, 85, 100]),
+    (40, list(range(5, 101, 5))),
+    (45, [6, 11, 15, 20, 26, 31, 35, 40, 46, 51, 55, 60, 66, 71, 75, 80, 86, 91, 95, 100]),
+])
+def test_plain_progress_lines(fake, tmp_path, include, capsys, count, percents):
+    decks = [make_deck(f"typical/arc/{position}", include) for position in range(count)]
+    bench = Runner(tmp_path / "build", jobs=2, progress=True)
+    bench.run(decks, label="typical coarse")
+    lines = plain_lines(capsys.readouterr().err)
+    assert [line[0] for line in lines] == percents
+    assert len(lines) <= 20 and len(set(percents)) == len(percents)
+    for percent, done, total, left in lines:
+        assert total == count and done + left == count and percent == done * 100 // count
+    if count == 40:
+        assert (35, 14, 40, 26) in lines
+
+
+def test_plain_progress_per_call(fake, tmp_path, include, capsys):
+    bench = Runner(tmp_path / "build", jobs=1, progress=True)
+    for call in range(2):
+        bench.run([make_deck(f"typical/arc/{call}", include)], label="typical coarse")
+    assert plain_lines(capsys.readouterr().err) == [(100, 1, 1, 0), (100, 1, 1, 0)]
+
+
+def test_plain_progress_with_failures(fake, tmp_path, include, capfd):
+    decks = [make_deck("typical/good", include), make_deck("typical/exit", include, status=1)]
+    with pytest.raises(RunError):
+        Runner(tmp_path / "build", jobs=1, progress=True).run(decks, label="typical coarse")
+    assert [line[0] for line in plain_lines(capfd.readouterr().err)] == [50, 100]
+
+
+def test_quiet_prints_nothing(fake, tmp_path, include, capfd):
+    decks = [make_deck(f"typical/arc/{position}", include) for position in range(4)]
+    make_runner(tmp_path, jobs=2).run(decks, label="typical coarse")
+    assert capfd.readouterr() == ("", "")
+
+
+class Terminal:
+    def __init__(self):
+        self.text = ""
+
+    def isatty(self):
+        return True
+
+    def write(self, text):
+        self.text += text
+
+    def flush(self):
+        pass
+
+
+def test_terminal_keeps_the_bar(fake, tmp_path, include, monkeypatch):
+    terminal = Terminal()
+    monkeypatch.setattr("sys.stderr", terminal)
+    decks = [make_deck(f"typical/arc/{position}", include) for position in range(4)]
+    Runner(tmp_path / "build", jobs=2, progress=True).run(decks, label="typical coarse")
+    assert "typical coarse" in terminal.text and "decks done" not in terminal.text

@@ -4,10 +4,16 @@
 
 import json
 import math
+from pathlib import Path
 
 import pytest
 
-from guardsig.sigmacheck import SigmaCheckError, compare, library_entry
+from guardsig import config as configuration
+from guardsig import record
+from guardsig.runner import Runner
+from guardsig.sigmacheck import SigmaCheckError, compare, library_entry, run
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
 
@@ -118,3 +124,20 @@ def test_file_without_samples_fails(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(SigmaCheckError, match="garbled"):
         library_entry(path, CELL, "A->X", "cell_rise", 0.122474, 0.0108)
+
+
+def test_record_without_the_check_entry_fails(tmp_path):
+    settings = configuration.load(ROOT / "configs" / "baseline.toml")
+    check = settings.montecarlo.check
+    full = record.read(ROOT / "grids" / "baseline.toml")
+    entries = [entry for key, entry in full.entries.items()
+               if key != (check.corner, check.cell, check.arc)]
+    assert len(entries) == len(full.entries) - 1
+    path = tmp_path / "cut.toml"
+    record.write(path, full.ngspice, entries, "test")
+    with pytest.raises(SigmaCheckError) as caught:
+        run(settings, tmp_path / "build", record.read(path),
+            Runner(tmp_path / "build", jobs=1, progress=False))
+    for word in (str(path), f"corner {check.corner}", f"cell {check.cell}",
+                 f"arc {check.arc}"):
+        assert word in str(caught.value)

@@ -12,12 +12,14 @@ guardsig is a regression bench that characterises a fixed sample of sky130_fd_sc
 | `make lib` | writes build/lib/guardsig_CORNER.lib for configs/baseline.toml and reads every sigma entry back |
 | `make test` | runs the tests |
 | `make figures` | compares the written pin capacitance and leakage with second simulations, and simulates one sigma entry again with fresh seeds |
-| `make diff` | diffs configs/baseline.toml against configs/diff_corner.toml (hot_slow at 125 C) |
+| `make diff` | diffs configs/baseline.toml against configs/diff_corner.toml (hot_slow at 125 C) on clkinvkapwr_2 and isobufsrc_8, and writes the changed configuration's libraries under build/diff/corner |
 | `make grid` | refines the indices of record and rewrites grids/baseline.toml, which is then committed |
 
 In the CI run of commit 6aa5f4f, on two cores pinned with `taskset -c 0,1`, `make lib` took 841 s (14.0 minutes) on a fresh build folder.
 
 `JOBS=N` sets the number of ngspice workers, and the default of 0 takes one per core that the process may use. `make lib` characterises the three corners of configs/baseline.toml on the indices of record in grids/baseline.toml, with 50 Monte Carlo samples on each arc's sigma grid.
+
+A run holds a lock on its build folder, so a second run on the same folder stops at once and names the first. Ctrl-C ends the running ngspice processes, keeps every finished result in the cache and exits with status 130.
 
 The package installs one command, `guardsig`. Run it as `.venv/bin/guardsig`, or activate the environment with `. .venv/bin/activate` and run `guardsig`. Its subcommands are listed in doc/design.rst, section 4, and `guardsig SUBCOMMAND --help` gives their options.
 
