@@ -570,6 +570,9 @@ nothing imports the command layer. The modules are listed below.
    * - diff.py
      - stage
      - configuration B on A's indices, entry matching, moved and held
+   * - difflib.py
+     - stage
+     - configuration B's libraries from a diff, read back
    * - diffreport.py
      - stage
      - summary, ranked list, histograms and CSV of a diff
@@ -619,7 +622,13 @@ nothing imports the command layer. The modules are listed below.
        points run in decks of twelve)
    * - runner.py
      - shared
-     - worker pool and cache by deck hash
+     - worker pool, cache by deck hash, interrupt and progress lines
+   * - buildlock.py
+     - shared
+     - lock and write check of a build folder
+   * - figuresfile.py
+     - shared
+     - per-corner entries of build/characterize.json
    * - measure.py
      - shared
      - ngspice output to named measures
@@ -733,9 +742,29 @@ beside it.
        just past a limit, fails naming the file and the key. A test of a
        wrong kit passes the made-up name nokit.
      - tests/test_config.py, tests/test_cli.py, tests/test_kit.py
-   * - A corner that fails writes no library, and the command exits non-zero
-       naming it.
-     - tests/test_cli.py
+   * - A corner that fails writes no library, is recorded as failed in
+       build/characterize.json, and the command exits non-zero naming it. A
+       reader refuses a corner entry of another configuration hash.
+     - tests/test_cli.py, tests/test_corner_hash.py, tests/test_figuresfile.py
+   * - SIGINT and SIGTERM end the running ngspice processes within seconds,
+       keep every finished cache entry, leave no partial entry and exit 130
+       or 143. A second run on a locked build folder stops at once naming the
+       holder, a lock of a dead process is taken over, and a garbled lock or
+       a folder that cannot be written fails naming the path.
+     - tests/test_interrupt.py, tests/test_buildlock.py, tests/test_runner.py
+   * - A base configuration is merged down to the leaves, corners by name,
+       and the three examples render exactly the decks of their complete
+       copies.
+     - tests/test_base_config.py, tests/test_example_decks.py
+   * - The indices of record carry their entry count, so a cut file fails,
+       and an entry that the diff or the sigma check needs and the record
+       lacks is an error naming corner, cell and arc. characterize refines a
+       missing entry and names it.
+     - tests/test_record.py, tests/test_diffrun.py, tests/test_sigmacheck.py
+   * - An interval past 80 % of the bound is split past grid.max_points up to
+       21 points, the larger margin first, and an interval still past it
+       after the twenty-first point leaves the arc out.
+     - tests/test_grid_extension.py
    * - Every module belongs to one layer of section 5, imports run downward
        only with no circle, and no module passes 520 lines.
      - tests/test_layout.py

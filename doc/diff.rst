@@ -11,10 +11,13 @@ guardsig diff
 
 ``guardsig diff A B`` simulates configuration B on the indices of A and
 compares the two entry by entry. A is a configuration, whose indices of
-record are read from grids/NAME.toml, or a written library, whose table
-indices are used as printed. B is never refined, so every entry of A has a
-partner in B, and an entry without one is an error that names it. Entries
-are matched by corner, cell, arc, quantity (a nominal table, or an
+record are read from grids/NAME.toml (or from its base's record when it has
+none), or a written library, whose table indices are used as printed. B is
+never refined, so every entry of A has a partner in B, and an entry without
+one is an error that names it. The record must hold every arc that A
+characterises at each compared corner, and a missing entry is an error
+naming the corner, the cell and the arc, never a smaller comparison.
+Entries are matched by corner, cell, arc, quantity (a nominal table, or an
 ocv_sigma table with its sigma type), slew and load. Arcs that A's own
 library leaves out are not compared.
 
@@ -30,10 +33,20 @@ An entry moved when its limit below is exceeded.
    * - sigma (ocv_sigma tables, early and late)
      - 2 % of A or 0.1 ps, whichever is larger
 
-The report gives per corner the moved and held counts, the arcs ranked by
-their largest shift over its own limit, text histograms of the mean and sigma
-shifts, and, under the output folder, the same histograms as PNG files, a CSV
-of every entry and summary.txt. An entry at a load beyond B's max_capacitance
+The report begins with every resolved setting that differs between A and B
+(between B and its base when A is a library). It then gives per corner the
+moved and held counts, the arcs ranked by their largest shift over its own
+limit, and histograms of the mean and sigma shifts in units of each entry's
+own limit. The bins are fixed, 1 wide from −10 to +10, with one bin past
+each end, and a bin holds its edge farther from zero, so a shift exactly at
+its limit counts with the held entries. A relative scale is not used because
+it is unbounded near the zero crossing of a delay. The ranked list and the
+CSV give the shifts in picoseconds and percent. Under the output folder the
+report writes the histograms as PNG files, a CSV of every entry,
+summary.txt, and configuration B's libraries and statistics
+(lib/guardsig_CORNER.lib and lvf/guardsig_CORNER.json) on the compared
+indices, with B's own pin capacitance, leakage and max_capacitance. Every
+sigma entry of B's libraries is read back against its statistics. An entry at a load beyond B's max_capacitance
 of the pin is compared and counted apart, and every row of a corner outside
 the shipped range carries the range flag. ``--check`` exits non-zero when an
 entry moved and names the arcs. Both sides share one build folder, so a deck
@@ -42,8 +55,8 @@ that the change leaves unchanged is served from the cache.
 2. Runs
 =======
 
-The three configurations below each change one setting of
-configs/baseline.toml.
+The three configurations below each name configs/baseline.toml as their
+base and hold only the settings they change.
 
 .. list-table::
    :header-rows: 1
@@ -59,9 +72,12 @@ configs/baseline.toml.
 
 The figures of sections 3 and 4 come from ``guardsig diff
 configs/baseline.toml configs/diff_KIND.toml --jobs 5 --out
-build/diff/KIND``, run for each of the three at commit 6f9dcdf with the
+build/diff/KIND``, run for each of the three at commit 13eb686 with the
 baseline's decks in the cache from ``guardsig characterize
-configs/baseline.toml`` of the same commit.
+configs/baseline.toml`` of the same commit. The ranked arcs and the counts
+of typical and hot_slow are those of the same runs at commit 6f9dcdf. At
+cold_fast the counts grew because isobufsrc_8 SLEEP to X is now kept there
+(doc/design.rst, section 3.1).
 
 3. Moved and held entries
 =========================
@@ -83,11 +99,11 @@ counts entries at loads past B's max_capacitance of the pin.
    * - model section
      - cold_fast
      - 0
-     - 3,216
+     - 4,240
      - 0
-     - 360
-     - 3,576
-     - 72
+     - 432
+     - 4,672
+     - 132
    * - model section
      - typical
      - 2,907
@@ -107,11 +123,11 @@ counts entries at loads past B's max_capacitance of the pin.
    * - simulator options
      - cold_fast
      - 0
-     - 3,216
+     - 4,240
      - 0
-     - 360
-     - 17
-     - 72
+     - 432
+     - 22
+     - 132
    * - simulator options
      - typical
      - 0
@@ -131,11 +147,11 @@ counts entries at loads past B's max_capacitance of the pin.
    * - corner definition
      - cold_fast
      - 0
-     - 3,216
+     - 4,240
      - 0
-     - 360
-     - 3,576
-     - 72
+     - 432
+     - 4,672
+     - 132
    * - corner definition
      - typical
      - 0
@@ -158,6 +174,15 @@ because their decks are the same and come from the cache. The switch from
 gear to trapezoidal integration moves no entry. Its largest shift is 0.38 of
 its limit (isobufsrc_8 A to X cell_rise at cold_fast, +0.95 ps at 0.1225 ns
 and 0.6815 pF), and most entries differ in the last digits.
+
+The mean shifts of the model-section change are shown below in units of
+their own limits, as written by the same run (mean_shift.png of
+build/diff/section). The bin from 0 to +1 holds the identical entries of
+cold_fast and hot_slow, and the two outer bars the 1,660 entries past ten
+times their limit, most of them sf delays at the 1.5 ns slew.
+
+.. image:: diff_section_mean_shift.png
+   :alt: mean shifts of the model-section change over their own limits
 
 4. Ranked arcs
 ==============
@@ -271,9 +296,10 @@ inversion at 1.62 V was not studied.
 5. Single-corner case in CI
 ===========================
 
-CI runs ``make diff``, the corner-definition case above, after the
-libraries are written and prints its summary and its stage line (edges and
-CPU). tests/test_diffrun.py runs the same case on one cell at typical and
+CI runs ``make diff``, the corner-definition case above narrowed to
+clkinvkapwr_2 and isobufsrc_8, after the libraries are written, and prints
+its summary and its stage line (edges and CPU). The full report of the
+three changes is the recorded run of section 2. tests/test_diffrun.py runs the same case on one cell at typical and
 hot_slow and requires every typical entry to be held with A and B identical,
 no typical deck to be simulated again, and hot_slow to move.
 

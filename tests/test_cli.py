@@ -10,6 +10,8 @@ from click.testing import CliRunner
 
 from guardsig import characterize as corners_stage
 from guardsig import cli
+from guardsig.config import load as load_config
+from guardsig.record import RecordError
 from guardsig.runner import Runner, RunError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,3 +132,28 @@ def test_one_named_corner_fails(tmp_path, monkeypatch):
     assert_clean_failure(result, "corners failed: hot_slow", "deck hot_slow/arc/0")
     assert "typical" not in result.output
     assert libraries(build) == []
+
+
+# --------------------------------------------------------------------------
+# Indices of record of a configuration
+# --------------------------------------------------------------------------
+
+def test_record_of_the_base_when_none_of_its_own(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    changed = tmp_path / "warm.toml"
+    changed.write_text(f'base = "{BASELINE}"\n\n[[corner]]\nname = "typical"\ntemp = 30\n')
+    found = cli.record_for(load_config(changed), changed, None)
+    assert found == Path("grids") / "baseline.toml"
+    given = tmp_path / "given.toml"
+    assert cli.record_for(load_config(changed), changed, given) == given
+
+
+def test_no_record_and_no_base_points_to_base_and_record(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    copy = tmp_path / "renamed.toml"
+    copy.write_text(BASELINE.read_text())
+    with pytest.raises(RecordError) as caught:
+        cli.record_for(load_config(copy), copy, None)
+    message = str(caught.value)
+    assert 'base = "baseline.toml"' in message and "--record grids/baseline.toml" in message
+    assert message.index("--record") < message.index("guardsig grid")

@@ -74,22 +74,29 @@ class Recorder(Runner):
 # Decks of the baseline
 # --------------------------------------------------------------------------
 
-def baseline_decks(build: Path) -> dict[str, list[list[str]]]:
-    """Every deck that characterize renders for the baseline, by corner.
-
-    The corners run on the indices of record, so a stale entry, which would
-    refine with made-up measures, is an error.
-    """
-    settings = config.load(BASELINE)
+def rendered(path: Path, build: Path) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """Stale entries and every deck (name, hash) that characterize renders for
+    one configuration on the indices of record, by corner."""
+    settings = config.load(path)
     indices = record.read(INDICES)
     found = {}
     for corner in settings.corners:
         runner = Recorder(build)
         outcome = run_corner(Session(settings, build, runner), corner, indices=indices,
                              samples=SAMPLES)
-        if outcome.stale:
-            raise AssertionError(f"stale entries at {corner.name}: {sorted(outcome.stale)}")
-        found[corner.name] = sorted([name, digest] for name, digest in runner.hashes)
+        found[corner.name] = (sorted(outcome.stale),
+                              sorted([name, digest] for name, digest in runner.hashes))
+    return found
+
+
+def baseline_decks(build: Path) -> dict[str, list[list[str]]]:
+    """Every deck of the baseline by corner; a stale entry, which would refine
+    with made-up measures, is an error."""
+    found = {}
+    for corner, (stale, decks) in rendered(BASELINE, build).items():
+        if stale:
+            raise AssertionError(f"stale entries at {corner}: {stale}")
+        found[corner] = decks
     return found
 
 

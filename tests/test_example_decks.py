@@ -13,14 +13,12 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, record
-from guardsig.characterize import run_corner
-from guardsig.session import Session
+from guardsig import config
 
 TESTS = Path(__file__).resolve().parent
 if str(TESTS) not in sys.path:
     sys.path.insert(0, str(TESTS))
-from test_deck_hashes import Recorder  # noqa: E402
+from test_deck_hashes import rendered  # noqa: E402
 
 ROOT     = TESTS.parent
 INDICES  = ROOT / "grids" / "baseline.toml"
@@ -39,16 +37,8 @@ def example_decks(path: Path, build: Path) -> dict[str, dict]:
     A corner that the example changes has stale entries in the record, and
     run_corner refines them with the Recorder's made-up measures.
     """
-    settings = config.load(path)
-    indices = record.read(INDICES)
-    found = {}
-    for corner in settings.corners:
-        runner = Recorder(build)
-        outcome = run_corner(Session(settings, build, runner), corner, indices=indices,
-                             samples=SAMPLES)
-        found[corner.name] = {"stale": sorted(outcome.stale),
-                              **summary(digest for _, digest in runner.hashes)}
-    return found
+    return {corner: {"stale": stale, **summary(digest for _, digest in decks)}
+            for corner, (stale, decks) in rendered(path, build).items()}
 
 
 def summary(digests) -> dict:

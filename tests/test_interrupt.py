@@ -5,7 +5,6 @@
 import json
 import os
 import signal
-import stat
 import subprocess
 import sys
 import textwrap
@@ -17,6 +16,9 @@ import pytest
 
 from guardsig import runner
 from guardsig.runner import Deck, Interrupted, Runner, deck_key
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from fakes import fresh_version, include, install_ngspice  # noqa: E402,F401
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 
@@ -60,33 +62,10 @@ CHILD = textwrap.dedent("""\
 """)
 
 
-@pytest.fixture(autouse=True)
-def fresh_version():
-    runner.ngspice_version.cache_clear()
-    yield
-    runner.ngspice_version.cache_clear()
-
-
 @pytest.fixture
 def fake(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text(FAKE_NGSPICE)
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    pids = tmp_path / "pids.log"
-    pids.write_text("")
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("FAKE_NGSPICE_PIDS", str(pids))
     monkeypatch.delenv("FAKE_NGSPICE_TRAP", raising=False)
-    return pids
-
-
-@pytest.fixture
-def include(tmp_path):
-    path = tmp_path / "models.spice"
-    path.write_text("* models\n.param corner_shift = 1\n")
-    return path
+    return install_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE, "FAKE_NGSPICE_PIDS")
 
 
 def make_decks(include, fast=FAST, count=DECKS):

@@ -308,3 +308,14 @@ def test_characterize_without_record_fails(tmp_path):
     assert result.exit_code != 0
     assert f"indices of record {tmp_path / 'grids' / 'absent.toml'} do not exist" in result.output
     assert not (tmp_path / "build" / "lib").exists()
+
+
+def test_missing_entry_is_refined_and_named(recorded, tmp_path):
+    _, config, path = recorded
+    other = tmp_path / "other.toml"
+    other.write_text(path.read_text().replace('corner          = "typical"',
+                                              'corner          = "cold_fast"'))
+    result = run("characterize", config, "--build", tmp_path / "build", "--record", other)
+    assert result.exit_code == 0, result.output
+    assert f"typical {CELL}/A->Y: index refined again (no entry in {other})" in result.output
+    assert "1 stale entries" in result.output

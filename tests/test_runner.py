@@ -5,7 +5,7 @@
 import json
 import os
 import re
-import stat
+import sys
 from pathlib import Path
 
 import pytest
@@ -13,6 +13,9 @@ import pytest
 from guardsig import runner
 from guardsig.measure import MeasureError
 from guardsig.runner import Cache, CacheError, Deck, Runner, RunError, Window, deck_key
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from fakes import fresh_version, include, install_ngspice  # noqa: E402,F401
 
 # The stand-in simulator prints the deck's "*out" lines, exits with its
 # "*exit" status and adds its working folder to the call log.
@@ -33,32 +36,9 @@ exit "${status:-0}"
 GOOD = ["p0_r_d = 1.250000e-11 targ= 4.0e-11 trig= 2.75e-11", "p0_r_t = 3.000000e-11"]
 
 
-@pytest.fixture(autouse=True)
-def fresh_version():
-    runner.ngspice_version.cache_clear()
-    yield
-    runner.ngspice_version.cache_clear()
-
-
 @pytest.fixture
 def fake(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text(FAKE_NGSPICE)
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    calls = tmp_path / "calls.log"
-    calls.write_text("")
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("FAKE_NGSPICE_CALLS", str(calls))
-    return calls
-
-
-@pytest.fixture
-def include(tmp_path):
-    path = tmp_path / "models.spice"
-    path.write_text("* models\n.param corner_shift = 1\n")
-    return path
+    return install_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE, "FAKE_NGSPICE_CALLS")
 
 
 def calls_of(log: Path) -> list[str]:
