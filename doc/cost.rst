@@ -38,12 +38,13 @@ not used.
 2. Characterisation in CI
 =========================
 
-The CI run of commit 6aa5f4f (``.ci/run`` on a clean clone with an empty
-HOME, pinned to two cores with ``taskset -c 0,1``) printed the stage lines
-below. The nominal stage runs a coarse pass and the recorded points of
-grids/baseline.toml, with capacitance and leakage, and the Monte Carlo stage
-runs 50 samples of every kept arc on its 3×3 sigma grid, one deck per cell,
-corner and sample. The last two rows are ``make figures`` and ``make diff``.
+The CI run of commit 228dcd7 (``.ci/run`` on a clean clone with an empty
+HOME, pinned to two cores with ``taskset -c 0,1``, with no other work on the
+machine) printed the stage lines below. The nominal stage runs a coarse pass
+and the recorded points of grids/baseline.toml, with capacitance and leakage,
+and the Monte Carlo stage runs 50 samples of every kept arc on its 3×3 sigma
+grid, one deck per cell, corner and sample. The last two rows are ``make
+figures`` and ``make diff``.
 
 .. list-table::
    :header-rows: 1
@@ -58,70 +59,112 @@ corner and sample. The last two rows are ``make figures`` and ``make diff``.
      - wall (s)
    * - cold_fast
      - nominal
-     - 4,128
-     - 182
-     - 203.6
-     - 3.1
-     - 105.1
+     - 4,252
+     - 188
+     - 267.9
+     - 4.3
+     - 138.5
    * - cold_fast
      - Monte Carlo
-     - 4,500
+     - 5,400
      - 200
-     - 355.1
-     - 3.2
-     - 179.5
+     - 477.3
+     - 4.8
+     - 241.8
    * - typical
      - nominal
      - 3,204
      - 148
-     - 170.8
-     - 2.2
-     - 87.8
+     - 184.0
+     - 2.8
+     - 95.4
    * - typical
      - Monte Carlo
      - 5,400
      - 200
-     - 433.1
-     - 3.9
-     - 219.1
+     - 428.5
+     - 4.4
+     - 217.1
    * - hot_slow
      - nominal
      - 2,688
      - 126
-     - 121.5
-     - 1.7
-     - 63.2
+     - 147.0
+     - 2.5
+     - 76.2
    * - hot_slow
      - Monte Carlo
      - 5,400
      - 200
-     - 363.3
-     - 3.5
-     - 183.8
+     - 383.2
+     - 4.4
+     - 194.3
    * - typical
      - second simulation of one sigma
      - 400
      - 200
-     - 77.6
-     - 2.1
-     - 40.4
+     - 84.9
+     - 2.4
+     - 44.2
    * - hot_slow
-     - diff single-corner case
+     - diff single-corner case, two cells
+     - 4,306
+     - 174
+     - 367.7
+     - 19.9
+     - 203.8
+
+The nominal stage cost 0.059 s of ngspice CPU per edge and the Monte Carlo
+stage 0.080 s. A sample window runs to the end of its input ramp, and the
+sigma grid holds the largest slew of every index, so its edges are the dearer
+ones. In the same run ``make lib`` took 967 s of wall time, the tests 344 s,
+signoff's faults check 134 s, and the whole run 29.2 minutes. isobufsrc_8
+SLEEP to X is now kept at cold_fast (doc/design.rst, section 3.1), which adds
+its points to that corner's nominal and Monte Carlo rows.
+
+The diff single-corner case changed in this commit. It now runs on two
+cells, clkinvkapwr_2 and isobufsrc_8, and writes configuration B's libraries
+with their pin capacitance and leakage. The table below gives the stage
+before (the CI run of 6aa5f4f, four cells, no libraries) and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - CI run
+     - edges
+     - decks
+     - ngspice CPU (s)
+     - Python CPU (s)
+     - wall (s)
+   * - 6aa5f4f, four cells
      - 8,076
      - 318
      - 564.1
      - 24.1
      - 304.5
+   * - 228dcd7, two cells and B's libraries
+     - 4,306
+     - 174
+     - 367.7
+     - 19.9
+     - 203.8
 
-The nominal stage cost 0.049 s of ngspice CPU per edge and the Monte Carlo
-stage 0.075 s. A sample window runs to the end of its input ramp, and the
-sigma grid holds the largest slew of every index, so its edges are the dearer
-ones. In the same run ``make lib`` took 841 s of wall time, the tests 190 s,
-signoff's faults check 155 s, and the whole run 26.5 minutes. The decks of
-this run are those of commit d93c623. The same decks took 26.3 minutes in a
-CI run on two pinned cores of one machine, and 33.7 minutes (commit 6f9dcdf)
-and 44.4 minutes (commit d93c623) on two pinned cores of another, so a figure
-of this section holds for its own machine only.
+The tests took 190 s in the CI run of 6aa5f4f and 344 s in that of 228dcd7.
+The increase comes from tests that render every deck of a configuration with
+made-up measures (tests/test_example_decks.py refines the changed corners of
+the three examples, and tests/test_corner_hash.py characterises two
+configurations), from the diff tests that now write and read back B's
+libraries, and from the runner tests with stand-in ngspice processes.
+
+The whole CI run took 27.0 minutes at commit bc986a3 on the machine of the
+6aa5f4f run and 29.2 minutes at 228dcd7 on the machine of this run. The
+decks of commit d93c623 took 26.3 minutes on two pinned cores of one machine
+and 44.4 minutes on another, a ratio of 1.69. Scaled by it, the run of
+228dcd7 comes to about 49 minutes on the slowest measured machine, past the
+45 minutes that the budget allows there. The sub-sample of ``plan:ci_subsample``
+is the part that brings it back. A figure of this section holds for its own
+machine only.
 
 3. Two-core estimate
 ====================
@@ -168,11 +211,12 @@ twice (the clean copy and the patched one), 1,252 edges each.
      - 9.6
      - 4.8
      - estimate
-   * - diff single-corner case (hot_slow nominal and Monte Carlo again)
-     - 8,076
-     - 11.9
-     - 6.2
-     - CI run of 6f9dcdf
+   * - diff single-corner case on two cells (hot_slow nominal and Monte
+       Carlo again, B's libraries)
+     - 4,306
+     - 6.5
+     - 3.4
+     - CI run of 228dcd7
    * - constraints, capacitance, leakage, energy
      - 3,000
      - 4.1
@@ -192,22 +236,24 @@ twice (the clean copy and the patched one), 1,252 edges each.
    * - set-up, unit tests, figures, signoff run
      -
      -
-     - 5.0
-     - the rest of the CI run of 6f9dcdf
+     - 7.5
+     - the rest of the CI run of 228dcd7
    * - STA, synthesis, path replay
      -
      - 20
      - 10
      - estimate
    * - total of a full CI run
-     - 62,820
+     - 59,050
      -
-     - 70.5
+     - 70.2
      - estimate
 
-The CI run of 6f9dcdf, with the diff, took 33.7 minutes. The estimate of a
-full run exceeds the specification's 60 minutes on two cores by about 10
-minutes. The levers that weaken nothing are the coarse pass of the nominal
+The CI run of 6f9dcdf, with the diff, took 33.7 minutes. The diff and the
+rest rows are those of the CI run of 228dcd7, and the other measured rows
+are still those of 71d8dbf. The estimate of a full run exceeds the
+specification's 60 minutes on two cores by about 10 minutes, and scaled to
+the slowest measured machine it comes to about 119 minutes. The levers that weaken nothing are the coarse pass of the nominal
 stage, which is half of its edges, and the sample windows, which run through
 the whole input ramp at the step of the output transition. No sub-sample of
 cells is applied, because it would drop ocv_sigma tables that every CI

@@ -214,11 +214,11 @@ named once before them.
        undercounted the latch, the sensitivity variables and the tests.
      - high
      - Not fixed. The estimate of doc/cost.rst comes from two-core CI runs on
-       one machine, is not scaled to a slower one, and lies past the
-       specification's 60 minutes. No sub-sample is applied, because it
-       would drop ocv_sigma tables that every CI library carries, and the
-       sensitivity and cross-check runs that it is meant for are not built.
-     - doc/cost.rst, section 3. Open as ``plan:ci_subsample``.
+       one machine and lies past the specification's 60 minutes. Scaled by
+       the ratio of the two machines measured on commit d93c623, the CI run
+       of 228dcd7 (29.2 minutes) comes to about 49 minutes, past the 45
+       minutes allowed on the slowest machine. No sub-sample is applied yet.
+     - doc/cost.rst, sections 2 and 3. Open as ``plan:ci_subsample``.
    * - DR23
      - A pulse-width search can end below the time that the edges need from
        rail to rail, so the written pulse never reaches the rail.

@@ -15,7 +15,7 @@ guardsig is a regression bench that characterises a fixed sample of sky130_fd_sc
 | `make diff` | diffs configs/baseline.toml against configs/diff_corner.toml (hot_slow at 125 C) on clkinvkapwr_2 and isobufsrc_8, and writes the changed configuration's libraries under build/diff/corner |
 | `make grid` | refines the indices of record and rewrites grids/baseline.toml, which is then committed |
 
-In the CI run of commit 6aa5f4f, on two cores pinned with `taskset -c 0,1`, `make lib` took 841 s (14.0 minutes) on a fresh build folder.
+In the CI run of commit 228dcd7, on two cores pinned with `taskset -c 0,1`, `make lib` took 967 s (16.1 minutes) on a fresh build folder, and the whole CI run 29.2 minutes.
 
 `JOBS=N` sets the number of ngspice workers, and the default of 0 takes one per core that the process may use. `make lib` characterises the three corners of configs/baseline.toml on the indices of record in grids/baseline.toml, with 50 Monte Carlo samples on each arc's sigma grid.
 
@@ -33,7 +33,7 @@ Sign-off is the machine's `signoff` command, which the project uses and does not
 
 The bench characterises four cells of the sample (lpflow_inputiso1p_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4 and lpflow_clkinvkapwr_2) at cold_fast, typical and hot_slow. Each library holds the nominal delay and transition tables of every kept arc on its index of record, the ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition tables, early and late, from the kit's mismatch sections, and the pin capacitance, leakage, max_capacitance and area of each cell. The header conventions and the cell structure, including the KAPWR pg_pin, are the kit's. Tables built at cold_fast and hot_slow are flagged as outside the span of the kit's shipped corners. `guardsig diff` compares two configurations, or a written library and a configuration, entry by entry. The planted faults sigma_variance, early_late and reltol are applied by signoff to copies of the project.
 
-Every part of the mission that is not built, and every arc left out of a library with its measured error, stands as a row of signoff/pending.
+Every part of the mission that is not built, and every arc left out of a library with its measured error, stands as a row of signoff/pending. The libraries of commit 228dcd7 keep every arc of the four cells at every corner, so the list holds only parts not built.
 
 ## 4. Documents
 
