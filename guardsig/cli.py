@@ -286,9 +286,10 @@ def sigmacheck(config_path, build, record_path, jobs, quiet):
     try:
         config = configuration.load(config_path)
         indices = record.read(record_for(config, config_path, record_path))
-        figuresfile.corner_entry(figuresfile.path_of(build), config.montecarlo.check.corner,
-                                 config_hash(config))
         with buildlock.hold(build, f"guardsig sigmacheck {config_path}"):
+            # read under the lock, so no characterize run rewrites the entry meanwhile
+            figuresfile.corner_entry(figuresfile.path_of(build),
+                                     config.montecarlo.check.corner, config_hash(config))
             found = sigma_stage.run(config, build, indices,
                                     runner_for(config, build, jobs, quiet))
     except GuardsigError as error:

@@ -505,7 +505,7 @@ class Runner:
                 raise error
 
         if self._signal is not None:
-            finished = sum(result is not None for result in results)
+            finished = sum(isinstance(result, dict) for result in results)
             waiting = len(decks) - finished - len(failures) - ended
             failed = f"{len(failures)} failed, " if failures else ""
             raise Interrupted(self._signal,
