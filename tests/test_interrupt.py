@@ -187,25 +187,16 @@ def test_interrupt_keeps_finished_entries(fake, tmp_path, include):
     assert (bench.simulated, bench.cached) == (FAST, FAST)
 
 
-def test_interrupt_after_failure_counts_it(fake, tmp_path, include):
+# the figures stage keeps failures in place of values; they are not finished decks
+@pytest.mark.parametrize("keep", [False, True])
+def test_interrupt_after_failure_counts_it(fake, tmp_path, include, keep):
     decks = make_decks(include)
     decks[0].expected.append("p0_r_t")
     bench = Runner(tmp_path / "build", jobs=WORKERS, progress=False)
     interrupt_after(fake, FAST + WORKERS)
     with pytest.raises(Interrupted, match="3 of 20 decks finished and cached, 1 failed, "
                                           "2 ngspice runs ended, 14 not started"):
-        bench.run(decks)
-
-
-def test_interrupt_counts_a_kept_failure_once(fake, tmp_path, include):
-    # the figures stage keeps failures in place of values; they are not finished decks
-    decks = make_decks(include)
-    decks[0].expected.append("p0_r_t")
-    bench = Runner(tmp_path / "build", jobs=WORKERS, progress=False)
-    interrupt_after(fake, FAST + WORKERS)
-    with pytest.raises(Interrupted, match="3 of 20 decks finished and cached, 1 failed, "
-                                          "2 ngspice runs ended, 14 not started"):
-        bench.run(decks, keep_failures=True)
+        bench.run(decks, keep_failures=keep)
 
 
 def test_one_run_ended(fake, tmp_path, include):
