@@ -7,8 +7,9 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 
 JOBS   ?= 0
+CONFIG ?= configs/ci.toml
 
-.PHONY: setup grid lib figures diff test
+.PHONY: setup grid lib figures diff release test
 
 setup: $(BIN)/guardsig
 
@@ -23,19 +24,27 @@ grid: setup
 CORNERS := cold_fast typical hot_slow
 
 lib: setup
-	$(BIN)/guardsig characterize configs/baseline.toml --jobs $(JOBS) --pending signoff/pending
+	$(BIN)/guardsig characterize $(CONFIG) --jobs $(JOBS) --pending signoff/pending
 	$(BIN)/guardsig readback $(foreach corner,$(CORNERS),build/lib/guardsig_$(corner).lib build/lvf/guardsig_$(corner).json)
 
 figures: setup
-	$(BIN)/guardsig figures configs/baseline.toml --jobs $(JOBS)
-	$(BIN)/guardsig sigmacheck configs/baseline.toml --jobs $(JOBS)
+	$(BIN)/guardsig figures $(CONFIG) --jobs $(JOBS)
+	$(BIN)/guardsig sigmacheck $(CONFIG) --jobs $(JOBS)
 
 # CI's single-corner case runs on two cells; doc/diff.rst holds the full report
 DIFF_CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc_8
 
 diff: setup
-	$(BIN)/guardsig diff configs/baseline.toml configs/diff_corner.toml --jobs $(JOBS) \
+	$(BIN)/guardsig diff $(CONFIG) configs/diff_corner.toml --jobs $(JOBS) \
 	    $(foreach cell,$(DIFF_CELLS),--cells $(cell)) --out build/diff/corner
+
+# release libraries: the baseline with 200 samples on every cell
+release: setup
+	$(BIN)/guardsig characterize configs/baseline.toml --samples 200 --build build/release \
+	    --jobs $(JOBS) --pending signoff/pending
+	$(BIN)/guardsig readback $(foreach corner,$(CORNERS),build/release/lib/guardsig_$(corner).lib build/release/lvf/guardsig_$(corner).json)
+	mkdir -p release
+	cp $(foreach corner,$(CORNERS),build/release/lib/guardsig_$(corner).lib) release/
 
 test: setup
 	$(BIN)/python -m pytest -q

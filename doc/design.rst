@@ -286,8 +286,12 @@ log says so.
 
 ``guardsig characterize`` simulates only the recorded points of an entry whose
 hash and ngspice version match the running configuration. A coarse pass over
-the recorded points sizes the windows, and the recorded points are then
-simulated. An entry whose hash or version differs is stale. It is refined
+a sparse subset of each index (every windows.coarse_every-th point from the
+first, and the last, on both axes) is interpolated bilinearly to every
+recorded point, and the recorded points are then simulated in windows sized
+from those estimates, with the margin and the retry of section 3.3. The
+coarse pass over every recorded point cost as much as the points themselves.
+An entry whose hash or version differs is stale. It is refined
 again as ``guardsig grid`` would, the log names it with the reason and the
 edges it cost, and the run goes on. An arc without an entry is refined the
 same way. The diff and the sigma check never refine, so an entry that they
@@ -309,9 +313,10 @@ up to twelve points. A deck loads the models once, changes the load with
 ``alter`` and the input ramp with ``alter`` of its pwl, and uses no
 ``reset``. The window of each point is set from an estimate of its delay and
 output transition, because ngspice interpolates the measure crossings between
-time points. The estimate comes from a coarse pass, from the measured points
-around a midpoint, or, for a Monte Carlo window, from the nominal result at
-the same point. The window values are listed in the table below.
+time points. The estimate comes from the sparse coarse pass, from the
+measured points around a midpoint, or, for a Monte Carlo window, from the
+nominal result at the same point. The window values are listed in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -325,26 +330,47 @@ the same point. The window values are listed in the table below.
      - 20 ps + full swing + 1 ns + 60 ns/pF × load, in 400 steps
    * - end with an estimate
      - four expected output transitions plus 20 ps after the expected output
-       crossing
-   * - end of a Monte Carlo window
-     - as above, and at least 20 ps past the end of the input ramp
+       crossing, plus windows.margin (0.05) × (full swing + \|delay\| +
+       transition)
+   * - end of a retry
+     - the end above, plus the full swing, four expected transitions and 20 ps
    * - largest time step
      - grid.step_fraction × the expected transition, at least 0.05 ps and at
-       most a 400th of the window
+       most a 400th of the window without its margin
    * - count N of ``stop after N``
      - 3 × the window over the step, rounded up, plus 500
 
-A Monte Carlo window runs through the whole input ramp because a threshold
-shift moves a sample's crossing by the shift over the slew rate, which can
-place it past a window sized from the nominal result.
+A window sized from an estimate may end before its output edge, because a
+threshold shift moves a sample's crossing by the shift over the slew rate,
+and an interpolated estimate can be off. Its delay and transition measures
+are therefore allowed to be missing, and a window that misses them is run
+once more in a second deck that holds only the missed windows, with the same
+circuit, seed and step and a longer end. ngspice draws the mismatch of every
+device when the deck is parsed, in instance order, so the second deck
+reproduces the sample, and up to the end of the first window it takes the
+same time points. A window that misses again fails the stage, naming its deck
+(which carries the sample's seed) and point. Every stage line gives its count
+of retried windows.
+
+The margin was chosen from the 50 samples of each delay entry of the CI run
+of commit 3af262f, in which every sample window still ran through the input
+ramp, taking the far slew threshold as 0.6 sampled transitions after the
+sampled crossing. With a margin of 0.03, one of 15,900 sample windows would
+have ended too early, and with 0.04 or more none. The retry, not the margin,
+is what keeps a result, so a larger sample count needs no other margin.
 
 3.4 Monte Carlo
 ---------------
 
-Each kept arc is simulated on a 3×3 sigma grid, the smallest, middle and
-largest slew and load of its recorded index, with the kit's mismatch
-section through the same model subset. One deck holds every kept arc of a
-cell for one sample. The statistics, the checks of the sigma tables and their
+Each kept arc of a sampled cell is simulated on a 3×3 sigma grid, the
+smallest, middle and largest slew and load of its recorded index, with the
+kit's mismatch section through the same model subset. One deck holds every
+kept arc of a cell for one sample. The sampled cells are montecarlo.cells,
+every cell of the configuration when the key is absent. configs/ci.toml, which
+CI characterises, samples clkinvkapwr_2 alone, and its other cells carry
+nominal tables, pin capacitance and leakage without ocv_sigma tables. The
+release libraries (``make release``) sample every cell of configs/baseline.toml
+with 200 samples. The statistics, the checks of the sigma tables and their
 figures are given in doc/lvf.rst.
 
 3.5 Pin capacitance and leakage

@@ -22,7 +22,7 @@ from pathlib import Path
 import click
 
 from . import config as configuration
-from . import figuresfile, refine
+from . import figuresfile, nominal, refine
 from .benchreport import (BenchError, arc_summary, column_rows, median, read_record,
                           render_report, side_rows, spread)
 from .measure import MeasureError, collect
@@ -269,15 +269,9 @@ def build_sets(session: Session, corners, slew_positions, side_cell, side_corner
         subset = session.subset(corner.nominal)
         _, jobs = session.corner_jobs(corner, list(config.cells))
 
-        # same search and coarse decks as characterize, so they come from its cache
+        # starting grid, windows from a sparse coarse pass
         refine.load_axes(session, jobs, corner, subset)
-        coarse_work = [(job, list(itertools.product(job.index_1, job.index_2)), None)
-                       for job in jobs]
-        coarse = session.run_chunked(coarse_work, corner, subset, "coarse")
-
-        for (job, points, _), measured in zip(coarse_work, coarse):
-            estimates = {point: session.estimates(values, job.sense)
-                         for point, values in zip(points, measured)}
+        for job, estimates in zip(jobs, nominal.window_estimates(session, jobs, corner, subset)):
 
             def deck(pairs, tag, models=subset):
                 return session.deck(job, corner, models, session.arc_points(pairs, estimates),

@@ -12,7 +12,8 @@ from . import kit, liberty, montecarlo, nominal, record, refine
 from .config import Corner
 from .names import TABLES
 from .results import CellResult, PinResult, Table, TimingArc
-from .runner import Stage, ngspice_version
+from .cost import Stage
+from .runner import ngspice_version
 from .session import ArcJob, CellContext, CharacterizeError, Session, config_hash
 
 
@@ -58,7 +59,8 @@ def cell_result(session: Session, context: CellContext, jobs: list[ArcJob], corn
             if job.label in left_out:
                 omitted[job.related_pin] = left_out[job.label].reason
                 continue
-            sigma = montecarlo.sigma_tables(job, statistics) if statistics else {}
+            sampled = any(key[0] == job.label for key in statistics)
+            sigma = montecarlo.sigma_tables(job, statistics) if sampled else {}
             arcs.append(timing_arc(job, sigma))
         # every arc of the pin bounds max_capacitance, also one left out
         pins.append(PinResult(name=output.name, direction="output",
@@ -98,12 +100,13 @@ def run_corner(session: Session, corner: Corner, cells: list[str] | None = None,
         raise CharacterizeError(f"no final pass for {unjudged}")
     left_out = nominal.left_out_of(session, jobs, corner)
 
-    # Monte Carlo on the arcs kept
+    # Monte Carlo on the arcs kept of the sampled cells
     statistics, raw, stages = {}, {}, {}
-    if samples:
+    sampled = [job for job in jobs if job.label not in left_out
+               and job.cell.cell in session.config.montecarlo.cells]
+    if samples and sampled:
         stage = Stage(session.runner)
-        kept = [job for job in jobs if job.label not in left_out]
-        statistics, raw = montecarlo.run(session, kept, corner, samples,
+        statistics, raw = montecarlo.run(session, sampled, corner, samples,
                                          session.config.montecarlo.seed if seed is None else seed)
         stages["montecarlo"] = stage.figures()
 

@@ -19,7 +19,8 @@ from . import buildlock, figuresfile, kit, lvfreport, readback, record
 from . import sigmacheck as sigma_stage
 from .diffreport import write_report
 from .errors import GuardsigError
-from .runner import Interrupted, Runner, Stage, ngspice_version
+from .cost import Stage
+from .runner import Interrupted, Runner, ngspice_version, source_state
 from .session import Session, config_hash
 
 BUILD = click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
@@ -146,7 +147,7 @@ def characterize(config_path, build, record_path, corners, jobs, pending, sample
         indices = record.read(record_for(config, config_path, record_path))
         selected = [config.corner(name) for name in corners] if corners else list(config.corners)
         listed = pending_keys(pending) if pending else None
-        command = f"guardsig characterize {config_path}"
+        command = f"guardsig characterize {config_path} --samples {samples}"
         with buildlock.hold(build, command):
             for folder in ("lib", "lvf"):
                 buildlock.check_writable(build / folder, "library folder")
@@ -154,9 +155,10 @@ def characterize(config_path, build, record_path, corners, jobs, pending, sample
             session = Session(config, build, runner)
             span = kit.shipped_span(config.kit.shipped)
             failed, unlisted = [], []
+            made = f"{command} at commit {source_state()}"
             for corner in selected:
                 if not characterize_corner(session, build, corner, indices, samples, span,
-                                           command, listed, unlisted):
+                                           made, listed, unlisted):
                     failed.append(corner.name)
             click.echo(f"simulated {runner.simulated} decks ({runner.edges} edges), "
                        f"{runner.cached} from the cache")

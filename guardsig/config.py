@@ -59,6 +59,14 @@ class Grid:
 
 
 @dataclass(frozen=True)
+class Windows:
+    """How far a window sized from an estimate runs past it, and the coarse pass."""
+
+    margin: float
+    coarse_every: int
+
+
+@dataclass(frozen=True)
 class SigmaCheck:
     """One entry simulated again with a fresh seed to check the library's sigma."""
 
@@ -75,6 +83,7 @@ class MonteCarlo:
     samples: int
     seed: int
     check: SigmaCheck
+    cells: tuple[str, ...] = ()
 
 
 @dataclass(frozen=True)
@@ -99,6 +108,7 @@ class Config:
     grid: Grid
     jobs: int
     montecarlo: MonteCarlo
+    windows: Windows
     left_out: tuple[LeftOut, ...] = ()
     raw: dict = field(repr=False, compare=False, default_factory=dict)
     base: Path | None = None
@@ -125,14 +135,16 @@ SCHEMA = {
     "grid": {"slew_ns": list, "load_min_pf": float, "load_search_pf": list,
              "start_loads": int, "max_points": int, "split_pct": float, "split_ps": float,
              "final_pct": float, "final_ps": float, "step_fraction": float},
+    "windows": {"margin": float, "coarse_every": int},
     "jobs": int,
-    "montecarlo": {"samples": int, "seed": int,
+    "montecarlo": {"samples": int, "seed": int, "cells": list,
                    "check": {"corner": str, "cell": str, "arc": str, "table": str,
                              "samples": int, "seed": int}},
     "left_out": [{"corner": str, "cell": str, "arc": str, "table": str, "error_ps": float,
                   "run": str}],
 }
-OPTIONAL = frozenset({"left_out"})
+OPTIONAL = frozenset({"left_out", "montecarlo.cells"})
+MARGIN_MAX = 1.0
 SAMPLES = (50, 200)
 
 OPTION_TYPES = (int, float, str)
@@ -171,7 +183,7 @@ def _check(path: Path, data: dict, schema: dict, prefix: str = "", lead: str = "
     for key, kind in schema.items():
         name = f"{prefix}{key}"
         if key not in data:
-            if not prefix and key in OPTIONAL:
+            if name in OPTIONAL:
                 continue
             raise ConfigError(f"{path}: {lead}missing key {name}")
         value = data[key]
@@ -235,8 +247,11 @@ def _montecarlo(path: Path, data: dict, corners: list[str], cells) -> MonteCarlo
     if check["corner"] not in corners:
         raise ConfigError(f"{path}: key montecarlo.check.corner names no corner "
                           f"({check['corner']})")
-    if check["cell"] not in cells:
-        raise ConfigError(f"{path}: key montecarlo.check.cell is not in cells.names "
+    sampled = _cell_list(path, "montecarlo.cells", data["cells"], cells) \
+        if "cells" in data else tuple(cells)
+    if check["cell"] not in sampled:
+        where = "montecarlo.cells" if "cells" in data else "cells.names"
+        raise ConfigError(f"{path}: key montecarlo.check.cell is not in {where} "
                           f"({check['cell']})")
     if check["table"] not in TABLES:
         raise ConfigError(f"{path}: key montecarlo.check.table must be one of {TABLES}")
@@ -245,7 +260,34 @@ def _montecarlo(path: Path, data: dict, corners: list[str], cells) -> MonteCarlo
     return MonteCarlo(samples=samples, seed=data["seed"],
                       check=SigmaCheck(corner=check["corner"], cell=check["cell"],
                                        arc=check["arc"], table=check["table"],
-                                       samples=check_samples, seed=check["seed"]))
+                                       samples=check_samples, seed=check["seed"]),
+                      cells=sampled)
+
+
+def _cell_list(path: Path, name: str, values: list, known=None) -> tuple[str, ...]:
+    """A non-empty list of distinct cell names, each among known where given."""
+    if not values:
+        raise ConfigError(f"{path}: key {name}: the cells list is empty")
+    for position, cell in enumerate(values):
+        if not isinstance(cell, str):
+            raise ConfigError(f"{path}: key {name}[{position}] must be a cell name string, "
+                              f"not {type(cell).__name__} {cell!r}")
+        if cell in values[:position]:
+            raise ConfigError(f"{path}: key {name} lists {cell} twice")
+        if known is not None and cell not in known:
+            raise ConfigError(f"{path}: key {name} names {cell}, which is not in cells.names")
+    return tuple(values)
+
+
+def _windows(path: Path, data: dict) -> Windows:
+    windows = Windows(margin=float(data["margin"]), coarse_every=data["coarse_every"])
+    if not 0 <= windows.margin <= MARGIN_MAX:
+        raise ConfigError(f"{path}: key windows.margin must lie between 0 and {MARGIN_MAX:g}, "
+                          f"got {windows.margin:g}")
+    if windows.coarse_every < 1:
+        raise ConfigError(f"{path}: key windows.coarse_every must be 1 (every point) or more, "
+                          f"got {windows.coarse_every}")
+    return windows
 
 
 # --------------------------------------------------------------------------
@@ -381,15 +423,7 @@ def load(path: str | Path) -> Config:
         if not isinstance(value, OPTION_TYPES) or isinstance(value, bool):
             raise ConfigError(f"{path}: key simulator.options.{key} must be a number or a string")
 
-    cells = data["cells"]["names"]
-    if not cells:
-        raise ConfigError(f"{path}: key cells.names: the cells list is empty")
-    for position, cell in enumerate(cells):
-        if not isinstance(cell, str):
-            raise ConfigError(f"{path}: key cells.names[{position}] must be a cell name string, "
-                              f"not {type(cell).__name__} {cell!r}")
-        if cell in cells[:position]:
-            raise ConfigError(f"{path}: key cells.names lists {cell} twice")
+    cells = _cell_list(path, "cells.names", data["cells"]["names"])
 
     corners = []
     for item in data["corner"]:
@@ -427,6 +461,7 @@ def load(path: str | Path) -> Config:
         raise ConfigError(f"{path}: key jobs must be 0 (one per core) or more")
 
     montecarlo = _montecarlo(path, data["montecarlo"], names, cells)
+    windows = _windows(path, data["windows"])
 
     left_out = []
     for position, item in enumerate(data.get("left_out", [])):
@@ -452,5 +487,5 @@ def load(path: str | Path) -> Config:
 
     return Config(path=path, kit=kit, options=dict(options), cells=tuple(cells),
                   corners=tuple(corners), grid=grid, jobs=jobs, montecarlo=montecarlo,
-                  left_out=tuple(left_out), raw=copy.deepcopy(data), base=base,
+                  windows=windows, left_out=tuple(left_out), raw=copy.deepcopy(data), base=base,
                   base_raw=copy.deepcopy(base_raw))

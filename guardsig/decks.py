@@ -84,8 +84,8 @@ def ramp(level_from: float, level_to: float, full_swing: float) -> str:
 
 
 def window_span(full_swing: float, input_fraction: float, load_pf: float,
-                estimate: Estimate | None, step_fraction: float,
-                through_ramp: bool = False) -> tuple[float, float]:
+                estimate: Estimate | None, step_fraction: float, margin: float = 0.0,
+                retry: bool = False) -> tuple[float, float]:
     """End time and largest step of a window.
 
     Without an estimate the window is long and coarse; such results serve only
@@ -100,17 +100,22 @@ def window_span(full_swing: float, input_fraction: float, load_pf: float,
         raise DeckError(f"estimate {estimate} is not finite")
     if estimate.transition <= 0:
         raise DeckError(f"estimated transition {estimate.transition} s is not positive")
-    # The window ends four expected transitions after the output crossing.
-    # The rest of a slow input ramp moves no measure, and at the finest steps
-    # it was 13 % of the CPU of a sample deck. A Monte Carlo sample runs to
-    # the end of the ramp anyway, because a threshold shift moves its crossing
-    # by the shift over the slew rate: 8 of 400 inputiso1p_1 samples at the
-    # 1.5 ns slew crossed after the tight window had ended.
+    if not 0 <= margin <= 1:
+        raise DeckError(f"window margin {margin} lies outside 0 to 1")
+
+    # The window ends four expected transitions after the output crossing,
+    # and the margin covers the crossing's move under mismatch or an
+    # interpolated estimate. The rest of a slow input ramp moves no measure.
     crossing = START_S + full_swing * input_fraction + estimate.delay
-    tstop = crossing + 4 * estimate.transition + 20e-12
-    if through_ramp:
-        tstop = max(tstop, START_S + full_swing + 20e-12)
-    step = min(max(step_fraction * estimate.transition, STEP_FLOOR_S), tstop / COARSE_STEPS)
+    tight = crossing + 4 * estimate.transition + 20e-12
+    extra = margin * (full_swing + abs(estimate.delay) + estimate.transition)
+
+    # The step depends on the tight end alone, so that a retry, which only
+    # runs longer, repeats the first window's time points up to its end.
+    step = min(max(step_fraction * estimate.transition, STEP_FLOOR_S), tight / COARSE_STEPS)
+    tstop = tight + extra
+    if retry:
+        tstop += full_swing + 4 * estimate.transition + 20e-12
     return tstop, step
 
 
@@ -133,16 +138,21 @@ class ArcPoint:
 
 
 def point_windows(prefix: str, where: str, point: ArcPoint, sense: str, vdd: float,
-                  thresholds: Thresholds, step_fraction: float, through_ramp: bool = False
-                  ) -> tuple[list[dict], list[str], list[Window]]:
-    """Template values, measure names and runner windows of one point's two edges."""
-    rendered, expected, windows = [], [], []
+                  thresholds: Thresholds, step_fraction: float, margin: float = 0.0,
+                  retry: frozenset[str] | None = None
+                  ) -> tuple[list[dict], list[str], list[Window], set[str]]:
+    """Template values, measure names, runner windows and the measures that may
+    miss of one point's two edges; with retry, only the windows it names."""
+    rendered, expected, windows, may_miss = [], [], [], set()
     for input_edge in EDGES:
+        window_name = f"{prefix}_{input_edge[0]}"
+        if retry is not None and window_name not in retry:
+            continue
         output = output_edge(input_edge, sense)
         estimate = point.rise if input_edge == "rise" else point.fall
         input_fraction = thresholds.input_rise if input_edge == "rise" else thresholds.input_fall
         tstop, step = window_span(point.full_swing_s, input_fraction, point.load_pf,
-                                  estimate, step_fraction, through_ramp)
+                                  estimate, step_fraction, margin, retry is not None)
         levels = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
         if output == "rise":
             slew_from, slew_to = thresholds.lower_rise * vdd, thresholds.upper_rise * vdd
@@ -150,7 +160,6 @@ def point_windows(prefix: str, where: str, point: ArcPoint, sense: str, vdd: flo
         else:
             slew_from, slew_to = thresholds.upper_fall * vdd, thresholds.lower_fall * vdd
             output_level = thresholds.output_fall * vdd
-        window_name = f"{prefix}_{input_edge[0]}"
         count = window_count(tstop, step)
         rendered.append(dict(
             name=window_name, edge=input_edge, input_edge=input_edge, output_edge=output,
@@ -162,33 +171,59 @@ def point_windows(prefix: str, where: str, point: ArcPoint, sense: str, vdd: flo
         windows.append(Window(point=f"{where} input {input_edge}",
                               end_measure=f"{window_name}_end", tstop=float(number(tstop)),
                               count=count))
-    return rendered, expected, windows
+        # a first window sized from an estimate may end before its edge
+        if estimate is not None and retry is None:
+            may_miss |= {f"{window_name}_d", f"{window_name}_t"}
+    return rendered, expected, windows, may_miss
+
+
+def missed_windows(deck: Deck, values: dict) -> frozenset[str]:
+    """Windows of a deck whose delay or transition was not measured."""
+    missed = set()
+    for window in deck.windows:
+        name = window.end_measure.removesuffix("_end")
+        if values.get(f"{name}_d") is None or values.get(f"{name}_t") is None:
+            missed.add(name)
+    return frozenset(missed)
 
 
 def arc_deck(*, name: str, cell: str, ports: tuple[str, ...], related_pin: str, output: str,
              sense: str, corner: Corner, models: Path, netlist: Path, options: dict,
              supplies: list[tuple[str, float]], sides: list[tuple[str, float]],
-             thresholds: Thresholds, points: list[ArcPoint], step_fraction: float) -> Deck:
-    """One deck of one arc: both input edges at every point, one edge per window."""
+             thresholds: Thresholds, points: list[ArcPoint], step_fraction: float,
+             margin: float = 0.0, retry: frozenset[str] | None = None) -> Deck:
+    """One deck of one arc: both input edges at every point, one edge per window.
+
+    A retry deck holds only the windows named in retry, each run longer with
+    the step of its first run.
+    """
     if sense not in SENSES:
         raise DeckError(f"deck {name}: timing_sense {sense} is not supported")
     rendered_points = []
     expected = []
     windows = []
+    may_miss: set[str] = set()
     for position, point in enumerate(points):
-        point_rendered, point_expected, point_runner_windows = point_windows(
-            f"p{position}", point.label, point, sense, corner.vdd, thresholds, step_fraction)
+        point_rendered, point_expected, point_runner_windows, point_may_miss = point_windows(
+            f"p{position}", point.label, point, sense, corner.vdd, thresholds, step_fraction,
+            margin, retry)
+        if not point_rendered:
+            continue
         expected += point_expected
         windows += point_runner_windows
+        may_miss |= point_may_miss
         rendered_points.append(dict(label=point.label, load_f=number(point.load_pf * 1e-12),
                                     windows=point_rendered))
+    if retry is not None and len(windows) != len(retry):
+        raise DeckError(f"deck {name}: retry names windows that the deck lacks: "
+                        f"{sorted(retry)}")
 
     text = render("arc.sp", cell=cell, related_pin=related_pin, output=output, corner=corner,
                   models=models, netlist=netlist, options=options_line(options),
                   supplies=supplies, sides=sides, ports=" ".join(port.lower() for port in ports),
                   points=rendered_points)
     return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
-                windows=windows)
+                may_fail=frozenset(may_miss), windows=windows)
 
 
 # --------------------------------------------------------------------------
@@ -235,8 +270,13 @@ def check_arcs(name: str, inputs: list[str], arcs: list[SampleArc]) -> None:
 def sample_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner, models: Path,
                 netlist: Path, options: dict, supplies: list[tuple[str, float]],
                 thresholds: Thresholds, arcs: list[SampleArc], seed: int,
-                step_fraction: float) -> Deck:
-    """One deck of one sample: every arc, both input edges, one edge per window."""
+                step_fraction: float, margin: float = 0.0,
+                retry: frozenset[str] | None = None) -> Deck:
+    """One deck of one sample: every arc, both input edges, one edge per window.
+
+    A retry deck holds the same circuit and seed, so the same draws, and only
+    the windows named in retry, each run longer with the step of its first run.
+    """
     if isinstance(seed, bool) or not isinstance(seed, int) or not SEED_MIN <= seed <= SEED_MAX:
         raise DeckError(f"deck {name}: seed {seed!r} lies outside {SEED_MIN} to {SEED_MAX}")
     if any(key.lower() == "seed" for key in options):
@@ -251,28 +291,34 @@ def sample_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
     rendered_arcs = []
     expected = []
     windows = []
+    may_miss: set[str] = set()
     for arc_position, arc in enumerate(arcs):
         rendered_points = []
         for point_position, point in enumerate(arc.points):
-            # a sample's crossing can move far past the nominal estimate
-            point_rendered, point_expected, runner_windows = point_windows(
+            point_rendered, point_expected, runner_windows, point_may_miss = point_windows(
                 f"a{arc_position}_p{point_position}", f"{arc.label} {point.label}", point,
-                arc.sense, corner.vdd, thresholds, step_fraction, through_ramp=True)
+                arc.sense, corner.vdd, thresholds, step_fraction, margin, retry)
+            if not point_rendered:
+                continue
             expected += point_expected
             windows += runner_windows
+            may_miss |= point_may_miss
             rendered_points.append(dict(label=point.label, load_f=number(point.load_pf * 1e-12),
                                         windows=point_rendered))
         rendered_arcs.append(dict(name=f"a{arc_position}", related_pin=arc.related_pin,
                                   output=arc.output,
                                   sides=[(pin, number(level)) for pin, level in arc.sides],
                                   points=rendered_points))
+    if retry is not None and len(windows) != len(retry):
+        raise DeckError(f"deck {name}: retry names windows that the deck lacks: "
+                        f"{sorted(retry)}")
 
     text = render("sample.sp", cell=cell, corner=corner, seed=seed, models=models,
                   netlist=netlist, options=options_line(options), supplies=supplies,
                   inputs=inputs, outputs=outputs, ports=" ".join(port.lower() for port in ports),
                   arcs=rendered_arcs)
     return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
-                windows=windows)
+                may_fail=frozenset(may_miss), windows=windows)
 
 
 # --------------------------------------------------------------------------

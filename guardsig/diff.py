@@ -365,8 +365,9 @@ def library_entries(path: Path, cells, nominal_only: bool) -> tuple[str, dict, d
     return corner, entries, indices
 
 
-def has_sigma(entries: dict) -> bool:
-    return any("/" in key[3] for key in entries)
+def sigma_cells(entries: dict) -> set[str]:
+    """Cells with sigma entries, whose Monte Carlo the other side repeats."""
+    return {key[1] for key in entries if "/" in key[3]}
 
 
 # --------------------------------------------------------------------------
@@ -390,8 +391,9 @@ class Simulated:
 
 
 def values_on(session: Session, corner: Corner, indices: dict[tuple[str, str], tuple[list, list]],
-              samples: int, seed: int) -> Simulated:
-    """The arcs named in indices, simulated on those indices and never refined."""
+              samples: int, seed: int, sampled=()) -> Simulated:
+    """The arcs named in indices, simulated on those indices and never refined,
+    with samples of the cells in sampled."""
     config = session.config
     cells = sorted({cell for cell, _ in indices})
     unknown = [cell for cell in cells if cell not in config.cells]
@@ -423,8 +425,9 @@ def values_on(session: Session, corner: Corner, indices: dict[tuple[str, str], t
                        for (cell, pin), pin_jobs in by_pin.items()}
 
     statistics, raw = {}, {}
-    if samples:
-        statistics, raw = montecarlo.run(session, jobs, corner, samples, seed)
+    sampled_jobs = [job for job in jobs if job.cell.cell in sampled]
+    if samples and sampled_jobs:
+        statistics, raw = montecarlo.run(session, sampled_jobs, corner, samples, seed)
         for (label, table, slew, load), value in statistics.items():
             cell, arc = label.split("/", 1)
             for sigma_type in SIGMA_TYPES:
@@ -491,7 +494,7 @@ def run(side_a: Path, config_b: Config, build: Path, runner: Runner, record_path
             indices = record_indices(session_a, indices_a, name, cells or config_a.cells)
             samples = 0 if nominal_only else config_a.montecarlo.samples
             simulated = values_on(session_a, config_a.corner(name), indices, samples,
-                                  config_a.montecarlo.seed)
+                                  config_a.montecarlo.seed, config_a.montecarlo.cells)
             sides[name] = (simulated.entries, indices)
 
     # side B on A's indices, and its library
@@ -501,8 +504,10 @@ def run(side_a: Path, config_b: Config, build: Path, runner: Runner, record_path
             corner_b = config_b.corner(name)
         except configuration.ConfigError:
             raise DiffError(f"corner {name} of {side_a} is not defined by {config_b.path}") from None
-        samples = config_b.montecarlo.samples if has_sigma(entries) else 0
-        simulated = values_on(session_b, corner_b, indices, samples, config_b.montecarlo.seed)
+        sampled = sigma_cells(entries)
+        samples = config_b.montecarlo.samples if sampled else 0
+        simulated = values_on(session_b, corner_b, indices, samples, config_b.montecarlo.seed,
+                              sampled)
         libraries.append(difflib.write(session_b, corner_b, simulated.jobs, simulated.statistics,
                                        simulated.samples, samples, out, span, command))
         entries_a.update(entries)

@@ -62,18 +62,33 @@ def sample_arc(session: Session, job: ArcJob, points: list[tuple[float, float]])
                      sides=tuple(job.sides), points=tuple(arc_points))
 
 
-def sample_decks(session: Session, cell_jobs: list[ArcJob], points: dict, corner: Corner,
-                 subset: Path, seeds: range, tag: str) -> list[Deck]:
-    """One deck per seed holding every arc of one cell."""
-    context = cell_jobs[0].cell
-    arcs = [sample_arc(session, job, points[job.label]) for job in cell_jobs]
-    return [sample_deck(
-        name=f"{corner.name}/{context.cell}/{tag}{seed}", cell=context.cell,
+def one_sample(session: Session, context, arcs: list[SampleArc], corner: Corner, subset: Path,
+               seed: int, tag: str, retry: frozenset[str] | None = None) -> Deck:
+    """The deck of one sample, or with retry its second deck of the windows that missed."""
+    suffix = "_retry" if retry is not None else ""
+    return sample_deck(
+        name=f"{corner.name}/{context.cell}/{tag}{seed}{suffix}", cell=context.cell,
         ports=context.ports, corner=corner, models=subset, netlist=context.netlist,
         options=session.config.options, supplies=context.supplies,
         thresholds=session.thresholds, arcs=arcs, seed=seed,
-        step_fraction=session.config.grid.step_fraction)
-        for seed in seeds]
+        step_fraction=session.config.grid.step_fraction,
+        margin=session.config.windows.margin, retry=retry)
+
+
+def run_samples(session: Session, cell_jobs: list[ArcJob], points: dict, corner: Corner,
+                subset: Path, seeds: range, tag: str, label: str
+                ) -> tuple[list[dict], list[Deck]]:
+    """Results and decks of one cell's samples, one deck per seed holding
+    every arc, with each window that missed its edge run once more."""
+    context = cell_jobs[0].cell
+    arcs = [sample_arc(session, job, points[job.label]) for job in cell_jobs]
+    samples = list(seeds)
+    decks = [one_sample(session, context, arcs, corner, subset, seed, tag) for seed in samples]
+
+    def retry_deck(position: int, missed: frozenset[str]) -> Deck:
+        return one_sample(session, context, arcs, corner, subset, samples[position], tag, missed)
+
+    return session.run_with_retry(decks, retry_deck, label), decks
 
 
 def sample_values(session: Session, cell_jobs: list[ArcJob], points: dict,
@@ -112,19 +127,11 @@ def run(session: Session, jobs: list[ArcJob], corner: Corner, samples: int, seed
     points = {job.label: sigma_grid(job) for job in jobs}
     seeds = range(seed, seed + samples)
 
-    decks, owners = [], []
-    for cell, cell_jobs in by_cell.items():
-        cell_decks = sample_decks(session, cell_jobs, points, corner, subset, seeds, tag)
-        decks += cell_decks
-        owners += [cell] * len(cell_decks)
-    results = session.runner.run(decks, label=f"{corner.name} Monte Carlo")
-
     statistics, raw = {}, {}
     for cell, cell_jobs in by_cell.items():
-        chosen = [(values, deck) for values, deck, owner in zip(results, decks, owners)
-                  if owner == cell]
-        values = sample_values(session, cell_jobs, points, [item[0] for item in chosen],
-                               [item[1] for item in chosen])
+        results, decks = run_samples(session, cell_jobs, points, corner, subset, seeds, tag,
+                                     f"{corner.name} Monte Carlo {cell}")
+        values = sample_values(session, cell_jobs, points, results, decks)
         raw.update(values)
         for key, entry_samples in values.items():
             label, table, slew, load = key

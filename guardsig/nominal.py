@@ -13,25 +13,70 @@ from .config import Corner
 from .decks import capacitance_deck, leakage_deck
 from .grid import PointError
 from .logic import sensitising_states, when_levels
+from .names import TABLES
 from .results import LeakageState
 from .session import ArcJob, CellContext, CharacterizeError, Session
 
 CAPACITANCE_SLEW_NS = 0.122474
+TRANSITION_FLOOR_NS = 1e-4
 
 
 # --------------------------------------------------------------------------
 # Recorded points
 # --------------------------------------------------------------------------
 
+def sparse_axis(index, every: int) -> list[float]:
+    """Every every-th value of an index from the first, and the last."""
+    values = list(index)
+    if isinstance(every, bool) or not isinstance(every, int) or every < 1:
+        raise CharacterizeError(f"coarse pass step {every!r} is not a whole number of 1 or more")
+    if not values:
+        raise CharacterizeError("coarse pass over an empty index")
+    chosen = values[::every]
+    if chosen[-1] != values[-1]:
+        chosen.append(values[-1])
+    return chosen
+
+
+def interpolated(index_1, index_2, measured: list[dict], slew: float, load: float
+                 ) -> dict[str, float]:
+    """Four table values at one point, bilinear between coarse points.
+
+    measured holds the coarse values of index_1 by index_2 in row order.
+    """
+    columns = len(index_2)
+    values = {}
+    for table in TABLES:
+        rows = [[measured[row * columns + column][table] for column in range(columns)]
+                for row in range(len(index_1))]
+        values[table] = grid.interpolate(index_1, index_2, rows, slew, load)
+    # a window needs a positive transition to size its step
+    for table in ("rise_transition", "fall_transition"):
+        values[table] = max(values[table], TRANSITION_FLOOR_NS)
+    return values
+
+
+def window_estimates(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path
+                     ) -> list[dict]:
+    """Window estimates at every recorded point of each arc, from a coarse pass
+    over every coarse_every-th point and the last of both axes."""
+    every = session.config.windows.coarse_every
+    axes = [(sparse_axis(job.index_1, every), sparse_axis(job.index_2, every)) for job in jobs]
+    work = [(job, list(itertools.product(slews, loads)), None)
+            for job, (slews, loads) in zip(jobs, axes)]
+    found = []
+    for job, (slews, loads), measured in zip(jobs, axes,
+                                             session.run_chunked(work, corner, subset, "coarse")):
+        found.append({point: session.estimates(interpolated(slews, loads, measured, *point),
+                                               job.sense)
+                      for point in itertools.product(job.index_1, job.index_2)})
+    return found
+
+
 def recorded_points(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path) -> None:
-    """Simulate the recorded points only, the coarse pass sizing the windows."""
-    work = [(job, list(itertools.product(job.index_1, job.index_2)), None) for job in jobs]
-    coarse = session.run_chunked(work, corner, subset, "coarse")
-    fine = []
-    for (job, points, _), measured in zip(work, coarse):
-        estimates = {point: session.estimates(values, job.sense)
-                     for point, values in zip(points, measured)}
-        fine.append((job, points, estimates))
+    """Simulate the recorded points only, the sparse coarse pass sizing the windows."""
+    fine = [(job, list(itertools.product(job.index_1, job.index_2)), estimates)
+            for job, estimates in zip(jobs, window_estimates(session, jobs, corner, subset))]
     for (job, points, _), measured in zip(fine, session.run_chunked(fine, corner, subset,
                                                                       "recorded")):
         job.points.update(zip(points, measured))

@@ -11,7 +11,6 @@ import json
 import math
 import os
 import queue
-import resource
 import shutil
 import signal
 import subprocess
@@ -205,41 +204,6 @@ class Cache:
 
 
 # --------------------------------------------------------------------------
-# Stage figures
-# --------------------------------------------------------------------------
-
-def cpu_seconds() -> tuple[float, float]:
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
-
-
-class Stage:
-    """Edges and CPU seconds of one stage, for the log and build/characterize.json."""
-
-    def __init__(self, runner: "Runner"):
-        self.runner = runner
-        self.started = time.monotonic()
-        self.own, self.children = cpu_seconds()
-        self.edges, self.decks = runner.edges, runner.simulated
-
-    def figures(self) -> dict:
-        own, children = cpu_seconds()
-        return {"workers": self.runner.jobs,
-                "wall_s": round(time.monotonic() - self.started, 1),
-                "ngspice_cpu_s": round(children - self.children, 1),
-                "python_cpu_s": round(own - self.own, 1),
-                "decks_simulated": self.runner.simulated - self.decks,
-                "edges_simulated": self.runner.edges - self.edges}
-
-    @staticmethod
-    def line(figures: dict) -> str:
-        return (f"{figures['edges_simulated']} edges in {figures['decks_simulated']} decks, "
-                f"ngspice {figures['ngspice_cpu_s']} CPU s, python {figures['python_cpu_s']} "
-                f"CPU s, {figures['wall_s']} s wall on {figures['workers']} workers")
-
-
-# --------------------------------------------------------------------------
 # Progress off a terminal
 # --------------------------------------------------------------------------
 
@@ -291,6 +255,7 @@ class Runner:
         self.simulated = 0
         self.cached = 0
         self.edges = 0
+        self.retries = 0
 
     def _log(self, folder: Path, deck: Deck, text: str) -> Path:
         """Keep one log per failed deck, so a later failure cannot overwrite it."""

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import grid, kit, models, netlist
 from .config import Config, Corner
-from .decks import ArcPoint, Estimate, Thresholds, arc_deck
+from .decks import ArcPoint, Estimate, Thresholds, arc_deck, missed_windows
 from .errors import GuardsigError
 from .logic import sensitising_states
 from .names import EDGES, output_tables
@@ -223,13 +223,14 @@ class Session:
         return found
 
     def deck(self, job: ArcJob, corner: Corner, subset: Path, points: list[ArcPoint],
-             tag: str) -> Deck:
+             tag: str, retry: frozenset[str] | None = None) -> Deck:
         return arc_deck(
             name=f"{corner.name}/{job.label}/{tag}", cell=job.cell.cell, ports=job.cell.ports,
             related_pin=job.related_pin, output=job.output, sense=job.sense, corner=corner,
             models=subset, netlist=job.cell.netlist, options=self.config.options,
             supplies=job.cell.supplies, sides=job.sides, thresholds=self.thresholds,
-            points=points, step_fraction=self.config.grid.step_fraction)
+            points=points, step_fraction=self.config.grid.step_fraction,
+            margin=self.config.windows.margin, retry=retry)
 
     def decks(self, work: list[Work], corner: Corner, subset: Path, tag: str) -> list[Deck]:
         return [self.deck(job, corner, subset, self.arc_points(points, estimates), tag)
@@ -241,10 +242,45 @@ class Session:
         decks = self.decks(work, corner, subset, tag)
         for job, points, _ in work:
             job.edges += 2 * len(points)
-        results = self.runner.run(decks, label=f"{corner.name} {tag}")
+
+        def retry_deck(position: int, missed: frozenset[str]) -> Deck:
+            job, points, estimates = work[position]
+            return self.deck(job, corner, subset, self.arc_points(points, estimates),
+                             f"{tag}_retry", retry=missed)
+
+        results = self.run_with_retry(decks, retry_deck, f"{corner.name} {tag}")
         return [[self.measures(values, f"p{position}", job.sense)
                  for position in range(len(points))]
                 for values, (job, points, _) in zip(results, work)]
+
+    def run_with_retry(self, decks: list[Deck], retry_deck, label: str) -> list[dict]:
+        """Results of the decks, each window that missed its edge run once more.
+
+        retry_deck(position, missed) renders the retry of decks[position] for
+        the missed windows. A window that misses again fails the stage.
+        """
+        results = self.runner.run(decks, label=label)
+        places = [(position, missed_windows(deck, values))
+                  for position, (deck, values) in enumerate(zip(decks, results))]
+        places = [(position, missed) for position, missed in places if missed]
+        if not places:
+            return results
+
+        again = [retry_deck(position, missed) for position, missed in places]
+        self.runner.retries += sum(len(missed) for _, missed in places)
+        failed = []
+        for (position, _), deck, values in zip(places, again,
+                                              self.runner.run(again, label=f"{label} retry")):
+            for window in deck.windows:
+                name = window.end_measure.removesuffix("_end")
+                if name in missed_windows(deck, values):
+                    failed.append(f"  deck {deck.name}: point {window.point} missed its edge "
+                                  f"again in a window of {window.tstop * 1e9:.4g} ns")
+            results[position] = {**results[position], **values}
+        if failed:
+            raise CharacterizeError(f"{len(failed)} windows missed their edge twice:\n"
+                                    + "\n".join(failed))
+        return results
 
     def run_chunked(self, work: list[Work], corner: Corner, subset: Path,
                     tag: str) -> list[list[dict]]:

@@ -12,7 +12,8 @@ from pathlib import Path
 from . import montecarlo, nominal, record, refine
 from .config import Config
 from .errors import GuardsigError
-from .runner import Runner, Stage, ngspice_version
+from .cost import Stage
+from .runner import Runner, ngspice_version
 from .session import Session
 from .statistics import reduce_samples
 
@@ -127,9 +128,9 @@ def run(config: Config, build: Path, indices: record.Record, runner: Runner) -> 
     stage = Stage(runner)
     points = {job.label: [point]}
     seeds = range(check.seed, check.seed + check.samples)
-    decks = montecarlo.sample_decks(session, [job], points, corner,
-                                    session.subset(corner.mismatch), seeds, "check")
-    results = runner.run(decks, label=f"{corner.name} sigma check")
+    results, decks = montecarlo.run_samples(session, [job], points, corner,
+                                            session.subset(corner.mismatch), seeds, "check",
+                                            f"{corner.name} sigma check")
     values = montecarlo.sample_values(session, [job], points, results, decks)
     where = f"{corner.name} {job.label} {check.table} at slew {point[0]:g} ns, " \
             f"load {point[1]:g} pF"

@@ -297,7 +297,86 @@ def test_check_seeds_must_be_fresh(tmp_path, seed, good):
 @pytest.mark.parametrize("old, new, key_text", [
     ('corner  = "typical"\ncell', 'corner  = "warm"\ncell', "montecarlo.check.corner names no"),
     ('table   = "cell_rise"', 'table   = "cell_rose"', "montecarlo.check.table must be one"),
-    ('arc     = "A->X"', 'arc     = "A"', "montecarlo.check.arc must read"),
+    ('arc     = "A->Y"', 'arc     = "A"', "montecarlo.check.arc must read"),
 ])
 def test_bad_check_entry(tmp_path, old, new, key_text):
+    fails(edited(tmp_path, (old, new)), key_text)
+
+
+# --------------------------------------------------------------------------
+# Monte Carlo cells
+# --------------------------------------------------------------------------
+
+CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
+
+
+def with_sampled(tmp_path, cells: str):
+    return edited(tmp_path, ("seed    = 1000\n", f"seed    = 1000\ncells   = {cells}\n"))
+
+
+def test_sampled_cells_default_to_every_cell():
+    baseline = config.load(BASELINE)
+    assert baseline.montecarlo.cells == baseline.cells
+
+
+def test_sampled_cells_keep_their_order(tmp_path):
+    path = with_sampled(tmp_path, f'["{ISOBUF}", "{CLKINV}"]')
+    assert config.load(path).montecarlo.cells == (ISOBUF, CLKINV)
+
+
+def test_ci_samples_the_fixed_list():
+    ci = config.load(ROOT / "configs" / "ci.toml")
+    assert ci.montecarlo.cells == (CLKINV,)
+    assert ci.cells == config.load(BASELINE).cells
+    assert (ci.montecarlo.check.cell, ci.montecarlo.check.arc, ci.montecarlo.check.corner) == \
+        (CLKINV, "A->Y", "typical")
+
+
+@pytest.mark.parametrize("cells, key_text", [
+    ("[]", "key montecarlo.cells: the cells list is empty"),
+    (f'["{CLKINV}", "{CLKINV}"]', f"key montecarlo.cells lists {CLKINV} twice"),
+    ('["sky130_fd_sc_hd__lpflow_nocell_1"]', "names sky130_fd_sc_hd__lpflow_nocell_1, which is"),
+    ("[7]", "key montecarlo.cells[0] must be a cell name string"),
+    (f'"{CLKINV}"', "key montecarlo.cells must be of type list"),
+])
+def test_bad_sampled_cells(tmp_path, cells, key_text):
+    fails(with_sampled(tmp_path, cells), key_text)
+
+
+def test_check_cell_must_be_sampled(tmp_path):
+    fails(with_sampled(tmp_path, f'["{ISOBUF}"]'),
+          f"key montecarlo.check.cell is not in montecarlo.cells ({CLKINV})")
+
+
+# --------------------------------------------------------------------------
+# Windows
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("margin, good", [(0, True), (-0.001, False), (1.0, True), (1.001, False)])
+def test_margin_limits(tmp_path, margin, good):
+    path = edited(tmp_path, ("margin       = 0.05\n", f"margin       = {margin}\n"))
+    if good:
+        assert config.load(path).windows.margin == margin
+    else:
+        fails(path, "key windows.margin must lie between 0 and 1")
+
+
+@pytest.mark.parametrize("every, good", [(1, True), (0, False), (7, True)])
+def test_coarse_every_limit(tmp_path, every, good):
+    path = edited(tmp_path, ("coarse_every = 3\n", f"coarse_every = {every}\n"))
+    if good:
+        assert config.load(path).windows.coarse_every == every
+    else:
+        fails(path, "key windows.coarse_every must be 1 (every point) or more, got 0")
+
+
+@pytest.mark.parametrize("old, new, key_text", [
+    ("margin       = 0.05\n", 'margin       = "0.05"\n', "key windows.margin must be of type float"),
+    ("coarse_every = 3\n", "coarse_every = 3.0\n", "key windows.coarse_every must be of type int"),
+    ("coarse_every = 3\n", "coarse_every = true\n", "key windows.coarse_every must be of type int"),
+    ("coarse_every = 3\n", "", "missing key windows.coarse_every"),
+    ("coarse_every = 3\n", "coarse_every = 3\nspan = 2\n", "unknown key windows.span"),
+])
+def test_garbled_windows(tmp_path, old, new, key_text):
     fails(edited(tmp_path, (old, new)), key_text)

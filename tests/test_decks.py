@@ -11,7 +11,7 @@ import pytest
 from guardsig.config import Corner
 from guardsig.decks import (COARSE_STEPS, START_S, STEP_FLOOR_S, ArcPoint, DeckError, Estimate,
                             Thresholds, arc_deck, capacitance_deck, leakage_deck, ramp,
-                            window_span)
+                            missed_windows, window_span)
 from guardsig.logic import FunctionError, evaluate, sensitising_states, when_levels
 from guardsig.session import CharacterizeError, supplies_of
 from guardsig.structure import CellStructure
@@ -37,11 +37,12 @@ POINTS = [ArcPoint(label="s0.1 l0.002", slew_ns=0.1, load_pf=0.002, full_swing_s
           ArcPoint(label="s0.1 l0.03", slew_ns=0.1, load_pf=0.03, full_swing_s=SWING)]
 
 
-def arc(sense="positive_unate", points=POINTS):
+def arc(sense="positive_unate", points=POINTS, margin=0.0, retry=None):
     return arc_deck(name="typical/isobufsrc_8/A->X/0", cell=CELL, ports=PORTS, related_pin="A",
                     output="X", sense=sense, corner=CORNER, models=MODELS, netlist=NETLIST,
                     options=OPTIONS, supplies=SUPPLIES, sides=[("SLEEP", 0.0)],
-                    thresholds=THRESHOLDS, points=points, step_fraction=0.02)
+                    thresholds=THRESHOLDS, points=points, step_fraction=0.02, margin=margin,
+                    retry=retry)
 
 
 def blocks(text):
@@ -183,6 +184,42 @@ def test_window_stop_time_matches_tran():
         assert count > window.tstop / float(step)
     first = deck.windows[0]
     assert first.tstop == pytest.approx((20 + 83.3333333 + 30 + 80 + 20) * 1e-12, rel=1e-6)
+
+
+# --------------------------------------------------------------------------
+# Windows that may miss and their retry
+# --------------------------------------------------------------------------
+
+def test_estimated_windows_may_miss_and_coarse_ones_never():
+    # the first point has estimates, the second none
+    assert arc(margin=0.05).may_fail == frozenset({"p0_r_d", "p0_r_t", "p0_f_d", "p0_f_t"})
+
+
+def test_retry_deck_holds_only_the_named_windows():
+    first = arc(margin=0.05)
+    again = arc(margin=0.05, retry=frozenset({"p0_f"}))
+    assert again.expected == ["p0_f_d", "p0_f_t"] and not again.may_fail
+    assert [window.end_measure for window in again.windows] == ["p0_f_end"]
+    assert again.windows[0].tstop > first.windows[1].tstop
+    assert re.findall(r"^tran (\S+) ", again.text, re.M) == \
+        [re.findall(r"^tran (\S+) ", first.text, re.M)[1]]
+    assert "* point s0.1 l0.002 rise" not in again.text
+
+
+def test_retry_of_an_unknown_window_fails():
+    with pytest.raises(DeckError, match="retry names windows that the deck lacks"):
+        arc(margin=0.05, retry=frozenset({"p0_f", "p7_r"}))
+
+
+@pytest.mark.parametrize("values, missed", [
+    ({"p0_r_d": 1e-11, "p0_r_t": 2e-11, "p0_f_d": 1e-11, "p0_f_t": 2e-11}, set()),
+    ({"p0_r_d": None, "p0_r_t": 2e-11, "p0_f_d": 1e-11, "p0_f_t": 2e-11}, {"p0_r"}),
+    ({"p0_r_d": 1e-11, "p0_r_t": 2e-11, "p0_f_d": 1e-11, "p0_f_t": None}, {"p0_f"}),
+    ({"p0_r_d": 1e-11, "p0_r_t": 2e-11, "p0_f_d": 1e-11}, {"p0_f"}),
+])
+def test_missed_windows(values, missed):
+    deck = arc(points=POINTS[:1], margin=0.05)
+    assert missed_windows(deck, values) == missed
 
 
 @pytest.mark.parametrize("sense, rise_out", [("positive_unate", "rise"),
@@ -364,16 +401,37 @@ def test_supplies_unknown_pg_type(kind):
         supplies_of(cell, CORNER)
 
 
-def test_span_through_ramp_for_samples():
+def test_span_margin_lengthens_the_window_only():
+    estimate = Estimate(30e-12, 50e-12)
+    tight, tight_step = window_span(SWING, 0.5, 0.002, estimate, 0.02)
+    tstop, step = window_span(SWING, 0.5, 0.002, estimate, 0.02, margin=0.05)
+    assert tstop == pytest.approx(tight + 0.05 * (SWING + 30e-12 + 50e-12), rel=1e-12)
+    assert step == tight_step
+
+
+def test_span_margin_takes_the_size_of_a_negative_delay():
+    tight, _ = window_span(SWING, 0.5, 0.002, Estimate(-30e-12, 50e-12), 0.02)
+    tstop, _ = window_span(SWING, 0.5, 0.002, Estimate(-30e-12, 50e-12), 0.02, margin=0.1)
+    assert tstop == pytest.approx(tight + 0.1 * (SWING + 30e-12 + 50e-12), rel=1e-12)
+
+
+def test_span_retry_runs_through_the_ramp_with_the_same_step():
     swing = 1.5e-9 / 0.6
-    tight, _ = window_span(swing, 0.5, 0.002, Estimate(100e-12, 50e-12), 0.02)
-    through, _ = window_span(swing, 0.5, 0.002, Estimate(100e-12, 50e-12), 0.02,
-                             through_ramp=True)
-    assert tight < START_S + swing
-    assert through == pytest.approx(START_S + swing + 20e-12, rel=1e-12)
+    estimate = Estimate(100e-12, 50e-12)
+    first, first_step = window_span(swing, 0.5, 0.002, estimate, 0.02, margin=0.05)
+    again, step = window_span(swing, 0.5, 0.002, estimate, 0.02, margin=0.05, retry=True)
+    assert first < START_S + swing
+    assert again == pytest.approx(first + swing + 4 * 50e-12 + 20e-12, rel=1e-12)
+    assert again > START_S + swing
+    assert step == first_step
 
 
-def test_span_through_ramp_keeps_a_later_output():
-    tstop, _ = window_span(SWING, 0.5, 0.002, Estimate(30e-12, 50e-12), 0.02,
-                           through_ramp=True)
-    assert tstop == pytest.approx((20 + 83.3333333 + 30 + 200 + 20) * 1e-12, rel=1e-8)
+@pytest.mark.parametrize("margin, good", [(0.0, True), (-1e-9, False), (1.0, True),
+                                          (1.000001, False)])
+def test_span_margin_limits(margin, good):
+    estimate = Estimate(30e-12, 50e-12)
+    if good:
+        window_span(SWING, 0.5, 0.002, estimate, 0.02, margin=margin)
+    else:
+        with pytest.raises(DeckError, match="window margin"):
+            window_span(SWING, 0.5, 0.002, estimate, 0.02, margin=margin)

@@ -16,7 +16,7 @@ STAGES   = {"refine", "nominal", "montecarlo", "characterize", "diff", "difflib"
             "sigmacheck", "figures", "lvfreport", "bench", "benchreport"}
 SHARED   = {"errors", "names", "logic", "config", "kit", "structure", "models", "netlist",
             "runner", "measure", "statistics", "decks", "session", "grid", "record", "results",
-            "liberty", "readback", "written", "buildlock", "figuresfile"}
+            "liberty", "readback", "written", "buildlock", "figuresfile", "cost"}
 
 # a module of about 500 lines at most
 LONGEST = 520

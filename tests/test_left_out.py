@@ -21,7 +21,7 @@ BASELINE = ROOT / "configs" / "baseline.toml"
 RECORD = ROOT / "grids" / "baseline.toml"
 LABEL = "sky130_fd_sc_hd__lpflow_isobufsrc_8/SLEEP->X"
 STAGE = {"workers": 1, "wall_s": 0.0, "ngspice_cpu_s": 0.0, "python_cpu_s": 0.0,
-         "decks_simulated": 0, "edges_simulated": 0}
+         "decks_simulated": 0, "edges_simulated": 0, "retries": 0}
 KEY = "grid:typical:sky130_fd_sc_hd__lpflow_isobufsrc_8:SLEEP->X"
 
 

@@ -82,22 +82,46 @@ def test_sample_count_outside_the_range_fails(built, tmp_path):
     assert not (tmp_path / "build" / "lib").exists()
 
 
-def test_missing_sample_measure_names_the_deck(built, monkeypatch):
-    _, config_path, grids, build, _ = built
+def dropping(names, measure):
+    """Runner.run that loses one measure of the decks with the given names."""
     original = Runner.run
+    ran = []
 
-    def drop(self, decks, label="decks"):
+    def run(self, decks, label="decks"):
         results = original(self, decks, label)
+        ran.extend(decks)
         for deck, values in zip(decks, results):
-            if deck.name.endswith("/sample1003"):
-                del values["a0_p4_f_t"]
+            if deck.name.rsplit("/", 1)[1] in names:
+                values[measure] = None
         return results
 
-    monkeypatch.setattr(Runner, "run", drop)
+    return run, ran
+
+
+def test_window_that_misses_runs_again(built, monkeypatch):
+    _, config_path, grids, build, _ = built
+    run, ran = dropping({"sample1003"}, "a0_p4_f_t")
+    monkeypatch.setattr(Runner, "run", run)
+    config = configuration.load(config_path)
+    runner = Runner(build, jobs=2, progress=False)
+    outcome = run_corner(Session(config, build, runner), config.corners[0],
+                         indices=record.read(grids), samples=50)
+    retried = [deck for deck in ran if deck.name.endswith("/sample1003_retry")]
+    assert len(retried) == 1 and retried[0].expected == ["a0_p4_f_d", "a0_p4_f_t"]
+    assert "seed=1003" in retried[0].text
+    assert outcome.stages["montecarlo"]["retries"] == 1
+    assert runner.retries == 1
+
+
+def test_window_that_misses_twice_names_the_sample_and_point(built, monkeypatch):
+    _, config_path, grids, build, _ = built
+    run, _ = dropping({"sample1003", "sample1003_retry"}, "a0_p4_f_t")
+    monkeypatch.setattr(Runner, "run", run)
     config = configuration.load(config_path)
     bench = Session(config, build, Runner(build, jobs=2, progress=False))
-    with pytest.raises(CharacterizeError, match=r"deck typical/.*/sample1003: no a0_p4_f "
-                                                r"measure at slew"):
+    with pytest.raises(CharacterizeError, match=r"1 windows missed their edge twice:\n  deck "
+                                                r"typical/.*/sample1003_retry: point A->Y s\S+ "
+                                                r"input fall missed its edge again"):
         run_corner(bench, config.corners[0], indices=record.read(grids), samples=50)
 
 

@@ -12,6 +12,7 @@ from click.testing import CliRunner
 
 from guardsig import cli, config as configuration, decks, record, refine
 from guardsig.grid import PointError
+from guardsig.nominal import sparse_axis
 from guardsig.runner import Runner, ngspice_version
 from guardsig.session import Session
 
@@ -272,12 +273,15 @@ def test_characterize_simulates_only_recorded_points(recorded, tmp_path, monkeyp
     assert "0 stale entries" in result.output
     arc_tags = {name.rsplit("/", 1)[1] for name in names if "->" in name}
     assert arc_tags == {"coarse", "recorded"}
-    # two edges a point in the coarse and the recorded pass, and one rising
-    # and one falling capacitance window on the single input
+    # two edges a point in the sparse coarse and the recorded pass, and one
+    # rising and one falling capacitance window on the single input
     entry = record.read(path).lookup("typical", CELL, "A->Y")
     points = len(entry.index_1) * len(entry.index_2)
+    coarse = len(sparse_axis(entry.index_1, 3)) * len(sparse_axis(entry.index_2, 3))
+    assert coarse < points
     report = json.loads((tmp_path / "build" / "characterize.json").read_text())
-    assert report["corners"]["typical"]["nominal"]["edges_simulated"] == 2 * 2 * points + 2
+    nominal = report["corners"]["typical"]["nominal"]
+    assert nominal["edges_simulated"] == 2 * coarse + 2 * points + nominal["retries"] + 2
 
 
 def test_changed_option_refines_and_finishes(recorded, tmp_path):

@@ -90,13 +90,15 @@ def sample_arcs(jobs, points, picks=None) -> list[SampleArc]:
             for arc, positions in picks]
 
 
-def deck_of(product, context, models_path, arcs, seed=SEED, name=None, options=None) -> Deck:
+def deck_of(product, context, models_path, arcs, seed=SEED, name=None, options=None,
+            retry=None) -> Deck:
     return sample_deck(
         name=name or f"typical/{CELL}/sample{seed}", cell=CELL, ports=context.ports,
         corner=CORNER, models=models_path, netlist=context.netlist,
         options=BASELINE.options if options is None else options,
         supplies=context.supplies, thresholds=product.thresholds, arcs=arcs, seed=seed,
-        step_fraction=BASELINE.grid.step_fraction)
+        step_fraction=BASELINE.grid.step_fraction, margin=BASELINE.windows.margin,
+        retry=retry)
 
 
 def run(product, decks: list[Deck], folder: str) -> list[dict]:
@@ -177,16 +179,48 @@ def test_names(product, context, jobs, nominal, subsets):
 
 def test_window_sizes_follow_arc_deck(product, context, jobs, nominal, subsets):
     """Each window ends where the nominal arc deck's window at the same point
-    ends, or at the end of the input ramp where that is later."""
+    ends, with the same margin and step."""
     points, _ = nominal
     deck = deck_of(product, context, subsets[CORNER.mismatch], sample_arcs(jobs, points))
     for position, job in enumerate(jobs):
         arc = product.deck(job, CORNER, subsets[CORNER.nominal], points[position], "check")
         ours = deck.windows[position * 8:(position + 1) * 8]
-        ramp_ends = [START_S + point.full_swing_s + 20e-12
-                     for point in points[position] for _ in range(2)]
-        assert [window.tstop for window in ours] == \
-            [float(number(max(window.tstop, end))) for window, end in zip(arc.windows, ramp_ends)]
+        assert [window.tstop for window in ours] == [window.tstop for window in arc.windows]
+        assert steps(deck.text)[position * 8:(position + 1) * 8] == steps(arc.text)
+
+
+def steps(text: str) -> list[str]:
+    return [line.split()[1] for line in text.splitlines() if line.startswith("tran ")]
+
+
+# --------------------------------------------------------------------------
+# Retry decks
+# --------------------------------------------------------------------------
+
+def test_retry_repeats_the_window_it_shares(product, context, jobs, nominal, subsets):
+    """A window measured in the first deck and in its longer retry gives the
+    same values, because the retry draws the same devices and runs the same steps."""
+    points, _ = nominal
+    arcs = sample_arcs(jobs, points)
+    first = deck_of(product, context, subsets[CORNER.mismatch], arcs)
+    shared = frozenset({"a0_p0_r", "a0_p3_f", "a1_p2_r"})
+    retry = deck_of(product, context, subsets[CORNER.mismatch], arcs,
+                    name=f"typical/{CELL}/sample{SEED}_retry", retry=shared)
+    assert len(retry.windows) == 3 and not retry.may_fail
+    assert all(later.tstop > window.tstop for window in first.windows for later in retry.windows
+               if later.end_measure == window.end_measure)
+
+    ours, again = run(product, [first, retry], "retry_shared")
+    names = sorted(f"{name}_{kind}" for name in shared for kind in ("d", "t"))
+    assert [ours[name] for name in names] == [again[name] for name in names]
+    assert all(value is not None for value in again.values())
+
+
+def test_retry_of_a_window_the_deck_lacks_fails(product, context, jobs, nominal, subsets):
+    points, _ = nominal
+    with pytest.raises(DeckError, match="retry names windows that the deck lacks"):
+        deck_of(product, context, subsets[CORNER.mismatch], sample_arcs(jobs, points),
+                retry=frozenset({"a0_p0_r", "a0_p99_r"}))
 
 
 # --------------------------------------------------------------------------

@@ -9,15 +9,16 @@ guardsig is a regression bench that characterises a fixed sample of sky130_fd_sc
 | target | does |
 |---|---|
 | `make setup` | creates `.venv` and installs the package |
-| `make lib` | writes build/lib/guardsig_CORNER.lib for configs/baseline.toml and reads every sigma entry back |
+| `make lib` | writes build/lib/guardsig_CORNER.lib for configs/ci.toml and reads every sigma entry back |
 | `make test` | runs the tests |
 | `make figures` | compares the written pin capacitance and leakage with second simulations, and simulates one sigma entry again with fresh seeds |
-| `make diff` | diffs configs/baseline.toml against configs/diff_corner.toml (hot_slow at 125 C) on clkinvkapwr_2 and isobufsrc_8, and writes the changed configuration's libraries under build/diff/corner |
+| `make diff` | diffs configs/ci.toml against configs/diff_corner.toml (hot_slow at 125 C) on clkinvkapwr_2 and isobufsrc_8, and writes the changed configuration's libraries under build/diff/corner |
+| `make release` | writes the release libraries of configs/baseline.toml with 200 samples on every cell to build/release/lib, reads them back and copies them to release/ |
 | `make grid` | refines the indices of record and rewrites grids/baseline.toml, which is then committed |
 
 In the CI run of commit 228dcd7, on two cores pinned with `taskset -c 0,1`, `make lib` took 967 s (16.1 minutes) on a fresh build folder, and the whole CI run 29.2 minutes.
 
-`JOBS=N` sets the number of ngspice workers, and the default of 0 takes one per core that the process may use. `make lib` characterises the three corners of configs/baseline.toml on the indices of record in grids/baseline.toml, with 50 Monte Carlo samples on each arc's sigma grid.
+`JOBS=N` sets the number of ngspice workers, and the default of 0 takes one per core that the process may use. `make lib` characterises the three corners of configs/ci.toml on the indices of record in grids/baseline.toml. configs/ci.toml is the baseline with the Monte Carlo stage narrowed to a fixed list of cells (clkinvkapwr_2), so that CI stays within its time. Every cell gets its nominal tables, pin capacitance and leakage, and the listed cells get 50 samples on each arc's sigma grid. `CONFIG=configs/baseline.toml make lib` samples every cell. The release libraries under release/ come from `make release` and are judged with `signoff run signoff/release.toml`. lib/ holds the CI libraries, which signoff compares with the ones CI has just built.
 
 A run holds a lock on its build folder, so a second run on the same folder stops at once and names the first. Ctrl-C ends the running ngspice processes, keeps every finished result in the cache and exits with status 130.
 
