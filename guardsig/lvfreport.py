@@ -140,5 +140,5 @@ def write(config: Config, build: Path, table_path: Path, plot_path: Path) -> Non
     if len(found) != 1:
         raise ReportError(f"{path} holds {len(found)} sample lists for the check entry")
     title = (f"{check.cell.removeprefix('sky130_fd_sc_hd__')} {check.arc} {check.table} at "
-             f"{check.corner}, slew {rows[0]['slew']:.4g} ns, load {rows[0]['load']:.4g} pF")
+             f"{check.corner}\nslew {rows[0]['slew']:.4g} ns, load {rows[0]['load']:.4g} pF")
     plot_samples(plot_path, found[0]["values"], title)
