@@ -38,229 +38,260 @@ not used.
 2. Characterisation in CI
 =========================
 
-The CI run of commit 228dcd7 (``.ci/run`` on a clean clone with an empty
-HOME, pinned to two cores with ``taskset -c 0,1``, with no other work on the
-machine) printed the stage lines below. The nominal stage runs a coarse pass
-and the recorded points of grids/baseline.toml, with capacitance and leakage,
-and the Monte Carlo stage runs 50 samples of every kept arc on its 3×3 sigma
-grid, one deck per cell, corner and sample. The last two rows are ``make
-figures`` and ``make diff``.
+CI characterises configs/ci.toml, the baseline with the Monte Carlo stage
+narrowed to clkinvkapwr_2. The table below gives the stage lines of two CI
+runs, each ``.ci/run`` on a clean clone with an empty HOME, pinned to two
+cores with ``taskset -c 0,1`` and with no other work on the machine: commit
+3af262f, before the sub-sample, the sparse coarse pass and the sample margin,
+and commit 26e97c4, after them. The nominal stage holds the coarse pass, the
+recorded points, pin capacitance and leakage. CPU is ngspice CPU, and the
+cost per edge is that CPU over the stage's edges.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 22 10 10 14 14 14
+   :widths: 14 22 10 10 10 10 10 10
 
    * - corner
      - stage
-     - edges
-     - decks
-     - ngspice CPU (s)
-     - Python CPU (s)
-     - wall (s)
+     - edges before
+     - s per edge before
+     - wall (s) before
+     - edges after
+     - s per edge after
+     - wall (s) after
    * - cold_fast
      - nominal
      - 4,252
-     - 188
-     - 267.9
-     - 4.3
-     - 138.5
+     - 0.0443
+     - 96.8
+     - 2,476
+     - 0.0554
+     - 70.8
    * - cold_fast
      - Monte Carlo
      - 5,400
-     - 200
-     - 477.3
-     - 4.8
-     - 241.8
+     - 0.0747
+     - 203.8
+     - 900
+     - 0.0201
+     - 9.6
    * - typical
      - nominal
      - 3,204
-     - 148
-     - 184.0
-     - 2.8
-     - 95.4
+     - 0.0490
+     - 80.7
+     - 1,884
+     - 0.0603
+     - 58.5
    * - typical
      - Monte Carlo
      - 5,400
-     - 200
-     - 428.5
-     - 4.4
-     - 217.1
+     - 0.0702
+     - 191.7
+     - 900
+     - 0.0202
+     - 9.8
    * - hot_slow
      - nominal
      - 2,688
-     - 126
-     - 147.0
-     - 2.5
-     - 76.2
+     - 0.0442
+     - 61.7
+     - 1,582
+     - 0.0521
+     - 43.4
    * - hot_slow
      - Monte Carlo
      - 5,400
-     - 200
-     - 383.2
-     - 4.4
-     - 194.3
+     - 0.0615
+     - 168.4
+     - 900
+     - 0.0198
+     - 9.5
    * - typical
      - second simulation of one sigma
      - 400
-     - 200
-     - 84.9
-     - 2.4
-     - 44.2
+     - 0.1785
+     - 37.0
+     - 400
+     - 0.0568
+     - 12.8
    * - hot_slow
      - diff single-corner case, two cells
      - 4,306
-     - 174
-     - 367.7
-     - 19.9
-     - 203.8
+     - 0.0763
+     - 178.4
+     - 1,834
+     - 0.0431
+     - 50.1
 
-The nominal stage cost 0.059 s of ngspice CPU per edge and the Monte Carlo
-stage 0.080 s. A sample window runs to the end of its input ramp, and the
-sigma grid holds the largest slew of every index, so its edges are the dearer
-ones. In the same run ``make lib`` took 967 s of wall time, the tests 344 s,
-signoff's faults check 134 s, and the whole run 29.2 minutes. isobufsrc_8
-SLEEP to X is now kept at cold_fast (doc/design.rst, section 3.1), which adds
-its points to that corner's nominal and Monte Carlo rows.
+No window was retried in any stage of the run of 26e97c4, nor in the release
+run of section 4. In the same runs ``make lib`` took 805 s and 204 s, the
+tests 254 s and 379 s, signoff's faults check 122 s and 96 s, and the whole
+run 24.1 and 13.2 minutes. Scaled by the ratio of 1.69 of section 3, the run
+of 26e97c4 comes to about 22 minutes on the slowest measured machine.
 
-The diff single-corner case changed in this commit. It now runs on two
-cells, clkinvkapwr_2 and isobufsrc_8, and writes configuration B's libraries
-with their pin capacitance and leakage. The table below gives the stage
-before (the CI run of 6aa5f4f, four cells, no libraries) and after.
+The Monte Carlo rows after the change hold one small cell, and the second
+simulation moved from isobufsrc_8 to clkinvkapwr_2, so their cost per edge
+cannot be compared with the rows before. The diff's B side now repeats the
+samples of A's sampled cells only, so it runs clkinvkapwr_2 alone. The
+nominal stage lost 41 % of its edges but only about a quarter of its CPU,
+because the coarse windows that the sparse pass drops take fewer time points
+than recorded windows, so its cost per edge rose.
+
+The effect of the method alone was measured on the baseline, every cell
+sampled, at typical. Commits 3af262f and 695e07a each characterised
+configs/baseline.toml at that corner in a fresh build folder with two
+workers, side by side on cores 0 and 1 and cores 2 and 3. The table below
+gives their stage lines.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
-   * - CI run
-     - edges
-     - decks
-     - ngspice CPU (s)
-     - Python CPU (s)
-     - wall (s)
-   * - 6aa5f4f, four cells
-     - 8,076
-     - 318
-     - 564.1
-     - 24.1
-     - 304.5
-   * - 228dcd7, two cells and B's libraries
-     - 4,306
-     - 174
-     - 367.7
-     - 19.9
-     - 203.8
+   * - stage
+     - edges before
+     - CPU (s) before
+     - edges after
+     - CPU (s) after
+     - CPU change
+   * - nominal
+     - 3,204
+     - 161.3
+     - 1,884
+     - 117.0
+     - −27 %
+   * - Monte Carlo, four cells, 50 samples
+     - 5,400
+     - 388.0
+     - 5,400
+     - 364.6
+     - −6 %
 
-The tests took 190 s in the CI run of 6aa5f4f and 344 s in that of 228dcd7.
-The increase comes from tests that render every deck of a configuration with
-made-up measures (tests/test_example_decks.py refines the changed corners of
-the three examples, and tests/test_corner_hash.py characterises two
-configurations), from the diff tests that now write and read back B's
-libraries, and from the runner tests with stand-in ngspice processes.
+The Monte Carlo stage fell by 6 %, not by the third that the tight windows
+were expected to give. The time points that each sample deck took, read
+from the ``_points`` measures in the two cache folders, fell by 3.5 %
+(clkinvkapwr_2) to 11.1 % (inputiso1p_1). Only the windows at the 1.5 ns
+slew and the smaller loads of the sigma grid ran past their edge to the end
+of the ramp, and these now end 1.7 to 2.3 ns after the ramp starts instead
+of 2.54 ns, 15 % to 35 % shorter. The rest of such a window, the ramp up to
+the crossing, still runs at the largest step that the output transition
+allows. At large loads four transitions already reach past the ramp, and at
+the smaller slews the ramp ends before the output does, so those windows did
+not change.
 
-The whole CI run took 27.0 minutes at commit bc986a3 on the machine of the
-6aa5f4f run and 29.2 minutes at 228dcd7 on the machine of this run. The
-decks of commit d93c623 took 26.3 minutes on two pinned cores of one machine
-and 44.4 minutes on another, a ratio of 1.69. Scaled by it, the run of
-228dcd7 comes to about 49 minutes on the slowest measured machine, past the
-45 minutes that the budget allows there. The sub-sample of ``plan:ci_subsample``
-is the part that brings it back. A figure of this section holds for its own
-machine only.
+The nominal stage fell by 27 %, not by the 40 % expected. Read the same way
+at typical, the coarse windows took 664,453 of the stage's 1,701,720 arc
+time points before (39 %, although they were half of its arc edges) and
+115,244 after, and the margin lengthened the recorded windows from 1,037,267
+to 1,088,910 time points (5 %). The arc time points fell by 29 % in all.
 
 3. Two-core estimate
 ====================
 
-The estimate below gives the CPU of a CI run with every part of the mission
-built. Measured rows name their CI run. Rows for parts not built are
-estimates, whose CPU takes the measured cost per edge of the stage they
-resemble in the run of 71d8dbf, with its Python work, which is 0.082 s for
-nominal runs and 0.120 s for Monte Carlo and sensitivity runs. The two-core
-column assumes both cores busy. The reltol fault runs isobufsrc_8 at typical
-twice (the clean copy and the patched one), 1,252 edges each.
+The estimate below gives a CI run with every part of the mission built. The
+measured rows are the stages of the CI run of 26e97c4 (section 2). A row for
+a part not built takes the cost per edge measured for the stage it
+resembles, 0.0561 s of ngspice CPU for nominal work (the nominal stages of
+that run) and 0.0675 s for Monte Carlo and sensitivity work (the four-cell
+Monte Carlo stage of section 2), and counts both cores busy. The latch rows
+carry the latch's setting sequence in their edge counts. The Monte Carlo,
+sensitivity and cross-check stages run on the fixed sub-sample of
+configs/ci.toml, clkinvkapwr_2 and, once it is built, the latch.
 
 .. list-table::
    :header-rows: 1
-   :widths: 42 12 12 12 22
+   :widths: 50 14 14 22
 
    * - stage
      - edges
-     - CPU (min)
      - 2 cores (min)
      - basis
-   * - nominal on the indices of record, 3 corners, 6 arcs
-     - 10,020
-     - 13.7
-     - 7.0
-     - CI run of 71d8dbf
-   * - Monte Carlo, 50 samples, 3 corners, 3×3 sigma grid, 17 arc corners
-     - 15,300
-     - 30.9
-     - 15.5
-     - CI run of 71d8dbf
-   * - second simulation of one sigma, 200 samples
-     - 400
-     - 2.3
-     - 1.2
-     - CI run of 71d8dbf
-   * - sensitivity, 3 corners, grouped devices
-     - 8,000
-     - 16.0
-     - 8.0
-     - estimate
-   * - cross-check Monte Carlo, 2 points per arc and edge
-     - 4,800
-     - 9.6
-     - 4.8
-     - estimate
-   * - diff single-corner case on two cells (hot_slow nominal and Monte
-       Carlo again, B's libraries)
-     - 4,306
-     - 6.5
+   * - tests
+     -
+     - 6.3
+     - measured, wall
+   * - ``make lib``: nominal on the indices of record, 4 cells, 3 corners, sparse coarse pass, and Monte Carlo of clkinvkapwr_2
+     - 8,642
      - 3.4
-     - CI run of 228dcd7
-   * - constraints, capacitance, leakage, energy
-     - 3,000
-     - 4.1
-     - 2.1
+     - measured, wall
+   * - second simulation of one sigma
+     - 400
+     - 0.2
+     - measured, wall
+   * - diff single-corner case on two cells
+     - 1,834
+     - 0.8
+     - measured, wall
+   * - signoff's faults check (3 fault copies)
+     -
+     - 1.6
+     - measured, wall
+   * - set-up, ``make figures`` less the sigma check, signoff's other checks
+     -
+     - 0.8
+     - measured, the rest of the run
+   * - latch nominal tables, 3 corners, with its setting sequences
+     - about 2,700
+     - 1.3
      - estimate
-   * - nominal at the 3 reference corners, on their indices of record
-     - 10,020
-     - 13.7
-     - 6.9
-     - estimate from the nominal row
-   * - fault copies (reltol clean and patched, two writer faults, mismatch off)
-     - 3,204
-     - 7.6
-     - 3.8
-     - 3.1 min from signoff's faults check in the CI run of 6f9dcdf, 0.7 min
-       estimated for mismatch off
-   * - set-up, unit tests, figures, signoff run
+   * - latch constraints by bisection
+     - about 6,500
+     - 3.0
+     - estimate, edges from the architecture's budget
+   * - latch Monte Carlo in the sub-sample
+     - about 5,400
+     - 3.0
+     - estimate
+   * - sensitivity, sub-sample
+     - about 3,500
+     - 2.0
+     - estimate
+   * - cross-check Monte Carlo, sub-sample, 2 points an arc and edge
+     - about 1,800
+     - 1.0
+     - estimate
+   * - nominal at the 3 reference corners, 5 cells
+     - about 8,600
+     - 4.0
+     - estimate
+   * - energy tables and their check
+     - about 1,000
+     - 0.5
+     - estimate
+   * - STA, Yosys, dcalc comparison, path replay
      -
+     - 1.0
+     - estimate
+   * - fault copy with the mismatch switch off
      -
-     - 7.5
-     - the rest of the CI run of 228dcd7
-   * - STA, synthesis, path replay
-     -
-     - 20
-     - 10
+     - 0.7
      - estimate
    * - total of a full CI run
-     - 59,050
      -
-     - 70.2
-     - estimate
+     - 29.7
+     -
 
-The CI run of 6f9dcdf, with the diff, took 33.7 minutes. The diff and the
-rest rows are those of the CI run of 228dcd7, and the other measured rows
-are still those of 71d8dbf. The estimate of a full run exceeds the
-specification's 60 minutes on two cores by about 10 minutes, and scaled to
-the slowest measured machine it comes to about 119 minutes. The levers that weaken nothing are the coarse pass of the nominal
-stage, which is half of its edges, and the sample windows, which run through
-the whole input ramp at the step of the output transition. No sub-sample of
-cells is applied, because it would drop ocv_sigma tables that every CI
-library carries, and the sensitivity and cross-check runs that it would serve
-are not built. A sub-sample, once applied, is a fixed list of cells, never one
-chosen by the hash or the count of commits.
+The full run comes to about 29.7 minutes on the machine of section 2, and
+scaled by 1.69 to about 50 minutes on the slowest measured machine, past the
+45 minutes that the budget allows there. The ratio of 1.69 is that of the
+decks of commit d93c623, which took 26.3 minutes on two pinned cores of one
+machine and 44.4 minutes on another. The tests are now the largest measured
+row (379 s), and tests/test_sparse_coarse.py alone took 119 s of the 406 s
+that the suite took in a run with per-test durations on the same machine.
+signoff/pending carries the unmet estimate as ``plan:ci_budget``.
 
 The figures hold for the machine of their run only. Because the CI log prints
 the edges of every stage, an estimate for another machine is made from the
 cost per edge measured there.
+
+4. Release run
+==============
+
+``make release`` ran at commit 695e07a in a clean clone with six workers
+pinned to cores 2 to 7, while a CI run used cores 0 and 1. It took 14.3
+minutes of wall time. Its nominal stages simulated 5,942 edges in 347 s of
+ngspice CPU, the same decks as CI's, and its Monte Carlo stages 64,800 edges
+(21,600 a corner, 200 samples of every kept arc on its sigma grid) in
+4,478 s, 0.0691 s an edge, with no window retried. ``signoff run
+signoff/release.toml`` then took 5.2 s and ended with SIGNOFF PASS. The
+release run is not part of CI.

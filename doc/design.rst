@@ -110,8 +110,9 @@ is merged into the base's corner of the same name, and every other array
 (cells.names, grid.slew_ns, left_out) replaces the base's whole. A base may
 name a base of its own. A missing or garbled base, a cycle of bases, a corner
 name that the base lacks, an unknown key, a missing key or a value of the
-wrong type is an error naming the file and the key. Only ``left_out`` may be
-omitted from the resolved settings, and nothing else is defaulted. The
+wrong type is an error naming the file and the key. Only ``left_out`` and
+``montecarlo.cells`` may be omitted from the resolved settings, and nothing
+else is defaulted. The
 configuration hash written into the libraries and into
 build/characterize.json is taken over the resolved settings, so a base with
 its changes and a complete copy of the same settings share it. The keys and
@@ -142,9 +143,21 @@ the baseline's values are listed below.
    * - montecarlo.seed
      - 1000
      - seed of sample 0, sample k runs with seed + k
+   * - montecarlo.cells
+     - absent, so every cell (configs/ci.toml: clkinvkapwr_2)
+     - cells whose kept arcs get Monte Carlo samples and ocv_sigma tables
    * - montecarlo.check
-     - typical, isobufsrc_8, A->X, cell_rise, 200 samples from seed 500000
-     - entry simulated again with fresh seeds (doc/lvf.rst)
+     - typical, clkinvkapwr_2, A->Y, cell_rise, 200 samples from seed 500000
+     - entry simulated again with fresh seeds (doc/lvf.rst), a cell of
+       montecarlo.cells
+   * - windows.margin
+     - 0.05
+     - share of full swing, delay and transition added to a window sized
+       from an estimate, 0 to 1 (section 3.3)
+   * - windows.coarse_every
+     - 3
+     - the coarse pass of the recorded points takes every so many points of
+       each axis and the last, 1 or more (section 3.2)
    * - grid.slew_ns
      - 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5
      - starting slew index (ns)
@@ -289,8 +302,9 @@ hash and ngspice version match the running configuration. A coarse pass over
 a sparse subset of each index (every windows.coarse_every-th point from the
 first, and the last, on both axes) is interpolated bilinearly to every
 recorded point, and the recorded points are then simulated in windows sized
-from those estimates, with the margin and the retry of section 3.3. The
-coarse pass over every recorded point cost as much as the points themselves.
+from those estimates, with the margin and the retry of section 3.3. A coarse
+pass over every recorded point held half of the nominal stage's edges and
+about a quarter of its ngspice CPU (doc/cost.rst, section 2).
 An entry whose hash or version differs is stale. It is refined
 again as ``guardsig grid`` would, the log names it with the reason and the
 edges it cost, and the run goes on. An arc without an entry is refined the
@@ -508,13 +522,13 @@ below with the make target that runs each.
        of record
      - ``make grid``
    * - ``characterize CONFIG``
-     - simulates the recorded points and the Monte Carlo samples of every
-       cell at every corner and writes the libraries and statistics
-       (``--samples 200`` for a release library)
-     - ``make lib``
+     - simulates the recorded points of every cell and the Monte Carlo
+       samples of the sampled cells at every corner and writes the libraries
+       and statistics (``--samples 200`` for a release library)
+     - ``make lib``, ``make release``
    * - ``readback LIBRARY STATISTICS ...``
      - compares every sigma entry of each library with its statistic
-     - ``make lib``
+     - ``make lib``, ``make release``
    * - ``sigmacheck CONFIG``
      - simulates the montecarlo.check entry again with fresh seeds
      - ``make figures``
@@ -649,6 +663,9 @@ nothing imports the command layer. The modules are listed below.
    * - runner.py
      - shared
      - worker pool, cache by deck hash, interrupt and progress lines
+   * - cost.py
+     - shared
+     - edges, retried windows and CPU seconds of a stage
    * - buildlock.py
      - shared
      - lock and write check of a build folder
@@ -791,6 +808,23 @@ beside it.
        21 points, the larger margin first, and an interval still past it
        after the twenty-first point leaves the arc out.
      - tests/test_grid_extension.py
+   * - A window sized from an estimate runs past it by windows.margin (0 to
+       1) and may miss its edge. A missed window runs once more in a second
+       deck with the same seed and step, and a window measured in both decks
+       gives identical values. A window that misses twice fails, naming the
+       sample's deck and the point, and every stage line prints its retry
+       count.
+     - tests/test_decks.py, tests/test_sample_deck.py,
+       tests/test_montecarlo.py, tests/test_config.py
+   * - The sparse coarse pass (every windows.coarse_every-th point and the
+       last) is interpolated off the grid in both axes and in the last
+       interval, and on isobufsrc_8 A to X at every corner gives the values
+       of the full coarse pass within 0.1 % or 0.1 ps.
+     - tests/test_sparse_coarse.py
+   * - montecarlo.cells narrows the Monte Carlo stage, and only those cells
+       get samples and ocv_sigma tables. The list must be non-empty, of cells
+       of cells.names, without repeats, and hold the check entry's cell.
+     - tests/test_subsample.py, tests/test_config.py
    * - Every module belongs to one layer of section 5, imports run downward
        only with no circle, and no module passes 520 lines.
      - tests/test_layout.py

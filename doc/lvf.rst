@@ -9,9 +9,12 @@ guardsig sigma tables
 1. Design
 =========
 
-Each kept arc of the four combinational cells carries ocv_sigma_cell_rise,
+Each kept arc of a sampled cell carries ocv_sigma_cell_rise,
 ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition
 beside its nominal tables, each twice with ``sigma_type`` early and late. The
+release libraries under release/ sample all four combinational cells with 200
+samples. The CI libraries of configs/ci.toml, under lib/, sample clkinvkapwr_2
+alone with 50 samples, and their other cells carry nominal tables only. The
 sigma tables cover a 3×3 sigma grid, the smallest, middle and largest slew
 and load of the arc's recorded nominal index (the lower of the two middle
 entries on an axis of even length), on the template ``sigma_3_3``.
@@ -25,8 +28,10 @@ seed`` equal to ``montecarlo.seed`` plus k. The deck checks that ngspice drew
 with that seed, because ngspice 45 skips a seed it cannot convert with a
 warning only. The draws are made once per device instance when the cell is
 expanded, and ``alter`` of the load and the input ramp between windows keeps
-them. Each window is sized from the nominal result at the same point and runs
-to the end of the input ramp.
+them. Each window is sized from the nominal result at the same point, with
+the margin of doc/design.rst, section 3.3. A window that misses its edge is
+run once more, through the whole input ramp, in a second deck with the same
+seed and step.
 
 Each table entry is reduced to a mean, a sigma (N − 1 in the denominator),
 a late sigma and an early sigma. The late sigma is the root of the sum of the
@@ -65,7 +70,8 @@ The checks of the sigma tables are listed below.
      - the writer squares every sigma, and the writer exchanges early and
        late; signoff applies each patch to a copy, re-writes typical from the
        copied cache and runs the readback
-     - the readback must fail and name the first arc of the library
+     - the readback must fail and name the first arc with sigma tables
+       (clkinvkapwr_2 A to Y in the CI libraries)
 
 A factor of 2 in either direction lies outside the second simulation's
 bound. The readback cannot see an exchange of early and late where the two
@@ -77,13 +83,13 @@ agree to seven digits, nor a squared sigma where the sigma is 0 or 1 ns.
 doc/lvf_table.rst gives, for every kept arc and table at each corner, the
 mean, the sigma and the sigma over mean at the centre of the arc's sigma
 grid, with the early and late sigmas. It was written by ``guardsig lvf-report
-configs/baseline.toml`` at commit e9f187c from the statistics that ``make
-lib`` wrote to build/lvf/ at the same commit, with every deck served from
-the cache of a run at commit d93c623, whose decks have the same hashes. Its
-values are those of the table written at commit 71d8dbf, digit for digit.
+configs/baseline.toml --build build/release`` at commit 26e97c4 from the
+statistics that ``make release`` wrote at commit 695e07a (200 samples from
+seed 1000 on every cell).
 
 The summary below gives the range of sigma over mean at the centre point
-over each cell's arcs and tables at typical, delays and transitions apart.
+over each cell's arcs and tables at typical, delays and transitions apart,
+from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -92,30 +98,32 @@ over each cell's arcs and tables at typical, delays and transitions apart.
      - delay (%)
      - transition (%)
    * - inputiso1p_1
-     - 2.36 to 14.85
-     - 1.53 to 1.85
+     - 2.35 to 13.10
+     - 1.48 to 1.92
    * - isobufsrc_8
-     - 0.65 to 5.02
-     - 0.23 to 1.09
+     - 0.72 to 5.70
+     - 0.24 to 1.03
    * - clkbufkapwr_4
-     - 1.67 to 6.82
-     - 1.00 to 1.77
+     - 1.61 to 7.04
+     - 0.94 to 1.77
    * - clkinvkapwr_2
-     - 1.63 to 9.75
-     - 0.36 to 0.87
+     - 1.39 to 9.60
+     - 0.31 to 1.03
 
 In every cell the largest delay ratio belongs to the output edge driven by
-a rising input (cell_rise of the three buffers and of inputiso1p_1,
-cell_fall of the inverter). At cold_fast inputiso1p_1 A to X cell_rise reaches
-20.8 %. The cause of the difference between the edges was not studied.
+a rising input (cell_rise of inputiso1p_1 and clkbufkapwr_4 from A, cell_fall
+of isobufsrc_8 from SLEEP and of the inverter from A). At cold_fast
+inputiso1p_1 A to X cell_rise reaches 18.42 %. The cause of the difference
+between the edges was not studied.
 
 4. Second simulation
 ====================
 
-The entry of ``montecarlo.check`` is isobufsrc_8 A to X cell_rise at
-typical, at the centre of its sigma grid (0.122474 ns, 0.0108806 pF). The
-result below was printed by ``guardsig sigmacheck configs/baseline.toml``
-at commit 71d8dbf.
+The entry of ``montecarlo.check`` is clkinvkapwr_2 A to Y cell_rise at
+typical, at the centre of its sigma grid (0.282311 ns, 0.00949288 pF). The
+result below was printed by ``guardsig sigmacheck configs/ci.toml`` in the CI
+run of commit 695e07a, and the last row is the same entry of the release
+library of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -124,27 +132,35 @@ at commit 71d8dbf.
      - samples
      - seeds
      - sigma (ps)
-   * - library
+   * - CI library
      - 50
      - 1000 to 1049
-     - 2.644
+     - 2.213
    * - second simulation
      - 200
      - 500000 to 500199
-     - 2.934
+     - 2.070
+   * - release library
+     - 200
+     - 1000 to 1199
+     - 1.893
 
-The difference is +0.290 ps against a bound of 1.220 ps, so the check
-passes. CI runs the same command and prints its line.
+The difference of the second simulation from the CI library is −0.143 ps
+against a bound of 0.986 ps, so the check passes. CI runs the same command
+and prints its line. The release library is not judged by this check, and
+its sigma lies 0.177 ps below the second simulation, within the four
+standard errors (0.562 ps) of two runs of 200 samples.
 
-The figure below shows the library's 50 samples of the same entry against
-the normal density of their mean and sigma. It was written by the
-``guardsig lvf-report configs/baseline.toml`` run of section 3.
+The figure below shows the release library's 200 samples of the same entry
+against the normal density of their mean and sigma. It was written by the
+``guardsig lvf-report`` run of section 3.
 
 .. image:: lvf_samples.png
-   :alt: histogram of 50 delay samples of isobufsrc_8 A to X cell_rise at typical with the normal curve of their mean and sigma
+   :alt: histogram of 200 delay samples of clkinvkapwr_2 A to Y cell_rise at typical with the normal curve of their mean and sigma
 
 5. Cost
 =======
 
 The Monte Carlo stage and the second simulation are measured in every CI run,
-and doc/cost.rst gives their figures from the CI run of commit 71d8dbf.
+and doc/cost.rst gives their figures from the CI runs of commits 3af262f and
+26e97c4, with the release run of commit 695e07a.

@@ -75,20 +75,27 @@ def one_sample(session: Session, context, arcs: list[SampleArc], corner: Corner,
         margin=session.config.windows.margin, retry=retry)
 
 
-def run_samples(session: Session, cell_jobs: list[ArcJob], points: dict, corner: Corner,
+def run_samples(session: Session, groups: list[list[ArcJob]], points: dict, corner: Corner,
                 subset: Path, seeds: range, tag: str, label: str
-                ) -> tuple[list[dict], list[Deck]]:
-    """Results and decks of one cell's samples, one deck per seed holding
-    every arc, with each window that missed its edge run once more."""
-    context = cell_jobs[0].cell
-    arcs = [sample_arc(session, job, points[job.label]) for job in cell_jobs]
-    samples = list(seeds)
-    decks = [one_sample(session, context, arcs, corner, subset, seed, tag) for seed in samples]
+                ) -> list[tuple[list[dict], list[Deck]]]:
+    """Results and decks of each cell's samples, one deck per cell and seed
+    holding every arc of the cell, with each window that missed its edge run
+    once more. All decks run in one call, so every failure is listed."""
+    makers = []
+    for cell_jobs in groups:
+        arcs = [sample_arc(session, job, points[job.label]) for job in cell_jobs]
+        makers += [(cell_jobs[0].cell, arcs, seed) for seed in seeds]
+    decks = [one_sample(session, context, arcs, corner, subset, seed, tag)
+             for context, arcs, seed in makers]
 
     def retry_deck(position: int, missed: frozenset[str]) -> Deck:
-        return one_sample(session, context, arcs, corner, subset, samples[position], tag, missed)
+        context, arcs, seed = makers[position]
+        return one_sample(session, context, arcs, corner, subset, seed, tag, missed)
 
-    return session.run_with_retry(decks, retry_deck, label), decks
+    results = session.run_with_retry(decks, retry_deck, label)
+    count = len(seeds)
+    return [(results[start:start + count], decks[start:start + count])
+            for start in range(0, len(decks), count)]
 
 
 def sample_values(session: Session, cell_jobs: list[ArcJob], points: dict,
@@ -128,9 +135,10 @@ def run(session: Session, jobs: list[ArcJob], corner: Corner, samples: int, seed
     seeds = range(seed, seed + samples)
 
     statistics, raw = {}, {}
-    for cell, cell_jobs in by_cell.items():
-        results, decks = run_samples(session, cell_jobs, points, corner, subset, seeds, tag,
-                                     f"{corner.name} Monte Carlo {cell}")
+    groups = list(by_cell.values())
+    ran = run_samples(session, groups, points, corner, subset, seeds, tag,
+                      f"{corner.name} Monte Carlo")
+    for cell_jobs, (results, decks) in zip(groups, ran):
         values = sample_values(session, cell_jobs, points, results, decks)
         raw.update(values)
         for key, entry_samples in values.items():

@@ -128,9 +128,9 @@ def run(config: Config, build: Path, indices: record.Record, runner: Runner) -> 
     stage = Stage(runner)
     points = {job.label: [point]}
     seeds = range(check.seed, check.seed + check.samples)
-    results, decks = montecarlo.run_samples(session, [job], points, corner,
-                                            session.subset(corner.mismatch), seeds, "check",
-                                            f"{corner.name} sigma check")
+    (results, decks), = montecarlo.run_samples(session, [[job]], points, corner,
+                                               session.subset(corner.mismatch), seeds, "check",
+                                               f"{corner.name} sigma check")
     values = montecarlo.sample_values(session, [job], points, results, decks)
     where = f"{corner.name} {job.label} {check.table} at slew {point[0]:g} ns, " \
             f"load {point[1]:g} pF"

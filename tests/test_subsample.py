@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import sys
 from pathlib import Path
 
 import pytest
@@ -13,13 +12,9 @@ from guardsig import config, record
 from guardsig.characterize import run_corner
 from guardsig.diff import sigma_cells
 from guardsig.session import Session
+from test_deck_hashes import Recorder
 
-TESTS = Path(__file__).resolve().parent
-if str(TESTS) not in sys.path:
-    sys.path.insert(0, str(TESTS))
-from test_deck_hashes import Recorder  # noqa: E402
-
-ROOT = TESTS.parent
+ROOT = Path(__file__).resolve().parents[1]
 CI = ROOT / "configs" / "ci.toml"
 INDICES = ROOT / "grids" / "baseline.toml"
 SAMPLED = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

@@ -16,7 +16,7 @@ guardsig is a regression bench that characterises a fixed sample of sky130_fd_sc
 | `make release` | writes the release libraries of configs/baseline.toml with 200 samples on every cell to build/release/lib, reads them back and copies them to release/ |
 | `make grid` | refines the indices of record and rewrites grids/baseline.toml, which is then committed |
 
-In the CI run of commit 228dcd7, on two cores pinned with `taskset -c 0,1`, `make lib` took 967 s (16.1 minutes) on a fresh build folder, and the whole CI run 29.2 minutes.
+In the CI run of commit 26e97c4, on two cores pinned with `taskset -c 0,1`, `make lib` took 204 s on a fresh build folder, and the whole CI run 13.2 minutes. `make release` took 14.3 minutes with six workers at commit 695e07a.
 
 `JOBS=N` sets the number of ngspice workers, and the default of 0 takes one per core that the process may use. `make lib` characterises the three corners of configs/ci.toml on the indices of record in grids/baseline.toml. configs/ci.toml is the baseline with the Monte Carlo stage narrowed to a fixed list of cells (clkinvkapwr_2), so that CI stays within its time. Every cell gets its nominal tables, pin capacitance and leakage, and the listed cells get 50 samples on each arc's sigma grid. `CONFIG=configs/baseline.toml make lib` samples every cell. The release libraries under release/ come from `make release` and are judged with `signoff run signoff/release.toml`. lib/ holds the CI libraries, which signoff compares with the ones CI has just built.
 
@@ -28,13 +28,13 @@ The package installs one command, `guardsig`. Run it as `.venv/bin/guardsig`, or
 
 The bench needs ngspice, OpenSTA (`sta`), Yosys, Python 3.11 or later with its venv module, and the sky130A kit at `$PDK_ROOT`. The Python packages come from PyPI when `make setup` builds the environment.
 
-Sign-off is the machine's `signoff` command, which the project uses and does not contain. It is configured in signoff/guardsig.toml, which includes the specification's locked limits in signoff/guardsig.limits.toml. Only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests, writes the libraries afresh, runs `make figures` and `make diff`, prints signoff/pending, and runs `signoff run signoff/guardsig.toml` on what it has built. CI passes on SIGNOFF PASS and on SIGNOFF OPEN, in which every failure stands on the pending list, and fails when a pending row names one of signoff's accuracy checks.
+Sign-off is the machine's `signoff` command, which the project uses and does not contain. It is configured in signoff/guardsig.toml, which includes the specification's locked limits in signoff/guardsig.limits.toml. Only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests, writes the libraries afresh, runs `make figures` and `make diff`, prints signoff/pending, and runs `signoff run signoff/guardsig.toml` on what it has built. CI passes on SIGNOFF PASS and on SIGNOFF OPEN, in which every failure stands on the pending list, and fails when a pending row names one of signoff's accuracy checks. signoff/release.toml judges the libraries under release/ with its own [[rebuilt]] entry against build/release/lib, run whole as `signoff run signoff/release.toml` after `make release`. The flag `--release` is added only once signoff/pending is empty, because no release is cut while the list holds a row, so the libraries under release/ are not a cut release yet.
 
 ## 3. State
 
-The bench characterises four cells of the sample (lpflow_inputiso1p_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4 and lpflow_clkinvkapwr_2) at cold_fast, typical and hot_slow. Each library holds the nominal delay and transition tables of every kept arc on its index of record, the ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition tables, early and late, from the kit's mismatch sections, and the pin capacitance, leakage, max_capacitance and area of each cell. The header conventions and the cell structure, including the KAPWR pg_pin, are the kit's. Tables built at cold_fast and hot_slow are flagged as outside the span of the kit's shipped corners. `guardsig diff` compares two configurations, or a written library and a configuration, entry by entry. The planted faults sigma_variance, early_late and reltol are applied by signoff to copies of the project.
+The bench characterises four cells of the sample (lpflow_inputiso1p_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4 and lpflow_clkinvkapwr_2) at cold_fast, typical and hot_slow. Each library holds the nominal delay and transition tables of every kept arc on its index of record, the pin capacitance, leakage, max_capacitance and area of each cell, and for each sampled cell the ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition tables, early and late, from the kit's mismatch sections. The release libraries under release/ (commit 695e07a, 200 samples) sample every cell, and `signoff run signoff/release.toml` ended with SIGNOFF PASS on them. The CI libraries under lib/ sample clkinvkapwr_2 alone. The header conventions and the cell structure, including the KAPWR pg_pin, are the kit's. Tables built at cold_fast and hot_slow are flagged as outside the span of the kit's shipped corners. `guardsig diff` compares two configurations, or a written library and a configuration, entry by entry. The planted faults sigma_variance, early_late and reltol are applied by signoff to copies of the project.
 
-Every part of the mission that is not built, and every arc left out of a library with its measured error, stands as a row of signoff/pending. The libraries of commit 228dcd7 keep every arc of the four cells at every corner, so the list holds only parts not built.
+Every part of the mission that is not built, and every arc left out of a library with its measured error, stands as a row of signoff/pending. The libraries of commit 26e97c4 keep every arc of the four cells at every corner, so the list holds parts not built and the unmet two-core estimate of the whole plan.
 
 ## 4. Documents
 
@@ -48,4 +48,4 @@ The documents under doc/ are listed below.
 | doc/diff.rst | the diff and its three example changes against the baseline, and the reltol fault |
 | doc/reltol_sweep.rst | the reltol sweep from which the reltol fault takes its value |
 | doc/kit_median.rst | median error against the kit's tables at typical, delays and transitions apart |
-| doc/cost.rst | measured cost of the CI build and the two-core estimate of a full CI run |
+| doc/cost.rst | measured cost of the CI build and the release run, and the two-core estimate of a full CI run |
