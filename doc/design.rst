@@ -12,7 +12,8 @@ guardsig design
 guardsig characterises a fixed sample of sky130_fd_sc_hd lpflow cells with
 ngspice at each corner of a bench configuration, and writes one Liberty
 library per corner with nominal tables and, beside them, early and late
-ocv_sigma tables from Monte Carlo runs. Every number in a written library
+ocv_sigma tables from Monte Carlo runs. The latch of the sample also gets
+setup, hold and minimum pulse width tables by bisection. Every number in a written library
 comes from the bench's own runs of the kit's SPICE netlist and device models.
 The kit's Liberty supplies the header conventions and the cell structure, and
 its LEF supplies the cell area. The kit's files are read where they lie, and
@@ -90,7 +91,8 @@ The non-numeric structure of each cell is carried from the kit's Liberty.
 This covers pins and their directions, the string attributes of cells and
 pins (function, the isolation-cell attributes, related power and ground pins),
 related_pin, timing_sense, timing_type, when and sdf_cond of each timing
-group, the leakage when states, the pg_pin groups including the KAPWR
+group, related_output_pin and violation_delay_degrade_pct of the constraint
+groups, the leakage when states, the pg_pin groups including the KAPWR
 backup_power pin, and the latch group.
 
 The decks load only the subcircuits that the sampled cells instantiate. For
@@ -381,8 +383,10 @@ smallest, middle and largest slew and load of its recorded index, with the
 kit's mismatch section through the same model subset. One deck holds every
 kept arc of a cell for one sample. The sampled cells are montecarlo.cells,
 every cell of the configuration when the key is absent. configs/ci.toml, which
-CI characterises, samples clkinvkapwr_2 alone, and its other cells carry
-nominal tables, pin capacitance and leakage without ocv_sigma tables. The
+CI characterises, samples clkinvkapwr_2 and inputisolatch_1, and its other
+cells carry nominal tables, pin capacitance and leakage without ocv_sigma
+tables. The latch's sample decks run the enable sequence of section 3.6 in
+every SLEEP_B to Q window. The
 release libraries (``make release``) sample every cell of configs/baseline.toml
 with 200 samples. The statistics, the checks of the sigma tables and their
 figures are given in doc/lvf.rst.
@@ -400,7 +404,106 @@ than 1 % fails, because at ngspice's default gmin of 1e-12 S the shunts carry
 more current than the cell leaks. cell_leakage_power is the mean over the
 states.
 
-3.6 Liberty writer
+3.6 Latch
+---------
+
+lpflow_inputisolatch_1 is a transparent-high latch (latch group IQ, IQ_N with
+data_in D and enable SLEEP_B, Q = IQ). Its arcs and constraints are those that
+the kit's Liberty declares, measured as listed below. The data and enable pins
+are taken from the latch group, never from the cell's name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 24 50
+
+   * - pin
+     - related pin
+     - group
+     - measured as
+   * - Q
+     - D
+     - combinational, positive_unate
+     - a D edge with SLEEP_B held high, on the indices of record
+   * - Q
+     - SLEEP_B
+     - rising_edge, non_unate
+     - the opening SLEEP_B edge after the enable sequence, Q rising with D
+       = 1 (cell_rise) and falling with D = 0 (cell_fall), on the indices
+       of record
+   * - D
+     - SLEEP_B
+     - setup_falling, hold_falling
+     - a bisection of the D edge's offset from the closing SLEEP_B edge,
+       3×3 of SLEEP_B slew by D slew, 0.01, 0.5 and 1.5 ns
+   * - SLEEP_B
+     - SLEEP_B
+     - min_pulse_width
+     - a bisection of the width of a high SLEEP_B pulse, 3 SLEEP_B slews
+
+At the start of a transient with SLEEP_B low the latch's DC state follows D,
+so an enable edge with D held still never moves Q. Every window of the
+SLEEP_B to Q arc therefore runs the enable sequence: the latch is open at
+t = 0 with D at the level opposite to the one Q ends at, SLEEP_B falls at
+20 ps over the full swing of the smallest slew, D moves 0.2 ns later over
+the same swing, and the measured SLEEP_B edge starts 0.2 ns after that. The
+window's measures trigger on the first rising SLEEP_B crossing and the first
+Q crossing in the new direction, and its end and step are sized as for any
+other window from the start of the measured edge. At hot_slow and 0.01 ns
+the delay moved by 0.3 ps between 0.2 and 0.5 ns of settling. A test reads
+Q and D 1 ps before the measured edge at every corner and requires Q at the
+old level and D at the new one. The Monte Carlo decks carry the same
+sequence, so both Q arcs get their four ocv_sigma tables, early and late.
+
+Setup and hold are signed offsets between the 50 % points of the D edge and
+of the closing SLEEP_B edge, setup as t(SLEEP_B) − t(D) and hold as
+t(D) − t(SLEEP_B), and either may be negative. Each probe starts from DC with
+the latch open and D at the old level. A setup probe passes when Q crosses
+50 % toward the new level no later than (1 + violation_delay_degrade_pct /
+100) times the delay of a D edge 4 ns before the closing edge, and lies
+within 10 % of the swing of the new rail at the end of the window. A hold
+probe passes when Q stays within 10 % of the swing of the old level over the
+whole window. violation_delay_degrade_pct is read from the kit's group (10).
+Each search runs inside one ngspice deck as a loop: both ends of the bracket
+−4 ns to +4 ns are simulated first and must disagree (an entry whose ends
+agree fails, naming cell, corner, group, edge and slews), then thirteen
+halvings close the bracket to 0.98 ps, and the passing end is written. The
+largest time step of a probe is 2.5 ps. No measure inside the loop can fail,
+because a failed measure prints an error that fails the run: the criteria
+read Q at fixed times and its extreme over the window.
+
+The pulse is built from two ramps of the index slew, its width taken between
+their 50 % points. A pulse narrower than the full swing is a clipped triangle
+that never reaches the rail, so its slew is not its index. The latch is
+opened with D at the old level, closed by a fast edge, D is moved by a fast
+edge, and 0.5 ns later the pulse is applied. A pulse passes when Q crosses
+50 % toward D no later than (1 + violation_delay_degrade_pct / 100) times
+the delay of a 4 ns pulse and keeps the new level. The electrical minimum is
+bisected from the triangle that peaks at 10 % of the supply (−0.8 times the
+full swing) to 4 ns, because at cold_fast a 1.5 ns pulse of zero width
+already moves Q. It is searched with D rising and with D falling, and the
+wider of the two is kept. The written value is the larger of that minimum
+and the full swing (2.5 ns at 1.5 ns).
+
+Every written value is run again in a second deck of the same template at
+the value, where it must pass, and two resolutions outside it on the same
+edge, where it must fail. A pulse written at its floor fails outside
+because it no longer reaches the rail, and the message names which part
+failed. signoff simulates one grid point of each constraint, so this re-run
+is the project's own bound on every entry and corner.
+
+Leakage is written for the kit's six when states, which name Q. Each state is
+set by a transient: the latch is opened with D at the state's Q level,
+closed where the state has SLEEP_B low, D is moved to the state's level, and
+the supply power is taken at the end of a flat tail of 0.2 s. The deck fails
+a state whose power moves by more than 1 % over the second half of the tail,
+whose internal nodes move by more than 1 mV there, or whose value moves by
+more than 1 % at gmin 1e-19 S, and the read-out fails a state whose Q is not
+within 10 % of the swing of the when's level. A plain operating point with D
+high and SLEEP_B low converged at cold_fast to a metastable point (Q = 0.75
+V, 96.6 µW), which is why the state is set by a sequence. D's capacitance is
+taken with SLEEP_B high, SLEEP_B's with D low.
+
+3.7 Liberty writer
 ------------------
 
 One library is written per corner, build/lib/guardsig_CORNER.lib, with the
@@ -414,7 +517,17 @@ configuration file, is written once in the library's banner and once per
 cell, and the range flag of section 2.3 stands on every table. An arc that is
 left out is named in a comment of its output pin with the reason.
 
-3.7 Checks on written data
+Constraint groups are written on the input pin that the kit puts them on,
+with the kit's related_pin, timing_type, related_output_pin and
+violation_delay_degrade_pct. Setup and hold hold rise_constraint and
+fall_constraint (the D edge) on the template constraint_3_3, whose variables
+are related_pin_transition and constrained_pin_transition as in the kit's
+constraint templates, and min_pulse_width holds rise_constraint on the 1-D
+template constraint_3. The writer refuses a cell whose measured constraint
+groups differ from the kit's, a non-finite value, and a pulse width that is
+not positive. Negative setup and hold values are written as they are.
+
+3.8 Checks on written data
 --------------------------
 
 The written data is read back and compared as listed below. The readback, the
@@ -441,9 +554,12 @@ doc/diff.rst.
        than 0.4 %
    * - leakage
      - each written state with an operating point swept from gmin 1e-12 S to
-       1e-21 S, taken where it moves by less than 1 % a decade lower
-     - a factor of 2, or two states in the other order where they differ by
-       more than 3 %
+       1e-21 S, taken where it moves by less than 1 % a decade lower; a latch
+       state is selected by .nodeset on the two storage nodes, traced in the
+       netlist from the inverter that drives Q
+     - a factor of 2, two states in the other order where they differ by
+       more than 3 %, or a latch's Q off the when's level by more than 10 %
+       of the supply at any gmin
    * - diff
      - configuration B on A's indices with A, entry by entry
      - ``--check`` only, when an entry moved
@@ -452,7 +568,7 @@ A rise and fall capacitance closer than 0.4 %, or two leakage states closer
 than 3 %, cannot be ordered by the second simulation, and the row is printed
 as PASS* with that note.
 
-3.8 Files
+3.9 Files
 ---------
 
 The files that each stage reads and writes are listed below. Every stage that
@@ -601,6 +717,9 @@ nothing imports the command layer. The modules are listed below.
    * - nominal.py
      - stage
      - recorded points, pin capacitance, leakage and arcs left out
+   * - latch.py
+     - stage
+     - setup, hold and pulse-width searches of a latch and their re-run
    * - montecarlo.py
      - stage
      - Monte Carlo on the 3×3 sigma grid
@@ -655,7 +774,10 @@ nothing imports the command layer. The modules are listed below.
      - copy of a cell's subcircuit
    * - decks.py, decks/\*.sp
      - shared
-     - deck templates and their rendering
+     - deck templates and their rendering, the enable sequence
+   * - latchdecks.py
+     - shared
+     - the latch's leakage deck and its internal nodes
    * - session.py
      - shared
      - per-run set-up of the stages (kit header, cell contexts, arc jobs,
@@ -821,6 +943,36 @@ beside it.
        interval, and on isobufsrc_8 A to X at every corner gives the values
        of the full coarse pass within 0.1 % or 0.1 ps.
      - tests/test_sparse_coarse.py
+   * - The latch's arcs come from its latch group, and a cell whose output is
+       not the latch state, or whose arcs are of another kind, fails. In
+       every SLEEP_B to Q window Q is at the old level and D at the new one
+       1 ps before the measured edge, at every corner.
+     - tests/test_latch_sequence.py
+   * - Setup and hold are bisected over −4 ns to +4 ns and a pulse over
+       −0.8 full swings to 4 ns, both ends first. An entry whose ends agree or
+       are reversed fails naming it. A setup at the largest slews is negative,
+       the 1.5 ns pulse is at least 2.5 ns, the larger of floor and electrical
+       minimum and the wider of the two data senses are written, each in both
+       orders. Delay degraded by 9 % passes and by 11 % fails, and a
+       disturbance of 9 % of the swing passes and 11 % fails, in ngspice on a
+       synthetic Q. Every written value passes at itself and fails two
+       resolutions outside, and a check that does otherwise fails naming the
+       entry. A missing or garbled value fails.
+     - tests/test_latch_constraints.py
+   * - A separately written deck sweeps twenty offsets around the written
+       setup (D rising) and hold (D falling) at 0.5 ns by 0.5 ns at typical,
+       and the pass/fail boundary lies within two resolutions of the value on
+       the right side.
+     - tests/test_latch_second.py
+   * - Every leakage state of the latch is set by a sequence and checked for
+       Q at the when's level. The state D&!SLEEP_B&Q and its partner lie
+       within a factor of 2 of a separately written operating-point deck with
+       .nodeset, in the same order.
+     - tests/test_latch_leakage.py
+   * - The constraint groups of the latch are written with the kit's
+       structure, a missing or extra group, a non-finite value and a
+       non-positive pulse width are refused, and a 1-D table reads back.
+     - tests/test_liberty_latch.py
    * - montecarlo.cells narrows the Monte Carlo stage, and only those cells
        get samples and ocv_sigma tables. The list must be non-empty, of cells
        of cells.names, without repeats, and hold the check entry's cell.
@@ -840,6 +992,8 @@ beside it.
 signoff/pending holds a row for every part of the mission that is not built
 yet (key prefix ``plan:``) and for every arc left out of a library (key prefix
 ``grid:``). CI prints it, and CI fails when a row names one of signoff's
-accuracy checks. The fifth cell of the sample, lpflow_inputisolatch_1, the
-sensitivity sigma and its cross-check, the STA layer, the kit's reference
-corners, the energy tables and the mismatch fault stand there.
+accuracy checks. The sensitivity sigma and its cross-check, the STA layer,
+the kit's reference corners, the energy tables, the mismatch fault and the
+CI budget stand there. The latch's constraint sigma (ocv_sigma_rise_constraint
+and ocv_sigma_fall_constraint) goes beyond the specification and is not
+built.

@@ -207,25 +207,35 @@ named once before them.
        probe where the kit's entries are negative.
      - high
      - A signed bisection over −4 ns to +4 ns whose two ends are simulated
-       first and must disagree.
-     - Not built, ``plan:latch``.
+       first and must disagree, run inside one ngspice deck per entry. Every
+       written value is run again at itself and two resolutions outside.
+     - tests/test_latch_constraints.py::test_bracket_ends_must_differ,
+       test_setup_is_negative_at_the_largest_slews,
+       test_check_passes_at_a_setup_entry, test_check_fails_on_a_wrong_probe,
+       tests/test_latch_second.py, and the constraint check of every
+       characterize run (39 entries a corner).
    * - DR22
      - The budget applied its margin to the faster of two machines and
        undercounted the latch, the sensitivity variables and the tests.
      - high
-     - Not fixed. The estimate of doc/cost.rst comes from two-core CI runs on
-       one machine and lies past the specification's 60 minutes. Scaled by
-       the ratio of the two machines measured on commit d93c623, the CI run
-       of 228dcd7 (29.2 minutes) comes to about 49 minutes, past the 45
-       minutes allowed on the slowest machine. No sub-sample is applied yet.
-     - doc/cost.rst, sections 2 and 3. Open as ``plan:ci_subsample``.
+     - Every estimate is scaled to the slowest measured run, and the fixed
+       sub-sample of configs/ci.toml (clkinvkapwr_2 and inputisolatch_1)
+       takes the Monte Carlo stage of CI, the full library being a release
+       run. The recomputed estimate of the whole plan still lies past the 45
+       minutes allowed on the slowest machine.
+     - doc/cost.rst, sections 2 to 5, from the per-stage lines of each CI
+       log. Open as ``plan:ci_budget``.
    * - DR23
      - A pulse-width search can end below the time that the edges need from
        rail to rail, so the written pulse never reaches the rail.
      - medium
      - The pulse is built from two complete edges, and the written value is at
-       least that floor.
-     - Not built, ``plan:latch``.
+       least that floor. The electrical minimum is bisected from a triangle
+       peaking at 10 % of the supply, because at cold_fast a 1.5 ns pulse of
+       zero width already moves Q.
+     - tests/test_latch_constraints.py::test_pulse_entry_is_at_least_its_floor,
+       test_pulse_takes_the_larger_of_floor_and_electrical,
+       test_pulse_check_names_the_part_that_failed
    * - DR24
      - A base configuration that replaces whole tables drops a sibling key
        without an error.

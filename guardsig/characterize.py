@@ -8,7 +8,7 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, liberty, montecarlo, nominal, record, refine
+from . import kit, latch, liberty, montecarlo, nominal, record, refine
 from .config import Corner
 from .names import TABLES
 from .results import CellResult, PinResult, Table, TimingArc
@@ -37,20 +37,21 @@ class CornerOutcome:
 def timing_arc(job: ArcJob, sigma: dict) -> TimingArc:
     tables = {name: Table(list(job.index_1), list(job.index_2), job.table(name))
               for name in TABLES}
-    return TimingArc(related_pin=job.related_pin, timing_sense=job.sense,
+    return TimingArc(related_pin=job.related_pin, timing_sense=job.timing_sense or job.sense,
                      timing_type=job.timing_type, when=job.when, sigma=sigma, **tables)
 
 
 def cell_result(session: Session, context: CellContext, jobs: list[ArcJob], corner: Corner,
-                subset: Path, left_out: dict[str, nominal.LeftOut], statistics: dict
-                ) -> tuple[CellResult, list[tuple[float, str]]]:
+                subset: Path, left_out: dict[str, nominal.LeftOut], statistics: dict,
+                constraints: dict | None = None) -> tuple[CellResult, list[tuple[float, str]]]:
     """Every figure of one cell, and the leakage moves with gmin."""
     capacitance = nominal.capacitance(session, context, corner, subset)
     pins = []
     for pin in context.structure.inputs:
         rise, fall = capacitance[pin.name]
         pins.append(PinResult(name=pin.name, direction="input", rise_capacitance=rise,
-                              fall_capacitance=fall))
+                              fall_capacitance=fall,
+                              constraints=(constraints or {}).get(pin.name, [])))
 
     for output in context.structure.outputs:
         output_jobs = [job for job in jobs if job.cell is context and job.output == output.name]
@@ -69,6 +70,19 @@ def cell_result(session: Session, context: CellContext, jobs: list[ArcJob], corn
 
     leakage, moves = nominal.leakage(session, context, corner, subset)
     return CellResult(name=context.cell, area=context.area, pins=pins, leakage=leakage), moves
+
+
+def latch_constraints(session: Session, contexts: dict[str, CellContext], corner: Corner,
+                      subset: Path) -> dict[str, dict]:
+    """Constraint groups of every latch among the cells, each written value re-run."""
+    constraints = {}
+    for cell, context in contexts.items():
+        if not context.structure.sequential:
+            continue
+        found = latch.written(latch.search(session, context, corner, subset, latch.entries()))
+        latch.check(session, context, corner, subset, found)
+        constraints[cell] = latch.constraint_arcs(context, found, session.time_scale)
+    return constraints
 
 
 # --------------------------------------------------------------------------
@@ -100,8 +114,15 @@ def run_corner(session: Session, corner: Corner, cells: list[str] | None = None,
         raise CharacterizeError(f"no final pass for {unjudged}")
     left_out = nominal.left_out_of(session, jobs, corner)
 
+    # setup, hold and pulse width of the latches, each written value re-run
+    stages = {}
+    stage = Stage(session.runner)
+    constraints = latch_constraints(session, contexts, corner, subset)
+    if constraints:
+        stages["constraints"] = stage.figures()
+
     # Monte Carlo on the arcs kept of the sampled cells
-    statistics, raw, stages = {}, {}, {}
+    statistics, raw = {}, {}
     sampled = [job for job in jobs if job.label not in left_out
                and job.cell.cell in session.config.montecarlo.cells]
     if samples and sampled:
@@ -113,16 +134,17 @@ def run_corner(session: Session, corner: Corner, cells: list[str] | None = None,
     results, moves = [], []
     for cell in cells:
         result, cell_moves = cell_result(session, contexts[cell], jobs, corner, subset,
-                                         left_out, statistics)
+                                         left_out, statistics, constraints.get(cell))
         results.append(result)
         moves += cell_moves
 
-    # the nominal stage is all of the corner but the Monte Carlo, so it
-    # holds capacitance and leakage
+    # the nominal stage is all of the corner but the constraints and the
+    # Monte Carlo, so it holds capacitance and leakage
     stages["nominal"] = nominal_stage.figures()
-    for key, value in stages.get("montecarlo", {}).items():
-        if key != "workers":
-            stages["nominal"][key] = round(stages["nominal"][key] - value, 1)
+    for stage_name in ("constraints", "montecarlo"):
+        for key, value in stages.get(stage_name, {}).items():
+            if key != "workers":
+                stages["nominal"][key] = round(stages["nominal"][key] - value, 1)
     return CornerOutcome(
         cells=results, stages=stages, misses=misses, left_out=left_out,
         entries=[nominal.record_entry(session, job) for job in jobs],
@@ -131,6 +153,21 @@ def run_corner(session: Session, corner: Corner, cells: list[str] | None = None,
             "mean": value.mean, "sigma": value.sigma, "early": value.early,
             "late": value.late}),
         samples=montecarlo.entry_rows(raw, lambda values: {"values": values}))
+
+
+def grid_corner(session: Session, corner: Corner, cells: list[str]) -> CornerOutcome:
+    """Refine every arc of the cells from the starting grid; nothing else is built."""
+    subset = session.subset(corner.nominal)
+    contexts, jobs = session.corner_jobs(corner, cells)
+    stage = Stage(session.runner)
+    refine.classify(session, jobs, corner, subset, None, ngspice_version())
+    refine.load_axes(session, jobs, corner, subset)
+    misses = refine.refine_arcs(session, jobs, corner, subset)
+    left_out = nominal.left_out_of(session, jobs, corner)
+    return CornerOutcome(
+        cells=[], misses=misses, left_out=left_out, stages={"nominal": stage.figures()},
+        entries=[nominal.record_entry(session, job) for job in jobs],
+        stale={job.label: (job.stale, job.edges) for job in jobs})
 
 
 # --------------------------------------------------------------------------

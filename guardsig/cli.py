@@ -200,6 +200,9 @@ def characterize_corner(session: Session, build: Path, corner, indices, samples:
                f"entries refined in {stale_edges} of those edges; leakage moves at most "
                f"{outcome.gmin_move[0]:.3%} from gmin 1e-18 to 1e-19 S "
                f"({outcome.gmin_move[1]})")
+    if "constraints" in outcome.stages:
+        click.echo(f"{name}: constraint stage (setup, hold and pulse width by bisection, each "
+                   f"value re-run inside and outside) {Stage.line(outcome.stages['constraints'])}")
     if "montecarlo" in outcome.stages:
         click.echo(f"{name}: Monte Carlo stage, {samples} samples from seed "
                    f"{session.config.montecarlo.seed}, "
@@ -215,36 +218,45 @@ def characterize_corner(session: Session, build: Path, corner, indices, samples:
               help="Indices file to write; default grids/NAME.toml for configs/NAME.toml.")
 @click.option("--corner", "corners", multiple=True,
               help="Only these corners (repeatable); other corners' entries are kept.")
+@click.option("--cell", "cells", multiple=True,
+              help="Only these cells (repeatable); other cells' entries are kept.")
 @JOBS
 @QUIET
-def grid_command(config_path, build, record_path, corners, jobs, quiet):
+def grid_command(config_path, build, record_path, corners, cells, jobs, quiet):
     """Refine every arc's index from the starting grid and write the indices of record."""
     try:
         config = configuration.load(config_path)
         record_path = record_path or default_record(config_path)
         selected = [config.corner(name) for name in corners] if corners else list(config.corners)
+        unknown = sorted(set(cells) - set(config.cells))
+        if unknown:
+            raise configuration.ConfigError(f"{config_path}: {', '.join(unknown)} is not among "
+                                            f"the cells")
+        chosen = list(cells) or list(config.cells)
         kept = []
-        if corners:
+        if corners or cells:
             previous = record.read(record_path)
             if previous.ngspice != ngspice_version():
                 raise record.RecordError(f"{record_path} was recorded with {previous.ngspice}; "
-                                         f"rebuild every corner, not only {', '.join(corners)}")
+                                         f"rebuild every corner and cell, not a part")
             names = {corner.name for corner in selected}
-            kept = [entry for entry in previous.entries.values() if entry.corner not in names]
+            kept = [entry for entry in previous.entries.values()
+                    if entry.corner not in names or entry.cell not in chosen]
         buildlock.check_writable(record_path.parent, "folder of the indices of record")
         entries = []
         with buildlock.hold(build, f"guardsig grid {config_path}"):
             session = Session(config, build, runner_for(config, build, jobs, quiet))
             for corner in selected:
-                outcome = corners_stage.run_corner(session, corner)
+                outcome = corners_stage.grid_corner(session, corner, chosen)
                 entries += outcome.entries
                 for label, omitted in outcome.left_out.items():
                     click.echo(f"{corner.name} {label}: would be left out, {omitted.reason}",
                                err=True)
                 click.echo(f"{corner.name}: {len(outcome.entries)} arcs refined; "
                            f"{Stage.line(outcome.stages['nominal'])}")
-        record.write(record_path, ngspice_version(), kept + entries,
-                     f"guardsig grid {config_path}")
+        command = f"guardsig grid {config_path}" + "".join(f" --corner {name}" for name in corners) \
+            + "".join(f" --cell {name}" for name in cells)
+        record.write(record_path, ngspice_version(), kept + entries, command)
         click.echo(f"wrote {record_path} ({len(kept) + len(entries)} entries)")
     except GuardsigError as error:
         fail(error)

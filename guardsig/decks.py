@@ -59,6 +59,37 @@ class Thresholds:
 
 
 @dataclass(frozen=True)
+class EnableSequence:
+    """How a latch's enable edge is reached in every window of its arc.
+
+    The latch is opened with the data pin at the level opposite to the one
+    the window's output edge ends at, closed by a fast falling edge, the data
+    pin is moved by a fast edge, and the measured rising enable edge follows.
+    """
+
+    data_pin: str
+    fast_swing_s: float
+    settle_s: float
+
+    @property
+    def start_s(self) -> float:
+        """Start of the measured enable edge."""
+        return START_S + 2 * (self.fast_swing_s + self.settle_s)
+
+    def enable_pwl(self, vdd: float, full_swing: float) -> str:
+        close = START_S + self.fast_swing_s
+        return " ".join(number(value) for value in (
+            0.0, vdd, START_S, vdd, close, 0.0, self.start_s, 0.0,
+            self.start_s + full_swing, vdd))
+
+    def data_pwl(self, vdd: float, output_edge: str) -> str:
+        old, new = (0.0, vdd) if output_edge == "rise" else (vdd, 0.0)
+        move = START_S + self.fast_swing_s + self.settle_s
+        return " ".join(number(value) for value in (
+            0.0, old, move, old, move + self.fast_swing_s, new))
+
+
+@dataclass(frozen=True)
 class Estimate:
     """Expected delay and output transition of one window, in seconds."""
 
@@ -85,8 +116,8 @@ def ramp(level_from: float, level_to: float, full_swing: float) -> str:
 
 def window_span(full_swing: float, input_fraction: float, load_pf: float,
                 estimate: Estimate | None, step_fraction: float, margin: float = 0.0,
-                retry: bool = False) -> tuple[float, float]:
-    """End time and largest step of a window.
+                retry: bool = False, start: float = START_S) -> tuple[float, float]:
+    """End time and largest step of a window whose input edge starts at start.
 
     Without an estimate the window is long and coarse; such results serve only
     to size the windows of the real run.
@@ -94,7 +125,7 @@ def window_span(full_swing: float, input_fraction: float, load_pf: float,
     if estimate is None:
         # At 15 ns per pF inputiso1p_1 at hot_slow had not reached its 80 %
         # level at the 1.4 and 2 pF search loads, so the window is four times that.
-        tstop = START_S + full_swing + 1e-9 + 60e-9 * load_pf
+        tstop = start + full_swing + 1e-9 + 60e-9 * load_pf
         return tstop, tstop / COARSE_STEPS
     if not (math.isfinite(estimate.delay) and math.isfinite(estimate.transition)):
         raise DeckError(f"estimate {estimate} is not finite")
@@ -106,7 +137,7 @@ def window_span(full_swing: float, input_fraction: float, load_pf: float,
     # The window ends four expected transitions after the output crossing,
     # and the margin covers the crossing's move under mismatch or an
     # interpolated estimate. The rest of a slow input ramp moves no measure.
-    crossing = START_S + full_swing * input_fraction + estimate.delay
+    crossing = start + full_swing * input_fraction + estimate.delay
     tight = crossing + 4 * estimate.transition + 20e-12
     extra = margin * (full_swing + abs(estimate.delay) + estimate.transition)
 
@@ -139,20 +170,29 @@ class ArcPoint:
 
 def point_windows(prefix: str, where: str, point: ArcPoint, sense: str, vdd: float,
                   thresholds: Thresholds, step_fraction: float, margin: float = 0.0,
-                  retry: frozenset[str] | None = None
+                  retry: frozenset[str] | None = None, sequence: EnableSequence | None = None
                   ) -> tuple[list[dict], list[str], list[Window], set[str]]:
     """Template values, measure names, runner windows and the measures that may
-    miss of one point's two edges; with retry, only the windows it names."""
+    miss of one point's two edges; with retry, only the windows it names.
+
+    A window is named by the edge of its input, or under an enable sequence,
+    where the input rises in both, by the edge of its output.
+    """
+    if sequence is not None and sense != "positive_unate":
+        raise DeckError(f"point {where}: an enable sequence names its windows by the output "
+                        f"edge and needs sense positive_unate, not {sense}")
     rendered, expected, windows, may_miss = [], [], [], set()
-    for input_edge in EDGES:
-        window_name = f"{prefix}_{input_edge[0]}"
+    for window_edge in EDGES:
+        window_name = f"{prefix}_{window_edge[0]}"
         if retry is not None and window_name not in retry:
             continue
-        output = output_edge(input_edge, sense)
-        estimate = point.rise if input_edge == "rise" else point.fall
+        input_edge = "rise" if sequence is not None else window_edge
+        output = output_edge(window_edge, sense)
+        estimate = point.rise if window_edge == "rise" else point.fall
         input_fraction = thresholds.input_rise if input_edge == "rise" else thresholds.input_fall
+        start = START_S if sequence is None else sequence.start_s
         tstop, step = window_span(point.full_swing_s, input_fraction, point.load_pf,
-                                  estimate, step_fraction, margin, retry is not None)
+                                  estimate, step_fraction, margin, retry is not None, start)
         levels = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
         if output == "rise":
             slew_from, slew_to = thresholds.lower_rise * vdd, thresholds.upper_rise * vdd
@@ -161,14 +201,19 @@ def point_windows(prefix: str, where: str, point: ArcPoint, sense: str, vdd: flo
             slew_from, slew_to = thresholds.upper_fall * vdd, thresholds.lower_fall * vdd
             output_level = thresholds.output_fall * vdd
         count = window_count(tstop, step)
+        pwl, alters = ramp(*levels, point.full_swing_s), []
+        if sequence is not None:
+            pwl = sequence.enable_pwl(vdd, point.full_swing_s)
+            alters = [(f"v{sequence.data_pin.lower()}", sequence.data_pwl(vdd, output))]
         rendered.append(dict(
-            name=window_name, edge=input_edge, input_edge=input_edge, output_edge=output,
-            pwl=ramp(*levels, point.full_swing_s), count=count, step=number(step),
+            name=window_name, edge=window_edge, input_edge=input_edge, output_edge=output,
+            pwl=pwl, sequence=alters, count=count, step=number(step),
             tstop=number(tstop), input_level=number(input_fraction * vdd),
             output_level=number(output_level), slew_from=number(slew_from),
             slew_to=number(slew_to)))
         expected += [f"{window_name}_d", f"{window_name}_t"]
-        windows.append(Window(point=f"{where} input {input_edge}",
+        windows.append(Window(point=f"{where} input {input_edge}"
+                                    + ("" if sequence is None else f" output {output}"),
                               end_measure=f"{window_name}_end", tstop=float(number(tstop)),
                               count=count))
         # a first window sized from an estimate may end before its edge
@@ -191,7 +236,8 @@ def arc_deck(*, name: str, cell: str, ports: tuple[str, ...], related_pin: str, 
              sense: str, corner: Corner, models: Path, netlist: Path, options: dict,
              supplies: list[tuple[str, float]], sides: list[tuple[str, float]],
              thresholds: Thresholds, points: list[ArcPoint], step_fraction: float,
-             margin: float = 0.0, retry: frozenset[str] | None = None) -> Deck:
+             margin: float = 0.0, retry: frozenset[str] | None = None,
+             sequence: EnableSequence | None = None) -> Deck:
     """One deck of one arc: both input edges at every point, one edge per window.
 
     A retry deck holds only the windows named in retry, each run longer with
@@ -206,7 +252,7 @@ def arc_deck(*, name: str, cell: str, ports: tuple[str, ...], related_pin: str, 
     for position, point in enumerate(points):
         point_rendered, point_expected, point_runner_windows, point_may_miss = point_windows(
             f"p{position}", point.label, point, sense, corner.vdd, thresholds, step_fraction,
-            margin, retry)
+            margin, retry, sequence)
         if not point_rendered:
             continue
         expected += point_expected
@@ -221,6 +267,7 @@ def arc_deck(*, name: str, cell: str, ports: tuple[str, ...], related_pin: str, 
     text = render("arc.sp", cell=cell, related_pin=related_pin, output=output, corner=corner,
                   models=models, netlist=netlist, options=options_line(options),
                   supplies=supplies, sides=sides, ports=" ".join(port.lower() for port in ports),
+                  sequenced=[] if sequence is None else [sequence.data_pin],
                   points=rendered_points)
     return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
                 may_fail=frozenset(may_miss), windows=windows)
@@ -239,6 +286,7 @@ class SampleArc:
     sense: str
     sides: tuple[tuple[str, float], ...]
     points: tuple[ArcPoint, ...]
+    sequence: EnableSequence | None = None
 
     @property
     def label(self) -> str:
@@ -262,6 +310,8 @@ def check_arcs(name: str, inputs: list[str], arcs: list[SampleArc]) -> None:
                                 f"estimate for both input edges")
 
         driven = [arc.related_pin.lower()] + [pin.lower() for pin, _ in arc.sides]
+        if arc.sequence is not None:
+            driven.append(arc.sequence.data_pin.lower())
         if sorted(driven) != sorted(inputs):
             raise DeckError(f"deck {name}: arc {arc.label} drives {', '.join(driven)} but the "
                             f"cell's inputs are {', '.join(inputs)}")
@@ -297,7 +347,7 @@ def sample_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
         for point_position, point in enumerate(arc.points):
             point_rendered, point_expected, runner_windows, point_may_miss = point_windows(
                 f"a{arc_position}_p{point_position}", f"{arc.label} {point.label}", point,
-                arc.sense, corner.vdd, thresholds, step_fraction, margin, retry)
+                arc.sense, corner.vdd, thresholds, step_fraction, margin, retry, arc.sequence)
             if not point_rendered:
                 continue
             expected += point_expected

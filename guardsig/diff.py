@@ -345,6 +345,8 @@ def library_entries(path: Path, cells, nominal_only: bool) -> tuple[str, dict, d
             continue
         for pin, arcs in pins.items():
             for related, groups in arcs.items():
+                if TABLES[0] not in groups:
+                    continue
                 arc = f"{related}->{pin}"
                 first = groups[TABLES[0]]
                 indices[(cell, arc)] = (list(first.index_1), list(first.index_2))

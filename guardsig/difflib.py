@@ -40,6 +40,9 @@ def cells_of(session: Session, corner: Corner, jobs: list[ArcJob],
     for job in jobs:
         by_cell.setdefault(job.cell.cell, []).append(job)
 
+    # a latch's library needs its constraint groups, which the diff does not compare
+    constraints = characterize.latch_constraints(
+        session, {cell: cell_jobs[0].cell for cell, cell_jobs in by_cell.items()}, corner, subset)
     results = []
     for cell, cell_jobs in by_cell.items():
         context = cell_jobs[0].cell
@@ -54,7 +57,7 @@ def cells_of(session: Session, corner: Corner, jobs: list[ArcJob],
             omitted[output.name] = {arc.related_pin: NOT_COMPARED for arc in output.timing
                                     if f"{arc.related_pin}->{output.name}" not in compared}
         result, _ = characterize.cell_result(session, context, cell_jobs, corner, subset, {},
-                                             statistics)
+                                             statistics, constraints.get(cell))
         for pin in result.pins:
             if pin.direction == "output":
                 pin.left_out.update(omitted[pin.name])

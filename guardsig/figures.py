@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import itertools
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +15,7 @@ from .config import Config, Corner
 from .decks import number, render
 from .errors import GuardsigError
 from .logic import FunctionError, sensitising_states, state_levels
+from .nominal import latch_side_levels
 from .runner import Deck, Runner, Window
 from .session import supplies_of
 from .structure import CellStructure, read_cells
@@ -43,6 +45,9 @@ SETTLED     = 1e-4        # largest swing fraction left at the window end
 GMIN_SWEEP  = tuple(f"1e-{exponent}" for exponent in range(12, 22))
 GMIN_SETTLE = 0.01
 
+# A latch output counts as holding its state within this share of the supply.
+LEVEL_FRACTION = 0.1
+
 
 class FiguresError(GuardsigError):
     pass
@@ -54,6 +59,12 @@ class FiguresError(GuardsigError):
 
 def side_levels(structure: CellStructure, pin: str) -> dict[str, bool]:
     """The side state in which the product measured the pin's capacitance."""
+    if structure.sequential:
+        # levels in units of the supply
+        sides = latch_side_levels(structure, 1.0)
+        if pin not in sides:
+            raise FiguresError(f"{structure.name}: {pin} is not a pin of the latch group")
+        return {name: level != 0 for name, level in sides[pin]}
     inputs = [other.name for other in structure.inputs]
     if not structure.outputs or not structure.outputs[0].function:
         raise FiguresError(f"{structure.name}: no output has a function")
@@ -66,11 +77,65 @@ def side_levels(structure: CellStructure, pin: str) -> dict[str, bool]:
 
 
 def when_state(structure: CellStructure, when: str) -> dict[str, bool]:
-    """The one input assignment in which a leakage when condition holds."""
+    """The one assignment of the inputs, and of a latch's output, in which a when holds."""
+    names = [pin.name for pin in structure.inputs]
+    if structure.sequential:
+        names.append(structure.latch_pins().output)
     try:
-        return state_levels(when, [pin.name for pin in structure.inputs])
+        return state_levels(when, names)
     except FunctionError as error:
         raise FiguresError(f"{structure.name}: {error}") from None
+
+
+# --------------------------------------------------------------------------
+# Latch storage nodes
+# --------------------------------------------------------------------------
+
+def storage_nodes(netlist_path: Path, structure: CellStructure,
+                  supplies: list[tuple[str, float]]) -> tuple[str, str]:
+    """The latch node that drives the output through an inverter, and its inverse.
+
+    A net counts as an inverter's output when every device with a channel
+    terminal on it has the same gate, its p devices reach a powered rail
+    and its n devices a grounded one.
+    """
+    subcircuit = netlist.subcircuit(netlist_path, structure.name)
+    ports = {port.lower() for port in subcircuit.ports}
+    powered = {name.lower(): level != 0 for name, level in supplies}
+    devices = []
+    for line in subcircuit.text.splitlines()[1:]:
+        words = line.lower().split()
+        if not words or words[0].startswith("*") or words[0] == ".ends":
+            continue
+        terminals = [word for word in words[1:] if "=" not in word]
+        model = terminals[-1] if terminals else ""
+        if words[0][0] not in "xm" or len(terminals) != 5 or not re.search("[np]fet", model):
+            raise FiguresError(f"{structure.name}: cannot trace the storage nodes through "
+                               f"{line.strip()!r}, which is not a four-terminal MOSFET")
+        devices.append((*terminals[:3], "pfet" in model))
+
+    def inverter_input(net: str) -> str | None:
+        drivers = [device for device in devices if net in (device[0], device[2])]
+        gates = {device[1] for device in drivers}
+        if len(gates) != 1 or {device[3] for device in drivers} != {False, True}:
+            return None
+        for drain, _, source, p_channel in drivers:
+            if powered.get(source if drain == net else drain) is not p_channel:
+                return None
+        return gates.pop()
+
+    output = structure.latch_pins().output
+    inverted = inverter_input(output.lower())
+    if inverted is None or inverted in ports:
+        raise FiguresError(f"{structure.name}: output {output} is not driven by an inverter "
+                           f"from an internal node, so the storage nodes cannot be found")
+    nets = {net for drain, _, source, _ in devices for net in (drain, source)} - ports
+    stored = sorted(net for net in nets if net != inverted and inverter_input(net) == inverted)
+    if len(stored) != 1:
+        raise FiguresError(f"{structure.name}: {len(stored)} internal inverters of {inverted} "
+                           f"({', '.join(stored) or 'none'}), not one, so the storage nodes "
+                           f"cannot be found")
+    return inverted, stored[0]
 
 
 # --------------------------------------------------------------------------
@@ -162,6 +227,21 @@ def converged_power(name: str, powers: list[float]) -> tuple[float, str]:
                        f"at gmin {GMIN_SWEEP[-1]}")
 
 
+def state_power(deck: Deck, values: dict, output: tuple[str, float] | None,
+                vdd: float) -> tuple[float, str]:
+    """Converged power of an op sweep, a latch output held at its level at every gmin."""
+    if output is not None:
+        pin, level = output
+        for position, gmin in enumerate(GMIN_SWEEP):
+            found = values[f"op{position}_q"]
+            if abs(found - level) > LEVEL_FRACTION * vdd:
+                raise FiguresError(f"deck {deck.name}: {pin} at {found:.4g} V at gmin {gmin}, "
+                                   f"not within {LEVEL_FRACTION * vdd:.3g} V of {level:g} V, "
+                                   f"so the op left the state")
+    return converged_power(deck.name, [values[f"op{position}_w"]
+                                       for position in range(len(GMIN_SWEEP))])
+
+
 def _percent(log_ratio: float) -> str:
     return f"{(math.exp(log_ratio) - 1) * 100:+.2f} %" if log_ratio else "0.00 %"
 
@@ -221,15 +301,33 @@ def capacitance_of(deck: Deck, values: dict) -> float:
     return (values["rc_area"] - EDGE_S / 2) / SERIES_OHMS
 
 
+def held_output(structure: CellStructure, when: str, vdd: float) -> tuple[str, float] | None:
+    """A latch output and its level in a when state, None for a cell without storage."""
+    if not structure.sequential:
+        return None
+    output = structure.latch_pins().output
+    return output, vdd if when_state(structure, when)[output] else 0.0
+
+
 def supply_op_deck(bench: Bench, structure: CellStructure, when: str) -> Deck:
     vdd = bench.corner.vdd
-    inputs = [(name, vdd if level else 0.0)
-              for name, level in when_state(structure, when).items()]
-    text = render("supply_op.sp", **_common(bench, structure), when=when, inputs=inputs,
-                  gmins=GMIN_SWEEP)
+    common = _common(bench, structure)
+    levels = when_state(structure, when)
+    held = held_output(structure, when, vdd)
+    nodesets = []
+    if held is not None:
+        output, level = held
+        del levels[output]
+        inverted, stored = storage_nodes(bench.netlist, structure, common["supplies"])
+        nodesets = [(stored, number(level)), (inverted, number(vdd - level))]
+    inputs = [(name, vdd if level else 0.0) for name, level in levels.items()]
+    text = render("supply_op.sp", **common, when=when, inputs=inputs, gmins=GMIN_SWEEP,
+                  nodesets=nodesets, output=None if held is None else held[0])
+    expected = [f"op{position}_w" for position in range(len(GMIN_SWEEP))]
+    if held is not None:
+        expected += [f"op{position}_q" for position in range(len(GMIN_SWEEP))]
     return Deck(name=f"{bench.corner.name}/{structure.name}/{when} op", text=text,
-                includes=[Path(bench.models), Path(bench.netlist)],
-                expected=[f"op{position}_w" for position in range(len(GMIN_SWEEP))])
+                includes=[Path(bench.models), Path(bench.netlist)], expected=expected)
 
 
 def run_decks(runner: Runner, decks: list[Deck]) -> dict[str, dict | str]:
@@ -413,8 +511,8 @@ def check(config: Config, libraries: dict[str, Path], runner: Runner,
                 states[when] = result
                 continue
             try:
-                states[when] = converged_power(
-                    deck.name, [result[f"op{position}_w"] for position in range(len(GMIN_SWEEP))])
+                held = held_output(structure, when, corner.vdd)
+                states[when] = state_power(deck, result, held, corner.vdd)
             except FiguresError as error:
                 states[when] = str(error)
         rows += leakage_rows(corner.name, structure.name, written, states)

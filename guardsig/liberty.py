@@ -12,10 +12,10 @@ from liberty.types import Attribute, Define, EscapedString, Group
 
 from .config import Corner
 from .errors import GuardsigError
-from .kit import KitHeader
+from .kit import CONSTRAINT_VARIABLES, KitHeader
 from .names import SIGMA_TABLES, SIGMA_TYPES, TABLES, plain, printed
-from .results import CellResult, PinResult, Table, TimingArc
-from .structure import CellStructure, PinStructure
+from .results import CellResult, ConstraintArc, ConstraintTable, PinResult, Table, TimingArc
+from .structure import ArcStructure, CellStructure, PinStructure
 
 
 class LibertyError(GuardsigError):
@@ -24,6 +24,8 @@ class LibertyError(GuardsigError):
 
 DELAY_TYPES = {None, "combinational", "rising_edge", "falling_edge", "three_state_enable",
                "three_state_disable", "preset", "clear"}
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+PULSE_TYPES       = {"min_pulse_width"}
 INDENT = "  "
 
 
@@ -69,12 +71,12 @@ def _row(values, style=_number) -> EscapedString:
 # Header
 # --------------------------------------------------------------------------
 
-def _template_name(table: Table) -> str:
-    return f"del_1_{len(table.index_1)}_{len(table.index_2)}"
+def _shape(table: Table | ConstraintTable) -> tuple[int, ...]:
+    return (len(table.index_1), len(table.index_2)) if table.index_2 else (len(table.index_1),)
 
 
-def _sigma_template_name(table: Table) -> str:
-    return f"sigma_{len(table.index_1)}_{len(table.index_2)}"
+def _template(prefix: str, shape: tuple[int, ...]) -> str:
+    return prefix + "_".join(str(count) for count in shape)
 
 
 def _placeholder(count: int) -> EscapedString:
@@ -82,7 +84,7 @@ def _placeholder(count: int) -> EscapedString:
 
 
 def _header(library_name: str, header: KitHeader, corner: Corner, shapes: set,
-            sigma_shapes: set) -> Group:
+            sigma_shapes: set, constraint_shapes: set) -> Group:
     library = Group("library", [_quoted(library_name)],
                     defines=[Define(*define) for define in header.defines])
     attributes = library.attributes
@@ -131,25 +133,26 @@ def _header(library_name: str, header: KitHeader, corner: Corner, shapes: set,
 
     # Sigma tables get lu_table_template groups of their own, because OpenSTA
     # looks the template of an ocv_sigma table up among the delay templates.
-    variables = next(iter(header.delay_templates.values()))
-    templates = [(f"del_1_{rows}_{columns}", rows, columns) for rows, columns in sorted(shapes)]
-    templates += [(f"sigma_{rows}_{columns}", rows, columns)
-                  for rows, columns in sorted(sigma_shapes)]
-    for name, rows, columns in templates:
-        template = Group("lu_table_template", [_quoted(name)])
-        template.attributes += [Attribute("variable_1", _quoted(variables[0])),
-                                Attribute("variable_2", _quoted(variables[1])),
-                                Attribute("index_1", [_placeholder(rows)]),
-                                Attribute("index_2", [_placeholder(columns)])]
-        library.groups.append(template)
-
+    delay = next(iter(header.delay_templates.values()))
     waveform = header.normalized_driver_waveform
-    template = Group("lu_table_template", [_quoted(waveform.template)])
-    for position, variable in enumerate(waveform.template_variables, start=1):
-        template.attributes.append(Attribute(f"variable_{position}", _quoted(variable)))
-    template.attributes += [Attribute("index_1", [_placeholder(len(waveform.index_1))]),
-                            Attribute("index_2", [_placeholder(len(waveform.index_2))])]
-    library.groups.append(template)
+    templates = [(_template(prefix, shape), delay, shape)
+                 for prefix, group in (("del_1_", shapes), ("sigma_", sigma_shapes))
+                 for shape in sorted(group)]
+    for shape in sorted(constraint_shapes):
+        variables = CONSTRAINT_VARIABLES[:len(shape)]
+        if variables not in header.constraint_templates.values():
+            raise LibertyError(f"{header.path}: no constraint lu_table_template with variables "
+                               f"{', '.join(variables)}")
+        templates.append((_template("constraint_", shape), variables, shape))
+    templates.append((waveform.template, waveform.template_variables,
+                      (len(waveform.index_1), len(waveform.index_2))))
+    for name, variables, shape in templates:
+        template = Group("lu_table_template", [_quoted(name)])
+        template.attributes += [Attribute(f"variable_{position}", _quoted(variable))
+                                for position, variable in enumerate(variables, start=1)]
+        template.attributes += [Attribute(f"index_{position}", [_placeholder(count)])
+                                for position, count in enumerate(shape, start=1)]
+        library.groups.append(template)
 
     driver = Group("normalized_driver_waveform", [_quoted(waveform.template)])
     driver.attributes += [Attribute("index_1", [_row(waveform.index_1, _exact)]),
@@ -164,16 +167,23 @@ def _header(library_name: str, header: KitHeader, corner: Corner, shapes: set,
 # Cells
 # --------------------------------------------------------------------------
 
-def _check_table(where: str, table: Table) -> None:
-    for axis, index in (("index_1", table.index_1), ("index_2", table.index_2)):
+def _check_table(where: str, table: Table | ConstraintTable, pulse: bool = False,
+                 names: tuple[str, str] = ("slew", "load")) -> None:
+    if pulse and table.index_2:
+        raise LibertyError(f"{where}: a pulse-width table has no index_2")
+    for axis, index in (("index_1", table.index_1), ("index_2", table.index_2))[:1 if pulse else 2]:
         if not index or any(not math.isfinite(value) for value in index) \
                 or any(later <= earlier for earlier, later in zip(index, index[1:])):
             raise LibertyError(f"{where}: {axis} must be finite and strictly increasing")
     for row, values in enumerate(table.values):
         for column, value in enumerate(values):
+            place = f"{names[0]} {table.index_1[column if pulse else row]:.6g}"
+            if not pulse:
+                place += f", {names[1]} {table.index_2[column]:.6g}"
             if not math.isfinite(value):
-                raise LibertyError(f"{where}: value at slew {table.index_1[row]:.6g}, "
-                                   f"load {table.index_2[column]:.6g} is {value}")
+                raise LibertyError(f"{where}: value at {place} is {value}")
+            if pulse and value <= 0:
+                raise LibertyError(f"{where}: pulse width at {place} is {value}, not positive")
 
 
 def _check_sigma(where: str, arc: TimingArc) -> None:
@@ -196,20 +206,20 @@ def _check_sigma(where: str, arc: TimingArc) -> None:
                                        f"load {table.index_2[column]:.6g} is negative ({value})")
 
 
-def _table(kind: str, table: Table, notes: list[str]) -> Group:
-    group = NotedGroup(kind, [_quoted(_template_name(table))], notes=notes)
-    group.attributes += [Attribute("index_1", [_row(table.index_1)]),
-                         Attribute("index_2", [_row(table.index_2)]),
-                         Attribute("values", [_row(row) for row in table.values])]
-    return group
+def _notes(range_flags: list[str]) -> list[str]:
+    flags = "; ".join(range_flags)
+    return [f"outside the span of the kit's shipped corners: {flags}"] if flags else []
 
 
-def _sigma_table(name: str, sigma_type: str, table: Table, notes: list[str]) -> Group:
-    group = NotedGroup(name, [_quoted(_sigma_template_name(table))], notes=notes)
-    group.attributes += [Attribute("sigma_type", sigma_type),
-                         Attribute("index_1", [_row(table.index_1)]),
-                         Attribute("index_2", [_row(table.index_2)]),
-                         Attribute("values", [_row(row) for row in table.values])]
+def _table(kind: str, prefix: str, table: Table | ConstraintTable, notes: list[str],
+           sigma_type: str | None = None) -> Group:
+    group = NotedGroup(kind, [_quoted(_template(prefix, _shape(table)))], notes=notes)
+    if sigma_type:
+        group.attributes.append(Attribute("sigma_type", sigma_type))
+    group.attributes.append(Attribute("index_1", [_row(table.index_1)]))
+    if table.index_2:
+        group.attributes.append(Attribute("index_2", [_row(table.index_2)]))
+    group.attributes.append(Attribute("values", [_row(row) for row in table.values]))
     return group
 
 
@@ -218,10 +228,7 @@ def _arc_key(related_pin, timing_type, timing_sense, when) -> tuple:
 
 
 def _timing(where: str, arc: TimingArc, sdf_cond: str | None, range_flags: list[str]) -> Group:
-    notes = []
-    if range_flags:
-        notes.append("outside the span of the kit's shipped corners: " + "; ".join(range_flags))
-
+    notes = _notes(range_flags)
     group = Group("timing", [])
     group.attributes += [Attribute("related_pin", _quoted(arc.related_pin)),
                          Attribute("timing_sense", _quoted(arc.timing_sense)),
@@ -236,23 +243,64 @@ def _timing(where: str, arc: TimingArc, sdf_cond: str | None, range_flags: list[
     for kind in TABLES:
         table = getattr(arc, kind)
         _check_table(f"{where} {kind}", table)
-        group.groups.append(_table(kind, table, notes))
+        group.groups.append(_table(kind, "del_1_", table, notes))
 
         # Sigma tables beside their nominal table
         if arc.sigma:
             name = SIGMA_TABLES[kind]
             for sigma_type in SIGMA_TYPES:
-                group.groups.append(_sigma_table(name, sigma_type, arc.sigma[name, sigma_type],
-                                                 notes))
+                group.groups.append(_table(name, "sigma_", arc.sigma[name, sigma_type], notes,
+                                           sigma_type))
     return group
 
 
-def _input_pin(where: str, structure: PinStructure, result: PinResult) -> Group:
+def _constraint_timing(where: str, expected: ArcStructure, arc: ConstraintArc,
+                       range_flags: list[str]) -> Group:
+    tables = {kind: getattr(arc, kind) for kind in CONSTRAINT_TABLES if getattr(arc, kind)}
+    if sorted(tables) != sorted(expected.tables):
+        raise LibertyError(f"{where}: tables {', '.join(tables)} differ from the kit's "
+                           f"{', '.join(expected.tables)}")
+    if arc.related_output_pin != expected.related_output_pin:
+        raise LibertyError(f"{where}: related_output_pin {arc.related_output_pin} differs from "
+                           f"the kit's {expected.related_output_pin}")
+
+    group = Group("timing", [])
+    group.attributes.append(Attribute("related_pin", _quoted(arc.related_pin)))
+    if arc.related_output_pin:
+        group.attributes.append(Attribute("related_output_pin", _quoted(arc.related_output_pin)))
+    group.attributes.append(Attribute("timing_type", _quoted(arc.timing_type)))
+    if expected.violation_delay_degrade_pct is not None:
+        group.attributes.append(Attribute("violation_delay_degrade_pct",
+                                          _number(expected.violation_delay_degrade_pct)))
+    for kind, table in tables.items():
+        _check_table(f"{where} {kind}", table, arc.timing_type in PULSE_TYPES,
+                     ("related transition", "constrained transition"))
+        group.groups.append(_table(kind, "constraint_", table, _notes(range_flags)))
+    return group
+
+
+def _input_pin(where: str, structure: PinStructure, result: PinResult,
+               range_flags: list[str]) -> Group:
     for name in ("rise_capacitance", "fall_capacitance"):
         value = getattr(result, name)
         if value is None or not math.isfinite(value):
             raise LibertyError(f"{where}: {name} is {value}")
     rise, fall = result.rise_capacitance, result.fall_capacitance
+
+    # Kit groups against measured groups
+    expected = {(arc.related_pin, arc.timing_type): arc for arc in structure.timing}
+    measured = {(arc.related_pin, arc.timing_type): arc for arc in result.constraints}
+    if structure.min_pulse_width or len(expected) != len(structure.timing) \
+            or any(timing_type in DELAY_TYPES for _, timing_type in expected):
+        raise LibertyError(f"{where}: the kit's groups on this input pin are not supported")
+    if result.timing or len(measured) != len(result.constraints):
+        raise LibertyError(f"{where}: delay arcs or a repeated constraint group are measured")
+    for related_pin, timing_type in [*expected, *measured]:
+        if (related_pin, timing_type) not in measured:
+            raise LibertyError(f"{where}: no measured {timing_type} group from {related_pin}")
+        if (related_pin, timing_type) not in expected:
+            raise LibertyError(f"{where}: measured {timing_type} group from {related_pin} is not "
+                               f"in the kit's structure")
 
     group = Group("pin", [_quoted(structure.name)])
     group.attributes += [Attribute(name, _quoted(value))
@@ -260,6 +308,9 @@ def _input_pin(where: str, structure: PinStructure, result: PinResult) -> Group:
     group.attributes += [Attribute("capacitance", _number((rise + fall) / 2)),
                          Attribute("rise_capacitance", _number(rise)),
                          Attribute("fall_capacitance", _number(fall))]
+    for key, arc in expected.items():
+        group.groups.append(_constraint_timing(f"{where} {key[1]} group from {key[0]}", arc,
+                                               measured[key], range_flags))
     return group
 
 
@@ -267,9 +318,11 @@ def _output_pin(where: str, structure: PinStructure, result: PinResult,
                 range_flags: list[str]) -> Group:
     if result.max_capacitance is None or not math.isfinite(result.max_capacitance):
         raise LibertyError(f"{where}: max_capacitance is {result.max_capacitance}")
+    if result.constraints or any(arc.timing_type not in DELAY_TYPES for arc in structure.timing):
+        raise LibertyError(f"{where}: constraint groups on an output pin are not supported")
 
     expected = {_arc_key(arc.related_pin, arc.timing_type, arc.timing_sense, arc.when): arc
-                for arc in structure.timing if arc.timing_type in DELAY_TYPES}
+                for arc in structure.timing}
     measured = {_arc_key(arc.related_pin, arc.timing_type, arc.timing_sense, arc.when): arc
                 for arc in result.timing}
     if len(measured) != len(result.timing):
@@ -345,7 +398,7 @@ def _cell(cell: CellResult, structure: CellStructure, config_hash: str,
             raise LibertyError(f"{where}: pin {pin.name} has no measured figures")
         pin_where = f"{where} pin {pin.name}"
         if pin.direction == "input":
-            group.groups.append(_input_pin(pin_where, pin, results[pin.name]))
+            group.groups.append(_input_pin(pin_where, pin, results[pin.name], range_flags))
         elif pin.direction == "output":
             group.groups.append(_output_pin(pin_where, pin, results[pin.name], range_flags))
         else:
@@ -364,18 +417,14 @@ def write_library(path: str | Path, *, library_name: str, header: KitHeader, cor
     if not cells:
         raise LibertyError(f"{path}: no cells to write")
 
-    shapes = set()
-    sigma_shapes = set()
-    for cell in cells:
-        for pin in cell.pins:
-            for arc in pin.timing:
-                for kind in TABLES:
-                    table = getattr(arc, kind)
-                    shapes.add((len(table.index_1), len(table.index_2)))
-                for table in arc.sigma.values():
-                    sigma_shapes.add((len(table.index_1), len(table.index_2)))
+    shapes, sigma_shapes, constraint_shapes = set(), set(), set()
+    for pin in (pin for cell in cells for pin in cell.pins):
+        shapes.update(_shape(getattr(arc, kind)) for arc in pin.timing for kind in TABLES)
+        sigma_shapes.update(_shape(table) for arc in pin.timing for table in arc.sigma.values())
+        constraint_shapes.update(_shape(table) for arc in pin.constraints
+                                 for table in (arc.rise_constraint, arc.fall_constraint) if table)
 
-    library = _header(library_name, header, corner, shapes, sigma_shapes)
+    library = _header(library_name, header, corner, shapes, sigma_shapes, constraint_shapes)
     for cell in cells:
         if cell.name not in structures:
             raise LibertyError(f"{path}: no kit structure for cell {cell.name}")
@@ -384,8 +433,7 @@ def write_library(path: str | Path, *, library_name: str, header: KitHeader, cor
     banner = [f"Generated by guardsig ({command}). Do not edit this file.",
               f"configuration {config_hash}",
               f"corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C"]
-    if range_flags:
-        banner.append("outside the span of the kit's shipped corners: " + "; ".join(range_flags))
+    banner += _notes(range_flags)
 
     text = "\n".join(f"/* {_comment_safe(line)} */" for line in banner)
     text += "\n" + "\n".join(library._format(indent=INDENT)) + "\n"
@@ -417,6 +465,8 @@ def read_tables(path: str | Path) -> dict:
     Nominal tables are keyed by their name (cell_rise), sigma tables by their
     name and sigma type (("ocv_sigma_cell_rise", "late")). A sigma table
     without sigma_type is read as early_and_late, the Liberty default.
+    Constraint tables are read as ConstraintTable under their timing type and
+    name (setup_falling.rise_constraint), a 1-D table with one row of values.
     """
     path = Path(path)
     try:
@@ -440,15 +490,15 @@ def read_tables(path: str | Path) -> dict:
                                        f"group without one related_pin")
                 related_pin = plain(related[0])
                 timing_type = plain(timing.get("timing_type", "combinational"))
+                kind, prefix = (Table, "") if timing_type in DELAY_TYPES else \
+                    (ConstraintTable, f"{timing_type}.")
                 entry = tables.setdefault(cell_name, {}).setdefault(pin_name, {}) \
                               .setdefault(related_pin, {})
 
                 for group in timing.groups:
                     where = f"{path}: cell {cell_name} pin {pin_name} arc from {related_pin} " \
                             f"{group.group_name}"
-                    name = group.group_name
-                    if timing_type not in DELAY_TYPES:
-                        name = f"{timing_type}.{name}"
+                    name = prefix + group.group_name
                     if group.group_name.startswith("ocv_sigma_"):
                         sigma_type = plain(group.get("sigma_type", "early_and_late"))
                         if sigma_type not in (*SIGMA_TYPES, "early_and_late"):
@@ -458,9 +508,10 @@ def read_tables(path: str | Path) -> dict:
                     if name in entry:
                         raise LibertyError(f"{where}: table appears twice")
                     index_1 = _floats(where, group, "index_1")[0]
-                    index_2 = _floats(where, group, "index_2")[0]
+                    index_2 = _floats(where, group, "index_2")[0] \
+                        if kind is Table or group.get_attributes("index_2") else []
                     try:
-                        entry[name] = Table(index_1, index_2, _floats(where, group, "values"))
+                        entry[name] = kind(index_1, index_2, _floats(where, group, "values"))
                     except ValueError as error:
                         raise LibertyError(f"{where}: {error}") from None
     if not tables:

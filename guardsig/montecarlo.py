@@ -59,7 +59,7 @@ def sample_arc(session: Session, job: ArcJob, points: list[tuple[float, float]])
         arc_points.append(ArcPoint(label=f"s{slew:g}_l{load:g}", slew_ns=slew, load_pf=load,
                                    full_swing_s=session.full_swing(slew), rise=rise, fall=fall))
     return SampleArc(related_pin=job.related_pin, output=job.output, sense=job.sense,
-                     sides=tuple(job.sides), points=tuple(arc_points))
+                     sides=tuple(job.sides), points=tuple(arc_points), sequence=job.sequence)
 
 
 def one_sample(session: Session, context, arcs: list[SampleArc], corner: Corner, subset: Path,

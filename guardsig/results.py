@@ -56,6 +56,37 @@ class TimingArc:
 
 
 @dataclass
+class ConstraintTable:
+    """A constraint table in library time units.
+
+    index_1 is related_pin_transition and index_2 constrained_pin_transition,
+    both in ns; a min_pulse_width table has no index_2 and one row of values.
+    """
+
+    index_1: list[float]
+    index_2: list[float]
+    values: list[list[float]]
+
+    def __post_init__(self):
+        rows, columns = (1, len(self.index_1)) if not self.index_2 else \
+            (len(self.index_1), len(self.index_2))
+        if len(self.values) != rows or any(len(row) != columns for row in self.values):
+            raise ValueError(f"constraint table of {rows} by {columns} holds "
+                             f"{[len(row) for row in self.values]} values a row")
+
+
+@dataclass
+class ConstraintArc:
+    """A setup, hold or pulse-width group of an input pin."""
+
+    related_pin: str
+    timing_type: str
+    rise_constraint: ConstraintTable
+    fall_constraint: ConstraintTable | None = None
+    related_output_pin: str | None = None
+
+
+@dataclass
 class PinResult:
     name: str
     direction: str
@@ -64,6 +95,7 @@ class PinResult:
     max_capacitance: float | None = None
     timing: list[TimingArc] = field(default_factory=list)
     left_out: dict[str, str] = field(default_factory=dict)
+    constraints: list[ConstraintArc] = field(default_factory=list)
 
 
 @dataclass
@@ -120,10 +152,19 @@ class CellResult:
                 arcs.append(TimingArc(related_pin=arc["related_pin"], timing_sense=arc["timing_sense"],
                                       timing_type=arc["timing_type"], when=arc.get("when"),
                                       sigma=sigma, **tables))
+            constraints = []
+            for arc in pin.get("constraints", []):
+                fall = arc.get("fall_constraint")
+                constraints.append(ConstraintArc(
+                    related_pin=arc["related_pin"], timing_type=arc["timing_type"],
+                    rise_constraint=ConstraintTable(**arc["rise_constraint"]),
+                    fall_constraint=ConstraintTable(**fall) if fall else None,
+                    related_output_pin=arc.get("related_output_pin")))
             pins.append(PinResult(name=pin["name"], direction=pin["direction"],
                                   rise_capacitance=pin.get("rise_capacitance"),
                                   fall_capacitance=pin.get("fall_capacitance"),
                                   max_capacitance=pin.get("max_capacitance"), timing=arcs,
-                                  left_out=dict(pin.get("left_out", {}))))
+                                  left_out=dict(pin.get("left_out", {})),
+                                  constraints=constraints))
         leakage = [LeakageState(**state) for state in data.get("leakage", [])]
         return CellResult(name=data["name"], area=data["area"], pins=pins, leakage=leakage)

@@ -87,6 +87,8 @@ class Deck:
     expected: list[str]
     may_fail: frozenset[str] = frozenset()
     windows: list[Window] = field(default_factory=list)
+    # output edges of a deck whose transients are not windows, such as a search
+    probes: int = 0
 
 
 # --------------------------------------------------------------------------
@@ -355,7 +357,7 @@ class Runner:
         self.cache.put(key, deck, values)
         with self._lock:
             self.simulated += 1
-            self.edges += len(deck.windows)
+            self.edges += len(deck.windows) + deck.probes
         return values
 
     # ----------------------------------------------------------------------

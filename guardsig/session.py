@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import grid, kit, models, netlist
 from .config import Config, Corner
-from .decks import ArcPoint, Estimate, Thresholds, arc_deck, missed_windows
+from .decks import ArcPoint, EnableSequence, Estimate, Thresholds, arc_deck, missed_windows
 from .errors import GuardsigError
 from .logic import sensitising_states
 from .names import EDGES, output_tables
@@ -21,6 +21,11 @@ from .structure import CellStructure, read_cells
 GROUND_TYPES    = ("primary_ground", "pwell")
 POWER_TYPES     = ("primary_power", "backup_power", "nwell")
 POINTS_PER_DECK = 12
+
+# At hot_slow the SLEEP_B to Q delay of inputisolatch_1 at 0.01 ns moved by
+# 0.3 ps between 0.2 and 0.5 ns of settling after the closing edge and after
+# the data move, and by 1.9 ps at 0.05 ns.
+SETTLE_S = 0.2e-9
 
 
 class CharacterizeError(GuardsigError):
@@ -60,6 +65,9 @@ class ArcJob:
     hash: str = ""
     edges: int = 0
     stale: str | None = None
+    # the Liberty timing_sense where it differs from the sense of the windows
+    timing_sense: str | None = None
+    sequence: EnableSequence | None = None
 
     @property
     def arc(self) -> str:
@@ -160,7 +168,41 @@ class Session:
                            supplies=supplies_of(structure, corner),
                            area=kit.lef_area(self.config.kit.lef, cell))
 
+    def enable_sequence(self, data_pin: str) -> EnableSequence:
+        return EnableSequence(data_pin=data_pin, settle_s=SETTLE_S,
+                              fast_swing_s=self.full_swing(min(self.config.grid.slew_ns)))
+
+    def latch_jobs(self, context: CellContext, corner: Corner) -> list[ArcJob]:
+        """D to Q with the latch held open, and SLEEP_B to Q on the opening edge."""
+        structure = context.structure
+        try:
+            pins = structure.latch_pins()
+        except GuardsigError as error:
+            raise CharacterizeError(str(error)) from None
+        data, enable = pins.data, pins.enable
+
+        jobs = []
+        for output in structure.outputs:
+            for arc in output.timing:
+                common = dict(cell=context, output=output.name, related_pin=arc.related_pin,
+                              timing_type=arc.timing_type, when=arc.when, corner=corner.name)
+                if (arc.related_pin, arc.timing_type, arc.timing_sense) == \
+                        (data, "combinational", "positive_unate"):
+                    jobs.append(ArcJob(sense=arc.timing_sense, sides=[(enable, corner.vdd)],
+                                       **common))
+                elif (arc.related_pin, arc.timing_type, arc.timing_sense) == \
+                        (enable, "rising_edge", "non_unate"):
+                    jobs.append(ArcJob(sense="positive_unate", timing_sense=arc.timing_sense,
+                                       sides=[], sequence=self.enable_sequence(data), **common))
+                else:
+                    raise CharacterizeError(f"{context.cell}: latch arc {arc.related_pin}->"
+                                            f"{output.name} ({arc.timing_type}, "
+                                            f"{arc.timing_sense}) is not characterised")
+        return jobs
+
     def arc_jobs(self, context: CellContext, corner: Corner) -> list[ArcJob]:
+        if context.structure.sequential:
+            return self.latch_jobs(context, corner)
         jobs = []
         inputs = [pin.name for pin in context.structure.inputs]
         for output in context.structure.outputs:
@@ -230,7 +272,7 @@ class Session:
             models=subset, netlist=job.cell.netlist, options=self.config.options,
             supplies=job.cell.supplies, sides=job.sides, thresholds=self.thresholds,
             points=points, step_fraction=self.config.grid.step_fraction,
-            margin=self.config.windows.margin, retry=retry)
+            margin=self.config.windows.margin, retry=retry, sequence=job.sequence)
 
     def decks(self, work: list[Work], corner: Corner, subset: Path, tag: str) -> list[Deck]:
         return [self.deck(job, corner, subset, self.arc_points(points, estimates), tag)

@@ -31,6 +31,7 @@ class ArcStructure:
     sdf_cond: str | None = None
     related_output_pin: str | None = None
     tables: tuple[str, ...] = ()
+    violation_delay_degrade_pct: float | None = None
 
 
 @dataclass(frozen=True)
@@ -65,6 +66,13 @@ class SequentialStructure:
     attributes: dict[str, str]
 
 
+@dataclass(frozen=True)
+class LatchPins:
+    data: str
+    enable: str
+    output: str
+
+
 @dataclass
 class CellStructure:
     name: str
@@ -86,6 +94,25 @@ class CellStructure:
     @property
     def outputs(self) -> list[PinStructure]:
         return [pin for pin in self.pins.values() if pin.direction == "output"]
+
+    def latch_pins(self) -> LatchPins:
+        """Data, enable and output pin of the cell's one latch group."""
+        groups = self.sequential
+        if len(groups) != 1 or groups[0].kind != "latch":
+            raise KitError(f"{self.name}: one latch group is supported, found "
+                           f"{[group.kind for group in groups]}")
+        latch = groups[0]
+        data, enable = latch.attributes.get("data_in"), latch.attributes.get("enable")
+        inputs = {pin.name for pin in self.inputs}
+        if data not in inputs or enable not in inputs or data == enable or len(inputs) != 2:
+            raise KitError(f"{self.name}: latch data_in {data!r} and enable {enable!r} must "
+                           f"be the cell's two input pins")
+        outputs = self.outputs
+        if len(outputs) != 1 or outputs[0].function != latch.names[0]:
+            raise KitError(f"{self.name}: one output is supported, with the function "
+                           f"{latch.names[0]} of the latch state, not "
+                           f"{[(pin.name, pin.function) for pin in outputs]}")
+        return LatchPins(data=data, enable=enable, output=outputs[0].name)
 
 
 # --------------------------------------------------------------------------
@@ -144,7 +171,20 @@ def _arc(path: Path, where: str, group: Group) -> ArcStructure:
                         when=strings.get("when"),
                         sdf_cond=strings.get("sdf_cond"),
                         related_output_pin=strings.get("related_output_pin"),
-                        tables=tuple(table.group_name for table in group.groups))
+                        tables=tuple(table.group_name for table in group.groups),
+                        violation_delay_degrade_pct=_number(path, where, group,
+                                                            "violation_delay_degrade_pct"))
+
+
+def _number(path: Path, where: str, group: Group, name: str) -> float | None:
+    values = group.get_attributes(name)
+    if not values:
+        return None
+    if len(values) > 1 or isinstance(values[0], (bool, list)) \
+            or not isinstance(values[0], (int, float)):
+        raise KitError(f"{path}: {where} timing group attribute {name} is not one number "
+                       f"({values})")
+    return float(values[0])
 
 
 def _pin(path: Path, cell: str, group: Group) -> PinStructure:

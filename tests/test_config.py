@@ -44,7 +44,7 @@ def test_baseline_loads():
     assert [corner.name for corner in baseline.corners] == ["cold_fast", "typical", "hot_slow"]
     assert baseline.corner("hot_slow").temp == 150.0
     assert baseline.options == {"reltol": 1e-4, "method": "gear"}
-    assert len(baseline.cells) == 4 and len(baseline.grid.slew_ns) == 7
+    assert len(baseline.cells) == 5 and len(baseline.grid.slew_ns) == 7
     assert baseline.kit.liberty.is_file() and "$" not in str(baseline.kit.netlist)
     assert baseline.jobs == 0
 
@@ -327,7 +327,7 @@ def test_sampled_cells_keep_their_order(tmp_path):
 
 def test_ci_samples_the_fixed_list():
     ci = config.load(ROOT / "configs" / "ci.toml")
-    assert ci.montecarlo.cells == (CLKINV,)
+    assert ci.montecarlo.cells == (CLKINV, "sky130_fd_sc_hd__lpflow_inputisolatch_1")
     assert ci.cells == config.load(BASELINE).cells
     assert (ci.montecarlo.check.cell, ci.montecarlo.check.arc, ci.montecarlo.check.corner) == \
         (CLKINV, "A->Y", "typical")

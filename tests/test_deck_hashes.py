@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import re
 import sys
 import tempfile
 import threading
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, record
+from guardsig import config, latch, record
 from guardsig.characterize import run_corner
 from guardsig.runner import Runner, canonical_text
 from guardsig.session import Session
@@ -23,6 +24,10 @@ BASELINE = ROOT / "configs" / "baseline.toml"
 INDICES = ROOT / "grids" / "baseline.toml"
 HASHES = ROOT / "tests" / "cases" / "deck_hashes.json"
 SAMPLES = 50
+
+SUPPLY  = re.compile(r"^vvpwr vpwr 0 (\S+)$", re.MULTILINE)
+BRACKET = {name: re.compile(rf"^let {name} = (\S+)$", re.MULTILINE) for name in ("low", "high")}
+STATE   = re.compile(r"^\* state (\S+)$", re.MULTILINE)
 
 
 # --------------------------------------------------------------------------
@@ -49,8 +54,10 @@ class Recorder(Runner):
         with self._record_lock:
             self.hashes.append((deck.name, digest.hexdigest()))
 
-        values = {}
+        values = latch_answers(deck)
         for position, name in enumerate(deck.expected):
+            if name in values:
+                continue
             if name.endswith("_d"):
                 values[name] = (50 + position % 7) * 1e-12
             elif name.endswith("_t"):
@@ -68,6 +75,28 @@ class Recorder(Runner):
             if window.count is not None:
                 values[window.points_measure] = 10
         return values
+
+
+def latch_answers(deck) -> dict[str, float]:
+    """Answers that the latch's read-outs accept: a search whose bracket ends
+    disagree and closes at its passing end, a check that holds, and each
+    leakage state's output at the level its when names."""
+    vdd = float(SUPPLY.search(deck.text).group(1)) if SUPPLY.search(deck.text) else 0.0
+    values = {}
+    if "pass_high" in deck.expected:
+        low, high = (float(BRACKET[name].search(deck.text).group(1)) for name in ("low", "high"))
+        values.update(pass_high=1.0, pass_low=0.0, high=high,
+                      low=high - (high - low) / 2**latch.HALVINGS)
+    if "inside" in deck.expected:
+        values.update(ample=1.0, inside=1.0, outside=0.0)
+    if "q_before" in deck.expected:
+        rising = "/pulse_rise_" in deck.name
+        values.update(q_before=0.0 if rising else vdd, d_before=vdd if rising else 0.0)
+    values["reference"] = 1e-10
+    for position, when in enumerate(STATE.findall(deck.text)):
+        level = vdd if "Q" in when.split("&") else 0.0
+        values[f"s{position}_q"] = values[f"s{position}_cq"] = level
+    return values
 
 
 # --------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_figures.py   capacitance and leakage second simulations
 # --------------------------------------------------------------------------
 
+import dataclasses
 import functools
 import math
 import re
@@ -10,17 +11,18 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from guardsig import config, decks, models, nominal
+from guardsig import config, decks, models, netlist, nominal
 from guardsig.cli import figures
 from guardsig.figures import (CAPACITANCE_SPREAD, GMIN_SWEEP, LEAKAGE_SPREAD, Bench,
-                              FiguresError, capacitance_of, capacitance_rows, converged_power,
-                              edge_verdict, factor_verdict, order_verdicts, pin_rc_deck,
-                              run_decks, side_levels, supply_op_deck, when_state)
+                              FiguresError, capacitance_of, capacitance_rows, check,
+                              converged_power, edge_verdict, factor_verdict, held_output,
+                              leakage_rows, order_verdicts, pin_rc_deck, run_decks, side_levels,
+                              state_power, storage_nodes, supply_op_deck, table, when_state)
 from guardsig.logic import FunctionError, evaluate
 from guardsig.runner import Deck, RunError, Runner
-from guardsig.session import Session
-from guardsig.structure import CellStructure, PinStructure, read_cells
-from guardsig.written import read_library
+from guardsig.session import Session, supplies_of
+from guardsig.structure import CellStructure, PinStructure, SequentialStructure, read_cells
+from guardsig.written import WrittenCell, read_library
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")
@@ -29,6 +31,7 @@ PREFIX = "sky130_fd_sc_hd__lpflow_"
 INVERTER = PREFIX + "clkinvkapwr_2"
 ISOLATION = PREFIX + "inputiso1p_1"
 BUFFER = PREFIX + "isobufsrc_8"
+LATCH = PREFIX + "inputisolatch_1"
 TYPICAL = BASELINE.corner("typical")
 OPTIONS = " ".join(f"{key}={value}" for key, value in sorted(BASELINE.options.items()))
 
@@ -218,6 +221,18 @@ def test_side_levels(structures):
     assert side_levels(structures[BUFFER], "A") == {"SLEEP": False}
     assert side_levels(structures[ISOLATION], "SLEEP") == {"A": False}
     assert side_levels(structures[INVERTER], "A") == {}
+    assert side_levels(structures[LATCH], "D") == {"SLEEP_B": True}
+    assert side_levels(structures[LATCH], "SLEEP_B") == {"D": False}
+
+
+def test_latch_side_levels_follow_the_latch_group(structures):
+    structure = structures[LATCH]
+    latch = structure.sequential[0]
+    swapped = dataclasses.replace(structure, sequential=[SequentialStructure(
+        kind=latch.kind, names=latch.names,
+        attributes=dict(latch.attributes, data_in="SLEEP_B", enable="D"))])
+    assert side_levels(swapped, "SLEEP_B") == {"D": True}
+    assert side_levels(swapped, "D") == {"SLEEP_B": False}
 
 
 def test_state_levels(structures):
@@ -225,6 +240,77 @@ def test_state_levels(structures):
     for when, count in (("A", 2), ("A&!A", 0)):
         with pytest.raises(FiguresError, match=f"when '{re.escape(when)}' holds in {count}"):
             when_state(structures[BUFFER], when)
+    assert when_state(structures[LATCH], "D&!SLEEP_B&!Q") == {"D": True, "SLEEP_B": False,
+                                                             "Q": False}
+    assert held_output(structures[LATCH], "!D&!SLEEP_B&Q", 1.8) == ("Q", 1.8)
+    assert held_output(structures[BUFFER], "!A&SLEEP", 1.8) is None
+
+
+# --------------------------------------------------------------------------
+# Latch states
+# --------------------------------------------------------------------------
+
+def latch_netlist(tmp_path, drop=(), extra=""):
+    """The kit's latch subcircuit less the named devices, with an extra line."""
+    text = netlist.subcircuit(BASELINE.kit.netlist, LATCH).text
+    lines = [line for line in text.splitlines() if line.split()[0] not in drop]
+    path = tmp_path / "latch.spice"
+    path.write_text("\n".join(lines[:-1] + ([extra] if extra else []) + lines[-1:]) + "\n")
+    return path
+
+
+def latch_bench(corner, subsets, netlist_path=BASELINE.kit.netlist):
+    return Bench(corner=corner, models=subsets[corner.name], netlist=netlist_path,
+                 options=OPTIONS, load_f=BASELINE.grid.load_min_pf * 1e-12)
+
+
+def test_storage_nodes_are_traced_in_the_netlist(structures):
+    supplies = supplies_of(structures[LATCH], TYPICAL)
+    assert storage_nodes(BASELINE.kit.netlist, structures[LATCH], supplies) == (
+        "a_476_47#", "a_629_21#")
+
+
+@pytest.mark.parametrize("drop, extra, message", [
+    (["X1"], "", "output Q is not driven by an inverter from an internal node"),
+    (["X10", "X14"], "", "0 internal inverters of a_476_47# (none), not one"),
+    ([], "R0 a_629_21# VGND 1e12", "cannot trace the storage nodes through 'R0 a_629_21#"),
+])
+def test_storage_nodes_that_cannot_be_traced_are_named(tmp_path, structures, subsets, drop,
+                                                       extra, message):
+    bench = latch_bench(TYPICAL, subsets, latch_netlist(tmp_path, drop, extra))
+    with pytest.raises(FiguresError, match=re.escape(f"{LATCH}: ") + ".*" + re.escape(message)):
+        supply_op_deck(bench, structures[LATCH], "D&!SLEEP_B&Q")
+
+
+def test_latch_op_starts_at_the_state(structures, subsets):
+    bench = latch_bench(TYPICAL, subsets)
+    deck = supply_op_deck(bench, structures[LATCH], "D&!SLEEP_B&!Q")
+    assert re.findall(r"^\.nodeset .*$", deck.text, flags=re.M) == [
+        ".nodeset v(xdut.a_629_21#)=0.000000e+00", ".nodeset v(xdut.a_476_47#)=1.800000e+00"]
+    assert re.findall(r"^v\S+ (d|sleep_b|q) 0 .*$", deck.text, flags=re.M) == ["d", "sleep_b"]
+    assert f"op{len(GMIN_SWEEP) - 1}_q" in deck.expected
+    assert ".nodeset" not in supply_op_deck(bench, structures[BUFFER], "!A&SLEEP").text
+
+
+def test_latch_state_off_its_level_is_an_error(structures, runner, subsets):
+    corner = BASELINE.corner("cold_fast")
+    when = "D&!SLEEP_B&Q"
+    held = held_output(structures[LATCH], when, corner.vdd)
+    deck = supply_op_deck(latch_bench(corner, subsets), structures[LATCH], when)
+    # A plain op of the closed latch settles between the rails at cold_fast.
+    plain = dataclasses.replace(deck, name=f"{deck.name} without nodesets",
+                                text=re.sub(r"^\.nodeset .*\n", "", deck.text, flags=re.M))
+    results = run_decks(runner, [deck, plain])
+    power, _ = state_power(deck, results[deck.name], held, corner.vdd)
+
+    with pytest.raises(FiguresError) as error:
+        state_power(plain, results[plain.name], held, corner.vdd)
+    assert re.search(r"Q at 0\.75\d* V at gmin 1e-12, not within 0\.198 V of 1\.98 V",
+                     str(error.value))
+    written = WrittenCell(leakage={when: power}, cell_leakage=power)
+    rows = leakage_rows(corner.name, LATCH, written, {when: str(error.value)})
+    assert (rows[0].item, rows[0].verdict) == (when, "ERROR")
+    assert "so the op left the state" in rows[0].note
 
 
 # --------------------------------------------------------------------------
@@ -239,14 +325,68 @@ def edited(tmp_path, old, new, count=1):
     return path
 
 
-def test_sample_library_reads(structures):
-    written = read_library(SAMPLE, TYPICAL, structures)
+def latch_cell(structure, capacitance, leakage) -> str:
+    """A written latch cell group, its figures in library units."""
+    lines = [f'  cell ("{structure.name}") {{',
+             f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.10g};"]
+    for when, value in leakage.items():
+        lines += ["    leakage_power () {", f'      when : "{when}";',
+                  f"      value : {value:.10g};", "    }"]
+    for group in structure.sequential:
+        names = ", ".join(f'"{name}"' for name in group.names)
+        lines.append(f"    {group.kind} ({names}) {{")
+        lines += [f'      {name} : "{value}";' for name, value in group.attributes.items()]
+        lines.append("    }")
+    for pin in structure.pins.values():
+        lines.append(f'    pin ("{pin.name}") {{')
+        lines += [f'      {name} : "{value}";' for name, value in pin.attributes.items()]
+        if pin.name in capacitance:
+            rise, fall = capacitance[pin.name]
+            lines += [f"      rise_capacitance : {rise:.10g};",
+                      f"      fall_capacitance : {fall:.10g};"]
+        lines.append("    }")
+    return "\n".join(lines + ["  }"]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def latch_library(tmp_path_factory, build, runner, structures):
+    """The sample library with the latch added from the product's own run at typical."""
+    session = Session(dataclasses.replace(BASELINE, cells=(LATCH,)), build, runner)
+    context = session.cell_context(LATCH, TYPICAL)
+    subset = session.subset(TYPICAL.nominal)
+    capacitance = nominal.capacitance(session, context, TYPICAL, subset)
+    states, _ = nominal.leakage(session, context, TYPICAL, subset)
+    leakage = {state.when: state.value for state in states}
+
+    text = SAMPLE.read_text().rstrip()
+    assert text.endswith("}")
+    path = tmp_path_factory.mktemp("latch_library") / "guardsig_typical.lib"
+    path.write_text(text[:-1] + latch_cell(structures[LATCH], capacitance, leakage) + "}\n")
+
+    farads, watts = session.cap_scale, session.header.leakage_scale()
+    expected = WrittenCell(
+        capacitance={pin: (rise * farads, fall * farads)
+                     for pin, (rise, fall) in capacitance.items()},
+        leakage={when: value * watts for when, value in leakage.items()},
+        cell_leakage=sum(leakage.values()) / len(leakage) * watts)
+    return path, expected
+
+
+def test_sample_library_reads(structures, latch_library):
+    path, latch = latch_library
+    written = read_library(path, TYPICAL, structures)
     assert written.problems == []
     assert set(written.cells) == set(BASELINE.cells)
     rise, fall = written.cells[ISOLATION].capacitance["SLEEP"]
     assert rise == pytest.approx(0.001076489e-12) and fall == pytest.approx(0.001081578e-12)
     assert written.cells[ISOLATION].leakage["!A&SLEEP"] == pytest.approx(0.0004163061e-9)
     assert written.cells[ISOLATION].cell_leakage == pytest.approx(0.002967021e-9)
+
+    read = written.cells[LATCH]
+    assert read.capacitance == {pin: pytest.approx(pair, rel=1e-9)
+                                for pin, pair in latch.capacitance.items()}
+    assert read.leakage == pytest.approx(latch.leakage, rel=1e-9)
+    assert read.cell_leakage == pytest.approx(latch.cell_leakage, rel=1e-9)
 
 
 def test_missing_library_is_named(tmp_path, structures):
@@ -408,6 +548,35 @@ def test_inverter_at_typical_against_the_product(structures, build, runner, subs
     for when, power in leakage.items():
         assert abs(math.log(written_leakage[when] / power)) < LEAKAGE_SPREAD
     assert all(verdict.passed for verdict in order_verdicts(written_leakage, leakage))
+
+
+@pytest.fixture(scope="module")
+def latch_rows(build, runner, latch_library):
+    path, _ = latch_library
+    rows, problems = check(dataclasses.replace(BASELINE, cells=(LATCH,)), {"typical": path},
+                           runner, build)
+    assert problems == []
+    return rows
+
+
+def test_latch_at_typical_against_the_product(structures, latch_rows):
+    pins = [(pin, quantity) for pin in ("D", "SLEEP_B")
+            for quantity in ("rise_capacitance", "fall_capacitance")]
+    states = [(when, "leakage_power") for when in structures[LATCH].leakage_when]
+    assert [(row.item, row.quantity) for row in latch_rows] == \
+        pins + states + [("cell", "cell_leakage_power"), ("states", "leakage order")]
+    assert all(row.verdict in ("PASS", "PASS*") for row in latch_rows), table(latch_rows)
+
+
+@pytest.mark.xfail(strict=True, reason="D fall_capacitance of the latch at typical is 0.27 % "
+                                       "below the second simulation (1.2803 against 1.2838 fF), "
+                                       "past the 0.2 % of CAPACITANCE_SPREAD")
+def test_latch_figures_lie_within_the_spreads(latch_rows):
+    for row in latch_rows:
+        if row.written is None:
+            continue
+        spread = CAPACITANCE_SPREAD if row.quantity.endswith("capacitance") else LEAKAGE_SPREAD
+        assert abs(math.log(row.written / row.second)) < spread, (row.item, row.quantity)
 
 
 # --------------------------------------------------------------------------

@@ -12,10 +12,11 @@ import pytest
 PACKAGE = Path(__file__).resolve().parents[1] / "guardsig"
 
 COMMANDS = {"cli"}
-STAGES   = {"refine", "nominal", "montecarlo", "characterize", "diff", "difflib", "diffreport",
-            "sigmacheck", "figures", "lvfreport", "bench", "benchreport"}
+STAGES   = {"refine", "nominal", "latch", "montecarlo", "characterize", "diff", "difflib",
+            "diffreport", "sigmacheck", "figures", "lvfreport", "bench", "benchreport"}
 SHARED   = {"errors", "names", "logic", "config", "kit", "structure", "models", "netlist",
-            "runner", "measure", "statistics", "decks", "session", "grid", "record", "results",
+            "runner", "measure", "statistics", "decks", "latchdecks", "session", "grid",
+            "record", "results",
             "liberty", "readback", "written", "buildlock", "figuresfile", "cost"}
 
 # a module of about 500 lines at most

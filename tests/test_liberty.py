@@ -14,7 +14,8 @@ from liberty.parser import parse_liberty
 
 from guardsig import config, kit, liberty
 from guardsig.names import SIGMA_TABLES, TABLES
-from guardsig.results import CellResult, LeakageState, PinResult, Table, TimingArc
+from guardsig.results import (CellResult, ConstraintArc, ConstraintTable, LeakageState,
+                              PinResult, Table, TimingArc)
 from guardsig.structure import read_cells
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,6 +50,23 @@ def cells(structures):
     return synthetic(structures)
 
 
+def made_up_constraints(pin, value) -> list[ConstraintArc]:
+    """A constraint group for each one the kit declares on an input pin."""
+    slews = [0.01, 0.5, 1.5]
+    arcs = []
+    for arc in pin.timing:
+        if arc.timing_type == "min_pulse_width":
+            table = ConstraintTable(slews, [], [[value() for _ in slews]])
+            arcs.append(ConstraintArc(arc.related_pin, arc.timing_type, table,
+                                      related_output_pin=arc.related_output_pin))
+            continue
+        rise, fall = (ConstraintTable(slews, slews, [[value() for _ in slews] for _ in slews])
+                      for _ in range(2))
+        arcs.append(ConstraintArc(arc.related_pin, arc.timing_type, rise, fall,
+                                  related_output_pin=arc.related_output_pin))
+    return arcs
+
+
 def synthetic(structures) -> list[CellResult]:
     """Cell results whose every table entry, capacitance and leakage differs."""
     counter = itertools.count(1)
@@ -66,7 +84,9 @@ def synthetic(structures) -> list[CellResult]:
             if pin.direction == "input":
                 step = next(counter)
                 pins.append(PinResult(pin.name, "input", rise_capacitance=0.0015 + step * 1e-6,
-                                      fall_capacitance=0.0012 + step * 1e-6))
+                                      fall_capacitance=0.0012 + step * 1e-6,
+                                      constraints=made_up_constraints(
+                                          pin, lambda: 0.01 * next(counter))))
                 continue
             arcs = [TimingArc(arc.related_pin, arc.timing_sense, arc.timing_type,
                               *(table(rows, columns) for _ in range(4)), when=arc.when)
@@ -421,7 +441,7 @@ def sigma_library(tmp_path_factory, header, structures, sigma_cells, span):
 def test_sigma_groups_beside_nominal_tables(sigma_library):
     library = parsed(sigma_library)
     timings = [timing for cell in library.get_groups("cell") for pin in cell.get_groups("pin")
-               for timing in pin.get_groups("timing")]
+               for timing in pin.get_groups("timing") if timing.get_groups("cell_rise")]
     assert len(timings) == 8
     expected = []
     for kind in TABLES:

@@ -21,6 +21,7 @@ from guardsig.readback import ReadbackError, readback
 from guardsig.results import CellResult, LeakageState, PinResult, Table, TimingArc
 from guardsig.structure import read_cells
 from guardsig.statistics import reduce_samples
+from test_liberty import made_up_constraints
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")
@@ -109,7 +110,9 @@ def cells_from(structures, entries) -> list[CellResult]:
         for pin in structure.pins.values():
             if pin.direction == "input":
                 pins.append(PinResult(pin.name, "input", rise_capacitance=0.0015,
-                                      fall_capacitance=0.0012))
+                                      fall_capacitance=0.0012,
+                                      constraints=made_up_constraints(
+                                          pin, lambda: 0.01 * next(counter))))
                 continue
             arcs = [TimingArc(arc.related_pin, arc.timing_sense, arc.timing_type,
                               *(nominal() for _ in range(4)), when=arc.when,

@@ -17,7 +17,7 @@ from test_deck_hashes import Recorder
 ROOT = Path(__file__).resolve().parents[1]
 CI = ROOT / "configs" / "ci.toml"
 INDICES = ROOT / "grids" / "baseline.toml"
-SAMPLED = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+SAMPLED = ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_inputisolatch_1")
 
 
 @pytest.fixture(scope="module")
@@ -31,22 +31,22 @@ def typical(tmp_path_factory):
     return settings, outcome, [name for name, _ in runner.hashes]
 
 
-def test_only_the_listed_cell_has_sigma_tables(typical):
+def test_only_the_listed_cells_have_sigma_tables(typical):
     settings, outcome, _ = typical
     assert [cell.name for cell in outcome.cells] == list(settings.cells)
     for cell in outcome.cells:
         arcs = [arc for pin in cell.pins for arc in pin.timing]
         assert arcs, cell.name
         for arc in arcs:
-            assert bool(arc.sigma) == (cell.name == SAMPLED), (cell.name, arc.related_pin)
+            assert bool(arc.sigma) == (cell.name in SAMPLED), (cell.name, arc.related_pin)
 
 
-def test_only_the_listed_cell_runs_samples(typical):
+def test_only_the_listed_cells_run_samples(typical):
     _, outcome, names = typical
     samples = [name for name in names if "/sample" in name]
-    assert len(samples) == 50
-    assert all(name.startswith(f"typical/{SAMPLED}/sample") for name in samples)
-    assert {row["cell"] for row in outcome.statistics} == {SAMPLED}
+    assert len(samples) == 50 * len(SAMPLED)
+    assert all(name.split("/")[1] in SAMPLED for name in samples)
+    assert {row["cell"] for row in outcome.statistics} == set(SAMPLED)
 
 
 def test_every_cell_keeps_capacitance_and_leakage(typical):

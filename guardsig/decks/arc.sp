@@ -18,6 +18,13 @@ v{{ pin|lower }} {{ pin|lower }} 0 {{ level }}
 v{{ pin|lower }} {{ pin|lower }} 0 {{ level }}
 {% endfor %}
 
+{% if sequenced %}
+* inputs set per window
+{% for pin in sequenced %}
+v{{ pin|lower }} {{ pin|lower }} 0 pwl(0 0)
+{% endfor %}
+
+{% endif %}
 * switching input and load
 vin {{ related_pin|lower }} 0 pwl(0 0 1n 0 2n {{ corner.vdd }})
 xdut {{ ports }} {{ cell }}

@@ -18,6 +18,14 @@ v{{ pin|lower }} {{ pin|lower }} 0 {{ level }}
 v{{ pin|lower }} {{ pin|lower }} 0 {{ level }}
 {% endfor %}
 xdut {{ ports }} {{ cell }}
+{% if nodesets %}
+
+* A closed latch can settle at its metastable point in a plain op (Q near
+* 0.75 V at cold_fast with D high), so its storage nodes start at the state.
+{% for node, level in nodesets %}
+.nodeset v(xdut.{{ node }})={{ level }}
+{% endfor %}
+{% endif %}
 
 .control
 set num_threads=1
@@ -28,7 +36,12 @@ option gmin={{ gmin }}
 op
 let op{{ loop.index0 }}_w = 0{% for pin, level in supplies %} - i(v{{ pin|lower }})*{{ level }}{% endfor %}
 
+{% if output %}
+let op{{ loop.index0 }}_q = v({{ output|lower }})
+print op{{ loop.index0 }}_w op{{ loop.index0 }}_q
+{% else %}
 print op{{ loop.index0 }}_w
+{% endif %}
 {% endfor %}
 .endc
 .end

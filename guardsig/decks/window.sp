@@ -6,6 +6,9 @@
 * point {{ label }} {{ window.edge }}
 alter {{ load }} {{ load_f }}
 alter @{{ source }}[pwl] = [ {{ window.pwl }} ]
+{% for other, pwl in window.sequence %}
+alter @{{ other }}[pwl] = [ {{ pwl }} ]
+{% endfor %}
 delete all
 stop after {{ window.count }}
 tran {{ window.step }} {{ window.tstop }} 0 {{ window.step }}
