@@ -125,9 +125,9 @@ cost per edge is that CPU over the stage's edges.
      - 50.1
 
 No window was retried in any stage of the run of 26e97c4, nor in the release
-run of section 4. In the same runs ``make lib`` took 805 s and 204 s, the
+run of section 5. In the same runs ``make lib`` took 805 s and 204 s, the
 tests 254 s and 379 s, signoff's faults check 122 s and 96 s, and the whole
-run 24.1 and 13.2 minutes. Scaled by the ratio of 1.69 of section 3, the run
+run 24.1 and 13.2 minutes. Scaled by the ratio of 1.69 of section 4, the run
 of 26e97c4 comes to about 22 minutes on the slowest measured machine.
 
 The Monte Carlo rows after the change hold one small cell, and the second
@@ -185,18 +185,107 @@ time points before (39 %, although they were half of its arc edges) and
 115,244 after, and the margin lengthened the recorded windows from 1,037,267
 to 1,088,910 time points (5 %). The arc time points fell by 29 % in all.
 
-3. Two-core estimate
+3. The latch in CI
+==================
+
+The CI run of commit 74aa238 added lpflow_inputisolatch_1 to the cells and to
+the Monte Carlo sub-sample. It ran as ``.ci/run`` on a clean clone with an
+empty HOME, pinned to cores 0 and 1, while ``make release`` used cores 2 to 7
+of the same machine, so its wall times may be longer than on a quiet
+machine. The table below gives its stage lines beside those of the run of
+26e97c4 (section 2), with ngspice CPU in seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 12 12 12 12
+
+   * - corner
+     - stage
+     - edges 26e97c4
+     - CPU 26e97c4
+     - edges 74aa238
+     - CPU 74aa238
+   * - cold_fast
+     - nominal
+     - 2,476
+     - 138.7
+     - 2,896
+     - 186.1
+   * - cold_fast
+     - constraints
+     -
+     -
+     - 729
+     - 96.8
+   * - cold_fast
+     - Monte Carlo
+     - 900
+     - 18.5
+     - 2,700
+     - 219.8
+   * - typical
+     - nominal
+     - 1,884
+     - 113.3
+     - 2,208
+     - 140.1
+   * - typical
+     - constraints
+     -
+     -
+     - 729
+     - 96.7
+   * - typical
+     - Monte Carlo
+     - 900
+     - 18.1
+     - 2,700
+     - 173.4
+   * - hot_slow
+     - nominal
+     - 1,582
+     - 87.8
+     - 1,850
+     - 98.8
+   * - hot_slow
+     - constraints
+     -
+     -
+     - 729
+     - 103.5
+   * - hot_slow
+     - Monte Carlo
+     - 900
+     - 19.2
+     - 2,700
+     - 154.4
+
+The latch added 1,012 nominal edges (its two arcs, pin capacitance and the
+leakage deck) for 85.2 s of CPU, 2,187 constraint edges for 297.0 s and 5,400
+Monte Carlo edges for 491.8 s, 0.091 s an edge, four and a half times the
+0.020 s of clkinvkapwr_2's sample edges. Each SLEEP_B to Q window simulates
+the enable sequence, 0.43 ns at the step of the measured edge, before its
+edge, and the latch's windows are longer than the inverter's. A constraint
+edge is one probe of a search or a check: 42 searches of 15 probes and 39
+checks of 2 or 3 probes a corner. No window was retried.
+
+``make lib`` took 658 s against 204 s, the tests 472 s against 379 s (the
+latch's own test files take about 60 s of it), signoff's faults check 98 s
+against 96 s, and the whole run 22.6 minutes against 13.2. Scaled by 1.69
+(section 4), the run of 74aa238 comes to about 38 minutes on the slowest
+measured machine, within the 45 allowed there.
+
+4. Two-core estimate
 ====================
 
 The estimate below gives a CI run with every part of the mission built. The
-measured rows are the stages of the CI run of 26e97c4 (section 2). A row for
+measured rows are the stages of the CI run of 74aa238 (section 3). A row for
 a part not built takes the cost per edge measured for the stage it
 resembles, 0.0561 s of ngspice CPU for nominal work (the nominal stages of
 that run) and 0.0675 s for Monte Carlo and sensitivity work (the four-cell
-Monte Carlo stage of section 2), and counts both cores busy. The latch rows
-carry the latch's setting sequence in their edge counts. The Monte Carlo,
+Monte Carlo stage of section 2), and counts both cores busy. The Monte Carlo,
 sensitivity and cross-check stages run on the fixed sub-sample of
-configs/ci.toml, clkinvkapwr_2 and, once it is built, the latch.
+configs/ci.toml, clkinvkapwr_2 and the latch.
 
 .. list-table::
    :header-rows: 1
@@ -208,11 +297,11 @@ configs/ci.toml, clkinvkapwr_2 and, once it is built, the latch.
      - basis
    * - tests
      -
-     - 6.3
+     - 7.9
      - measured, wall
-   * - ``make lib``: nominal on the indices of record, 4 cells, 3 corners, sparse coarse pass, and Monte Carlo of clkinvkapwr_2
-     - 8,642
-     - 3.4
+   * - ``make lib``: nominal on the indices of record, 5 cells, 3 corners, sparse coarse pass, the latch's constraints, and Monte Carlo of clkinvkapwr_2 and the latch
+     - 17,241
+     - 11.0
      - measured, wall
    * - second simulation of one sigma
      - 400
@@ -220,7 +309,7 @@ configs/ci.toml, clkinvkapwr_2 and, once it is built, the latch.
      - measured, wall
    * - diff single-corner case on two cells
      - 1,834
-     - 0.8
+     - 0.9
      - measured, wall
    * - signoff's faults check (3 fault copies)
      -
@@ -228,20 +317,8 @@ configs/ci.toml, clkinvkapwr_2 and, once it is built, the latch.
      - measured, wall
    * - set-up, ``make figures`` less the sigma check, signoff's other checks
      -
-     - 0.8
+     - 1.0
      - measured, the rest of the run
-   * - latch nominal tables, 3 corners, with its setting sequences
-     - about 2,700
-     - 1.3
-     - estimate
-   * - latch constraints by bisection
-     - about 6,500
-     - 3.0
-     - estimate, edges from the architecture's budget
-   * - latch Monte Carlo in the sub-sample
-     - about 5,400
-     - 3.0
-     - estimate
    * - sensitivity, sub-sample
      - about 3,500
      - 2.0
@@ -268,30 +345,34 @@ configs/ci.toml, clkinvkapwr_2 and, once it is built, the latch.
      - estimate
    * - total of a full CI run
      -
-     - 29.7
+     - 31.8
      -
 
-The full run comes to about 29.7 minutes on the machine of section 2, and
-scaled by 1.69 to about 50 minutes on the slowest measured machine, past the
-45 minutes that the budget allows there. The ratio of 1.69 is that of the
+The full run comes to about 31.8 minutes on the machine of sections 2 and 3, and
+scaled by 1.69 to about 54 minutes on the slowest measured machine, 9 minutes
+past the 45 that the budget allows there. The ratio of 1.69 is that of the
 decks of commit d93c623, which took 26.3 minutes on two pinned cores of one
-machine and 44.4 minutes on another. The tests are now the largest measured
-row (379 s), and tests/test_sparse_coarse.py alone took 119 s of the 406 s
-that the suite took in a run with per-test durations on the same machine.
-signoff/pending carries the unmet estimate as ``plan:ci_budget``.
+machine and 44.4 minutes on another. ``make lib`` is now the largest measured
+row, and of its 17,241 edges the latch's Monte Carlo (5,400) and constraints
+(2,187) take 789 s of CPU. The tests follow (472 s), of which
+tests/test_sparse_coarse.py took 119 s in an earlier run with per-test
+durations. signoff/pending carries the unmet estimate as ``plan:ci_budget``.
 
 The figures hold for the machine of their run only. Because the CI log prints
 the edges of every stage, an estimate for another machine is made from the
 cost per edge measured there.
 
-4. Release run
+5. Release run
 ==============
 
-``make release`` ran at commit 695e07a in a clean clone with six workers
-pinned to cores 2 to 7, while a CI run used cores 0 and 1. It took 14.3
-minutes of wall time. Its nominal stages simulated 5,942 edges in 347 s of
-ngspice CPU, the same decks as CI's, and its Monte Carlo stages 64,800 edges
-(21,600 a corner, 200 samples of every kept arc on its sigma grid) in
-4,478 s, 0.0691 s an edge, with no window retried. ``signoff run
-signoff/release.toml`` then took 5.2 s and ended with SIGNOFF PASS. The
-release run is not part of CI.
+``make release`` ran at commit 74aa238 in a clean clone with six workers
+pinned to cores 2 to 7, while the CI run of section 3 used cores 0 and 1. It
+took 20.7 minutes of wall time. Its nominal stages simulated 6,954 edges in
+427 s of ngspice CPU, the same decks as CI's, its constraint stages 2,187
+edges in 309 s, and its Monte Carlo stages 86,400 edges (28,800 a corner, 200
+samples of every kept arc of the five cells on its sigma grid) in 6,306 s,
+0.0730 s an edge, with no window retried. The run of 695e07a, without the
+latch, took 14.3 minutes and 4,478 s for 64,800 Monte Carlo edges. ``signoff
+run signoff/release.toml`` then took 5.4 s and ended with SIGNOFF PASS, without
+``--release`` because signoff/pending holds rows. The release run is not part
+of CI.

@@ -319,7 +319,13 @@ The record hash is the SHA-256 of a method string, the grid settings (with
 default_max_transition and the points per deck) and the canonical text of
 the arc's load-search decks. In the canonical text each include path is
 replaced by the SHA-256 of the file's content, so the location of the kit and
-of the build folder does not enter the hash.
+of the build folder does not enter the hash. The model subset holds the
+devices of every configured cell, so adding the latch, whose input stage uses
+special_nfet_01v8, changed every hash, and the record of 85562a5 was rebuilt
+whole by ``guardsig grid configs/baseline.toml``. The 18 entries of the four
+other cells kept their indices and max_capacitance exactly. ``--cell`` and
+``--corner`` refine a part and keep the other entries. The grid build runs the
+refinement alone, without pin capacitance, leakage or constraints.
 
 3.3 Windows and time steps
 --------------------------
@@ -638,8 +644,9 @@ below with the make target that runs each.
        of record
      - ``make grid``
    * - ``characterize CONFIG``
-     - simulates the recorded points of every cell and the Monte Carlo
-       samples of the sampled cells at every corner and writes the libraries
+     - simulates the recorded points of every cell, the constraint searches
+       of the latch and the Monte Carlo samples of the sampled cells at every
+       corner and writes the libraries
        and statistics (``--samples 200`` for a release library)
      - ``make lib``, ``make release``
    * - ``readback LIBRARY STATISTICS ...``

@@ -12,9 +12,11 @@ guardsig sigma tables
 Each kept arc of a sampled cell carries ocv_sigma_cell_rise,
 ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition
 beside its nominal tables, each twice with ``sigma_type`` early and late. The
-release libraries under release/ sample all four combinational cells with 200
-samples. The CI libraries of configs/ci.toml, under lib/, sample clkinvkapwr_2
-alone with 50 samples, and their other cells carry nominal tables only. The
+release libraries under release/ sample all five cells with 200 samples. The
+CI libraries of configs/ci.toml, under lib/, sample clkinvkapwr_2 and the
+latch inputisolatch_1 with 50 samples, and their other cells carry nominal
+tables only. The latch's sample decks run the enable sequence in every
+SLEEP_B to Q window, so both of its Q arcs get sigma tables. The
 sigma tables cover a 3×3 sigma grid, the smallest, middle and largest slew
 and load of the arc's recorded nominal index (the lower of the two middle
 entries on an axis of even length), on the template ``sigma_3_3``.
@@ -83,9 +85,10 @@ agree to seven digits, nor a squared sigma where the sigma is 0 or 1 ns.
 doc/lvf_table.rst gives, for every kept arc and table at each corner, the
 mean, the sigma and the sigma over mean at the centre of the arc's sigma
 grid, with the early and late sigmas. It was written by ``guardsig lvf-report
-configs/baseline.toml --build build/release`` at commit 26e97c4 from the
-statistics that ``make release`` wrote at commit 695e07a (200 samples from
-seed 1000 on every cell).
+configs/baseline.toml --build build/release`` at commit 74aa238 from the
+statistics that ``make release`` wrote at the same commit (200 samples from
+seed 1000 on every cell). The statistics of the four combinational cells are
+those of the release run of commit 695e07a, to every printed digit.
 
 The summary below gives the range of sigma over mean at the centre point
 over each cell's arcs and tables at typical, delays and transitions apart,
@@ -109,6 +112,9 @@ from the same run.
    * - clkinvkapwr_2
      - 1.39 to 9.60
      - 0.31 to 1.03
+   * - inputisolatch_1
+     - 3.35 to 5.47
+     - 1.78 to 2.04
 
 In every cell the largest delay ratio belongs to the output edge driven by
 a rising input (cell_rise of inputiso1p_1 and clkbufkapwr_4 from A, cell_fall
