@@ -13,8 +13,9 @@ guardsig characterises a fixed sample of sky130_fd_sc_hd lpflow cells with
 ngspice at each corner of a bench configuration, and writes one Liberty
 library per corner with nominal tables and, beside them, early and late
 ocv_sigma tables from Monte Carlo runs. The latch of the sample also gets
-setup, hold and minimum pulse width tables by bisection. Every number in a written library
-comes from the bench's own runs of the kit's SPICE netlist and device models.
+setup, hold and minimum pulse width tables by bisection. Every number in a
+written library comes from the bench's own runs of the kit's SPICE netlist
+and device models.
 The kit's Liberty supplies the header conventions and the cell structure, and
 its LEF supplies the cell area. The kit's files are read where they lie, and
 none of them is copied into the repository.
@@ -454,8 +455,10 @@ t = 0 with D at the level opposite to the one Q ends at, SLEEP_B falls at
 the same swing, and the measured SLEEP_B edge starts 0.2 ns after that. The
 window's measures trigger on the first rising SLEEP_B crossing and the first
 Q crossing in the new direction, and its end and step are sized as for any
-other window from the start of the measured edge. At hot_slow and 0.01 ns
-the delay moved by 0.3 ps between 0.2 and 0.5 ns of settling. A test reads
+other window from the start of the measured edge. In a one-off deck of this
+sequence run before commit 85562a5, at hot_slow, 0.01 ns and 0.5 fF with
+settling times of 0.05 to 1 ns, the delay moved by 0.3 ps between 0.2 and
+0.5 ns of settling. A test reads
 Q and D 1 ps before the measured edge at every corner and requires Q at the
 old level and D at the new one. The Monte Carlo decks carry the same
 sequence, so both Q arcs get their four ocv_sigma tables, early and late.
@@ -486,7 +489,8 @@ edge, and 0.5 ns later the pulse is applied. A pulse passes when Q crosses
 the delay of a 4 ns pulse and keeps the new level. The electrical minimum is
 bisected from the triangle that peaks at 10 % of the supply (−0.8 times the
 full swing) to 4 ns, because at cold_fast a 1.5 ns pulse of zero width
-already moves Q. It is searched with D rising and with D falling, and the
+already moved Q when the stage of 85562a5 was written with a bracket from
+0 ns, so both of its ends passed. It is searched with D rising and with D falling, and the
 wider of the two is kept. The written value is the larger of that minimum
 and the full swing (2.5 ns at 1.5 ns).
 
@@ -506,7 +510,9 @@ whose internal nodes move by more than 1 mV there, or whose value moves by
 more than 1 % at gmin 1e-19 S, and the read-out fails a state whose Q is not
 within 10 % of the swing of the when's level. A plain operating point with D
 high and SLEEP_B low converged at cold_fast to a metastable point (Q = 0.75
-V, 96.6 µW), which is why the state is set by a sequence. D's capacitance is
+V, 96.6 µW, in tests/test_figures.py::test_latch_state_off_its_level_is_an_error
+at 85562a5, the op deck without its .nodeset), which is why the state is set
+by a sequence. D's capacitance is
 taken with SLEEP_B high, SLEEP_B's with D low.
 
 3.7 Liberty writer
