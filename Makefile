@@ -26,6 +26,7 @@ CORNERS := cold_fast typical hot_slow
 lib: setup
 	$(BIN)/guardsig characterize $(CONFIG) --jobs $(JOBS) --pending signoff/pending
 	$(BIN)/guardsig readback $(foreach corner,$(CORNERS),build/lib/guardsig_$(corner).lib build/lvf/guardsig_$(corner).json)
+	$(BIN)/guardsig crosscheck $(CONFIG) --jobs $(JOBS)
 
 figures: setup
 	$(BIN)/guardsig figures $(CONFIG) --jobs $(JOBS)
@@ -43,6 +44,7 @@ release: setup
 	$(BIN)/guardsig characterize configs/baseline.toml --samples 200 --build build/release \
 	    --jobs $(JOBS) --pending signoff/pending
 	$(BIN)/guardsig readback $(foreach corner,$(CORNERS),build/release/lib/guardsig_$(corner).lib build/release/lvf/guardsig_$(corner).json)
+	$(BIN)/guardsig crosscheck configs/baseline.toml --build build/release --jobs $(JOBS)
 	mkdir -p release
 	cp $(foreach corner,$(CORNERS),build/release/lib/guardsig_$(corner).lib) release/
 

@@ -12,7 +12,9 @@ guardsig design
 guardsig characterises a fixed sample of sky130_fd_sc_hd lpflow cells with
 ngspice at each corner of a bench configuration, and writes one Liberty
 library per corner with nominal tables and, beside them, early and late
-ocv_sigma tables from Monte Carlo runs. The latch of the sample also gets
+ocv_sigma tables from Monte Carlo runs. A sensitivity method computes the
+same sigmas from one simulation per mismatch variable and sign, and a
+cross-check holds the two methods to each other. The latch of the sample also gets
 setup, hold and minimum pulse width tables by bisection. Every number in a
 written library comes from the bench's own runs of the kit's SPICE netlist
 and device models.
@@ -40,8 +42,9 @@ source, with another configuration or with a second simulation.
         |
    measures -> statistics -> Liberty writer -> build/lib/guardsig_CORNER.lib
                                                build/lvf/guardsig_CORNER.json
+            -> sensitivity sigma            -> build/lvf/guardsig_CORNER.sensitivity.json
         |
-   readback, sigma check, diff, figures
+   readback, cross-check, sigma check, diff, figures
 
 Parts of the mission that are not built yet, and arcs that are left out of a
 library, stand as rows of signoff/pending (section 7).
@@ -149,6 +152,11 @@ the baseline's values are listed below.
    * - montecarlo.cells
      - absent, so every cell (configs/ci.toml: clkinvkapwr_2)
      - cells whose kept arcs get Monte Carlo samples and ocv_sigma tables
+   * - crosscheck.samples, crosscheck.seed
+     - 50, 2207
+     - Monte Carlo samples and first seed of the cross-check
+       (doc/sensitivity.rst), apart from the seeds of a library of up to 200
+       samples and of montecarlo.check
    * - montecarlo.check
      - typical, clkinvkapwr_2, A->Y, cell_rise, 200 samples from seed 500000
      - entry simulated again with fresh seeds (doc/lvf.rst), a cell of
@@ -392,13 +400,28 @@ kept arc of a cell for one sample. The sampled cells are montecarlo.cells,
 every cell of the configuration when the key is absent. configs/ci.toml, which
 CI characterises, samples clkinvkapwr_2 and inputisolatch_1, and its other
 cells carry nominal tables, pin capacitance and leakage without ocv_sigma
-tables. The latch's sample decks run the enable sequence of section 3.6 in
+tables. The latch's sample decks run the enable sequence of section 3.7 in
 every SLEEP_B to Q window. The
 release libraries (``make release``) sample every cell of configs/baseline.toml
 with 200 samples. The statistics, the checks of the sigma tables and their
 figures are given in doc/lvf.rst.
 
-3.5 Pin capacitance and leakage
+3.5 Sensitivity sigma and cross-check
+-------------------------------------
+
+The same arcs of the sampled cells get a sensitivity sigma on the same 3×3
+sigma grid at every corner, from the nominal section and a copy of each
+cell's subcircuit that carries one parameter per device and live mismatch
+term of the kit's models. One deck per cell holds the run with every
+variable at 0, and one deck per variable its runs at +1 and −1, set with
+``alterparam`` and ``reset``. The results are written to
+build/lvf/guardsig_CORNER.sensitivity.json. ``guardsig crosscheck``, run by
+``make lib``, simulates Monte Carlo samples at the crosscheck seeds on two
+points of every arc and output edge and holds each point to its class figure
+and to a ratio of three. doc/sensitivity.rst gives the method, the
+derivation of the figures and the runs.
+
+3.6 Pin capacitance and leakage
 -------------------------------
 
 The capacitance of each input pin is the charge drawn from its source over
@@ -411,7 +434,7 @@ than 1 % fails, because at ngspice's default gmin of 1e-12 S the shunts carry
 more current than the cell leaks. cell_leakage_power is the mean over the
 states.
 
-3.6 Latch
+3.7 Latch
 ---------
 
 lpflow_inputisolatch_1 is a transparent-high latch (latch group IQ, IQ_N with
@@ -515,7 +538,7 @@ at 85562a5, the op deck without its .nodeset), which is why the state is set
 by a sequence. D's capacitance is
 taken with SLEEP_B high, SLEEP_B's with D low.
 
-3.7 Liberty writer
+3.8 Liberty writer
 ------------------
 
 One library is written per corner, build/lib/guardsig_CORNER.lib, with the
@@ -539,7 +562,7 @@ template constraint_3. The writer refuses a cell whose measured constraint
 groups differ from the kit's, a non-finite value, and a pulse width that is
 not positive. Negative setup and hold values are written as they are.
 
-3.8 Checks on written data
+3.9 Checks on written data
 --------------------------
 
 The written data is read back and compared as listed below. The readback, the
@@ -559,6 +582,12 @@ doc/diff.rst.
    * - sigma check
      - the sigma of the montecarlo.check entry with 200 fresh-seed samples
      - the difference exceeds four standard errors
+   * - cross-check
+     - Monte Carlo early and late sigma at the crosscheck seeds with the
+       sensitivity sigma, at the centre of each sigma grid and at the point
+       of largest sensitivity sigma, per arc and output edge
+     - a point past its class figure or outside a ratio of 1/3 to 3, or a
+       class whose figure would pass a Monte Carlo sigma of zero
    * - pin capacitance
      - each written rise and fall capacitance with a second deck that steps
        the pin through 10 kΩ and takes C from the first-moment time constant
@@ -580,8 +609,8 @@ A rise and fall capacitance closer than 0.4 %, or two leakage states closer
 than 3 %, cannot be ordered by the second simulation, and the row is printed
 as PASS* with that note.
 
-3.9 Files
----------
+3.10 Files
+----------
 
 The files that each stage reads and writes are listed below. Every stage that
 simulates also uses build/run/workerN, build/models, build/cells and the
@@ -605,6 +634,8 @@ package.
        (``--pending``)
      - build/lib/guardsig_CORNER.lib, build/lvf/guardsig_CORNER.json (mean and
        sigmas), build/lvf/guardsig_CORNER.samples.json (samples),
+       build/lvf/guardsig_CORNER.sensitivity.json (sensitivity sigma, the
+       change of every variable, and the variables of each cell),
        build/characterize.json (per corner: status, configuration hash,
        edges and CPU per stage, stale entries, arcs left out)
    * - readback
@@ -614,10 +645,16 @@ package.
      - configs/NAME.toml, grids/NAME.toml, build/characterize.json,
        build/lvf/guardsig_CORNER.json
      - nothing
+   * - crosscheck
+     - configs/NAME.toml, grids/NAME.toml, build/characterize.json,
+       build/lvf/guardsig_CORNER.sensitivity.json
+     - build/lvf/guardsig_CORNER.crosscheck.json (class figures and every
+       comparison)
    * - lvf-report
-     - build/characterize.json, build/lvf/guardsig_CORNER.json and
-       .samples.json
-     - doc/lvf_table.rst, doc/lvf_samples.png
+     - build/characterize.json, build/lvf/guardsig_CORNER.json,
+       .samples.json, .sensitivity.json and .crosscheck.json
+     - doc/lvf_table.rst, doc/lvf_samples.png, doc/sensitivity_table.rst,
+       doc/sensitivity_sigma.png, doc/crosscheck_table.rst
    * - diff
      - configuration A or a written library, configuration B,
        grids/NAME.toml of A
@@ -661,11 +698,16 @@ below with the make target that runs each.
    * - ``sigmacheck CONFIG``
      - simulates the montecarlo.check entry again with fresh seeds
      - ``make figures``
+   * - ``crosscheck CONFIG``
+     - compares Monte Carlo sigma at the crosscheck seeds with the
+       sensitivity sigma (``--corner``, ``--cells``)
+     - ``make lib``, ``make release``
    * - ``figures CONFIG``
      - compares written pin capacitance and leakage with second simulations
      - ``make figures``
    * - ``lvf-report CONFIG``
-     - writes doc/lvf_table.rst and doc/lvf_samples.png
+     - writes doc/lvf_table.rst, doc/lvf_samples.png and the sensitivity and
+       cross-check tables and plot
      -
    * - ``diff A B``
      - simulates configuration B on the indices of A and reports the entries
@@ -695,7 +737,7 @@ entry is left. A corner's library and statistics are removed when the corner
 starts and written again when it ends, and build/characterize.json is
 rewritten by rename after every corner. Each corner's entry there carries the
 hash of the configuration that made it and its status, written or failed.
-sigmacheck, lvf-report, figures and bench refuse an entry that failed or was
+sigmacheck, crosscheck, lvf-report, figures and bench refuse an entry that failed or was
 written under another hash, so the figures of one configuration are never
 read as another's.
 
@@ -736,6 +778,12 @@ nothing imports the command layer. The modules are listed below.
    * - montecarlo.py
      - stage
      - Monte Carlo on the 3×3 sigma grid
+   * - sensitivity.py
+     - stage
+     - sensitivity sigma on the 3×3 sigma grid
+   * - crosscheck.py
+     - stage
+     - Monte Carlo at the crosscheck seeds on the check set, and its report
    * - sigmacheck.py
      - stage
      - one sigma entry simulated again with fresh seeds
@@ -754,6 +802,9 @@ nothing imports the command layer. The modules are listed below.
    * - lvfreport.py
      - stage
      - sigma table and sample plot for doc/
+   * - sensitivityreport.py
+     - stage
+     - sensitivity and cross-check tables and plot for doc/
    * - bench.py
      - stage
      - cost per edge, reset and model load
@@ -812,7 +863,14 @@ nothing imports the command layer. The modules are listed below.
      - ngspice output to named measures
    * - statistics.py
      - shared
-     - mean, sigma, early and late sigma
+     - mean, sigma, early and late sigma, and the sensitivity sigma
+   * - mismatch.py
+     - shared
+     - the kit's mismatch terms, the model copies, the cell copy and the
+       device groups of the sensitivity decks
+   * - crossfigure.py
+     - shared
+     - classes, figures and verdicts of the cross-check
    * - grid.py
      - shared
      - interpolation, axes, interval splitting and final pass
@@ -832,8 +890,8 @@ nothing imports the command layer. The modules are listed below.
      - shared
      - pin capacitance and leakage read back from a written library
 
-The deck templates are arc.sp and sample.sp, which share one window macro in
-window.sp, capacitance.sp, leakage.sp, and pin_rc.sp and supply_op.sp for the
+The deck templates are arc.sp, sample.sp and sensitivity.sp, which share one
+window macro in window.sp, capacitance.sp, leakage.sp, and pin_rc.sp and supply_op.sp for the
 second simulations. Inside the bench a measure is keyed by the Liberty table
 of its output edge (cell_rise, cell_fall, rise_transition or
 fall_transition). The ngspice vector names in the decks stay short.
@@ -1005,8 +1063,7 @@ beside it.
 signoff/pending holds a row for every part of the mission that is not built
 yet (key prefix ``plan:``) and for every arc left out of a library (key prefix
 ``grid:``). CI prints it, and CI fails when a row names one of signoff's
-accuracy checks. The sensitivity sigma and its cross-check, the STA layer,
-the kit's reference corners, the energy tables, the mismatch fault and the
-CI budget stand there. The latch's constraint sigma (ocv_sigma_rise_constraint
+accuracy checks. The STA layer, the kit's reference corners, the energy
+tables and the CI budget stand there. The latch's constraint sigma (ocv_sigma_rise_constraint
 and ocv_sigma_fall_constraint) goes beyond the specification and is not
 built.

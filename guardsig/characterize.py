@@ -8,7 +8,7 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, latch, liberty, montecarlo, nominal, record, refine
+from . import kit, latch, liberty, montecarlo, nominal, record, refine, sensitivity
 from .config import Corner
 from .names import TABLES
 from .results import CellResult, PinResult, Table, TimingArc
@@ -27,6 +27,8 @@ class CornerOutcome:
     gmin_move: tuple[float, str] = (0.0, "")
     statistics: list[dict] = field(default_factory=list)
     samples: list[dict] = field(default_factory=list)
+    sensitivity: list[dict] = field(default_factory=list)
+    variables: list[dict] = field(default_factory=list)
     stages: dict[str, dict] = field(default_factory=dict)
 
 
@@ -122,7 +124,7 @@ def run_corner(session: Session, corner: Corner, cells: list[str] | None = None,
         stages["constraints"] = stage.figures()
 
     # Monte Carlo on the arcs kept of the sampled cells
-    statistics, raw = {}, {}
+    statistics, raw, sigma, models = {}, {}, {}, {}
     sampled = [job for job in jobs if job.label not in left_out
                and job.cell.cell in session.config.montecarlo.cells]
     if samples and sampled:
@@ -131,6 +133,11 @@ def run_corner(session: Session, corner: Corner, cells: list[str] | None = None,
                                          session.config.montecarlo.seed if seed is None else seed)
         stages["montecarlo"] = stage.figures()
 
+        # sensitivity sigma of the same arcs, on the nominal section
+        stage = Stage(session.runner)
+        sigma, models = sensitivity.run(session, sampled, corner)
+        stages["sensitivity"] = stage.figures()
+
     results, moves = [], []
     for cell in cells:
         result, cell_moves = cell_result(session, contexts[cell], jobs, corner, subset,
@@ -138,10 +145,10 @@ def run_corner(session: Session, corner: Corner, cells: list[str] | None = None,
         results.append(result)
         moves += cell_moves
 
-    # the nominal stage is all of the corner but the constraints and the
-    # Monte Carlo, so it holds capacitance and leakage
+    # the nominal stage is all of the corner but the constraints, the Monte
+    # Carlo and the sensitivity, so it holds capacitance and leakage
     stages["nominal"] = nominal_stage.figures()
-    for stage_name in ("constraints", "montecarlo"):
+    for stage_name in ("constraints", "montecarlo", "sensitivity"):
         for key, value in stages.get(stage_name, {}).items():
             if key != "workers":
                 stages["nominal"][key] = round(stages["nominal"][key] - value, 1)
@@ -152,7 +159,8 @@ def run_corner(session: Session, corner: Corner, cells: list[str] | None = None,
         statistics=montecarlo.entry_rows(statistics, lambda value: {
             "mean": value.mean, "sigma": value.sigma, "early": value.early,
             "late": value.late}),
-        samples=montecarlo.entry_rows(raw, lambda values: {"values": values}))
+        samples=montecarlo.entry_rows(raw, lambda values: {"values": values}),
+        sensitivity=sensitivity.entry_rows(sigma), variables=sensitivity.variable_rows(models))
 
 
 def grid_corner(session: Session, corner: Corner, cells: list[str]) -> CornerOutcome:
@@ -177,7 +185,7 @@ def grid_corner(session: Session, corner: Corner, cells: list[str]) -> CornerOut
 def corner_files(build: Path, corner: str) -> list[Path]:
     statistics = build / "lvf" / f"guardsig_{corner}.json"
     return [build / "lib" / f"guardsig_{corner}.lib", statistics,
-            statistics.with_suffix(".samples.json")]
+            statistics.with_suffix(".samples.json"), statistics.with_suffix(".sensitivity.json")]
 
 
 def remove_corner(build: Path, corner: str) -> None:
@@ -188,7 +196,7 @@ def remove_corner(build: Path, corner: str) -> None:
 def write_corner(session: Session, corner: Corner, outcome: CornerOutcome, build: Path,
                  span: kit.Span, command: str, samples: int) -> dict:
     """Library and statistics of one corner; the corner's entry of characterize.json."""
-    path, statistics, samples_path = corner_files(build, corner.name)
+    path, statistics, samples_path, sensitivity_path = corner_files(build, corner.name)
     liberty.write_library(path, library_name=f"guardsig_{corner.name}", header=session.header,
                           corner=corner, cells=outcome.cells, structures=session.structures,
                           range_flags=kit.range_flags(corner, span),
@@ -202,6 +210,10 @@ def write_corner(session: Session, corner: Corner, outcome: CornerOutcome, build
     samples_path.write_text(json.dumps({
         "corner": corner.name, "samples": samples, "seed": seed,
         "entries": outcome.samples}))
+    if outcome.variables:
+        sensitivity_path.write_text(json.dumps({
+            "corner": corner.name, "section": corner.nominal, "cells": outcome.variables,
+            "entries": outcome.sensitivity}, indent=1))
 
     return {
         "library": str(path),

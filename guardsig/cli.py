@@ -16,6 +16,7 @@ from . import config as configuration
 from . import diff as diff_stage
 from . import figures as figures_stage
 from . import buildlock, figuresfile, kit, lvfreport, readback, record
+from . import crosscheck as cross_stage
 from . import sigmacheck as sigma_stage
 from .diffreport import write_report
 from .errors import GuardsigError
@@ -208,6 +209,11 @@ def characterize_corner(session: Session, build: Path, corner, indices, samples:
                    f"{session.config.montecarlo.seed}, "
                    f"{Stage.line(outcome.stages['montecarlo'])}; "
                    f"{len(outcome.statistics)} entries in {figures['statistics']}")
+    if "sensitivity" in outcome.stages:
+        counts = ", ".join(f"{row['cell']} {row['devices']} devices, {row['terms']} terms, "
+                           f"{len(row['variables'])} variables" for row in outcome.variables)
+        click.echo(f"{name}: sensitivity stage ({counts}) "
+                   f"{Stage.line(outcome.stages['sensitivity'])}")
     return True
 
 
@@ -309,18 +315,40 @@ def sigmacheck(config_path, build, record_path, jobs, quiet):
     except GuardsigError as error:
         fail(error)
 
-    result, seeds = found.result, found.fresh_seeds
-    verdict = "PASS" if result.passed else "FAIL"
-    click.echo(
-        f"sigma check {found.where}: library {result.library * 1000:.3f} ps from "
-        f"{result.library_count} samples (seeds {found.library_seed} to "
-        f"{found.library_seed + result.library_count - 1}), fresh {result.fresh * 1000:.3f} ps "
-        f"from {result.fresh_count} samples (seeds {seeds.start} to {seeds.stop - 1}), "
-        f"difference {result.difference * 1000:+.3f} ps against {result.bound * 1000:.3f} ps "
-        f"(4 standard errors): {verdict}")
+    click.echo(sigma_stage.summary(found))
     click.echo(f"sigma check stage: {Stage.line(found.stage)}")
-    if not result.passed:
+    if not found.result.passed:
         raise click.ClickException(f"sigma check failed at {found.where}")
+
+
+@main.command("crosscheck")
+@click.argument("config_path", type=click.Path(path_type=Path))
+@BUILD
+@click.option("--record", "record_path", type=click.Path(path_type=Path), default=None,
+              help="Indices of record; default grids/NAME.toml for configs/NAME.toml.")
+@click.option("--corner", "corners", multiple=True, help="Only these corners (repeatable).")
+@click.option("--cells", multiple=True, help="Only these sampled cells (repeatable).")
+@JOBS
+@QUIET
+def crosscheck(config_path, build, record_path, corners, cells, jobs, quiet):
+    """Compare Monte Carlo sigma at the crosscheck seed with the sensitivity
+    sigma of the characterisation, at two points of every arc and edge."""
+    try:
+        config = configuration.load(config_path)
+        indices = record.read(record_for(config, config_path, record_path))
+        selected = [config.corner(name) for name in corners] if corners else list(config.corners)
+        with buildlock.hold(build, f"guardsig crosscheck {config_path}"):
+            result = cross_stage.run(config, build, indices,
+                                     runner_for(config, build, jobs, quiet), selected, cells)
+            written = cross_stage.write(build, result, selected)
+    except GuardsigError as error:
+        fail(error)
+    click.echo(cross_stage.summary(result))
+    click.echo(f"wrote {', '.join(str(path) for path in written)}")
+    click.echo(f"cross-check stage: {Stage.line(result.stage)}")
+    if result.failed:
+        raise click.ClickException(f"cross-check failed at {len(result.failed)} of "
+                                   f"{len(result.verdicts)} comparisons")
 
 
 @main.command("lvf-report")
@@ -329,22 +357,22 @@ def sigmacheck(config_path, build, record_path, jobs, quiet):
               show_default=True, help="Build folder of the characterisation.")
 @click.option("--table", "table_path", type=click.Path(path_type=Path),
               default=Path("doc/lvf_table.rst"), show_default=True,
-              help="reStructuredText table of sigma over mean to write.")
+              help="Table of sigma over mean, with the sensitivity reports beside it.")
 @click.option("--plot", "plot_path", type=click.Path(path_type=Path),
               default=Path("doc/lvf_samples.png"), show_default=True,
               help="PNG of the samples of the check entry at its corner.")
 def lvf_report(config_path, build, table_path, plot_path):
-    """Write the sigma over mean of every arc and table at the centre of its
-    sigma grid, and a plot of the library's samples of the check entry."""
+    """Write the sigma over mean and the sensitivity sigma at the centre of each
+    sigma grid, the cross-check's class figures, and plots of samples and sigma."""
     try:
         config = configuration.load(config_path)
         for corner in config.corners:
             figuresfile.corner_entry(figuresfile.path_of(build), corner.name,
                                      config_hash(config))
-        lvfreport.write(config, build, table_path, plot_path)
+        written = lvfreport.write(config, build, table_path, plot_path)
     except GuardsigError as error:
         fail(error)
-    click.echo(f"wrote {table_path} and {plot_path}")
+    click.echo(f"wrote {', '.join(str(path) for path in written)}")
 
 
 # --------------------------------------------------------------------------
@@ -418,14 +446,11 @@ def diff(side_a, side_b, build, out, record_path, cells, corners, nominal, check
 def figures(config_path, build, library_folder, corners, jobs, quiet):
     """Check written pin capacitance and leakage against second simulations.
 
-    Reads guardsig_CORNER.lib of every corner of CONFIG_PATH and simulates each
-    input pin through a series resistor (C from the time constant, each edge
-    apart) and each leakage state at a converged gmin. A figure fails beyond a
-    factor of 2, a pin fails with rise and fall exchanged and a cell fails with
-    its states out of order. PASS* marks a pin or cell whose edges or states lie
-    too close together for the two methods to order. The exit status is
-    non-zero when a figure fails or a library, cell, pin, attribute or deck is
-    missing or cannot be read.
+    Each input pin is stepped through a series resistor (C from the time
+    constant, each edge apart) and each leakage state is an operating point
+    at a converged gmin. A figure fails beyond a factor of 2, with rise and
+    fall exchanged, or with the states out of order; PASS* marks edges or
+    states too close for the two methods to order.
     """
     try:
         config = configuration.load(config_path)

@@ -87,6 +87,12 @@ class MonteCarlo:
 
 
 @dataclass(frozen=True)
+class CrossCheckSettings:
+    samples: int
+    seed: int
+
+
+@dataclass(frozen=True)
 class LeftOut:
     """An arc that signoff's own runs found beyond the bound, kept out of the library."""
 
@@ -109,6 +115,7 @@ class Config:
     jobs: int
     montecarlo: MonteCarlo
     windows: Windows
+    crosscheck: CrossCheckSettings
     left_out: tuple[LeftOut, ...] = ()
     raw: dict = field(repr=False, compare=False, default_factory=dict)
     base: Path | None = None
@@ -140,6 +147,7 @@ SCHEMA = {
     "montecarlo": {"samples": int, "seed": int, "cells": list,
                    "check": {"corner": str, "cell": str, "arc": str, "table": str,
                              "samples": int, "seed": int}},
+    "crosscheck": {"samples": int, "seed": int},
     "left_out": [{"corner": str, "cell": str, "arc": str, "table": str, "error_ps": float,
                   "run": str}],
 }
@@ -262,6 +270,25 @@ def _montecarlo(path: Path, data: dict, corners: list[str], cells) -> MonteCarlo
                                        arc=check["arc"], table=check["table"],
                                        samples=check_samples, seed=check["seed"]),
                       cells=sampled)
+
+
+def _crosscheck(path: Path, data: dict, montecarlo: MonteCarlo) -> CrossCheckSettings:
+    """Seeds apart from a library's of up to 200 samples and the check's."""
+    try:
+        samples = sample_count(data["samples"], "key crosscheck.samples")
+    except ConfigError as error:
+        raise ConfigError(f"{path}: {error}") from None
+    first, last = data["seed"], data["seed"] + samples - 1
+    if first < 1 or last > 2**31 - 1:
+        raise ConfigError(f"{path}: key crosscheck.seed must lie between 1 and "
+                          f"{2**31 - samples} for {samples} samples")
+    check = montecarlo.check
+    for name, start, count in (("montecarlo.seed", montecarlo.seed, SAMPLES[1]),
+                               ("montecarlo.check.seed", check.seed, check.samples)):
+        if first <= start + count - 1 and start <= last:
+            raise ConfigError(f"{path}: key crosscheck.seed overlaps the seeds {start} to "
+                              f"{start + count - 1} of {name}; it needs fresh ones")
+    return CrossCheckSettings(samples=samples, seed=first)
 
 
 def _cell_list(path: Path, name: str, values: list, known=None) -> tuple[str, ...]:
@@ -462,6 +489,7 @@ def load(path: str | Path) -> Config:
 
     montecarlo = _montecarlo(path, data["montecarlo"], names, cells)
     windows = _windows(path, data["windows"])
+    crosscheck = _crosscheck(path, data["crosscheck"], montecarlo)
 
     left_out = []
     for position, item in enumerate(data.get("left_out", [])):
@@ -487,5 +515,5 @@ def load(path: str | Path) -> Config:
 
     return Config(path=path, kit=kit, options=dict(options), cells=tuple(cells),
                   corners=tuple(corners), grid=grid, jobs=jobs, montecarlo=montecarlo,
-                  windows=windows, left_out=tuple(left_out), raw=copy.deepcopy(data), base=base,
+                  windows=windows, crosscheck=crosscheck, left_out=tuple(left_out), raw=copy.deepcopy(data), base=base,
                   base_raw=copy.deepcopy(base_raw))

@@ -166,6 +166,8 @@ class ArcPoint:
     full_swing_s: float
     rise: Estimate | None = None
     fall: Estimate | None = None
+    # window edges run at the point, both unless a check needs fewer
+    edges: tuple[str, ...] = EDGES
 
 
 def point_windows(prefix: str, where: str, point: ArcPoint, sense: str, vdd: float,
@@ -184,7 +186,7 @@ def point_windows(prefix: str, where: str, point: ArcPoint, sense: str, vdd: flo
     rendered, expected, windows, may_miss = [], [], [], set()
     for window_edge in EDGES:
         window_name = f"{prefix}_{window_edge[0]}"
-        if retry is not None and window_name not in retry:
+        if retry is not None and window_name not in retry or window_edge not in point.edges:
             continue
         input_edge = "rise" if sequence is not None else window_edge
         output = output_edge(window_edge, sense)
@@ -332,12 +334,35 @@ def sample_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
     if any(key.lower() == "seed" for key in options):
         raise DeckError(f"deck {name}: simulator option seed would replace the sample seed")
 
+    outputs, inputs = deck_pins(ports, supplies, arcs)
+    check_arcs(name, inputs, arcs)
+    rendered_arcs, expected, windows, may_miss = arc_windows(
+        arcs, "", corner, thresholds, step_fraction, margin, retry)
+    if retry is not None and len(windows) != len(retry):
+        raise DeckError(f"deck {name}: retry names windows that the deck lacks: "
+                        f"{sorted(retry)}")
+    text = render("sample.sp", cell=cell, corner=corner, seed=seed, models=models,
+                  netlist=netlist, options=options_line(options), supplies=supplies,
+                  inputs=inputs, outputs=outputs, ports=" ".join(port.lower() for port in ports),
+                  arcs=rendered_arcs)
+    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
+                may_fail=frozenset(may_miss), windows=windows)
+
+
+def deck_pins(ports, supplies, arcs: list[SampleArc]) -> tuple[list[str], list[str]]:
+    """Output and input pins of a deck of several arcs, in lower case."""
     outputs = list(dict.fromkeys(arc.output.lower() for arc in arcs))
     powered = {pin.lower() for pin, _ in supplies}
     inputs = [port.lower() for port in ports
               if port.lower() not in powered and port.lower() not in outputs]
-    check_arcs(name, inputs, arcs)
+    return outputs, inputs
 
+
+def arc_windows(arcs: list[SampleArc], prefix: str, corner: Corner,
+                thresholds: Thresholds, step_fraction: float, margin: float,
+                retry: frozenset[str] | None) -> tuple[list[dict], list[str], list[Window], set[str]]:
+    """Template values, measures, runner windows and measures that may miss of
+    every arc of a sample or sensitivity deck, each window named after prefix."""
     rendered_arcs = []
     expected = []
     windows = []
@@ -346,7 +371,7 @@ def sample_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
         rendered_points = []
         for point_position, point in enumerate(arc.points):
             point_rendered, point_expected, runner_windows, point_may_miss = point_windows(
-                f"a{arc_position}_p{point_position}", f"{arc.label} {point.label}", point,
+                f"{prefix}a{arc_position}_p{point_position}", f"{arc.label} {point.label}", point,
                 arc.sense, corner.vdd, thresholds, step_fraction, margin, retry, arc.sequence)
             if not point_rendered:
                 continue
@@ -359,16 +384,61 @@ def sample_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
                                   output=arc.output,
                                   sides=[(pin, number(level)) for pin, level in arc.sides],
                                   points=rendered_points))
+    return rendered_arcs, expected, windows, may_miss
+
+
+# --------------------------------------------------------------------------
+# Sensitivity deck
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SensitivityRun:
+    """One pass over every window with the named variables set; the windows
+    of a run are named after it."""
+
+    name: str
+    values: tuple[tuple[str, float], ...] = ()
+
+
+def sensitivity_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
+                     models: Path, copies: Path, netlist: Path, options: dict,
+                     supplies: list[tuple[str, float]], thresholds: Thresholds,
+                     arcs: list[SampleArc], parameters: list[str], runs: list[SensitivityRun],
+                     step_fraction: float, margin: float = 0.0,
+                     retry: frozenset[str] | None = None) -> Deck:
+    """Every arc of one cell on the parameterised copy, once per run.
+
+    Each run sets its variables with alterparam and reset, which parses the
+    circuit again, so the side inputs are set again after it. A retry deck
+    holds the same runs and only the windows named in retry.
+    """
+    outputs, inputs = deck_pins(ports, supplies, arcs)
+    check_arcs(name, inputs, arcs)
+    known = set(parameters)
+    rendered_runs, expected, windows, may_miss = [], [], [], set()
+    for run in runs:
+        unknown = sorted({variable for variable, _ in run.values} - known)
+        if unknown:
+            raise DeckError(f"deck {name}: run {run.name} sets {unknown}, which the cell copy "
+                            f"does not declare")
+        run_arcs, run_expected, run_windows, run_may_miss = arc_windows(
+            arcs, f"{run.name}_", corner, thresholds, step_fraction, margin, retry)
+        if not run_windows:
+            continue
+        rendered_runs.append(dict(name=run.name, arcs=run_arcs,
+                                  settings=[(variable, f"{value:g}") for variable, value in run.values]))
+        expected += run_expected
+        windows += run_windows
+        may_miss |= run_may_miss
     if retry is not None and len(windows) != len(retry):
         raise DeckError(f"deck {name}: retry names windows that the deck lacks: "
                         f"{sorted(retry)}")
-
-    text = render("sample.sp", cell=cell, corner=corner, seed=seed, models=models,
+    text = render("sensitivity.sp", cell=cell, corner=corner, models=models, copies=copies,
                   netlist=netlist, options=options_line(options), supplies=supplies,
                   inputs=inputs, outputs=outputs, ports=" ".join(port.lower() for port in ports),
-                  arcs=rendered_arcs)
-    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
-                may_fail=frozenset(may_miss), windows=windows)
+                  parameters=parameters, runs=rendered_runs)
+    return Deck(name=name, text=text, includes=[Path(models), Path(copies), Path(netlist)],
+                expected=expected, may_fail=frozenset(may_miss), windows=windows)
 
 
 # --------------------------------------------------------------------------

@@ -8,6 +8,7 @@ import json
 import math
 from pathlib import Path
 
+from . import sensitivityreport
 from .config import Config
 from .errors import GuardsigError
 from .names import TABLES
@@ -112,9 +113,10 @@ def plot_samples(path: Path, values: list[float], title: str) -> None:
     pyplot.close(figure)
 
 
-def write(config: Config, build: Path, table_path: Path, plot_path: Path) -> None:
+def write(config: Config, build: Path, table_path: Path, plot_path: Path) -> list[Path]:
     """The sigma over mean of every arc and table at the centre of its sigma
-    grid, and a plot of the library's samples of the check entry."""
+    grid and a plot of the library's samples of the check entry, then the
+    sensitivity and cross-check reports beside the table."""
     corners = []
     for corner in config.corners:
         path = build / "lvf" / f"guardsig_{corner.name}.json"
@@ -142,3 +144,5 @@ def write(config: Config, build: Path, table_path: Path, plot_path: Path) -> Non
     title = (f"{check.cell.removeprefix('sky130_fd_sc_hd__')} {check.arc} {check.table} at "
              f"{check.corner}\nslew {rows[0]['slew']:.4g} ns, load {rows[0]['load']:.4g} pF")
     plot_samples(plot_path, found[0]["values"], title)
+    reports = sensitivityreport.write(config, build, table_path.parent)
+    return [table_path, plot_path, *reports]

@@ -37,6 +37,7 @@ class Statement:
     path: Path
     line: int
     lines: list[str]
+    numbers: list[int] = field(default_factory=list)
 
     @cached_property
     def text(self) -> str:
@@ -87,8 +88,9 @@ def read_statements(path: Path) -> tuple[list[Statement], bytes]:
             if not statements:
                 raise ModelError(f"{path}:{number}: continuation line without a statement")
             statements[-1].lines.append(line)
+            statements[-1].numbers.append(number)
             continue
-        statements.append(Statement(path, number, [line]))
+        statements.append(Statement(path, number, [line], [number]))
     return [statement for statement in statements if statement.text], content
 
 

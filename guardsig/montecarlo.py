@@ -45,8 +45,10 @@ def sigma_grid(job: ArcJob) -> list[tuple[float, float]]:
 # Sample decks
 # --------------------------------------------------------------------------
 
-def sample_arc(session: Session, job: ArcJob, points: list[tuple[float, float]]) -> SampleArc:
-    """An arc of a sample deck, its windows sized from the nominal run."""
+def sample_arc(session: Session, job: ArcJob, points: list[tuple[float, float]],
+               edges: dict | None = None) -> SampleArc:
+    """An arc of a sample deck, its windows sized from the nominal run; edges
+    maps a point to the window edges run there where not both."""
     arc_points = []
     for slew, load in points:
         try:
@@ -57,7 +59,8 @@ def sample_arc(session: Session, job: ArcJob, points: list[tuple[float, float]])
                                     f"load {load:g} pF to size a sample window") from None
         rise, fall = session.estimates(values, job.sense)
         arc_points.append(ArcPoint(label=f"s{slew:g}_l{load:g}", slew_ns=slew, load_pf=load,
-                                   full_swing_s=session.full_swing(slew), rise=rise, fall=fall))
+                                   full_swing_s=session.full_swing(slew), rise=rise, fall=fall,
+                                   edges=(edges or {}).get((slew, load), EDGES)))
     return SampleArc(related_pin=job.related_pin, output=job.output, sense=job.sense,
                      sides=tuple(job.sides), points=tuple(arc_points), sequence=job.sequence)
 
@@ -76,14 +79,15 @@ def one_sample(session: Session, context, arcs: list[SampleArc], corner: Corner,
 
 
 def run_samples(session: Session, groups: list[list[ArcJob]], points: dict, corner: Corner,
-                subset: Path, seeds: range, tag: str, label: str
+                subset: Path, seeds: range, tag: str, label: str, edges: dict | None = None
                 ) -> list[tuple[list[dict], list[Deck]]]:
     """Results and decks of each cell's samples, one deck per cell and seed
     holding every arc of the cell, with each window that missed its edge run
     once more. All decks run in one call, so every failure is listed."""
     makers = []
     for cell_jobs in groups:
-        arcs = [sample_arc(session, job, points[job.label]) for job in cell_jobs]
+        arcs = [sample_arc(session, job, points[job.label], (edges or {}).get(job.label))
+                for job in cell_jobs]
         makers += [(cell_jobs[0].cell, arcs, seed) for seed in seeds]
     decks = [one_sample(session, context, arcs, corner, subset, seed, tag)
              for context, arcs, seed in makers]
@@ -99,14 +103,16 @@ def run_samples(session: Session, groups: list[list[ArcJob]], points: dict, corn
 
 
 def sample_values(session: Session, cell_jobs: list[ArcJob], points: dict,
-                  results: list[dict], decks: list[Deck]) -> dict[Key, list[float]]:
+                  results: list[dict], decks: list[Deck], edges: dict | None = None
+                  ) -> dict[Key, list[float]]:
     """Samples of every entry, keyed by (label, Liberty table, slew, load)."""
     derate = session.thresholds.derate
     samples: dict = {}
     for values, deck in zip(results, decks):
         for arc_position, job in enumerate(cell_jobs):
+            run_edges = (edges or {}).get(job.label, {})
             for point_position, (slew, load) in enumerate(points[job.label]):
-                for edge in EDGES:
+                for edge in run_edges.get((slew, load), EDGES):
                     prefix = f"a{arc_position}_p{point_position}_{edge[0]}"
                     delay, transition = values.get(f"{prefix}_d"), values.get(f"{prefix}_t")
                     if delay is None or transition is None:

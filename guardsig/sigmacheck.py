@@ -137,3 +137,14 @@ def run(config: Config, build: Path, indices: record.Record, runner: Runner) -> 
     fresh = reduce_samples(values[(job.label, check.table, *point)], check.samples, where)
     return CheckRun(where=where, result=compare(library, library_count, fresh.sigma, fresh.count),
                     library_seed=library_seed, fresh_seeds=seeds, stage=stage.figures())
+
+
+def summary(found: CheckRun) -> str:
+    result, seeds = found.result, found.fresh_seeds
+    verdict = "PASS" if result.passed else "FAIL"
+    return (f"sigma check {found.where}: library {result.library * 1000:.3f} ps from "
+            f"{result.library_count} samples (seeds {found.library_seed} to "
+            f"{found.library_seed + result.library_count - 1}), fresh {result.fresh * 1000:.3f} "
+            f"ps from {result.fresh_count} samples (seeds {seeds.start} to {seeds.stop - 1}), "
+            f"difference {result.difference * 1000:+.3f} ps against {result.bound * 1000:.3f} ps "
+            f"(4 standard errors): {verdict}")

@@ -62,3 +62,52 @@ def reduce_samples(samples, expected: int, label: str) -> Statistic:
     late = math.sqrt(math.fsum(deviation ** 2 for deviation in deviations if deviation > 0) / half)
     early = math.sqrt(math.fsum(deviation ** 2 for deviation in deviations if deviation < 0) / half)
     return Statistic(mean=mean, sigma=sigma, early=early, late=late, count=count)
+
+
+# --------------------------------------------------------------------------
+# Sensitivity sigma
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Change:
+    """Change of one measure when one device of a group has its term at +1
+    and at -1, for a group of count such devices."""
+
+    count: int
+    plus: float
+    minus: float
+
+
+@dataclass(frozen=True)
+class SensitivitySigma:
+    early: float
+    late: float
+    nonlinearity: float
+
+
+def sensitivity_sigma(changes, label: str) -> SensitivitySigma:
+    """Early and late sigma from the +1 and -1 changes of every variable.
+
+    late = sqrt(sum n max(a, b, 0)^2) and early = sqrt(sum n max(-a, -b, 0)^2),
+    both the root sum of squares of the slopes when the response is linear.
+    The nonlinearity sqrt(sum n ((a + b) / 2)^2) is the part that a straight
+    line through the two runs leaves out.
+    """
+    changes = list(changes)
+    if not changes:
+        raise StatisticsError(f"{label}: no variables")
+    late = early = curve = 0.0
+    for number, change in enumerate(changes):
+        values = (change.count, change.plus, change.minus)
+        if isinstance(change.count, bool) or not isinstance(change.count, int) \
+                or change.count < 1:
+            raise StatisticsError(f"{label}: variable {number} stands for {change.count!r} "
+                                  f"devices")
+        if not all(isinstance(value, numbers.Real) and not isinstance(value, bool)
+                   and math.isfinite(value) for value in values[1:]):
+            raise StatisticsError(f"{label}: variable {number} changes by {values[1:]}")
+        late += change.count * max(change.plus, change.minus, 0.0) ** 2
+        early += change.count * max(-change.plus, -change.minus, 0.0) ** 2
+        curve += change.count * ((change.plus + change.minus) / 2) ** 2
+    return SensitivitySigma(early=math.sqrt(early), late=math.sqrt(late),
+                            nonlinearity=math.sqrt(curve))

@@ -254,7 +254,7 @@ def test_cell_not_a_string(tmp_path):
 
 @pytest.mark.parametrize("count, good", [(49, False), (50, True), (200, True), (201, False)])
 def test_sample_count_limits(tmp_path, count, good):
-    path = edited(tmp_path, ("samples = 50\n", f"samples = {count}\n"))
+    path = edited(tmp_path, ("[montecarlo]\nsamples = 50\n", f"[montecarlo]\nsamples = {count}\n"))
     if good:
         assert config.load(path).montecarlo.samples == count
     else:
@@ -301,6 +301,119 @@ def test_check_seeds_must_be_fresh(tmp_path, seed, good):
 ])
 def test_bad_check_entry(tmp_path, old, new, key_text):
     fails(edited(tmp_path, (old, new)), key_text)
+
+
+# --------------------------------------------------------------------------
+# Cross-check
+# --------------------------------------------------------------------------
+
+CROSS = "[crosscheck]\nsamples = 50\nseed    = 2207\n"
+
+
+def crosscheck(tmp_path, samples=50, seed=2207, *replacements):
+    return edited(tmp_path, (CROSS, f"[crosscheck]\nsamples = {samples}\nseed    = {seed}\n"),
+                  *replacements)
+
+
+def test_baseline_crosscheck():
+    settings = config.load(BASELINE).crosscheck
+    assert (settings.samples, settings.seed) == (50, 2207)
+
+
+@pytest.mark.parametrize("old, new, key_text", [
+    (CROSS, "", "missing key crosscheck"),
+    (CROSS, "[crosscheck]\nseed    = 2207\n", "missing key crosscheck.samples"),
+    (CROSS, "[crosscheck]\nsamples = 50\n", "missing key crosscheck.seed"),
+    (CROSS, CROSS + "spread  = 3\n", "unknown key crosscheck.spread"),
+    (CROSS, "[[crosscheck]]\nsamples = 50\nseed    = 2207\n", "key crosscheck must be a table"),
+    ("seed    = 2207\n", 'seed    = "2207"\n', "key crosscheck.seed must be of type int"),
+    ("seed    = 2207\n", "seed    = true\n", "key crosscheck.seed must be of type int"),
+    ("[crosscheck]\nsamples = 50\n", "[crosscheck]\nsamples = 50.0\n",
+     "key crosscheck.samples must be of type int"),
+])
+def test_garbled_crosscheck(tmp_path, old, new, key_text):
+    fails(edited(tmp_path, (old, new)), key_text)
+
+
+@pytest.mark.parametrize("count, good", [(49, False), (50, True), (200, True), (201, False)])
+def test_crosscheck_sample_count_limits(tmp_path, count, good):
+    path = crosscheck(tmp_path, samples=count)
+    if good:
+        assert config.load(path).crosscheck.samples == count
+    else:
+        fails(path, f"key crosscheck.samples must lie between 50 and 200, got {count}")
+
+
+@pytest.mark.parametrize("samples, seed, good", [
+    (50, 950, True),      # 950 to 999
+    (50, 951, False),     # last seed 1000
+    (50, 1150, False),    # last seed 1199
+    (50, 1199, False),    # first seed 1199
+    (50, 1200, True),
+    (200, 800, True),     # 800 to 999
+    (200, 801, False),
+    (200, 1200, True),
+])
+def test_crosscheck_apart_from_the_library(tmp_path, samples, seed, good):
+    # The library's seeds run 1000 to 1199, room for its largest sample count.
+    path = crosscheck(tmp_path, samples, seed)
+    if good:
+        assert config.load(path).crosscheck.seed == seed
+    else:
+        fails(path, "key crosscheck.seed overlaps the seeds 1000 to 1199 of montecarlo.seed")
+
+
+@pytest.mark.parametrize("base, good", [(2007, True), (2008, False), (2256, False),
+                                        (2257, True)])
+def test_library_range_is_two_hundred_at_fifty_samples(tmp_path, base, good):
+    # montecarlo.samples stays 50; the cross-check keeps 2207 to 2256
+    path = edited(tmp_path, ("seed    = 1000\n", f"seed    = {base}\n"))
+    if good:
+        assert config.load(path).montecarlo.seed == base
+    else:
+        fails(path, f"overlaps the seeds {base} to {base + 199} of montecarlo.seed")
+
+
+@pytest.mark.parametrize("samples, seed, good", [
+    (50, 499950, True),   # 499950 to 499999
+    (50, 499951, False),  # last seed 500000
+    (50, 500199, False),  # first seed 500199
+    (50, 500200, True),
+    (200, 499800, True),
+    (200, 499801, False),
+])
+def test_crosscheck_apart_from_the_check_seeds(tmp_path, samples, seed, good):
+    path = crosscheck(tmp_path, samples, seed)
+    if good:
+        assert config.load(path).crosscheck.seed == seed
+    else:
+        fails(path, "key crosscheck.seed overlaps the seeds 500000 to 500199 of "
+                    "montecarlo.check.seed")
+
+
+def test_check_seeds_follow_their_sample_count(tmp_path):
+    # 50 check samples from 500000 end at 500049
+    check = ("samples = 200\nseed    = 500000\n", "samples = 50\nseed    = 500000\n")
+    assert config.load(crosscheck(tmp_path, 50, 500050, check)).crosscheck.seed == 500050
+    fails(crosscheck(tmp_path, 50, 500049, check), "overlaps the seeds 500000 to 500049")
+
+
+@pytest.mark.parametrize("samples, seed, good", [
+    (50, 0, False),
+    (50, -5, False),
+    (50, 1, True),
+    (50, 2**31 - 50, True),
+    (50, 2**31 - 49, False),
+    (200, 2**31 - 200, True),
+    (200, 2**31 - 199, False),
+])
+def test_crosscheck_seed_range(tmp_path, samples, seed, good):
+    path = crosscheck(tmp_path, samples, seed)
+    if good:
+        assert config.load(path).crosscheck.seed == seed
+    else:
+        fails(path, f"key crosscheck.seed must lie between 1 and {2**31 - samples} for "
+                    f"{samples} samples")
 
 
 # --------------------------------------------------------------------------

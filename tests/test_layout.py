@@ -13,10 +13,11 @@ PACKAGE = Path(__file__).resolve().parents[1] / "guardsig"
 
 COMMANDS = {"cli"}
 STAGES   = {"refine", "nominal", "latch", "montecarlo", "characterize", "diff", "difflib",
-            "diffreport", "sigmacheck", "figures", "lvfreport", "bench", "benchreport"}
+            "diffreport", "sigmacheck", "figures", "lvfreport", "bench", "benchreport",
+            "sensitivity", "crosscheck", "sensitivityreport"}
 SHARED   = {"errors", "names", "logic", "config", "kit", "structure", "models", "netlist",
             "runner", "measure", "statistics", "decks", "latchdecks", "session", "grid",
-            "record", "results",
+            "record", "results", "mismatch", "crossfigure",
             "liberty", "readback", "written", "buildlock", "figuresfile", "cost"}
 
 # a module of about 500 lines at most

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from guardsig.statistics import StatisticsError, reduce_samples
+from guardsig.statistics import Change, StatisticsError, reduce_samples, sensitivity_sigma
 
 LABEL = "sky130_fd_sc_hd__lpflow_isobufsrc_8 A->X cell_rise typical slew 0.01 load 0.0005"
 
@@ -115,3 +115,86 @@ def test_bad_sample_fails_naming_it(bad, shown):
 def test_samples_not_a_sequence_fail():
     with pytest.raises(StatisticsError, match=f"{LABEL}: samples are not a sequence"):
         reduce_samples(None, 50, LABEL)
+
+
+# --------------------------------------------------------------------------
+# Sensitivity sigma
+# --------------------------------------------------------------------------
+
+def sides(changes):
+    sigma = sensitivity_sigma(changes, LABEL)
+    return sigma.early, sigma.late, sigma.nonlinearity
+
+
+@pytest.mark.parametrize("plus, minus", [(0.003, -0.002), (-0.002, 0.003)])
+def test_opposite_changes_in_either_order(plus, minus):
+    early, late, curve = sides([Change(1, plus, minus)])
+    assert (early, late) == (0.002, 0.003)
+    assert curve == pytest.approx(0.0005, rel=1e-12)
+
+
+@pytest.mark.parametrize("plus, minus", [(0.003, 0.001), (0.001, 0.003)])
+def test_both_changes_late(plus, minus):
+    early, late, curve = sides([Change(1, plus, minus)])
+    assert (early, late) == (0.0, 0.003)
+    assert curve == pytest.approx(0.002, rel=1e-12)
+
+
+@pytest.mark.parametrize("plus, minus", [(-0.003, -0.001), (-0.001, -0.003)])
+def test_both_changes_early(plus, minus):
+    early, late, curve = sides([Change(1, plus, minus)])
+    assert (early, late) == (0.003, 0.0)
+    assert curve == pytest.approx(0.002, rel=1e-12)
+
+
+@pytest.mark.parametrize("count", [1, 4, 22])
+def test_linear_pair(count):
+    early, late, curve = sides([Change(count, 0.0015, -0.0015)])
+    assert early == pytest.approx(math.sqrt(count) * 0.0015, rel=1e-15)
+    assert late == early
+    assert curve == 0.0
+
+
+def test_count_weights_the_squares():
+    # late sqrt(2 * 3^2 + 2^2), early sqrt(2 * 1^2 + 4^2), curve sqrt(2 * 1^2 + 1^2)
+    early, late, curve = sides([Change(2, 3.0, -1.0), Change(1, -4.0, 2.0)])
+    assert late == pytest.approx(math.sqrt(22), rel=1e-15)
+    assert early == pytest.approx(math.sqrt(18), rel=1e-15)
+    assert curve == pytest.approx(math.sqrt(3), rel=1e-15)
+
+
+def test_count_equals_repeated_variables():
+    grouped = sides([Change(4, 0.002, -0.001)])
+    repeated = sides([Change(1, 0.002, -0.001)] * 4)
+    assert grouped == pytest.approx(repeated, rel=1e-15)
+
+
+def test_order_of_variables_does_not_matter():
+    changes = [Change(2, 0.003, -0.001), Change(6, -0.0005, 0.0002), Change(1, 0.004, 0.001)]
+    assert sides(changes) == pytest.approx(sides(changes[::-1]), rel=1e-15)
+
+
+def test_no_variables_fail():
+    with pytest.raises(StatisticsError, match=f"{LABEL}: no variables"):
+        sensitivity_sigma([], LABEL)
+
+
+@pytest.mark.parametrize("count", [0, -1, True, False, 2.0, "2", None])
+def test_bad_device_count_fails(count):
+    changes = [Change(2, 0.001, -0.001), Change(count, 0.001, -0.001)]
+    with pytest.raises(StatisticsError, match=f"{LABEL}: variable 1 stands for"):
+        sensitivity_sigma(changes, LABEL)
+
+
+@pytest.mark.parametrize("plus, minus", [(math.nan, -0.001), (0.001, math.inf),
+                                         (-math.inf, 0.001), ("0.001", -0.001),
+                                         (0.001, None)])
+def test_bad_change_fails(plus, minus):
+    changes = [Change(2, 0.001, -0.001), Change(1, plus, minus)]
+    with pytest.raises(StatisticsError, match=f"{LABEL}: variable 1 changes by"):
+        sensitivity_sigma(changes, LABEL)
+
+
+def test_bool_change_fails():
+    with pytest.raises(StatisticsError, match=f"{LABEL}: variable 0 changes by"):
+        sensitivity_sigma([Change(1, True, -0.001)], LABEL)
