@@ -60,15 +60,21 @@ named once before them.
        inflates the sensitivity sigma.
      - high
      - A per-cell copy of the subcircuit with one parameter per device and
-       mismatch term.
-     - Not built, ``plan:sensitivity``.
+       mismatch term, and a copy of each device subcircuit whose terms read
+       those parameters.
+     - tests/test_sensitivity.py::test_copy_at_zero_equals_the_kit_netlist,
+       test_a_variable_moves_only_where_it_is_set,
+       tests/test_sensitivity_hand.py::test_bench_changes_agree_with_hand_changes
    * - DR5
      - special_nfet_01v8 has three live mismatch terms in each bin, and
        commented-out lines match the same pattern.
      - medium
-     - Only the live terms of the bin that each device selects are
-       parameterised.
-     - Not built, ``plan:sensitivity``.
+     - Only the live terms of the bins that each device's length and width
+       may select are variables, and any other random call is refused.
+     - tests/test_mismatch.py::test_term_and_variable_counts (22 terms for
+       the latch at tt, ff and ss), test_commented_term_does_not_count,
+       test_special_nfet_of_the_latch_reads_one_bin,
+       test_random_term_of_another_form_fails
    * - DR6
      - A reltol looser by a factor of 100 moves no table entry past any
        limit, so a planted reltol fault would not be caught.
@@ -85,7 +91,8 @@ named once before them.
      - high
      - A latch sequence that opens with D opposite, closes, moves D and then
        applies the measured edge.
-     - Not built, ``plan:latch``.
+     - tests/test_latch_sequence.py (Q at the old level and D at the new one
+       1 ps before the measured edge, at every corner)
    * - DR8
      - The failed-run rule stops every bisection at its first probe on the
        violating side.
@@ -95,7 +102,8 @@ named once before them.
      - tests/test_measure.py::test_measure_allowed_to_fail,
        test_collect_allowed_failure_gives_none,
        tests/test_runner.py::test_same_text_without_allowed_failure. The
-       searches are not built, ``plan:latch``.
+       searches read Q at fixed times inside one deck, so no probe's measure
+       fails (tests/test_latch_constraints.py).
    * - DR9
      - ngspice ignores ``.options itl5``, and ``stop after N`` exits 0 after
        its interrupt.
@@ -113,7 +121,11 @@ named once before them.
      - medium
      - A class figure from the one-sided standard error and a 1 % false-alarm
        rate over a run, with classes whose members lie within a factor of two.
-     - Not built, ``plan:crosscheck``.
+     - tests/test_crossfigure.py::test_figure_by_hand,
+       test_quantile_is_bonferroni, test_bands_cut_at_half_the_largest,
+       test_zero_montecarlo_at_the_largest_fails_by_the_figure,
+       test_figure_past_the_largest_fails_every_member, and the cross-check of
+       every CI run (doc/sensitivity.rst)
    * - DR11
      - The kit median at typical can lie close to the specification's 25 %,
        and copying the kit's header does not make the bench measure what the
@@ -140,15 +152,19 @@ named once before them.
      - A ratio bound per point (Monte Carlo sigma within a factor of three of
        its own sensitivity sigma), tested with mismatch off on the smallest
        member.
-     - Not built, ``plan:crosscheck``.
+     - tests/test_crossfigure.py::test_zero_montecarlo_at_a_small_member_fails_only_by_the_ratio,
+       test_ratio_limits, and the mismatch_off entry of
+       signoff/guardsig.toml
    * - DR14
      - A CI sub-sample that drops a cell leaves the STA design unlinked.
      - medium
      - A sub-sample may apply to the Monte Carlo, sensitivity and cross-check
        runs only.
-     - Not built, ``plan:yosys_mapping``, ``plan:dcalc`` and
-       ``plan:path_replay``. CI applies no sub-sample and characterises every
-       cell of configs/baseline.toml.
+     - configs/ci.toml narrows the Monte Carlo, sensitivity and cross-check
+       runs only, and every cell keeps its nominal tables, constraints,
+       capacitance and leakage (tests/test_subsample.py). The STA design is
+       not built, ``plan:yosys_mapping``, ``plan:dcalc`` and
+       ``plan:path_replay``.
    * - DR15
      - Capacitance, leakage, energy and constraints had no independent check,
        and rise and fall exchanged pass signoff's factor of 1.35.
@@ -158,8 +174,10 @@ named once before them.
        0.4 % of each other cannot be told apart and are printed as PASS*.
      - ``make figures`` in CI, tests/test_figures.py::test_factor_limits,
        test_exchanged_edges_fail, test_states_out_of_order_fail,
-       test_inverter_at_typical_against_the_product. Energy is not built,
-       ``plan:energy``, and constraints are not built, ``plan:latch``.
+       test_inverter_at_typical_against_the_product. Each written constraint
+       is run again inside and outside its value in every characterize run,
+       and tests/test_latch_second.py sweeps one setup and one hold. Energy is
+       not built, ``plan:energy``.
    * - DR16
      - A patch that changes every deck made characterize stop on stale
        recorded hashes, so the reltol fault could not be caught.
@@ -174,8 +192,8 @@ named once before them.
      - A fault that changes decks narrows its command. The writer faults
        re-write typical from the copied cache and simulate nothing.
      - fault entries of signoff/guardsig.toml (reltol narrowed to isobufsrc_8
-       at typical, nominal only), fault row of doc/cost.rst. The mismatch
-       fault is not built, ``plan:fault_mismatch_off``.
+       at typical, nominal only, and mismatch_off to the cross-check of
+       clkinvkapwr_2 at typical), fault row of doc/cost.rst.
    * - DR18
      - The kit's reference corners were in neither the budget nor the grid
        build.
@@ -260,3 +278,30 @@ named once before them.
        failed or carries another hash.
      - tests/test_corner_hash.py::test_interrupted_second_configuration_leaves_no_stale_corner,
        test_failed_corner_is_recorded_as_failed, tests/test_figuresfile.py
+   * - DR32
+     - The plan's sensitivity sigma, sqrt(Σ n·max(a, b, 0)²) from the nominal
+       value, and a class figure that adds the class's largest nonlinearity
+       |a + b| / 2, left classes undecided where the response curves. In the
+       CI run of a6a8fc0, clkinvkapwr_2 A to Y rise_transition at cold_fast,
+       1.5 ns and 0.5 fF, gave an early sigma of 1.234 ps against 2.832 ps
+       from Monte Carlo, and its nonlinearity of 1.114 ps took the class
+       figure to 1.815 ps, past the class's largest sigma. The release run of
+       the same commit left 30 of 384 comparisons failed, all transitions
+       below 1.3 ps.
+     - high
+     - Each variable's +1 and −1 changes define a second-order response per
+       device, and the one-sided sigmas are taken about its mean over fixed
+       draws, as the Monte Carlo statistics are. The figure is z times the
+       one-sided standard error at the class's largest sigma, and the
+       nonlinearity is reported apart. On the stored changes of both runs
+       the worst difference came to 0.51 and 0.62 of its figure and every
+       ratio lay between 0.74 and 1.38.
+     - tests/test_statistics.py::test_pure_curve_by_hand,
+       test_both_changes_up, test_both_changes_down, test_linear_pair,
+       tests/test_crossfigure.py::test_figure_by_hand, and the cross-check
+       of every CI run (doc/sensitivity.rst, section 3.3)
+
+DR32 was found by the cross-check's first CI and release runs, not by a
+review, and changes architecture section 7 and the figure of section 8. The
+change has not been through the separate review that later changes of the
+plan get.

@@ -68,12 +68,20 @@ The checks of the sigma tables are listed below.
        figures``)
      - four standard errors of the difference, sigma / sqrt(2 (N − 1)) for
        each side, which is 0.45 of sigma at 50 and 200 samples
+   * - cross-check
+     - Monte Carlo early and late sigma at the crosscheck seeds against the
+       sensitivity sigma, at two points of every arc and output edge
+       (``guardsig crosscheck``, run by ``make lib``)
+     - one figure per class from the one-sided standard error, and a ratio
+       of 1/3 to 3 (doc/sensitivity.rst)
    * - planted faults
      - the writer squares every sigma, and the writer exchanges early and
        late; signoff applies each patch to a copy, re-writes typical from the
-       copied cache and runs the readback
+       copied cache and runs the readback. The mismatch_off patch zeroes the
+       cross-check's Monte Carlo side (doc/sensitivity.rst)
      - the readback must fail and name the first arc with sigma tables
-       (clkinvkapwr_2 A to Y in the CI libraries)
+       (clkinvkapwr_2 A to Y in the CI libraries), and the cross-check must
+       fail naming clkinvkapwr_2 A to Y
 
 A factor of 2 in either direction lies outside the second simulation's
 bound. The readback cannot see an exchange of early and late where the two

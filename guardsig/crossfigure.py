@@ -141,11 +141,16 @@ def classes(points: list[Point]) -> list[ClassFigure]:
 
 def derive(figure: ClassFigure, samples: int, z: float) -> ClassFigure:
     """The class figure: z times the one-sided standard error at the class's
-    largest sensitivity sigma, plus its largest nonlinearity term."""
+    largest sensitivity sigma.
+
+    The sensitivity sigma is taken from the second-order response about its
+    mean, so its curvature is no longer a term of the figure, and the class's
+    largest nonlinearity is kept for the report only.
+    """
     figure.largest = max(point.sensitivity for point in figure.members)
     figure.nonlinearity = max(point.nonlinearity for point in figure.members)
     figure.sampling = z * relative_error(samples) * figure.largest
-    figure.figure = figure.sampling + figure.nonlinearity
+    figure.figure = figure.sampling
     return figure
 
 

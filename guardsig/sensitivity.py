@@ -29,6 +29,7 @@ class Entry:
     early: float
     late: float
     nonlinearity: float
+    shift: float
     changes: tuple[tuple[str, int, float, float], ...]
 
 
@@ -122,7 +123,8 @@ def entries_of(session: Session, cell: CellDecks, points: dict, results: list[di
         except StatisticsError as error:
             raise CharacterizeError(str(error)) from None
         entries[key] = Entry(nominal=nominal, early=sigma.early, late=sigma.late,
-                             nonlinearity=sigma.nonlinearity, changes=tuple(changes[key]))
+                             nonlinearity=sigma.nonlinearity, shift=sigma.shift,
+                             changes=tuple(changes[key]))
     return entries
 
 
@@ -174,7 +176,7 @@ def entry_rows(entries: dict[Key, Entry]) -> list[dict]:
         cell, arc = label.split("/", 1)
         rows.append({"cell": cell, "arc": arc, "table": table, "slew": slew, "load": load,
                      "nominal": entry.nominal, "early": entry.early, "late": entry.late,
-                     "nonlinearity": entry.nonlinearity,
+                     "nonlinearity": entry.nonlinearity, "shift": entry.shift,
                      "changes": [list(change) for change in entry.changes]})
     return rows
 

@@ -4,9 +4,12 @@
 
 from __future__ import annotations
 
+import functools
 import math
 import numbers
 from dataclasses import dataclass
+
+import numpy as np
 
 from .errors import GuardsigError
 
@@ -83,20 +86,39 @@ class SensitivitySigma:
     early: float
     late: float
     nonlinearity: float
+    shift: float
+
+
+# Draws of the second-order response, and their fixed seed. At 100,000 draws
+# a one-sided sigma lies within about 0.3 % of its value for a normal
+# response and 1.2 % for a strongly skewed one, against the 14 % standard
+# error of a 50-sample Monte Carlo.
+SURROGATE_DRAWS = 100_000
+SURROGATE_SEED  = 20_070
+
+
+@functools.lru_cache(maxsize=16)
+def unit_draws(devices: int) -> np.ndarray:
+    """Unit normal numbers, one column per device, the same for every call."""
+    generator = np.random.Generator(np.random.PCG64(SURROGATE_SEED))
+    return generator.standard_normal((SURROGATE_DRAWS, devices))
 
 
 def sensitivity_sigma(changes, label: str) -> SensitivitySigma:
-    """Early and late sigma from the +1 and -1 changes of every variable.
+    """Early and late sigma from the +1 and -1 changes a and b of every variable.
 
-    late = sqrt(sum n max(a, b, 0)^2) and early = sqrt(sum n max(-a, -b, 0)^2),
-    both the root sum of squares of the slopes when the response is linear.
-    The nonlinearity sqrt(sum n ((a + b) / 2)^2) is the part that a straight
-    line through the two runs leaves out.
+    Each device of a variable's group adds s x + q x^2 to the measure, with
+    s = (a - b) / 2, q = (a + b) / 2 and x its own unit normal number. The
+    one-sided sigmas are taken about the mean of that response over fixed
+    draws, with the normalisation of reduce_samples, so that they are what a
+    Monte Carlo run would give for a response of this form. For a linear
+    response both equal the root sum of squares n s^2. The nonlinearity
+    sqrt(sum n q^2) and the shift of the mean, sum n q, are reported apart.
     """
     changes = list(changes)
     if not changes:
         raise StatisticsError(f"{label}: no variables")
-    late = early = curve = 0.0
+    slopes, curves = [], []
     for number, change in enumerate(changes):
         values = (change.count, change.plus, change.minus)
         if isinstance(change.count, bool) or not isinstance(change.count, int) \
@@ -106,8 +128,16 @@ def sensitivity_sigma(changes, label: str) -> SensitivitySigma:
         if not all(isinstance(value, numbers.Real) and not isinstance(value, bool)
                    and math.isfinite(value) for value in values[1:]):
             raise StatisticsError(f"{label}: variable {number} changes by {values[1:]}")
-        late += change.count * max(change.plus, change.minus, 0.0) ** 2
-        early += change.count * max(-change.plus, -change.minus, 0.0) ** 2
-        curve += change.count * ((change.plus + change.minus) / 2) ** 2
-    return SensitivitySigma(early=math.sqrt(early), late=math.sqrt(late),
-                            nonlinearity=math.sqrt(curve))
+        slopes += [(change.plus - change.minus) / 2] * change.count
+        curves += [(change.plus + change.minus) / 2] * change.count
+
+    # response over the draws, about its own mean
+    draws = unit_draws(len(slopes))
+    response = draws @ np.array(slopes) + (draws * draws) @ np.array(curves)
+    deviations = response - response.mean()
+    half = (len(response) - 1) / 2
+    late = math.sqrt(float(np.sum(np.where(deviations > 0, deviations ** 2, 0.0))) / half)
+    early = math.sqrt(float(np.sum(np.where(deviations < 0, deviations ** 2, 0.0))) / half)
+    return SensitivitySigma(early=early, late=late,
+                            nonlinearity=math.sqrt(math.fsum(q * q for q in curves)),
+                            shift=math.fsum(curves))

@@ -90,8 +90,8 @@ def test_quantile_refuses_bad_rates(false_alarm):
 # --------------------------------------------------------------------------
 
 def test_figure_by_hand():
-    # 144 comparisons at 50 samples, the class's largest 10 ps and its largest
-    # nonlinearity 0.3 ps on the smaller member
+    # 144 comparisons at 50 samples and the class's largest 10 ps; the largest
+    # nonlinearity, 0.3 ps on the smaller member, is reported and not added
     big = point(10 * PS)
     small = point(6 * PS, nonlinearity=0.3 * PS, side="early")
     filler = [point(8 * PS, corner="hot_slow") for _ in range(142)]
@@ -99,8 +99,8 @@ def test_figure_by_hand():
     figure = only(figures)
     assert z == quantile(144)
     assert figure.largest == 10 * PS and figure.nonlinearity == 0.3 * PS
-    assert figure.figure == pytest.approx(z / 7 * 10 * PS + 0.3 * PS, rel=1e-12)
-    assert figure.figure == pytest.approx(5.99 * PS, abs=0.01 * PS)
+    assert figure.figure == pytest.approx(z / 7 * 10 * PS, rel=1e-12)
+    assert figure.figure == pytest.approx(5.69 * PS, abs=0.01 * PS)
 
 
 @pytest.mark.parametrize("factor, passed", [(0.999, True), (1.001, False)])
@@ -152,7 +152,7 @@ def test_largest_of_the_class_in_both_orders(order):
     small = point(7 * PS, nonlinearity=0.4 * PS, cell=ISOBUF)
     figure = only(judge([big, small][::order], 50)[0])
     assert figure.largest == 10 * PS and figure.nonlinearity == 0.4 * PS
-    assert figure.figure == pytest.approx(quantile(2) / 7 * 10 * PS + 0.4 * PS, rel=1e-12)
+    assert figure.figure == pytest.approx(quantile(2) / 7 * 10 * PS, rel=1e-12)
 
 
 def test_same_figure_in_both_orders():
@@ -261,27 +261,25 @@ def test_zero_sensitivity_sigma_fails():
 
 
 def test_figure_past_the_largest_fails_every_member():
-    members = [point(10 * PS), point(8 * PS, nonlinearity=20 * PS, cell=ISOBUF)]
-    figures, verdicts, _ = judge(members, 50)
-    assert not only(figures).zero_outside
-    assert len(verdicts) == 2
-    for result in verdicts:
+    # 17 samples give a one-sided error of a quarter, so z = 4.5 takes the
+    # figure past the largest
+    members = [point(10 * PS), point(8 * PS, cell=ISOBUF)]
+    figure = derived(members, 17, 4.5)
+    assert not figure.zero_outside
+    for result in (verdict(member, figure) for member in members):
         assert not result.passed
         assert any("a Monte Carlo sigma of zero would pass" in problem
                    for problem in result.problems)
 
 
-@pytest.mark.parametrize("nonlinearity, outside", [
-    (2**-8, False),
-    (math.nextafter(2**-7, 0.0) - 2**-8, True),
-])
-def test_figure_equal_to_the_largest_fails(nonlinearity, outside):
-    # Half the largest from sampling plus the nonlinearity lands exactly on
-    # the largest, or one step below it
+@pytest.mark.parametrize("z, outside", [(4.0, False), (math.nextafter(4.0, 0.0), True)])
+def test_figure_equal_to_the_largest_fails(z, outside):
+    # A quarter of the largest from 17 samples, times z = 4, lands exactly on
+    # the largest; one step of z lower it lies below
     largest = 2**-7
-    member = point(largest, nonlinearity=nonlinearity)
-    figure = derived([member], 17, 2.0)
-    assert figure.figure == (largest if not outside else math.nextafter(largest, 0.0))
+    member = point(largest)
+    figure = derived([member], 17, z)
+    assert (figure.figure == largest) is not outside
     assert figure.zero_outside is outside
     result = verdict(member, figure)
     assert result.passed is outside

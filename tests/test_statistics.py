@@ -126,52 +126,83 @@ def sides(changes):
     return sigma.early, sigma.late, sigma.nonlinearity
 
 
+def by_hand(slope: float, curve: float) -> tuple[float, float]:
+    """One-sided sigmas of slope x + curve x^2 about its mean, x unit normal,
+    by integration over a fine grid of x."""
+    x = np.linspace(-12, 12, 480_001)
+    weight = np.exp(-x * x / 2) / math.sqrt(2 * math.pi) * (x[1] - x[0])
+    deviation = slope * x + curve * (x * x - 1)
+    late = math.sqrt(2 * float(np.sum(weight * np.where(deviation > 0, deviation ** 2, 0))))
+    early = math.sqrt(2 * float(np.sum(weight * np.where(deviation < 0, deviation ** 2, 0))))
+    return early, late
+
+
+# the draws hold a one-sided sigma to about 0.3 % for a normal response and
+# about 1.2 % for the skewed ones below
+DRAWN = 0.02
+
+
 @pytest.mark.parametrize("plus, minus", [(0.003, -0.002), (-0.002, 0.003)])
 def test_opposite_changes_in_either_order(plus, minus):
     early, late, curve = sides([Change(1, plus, minus)])
-    assert (early, late) == (0.002, 0.003)
+    hand = by_hand((plus - minus) / 2, (plus + minus) / 2)
+    assert (early, late) == pytest.approx(hand, rel=DRAWN)
     assert curve == pytest.approx(0.0005, rel=1e-12)
 
 
 @pytest.mark.parametrize("plus, minus", [(0.003, 0.001), (0.001, 0.003)])
-def test_both_changes_late(plus, minus):
+def test_both_changes_up(plus, minus):
     early, late, curve = sides([Change(1, plus, minus)])
-    assert (early, late) == (0.0, 0.003)
+    assert (early, late) == pytest.approx(by_hand((plus - minus) / 2, 0.002), rel=DRAWN)
+    assert late > 1.5 * early
     assert curve == pytest.approx(0.002, rel=1e-12)
 
 
 @pytest.mark.parametrize("plus, minus", [(-0.003, -0.001), (-0.001, -0.003)])
-def test_both_changes_early(plus, minus):
+def test_both_changes_down(plus, minus):
     early, late, curve = sides([Change(1, plus, minus)])
-    assert (early, late) == (0.003, 0.0)
+    assert (early, late) == pytest.approx(by_hand((plus - minus) / 2, -0.002), rel=DRAWN)
+    assert early > 1.5 * late
     assert curve == pytest.approx(0.002, rel=1e-12)
+
+
+def test_pure_curve_by_hand():
+    early, late, _ = sides([Change(1, 1.0, 1.0)])
+    hand_early, hand_late = by_hand(0.0, 1.0)
+    assert early == pytest.approx(hand_early, rel=DRAWN)
+    assert late == pytest.approx(hand_late, rel=DRAWN)
+    assert sensitivity_sigma([Change(3, 1.0, 1.0)], LABEL).shift == 3.0
 
 
 @pytest.mark.parametrize("count", [1, 4, 22])
 def test_linear_pair(count):
     early, late, curve = sides([Change(count, 0.0015, -0.0015)])
-    assert early == pytest.approx(math.sqrt(count) * 0.0015, rel=1e-15)
-    assert late == early
+    assert early == pytest.approx(math.sqrt(count) * 0.0015, rel=DRAWN)
+    assert late == pytest.approx(math.sqrt(count) * 0.0015, rel=DRAWN)
     assert curve == 0.0
 
 
-def test_count_weights_the_squares():
-    # late sqrt(2 * 3^2 + 2^2), early sqrt(2 * 1^2 + 4^2), curve sqrt(2 * 1^2 + 1^2)
-    early, late, curve = sides([Change(2, 3.0, -1.0), Change(1, -4.0, 2.0)])
-    assert late == pytest.approx(math.sqrt(22), rel=1e-15)
-    assert early == pytest.approx(math.sqrt(18), rel=1e-15)
-    assert curve == pytest.approx(math.sqrt(3), rel=1e-15)
+def test_linear_response_adds_in_squares():
+    early, late, curve = sides([Change(2, 3.0, -3.0), Change(1, -4.0, 4.0)])
+    assert late == pytest.approx(math.sqrt(2 * 9 + 16), rel=DRAWN)
+    assert early == pytest.approx(math.sqrt(2 * 9 + 16), rel=DRAWN)
+    assert curve == 0.0
 
 
 def test_count_equals_repeated_variables():
     grouped = sides([Change(4, 0.002, -0.001)])
     repeated = sides([Change(1, 0.002, -0.001)] * 4)
-    assert grouped == pytest.approx(repeated, rel=1e-15)
+    assert grouped == pytest.approx(repeated, rel=1e-12)
 
 
 def test_order_of_variables_does_not_matter():
     changes = [Change(2, 0.003, -0.001), Change(6, -0.0005, 0.0002), Change(1, 0.004, 0.001)]
-    assert sides(changes) == pytest.approx(sides(changes[::-1]), rel=1e-15)
+    assert sides(changes) == pytest.approx(sides(changes[::-1]), rel=2 * DRAWN)
+
+
+def test_same_changes_give_the_same_sigmas():
+    changes = [Change(2, 0.003, -0.001), Change(1, 0.004, 0.001)]
+    assert sensitivity_sigma(changes, LABEL) == sensitivity_sigma(changes, LABEL)
 
 
 def test_no_variables_fail():
