@@ -49,4 +49,4 @@ release: setup
 	cp $(foreach corner,$(CORNERS),build/release/lib/guardsig_$(corner).lib) release/
 
 test: setup
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -n 2

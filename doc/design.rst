@@ -157,6 +157,10 @@ the baseline's values are listed below.
      - Monte Carlo samples and first seed of the cross-check
        (doc/sensitivity.rst), apart from the seeds of a library of up to 200
        samples and of montecarlo.check
+   * - sensitivity.step_fraction
+     - 0.04
+     - largest time step of the sensitivity decks over the expected output
+       transition (doc/sensitivity.rst)
    * - montecarlo.check
      - typical, clkinvkapwr_2, A->Y, cell_rise, 200 samples from seed 500000
      - entry simulated again with fresh seeds (doc/lvf.rst), a cell of

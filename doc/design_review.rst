@@ -302,6 +302,42 @@ named once before them.
        of every CI run (doc/sensitivity.rst, section 3.3)
 
 DR32 was found by the cross-check's first CI and release runs, not by a
-review, and changes architecture section 7 and the figure of section 8. The
-change has not been through the separate review that later changes of the
-plan get.
+review, and changes architecture section 7 and the figure of section 8. One
+reviewer then read the specification and the changed method and recomputed
+it from the stored changes and samples of both runs, without simulating. Its
+findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR33
+     - The second-order form reads a −1 change stored with its sign flipped,
+       or equal to the +1 change, as curvature, so the cross-check passes it.
+       clkinvkapwr_2 A to Y cell_fall at typical, 1.5 ns and 0.409 pF, with
+       the nfet group's −59.7 ps stored as +59.7 ps gives 87.9 ps and
+       146.5 ps against Monte Carlo 97.8 ps and 99.3 ps, inside the figure of
+       83 ps. The plan's form failed it with an early sigma of 0.
+     - medium
+     - None yet. A comparison of the Monte Carlo mean with the nominal value
+       plus the predicted shift would catch it and is not built.
+     - tests/test_crossfigure.py::test_flipped_minus_run_fails, a listed miss
+       (strict xfail)
+   * - DR34
+     - The method text gave 0.59 for the figure over the largest at 384
+       comparisons and "more than six standard errors" for a ratio of 1/3.
+       They are 0.60 and 4.7.
+     - low
+     - Corrected in doc/sensitivity.rst, section 3.2.
+     - the text
+
+The reviewer also found the second-order sigma within 0.81 to 1.19 of the
+200-sample library sigma over all 1,728 one-sided values of the release run
+of a6a8fc0, a false-alarm rate of 0.2 % over 4,000 draws of 50 of those
+samples, every point failing with the Monte Carlo side at zero, and the
+100,000 draws within 0.9 % of 2 million.

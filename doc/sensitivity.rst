@@ -77,7 +77,13 @@ every arc of the cell, both edges and the nine points of the sigma grid.
 Each run sets its variable with ``alterparam`` and ``reset``, which parses
 the circuit again, so the side inputs are set again after it. The windows are
 sized from the nominal results with the margin and the retry of the Monte
-Carlo decks.
+Carlo decks, and their largest step is ``sensitivity.step_fraction`` (0.04)
+of the expected output transition, twice the nominal decks' 0.02. A change
+is the difference of two runs on the same step, so the step's error largely
+drops out of it. Run at both steps on the sub-sample of configs/ci.toml, the
+sigmas at typical and cold_fast moved by 3.2 % or 0.046 ps at most, and the
+stage took about 30 % less CPU. tests/test_sensitivity.py holds three of the
+latch's variables at two points to 5 % or 0.05 ps between the two steps.
 
 2. Variables
 ============
@@ -172,12 +178,25 @@ by more than the band's figure, when the ratio of the two lies outside 1/3 to
 3, or when its sensitivity sigma is 0, because the ratio then decides
 nothing. A band fails when its figure reaches its largest sensitivity sigma,
 because a Monte Carlo sigma of zero would then pass there. The figure alone
-lets a zero pass on a member near half the band's largest (0.59 of the
-largest at M = 384), and the ratio catches it. At 50 samples a ratio of 3 or
-1/3 lies far beyond sampling, more than six standard errors from 1. A failing
-point is named by corner, cell, arc, table (which gives the output edge and
-the quantity), side, slew and load, and the command exits non-zero. CI runs
-the cross-check in ``make lib`` on the sub-sample of configs/ci.toml.
+lets a zero pass on a member near half the band's largest (0.60 of the
+largest at M = 384), and the ratio catches it. At 50 samples, with a
+one-sided error of 0.143, a ratio of 1/3 lies 4.7 standard errors from 1 and
+a ratio of 3 lies 14 from it. A failing point is named by corner, cell, arc,
+table (which gives the output edge and the quantity), side, slew and load,
+and the command exits non-zero. CI runs the cross-check in ``make lib`` on
+the sub-sample of configs/ci.toml.
+
+The check has a known blind spot. A −1 run whose change is stored with its
+sign flipped, or that repeats the +1 run, reads as curvature of about the
+same size, and the second-order sigma then stays near the Monte Carlo one. At
+typical, clkinvkapwr_2 A to Y cell_fall at 1.5 ns and 0.409 pF, the nfet
+group's changes of +61.0 ps and −59.7 ps with the second sign flipped give
+87.9 ps early and 146.5 ps late against 97.8 ps and 99.3 ps from Monte Carlo,
+inside the figure of 83 ps and the ratio of three. The plan's first-order
+form failed there with an early sigma of 0.
+tests/test_crossfigure.py::test_flipped_minus_run_fails holds the case as a
+listed miss. A comparison of the Monte Carlo mean with the nominal value plus
+the predicted shift Σ n_g·q_g would catch it and is not built.
 
 3.3 Runs
 --------

@@ -116,6 +116,7 @@ class Config:
     montecarlo: MonteCarlo
     windows: Windows
     crosscheck: CrossCheckSettings
+    sensitivity_step: float
     left_out: tuple[LeftOut, ...] = ()
     raw: dict = field(repr=False, compare=False, default_factory=dict)
     base: Path | None = None
@@ -148,6 +149,7 @@ SCHEMA = {
                    "check": {"corner": str, "cell": str, "arc": str, "table": str,
                              "samples": int, "seed": int}},
     "crosscheck": {"samples": int, "seed": int},
+    "sensitivity": {"step_fraction": float},
     "left_out": [{"corner": str, "cell": str, "arc": str, "table": str, "error_ps": float,
                   "run": str}],
 }
@@ -235,11 +237,8 @@ def sample_count(value: int, name: str) -> int:
 
 
 def _montecarlo(path: Path, data: dict, corners: list[str], cells) -> MonteCarlo:
-    try:
-        samples = sample_count(data["samples"], "key montecarlo.samples")
-        check_samples = sample_count(data["check"]["samples"], "key montecarlo.check.samples")
-    except ConfigError as error:
-        raise ConfigError(f"{path}: {error}") from None
+    samples = sample_count(data["samples"], f"{path}: key montecarlo.samples")
+    check_samples = sample_count(data["check"]["samples"], f"{path}: key montecarlo.check.samples")
     check = data["check"]
     # ngspice takes seeds from 1 to 2**31 - 1 and draws unseeded, with a
     # warning only, outside that range.
@@ -274,10 +273,7 @@ def _montecarlo(path: Path, data: dict, corners: list[str], cells) -> MonteCarlo
 
 def _crosscheck(path: Path, data: dict, montecarlo: MonteCarlo) -> CrossCheckSettings:
     """Seeds apart from a library's of up to 200 samples and the check's."""
-    try:
-        samples = sample_count(data["samples"], "key crosscheck.samples")
-    except ConfigError as error:
-        raise ConfigError(f"{path}: {error}") from None
+    samples = sample_count(data["samples"], f"{path}: key crosscheck.samples")
     first, last = data["seed"], data["seed"] + samples - 1
     if first < 1 or last > 2**31 - 1:
         raise ConfigError(f"{path}: key crosscheck.seed must lie between 1 and "
@@ -480,8 +476,10 @@ def load(path: str | Path) -> Config:
             raise ConfigError(f"{path}: key grid.{key} must be positive")
     if grid.load_min_pf <= 0:
         raise ConfigError(f"{path}: key grid.load_min_pf must be positive")
-    if not 0 < grid.step_fraction < 1:
-        raise ConfigError(f"{path}: key grid.step_fraction must lie between 0 and 1")
+    for key, value in (("grid.step_fraction", grid.step_fraction),
+                       ("sensitivity.step_fraction", data["sensitivity"]["step_fraction"])):
+        if not 0 < value < 1:
+            raise ConfigError(f"{path}: key {key} must lie between 0 and 1")
 
     jobs = data["jobs"]
     if jobs < 0:
@@ -515,5 +513,7 @@ def load(path: str | Path) -> Config:
 
     return Config(path=path, kit=kit, options=dict(options), cells=tuple(cells),
                   corners=tuple(corners), grid=grid, jobs=jobs, montecarlo=montecarlo,
-                  windows=windows, crosscheck=crosscheck, left_out=tuple(left_out), raw=copy.deepcopy(data), base=base,
+                  windows=windows, crosscheck=crosscheck,
+                  sensitivity_step=float(data["sensitivity"]["step_fraction"]),
+                  left_out=tuple(left_out), raw=copy.deepcopy(data), base=base,
                   base_raw=copy.deepcopy(base_raw))

@@ -102,26 +102,33 @@ def run_samples(session: Session, groups: list[list[ArcJob]], points: dict, corn
             for start in range(0, len(decks), count)]
 
 
+def window_tables(session: Session, job: ArcJob, edge: str, prefix: str, values: dict,
+                  deck: Deck, slew: float, load: float) -> dict[str, float]:
+    """Delay and transition of one window, in library units, by Liberty table."""
+    name = f"{prefix}_{edge[0]}"
+    delay, transition = values.get(f"{name}_d"), values.get(f"{name}_t")
+    if delay is None or transition is None:
+        raise CharacterizeError(f"deck {deck.name}: no {name} measure at slew {slew:g} ns, "
+                                f"load {load:g} pF")
+    delay_table, transition_table = output_tables(edge, job.sense)
+    return {delay_table: delay / session.time_scale,
+            transition_table: transition / session.time_scale / session.thresholds.derate}
+
+
 def sample_values(session: Session, cell_jobs: list[ArcJob], points: dict,
                   results: list[dict], decks: list[Deck], edges: dict | None = None
                   ) -> dict[Key, list[float]]:
     """Samples of every entry, keyed by (label, Liberty table, slew, load)."""
-    derate = session.thresholds.derate
     samples: dict = {}
     for values, deck in zip(results, decks):
         for arc_position, job in enumerate(cell_jobs):
             run_edges = (edges or {}).get(job.label, {})
             for point_position, (slew, load) in enumerate(points[job.label]):
                 for edge in run_edges.get((slew, load), EDGES):
-                    prefix = f"a{arc_position}_p{point_position}_{edge[0]}"
-                    delay, transition = values.get(f"{prefix}_d"), values.get(f"{prefix}_t")
-                    if delay is None or transition is None:
-                        raise CharacterizeError(f"deck {deck.name}: no {prefix} measure at "
-                                                f"slew {slew:g} ns, load {load:g} pF")
-                    delay_table, transition_table = output_tables(edge, job.sense)
-                    for table, value in ((delay_table, delay / session.time_scale),
-                                         (transition_table,
-                                          transition / session.time_scale / derate)):
+                    measured = window_tables(session, job, edge,
+                                             f"a{arc_position}_p{point_position}", values,
+                                             deck, slew, load)
+                    for table, value in measured.items():
                         samples.setdefault((job.label, table, slew, load), []).append(value)
     return samples
 

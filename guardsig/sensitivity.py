@@ -10,8 +10,8 @@ from pathlib import Path
 from . import mismatch
 from .config import Corner
 from .decks import SampleArc, SensitivityRun, sensitivity_deck
-from .montecarlo import Key, sample_arc, sigma_grid
-from .names import EDGES, output_tables
+from .montecarlo import Key, sample_arc, sigma_grid, window_tables
+from .names import EDGES
 from .runner import Deck
 from .session import ArcJob, CharacterizeError, Session
 from .statistics import Change, StatisticsError, sensitivity_sigma
@@ -62,7 +62,7 @@ def one_deck(session: Session, cell: CellDecks, corner: Corner, subset: Path, ta
         ports=context.ports, corner=corner, models=subset, copies=cell.model.copies,
         netlist=cell.model.netlist, options=session.config.options, supplies=context.supplies,
         thresholds=session.thresholds, arcs=cell.arcs, parameters=cell.model.parameters,
-        runs=runs, step_fraction=session.config.grid.step_fraction,
+        runs=runs, step_fraction=session.config.sensitivity_step,
         margin=session.config.windows.margin, retry=retry)
 
 
@@ -81,19 +81,14 @@ def cell_model(session: Session, cell: str, subset: Path) -> mismatch.CellMismat
 def window_values(session: Session, job: ArcJob, arc_position: int, points, run: str,
                   values: dict, deck: Deck) -> dict[Key, float]:
     """The four table values at each point of one arc in one run."""
-    derate = session.thresholds.derate
     found = {}
     for point_position, (slew, load) in enumerate(points):
         for edge in EDGES:
-            prefix = f"{run}_a{arc_position}_p{point_position}_{edge[0]}"
-            delay, transition = values.get(f"{prefix}_d"), values.get(f"{prefix}_t")
-            if delay is None or transition is None:
-                raise CharacterizeError(f"deck {deck.name}: no {prefix} measure at slew "
-                                        f"{slew:g} ns, load {load:g} pF")
-            delay_table, transition_table = output_tables(edge, job.sense)
-            found[(job.label, delay_table, slew, load)] = delay / session.time_scale
-            found[(job.label, transition_table, slew, load)] = \
-                transition / session.time_scale / derate
+            measured = window_tables(session, job, edge,
+                                     f"{run}_a{arc_position}_p{point_position}", values, deck,
+                                     slew, load)
+            found.update({(job.label, table, slew, load): value
+                          for table, value in measured.items()})
     return found
 
 

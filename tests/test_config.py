@@ -493,3 +493,24 @@ def test_coarse_every_limit(tmp_path, every, good):
 ])
 def test_garbled_windows(tmp_path, old, new, key_text):
     fails(edited(tmp_path, (old, new)), key_text)
+
+
+# --------------------------------------------------------------------------
+# Sensitivity step
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, good", [("0.0", False), ("1e-9", True), ("0.999", True),
+                                         ("1.0", False), ("-0.04", False)])
+def test_sensitivity_step_limits(tmp_path, value, good):
+    path = edited(tmp_path, ("step_fraction = 0.04\n", f"step_fraction = {value}\n"))
+    if good:
+        assert config.load(path).sensitivity_step == float(value)
+    else:
+        fails(path, "key sensitivity.step_fraction must lie between 0 and 1")
+
+
+def test_sensitivity_step_missing_or_garbled(tmp_path):
+    fails(edited(tmp_path, ("[sensitivity]\nstep_fraction = 0.04\n", "")),
+          "missing key sensitivity")
+    fails(edited(tmp_path, ("step_fraction = 0.04\n", 'step_fraction = "fine"\n')),
+          "key sensitivity.step_fraction must be of type float")

@@ -11,6 +11,7 @@ import pytest
 from guardsig.crosscheck import CrossCheck, summary
 from guardsig.crossfigure import (ClassFigure, CrossCheckError, Point, classes, derive, judge,
                                   quantile, relative_error, verdict)
+from guardsig.statistics import Change, sensitivity_sigma
 
 PS     = 1e-3
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -311,3 +312,24 @@ def test_garbled_point_fails(field, value):
 def test_no_points_fail():
     with pytest.raises(CrossCheckError, match="no points to compare"):
         judge([], 50)
+
+
+# --------------------------------------------------------------------------
+# A sign lost in the -1 run
+# --------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason=(
+    "the second-order sensitivity reads a -1 change stored with its sign flipped as "
+    "curvature of the same size, so the cross-check passes it: clkinvkapwr_2 A->Y cell_fall "
+    "at typical, 1.5 ns and 0.409 pF, in the CI run of a6a8fc0 gives early and late of 87.9 "
+    "and 146.5 ps against Monte Carlo 97.8 and 99.3 ps, inside the figure of 83 ps and the "
+    "ratio of three"))
+def test_flipped_minus_run_fails():
+    changes = [Change(3, 0.000034, 0.000030), Change(2, 0.060999, 0.059703)]
+    sigma = sensitivity_sigma(changes, "flipped")
+    points = [point(getattr(sigma, side), montecarlo, side=side, table="cell_fall",
+                    slew=1.5, load=0.4094354)
+              for side, montecarlo in (("early", 0.0977653), ("late", 0.0993166))]
+    filler = [point(0.001, corner="hot_slow") for _ in range(142)]
+    _, verdicts, _ = judge(points + filler, 50)
+    assert not all(result.passed for result in verdicts if result.point in points)

@@ -55,14 +55,16 @@ def latch(product):
     return context, subset, arcs, cell_model(product, LATCH, subset)
 
 
-def deck(product, latch, name, runs, netlist=None, copies=None, parameters=None):
+def deck(product, latch, name, runs, netlist=None, copies=None, parameters=None,
+         step_fraction=None):
     context, subset, arcs, model = latch
     return sensitivity_deck(
         name=name, cell=LATCH, ports=context.ports, corner=CORNER, models=subset,
         copies=copies or model.copies, netlist=netlist or model.netlist,
         options=BASELINE.options, supplies=context.supplies, thresholds=product.thresholds,
         arcs=arcs, parameters=model.parameters if parameters is None else parameters,
-        runs=runs, step_fraction=BASELINE.grid.step_fraction, margin=BASELINE.windows.margin)
+        runs=runs, step_fraction=step_fraction or BASELINE.grid.step_fraction,
+        margin=BASELINE.windows.margin)
 
 
 # --------------------------------------------------------------------------
@@ -112,3 +114,26 @@ def test_latch_has_twenty_two_variables(latch):
     assert len(model.parameters) == 22
     assert sorted({variable.term for variable in model.variables}) == \
         ["delvto", "swx_vth", "toxe", "voff", "vth0"]
+
+
+def test_sensitivity_step_moves_the_changes_little(product, latch):
+    """Three variables of the latch at the sensitivity step and at the nominal
+    decks' step give +1 and -1 changes within 5 % or 0.05 ps of each other."""
+    changes = {}
+    for fraction in (BASELINE.grid.step_fraction, BASELINE.sensitivity_step):
+        decks = [deck(product, latch, f"step{fraction}_base", [SensitivityRun("b")],
+                      step_fraction=fraction)]
+        for variable in ("z_x6_swx_vth", "z_x2_vth0", "z_x8_delvto"):
+            decks.append(deck(product, latch, f"step{fraction}_{variable}",
+                              [SensitivityRun("p", ((variable, 1.0),)),
+                               SensitivityRun("m", ((variable, -1.0),))],
+                              step_fraction=fraction))
+        base, *moved = product.runner.run(decks, label=f"step {fraction}")
+        for variable, values in zip(("x6", "x2", "x8"), moved):
+            for name, value in values.items():
+                run, window = name.split("_", 1)
+                if run in ("p", "m") and window.endswith(("_d", "_t")):
+                    changes.setdefault((variable, name), []).append(value - base[f"b_{window}"])
+    assert len(changes) == 3 * 2 * 2 * len(POINTS) * 2 * 2
+    for key, (fine, coarse) in changes.items():
+        assert abs(coarse - fine) <= max(0.05 * abs(fine), 0.05e-12), (key, fine, coarse)

@@ -10,7 +10,7 @@ guardsig is a regression bench that characterises a fixed sample of sky130_fd_sc
 |---|---|
 | `make setup` | creates `.venv` and installs the package |
 | `make lib` | writes build/lib/guardsig_CORNER.lib for configs/ci.toml, reads every sigma entry back and cross-checks the Monte Carlo sigma against the sensitivity sigma |
-| `make test` | runs the tests |
+| `make test` | runs the tests on two pytest-xdist workers |
 | `make figures` | compares the written pin capacitance and leakage with second simulations, and simulates one sigma entry again with fresh seeds |
 | `make diff` | diffs configs/ci.toml against configs/diff_corner.toml (hot_slow at 125 C) on clkinvkapwr_2 and isobufsrc_8, and writes the changed configuration's libraries under build/diff/corner |
 | `make release` | writes the release libraries of configs/baseline.toml with 200 samples on every cell to build/release/lib, reads them back, cross-checks them and copies them to release/ |
