@@ -376,3 +376,64 @@ latch, took 14.3 minutes and 4,478 s for 64,800 Monte Carlo edges. ``signoff
 run signoff/release.toml`` then took 5.4 s and ended with SIGNOFF PASS, without
 ``--release`` because signoff/pending holds rows. The release run is not part
 of CI.
+
+6. Sensitivity and cross-check in CI
+====================================
+
+The sensitivity stage and the cross-check were measured in two CI runs made
+side by side, each ``.ci/run`` on a clean clone with an empty HOME, pinned to
+two cores: commit addb023 on cores 0 and 1, and commit d5932e2, the last one
+without them, on cores 2 and 3, while ``make release`` of addb023 used cores
+4 to 7 for its first 272 s. The stage lines of addb023 are listed below. CPU
+is ngspice CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stage
+     - edges
+     - CPU (s)
+     - wall (s)
+   * - cold_fast
+     - sensitivity
+     - 1,710
+     - 123.2
+     - 64.0
+   * - typical
+     - sensitivity
+     - 1,710
+     - 98.1
+     - 51.3
+   * - hot_slow
+     - sensitivity
+     - 1,710
+     - 78.0
+     - 41.0
+   * - all three
+     - cross-check
+     - 1,800
+     - 96.1
+     - 52.4
+
+A sensitivity edge cost 0.058 s of CPU on the sensitivity step of 0.04 of
+the output transition. On the nominal decks' step of 0.02 the same 5,130
+edges had taken 487.6 s in the CI run of a6a8fc0, 0.095 s an edge. The
+latch's 22 variables take 1,620 of each corner's 1,710 edges. The cross-check
+simulates 50 samples of four windows for each arc, 0.053 s an edge.
+
+The run of addb023 took 1,669 s against 1,559 s for d5932e2, 7.1 % more. The
+tests took 483 s on two pytest-xdist workers against 600 s on one, ``make
+lib`` 925 s against 720 s, and signoff's faults check 119 s for four faults
+against 105 s for three. Scaled from the quiet run of e808908 (21.5 minutes,
+section 3) by that 7.1 %, a CI run now takes about 23.0 minutes on the machine
+of sections 2 and 3 and about 38.9 minutes on the slowest measured machine,
+within the 45 allowed there. Scaled from the run of d5932e2 on that machine
+(23.0 minutes), it comes to about 41.6 minutes.
+
+The two rows of the estimate in section 4 that these stages replace were
+2.0 and 1.0 minutes on two cores, and they measured 2.6 and 0.9 minutes. The
+row of the mismatch-off fault copy (0.7 minutes) measured 0.2 minutes, and
+the tests came down by 2.0 minutes. With those rows replaced the estimate of
+the whole plan comes to about 29.8 minutes, 50 minutes scaled, still past
+the 45 allowed.

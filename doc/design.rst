@@ -1055,11 +1055,34 @@ beside it.
    * - Every module belongs to one layer of section 5, imports run downward
        only with no circle, and no module passes 520 lines.
      - tests/test_layout.py
+   * - The sensitivity copy with every variable at 0 gives the printed values
+       of the kit's netlist. Each cell's terms and variables equal a count
+       made from the kit netlist and the model text at tt, ff and ss, and a
+       commented term, a random call of another form, a term split over two
+       lines and a size in no bin are refused. A variable moves only the runs
+       that set it, and the sensitivity step moves three of the latch's
+       variables by less than 5 % or 0.05 ps.
+     - tests/test_sensitivity.py, tests/test_mismatch.py
+   * - The second-order sensitivity sigma matches integration over a fine grid
+       for a skewed response and the root sum of squares for a linear one,
+       given in both orders. One sensitivity lies within 25 % of a separately
+       written deck that moves one device's threshold by hand, with the sign
+       that a factor of 2 or a swapped edge would break.
+     - tests/test_statistics.py, tests/test_sensitivity_hand.py
+   * - The cross-check's figure, quantile, bands and ratio are held just inside
+       and just past each bound, with the class's largest given in both
+       orders. A zero Monte Carlo sigma fails at the largest member by the
+       figure and at the smallest by the ratio, a band whose figure reaches
+       its largest fails every member, and a missing or garbled sensitivity
+       file fails naming it. A −1 run with its sign flipped passes, which is
+       a listed miss.
+     - tests/test_crossfigure.py, tests/test_crosscheck.py
    * - Planted faults are patches under tests/faults, whose first lines say
        that each is a deliberate test bug. signoff applies each to a copy of
        the project through its [[fault]] entry in signoff/guardsig.toml, and
        the copy must fail on the arc that the patch touches.
-     - signoff run in CI (faults sigma_variance, early_late and reltol)
+     - signoff run in CI (faults sigma_variance, early_late, reltol and
+       mismatch_off)
 
 7. Parts not built
 ==================

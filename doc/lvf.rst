@@ -93,10 +93,12 @@ agree to seven digits, nor a squared sigma where the sigma is 0 or 1 ns.
 doc/lvf_table.rst gives, for every kept arc and table at each corner, the
 mean, the sigma and the sigma over mean at the centre of the arc's sigma
 grid, with the early and late sigmas. It was written by ``guardsig lvf-report
-configs/baseline.toml --build build/release`` at commit 74aa238 from the
-statistics that ``make release`` wrote at the same commit (200 samples from
-seed 1000 on every cell). The statistics of the four combinational cells are
-those of the release run of commit 695e07a, to every printed digit.
+configs/baseline.toml --build build/release`` at the commit that its header
+names, from the statistics that ``make release`` wrote at commit addb023 (200
+samples from seed 1000 on every cell). Those Monte Carlo decks came from the
+cache of the release run of commit 74aa238, and the table's numbers are that
+run's to every printed digit. The statistics of the four combinational cells
+are those of the release run of commit 695e07a, to every printed digit.
 
 The summary below gives the range of sigma over mean at the centre point
 over each cell's arcs and tables at typical, delays and transitions apart,

@@ -201,7 +201,38 @@ the predicted shift Σ n_g·q_g would catch it and is not built.
 3.3 Runs
 --------
 
-RUNS-TO-FILL
+The cross-check of the release run of commit addb023 (configs/baseline.toml,
+every cell sampled, ``make release`` in a clean clone) made 384 comparisons at
+the quantile 4.206. Every point passed. The worst difference came to 0.51 of
+its class figure, and the ratios of Monte Carlo over sensitivity sigma lay
+between 0.74 and 1.37. doc/crosscheck_table.rst gives every class figure of
+that run, with its largest sigma, its sampling term, its largest
+nonlinearity, its worst difference over the figure and its least and greatest
+ratio.
+
+The same run's sensitivity sigma set beside the library's own 200-sample
+Monte Carlo sigma (seeds 1000 to 1199, not the cross-check's) gave ratios of
+0.84 to 1.26 over all 1,728 one-sided values, with a median of 1.004 and 98 %
+of them between 0.88 and 1.12. The largest ratios belong to the transitions
+of clkinvkapwr_2 at cold_fast at the smallest load. doc/sensitivity_table.rst
+lists both sigmas at the centre of every arc's sigma grid, and the figure
+below plots every late sigma of the run.
+
+.. image:: sensitivity_sigma.png
+   :alt: Monte Carlo late sigma against sensitivity late sigma of every entry of the release run, log-log, with the lines y = x, y = 3x and y = x/3
+
+The CI run of addb023 on the sub-sample of configs/ci.toml made 144
+comparisons in 51 bands at the quantile 3.978, and every point passed. The
+worst difference came to 0.51 of its figure and the ratios lay between 0.82
+and 1.37. The command prints one line per band with its member count,
+largest sigma, largest nonlinearity, figure, worst difference over the
+figure, least and greatest ratio and verdict, and writes every comparison to
+build/lvf/guardsig_CORNER.crosscheck.json.
+
+The Monte Carlo sigma lies near 1.15 times the sensitivity sigma on many
+points of the CI run, from the same 50 samples. The library's 200 samples
+show no such bias (median ratio 1.004), so it is read as the draw of those
+50 seeds, and it was not studied further.
 
 3.4 Mismatch switch left off
 ----------------------------
@@ -261,4 +292,8 @@ two was not studied further.
 5. Cost
 =======
 
-COST-TO-FILL
+The sensitivity stage of a corner of the CI sub-sample simulates 1,710
+edges, of which the latch's 22 variables take 1,620, and the cross-check 600
+edges a corner. In the CI run of addb023 they took 299 s and 96 s of ngspice
+CPU over the three corners. doc/cost.rst, section 6, gives the stage lines
+and the two-core estimate.

@@ -122,9 +122,10 @@ def write(config: Config, build: Path, table_path: Path, plot_path: Path) -> lis
         path = build / "lvf" / f"guardsig_{corner.name}.json"
         data = _read(path)
         corners.append((corner.name, data, centre_rows(data, path)))
-    command = f"guardsig lvf-report {config.path}"
+    # The state is read once, before this run changes any tracked file.
+    command, source = f"guardsig lvf-report {config.path}", source_state()
     table_path.parent.mkdir(parents=True, exist_ok=True)
-    table_path.write_text(table_text(corners, command, source_state()))
+    table_path.write_text(table_text(corners, command, source))
 
     check = config.montecarlo.check
     path = build / "lvf" / f"guardsig_{check.corner}.samples.json"
@@ -144,5 +145,5 @@ def write(config: Config, build: Path, table_path: Path, plot_path: Path) -> lis
     title = (f"{check.cell.removeprefix('sky130_fd_sc_hd__')} {check.arc} {check.table} at "
              f"{check.corner}\nslew {rows[0]['slew']:.4g} ns, load {rows[0]['load']:.4g} pF")
     plot_samples(plot_path, found[0]["values"], title)
-    reports = sensitivityreport.write(config, build, table_path.parent)
+    reports = sensitivityreport.write(config, build, table_path.parent, source)
     return [table_path, plot_path, *reports]

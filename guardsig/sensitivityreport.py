@@ -394,12 +394,14 @@ def plot_sigma(path: Path, corners: list[CornerSigma]) -> None:
     pyplot.close(figure)
 
 
-def write(config: Config, build: Path, folder: Path) -> list[Path]:
+def write(config: Config, build: Path, folder: Path, source: str | None = None) -> list[Path]:
     """The sensitivity table, its plot and the cross-check table of every
-    corner of the configuration, all read before any is written."""
+    corner of the configuration, all read before any is written; source is
+    the commit that the generated files name."""
     sigma = [read_sigma(build, corner.name) for corner in config.corners]
     cross = [read_cross(build, corner.name) for corner in config.corners]
-    command, source = f"guardsig lvf-report {config.path}", source_state()
+    command = f"guardsig lvf-report {config.path}"
+    source = source or source_state()
 
     paths = [Path(folder) / name for name in (SIGMA_TABLE, SIGMA_PLOT, CROSS_TABLE)]
     paths[0].parent.mkdir(parents=True, exist_ok=True)
