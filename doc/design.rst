@@ -1066,8 +1066,8 @@ beside it.
    * - The second-order sensitivity sigma matches integration over a fine grid
        for a skewed response and the root sum of squares for a linear one,
        given in both orders. One sensitivity lies within 25 % of a separately
-       written deck that moves one device's threshold by hand, with the sign
-       that a factor of 2 or a swapped edge would break.
+       written deck that moves one device's threshold through a gate source,
+       with the sign that a factor of 2 or a swapped edge would break.
      - tests/test_statistics.py, tests/test_sensitivity_hand.py
    * - The cross-check's figure, quantile, bands and ratio are held just inside
        and just past each bound, with the class's largest given in both

@@ -80,17 +80,20 @@ sized from the nominal results with the margin and the retry of the Monte
 Carlo decks, and their largest step is ``sensitivity.step_fraction`` (0.04)
 of the expected output transition, twice the nominal decks' 0.02. A change
 is the difference of two runs on the same step, so the step's error largely
-drops out of it. Run at both steps on the sub-sample of configs/ci.toml, the
-sigmas at typical and cold_fast moved by 3.2 % or 0.046 ps at most, and the
-stage took about 30 % less CPU. tests/test_sensitivity.py holds three of the
+drops out of it. Run at both steps on the sub-sample of configs/ci.toml by
+tests/cases/sensitivity_step_sweep.py, the sigmas at typical and cold_fast
+moved by 3.2 % or 0.046 ps at most. The stage took 299 s of ngspice CPU over
+the three corners in the CI run of addb023, against 488 s on the step of
+0.02 in the CI run of a6a8fc0. tests/test_sensitivity.py holds three of the
 latch's variables at two points to 5 % or 0.05 ps between the two steps.
 
 2. Variables
 ============
 
-The counts below are those that ``guardsig characterize`` prints in its
-sensitivity stage line, and tests/test_mismatch.py holds them against a count
-made from the kit netlist and the model text at tt, ff and ss.
+The counts below are those that ``guardsig characterize`` printed in its
+sensitivity stage lines in the release run of addb023, and
+tests/test_mismatch.py holds them against a count made from the kit netlist
+and the model text at tt, ff and ss.
 
 .. list-table::
    :header-rows: 1
@@ -255,14 +258,15 @@ tests/test_crossfigure.py::test_zero_montecarlo_at_a_small_member_fails_only_by_
 One sensitivity is compared with a hand calculation in
 tests/test_sensitivity_hand.py. At typical, clkinvkapwr_2 A to Y, slew
 0.282311 ns and load 0.0094929 pF, the variable z_x3_swx_vth stands for the
-two nfets X3 and X4. By hand, its one-sigma threshold shift is
-sw_mm_vth0_sky130_fd_pr__nfet_01v8 (3.356 mV·µm) times mismatch_factor (1)
+two nfets X3 and X4. Worked from the model text, its one-sigma threshold
+shift is sw_mm_vth0_sky130_fd_pr__nfet_01v8 (3.356 mV·µm) times mismatch_factor (1)
 over sqrt(0.15 µm · 0.42 µm), times the nfet's delvto factor
 (0.008·8/l + 0.992)(0.035·7/w + 0.965)(0.001·56/(w·l) + 0.999) = 4.147, which
 gives 55.45 mV. The separately written deck tests/cases/sensitivity_hand.sp
 holds the cell's five kit transistors flattened on the kit's own models and
 moves X3's threshold with a voltage source in series with its gate. The
-changes of cell_fall are listed below.
+changes of cell_fall below were printed by that test at commit 34b7815, on
+the nominal decks' step of 0.02.
 
 .. list-table::
    :header-rows: 1
