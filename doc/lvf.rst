@@ -96,8 +96,9 @@ grid, with the early and late sigmas. It was written by ``guardsig lvf-report
 configs/baseline.toml --build build/release`` at the commit that its header
 names, from the statistics that ``make release`` wrote at commit addb023 (200
 samples from seed 1000 on every cell). Those Monte Carlo decks came from the
-cache of the release run of commit 74aa238, and the table's numbers are that
-run's to every printed digit. The statistics of the four combinational cells
+cache of a release run of commit a6a8fc0 in the same build folder, and the
+table's numbers equal those written from the release run of commit 74aa238
+to every printed digit. The statistics of the four combinational cells
 are those of the release run of commit 695e07a, to every printed digit.
 
 The summary below gives the range of sigma over mean at the centre point
