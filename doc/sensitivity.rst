@@ -69,7 +69,7 @@ by −0.838 ps and +2.413 ps for the nfet group at +1 and −1, its early sigma
 came out 1.234 ps against 2.832 ps from the Monte Carlo run about its mean,
 and the nonlinearity of 1.114 ps took the class figure to 1.815 ps, past the
 class's largest sigma, so that a zero would have passed. The second-order
-form gives 2.227 ps there.
+form gives 2.23 ps there from the same changes.
 
 The decks are sensitivity.sp, one per cell holding the run with every
 variable at 0 and one per variable holding its +1 and −1 runs, each run over
