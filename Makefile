@@ -24,13 +24,14 @@ grid: setup
 CORNERS := cold_fast typical hot_slow
 
 lib: setup
-	$(BIN)/guardsig characterize $(CONFIG) --jobs $(JOBS) --pending signoff/pending
+	$(BIN)/guardsig characterize $(CONFIG) --jobs $(JOBS) --pending signoff/pending --record-fresh
 	$(BIN)/guardsig readback $(foreach corner,$(CORNERS),build/lib/guardsig_$(corner).lib build/lvf/guardsig_$(corner).json)
 	$(BIN)/guardsig crosscheck $(CONFIG) --jobs $(JOBS)
 
 figures: setup
 	$(BIN)/guardsig figures $(CONFIG) --jobs $(JOBS)
 	$(BIN)/guardsig sigmacheck $(CONFIG) --jobs $(JOBS)
+	$(BIN)/guardsig freshdeck $(CONFIG) --jobs $(JOBS)
 
 # CI's single-corner case runs on two cells; doc/diff.rst holds the full report
 DIFF_CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc_8

@@ -99,10 +99,26 @@ group, related_output_pin and violation_delay_degrade_pct of the constraint
 groups, the leakage when states, the pg_pin groups including the KAPWR
 backup_power pin, and the latch group.
 
-The decks load only the subcircuits that the sampled cells instantiate. For
-each model section the bench writes a subset of the combined library under
-build/models that holds the section's parameters and those subcircuits, and
-it writes a copy of each cell's subcircuit under build/cells.
+The decks load only the subcircuits that their cell instantiates. For each
+model section and cell the bench writes a subset of the combined library
+under build/models that holds the section's parameters and the cell's device
+subcircuits, and it writes a copy of each cell's subcircuit under
+build/cells. Cells with the same devices share one subset file. A deck's
+text and cache key therefore do not depend on which other cells the
+configuration lists. Before this rule the subset held the devices of every
+configured cell, and a configuration of inputiso1p_1 and clkinvkapwr_2 alone
+found three entries of the record stale although nothing else differed.
+
+Every deck runs in the kit's own simulator mode, which the kit's ngspice
+initialisation file sets (``set ngbehavior=hsa`` and ``set ng_nomodcheck``).
+The runner writes the mode of the configuration (simulator.behavior and
+simulator.model_check) to .spiceinit beside each deck, with ``set
+num_threads=1``, and each rendered deck names those lines in a comment under
+its title, so a deck copied out of build/run can be run alone. The mode
+matters. The output pfet of inputiso1p_1 (pfet_01v8_hvt, W = 1.0 µm) lies
+on a bin boundary, and without the HSPICE flag ngspice selects the narrower
+bin. ``hs`` and ``hsa`` gave the same value at cold_fast, and ngspice's own
+mode, ``s3``, ``lt`` and ``ps`` all gave the narrower bin (section 3.9).
 
 2.2 Configuration
 -----------------
@@ -137,6 +153,14 @@ the baseline's values are listed below.
    * - simulator.options
      - reltol = 1e-4, method = "gear"
      - written into the ``.options`` line of every deck
+   * - simulator.behavior
+     - "hsa"
+     - ngspice compatibility mode written to .spiceinit, one of none, hs,
+       hsa, ps, psa, lt, lta, ltps, ltpsa, ki, kia, spe and s3 (none writes
+       no ngbehavior line)
+   * - simulator.model_check
+     - false
+     - false writes ``set ng_nomodcheck`` to .spiceinit, as the kit does
    * - cells.names
      - inputiso1p_1, isobufsrc_8, clkbufkapwr_4, clkinvkapwr_2
      - cells characterised, by full name
@@ -320,25 +344,42 @@ recorded point, and the recorded points are then simulated in windows sized
 from those estimates, with the margin and the retry of section 3.3. A coarse
 pass over every recorded point held half of the nominal stage's edges and
 about a quarter of its ngspice CPU (doc/cost.rst, section 2).
-An entry whose hash or version differs is stale. It is refined
-again as ``guardsig grid`` would, the log names it with the reason and the
-edges it cost, and the run goes on. An arc without an entry is refined the
-same way. The diff and the sigma check never refine, so an entry that they
-need and the record lacks is an error naming the corner, the cell and the
-arc. ``make grid`` then writes the new record
-to be committed.
+An entry whose hash or version differs is stale. Without
+``--record-fresh`` it is refined again as ``guardsig grid`` would, the log
+names it with the reason and the edges it cost, and the run goes on. An arc
+without an entry is refined the same way. ``make lib`` runs characterize with
+``--record-fresh``, which renders and hashes the starting decks of every
+corner before any simulation and stops when an entry is stale, listing every
+stale entry with its reason and naming ``make grid``. Refining in CI would
+cost about 15,600 edges more than the recorded points for four cells, about
+54 minutes of CI scaled to the slowest machine. Refinement therefore runs in
+``make grid`` and the release only, and ``make grid`` writes the new record
+to be committed. The diff and the sigma check never refine, so an entry that
+they need and the record lacks is an error naming the corner, the cell and
+the arc.
 
 The record hash is the SHA-256 of a method string, the grid settings (with
-default_max_transition and the points per deck) and the canonical text of
-the arc's load-search decks. In the canonical text each include path is
-replaced by the SHA-256 of the file's content, so the location of the kit and
-of the build folder does not enter the hash. The model subset holds the
-devices of every configured cell, so adding the latch, whose input stage uses
-special_nfet_01v8, changed every hash, and the record of 85562a5 was rebuilt
-whole by ``guardsig grid configs/baseline.toml``. The 18 entries of the four
-other cells kept their indices and max_capacitance exactly. ``--cell`` and
-``--corner`` refine a part and keep the other entries. The grid build runs the
-refinement alone, without pin capacitance, leakage or constraints.
+default_max_transition and the points per deck), the window settings
+(windows.margin and windows.coarse_every), the step and count constants of
+the windows (the input's lead-in, the finest step, the coarse step count,
+the time-point factor and margin, and the settling time of the latch's
+enable sequence), the SHA-256 of the two templates that render the recorded
+decks (arc.sp and window.sp), and the canonical text and initialisation file
+of the arc's load-search decks. The decks name the simulator mode in their
+text and carry it in their initialisation file, so a change of mode makes
+every entry stale. A template that renders no recorded deck (sample.sp,
+sensitivity.sp, constraint.sp and the others) does not enter the hash, so a
+change to the Monte Carlo deck leaves the record fresh. In the canonical
+text each include path is replaced by the SHA-256 of the file's content, so
+the location of the kit and of the build folder does not enter the hash.
+Each deck includes its own cell's model subset (section 2.1), so a
+configuration that lists fewer cells finds the same hashes. When the hash
+took this form, the record was rebuilt whole by ``guardsig grid
+configs/baseline.toml`` (24,360 edges, 1,482 s of ngspice CPU on five
+workers), and every index, max_capacitance and worst midpoint came out
+exactly as before, only the hashes changed. ``--cell`` and ``--corner`` refine a part and
+keep the other entries. The grid build runs the refinement alone, without
+pin capacitance, leakage or constraints.
 
 3.3 Windows and time steps
 --------------------------
@@ -605,6 +646,13 @@ doc/diff.rst.
      - a factor of 2, two states in the other order where they differ by
        more than 3 %, or a latch's Q off the when's level by more than 10 %
        of the supply at any gmin
+   * - fresh-deck reproduction
+     - the centre point of every written arc at every corner (index_1 and
+       index_2 at position n // 2), rendered alone in a single-point deck with
+       windows sized from the written values and run in build/fresh, emptied
+       first, so that no deck comes from a cache
+     - any of the four tables off the written value by more than 0.1 % or
+       0.1 ps, whichever is larger, or a deck that fails
    * - diff
      - configuration B on A's indices with A, entry by entry
      - ``--check`` only, when an entry moved
@@ -612,6 +660,18 @@ doc/diff.rst.
 A rise and fall capacitance closer than 0.4 %, or two leakage states closer
 than 3 %, cannot be ordered by the second simulation, and the row is printed
 as PASS* with that note.
+
+The fresh-deck reproduction shows that a deck rendered and run alone gives
+the value in the table, so no input of a value is left outside its deck and
+the files it names. An arc that the library leaves out is listed and not
+run, and a library arc without a kit arc, a kit arc missing from the
+library, or a library of another corner or units fails. Run on the
+committed libraries of configs/ci.toml, the 24 decks passed with the
+largest error at 0.10 of its bound (hot_slow inputisolatch_1 SLEEP_B to Q
+fall_transition, −0.012 ps). The same check with ``behavior = "none"``
+failed on inputiso1p_1 SLEEP to X and A to X at cold_fast, cell_rise
++0.55 ps and rise_transition +0.94 ps, against a bound of 0.1 ps
+(tests/test_freshdeck.py).
 
 3.10 Files
 ----------
@@ -669,6 +729,10 @@ package.
      - configs/NAME.toml, build/characterize.json,
        build/lib/guardsig_CORNER.lib
      - nothing
+   * - freshdeck
+     - configs/NAME.toml, build/characterize.json,
+       build/lib/guardsig_CORNER.lib
+     - build/fresh (its own run folders, cache and model subsets)
    * - bench
      - configs/NAME.toml, build/characterize.json of its own run
      - build/bench
@@ -694,7 +758,8 @@ below with the make target that runs each.
      - simulates the recorded points of every cell, the constraint searches
        of the latch and the Monte Carlo samples of the sampled cells at every
        corner and writes the libraries
-       and statistics (``--samples 200`` for a release library)
+       and statistics (``--samples 200`` for a release library,
+       ``--record-fresh`` to stop on a stale entry of the record)
      - ``make lib``, ``make release``
    * - ``readback LIBRARY STATISTICS ...``
      - compares every sigma entry of each library with its statistic
@@ -708,6 +773,11 @@ below with the make target that runs each.
      - ``make lib``, ``make release``
    * - ``figures CONFIG``
      - compares written pin capacitance and leakage with second simulations
+     - ``make figures``
+   * - ``freshdeck CONFIG``
+     - runs the centre point of every written arc alone in a build folder
+       without a cache and compares it with the tables (``--corner``,
+       ``--cell``, ``--lib``)
      - ``make figures``
    * - ``lvf-report CONFIG``
      - writes doc/lvf_table.rst, doc/lvf_samples.png and the sensitivity and
@@ -741,8 +811,8 @@ entry is left. A corner's library and statistics are removed when the corner
 starts and written again when it ends, and build/characterize.json is
 rewritten by rename after every corner. Each corner's entry there carries the
 hash of the configuration that made it and its status, written or failed.
-sigmacheck, crosscheck, lvf-report, figures and bench refuse an entry that failed or was
-written under another hash, so the figures of one configuration are never
+sigmacheck, crosscheck, lvf-report, figures, freshdeck and bench refuse an
+entry that failed or was written under another hash, so the figures of one configuration are never
 read as another's.
 
 On a terminal a progress bar shows decks done and decks left. Off a terminal
@@ -803,6 +873,9 @@ nothing imports the command layer. The modules are listed below.
    * - figures.py
      - stage
      - pin capacitance and leakage against second simulations
+   * - freshdeck.py
+     - stage
+     - the centre point of every written arc run alone, against the tables
    * - lvfreport.py
      - stage
      - sigma table and sample plot for doc/
@@ -824,7 +897,10 @@ nothing imports the command layer. The modules are listed below.
      - the base error class
    * - config.py
      - shared
-     - configuration reader
+     - configuration reader and the simulator mode
+   * - configbase.py
+     - shared
+     - base configurations, their merge and the settings that differ
    * - kit.py
      - shared
      - kit Liberty header, shipped span and LEF area
@@ -942,25 +1018,35 @@ beside it.
      - tests/test_config.py (seed range, fresh check seeds),
        tests/test_sample_deck.py (seed repeats and differs, limits)
    * - A deck's cache key is the SHA-256 of the ngspice version line, its
-       canonical text, the content of every include and the names of its
-       expected measures and of those allowed to fail. An entry is written
-       under a temporary name and renamed, and an entry that cannot be parsed
-       is an error naming the file.
-     - tests/test_runner.py (key follows text, include content and version,
-       key kept when the build folder moves, garbled entry)
+       canonical text, its initialisation file, the content of every include
+       and the names of its expected measures and of those allowed to fail. A
+       deck without initialisation text fails before it runs. An entry is
+       written under a temporary name and renamed, and an entry that cannot
+       be parsed is an error naming the file.
+     - tests/test_runner.py (key follows text, initialisation file, include
+       content and version, key kept when the build folder moves, garbled
+       entry)
    * - Every deck of the baseline (every corner, cell, nominal, capacitance,
        leakage and Monte Carlo sample deck) keeps the hash recorded in
        tests/cases/deck_hashes.json, which the test file writes when it is
        run as a script.
      - tests/test_deck_hashes.py
    * - The record hash (section 3.2) is kept when the kit and the build
-       folder move and changes with a deck's input or template. Another
-       ngspice version line makes an entry stale.
-     - tests/test_record.py
+       folder move, when a template of no recorded deck changes and when the
+       configuration lists fewer cells. It changes with a deck's input, with
+       arc.sp or window.sp, with the simulator mode, with the window settings
+       and with each step and count constant. Another ngspice version line
+       makes an entry stale. A change of mode changes every deck key.
+     - tests/test_record.py, tests/test_record_hash.py
    * - A stale record entry is refined again, named in the log with its
-       reason and edges, and the library is still written.
+       reason and edges, and the library is still written. With
+       ``--record-fresh`` characterize stops before any simulation, listing
+       every stale entry and naming ``make grid``, and the committed record
+       is fresh for the baseline.
      - tests/test_record.py::test_changed_option_refines_and_finishes,
-       test_other_ngspice_version_is_stale
+       test_other_ngspice_version_is_stale,
+       tests/test_record_hash.py::test_record_fresh_stops_on_stale_entries,
+       test_committed_record_is_fresh
    * - An arc with a final midpoint past grid.final_pct or grid.final_ps, or
        named in left_out of the configuration, is left out of the library
        with a pin comment, and must stand in signoff/pending under the key
@@ -975,7 +1061,8 @@ beside it.
        both orders.
      - tests/test_grid.py
    * - The model subset gives the same printed values as the full section,
-       nominal and with mismatch at the same seed.
+       nominal and with mismatch at the same seed, at every section of the
+       baseline (tt, ff, ss, tt_mm, ff_mm and ss_mm).
      - tests/test_models.py::test_subset_matches_full,
        tests/test_sample_deck.py::test_subset_matches_full_section
    * - A configuration with an unknown, missing or mistyped key, or a value
@@ -986,14 +1073,23 @@ beside it.
        build/characterize.json, and the command exits non-zero naming it. A
        reader refuses a corner entry of another configuration hash.
      - tests/test_cli.py, tests/test_corner_hash.py, tests/test_figuresfile.py
+   * - The simulator mode is a key of the configuration, an unknown or
+       missing value fails naming the file and the key, and the baseline's
+       initialisation lines are those of the kit's own file. A written arc's
+       centre point run alone reproduces its table within 0.1 % or 0.1 ps,
+       and without the kit's mode inputiso1p_1 SLEEP to X fails at
+       cold_fast.
+     - tests/test_config.py, tests/test_freshdeck.py
    * - SIGINT and SIGTERM end the running ngspice processes within seconds,
        keep every finished cache entry, leave no partial entry and exit 130
        or 143. A second run on a locked build folder stops at once naming the
        holder, a lock of a dead process is taken over, and a garbled lock or
        a folder that cannot be written fails naming the path.
-     - tests/test_interrupt.py, tests/test_buildlock.py, tests/test_runner.py
+     - tests/test_interrupt.py (each test and its child process set SIGINT to
+       its default, as a background job starts with it ignored),
+       tests/test_buildlock.py, tests/test_runner.py
    * - A base configuration is merged down to the leaves, corners by name,
-       and the three examples render exactly the decks of their complete
+       and the four examples render exactly the decks of their complete
        copies.
      - tests/test_base_config.py, tests/test_example_decks.py
    * - The indices of record carry their entry count, so a cut file fails,

@@ -264,9 +264,11 @@ named once before them.
        the file. The diff's report begins with every resolved setting that
        differs between A and B.
      - tests/test_base_config.py, tests/test_example_decks.py (the three
-       examples, rewritten on the baseline, render the decks of their
-       complete copies at bc986a3, and ``options = {reltol = 1e-3}`` keeps
-       ``method = "gear"``), tests/test_diffrun.py
+       examples of that time, rewritten on the baseline, rendered the decks
+       of their complete copies at bc986a3; the recorded decks were written
+       again when every deck gained its mode line, and
+       ``options = {reltol = 1e-3}`` keeps ``method = "gear"``),
+       tests/test_diffrun.py
    * - DR25
      - A failed corner kept another configuration's figures in the build
        folder.
@@ -278,6 +280,45 @@ named once before them.
        failed or carries another hash.
      - tests/test_corner_hash.py::test_interrupted_second_configuration_leaves_no_stale_corner,
        test_failed_corner_is_recorded_as_failed, tests/test_figuresfile.py
+   * - DR30
+     - A stale record overran CI. With every template in the hash, a change
+       to sample.sp or an ngspice update makes every entry stale, and
+       refining in CI costs about 15,600 edges more for four cells (about
+       840 CPU s), 54 minutes scaled to the slowest machine.
+     - high
+     - Only arc.sp and window.sp, which render the recorded decks, enter the
+       hash, with the window settings, the step and count constants and the
+       simulator mode. ``make lib`` runs characterize with
+       ``--record-fresh``, which stops before any simulation on a stale
+       entry, lists every one and names ``make grid``. Each deck includes
+       its own cell's model subset, so fewer cells find the same hashes.
+     - tests/test_record_hash.py::test_template_of_no_recorded_deck_keeps_every_hash,
+       test_template_of_recorded_decks_changes_every_hash,
+       test_record_fresh_stops_on_stale_entries,
+       test_fewer_cells_find_the_same_hashes, test_committed_record_is_fresh,
+       and the ``make lib`` of every CI run
+   * - DR31
+     - A deck run alone did not reproduce its table. At cold_fast,
+       inputiso1p_1 SLEEP to X cell_rise at 1.0753715 ns and 15.944 fF is
+       0.1235 ns in the table and 0.12614 ns from the same deck run without
+       the runner's initialisation file, whose ``ngbehavior=hsa`` selects the
+       wider bin for a W = 1.0 µm pfet on a bin boundary. The file was in
+       neither the deck, the cache key nor the record hash.
+     - high
+     - The mode is configuration data (simulator.behavior and
+       simulator.model_check). Each deck carries its initialisation text,
+       which the runner writes beside it and puts into the cache key, and
+       names it in a comment under its title. ``guardsig freshdeck``, run by
+       ``make figures``, renders the centre point of every written arc at
+       every corner alone and runs it in a build folder without a cache,
+       within 0.1 % or 0.1 ps.
+     - tests/test_freshdeck.py::test_committed_library_is_reproduced,
+       test_mode_without_hsa_fails_on_sleep_to_x,
+       tests/test_record_hash.py::test_mode_changes_every_hash,
+       test_mode_changes_every_deck_key,
+       tests/test_runner.py::test_key_follows_initialisation_file, the
+       freshdeck run of every CI run, and the diff of configs/diff_behavior.toml
+       (doc/diff.rst)
    * - DR32
      - The plan's sensitivity sigma, sqrt(Σ n·max(a, b, 0)²) from the nominal
        value, and a class figure that adds the class's largest nonlinearity

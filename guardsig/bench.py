@@ -26,8 +26,8 @@ from . import figuresfile, nominal, refine
 from .benchreport import (BenchError, arc_summary, column_rows, median, read_record,
                           render_report, side_rows, spread)
 from .measure import MeasureError, collect
-from .runner import SPICEINIT, Deck, Runner, ngspice_version, source_state
-from .session import POINTS_PER_DECK, Session, config_hash
+from .runner import Deck, Runner, ngspice_version, source_state
+from .session import POINTS_PER_DECK, Session, Subsets, config_hash
 
 RUSAGE_MARK = "guardsig_rusage"
 RUSAGE_LINES = {
@@ -172,13 +172,13 @@ class Timer:
                 self._count += 1
                 folder = self.folder / f"worker{self._count}"
             folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(SPICEINIT)
             self._local.folder = folder
         return folder
 
     def run(self, probe: Probe) -> Timed:
         folder = self._workdir()
         deck = probe.deck
+        (folder / ".spiceinit").write_text(deck.init)
         (folder / "deck.sp").write_text(instrument(deck.text, probe.reset))
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         started = time.monotonic()
@@ -290,7 +290,9 @@ def build_sets(session: Session, corners, slew_positions, side_cell, side_corner
             if job.cell.cell != side_cell or corner.name != side_corner:
                 continue
             pairs = list(itertools.product(slews, job.index_2))
-            library = full_library(config.kit.models, corner.nominal, folder)
+            library = Subsets.whole(corner.nominal,
+                                    full_library(config.kit.models, corner.nominal, folder),
+                                    [job.cell.cell])
             side[job.arc] = {
                 "product": [Probe(key + ("product", start),
                                   deck(pairs[start:start + POINTS_PER_DECK], f"bench_chunk{start}"))

@@ -8,13 +8,16 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, latch, liberty, montecarlo, nominal, record, refine, sensitivity
+import click
+
+from . import figuresfile, kit, latch, liberty, montecarlo, nominal, record, refine, sensitivity
 from .config import Corner
 from .names import TABLES
 from .results import CellResult, PinResult, Table, TimingArc
 from .cost import Stage
-from .runner import ngspice_version
-from .session import ArcJob, CellContext, CharacterizeError, Session, config_hash
+from .errors import GuardsigError
+from .runner import Interrupted, ngspice_version
+from .session import ArcJob, CellContext, CharacterizeError, Session, Subsets, config_hash
 
 
 @dataclass
@@ -44,7 +47,7 @@ def timing_arc(job: ArcJob, sigma: dict) -> TimingArc:
 
 
 def cell_result(session: Session, context: CellContext, jobs: list[ArcJob], corner: Corner,
-                subset: Path, left_out: dict[str, nominal.LeftOut], statistics: dict,
+                subset: Subsets, left_out: dict[str, nominal.LeftOut], statistics: dict,
                 constraints: dict | None = None) -> tuple[CellResult, list[tuple[float, str]]]:
     """Every figure of one cell, and the leakage moves with gmin."""
     capacitance = nominal.capacitance(session, context, corner, subset)
@@ -75,7 +78,7 @@ def cell_result(session: Session, context: CellContext, jobs: list[ArcJob], corn
 
 
 def latch_constraints(session: Session, contexts: dict[str, CellContext], corner: Corner,
-                      subset: Path) -> dict[str, dict]:
+                      subset: Subsets) -> dict[str, dict]:
     """Constraint groups of every latch among the cells, each written value re-run."""
     constraints = {}
     for cell, context in contexts.items():
@@ -228,3 +231,88 @@ def write_corner(session: Session, corner: Corner, outcome: CornerOutcome, build
         "grid_misses": {label: [str(miss) for miss in result.misses]
                         for label, result in outcome.misses.items()},
     }
+
+
+# --------------------------------------------------------------------------
+# Command pieces
+# --------------------------------------------------------------------------
+
+def stale_entries(session: Session, corners: list[Corner], indices: record.Record) -> list[str]:
+    """Every entry of the record that the configuration's decks no longer match.
+
+    Only decks are rendered and hashed here, so the answer comes before any
+    simulation.
+    """
+    found = []
+    for corner in corners:
+        _, jobs = session.corner_jobs(corner, list(session.config.cells))
+        refine.classify(session, jobs, corner, session.subset(corner.nominal), indices,
+                        ngspice_version())
+        found += [f"{corner.name} {job.label}: {job.stale}" for job in jobs if job.stale]
+    return found
+
+
+def left_out_key(corner: str, label: str) -> str:
+    cell, arc = label.split("/", 1)
+    return f"grid:{corner}:{cell}:{arc}"
+
+
+def report_outcome(corner_name: str, outcome, listed, unlisted: list[str]) -> None:
+    for label, result in outcome.misses.items():
+        click.echo(f"{corner_name} {label}: {len(result.misses)} intervals past half the "
+                   f"bound where fifteen points allowed no further split", err=True)
+    for label, (reason, edges) in outcome.stale.items():
+        click.echo(f"{corner_name} {label}: index refined again ({reason}), {edges} edges",
+                   err=True)
+    for label, omitted in outcome.left_out.items():
+        key = left_out_key(corner_name, label)
+        click.echo(f"{corner_name} {label}: left out, {omitted.reason}; pending key {key}",
+                   err=True)
+        if listed is not None and key not in listed:
+            unlisted.append(key)
+
+
+def characterize_corner(session: Session, build: Path, corner, indices, samples: int, span,
+                        command: str, listed, unlisted: list[str]) -> bool:
+    """One corner's library, statistics and figures entry; False when it failed.
+
+    The corner's earlier library and statistics go first, so that a failed or
+    interrupted corner never leaves another configuration's files in place.
+    """
+    name = corner.name
+    digest = config_hash(session.config)
+    remove_corner(build, name)
+    try:
+        outcome = run_corner(session, corner, indices=indices, samples=samples)
+        figures = write_corner(session, corner, outcome, build, span, command,
+                                             samples)
+    except Interrupted as error:
+        figuresfile.record_failure(build, name, digest, str(error))
+        raise
+    except GuardsigError as error:
+        figuresfile.record_failure(build, name, digest, str(error))
+        click.echo(f"corner {name} failed, no library written:\n{error}", err=True)
+        return False
+    figuresfile.record_corner(build, name, digest, figures)
+
+    report_outcome(name, outcome, listed, unlisted)
+    stale_edges = sum(edges for _, edges in outcome.stale.values())
+    click.echo(f"{name}: wrote {figures['library']}; nominal stage "
+               f"{Stage.line(outcome.stages['nominal'])}; {len(outcome.stale)} stale "
+               f"entries refined in {stale_edges} of those edges; leakage moves at most "
+               f"{outcome.gmin_move[0]:.3%} from gmin 1e-18 to 1e-19 S "
+               f"({outcome.gmin_move[1]})")
+    if "constraints" in outcome.stages:
+        click.echo(f"{name}: constraint stage (setup, hold and pulse width by bisection, each "
+                   f"value re-run inside and outside) {Stage.line(outcome.stages['constraints'])}")
+    if "montecarlo" in outcome.stages:
+        click.echo(f"{name}: Monte Carlo stage, {samples} samples from seed "
+                   f"{session.config.montecarlo.seed}, "
+                   f"{Stage.line(outcome.stages['montecarlo'])}; "
+                   f"{len(outcome.statistics)} entries in {figures['statistics']}")
+    if "sensitivity" in outcome.stages:
+        counts = ", ".join(f"{row['cell']} {row['devices']} devices, {row['terms']} terms, "
+                           f"{len(row['variables'])} variables" for row in outcome.variables)
+        click.echo(f"{name}: sensitivity stage ({counts}) "
+                   f"{Stage.line(outcome.stages['sensitivity'])}")
+    return True

@@ -15,7 +15,7 @@ from . import characterize as corners_stage
 from . import config as configuration
 from . import diff as diff_stage
 from . import figures as figures_stage
-from . import buildlock, figuresfile, kit, lvfreport, readback, record
+from . import buildlock, figuresfile, freshdeck, kit, lvfreport, readback, record
 from . import crosscheck as cross_stage
 from . import sigmacheck as sigma_stage
 from .diffreport import write_report
@@ -94,29 +94,9 @@ def pending_keys(path: Path) -> set[str]:
     return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
 
 
-def left_out_key(corner: str, label: str) -> str:
-    cell, arc = label.split("/", 1)
-    return f"grid:{corner}:{cell}:{arc}"
-
-
 def runner_for(config: configuration.Config, build: Path, jobs: int | None,
                quiet: bool) -> Runner:
     return Runner(build, jobs=config.jobs if jobs is None else jobs, progress=not quiet)
-
-
-def report_outcome(corner_name: str, outcome, listed, unlisted: list[str]) -> None:
-    for label, result in outcome.misses.items():
-        click.echo(f"{corner_name} {label}: {len(result.misses)} intervals past half the "
-                   f"bound where fifteen points allowed no further split", err=True)
-    for label, (reason, edges) in outcome.stale.items():
-        click.echo(f"{corner_name} {label}: index refined again ({reason}), {edges} edges",
-                   err=True)
-    for label, omitted in outcome.left_out.items():
-        key = left_out_key(corner_name, label)
-        click.echo(f"{corner_name} {label}: left out, {omitted.reason}; pending key {key}",
-                   err=True)
-        if listed is not None and key not in listed:
-            unlisted.append(key)
 
 
 # --------------------------------------------------------------------------
@@ -135,8 +115,11 @@ def report_outcome(corner_name: str, outcome, listed, unlisted: list[str]) -> No
 @click.option("--samples", type=int, default=None,
               help="Monte Carlo samples, 50 to 200; default montecarlo.samples (200 for a "
                    "release library).")
+@click.option("--record-fresh", is_flag=True,
+              help="Stop before any simulation when an entry of the record is stale.")
 @QUIET
-def characterize(config_path, build, record_path, corners, jobs, pending, samples, quiet):
+def characterize(config_path, build, record_path, corners, jobs, pending, samples, record_fresh,
+                 quiet):
     """Characterise every cell at every corner on the indices of record and
     write build/lib/guardsig_CORNER.lib."""
     try:
@@ -154,12 +137,18 @@ def characterize(config_path, build, record_path, corners, jobs, pending, sample
                 buildlock.check_writable(build / folder, "library folder")
             runner = runner_for(config, build, jobs, quiet)
             session = Session(config, build, runner)
+            stale = corners_stage.stale_entries(session, selected, indices) if record_fresh else []
+            if stale:
+                raise record.RecordError(
+                    f"{len(stale)} entries of {indices.path} are stale, and refining them here "
+                    f"would cost far more than the recorded points:\n  " + "\n  ".join(stale)
+                    + "\nrun make grid (guardsig grid) and commit the new record")
             span = kit.shipped_span(config.kit.shipped)
             failed, unlisted = [], []
             made = f"{command} at commit {source_state()}"
             for corner in selected:
-                if not characterize_corner(session, build, corner, indices, samples, span,
-                                           made, listed, unlisted):
+                if not corners_stage.characterize_corner(session, build, corner, indices,
+                                                         samples, span, made, listed, unlisted):
                     failed.append(corner.name)
             click.echo(f"simulated {runner.simulated} decks ({runner.edges} edges), "
                        f"{runner.cached} from the cache")
@@ -169,52 +158,6 @@ def characterize(config_path, build, record_path, corners, jobs, pending, sample
             raise click.ClickException(f"arcs left out but not on {pending}: {', '.join(unlisted)}")
     except GuardsigError as error:
         fail(error)
-
-
-def characterize_corner(session: Session, build: Path, corner, indices, samples: int, span,
-                        command: str, listed, unlisted: list[str]) -> bool:
-    """One corner's library, statistics and figures entry; False when it failed.
-
-    The corner's earlier library and statistics go first, so that a failed or
-    interrupted corner never leaves another configuration's files in place.
-    """
-    name = corner.name
-    digest = config_hash(session.config)
-    corners_stage.remove_corner(build, name)
-    try:
-        outcome = corners_stage.run_corner(session, corner, indices=indices, samples=samples)
-        figures = corners_stage.write_corner(session, corner, outcome, build, span, command,
-                                             samples)
-    except Interrupted as error:
-        figuresfile.record_failure(build, name, digest, str(error))
-        raise
-    except GuardsigError as error:
-        figuresfile.record_failure(build, name, digest, str(error))
-        click.echo(f"corner {name} failed, no library written:\n{error}", err=True)
-        return False
-    figuresfile.record_corner(build, name, digest, figures)
-
-    report_outcome(name, outcome, listed, unlisted)
-    stale_edges = sum(edges for _, edges in outcome.stale.values())
-    click.echo(f"{name}: wrote {figures['library']}; nominal stage "
-               f"{Stage.line(outcome.stages['nominal'])}; {len(outcome.stale)} stale "
-               f"entries refined in {stale_edges} of those edges; leakage moves at most "
-               f"{outcome.gmin_move[0]:.3%} from gmin 1e-18 to 1e-19 S "
-               f"({outcome.gmin_move[1]})")
-    if "constraints" in outcome.stages:
-        click.echo(f"{name}: constraint stage (setup, hold and pulse width by bisection, each "
-                   f"value re-run inside and outside) {Stage.line(outcome.stages['constraints'])}")
-    if "montecarlo" in outcome.stages:
-        click.echo(f"{name}: Monte Carlo stage, {samples} samples from seed "
-                   f"{session.config.montecarlo.seed}, "
-                   f"{Stage.line(outcome.stages['montecarlo'])}; "
-                   f"{len(outcome.statistics)} entries in {figures['statistics']}")
-    if "sensitivity" in outcome.stages:
-        counts = ", ".join(f"{row['cell']} {row['devices']} devices, {row['terms']} terms, "
-                           f"{len(row['variables'])} variables" for row in outcome.variables)
-        click.echo(f"{name}: sensitivity stage ({counts}) "
-                   f"{Stage.line(outcome.stages['sensitivity'])}")
-    return True
 
 
 @main.command("grid")
@@ -436,8 +379,7 @@ def diff(side_a, side_b, build, out, record_path, cells, corners, nominal, check
 
 @main.command("figures")
 @click.argument("config_path", type=click.Path(path_type=Path))
-@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
-              show_default=True, help="Folder for run folders, cache and model subsets.")
+@BUILD
 @click.option("--lib", "library_folder", type=click.Path(path_type=Path), default=None,
               help="Folder of the written libraries; BUILD/lib by default.")
 @click.option("--corner", "corners", multiple=True, help="Only these corners (repeatable).")
@@ -514,6 +456,8 @@ def bench(config_path, build, jobs, record, corner_names, slews, repeat, side_ce
     if report["failed"]:
         raise click.ClickException("characterisation failed: " + report["failed"])
 
+
+main.add_command(freshdeck.command, "freshdeck")
 
 if __name__ == "__main__":
     sys.exit(main())

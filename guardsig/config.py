@@ -7,16 +7,12 @@ from __future__ import annotations
 import copy
 import math
 import os
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import GuardsigError
+from .configbase import differences, resolve  # noqa: F401  (differences is read as config.differences)
+from .errors import ConfigError
 from .names import TABLES
-
-
-class ConfigError(GuardsigError):
-    pass
 
 
 # --------------------------------------------------------------------------
@@ -42,6 +38,30 @@ class Kit:
     netlist: Path
     models: Path
     lef: Path
+
+
+@dataclass(frozen=True)
+class Simulator:
+    """Options of every deck and the mode that ngspice reads before the deck."""
+
+    options: dict
+    behavior: str
+    model_check: bool
+
+    @property
+    def init(self) -> str:
+        """Text of the initialisation file written beside every deck."""
+        lines = [] if self.behavior == NO_BEHAVIOR else [f"set ngbehavior={self.behavior}"]
+        if not self.model_check:
+            lines.append("set ng_nomodcheck")
+        lines.append("set num_threads=1")
+        return "\n".join(lines) + "\n"
+
+    @property
+    def mode(self) -> str:
+        """The initialisation lines as one comment for the head of a deck."""
+        return "* simulator mode in the .spiceinit beside this deck: " \
+            + "; ".join(self.init.splitlines())
 
 
 @dataclass(frozen=True)
@@ -108,7 +128,7 @@ class LeftOut:
 class Config:
     path: Path
     kit: Kit
-    options: dict
+    simulator: Simulator
     cells: tuple[str, ...]
     corners: tuple[Corner, ...]
     grid: Grid
@@ -121,6 +141,10 @@ class Config:
     raw: dict = field(repr=False, compare=False, default_factory=dict)
     base: Path | None = None
     base_raw: dict | None = field(repr=False, compare=False, default=None)
+
+    @property
+    def options(self) -> dict:
+        return self.simulator.options
 
     def corner(self, name: str) -> Corner:
         for corner in self.corners:
@@ -136,7 +160,7 @@ class Config:
 # Each key maps to its type; a dict is a table, a list of one dict an array of tables.
 SCHEMA = {
     "kit": {"liberty": str, "shipped": str, "netlist": str, "models": str, "lef": str},
-    "simulator": {"options": dict},
+    "simulator": {"options": dict, "behavior": str, "model_check": bool},
     "cells": {"names": list},
     "corner": [{"name": str, "process": str, "nominal": str, "mismatch": str,
                 "vdd": float, "temp": float}],
@@ -158,6 +182,12 @@ MARGIN_MAX = 1.0
 SAMPLES = (50, 200)
 
 OPTION_TYPES = (int, float, str)
+
+# ngspice's compatibility flags as the kit and the bench use them; none writes
+# no ngbehavior line and leaves ngspice in its own mode
+NO_BEHAVIOR = "none"
+BEHAVIORS   = (NO_BEHAVIOR, "hs", "hsa", "ps", "psa", "lt", "lta", "ltps", "ltpsa", "ki", "kia",
+               "spe", "s3")
 
 
 def _type_ok(value, kind) -> bool:
@@ -314,121 +344,12 @@ def _windows(path: Path, data: dict) -> Windows:
 
 
 # --------------------------------------------------------------------------
-# Base configurations
-# --------------------------------------------------------------------------
-
-def _read(path: Path) -> dict:
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ConfigError(f"{path}: no such configuration file") from None
-    except OSError as error:
-        raise ConfigError(f"{path}: cannot read the file ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise ConfigError(f"{path}: not UTF-8 text") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from None
-
-
-def _merged(base: dict, changes: dict) -> dict:
-    merged = dict(base)
-    for key, value in changes.items():
-        if isinstance(value, dict) and isinstance(base.get(key), dict):
-            merged[key] = _merged(base[key], value)
-        else:
-            merged[key] = value
-    return merged
-
-
-def _merged_corners(path: Path, base_path: Path, base: list, changes: list) -> list:
-    merged = list(base)
-    positions = {item["name"]: position for position, item in enumerate(base)
-                 if isinstance(item, dict) and isinstance(item.get("name"), str)}
-    changed = set()
-    for position, item in enumerate(changes):
-        if not isinstance(item, dict):
-            raise ConfigError(f"{path}: key corner[{position}] must be a table")
-        name = item.get("name")
-        if not isinstance(name, str):
-            raise ConfigError(f"{path}: key corner[{position}] needs a name, which picks the "
-                              f"corner of the base {base_path} that it changes")
-        if name not in positions:
-            raise ConfigError(f'{path}: corner "{name}" is not a corner of the base {base_path}')
-        if name in changed:
-            raise ConfigError(f'{path}: corner "{name}" is changed twice')
-        changed.add(name)
-        merged[positions[name]] = _merged(merged[positions[name]], item)
-    return merged
-
-
-def _resolve(path: Path, chain: tuple[Path, ...] = ()) -> tuple[dict, Path | None, dict | None]:
-    """The file's data merged into its bases, with its direct base and that base's data."""
-    data = _read(path)
-    base = data.pop("base", None)
-    _unknown_keys(path, data, SCHEMA)
-    if base is None:
-        return data, None, None
-    if not isinstance(base, str):
-        raise ConfigError(f"{path}: key base must be a file name string, "
-                          f"not {type(base).__name__} {base!r}")
-
-    chain = chain + (path.resolve(),)
-    base_path = (path.parent / base).resolve()
-    if base_path == chain[-1]:
-        raise ConfigError(f"{path}: key base names the file itself")
-    if base_path in chain:
-        cycle = chain[chain.index(base_path):] + (base_path,)
-        raise ConfigError(f"{path}: key base closes a cycle of bases: "
-                          + " -> ".join(str(step) for step in cycle))
-    if not base_path.is_file():
-        raise ConfigError(f"{path}: key base names {base_path}, which is no configuration file")
-    base_data, _, _ = _resolve(base_path, chain)
-
-    merged = _merged(base_data, {key: value for key, value in data.items() if key != "corner"})
-    if "corner" in data:
-        if isinstance(data["corner"], list) and isinstance(base_data.get("corner"), list):
-            merged["corner"] = _merged_corners(path, base_path, base_data["corner"],
-                                               data["corner"])
-        else:
-            merged["corner"] = data["corner"]
-    return merged, base_path, base_data
-
-
-def _leaves(data: dict, prefix: str = "") -> dict:
-    found = {}
-    for key, value in data.items():
-        if not prefix and key == "corner" and isinstance(value, list):
-            for position, item in enumerate(value):
-                if isinstance(item, dict) and isinstance(item.get("name"), str):
-                    found.update({f"corner.{item['name']}.{name}": leaf
-                                  for name, leaf in item.items() if name != "name"})
-                else:
-                    found[f"corner[{position}]"] = item
-        elif isinstance(value, dict):
-            found.update(_leaves(value, f"{prefix}{key}."))
-        else:
-            found[f"{prefix}{key}"] = value
-    return found
-
-
-def differences(before: dict, after: dict) -> list[tuple[str, object, object]]:
-    """Every leaf that differs between two resolved configurations, by dotted key.
-
-    Corners are matched by name (corner.NAME.KEY), other arrays are compared
-    whole, and a key missing on one side reads None there.
-    """
-    old, new = _leaves(before), _leaves(after)
-    return [(key, old.get(key), new.get(key)) for key in sorted(old.keys() | new.keys())
-            if old.get(key) != new.get(key)]
-
-
-# --------------------------------------------------------------------------
 # Loader
 # --------------------------------------------------------------------------
 
 def load(path: str | Path) -> Config:
     path = Path(path)
-    data, base, base_raw = _resolve(path)
+    data, base, base_raw = resolve(path, lambda where, data: _unknown_keys(where, data, SCHEMA))
     _check(path, data, SCHEMA)
 
     paths = {}
@@ -445,6 +366,12 @@ def load(path: str | Path) -> Config:
     for key, value in options.items():
         if not isinstance(value, OPTION_TYPES) or isinstance(value, bool):
             raise ConfigError(f"{path}: key simulator.options.{key} must be a number or a string")
+    behavior = data["simulator"]["behavior"]
+    if behavior not in BEHAVIORS:
+        raise ConfigError(f"{path}: key simulator.behavior must be one of {', '.join(BEHAVIORS)}, "
+                          f"not {behavior!r}")
+    simulator = Simulator(options=dict(options), behavior=behavior,
+                          model_check=data["simulator"]["model_check"])
 
     cells = _cell_list(path, "cells.names", data["cells"]["names"])
 
@@ -511,7 +438,7 @@ def load(path: str | Path) -> Config:
                               f"{entry.corner} twice")
         left_out.append(entry)
 
-    return Config(path=path, kit=kit, options=dict(options), cells=tuple(cells),
+    return Config(path=path, kit=kit, simulator=simulator, cells=tuple(cells),
                   corners=tuple(corners), grid=grid, jobs=jobs, montecarlo=montecarlo,
                   windows=windows, crosscheck=crosscheck,
                   sensitivity_step=float(data["sensitivity"]["step_fraction"]),

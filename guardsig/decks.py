@@ -10,7 +10,7 @@ from pathlib import Path
 
 import jinja2
 
-from .config import Corner
+from .config import Corner, Simulator
 from .errors import GuardsigError
 from .names import EDGES, SENSES, output_edge
 from .runner import Deck, Window
@@ -99,6 +99,11 @@ class Estimate:
 
 def options_line(options: dict) -> str:
     return " ".join(f"{key}={value}" for key, value in sorted(options.items()))
+
+
+def simulator_lines(simulator: Simulator) -> dict[str, str]:
+    """The .options line and the mode comment that every template renders."""
+    return {"options": options_line(simulator.options), "mode": simulator.mode}
 
 
 def number(value: float) -> str:
@@ -235,7 +240,7 @@ def missed_windows(deck: Deck, values: dict) -> frozenset[str]:
 
 
 def arc_deck(*, name: str, cell: str, ports: tuple[str, ...], related_pin: str, output: str,
-             sense: str, corner: Corner, models: Path, netlist: Path, options: dict,
+             sense: str, corner: Corner, models: Path, netlist: Path, simulator: Simulator,
              supplies: list[tuple[str, float]], sides: list[tuple[str, float]],
              thresholds: Thresholds, points: list[ArcPoint], step_fraction: float,
              margin: float = 0.0, retry: frozenset[str] | None = None,
@@ -267,12 +272,12 @@ def arc_deck(*, name: str, cell: str, ports: tuple[str, ...], related_pin: str, 
                         f"{sorted(retry)}")
 
     text = render("arc.sp", cell=cell, related_pin=related_pin, output=output, corner=corner,
-                  models=models, netlist=netlist, options=options_line(options),
+                  models=models, netlist=netlist, **simulator_lines(simulator),
                   supplies=supplies, sides=sides, ports=" ".join(port.lower() for port in ports),
                   sequenced=[] if sequence is None else [sequence.data_pin],
                   points=rendered_points)
     return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
-                may_fail=frozenset(may_miss), windows=windows)
+                init=simulator.init, may_fail=frozenset(may_miss), windows=windows)
 
 
 # --------------------------------------------------------------------------
@@ -320,7 +325,7 @@ def check_arcs(name: str, inputs: list[str], arcs: list[SampleArc]) -> None:
 
 
 def sample_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner, models: Path,
-                netlist: Path, options: dict, supplies: list[tuple[str, float]],
+                netlist: Path, simulator: Simulator, supplies: list[tuple[str, float]],
                 thresholds: Thresholds, arcs: list[SampleArc], seed: int,
                 step_fraction: float, margin: float = 0.0,
                 retry: frozenset[str] | None = None) -> Deck:
@@ -331,7 +336,7 @@ def sample_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
     """
     if isinstance(seed, bool) or not isinstance(seed, int) or not SEED_MIN <= seed <= SEED_MAX:
         raise DeckError(f"deck {name}: seed {seed!r} lies outside {SEED_MIN} to {SEED_MAX}")
-    if any(key.lower() == "seed" for key in options):
+    if any(key.lower() == "seed" for key in simulator.options):
         raise DeckError(f"deck {name}: simulator option seed would replace the sample seed")
 
     outputs, inputs = deck_pins(ports, supplies, arcs)
@@ -342,11 +347,11 @@ def sample_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
         raise DeckError(f"deck {name}: retry names windows that the deck lacks: "
                         f"{sorted(retry)}")
     text = render("sample.sp", cell=cell, corner=corner, seed=seed, models=models,
-                  netlist=netlist, options=options_line(options), supplies=supplies,
+                  netlist=netlist, **simulator_lines(simulator), supplies=supplies,
                   inputs=inputs, outputs=outputs, ports=" ".join(port.lower() for port in ports),
                   arcs=rendered_arcs)
     return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
-                may_fail=frozenset(may_miss), windows=windows)
+                init=simulator.init, may_fail=frozenset(may_miss), windows=windows)
 
 
 def deck_pins(ports, supplies, arcs: list[SampleArc]) -> tuple[list[str], list[str]]:
@@ -401,7 +406,7 @@ class SensitivityRun:
 
 
 def sensitivity_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
-                     models: Path, copies: Path, netlist: Path, options: dict,
+                     models: Path, copies: Path, netlist: Path, simulator: Simulator,
                      supplies: list[tuple[str, float]], thresholds: Thresholds,
                      arcs: list[SampleArc], parameters: list[str], runs: list[SensitivityRun],
                      step_fraction: float, margin: float = 0.0,
@@ -434,11 +439,11 @@ def sensitivity_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Co
         raise DeckError(f"deck {name}: retry names windows that the deck lacks: "
                         f"{sorted(retry)}")
     text = render("sensitivity.sp", cell=cell, corner=corner, models=models, copies=copies,
-                  netlist=netlist, options=options_line(options), supplies=supplies,
+                  netlist=netlist, **simulator_lines(simulator), supplies=supplies,
                   inputs=inputs, outputs=outputs, ports=" ".join(port.lower() for port in ports),
                   parameters=parameters, runs=rendered_runs)
     return Deck(name=name, text=text, includes=[Path(models), Path(copies), Path(netlist)],
-                expected=expected, may_fail=frozenset(may_miss), windows=windows)
+                expected=expected, init=simulator.init, may_fail=frozenset(may_miss), windows=windows)
 
 
 # --------------------------------------------------------------------------
@@ -446,7 +451,7 @@ def sensitivity_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Co
 # --------------------------------------------------------------------------
 
 def capacitance_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
-                     models: Path, netlist: Path, options: dict,
+                     models: Path, netlist: Path, simulator: Simulator,
                      supplies: list[tuple[str, float]], inputs: list[str], outputs: list[str],
                      side_levels: dict[str, list[tuple[str, float]]], full_swing_s: float,
                      load_pf: float) -> Deck:
@@ -468,11 +473,11 @@ def capacitance_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Co
                                        tstop=float(number(tstop)),
                                        count=window_count(tstop, step)))
     text = render("capacitance.sp", cell=cell, corner=corner, models=models, netlist=netlist,
-                  options=options_line(options), supplies=supplies, inputs=inputs,
+                  **simulator_lines(simulator), supplies=supplies, inputs=inputs,
                   outputs=outputs, ports=" ".join(port.lower() for port in ports),
                   load_f=number(load_pf * 1e-12), windows=windows)
     return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
-                windows=deck_windows)
+                init=simulator.init, windows=deck_windows)
 
 
 # --------------------------------------------------------------------------
@@ -480,7 +485,7 @@ def capacitance_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Co
 # --------------------------------------------------------------------------
 
 def leakage_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner, models: Path,
-                 netlist: Path, options: dict, supplies: list[tuple[str, float]],
+                 netlist: Path, simulator: Simulator, supplies: list[tuple[str, float]],
                  inputs: list[str], states: list[tuple[str, list[tuple[str, float]]]],
                  gmin: float = 1e-18, settle: float = 0.01) -> Deck:
     """Static power drawn from every powered supply pin, one op per state.
@@ -499,11 +504,12 @@ def leakage_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner
     for position, (when, levels) in enumerate(states):
         rendered.append(dict(name=f"s{position}", when=when, levels=levels, power=power))
     text = render("leakage.sp", cell=cell, corner=corner, models=models, netlist=netlist,
-                  options=options_line(options), supplies=supplies, inputs=inputs,
+                  **simulator_lines(simulator), supplies=supplies, inputs=inputs,
                   ports=" ".join(port.lower() for port in ports), states=rendered,
                   gmin=f"{gmin:g}", check_gmin=f"{gmin / 10:g}", settle=f"{settle:g}",
                   settle_pct=f"{settle * 100:g}")
     expected = []
     for position in range(len(states)):
         expected += [f"s{position}_p", f"s{position}_c", f"s{position}_m"]
-    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected)
+    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
+                init=simulator.init)

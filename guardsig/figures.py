@@ -11,8 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import models, netlist
-from .config import Config, Corner
-from .decks import number, render
+from .config import Config, Corner, Simulator
+from .decks import number, render, simulator_lines
 from .errors import GuardsigError
 from .logic import FunctionError, sensitising_states, state_levels
 from .nominal import latch_side_levels
@@ -257,7 +257,7 @@ class Bench:
     corner: Corner
     models: Path
     netlist: Path
-    options: str
+    simulator: Simulator
     load_f: float
 
 
@@ -268,7 +268,7 @@ def _common(bench: Bench, structure: CellStructure) -> dict:
         raise FiguresError(f"{structure.name}: kit netlist ports {sorted(ports)} differ from "
                            f"the Liberty pins {sorted(known)}")
     return dict(cell=structure.name, corner=bench.corner, models=bench.models,
-                netlist=bench.netlist, options=bench.options,
+                netlist=bench.netlist, **simulator_lines(bench.simulator),
                 supplies=supplies_of(structure, bench.corner),
                 ports=" ".join(port.lower() for port in ports))
 
@@ -287,7 +287,7 @@ def pin_rc_deck(bench: Bench, structure: CellStructure, pin: str, edge: str) -> 
                   tstop=number(WINDOW_S))
     name = f"{bench.corner.name}/{structure.name}/{pin} {edge} rc"
     return Deck(name=name, text=text, includes=[Path(bench.models), Path(bench.netlist)],
-                expected=["rc_area", "rc_residual"],
+                expected=["rc_area", "rc_residual"], init=bench.simulator.init,
                 windows=[Window(point=f"{pin} {edge}", end_measure="rc_end",
                                 tstop=float(number(WINDOW_S)), count=count)])
 
@@ -327,7 +327,8 @@ def supply_op_deck(bench: Bench, structure: CellStructure, when: str) -> Deck:
     if held is not None:
         expected += [f"op{position}_q" for position in range(len(GMIN_SWEEP))]
     return Deck(name=f"{bench.corner.name}/{structure.name}/{when} op", text=text,
-                includes=[Path(bench.models), Path(bench.netlist)], expected=expected)
+                includes=[Path(bench.models), Path(bench.netlist)], expected=expected,
+                init=bench.simulator.init)
 
 
 def run_decks(runner: Runner, decks: list[Deck]) -> dict[str, dict | str]:
@@ -444,8 +445,6 @@ def check(config: Config, libraries: dict[str, Path], runner: Runner,
           build: Path) -> tuple[list[Row], list[str]]:
     """Rows of every corner and cell, and the problems that stopped a comparison."""
     structures = read_cells(config.kit.liberty, config.cells)
-    devices = models.devices_of(config.kit.netlist, config.cells)
-    options = " ".join(f"{key}={value}" for key, value in sorted(config.options.items()))
     problems = []
     plans = []
     decks = []
@@ -458,13 +457,14 @@ def check(config: Config, libraries: dict[str, Path], runner: Runner,
         problems += written.problems
         if not written.cells:
             continue
-        subset = models.write_subset(config.kit.models, corner.nominal, devices,
-                                     Path(build).resolve() / "models")
-        bench = Bench(corner=corner, models=subset, netlist=config.kit.netlist,
-                      options=options, load_f=config.grid.load_min_pf * 1e-12)
         for name, structure in structures.items():
             if name not in written.cells:
                 continue
+            subset = models.write_subset(config.kit.models, corner.nominal,
+                                         models.devices_of(config.kit.netlist, [name]),
+                                         Path(build).resolve() / "models")
+            bench = Bench(corner=corner, models=subset, netlist=config.kit.netlist,
+                          simulator=config.simulator, load_f=config.grid.load_min_pf * 1e-12)
             cell_decks = {}
             try:
                 for pin in structure.inputs:

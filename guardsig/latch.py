@@ -10,10 +10,10 @@ from pathlib import Path
 
 from .config import Corner
 from .errors import GuardsigError
-from .decks import START_S, Thresholds, number, options_line, render, window_count
+from .decks import START_S, Thresholds, number, render, simulator_lines, window_count
 from .results import ConstraintArc, ConstraintTable
 from .runner import Deck
-from .session import CellContext, CharacterizeError, Session
+from .session import CellContext, CharacterizeError, Session, Subsets
 from .structure import ArcStructure
 
 HALVINGS = 13
@@ -173,7 +173,7 @@ def criterion_values(entry: Entry, output: str, vdd: float, pct: float,
                 beyond="gt" if rising else "lt", short="lt" if rising else "gt")
 
 
-def constraint_deck(session: Session, context: CellContext, corner: Corner, subset: Path,
+def constraint_deck(session: Session, context: CellContext, corner: Corner, subset: Subsets,
                     entry: Entry, probes: list[tuple[str, float]] | None = None,
                     step_s: float = STEP_S) -> Deck:
     """The bisection deck of one entry, or with probes a deck of those trials only."""
@@ -227,14 +227,14 @@ def constraint_deck(session: Session, context: CellContext, corner: Corner, subs
     if entry.kind == "pulse":
         names += ["q_before", "d_before"]
 
-    text = render("constraint.sp", part="deck", cell=context.cell, corner=corner, models=subset,
-                  netlist=context.netlist, options=options_line(session.config.options),
+    text = render("constraint.sp", part="deck", cell=context.cell, corner=corner, models=subset.of(context.cell),
+                  netlist=context.netlist, **simulator_lines(session.config.simulator),
                   supplies=context.supplies, ports=" ".join(port.lower() for port in context.ports),
                   load_f=number(session.config.grid.load_min_pf * 1e-12), entry=settings,
                   criterion=criterion_values(entry, output.lower(), vdd, pct, thresholds),
                   probes=rendered_probes, low=number(low), high=number(high), halvings=HALVINGS)
-    return Deck(name=name, text=text, includes=[Path(subset), Path(context.netlist)],
-                expected=names, probes=count)
+    return Deck(name=name, text=text, includes=[subset.of(context.cell), Path(context.netlist)],
+                expected=names, init=session.config.simulator.init, probes=count)
 
 
 # --------------------------------------------------------------------------
@@ -348,7 +348,7 @@ def read_check(label: str, entry: Entry, found: Found, values: dict) -> str | No
 # Stage
 # --------------------------------------------------------------------------
 
-def search(session: Session, context: CellContext, corner: Corner, subset: Path,
+def search(session: Session, context: CellContext, corner: Corner, subset: Subsets,
            entries: list[Entry], step_s: float = STEP_S) -> dict[Entry, Found]:
     decks = [constraint_deck(session, context, corner, subset, entry, step_s=step_s)
              for entry in entries]
@@ -370,7 +370,7 @@ def search(session: Session, context: CellContext, corner: Corner, subset: Path,
     return found
 
 
-def check(session: Session, context: CellContext, corner: Corner, subset: Path,
+def check(session: Session, context: CellContext, corner: Corner, subset: Subsets,
           found: dict[Entry, Found], step_s: float = STEP_S) -> None:
     """Every written value run again at itself, where it must pass, and just outside."""
     chosen = list(found)

@@ -7,8 +7,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from .config import Corner
-from .decks import START_S, DeckError, number, options_line, render, window_count
+from .config import Corner, Simulator
+from .decks import START_S, DeckError, number, render, simulator_lines, window_count
 from .netlist import subcircuit
 from .runner import Deck, Window
 
@@ -50,7 +50,7 @@ def internal_nodes(netlist: Path, cell: str) -> list[str]:
 
 
 def latch_leakage_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
-                       models: Path, netlist: Path, options: dict,
+                       models: Path, netlist: Path, simulator: Simulator,
                        supplies: list[tuple[str, float]], data: str, enable: str, output: str,
                        states: list[LatchState], full_swing_s: float, gmin: float = 1e-18,
                        settle: float = 0.01) -> Deck:
@@ -100,7 +100,7 @@ def latch_leakage_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: 
                                   count=count))
 
     text = render("latch_leakage.sp", cell=cell, corner=corner, models=models, netlist=netlist,
-                  options=options_line(options), supplies=supplies, data=data, enable=enable,
+                  **simulator_lines(simulator), supplies=supplies, data=data, enable=enable,
                   output=output, ports=" ".join(port.lower() for port in ports),
                   states=rendered, nodes=nodes, power=power, gmin=f"{gmin:g}",
                   check_gmin=f"{gmin / 10:g}", settle=f"{settle:g}",
@@ -109,4 +109,4 @@ def latch_leakage_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: 
                   step=number(full_swing_s / EDGE_STEPS), tstop=number(tstop),
                   largest_step=number(largest_step), half=number(half))
     return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
-                windows=windows)
+                init=simulator.init, windows=windows)

@@ -5,14 +5,13 @@
 from __future__ import annotations
 
 import math
-from pathlib import Path
 
 from .config import Corner
 from .decks import ArcPoint, DeckError, SampleArc, sample_deck
 from .names import EDGES, SIGMA_TABLES, SIGMA_TYPES, TABLES, output_tables
 from .results import Table
 from .runner import Deck
-from .session import ArcJob, CharacterizeError, Session
+from .session import ArcJob, CharacterizeError, Session, Subsets
 from .statistics import Statistic, StatisticsError, reduce_samples
 
 # entry key: (cell/arc label, Liberty table, slew, load)
@@ -65,21 +64,21 @@ def sample_arc(session: Session, job: ArcJob, points: list[tuple[float, float]],
                      sides=tuple(job.sides), points=tuple(arc_points), sequence=job.sequence)
 
 
-def one_sample(session: Session, context, arcs: list[SampleArc], corner: Corner, subset: Path,
+def one_sample(session: Session, context, arcs: list[SampleArc], corner: Corner, subset: Subsets,
                seed: int, tag: str, retry: frozenset[str] | None = None) -> Deck:
     """The deck of one sample, or with retry its second deck of the windows that missed."""
     suffix = "_retry" if retry is not None else ""
     return sample_deck(
         name=f"{corner.name}/{context.cell}/{tag}{seed}{suffix}", cell=context.cell,
-        ports=context.ports, corner=corner, models=subset, netlist=context.netlist,
-        options=session.config.options, supplies=context.supplies,
+        ports=context.ports, corner=corner, models=subset.of(context.cell), netlist=context.netlist,
+        simulator=session.config.simulator, supplies=context.supplies,
         thresholds=session.thresholds, arcs=arcs, seed=seed,
         step_fraction=session.config.grid.step_fraction,
         margin=session.config.windows.margin, retry=retry)
 
 
 def run_samples(session: Session, groups: list[list[ArcJob]], points: dict, corner: Corner,
-                subset: Path, seeds: range, tag: str, label: str, edges: dict | None = None
+                subset: Subsets, seeds: range, tag: str, label: str, edges: dict | None = None
                 ) -> list[tuple[list[dict], list[Deck]]]:
     """Results and decks of each cell's samples, one deck per cell and seed
     holding every arc of the cell, with each window that missed its edge run

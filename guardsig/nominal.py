@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import itertools
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import grid, record
 from .config import Corner
@@ -16,7 +15,7 @@ from .latchdecks import LatchState, latch_leakage_deck
 from .logic import sensitising_states, when_levels
 from .names import TABLES
 from .results import LeakageState
-from .session import ArcJob, CellContext, CharacterizeError, Session
+from .session import ArcJob, CellContext, CharacterizeError, Session, Subsets
 from .structure import CellStructure
 
 CAPACITANCE_SLEW_NS = 0.122474
@@ -58,7 +57,7 @@ def interpolated(index_1, index_2, measured: list[dict], slew: float, load: floa
     return values
 
 
-def window_estimates(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path
+def window_estimates(session: Session, jobs: list[ArcJob], corner: Corner, subset: Subsets
                      ) -> list[dict]:
     """Window estimates at every recorded point of each arc, from a coarse pass
     over every coarse_every-th point and the last of both axes."""
@@ -75,7 +74,7 @@ def window_estimates(session: Session, jobs: list[ArcJob], corner: Corner, subse
     return found
 
 
-def recorded_points(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path) -> None:
+def recorded_points(session: Session, jobs: list[ArcJob], corner: Corner, subset: Subsets) -> None:
     """Simulate the recorded points only, the sparse coarse pass sizing the windows."""
     fine = [(job, list(itertools.product(job.index_1, job.index_2)), estimates)
             for job, estimates in zip(jobs, window_estimates(session, jobs, corner, subset))]
@@ -140,7 +139,7 @@ def left_out_of(session: Session, jobs: list[ArcJob], corner: Corner) -> dict[st
 # --------------------------------------------------------------------------
 
 def capacitance(session: Session, context: CellContext, corner: Corner,
-                subset: Path) -> dict[str, tuple[float, float]]:
+                subset: Subsets) -> dict[str, tuple[float, float]]:
     """Rise and fall capacitance of every input pin, in library units."""
     structure = context.structure
     inputs = [pin.name for pin in structure.inputs]
@@ -158,8 +157,8 @@ def capacitance(session: Session, context: CellContext, corner: Corner,
                                 for name, level in states[0].items()]
     deck = capacitance_deck(
         name=f"{corner.name}/{context.cell}/capacitance", cell=context.cell,
-        ports=context.ports, corner=corner, models=subset, netlist=context.netlist,
-        options=session.config.options, supplies=context.supplies, inputs=inputs,
+        ports=context.ports, corner=corner, models=subset.of(context.cell), netlist=context.netlist,
+        simulator=session.config.simulator, supplies=context.supplies, inputs=inputs,
         outputs=outputs, side_levels=side_levels,
         full_swing_s=session.full_swing(CAPACITANCE_SLEW_NS),
         load_pf=session.config.grid.load_min_pf)
@@ -177,7 +176,7 @@ def capacitance(session: Session, context: CellContext, corner: Corner,
     return result
 
 
-def leakage(session: Session, context: CellContext, corner: Corner, subset: Path
+def leakage(session: Session, context: CellContext, corner: Corner, subset: Subsets
             ) -> tuple[list[LeakageState], list[tuple[float, str]]]:
     """Leakage of every when state, and how far each moves with gmin a decade lower."""
     if context.structure.sequential:
@@ -191,8 +190,8 @@ def leakage(session: Session, context: CellContext, corner: Corner, subset: Path
         states.append((when, [(pin, corner.vdd if level else 0.0)
                               for pin, level in levels.items()]))
     deck = leakage_deck(name=f"{corner.name}/{context.cell}/leakage", cell=context.cell,
-                        ports=context.ports, corner=corner, models=subset,
-                        netlist=context.netlist, options=session.config.options,
+                        ports=context.ports, corner=corner, models=subset.of(context.cell),
+                        netlist=context.netlist, simulator=session.config.simulator,
                         supplies=context.supplies, inputs=inputs, states=states)
     values = session.runner.run([deck], label=f"{corner.name} leakage")[0]
 
@@ -256,7 +255,7 @@ def latch_readout(cell: str, output: str, states: list[LatchState], values: dict
     return result, moves
 
 
-def latch_leakage(session: Session, context: CellContext, corner: Corner, subset: Path
+def latch_leakage(session: Session, context: CellContext, corner: Corner, subset: Subsets
                   ) -> tuple[list[LeakageState], list[tuple[float, str]]]:
     """Leakage of every when state of a latch, each state set by a sequence."""
     structure = context.structure
@@ -264,7 +263,7 @@ def latch_leakage(session: Session, context: CellContext, corner: Corner, subset
     states = latch_states(structure, corner.vdd)
     deck = latch_leakage_deck(
         name=f"{corner.name}/{context.cell}/leakage", cell=context.cell, ports=context.ports,
-        corner=corner, models=subset, netlist=context.netlist, options=session.config.options,
+        corner=corner, models=subset.of(context.cell), netlist=context.netlist, simulator=session.config.simulator,
         supplies=context.supplies, data=pins.data, enable=pins.enable, output=pins.output,
         states=states, full_swing_s=session.full_swing(min(session.config.grid.slew_ns)))
     values = session.runner.run([deck], label=f"{corner.name} leakage")[0]

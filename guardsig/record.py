@@ -43,6 +43,7 @@ def inputs_hash(decks: list[Deck], settings: dict) -> str:
     digest.update(json.dumps(settings, sort_keys=True).encode() + b"\0")
     for deck in decks:
         digest.update(canonical_text(deck).encode() + b"\0")
+        digest.update(deck.init.encode() + b"\0")
     return digest.hexdigest()
 
 

@@ -5,14 +5,16 @@
 from __future__ import annotations
 
 import dataclasses
+import hashlib
 import itertools
 from pathlib import Path
 
-from . import grid, record
+from . import decks, grid, record
 from .config import Corner
 from .decks import Estimate
 from .names import TABLES
-from .session import POINTS_PER_DECK, ArcJob, CharacterizeError, Session, Work, chunks
+from .session import (POINTS_PER_DECK, SETTLE_S, ArcJob, CharacterizeError, Session, Subsets,
+                      Work, chunks)
 
 
 # --------------------------------------------------------------------------
@@ -25,16 +27,38 @@ def search_work(session: Session, jobs: list[ArcJob]) -> list[Work]:
     return [(job, [(slew, load) for load in loads], None) for job in jobs]
 
 
+# Templates of the recorded points' decks. sample.sp and the other templates
+# render no recorded deck, so a change to them leaves the record fresh.
+RECORD_TEMPLATES = ("arc.sp", "window.sp")
+TEMPLATE_FOLDER  = Path(__file__).resolve().parent / "decks"
+
+
+def template_digests() -> dict[str, str]:
+    return {name: hashlib.sha256((TEMPLATE_FOLDER / name).read_bytes()).hexdigest()
+            for name in RECORD_TEMPLATES}
+
+
 def grid_settings(session: Session) -> dict:
-    """Everything besides the search decks that shapes an arc's final index."""
+    """Everything besides the search decks that shapes an arc's final index.
+
+    The search decks carry the simulator mode in their text and their
+    initialisation file, and the rest is here: the templates of the recorded
+    decks, the window sizing and the step and count constants.
+    """
     settings = dataclasses.asdict(session.config.grid)
     settings["default_max_transition"] = session.header.default_max_transition
     settings["points_per_deck"] = POINTS_PER_DECK
     settings["extended_points"] = grid.EXTENDED_POINTS
+    settings["windows"] = dataclasses.asdict(session.config.windows)
+    settings["constants"] = {"start_s": decks.START_S, "step_floor_s": decks.STEP_FLOOR_S,
+                             "coarse_steps": decks.COARSE_STEPS,
+                             "count_factor": decks.COUNT_FACTOR,
+                             "count_margin": decks.COUNT_MARGIN, "settle_s": SETTLE_S}
+    settings["templates"] = template_digests()
     return settings
 
 
-def input_hash(session: Session, job: ArcJob, corner: Corner, subset: Path) -> str:
+def input_hash(session: Session, job: ArcJob, corner: Corner, subset: Subsets) -> str:
     """Hash of the decks an arc's refinement starts from, in canonical form.
 
     The starting load axis is a result of the search decks, so the hash
@@ -46,7 +70,7 @@ def input_hash(session: Session, job: ArcJob, corner: Corner, subset: Path) -> s
                               grid_settings(session))
 
 
-def classify(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path,
+def classify(session: Session, jobs: list[ArcJob], corner: Corner, subset: Subsets,
              indices: record.Record | None, version: str) -> None:
     """Take each arc's index from the record, or mark it stale with the reason."""
     for job in jobs:
@@ -70,7 +94,7 @@ def classify(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path,
 # Starting grid
 # --------------------------------------------------------------------------
 
-def load_axes(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path) -> None:
+def load_axes(session: Session, jobs: list[ArcJob], corner: Corner, subset: Subsets) -> None:
     """End each arc's load axis where the worst transition of its output
     reaches default_max_transition at the largest slew."""
     settings = session.config.grid
@@ -163,7 +187,7 @@ def next_index(job: ArcJob, settings, extending: set[str], misses: dict) -> bool
     return True
 
 
-def refine_arcs(session: Session, jobs: list[ArcJob], corner: Corner, subset: Path) -> dict:
+def refine_arcs(session: Session, jobs: list[ArcJob], corner: Corner, subset: Subsets) -> dict:
     """Split intervals until every arc passes or runs out of points; the misses by arc."""
     settings = session.config.grid
 

@@ -26,8 +26,6 @@ from tqdm import tqdm
 from .measure import MeasureError, check_window, collect, parse_values
 from .errors import GuardsigError
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
 # interrupt timing, in seconds
 GRACE = 2.0     # SIGTERM to SIGKILL for a live ngspice run
 POLL  = 0.1     # main thread check of the interrupt flag
@@ -85,6 +83,8 @@ class Deck:
     text: str
     includes: list[Path]
     expected: list[str]
+    # the .spiceinit written beside the deck, which sets the simulator mode
+    init: str
     may_fail: frozenset[str] = frozenset()
     windows: list[Window] = field(default_factory=list)
     # output edges of a deck whose transients are not windows, such as a search
@@ -146,11 +146,19 @@ def canonical_text(deck: Deck) -> str:
     return text
 
 
+def init_text(deck: Deck) -> str:
+    if not isinstance(deck.init, str) or not deck.init.strip():
+        raise RunError(f"deck {deck.name}: no initialisation text, so its simulator mode "
+                       f"is unknown")
+    return deck.init
+
+
 def deck_key(deck: Deck) -> str:
     digest = hashlib.sha256()
     digest.update(ngspice_version().encode())
     digest.update(b"\0")
     digest.update(canonical_text(deck).encode())
+    digest.update(b"\0init\0" + init_text(deck).encode())
     for include in deck.includes:
         digest.update(b"\0" + content_digest(include, deck.name).encode())
 
@@ -299,7 +307,7 @@ class Runner:
         try:
             try:
                 folder.mkdir(parents=True, exist_ok=True)
-                (folder / ".spiceinit").write_text(SPICEINIT)
+                (folder / ".spiceinit").write_text(init_text(deck))
                 (folder / "deck.sp").write_text(deck.text)
             except OSError as error:
                 raise RunError(f"deck {deck.name}: run folder {folder} cannot be written: "

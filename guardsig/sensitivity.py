@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import mismatch
 from .config import Corner
@@ -13,7 +12,7 @@ from .decks import SampleArc, SensitivityRun, sensitivity_deck
 from .montecarlo import Key, sample_arc, sigma_grid, window_tables
 from .names import EDGES
 from .runner import Deck
-from .session import ArcJob, CharacterizeError, Session
+from .session import ArcJob, CharacterizeError, Session, Subsets
 from .statistics import Change, StatisticsError, sensitivity_sigma
 
 BASE  = SensitivityRun("b")
@@ -53,22 +52,23 @@ def runs_of(model: mismatch.CellMismatch) -> list[tuple[str, list[SensitivityRun
     return found
 
 
-def one_deck(session: Session, cell: CellDecks, corner: Corner, subset: Path, tag: str,
+def one_deck(session: Session, cell: CellDecks, corner: Corner, subset: Subsets, tag: str,
              runs: list[SensitivityRun], retry: frozenset[str] | None = None) -> Deck:
     context = cell.cell_jobs[0].cell
     suffix = "_retry" if retry is not None else ""
     return sensitivity_deck(
         name=f"{corner.name}/{context.cell}/sensitivity_{tag}{suffix}", cell=context.cell,
-        ports=context.ports, corner=corner, models=subset, copies=cell.model.copies,
-        netlist=cell.model.netlist, options=session.config.options, supplies=context.supplies,
+        ports=context.ports, corner=corner, models=subset.of(context.cell), copies=cell.model.copies,
+        netlist=cell.model.netlist, simulator=session.config.simulator, supplies=context.supplies,
         thresholds=session.thresholds, arcs=cell.arcs, parameters=cell.model.parameters,
         runs=runs, step_fraction=session.config.sensitivity_step,
         margin=session.config.windows.margin, retry=retry)
 
 
-def cell_model(session: Session, cell: str, subset: Path) -> mismatch.CellMismatch:
+def cell_model(session: Session, cell: str, subset: Subsets) -> mismatch.CellMismatch:
     try:
-        return mismatch.cell_mismatch(subset, session.config.kit.netlist, cell, session.devices,
+        return mismatch.cell_mismatch(subset.of(cell), session.config.kit.netlist, cell,
+                                      session.devices[cell],
                                       session.build / "sensitivity")
     except mismatch.MismatchError as error:
         raise CharacterizeError(f"{cell}: {error}") from None

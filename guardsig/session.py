@@ -131,6 +131,34 @@ def chunks(work: list[Work]) -> tuple[list[Work], list[int]]:
 
 
 # --------------------------------------------------------------------------
+# Model subsets
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Subsets:
+    """The model subsets of one kit section, each with one cell's devices.
+
+    A deck includes the subset of its own cell, so its text and key do not
+    depend on which other cells the configuration lists.
+    """
+
+    section: str
+    paths: dict[str, Path]
+
+    @classmethod
+    def whole(cls, section: str, path: Path, cells) -> Subsets:
+        """One file, such as the full kit section, for every cell."""
+        return cls(section, {cell: Path(path) for cell in cells})
+
+    def of(self, cell: str) -> Path:
+        try:
+            return self.paths[cell]
+        except KeyError:
+            raise CharacterizeError(f"no model subset of section {self.section} holds the "
+                                    f"devices of {cell}") from None
+
+
+# --------------------------------------------------------------------------
 # Session
 # --------------------------------------------------------------------------
 
@@ -147,11 +175,20 @@ class Session:
         self.thresholds = thresholds_of(self.header)
         self.time_scale = self.header.time_scale()
         self.cap_scale = self.header.capacitance_scale()
-        self.devices = models.devices_of(config.kit.netlist, config.cells)
+        self.devices = {cell: models.devices_of(config.kit.netlist, [cell])
+                        for cell in config.cells}
+        self._subsets: dict[str, Subsets] = {}
 
-    def subset(self, section: str) -> Path:
-        return models.write_subset(self.config.kit.models, section, self.devices,
-                                   self.build / "models")
+    def subset(self, section: str) -> Subsets:
+        if section not in self._subsets:
+            # cells with the same devices share one file, and the section is read once a set
+            written = {}
+            for devices in {frozenset(devices) for devices in self.devices.values()}:
+                written[devices] = models.write_subset(self.config.kit.models, section, devices,
+                                                       self.build / "models")
+            self._subsets[section] = Subsets(section, {cell: written[frozenset(devices)]
+                                                       for cell, devices in self.devices.items()})
+        return self._subsets[section]
 
     def full_swing(self, slew_ns: float) -> float:
         return self.header.ramp_full_swing(slew_ns) * self.time_scale
@@ -264,21 +301,22 @@ class Session:
                                   full_swing_s=self.full_swing(slew), rise=rise, fall=fall))
         return found
 
-    def deck(self, job: ArcJob, corner: Corner, subset: Path, points: list[ArcPoint],
+    def deck(self, job: ArcJob, corner: Corner, subset: Subsets, points: list[ArcPoint],
              tag: str, retry: frozenset[str] | None = None) -> Deck:
         return arc_deck(
             name=f"{corner.name}/{job.label}/{tag}", cell=job.cell.cell, ports=job.cell.ports,
             related_pin=job.related_pin, output=job.output, sense=job.sense, corner=corner,
-            models=subset, netlist=job.cell.netlist, options=self.config.options,
+            models=subset.of(job.cell.cell), netlist=job.cell.netlist,
+            simulator=self.config.simulator,
             supplies=job.cell.supplies, sides=job.sides, thresholds=self.thresholds,
             points=points, step_fraction=self.config.grid.step_fraction,
             margin=self.config.windows.margin, retry=retry, sequence=job.sequence)
 
-    def decks(self, work: list[Work], corner: Corner, subset: Path, tag: str) -> list[Deck]:
+    def decks(self, work: list[Work], corner: Corner, subset: Subsets, tag: str) -> list[Deck]:
         return [self.deck(job, corner, subset, self.arc_points(points, estimates), tag)
                 for job, points, estimates in work]
 
-    def run_points(self, work: list[Work], corner: Corner, subset: Path,
+    def run_points(self, work: list[Work], corner: Corner, subset: Subsets,
                    tag: str) -> list[list[dict]]:
         """Table values of every point of several arcs, one deck per arc."""
         decks = self.decks(work, corner, subset, tag)
@@ -324,7 +362,7 @@ class Session:
                                     + "\n".join(failed))
         return results
 
-    def run_chunked(self, work: list[Work], corner: Corner, subset: Path,
+    def run_chunked(self, work: list[Work], corner: Corner, subset: Subsets,
                     tag: str) -> list[list[dict]]:
         """As run_points, with long point lists cut into decks of POINTS_PER_DECK."""
         pieces, owners = chunks(work)

@@ -10,6 +10,9 @@ import pytest
 
 from guardsig import runner
 
+# a stand-in ngspice reads no initialisation file, but every deck names one
+INIT = "set num_threads=1\n"
+
 
 @pytest.fixture(autouse=True)
 def fresh_version():

@@ -204,12 +204,12 @@ def test_instrument_resets_before_every_window():
 
 
 def test_load_only_adds_one_op():
-    deck = Deck(name="fixed", text="* t\n.control\n.endc\n.end\n", includes=[], expected=[])
+    deck = Deck(init="set num_threads=1\n", name="fixed", text="* t\n.control\n.endc\n.end\n", includes=[], expected=[])
     assert load_only(deck).text == "* t\n.control\nop\n.endc\n.end\n"
 
 
 def test_load_only_refuses_a_deck_with_windows():
-    deck = Deck(name="arc", text=DECK_TEXT, includes=[], expected=[],
+    deck = Deck(init="set num_threads=1\n", name="arc", text=DECK_TEXT, includes=[], expected=[],
                 windows=[Window(point="p0", end_measure="p0_r_end", tstop=1e-9)])
     with pytest.raises(BenchError, match="not an arc deck without windows"):
         load_only(deck)

@@ -514,3 +514,41 @@ def test_sensitivity_step_missing_or_garbled(tmp_path):
           "missing key sensitivity")
     fails(edited(tmp_path, ("step_fraction = 0.04\n", 'step_fraction = "fine"\n')),
           "key sensitivity.step_fraction must be of type float")
+
+
+# --------------------------------------------------------------------------
+# Simulator mode
+# --------------------------------------------------------------------------
+
+def test_baseline_mode_is_the_kits():
+    baseline = config.load(BASELINE)
+    simulator = baseline.simulator
+    spinit = (baseline.kit.models.parent / "spinit").read_text()
+    kit_lines = [line for line in spinit.splitlines() if line.startswith("set ")]
+    assert simulator.init.splitlines() == kit_lines + ["set num_threads=1"]
+    assert simulator.mode == ("* simulator mode in the .spiceinit beside this deck: "
+                              "set ngbehavior=hsa; set ng_nomodcheck; set num_threads=1")
+
+
+@pytest.mark.parametrize("behavior, model_check, lines", [
+    ("none", False, ["set ng_nomodcheck", "set num_threads=1"]),
+    ("hs", True, ["set ngbehavior=hs", "set num_threads=1"]),
+    ("none", True, ["set num_threads=1"]),
+])
+def test_initialisation_lines(behavior, model_check, lines):
+    simulator = config.Simulator(options={}, behavior=behavior, model_check=model_check)
+    assert simulator.init == "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("replacement, key_text", [
+    (('behavior    = "hsa"\n', ""), "missing key simulator.behavior"),
+    (("model_check = false\n", ""), "missing key simulator.model_check"),
+    (('behavior    = "hsa"', 'behavior    = "hspice"'), "key simulator.behavior must be one of"),
+    (('behavior    = "hsa"', 'behavior    = "HSA"'), "key simulator.behavior must be one of"),
+    (('behavior    = "hsa"', 'behavior    = ""'), "key simulator.behavior must be one of"),
+    (('behavior    = "hsa"', "behavior    = 1"), "key simulator.behavior must be of type str"),
+    (("model_check = false", 'model_check = "no"'), "key simulator.model_check must be of type bool"),
+    (("model_check = false", "model_check = 0"), "key simulator.model_check must be of type bool"),
+])
+def test_bad_mode(tmp_path, replacement, key_text):
+    fails(edited(tmp_path, replacement), key_text)

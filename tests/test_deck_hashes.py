@@ -49,6 +49,7 @@ class Recorder(Runner):
     def run_one(self, deck):
         digest = hashlib.sha256()
         digest.update(canonical_text(deck).encode())
+        digest.update(b"\0init\0" + deck.init.encode())
         digest.update(b"\0expected\0" + "\0".join(deck.expected).encode())
         digest.update(b"\0may_fail\0" + "\0".join(sorted(deck.may_fail)).encode())
         with self._record_lock:

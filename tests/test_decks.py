@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from guardsig.config import Corner
+from guardsig.config import Corner, Simulator
 from guardsig.decks import (COARSE_STEPS, START_S, STEP_FLOOR_S, ArcPoint, DeckError, Estimate,
                             Thresholds, arc_deck, capacitance_deck, leakage_deck, ramp,
                             missed_windows, window_span)
@@ -22,7 +22,8 @@ CORNER  = Corner(name="typical", process="tt", nominal="tt", mismatch="tt_mm", v
 # rendered only, never opened
 MODELS  = Path("build/models/subset.spice")
 NETLIST = Path("build/cells/cell.spice")
-OPTIONS = {"reltol": 1e-4, "method": "gear"}
+SIMULATOR = Simulator(options={"reltol": 1e-4, "method": "gear"}, behavior="hsa",
+                      model_check=False)
 SUPPLIES = [("VGND", 0.0), ("VNB", 0.0), ("VPB", 1.8), ("VPWR", 1.8)]
 
 # Every threshold differs, so a swapped edge or level gives another number.
@@ -40,7 +41,7 @@ POINTS = [ArcPoint(label="s0.1 l0.002", slew_ns=0.1, load_pf=0.002, full_swing_s
 def arc(sense="positive_unate", points=POINTS, margin=0.0, retry=None):
     return arc_deck(name="typical/isobufsrc_8/A->X/0", cell=CELL, ports=PORTS, related_pin="A",
                     output="X", sense=sense, corner=CORNER, models=MODELS, netlist=NETLIST,
-                    options=OPTIONS, supplies=SUPPLIES, sides=[("SLEEP", 0.0)],
+                    simulator=SIMULATOR, supplies=SUPPLIES, sides=[("SLEEP", 0.0)],
                     thresholds=THRESHOLDS, points=points, step_fraction=0.02, margin=margin,
                     retry=retry)
 
@@ -259,7 +260,7 @@ def test_unsupported_sense(sense):
 
 def capacitance():
     return capacitance_deck(name="typical/isobufsrc_8/capacitance", cell=CELL, ports=PORTS,
-                            corner=CORNER, models=MODELS, netlist=NETLIST, options=OPTIONS,
+                            corner=CORNER, models=MODELS, netlist=NETLIST, simulator=SIMULATOR,
                             supplies=SUPPLIES, inputs=["A", "SLEEP"], outputs=["X"],
                             side_levels={"A": [("SLEEP", 0.0)], "SLEEP": [("A", 1.8)]},
                             full_swing_s=SWING, load_pf=0.005)
@@ -286,7 +287,7 @@ STATES = [("!A&SLEEP", [("A", 0.0), ("SLEEP", 1.8)]), ("A&!SLEEP", [("A", 1.8), 
 
 def leakage(supplies=SUPPLIES):
     return leakage_deck(name="typical/isobufsrc_8/leakage", cell=CELL, ports=PORTS, corner=CORNER,
-                        models=MODELS, netlist=NETLIST, options=OPTIONS, supplies=supplies,
+                        models=MODELS, netlist=NETLIST, simulator=SIMULATOR, supplies=supplies,
                         inputs=["A", "SLEEP"], states=STATES)
 
 

@@ -23,7 +23,7 @@ from test_deck_hashes import rendered  # noqa: E402
 ROOT     = TESTS.parent
 INDICES  = ROOT / "grids" / "baseline.toml"
 HASHES   = TESTS / "cases" / "example_deck_hashes.json"
-EXAMPLES = ("diff_corner", "diff_options", "diff_section")
+EXAMPLES = ("diff_behavior", "diff_corner", "diff_options", "diff_section")
 SAMPLES  = 50
 
 

@@ -20,7 +20,7 @@ from guardsig.figures import (CAPACITANCE_SPREAD, GMIN_SWEEP, LEAKAGE_SPREAD, Be
                               state_power, storage_nodes, supply_op_deck, table, when_state)
 from guardsig.logic import FunctionError, evaluate
 from guardsig.runner import Deck, RunError, Runner
-from guardsig.session import Session, supplies_of
+from guardsig.session import Session, Subsets, supplies_of
 from guardsig.structure import CellStructure, PinStructure, SequentialStructure, read_cells
 from guardsig.written import WrittenCell, read_library
 
@@ -33,7 +33,6 @@ ISOLATION = PREFIX + "inputiso1p_1"
 BUFFER = PREFIX + "isobufsrc_8"
 LATCH = PREFIX + "inputisolatch_1"
 TYPICAL = BASELINE.corner("typical")
-OPTIONS = " ".join(f"{key}={value}" for key, value in sorted(BASELINE.options.items()))
 
 
 @pytest.fixture(scope="module")
@@ -53,10 +52,15 @@ def runner(build):
 
 @pytest.fixture(scope="module")
 def subsets(build):
-    devices = models.devices_of(BASELINE.kit.netlist, BASELINE.cells)
-    return {corner.name: models.write_subset(BASELINE.kit.models, corner.nominal, devices,
-                                             build / "models")
-            for corner in BASELINE.corners}
+    """One subset per cell at every corner, as the figures command writes them."""
+    found = {}
+    for corner in BASELINE.corners:
+        paths = {cell: models.write_subset(BASELINE.kit.models, corner.nominal,
+                                           models.devices_of(BASELINE.kit.netlist, [cell]),
+                                           build / "models")
+                 for cell in BASELINE.cells}
+        found[corner.name] = Subsets(corner.nominal, paths)
+    return found
 
 
 # --------------------------------------------------------------------------
@@ -260,8 +264,8 @@ def latch_netlist(tmp_path, drop=(), extra=""):
 
 
 def latch_bench(corner, subsets, netlist_path=BASELINE.kit.netlist):
-    return Bench(corner=corner, models=subsets[corner.name], netlist=netlist_path,
-                 options=OPTIONS, load_f=BASELINE.grid.load_min_pf * 1e-12)
+    return Bench(corner=corner, models=subsets[corner.name].of(LATCH), netlist=netlist_path,
+                 simulator=BASELINE.simulator, load_f=BASELINE.grid.load_min_pf * 1e-12)
 
 
 def test_storage_nodes_are_traced_in_the_netlist(structures):
@@ -470,7 +474,8 @@ def test_command_names_a_garbled_value(tmp_path, build):
 
 def test_failed_deck_is_named(runner):
     deck = Deck(name="typical/broken op", text="* broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
-                "print v(a)\n.endc\n.end\n", includes=[], expected=["op0_w"])
+                "print v(a)\n.endc\n.end\n", includes=[], expected=["op0_w"],
+                init=BASELINE.simulator.init)
     result = run_decks(runner, [deck])["typical/broken op"]
     assert isinstance(result, str) and "typical/broken op" in result and "op0_w" in result
     rows = capacitance_rows("typical", INVERTER, "A", (1e-15, 1e-15), result)
@@ -494,11 +499,16 @@ def hand_cell(tmp_path, name, body):
     return netlist, structure
 
 
+def hand_models(subsets):
+    # A hand cell holds no kit device, so any cell's subset serves as its include.
+    return subsets["typical"].of(INVERTER)
+
+
 def test_plain_capacitor_gives_its_capacitance(tmp_path, runner, subsets):
     netlist, structure = hand_cell(tmp_path, "plain_capacitor",
                                    "c1 A VGND 2f\nr1 X VGND 1k")
-    bench = Bench(corner=TYPICAL, models=subsets["typical"], netlist=netlist, options=OPTIONS,
-                  load_f=0.5e-15)
+    bench = Bench(corner=TYPICAL, models=hand_models(subsets), netlist=netlist,
+                  simulator=BASELINE.simulator, load_f=0.5e-15)
     for edge in ("rise", "fall"):
         deck = pin_rc_deck(bench, structure, "A", edge)
         assert capacitance_of(deck, runner.run_one(deck)) == pytest.approx(2e-15, rel=0.01)
@@ -507,8 +517,8 @@ def test_plain_capacitor_gives_its_capacitance(tmp_path, runner, subsets):
 def test_plain_resistor_gives_its_power(tmp_path, runner, subsets):
     netlist, structure = hand_cell(tmp_path, "plain_resistor",
                                    "r1 VPWR VGND 1e12\nr2 X VGND 1k")
-    bench = Bench(corner=TYPICAL, models=subsets["typical"], netlist=netlist, options=OPTIONS,
-                  load_f=0.5e-15)
+    bench = Bench(corner=TYPICAL, models=hand_models(subsets), netlist=netlist,
+                  simulator=BASELINE.simulator, load_f=0.5e-15)
     for when in ("A", "!A"):
         deck = supply_op_deck(bench, structure, when)
         values = runner.run_one(deck)
@@ -528,8 +538,8 @@ def test_inverter_at_typical_against_the_product(structures, build, runner, subs
     written_leakage = {state.when: state.value * bench.header.leakage_scale()
                        for state in states}
 
-    second = Bench(corner=TYPICAL, models=subset, netlist=BASELINE.kit.netlist, options=OPTIONS,
-                   load_f=BASELINE.grid.load_min_pf * 1e-12)
+    second = Bench(corner=TYPICAL, models=subset.of(INVERTER), netlist=BASELINE.kit.netlist,
+                   simulator=BASELINE.simulator, load_f=BASELINE.grid.load_min_pf * 1e-12)
     capacitance = []
     for edge in ("rise", "fall"):
         deck = pin_rc_deck(second, structures[INVERTER], "A", edge)

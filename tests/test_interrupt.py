@@ -18,7 +18,7 @@ from guardsig import runner
 from guardsig.runner import Deck, Interrupted, Runner, deck_key
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fakes import fresh_version, include, install_ngspice  # noqa: E402,F401
+from fakes import INIT, fresh_version, include, install_ngspice  # noqa: E402,F401
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 
@@ -44,11 +44,13 @@ WORKERS = 2
 
 # The child maps Interrupted to its exit status, as the command layer does.
 CHILD = textwrap.dedent("""\
+    import signal
     import sys
     from pathlib import Path
     from guardsig.runner import Deck, Interrupted, Runner
+    signal.signal(signal.SIGINT, signal.default_int_handler)
     build, include, fast, count = Path(sys.argv[1]), Path(sys.argv[2]), int(sys.argv[3]), int(sys.argv[4])
-    decks = [Deck(name=f"typical/arc/{position}",
+    decks = [Deck(init="set num_threads=1\\n", name=f"typical/arc/{position}",
                   text=(f"* typical/arc/{position}\\n* sleep {0 if position < fast else 30}\\n"
                         f"*out p0_r_d = {position + 1}.0e-11\\n"),
                   includes=[include], expected=["p0_r_d"])
@@ -62,6 +64,15 @@ CHILD = textwrap.dedent("""\
 """)
 
 
+# A background job of a non-interactive shell starts with SIGINT ignored,
+# which the runner keeps ignored, so each test and child sets the default.
+@pytest.fixture(autouse=True)
+def default_interrupt():
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    yield
+    signal.signal(signal.SIGINT, previous)
+
+
 @pytest.fixture
 def fake(tmp_path, monkeypatch):
     monkeypatch.delenv("FAKE_NGSPICE_TRAP", raising=False)
@@ -69,7 +80,7 @@ def fake(tmp_path, monkeypatch):
 
 
 def make_decks(include, fast=FAST, count=DECKS):
-    return [Deck(name=f"typical/arc/{position}",
+    return [Deck(init=INIT, name=f"typical/arc/{position}",
                  text=(f"* typical/arc/{position}\n* sleep {0 if position < fast else 30}\n"
                        f"*out p0_r_d = {position + 1}.0e-11\n"),
                  includes=[include], expected=["p0_r_d"])

@@ -155,7 +155,8 @@ def criterion_deck(name: str, criterion: dict, pwl: str) -> Deck:
         ".endc",
         ".end",
     ])
-    return Deck(name=f"criterion/{name}", text=text, includes=[], expected=["verdict"])
+    return Deck(name=f"criterion/{name}", text=text, includes=[], expected=["verdict"],
+                init=BASELINE.simulator.init)
 
 
 def test_criteria_at_their_limits(session, context):

@@ -14,7 +14,7 @@ import pytest
 
 from guardsig import config, nominal
 from guardsig.measure import collect
-from guardsig.runner import SPICEINIT, Runner, RunError
+from guardsig.runner import Runner, RunError
 from guardsig.session import CharacterizeError, Session
 from guardsig.structure import SequentialStructure
 
@@ -136,9 +136,9 @@ def test_missing_or_garbled_measure_fails(leakage, product, context, tmp_path, e
 
 def test_cross_check_with_operating_point_deck(leakage, product, context, subset, tmp_path):
     values, _, _, _ = leakage
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    (tmp_path / ".spiceinit").write_text(BASELINE.simulator.init)
     (tmp_path / "deck.sp").write_text(OPERATING_POINT.read_text())
-    (tmp_path / "models.spice").symlink_to(subset)
+    (tmp_path / "models.spice").symlink_to(subset.of(LATCH))
     (tmp_path / "cell.spice").symlink_to(context.netlist)
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
                          text=True, stdin=subprocess.DEVNULL)

@@ -39,7 +39,6 @@ SIDE        = 10        # offsets each side of the value
 INSIDE      = 2         # resolutions around the value left undecided
 COUNT       = 4         # time points allowed per largest step
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 MEASURE = re.compile(r"^(t_sleep|t_data|q_end|q_low|q_high|t_q)\s*=\s*(\S+)", re.MULTILINE)
 PROBE = re.compile(r"^probe (\S+)$", re.MULTILINE)
 
@@ -128,7 +127,7 @@ def sweep_deck(entry, leads: list[float], models: Path, netlist: Path) -> str:
 def simulate(deck: str, folder: Path, leads: list[float]) -> list[dict[str, float]]:
     """Measures of each run in lead order. t_q is absent where Q never crossed."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(BASELINE.simulator.init)
     (folder / "sweep.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True,
                             text=True, stdin=subprocess.DEVNULL, timeout=300)
@@ -214,7 +213,8 @@ def test_boundary_near_written_value(entry, found, context, subset, tmp_path):
     leads = [sign * offset * 1e-9 for offset in offsets]
     if entry.kind == "setup":
         leads.insert(0, REFERENCE_S)
-    values = simulate(sweep_deck(entry, leads, subset, context.netlist), tmp_path, leads)
+    values = simulate(sweep_deck(entry, leads, subset.of(CELL), context.netlist), tmp_path,
+                      leads)
 
     reference = None
     if entry.kind == "setup":

@@ -15,7 +15,7 @@ from guardsig import config
 from guardsig.decks import (START_S, ArcPoint, DeckError, EnableSequence, Thresholds, number,
                             point_windows)
 from guardsig.measure import parse_values
-from guardsig.runner import SPICEINIT, Runner
+from guardsig.runner import Runner
 from guardsig.session import CharacterizeError, Session
 from guardsig.structure import SequentialStructure
 
@@ -131,7 +131,7 @@ def test_q_differs_from_d_before_the_enable_edge(product, corner_name, tmp_path)
                                    f"meas tran pre_{name}_d find v(d) at={at}"), deck.text)
     path = tmp_path / "pre.sp"
     path.write_text(text)
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    (tmp_path / ".spiceinit").write_text(BASELINE.simulator.init)
     output = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
                             text=True, timeout=120).stdout
     values = parse_values(output)

@@ -14,10 +14,10 @@ PACKAGE = Path(__file__).resolve().parents[1] / "guardsig"
 COMMANDS = {"cli"}
 STAGES   = {"refine", "nominal", "latch", "montecarlo", "characterize", "diff", "difflib",
             "diffreport", "sigmacheck", "figures", "lvfreport", "bench", "benchreport",
-            "sensitivity", "crosscheck", "sensitivityreport"}
+            "sensitivity", "crosscheck", "sensitivityreport", "freshdeck"}
 SHARED   = {"errors", "names", "logic", "config", "kit", "structure", "models", "netlist",
             "runner", "measure", "statistics", "decks", "latchdecks", "session", "grid",
-            "record", "results", "mismatch", "crossfigure",
+            "record", "results", "mismatch", "crossfigure", "configbase",
             "liberty", "readback", "written", "buildlock", "figuresfile", "cost"}
 
 # a module of about 500 lines at most

@@ -42,7 +42,7 @@ def test_liberty_table_of_each_measure(key, sense, table):
 
 
 def test_left_out_key():
-    assert cli.left_out_key("typical", LABEL) == KEY
+    assert characterize.left_out_key("typical", LABEL) == KEY
 
 
 def test_pending_keys_skip_comments(tmp_path):

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")
 SECTIONS = sorted({corner.nominal for corner in BASELINE.corners})
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 SPECIAL = "sky130_fd_pr__special_nfet_01v8"
 
 KIT_TERM  = "mc_mm_switch*agauss"
@@ -151,14 +152,13 @@ def test_baseline_uses_three_nominal_sections():
 
 @pytest.mark.parametrize("section", SECTIONS)
 def test_term_and_variable_counts(product, subsets, section, tmp_path):
-    """Terms and variables of each cell against a count of the subset text."""
-    text = subsets[section].read_text()
-    assert ".option scale=1.0u" in text
-    blocks = blocks_of(text)
-
+    """Terms and variables of each cell against a count of its subset text."""
     for cell, (terms, variables) in EXPECTED.items():
-        model = mismatch.cell_mismatch(subsets[section], BASELINE.kit.netlist, cell,
-                                       product.devices, tmp_path)
+        text = subsets[section].of(cell).read_text()
+        assert ".option scale=1.0u" in text
+        blocks = blocks_of(text)
+        model = mismatch.cell_mismatch(subsets[section].of(cell), BASELINE.kit.netlist, cell,
+                                       product.devices[cell], tmp_path)
         bench_terms = sum(len(device.names) for device in model.devices)
 
         # independent count from the kit netlist and the subset text
@@ -183,13 +183,12 @@ def test_term_and_variable_counts(product, subsets, section, tmp_path):
 
 def test_special_nfet_of_the_latch_reads_one_bin(product, subsets, tmp_path):
     """w = 0.36 um lies in bin .1 only, whose three terms the device reads."""
-    blocks = blocks_of(subsets["tt"].read_text())
+    blocks = blocks_of(subsets["tt"].of(LATCH).read_text())
     assert counted_terms(blocks[SPECIAL], Fraction("0.15e-6"), Fraction("0.36e-6")) == 3
     assert counted_terms(blocks[SPECIAL], Fraction("0.15e-6"), Fraction("0.39e-6")) == 6
 
-    model = mismatch.cell_mismatch(subsets["tt"], BASELINE.kit.netlist,
-                                   "sky130_fd_sc_hd__lpflow_inputisolatch_1", product.devices,
-                                   tmp_path)
+    model = mismatch.cell_mismatch(subsets["tt"].of(LATCH), BASELINE.kit.netlist, LATCH,
+                                   product.devices[LATCH], tmp_path)
     special = [device for device in model.devices if device.model == SPECIAL]
     assert [device.instance for device in special] == ["X2", "X4", "X5"]
     assert all(device.names == ("toxe", "voff", "vth0") for device in special)
@@ -398,8 +397,8 @@ def test_kit_scale_applies_to_device_sizes(tmp_path):
 
 def test_inverter_groups(product, subsets, tmp_path):
     """X1 has drain and source swapped against X0 and X2 and joins their group."""
-    model = mismatch.cell_mismatch(subsets["tt"], BASELINE.kit.netlist, INVERTER,
-                                   product.devices, tmp_path)
+    model = mismatch.cell_mismatch(subsets["tt"].of(INVERTER), BASELINE.kit.netlist, INVERTER,
+                                   product.devices[INVERTER], tmp_path)
     assert [(variable.name, variable.count, variable.members)
             for variable in model.variables] == [
         ("z_x0_delvto", 3, ("X0", "X1", "X2")),
@@ -437,15 +436,16 @@ def test_devices_of_two_widths_are_two_groups(tmp_path):
 # Model copies
 # --------------------------------------------------------------------------
 
-@pytest.mark.parametrize("device, names", [
-    (SPECIAL, ["toxe", "voff", "vth0"]),
-    ("sky130_fd_pr__nfet_01v8", ["swx_vth"]),
-    ("sky130_fd_pr__pfet_01v8_hvt", ["delvto"]),
-])
-def test_model_copy_of_kit_block(product, subsets, device, names):
-    models, _ = mismatch.read_models(subsets["tt"], product.devices)
+@pytest.mark.parametrize("cell, device, names", [
+    (LATCH,    SPECIAL,                       ["toxe", "voff", "vth0"]),
+    (INVERTER, "sky130_fd_pr__nfet_01v8",     ["swx_vth"]),
+    (INVERTER, "sky130_fd_pr__pfet_01v8_hvt", ["delvto"]),
+], ids=["special_nfet_01v8", "nfet_01v8", "pfet_01v8_hvt"])
+def test_model_copy_of_kit_block(product, subsets, cell, device, names):
+    subset = subsets["tt"].of(cell)
+    models, _ = mismatch.read_models(subset, product.devices[cell])
     copy = mismatch.model_copy(models[device]).splitlines()
-    original = [line for line in blocks_of(subsets["tt"].read_text())[device] if live(line)]
+    original = [line for line in blocks_of(subset.read_text())[device] if live(line)]
     renamed = device + mismatch.SUFFIX
 
     # renamed ends, parameters declared at 0

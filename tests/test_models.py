@@ -13,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+from guardsig import config
 from guardsig.measure import collect
 from guardsig.models import (RANDOM_CALL, Library, ModelError, Statement, devices_of,
                              read_statements, write_subset)
@@ -33,11 +34,9 @@ MEASURES = ["buf_delay", "buf_trans", "lat_delay", "lat_trans", "buf_mean", "lat
 
 # hsa and nomodcheck change how the netlist is parsed, so they go into
 # .spiceinit; set in the control block they came too late to act.
-SPICEINIT = """\
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-"""
+BASELINE = config.load(Path(__file__).resolve().parents[1] / "configs" / "baseline.toml")
+SECTIONS = sorted({section for corner in BASELINE.corners
+                   for section in (corner.nominal, corner.mismatch)})
 
 DECK = """\
 * model subset check
@@ -99,7 +98,7 @@ def cell_text(names: list[str]) -> str:
 def bench(tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice not found on PATH"
     folder = tmp_path_factory.mktemp("models_run")
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(BASELINE.simulator.init)
     (folder / "cells.spice").write_text(cell_text([BUFFER, LATCH]))
     return folder
 
@@ -308,7 +307,11 @@ def test_element_outside_subcircuit(tmp_path):
 # Simulation against the full library
 # --------------------------------------------------------------------------
 
-@pytest.mark.parametrize("section", ["tt", "tt_mm"])
+def test_every_baseline_section_is_compared():
+    assert SECTIONS == ["ff", "ff_mm", "ss", "ss_mm", "tt", "tt_mm"]
+
+
+@pytest.mark.parametrize("section", SECTIONS)
 def test_subset_matches_full(bench, section):
     full = printed(bench, full_models(section), 1101, f"full_{section}")
     subset = printed(bench, subset_models(section, bench), 1101, f"subset_{section}")

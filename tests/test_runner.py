@@ -15,7 +15,9 @@ from guardsig.measure import MeasureError
 from guardsig.runner import Cache, CacheError, Deck, Runner, RunError, Window, deck_key
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fakes import fresh_version, include, install_ngspice  # noqa: E402,F401
+from fakes import INIT, fresh_version, include, install_ngspice  # noqa: E402,F401
+
+KIT_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # The stand-in simulator prints the deck's "*out" lines, exits with its
 # "*exit" status and adds its working folder to the call log.
@@ -46,11 +48,11 @@ def calls_of(log: Path) -> list[str]:
 
 
 def make_deck(name, include, lines=GOOD, status=0, expected=("p0_r_d", "p0_r_t"),
-              windows=(), pause=None, may_fail=frozenset()):
+              windows=(), pause=None, may_fail=frozenset(), init=INIT):
     text = f"* {name}\n" + "".join(f"*out {line}\n" for line in lines) + f"*exit {status}\n"
     if pause:
         text += f"*pause {pause}\n"
-    return Deck(name=name, text=text, includes=[include], expected=list(expected),
+    return Deck(name=name, text=text, includes=[include], expected=list(expected), init=init,
                 may_fail=frozenset(may_fail), windows=list(windows))
 
 
@@ -92,6 +94,20 @@ def test_key_follows_include_content_with_time_and_size_kept(fake, include):
     include.write_text("* models\n.param corner_shift = 2\n")
     os.utime(include, ns=(times.st_atime_ns, times.st_mtime_ns))
     assert deck_key(deck) != before
+
+
+def test_key_follows_initialisation_file(fake, include):
+    kit = make_deck("typical/arc/0", include, init=KIT_INIT)
+    plain = make_deck("typical/arc/0", include, init=KIT_INIT.replace("=hsa", "=hs"))
+    assert deck_key(kit) != deck_key(plain)
+    assert deck_key(kit) == deck_key(make_deck("typical/arc/0", include, init=KIT_INIT))
+
+
+@pytest.mark.parametrize("init", ["", " \n"], ids=["empty", "blank"])
+def test_deck_without_initialisation_fails(fake, tmp_path, include, init):
+    with pytest.raises(RunError, match=r"deck typical/arc/0: no initialisation text"):
+        make_runner(tmp_path).run([make_deck("typical/arc/0", include, init=init)])
+    assert calls_of(fake) == []
 
 
 def test_key_follows_simulator_version(fake, include, tmp_path):
@@ -239,7 +255,7 @@ def test_run_folder_settings(fake, tmp_path, include):
     bench.run([make_deck("typical/arc/0", include)])
     folder = Path(calls_of(fake)[0])
     assert folder.parent == tmp_path / "build" / "run"
-    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+    assert (folder / ".spiceinit").read_text() == INIT
     assert (folder / "deck.sp").read_text().startswith("* typical/arc/0\n")
 
 
@@ -348,12 +364,12 @@ def test_installed_simulator(tmp_path, include):
     assert runner.ngspice_version().startswith("ngspice-")
     window = Window(point="rc input rise", end_measure="rc_end", tstop=2e-10)
     bench = make_runner(tmp_path)
-    passing = Deck(name="probe/rc", text=RC_DECK, includes=[include], expected=["rc_d"],
+    passing = Deck(init=KIT_INIT, name="probe/rc", text=RC_DECK, includes=[include], expected=["rc_d"],
                    may_fail=frozenset({"rc_f"}), windows=[window])
     values = bench.run_one(passing)
     assert 5e-12 < values["rc_d"] < 15e-12 and values["rc_end"] == pytest.approx(2e-10)
 
-    failing = Deck(name="probe/rc_fall", text=RC_DECK + "* no failure allowed\n",
+    failing = Deck(init=KIT_INIT, name="probe/rc_fall", text=RC_DECK + "* no failure allowed\n",
                    includes=[include], expected=["rc_d", "rc_f"], windows=[window])
     with pytest.raises(MeasureError, match=r"(?s)deck probe/rc_fall:.*meas tran rc_f .*failed!"):
         bench.run_one(failing)

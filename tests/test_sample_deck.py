@@ -90,12 +90,12 @@ def sample_arcs(jobs, points, picks=None) -> list[SampleArc]:
             for arc, positions in picks]
 
 
-def deck_of(product, context, models_path, arcs, seed=SEED, name=None, options=None,
+def deck_of(product, context, models_path, arcs, seed=SEED, name=None, simulator=None,
             retry=None) -> Deck:
     return sample_deck(
         name=name or f"typical/{CELL}/sample{seed}", cell=CELL, ports=context.ports,
         corner=CORNER, models=models_path, netlist=context.netlist,
-        options=BASELINE.options if options is None else options,
+        simulator=BASELINE.simulator if simulator is None else simulator,
         supplies=context.supplies, thresholds=product.thresholds, arcs=arcs, seed=seed,
         step_fraction=BASELINE.grid.step_fraction, margin=BASELINE.windows.margin,
         retry=retry)
@@ -137,14 +137,14 @@ def test_sigma_axis_garbled(index):
 
 def test_layout(product, context, jobs, nominal, subsets):
     points, _ = nominal
-    deck = deck_of(product, context, subsets[CORNER.mismatch], sample_arcs(jobs, points))
+    deck = deck_of(product, context, subsets[CORNER.mismatch].of(CELL), sample_arcs(jobs, points))
     text = deck.text
     lines = text.splitlines()
 
     assert lines[0] == f"* guardsig sample {CELL} at typical seed {SEED}"
     assert lines.count(f".option seed={SEED}") == 1
-    assert f'.include "{subsets[CORNER.mismatch]}"' in text
-    assert deck.includes == [subsets[CORNER.mismatch], context.netlist]
+    assert f'.include "{subsets[CORNER.mismatch].of(CELL)}"' in text
+    assert deck.includes == [subsets[CORNER.mismatch].of(CELL), context.netlist]
     assert [line for line in lines if line.startswith("xdut ")] == \
         [f"xdut a sleep vgnd vnb vpb vpwr x {CELL}"]
     assert "va a 0 pwl(0 0)" in lines and "vsleep sleep 0 pwl(0 0)" in lines
@@ -161,7 +161,7 @@ def test_layout(product, context, jobs, nominal, subsets):
 
 def test_names(product, context, jobs, nominal, subsets):
     points, _ = nominal
-    deck = deck_of(product, context, subsets[CORNER.mismatch], sample_arcs(jobs, points))
+    deck = deck_of(product, context, subsets[CORNER.mismatch].of(CELL), sample_arcs(jobs, points))
     expected = [f"a{arc}_p{point}_{edge}_{quantity}" for arc in range(2) for point in range(4)
                 for edge in "rf" for quantity in "dt"]
     assert deck.expected == expected
@@ -181,7 +181,7 @@ def test_window_sizes_follow_arc_deck(product, context, jobs, nominal, subsets):
     """Each window ends where the nominal arc deck's window at the same point
     ends, with the same margin and step."""
     points, _ = nominal
-    deck = deck_of(product, context, subsets[CORNER.mismatch], sample_arcs(jobs, points))
+    deck = deck_of(product, context, subsets[CORNER.mismatch].of(CELL), sample_arcs(jobs, points))
     for position, job in enumerate(jobs):
         arc = product.deck(job, CORNER, subsets[CORNER.nominal], points[position], "check")
         ours = deck.windows[position * 8:(position + 1) * 8]
@@ -202,9 +202,9 @@ def test_retry_repeats_the_window_it_shares(product, context, jobs, nominal, sub
     same values, because the retry draws the same devices and runs the same steps."""
     points, _ = nominal
     arcs = sample_arcs(jobs, points)
-    first = deck_of(product, context, subsets[CORNER.mismatch], arcs)
+    first = deck_of(product, context, subsets[CORNER.mismatch].of(CELL), arcs)
     shared = frozenset({"a0_p0_r", "a0_p3_f", "a1_p2_r"})
-    retry = deck_of(product, context, subsets[CORNER.mismatch], arcs,
+    retry = deck_of(product, context, subsets[CORNER.mismatch].of(CELL), arcs,
                     name=f"typical/{CELL}/sample{SEED}_retry", retry=shared)
     assert len(retry.windows) == 3 and not retry.may_fail
     assert all(later.tstop > window.tstop for window in first.windows for later in retry.windows
@@ -219,7 +219,7 @@ def test_retry_repeats_the_window_it_shares(product, context, jobs, nominal, sub
 def test_retry_of_a_window_the_deck_lacks_fails(product, context, jobs, nominal, subsets):
     points, _ = nominal
     with pytest.raises(DeckError, match="retry names windows that the deck lacks"):
-        deck_of(product, context, subsets[CORNER.mismatch], sample_arcs(jobs, points),
+        deck_of(product, context, subsets[CORNER.mismatch].of(CELL), sample_arcs(jobs, points),
                 retry=frozenset({"a0_p0_r", "a0_p99_r"}))
 
 
@@ -230,9 +230,10 @@ def test_retry_of_a_window_the_deck_lacks_fails(product, context, jobs, nominal,
 def test_seed_repeats_and_differs(product, context, jobs, nominal, subsets):
     points, _ = nominal
     arcs = sample_arcs(jobs, points)
-    deck = deck_of(product, context, subsets[CORNER.mismatch], arcs)
-    first, other = run(product, [deck, deck_of(product, context, subsets[CORNER.mismatch], arcs,
-                                               seed=OTHER_SEED)], "seed_first")
+    models = subsets[CORNER.mismatch].of(CELL)
+    deck = deck_of(product, context, models, arcs)
+    first, other = run(product, [deck, deck_of(product, context, models, arcs, seed=OTHER_SEED)],
+                       "seed_first")
     again, = run(product, [deck], "seed_again")
 
     assert first == again
@@ -243,7 +244,7 @@ def test_no_redraw_inside_deck(product, context, jobs, nominal, subsets):
     """One point first and last, with other points and the other arc between."""
     points, _ = nominal
     arcs = sample_arcs(jobs, points, picks=[(0, [0, 3]), (1, [0, 3]), (0, [1, 0])])
-    values, = run(product, [deck_of(product, context, subsets[CORNER.mismatch], arcs)],
+    values, = run(product, [deck_of(product, context, subsets[CORNER.mismatch].of(CELL), arcs)],
                   "no_redraw")
     assert arcs[0].points[0] == arcs[2].points[-1]
     for edge in "rf":
@@ -254,8 +255,8 @@ def test_no_redraw_inside_deck(product, context, jobs, nominal, subsets):
 def test_sample_kept_across_decks(product, context, jobs, nominal, subsets):
     """A seed gives the same devices whichever arcs and points its deck holds."""
     points, _ = nominal
-    whole = deck_of(product, context, subsets[CORNER.mismatch], sample_arcs(jobs, points))
-    part = deck_of(product, context, subsets[CORNER.mismatch],
+    whole = deck_of(product, context, subsets[CORNER.mismatch].of(CELL), sample_arcs(jobs, points))
+    part = deck_of(product, context, subsets[CORNER.mismatch].of(CELL),
                    sample_arcs(jobs, points, picks=[(1, [3, 2])]))
     whole_values, part_values = run(product, [whole, part], "sample_split")
     for edge in "rf":
@@ -268,7 +269,7 @@ def test_sample_kept_across_decks(product, context, jobs, nominal, subsets):
 
 def test_seed_option_refused_fails(product, context, jobs, nominal, subsets):
     points, _ = nominal
-    deck = deck_of(product, context, subsets[CORNER.mismatch],
+    deck = deck_of(product, context, subsets[CORNER.mismatch].of(CELL),
                    sample_arcs(jobs, points, picks=[(0, [0])]), name="typical/seed_zero")
     assert deck.text.count(f".option seed={SEED}\n") == 1
     refused = dataclasses.replace(deck, text=deck.text.replace(f".option seed={SEED}\n",
@@ -285,13 +286,14 @@ def test_seed_option_refused_fails(product, context, jobs, nominal, subsets):
 def test_subset_matches_full_section(product, context, jobs, nominal, subsets):
     points, _ = nominal
     arcs = sample_arcs(jobs, points, picks=[(0, [1]), (1, [1])])
-    deck = deck_of(product, context, subsets[CORNER.mismatch], arcs, name="typical/subset")
-    include = f'.include "{subsets[CORNER.mismatch]}"\n'
+    deck = deck_of(product, context, subsets[CORNER.mismatch].of(CELL), arcs,
+                   name="typical/subset")
+    include = f'.include "{subsets[CORNER.mismatch].of(CELL)}"\n'
     assert deck.text.count(include) == 1
     full = Deck(name="typical/full", includes=[BASELINE.kit.models, context.netlist],
                 text=deck.text.replace(include,
                                        f'.lib "{BASELINE.kit.models}" {CORNER.mismatch}\n'),
-                expected=deck.expected, windows=deck.windows)
+                expected=deck.expected, init=BASELINE.simulator.init, windows=deck.windows)
 
     subset_values, full_values = run(product, [deck, full], "full_section")
     assert subset_values == full_values
@@ -300,8 +302,8 @@ def test_subset_matches_full_section(product, context, jobs, nominal, subsets):
 def test_nominal_section_matches_arc_deck(product, context, jobs, nominal, subsets):
     points, arc_values = nominal
     values, mismatch = run(product, [
-        deck_of(product, context, subsets[CORNER.nominal], sample_arcs(jobs, points)),
-        deck_of(product, context, subsets[CORNER.mismatch], sample_arcs(jobs, points))],
+        deck_of(product, context, subsets[CORNER.nominal].of(CELL), sample_arcs(jobs, points)),
+        deck_of(product, context, subsets[CORNER.mismatch].of(CELL), sample_arcs(jobs, points))],
         "nominal_section")
 
     moved = 0
@@ -328,7 +330,7 @@ def test_unknown_sense(product, context, jobs, nominal, subsets):
     arcs[1] = dataclasses.replace(arcs[1], sense="non_unate")
     with pytest.raises(DeckError, match=r"deck typical/bad: arc SLEEP->X: timing_sense "
                                         r"non_unate is not supported"):
-        deck_of(product, context, subsets[CORNER.mismatch], arcs, name="typical/bad")
+        deck_of(product, context, subsets[CORNER.mismatch].of(CELL), arcs, name="typical/bad")
 
 
 def test_empty_point_list(product, context, jobs, nominal, subsets):
@@ -336,26 +338,26 @@ def test_empty_point_list(product, context, jobs, nominal, subsets):
     arcs = sample_arcs(jobs, points)
     arcs[0] = dataclasses.replace(arcs[0], points=())
     with pytest.raises(DeckError, match=r"deck typical/bad: arc A->X: no points"):
-        deck_of(product, context, subsets[CORNER.mismatch], arcs, name="typical/bad")
+        deck_of(product, context, subsets[CORNER.mismatch].of(CELL), arcs, name="typical/bad")
 
 
 def test_no_arcs(product, context, subsets):
     with pytest.raises(DeckError, match=r"deck typical/bad: no arcs"):
-        deck_of(product, context, subsets[CORNER.mismatch], [], name="typical/bad")
+        deck_of(product, context, subsets[CORNER.mismatch].of(CELL), [], name="typical/bad")
 
 
 @pytest.mark.parametrize("seed", [-1, 0, SEED_MAX + 1, 2**32 + 1, True, 1101.0, "1101"])
 def test_seed_out_of_range(product, context, jobs, nominal, subsets, seed):
     points, _ = nominal
     with pytest.raises(DeckError, match=r"deck typical/bad: seed .* lies outside 1 to 2147483647"):
-        deck_of(product, context, subsets[CORNER.mismatch], sample_arcs(jobs, points),
+        deck_of(product, context, subsets[CORNER.mismatch].of(CELL), sample_arcs(jobs, points),
                 seed=seed, name="typical/bad")
 
 
 @pytest.mark.parametrize("seed", [1, SEED_MAX])
 def test_seed_at_limits(product, context, jobs, nominal, subsets, seed):
     points, _ = nominal
-    deck = deck_of(product, context, subsets[CORNER.mismatch], sample_arcs(jobs, points),
+    deck = deck_of(product, context, subsets[CORNER.mismatch].of(CELL), sample_arcs(jobs, points),
                    seed=seed)
     assert f"\n.option seed={seed}\n" in deck.text
 
@@ -363,8 +365,10 @@ def test_seed_at_limits(product, context, jobs, nominal, subsets, seed):
 def test_seed_in_simulator_options(product, context, jobs, nominal, subsets):
     points, _ = nominal
     with pytest.raises(DeckError, match=r"deck typical/bad: simulator option seed"):
-        deck_of(product, context, subsets[CORNER.mismatch], sample_arcs(jobs, points),
-                name="typical/bad", options=dict(BASELINE.options, SEED=7))
+        deck_of(product, context, subsets[CORNER.mismatch].of(CELL), sample_arcs(jobs, points),
+                name="typical/bad",
+                simulator=dataclasses.replace(BASELINE.simulator,
+                                              options=dict(BASELINE.options, SEED=7)))
 
 
 def test_point_without_estimate(product, context, jobs, nominal, subsets):
@@ -374,7 +378,7 @@ def test_point_without_estimate(product, context, jobs, nominal, subsets):
     arcs[0] = dataclasses.replace(arcs[0], points=arcs[0].points[:2] + (coarse,))
     with pytest.raises(DeckError, match=r"deck typical/bad: arc A->X: point s0.122474_l0.0005 "
                                         r"has no estimate"):
-        deck_of(product, context, subsets[CORNER.mismatch], arcs, name="typical/bad")
+        deck_of(product, context, subsets[CORNER.mismatch].of(CELL), arcs, name="typical/bad")
 
 
 @pytest.mark.parametrize("sides", [(), (("SLEEP", 0.0), ("A", 0.0)), (("NOKIT", 0.0),)])
@@ -384,4 +388,4 @@ def test_sides_must_cover_inputs(product, context, jobs, nominal, subsets, sides
     arcs[0] = dataclasses.replace(arcs[0], sides=sides)
     with pytest.raises(DeckError, match=r"deck typical/bad: arc A->X drives .* but the cell's "
                                         r"inputs are a, sleep"):
-        deck_of(product, context, subsets[CORNER.mismatch], arcs, name="typical/bad")
+        deck_of(product, context, subsets[CORNER.mismatch].of(CELL), arcs, name="typical/bad")

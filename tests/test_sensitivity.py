@@ -59,9 +59,9 @@ def deck(product, latch, name, runs, netlist=None, copies=None, parameters=None,
          step_fraction=None):
     context, subset, arcs, model = latch
     return sensitivity_deck(
-        name=name, cell=LATCH, ports=context.ports, corner=CORNER, models=subset,
+        name=name, cell=LATCH, ports=context.ports, corner=CORNER, models=subset.of(LATCH),
         copies=copies or model.copies, netlist=netlist or model.netlist,
-        options=BASELINE.options, supplies=context.supplies, thresholds=product.thresholds,
+        simulator=BASELINE.simulator, supplies=context.supplies, thresholds=product.thresholds,
         arcs=arcs, parameters=model.parameters if parameters is None else parameters,
         runs=runs, step_fraction=step_fraction or BASELINE.grid.step_fraction,
         margin=BASELINE.windows.margin)

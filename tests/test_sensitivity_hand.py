@@ -14,7 +14,7 @@ import pytest
 from guardsig import config
 from guardsig.decks import START_S, ArcPoint, SampleArc, SensitivityRun, sensitivity_deck
 from guardsig.netlist import subcircuit
-from guardsig.runner import SPICEINIT, Runner
+from guardsig.runner import Runner
 from guardsig.sensitivity import cell_model, window_values
 from guardsig.session import Session
 
@@ -62,8 +62,8 @@ def subset(product):
 
 @pytest.fixture(scope="module")
 def shift(subset) -> float:
-    """Threshold move of X3 at +1 sigma, from the tt subset's text."""
-    text = subset.read_text()
+    """Threshold move of X3 at +1 sigma, from the text of the cell's tt subset."""
+    text = subset.of(CELL).read_text()
     assert SWX_VTH in text and DELVTO in text
     sigma = float(re.search(r"^\+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = (\S+)", text,
                             re.MULTILINE).group(1))
@@ -91,8 +91,8 @@ def bench(product, subset):
 
     def deck(name, runs):
         return sensitivity_deck(
-            name=name, cell=CELL, ports=context.ports, corner=CORNER, models=subset,
-            copies=model.copies, netlist=model.netlist, options=BASELINE.options,
+            name=name, cell=CELL, ports=context.ports, corner=CORNER, models=subset.of(CELL),
+            copies=model.copies, netlist=model.netlist, simulator=BASELINE.simulator,
             supplies=context.supplies, thresholds=product.thresholds, arcs=[arc],
             parameters=model.parameters, runs=runs, step_fraction=BASELINE.grid.step_fraction,
             margin=BASELINE.windows.margin)
@@ -115,7 +115,7 @@ def hand(product, subset, shift, tmp_path_factory):
     swing = product.full_swing(SLEW_NS)
     ramp = f"0 0 {START_S:.6e} 0 {START_S + swing:.6e} {vdd}"
     text = DECK.read_text().format(
-        cell=CELL, corner=CORNER.name, models=subset, temp=CORNER.temp,
+        cell=CELL, corner=CORNER.name, models=subset.of(CELL), temp=CORNER.temp,
         options=" ".join(f"{key}={value}" for key, value in sorted(BASELINE.options.items())),
         vdd=vdd, ramp=ramp, load=f"{LOAD_PF * 1e-12:.6e}", step=f"{STEP_S:.3e}",
         tstop=f"{START_S + swing + SETTLE_S:.6e}",
@@ -124,7 +124,7 @@ def hand(product, subset, shift, tmp_path_factory):
         plus_shift=f"{-shift:.9e}", minus_shift=f"{shift:.9e}")
 
     folder = tmp_path_factory.mktemp("hand_deck")
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(BASELINE.simulator.init)
     (folder / "hand.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True,
                             text=True, stdin=subprocess.DEVNULL, timeout=120)

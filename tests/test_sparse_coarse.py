@@ -135,7 +135,10 @@ def recorded_tables(build: Path, every: int, corner_name: str) -> tuple[dict, in
     subset = session.subset(corner.nominal)
     context = session.cell_context(CELL, corner)
     job = next(job for job in session.arc_jobs(context, corner) if job.arc == ARC)
-    refine.classify(session, [job], corner, subset, record.read(INDICES), ngspice_version())
+    # coarse_every enters the record hash, so the entry is looked up as the baseline's
+    baseline = Session(BASELINE, build, runner)
+    refine.classify(baseline, [job], corner, baseline.subset(corner.nominal),
+                    record.read(INDICES), ngspice_version())
     assert job.stale is None, job.stale
     nominal.recorded_points(session, [job], corner, subset)
     return dict(job.points), runner.retries

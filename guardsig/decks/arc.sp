@@ -1,4 +1,5 @@
 * guardsig arc {{ cell }} {{ related_pin }} to {{ output }} at {{ corner.name }}
+{{ mode }}
 * ---------------------------------------------------------------------------
 * arc.sp   delay and transition of one arc over a list of points
 * ---------------------------------------------------------------------------

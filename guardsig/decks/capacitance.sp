@@ -1,4 +1,5 @@
 * guardsig capacitance {{ cell }} at {{ corner.name }}
+{{ mode }}
 * ---------------------------------------------------------------------------
 * capacitance.sp   input pin charge over one swing
 * ---------------------------------------------------------------------------

@@ -131,6 +131,7 @@ destroy $last
 {{ criterion_lines(criterion) -}}
 {% else %}
 * guardsig constraint {{ cell }} {{ entry.title }} at {{ corner.name }}
+{{ mode }}
 
 .include "{{ models }}"
 .include "{{ netlist }}"

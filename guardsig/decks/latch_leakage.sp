@@ -1,4 +1,5 @@
 * guardsig latch leakage {{ cell }} at {{ corner.name }}
+{{ mode }}
 * ---------------------------------------------------------------------------
 * latch_leakage.sp   static supply power per latch state after a sequence
 * ---------------------------------------------------------------------------

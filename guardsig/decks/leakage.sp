@@ -1,4 +1,5 @@
 * guardsig leakage {{ cell }} at {{ corner.name }}
+{{ mode }}
 * ---------------------------------------------------------------------------
 * leakage.sp   static supply power per when state
 * ---------------------------------------------------------------------------

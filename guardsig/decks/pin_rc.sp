@@ -1,4 +1,5 @@
 * guardsig pin rc {{ cell }} {{ pin }} {{ edge }} at {{ corner.name }}
+{{ mode }}
 * ---------------------------------------------------------------------------
 * pin_rc.sp   input pin charged through a series resistor
 * ---------------------------------------------------------------------------

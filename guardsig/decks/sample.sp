@@ -1,4 +1,5 @@
 * guardsig sample {{ cell }} at {{ corner.name }} seed {{ seed }}
+{{ mode }}
 * ---------------------------------------------------------------------------
 * sample.sp   every arc of one cell for one Monte Carlo sample
 * ---------------------------------------------------------------------------

@@ -1,4 +1,5 @@
 * guardsig sensitivity {{ cell }} at {{ corner.name }}
+{{ mode }}
 * ---------------------------------------------------------------------------
 * sensitivity.sp   every arc of one cell with its mismatch variables set
 * ---------------------------------------------------------------------------

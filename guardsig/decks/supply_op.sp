@@ -1,4 +1,5 @@
 * guardsig supply op {{ cell }} {{ when }} at {{ corner.name }}
+{{ mode }}
 * ---------------------------------------------------------------------------
 * supply_op.sp   static supply power of one state over a gmin sweep
 * ---------------------------------------------------------------------------

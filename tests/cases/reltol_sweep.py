@@ -41,7 +41,8 @@ class SweepError(Exception):
 def swept_config(base: configuration.Config, reltol: float) -> configuration.Config:
     if base.options.get("reltol") == reltol:
         return base
-    return dataclasses.replace(base, options={**base.options, "reltol": reltol})
+    simulator = dataclasses.replace(base.simulator, options={**base.options, "reltol": reltol})
+    return dataclasses.replace(base, simulator=simulator)
 
 
 def rehashed(indices: record.Record, bench: Session, corner) -> tuple[record.Record, dict]:

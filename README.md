@@ -9,9 +9,9 @@ guardsig is a regression bench that characterises a fixed sample of sky130_fd_sc
 | target | does |
 |---|---|
 | `make setup` | creates `.venv` and installs the package |
-| `make lib` | writes build/lib/guardsig_CORNER.lib for configs/ci.toml, reads every sigma entry back and cross-checks the Monte Carlo sigma against the sensitivity sigma |
+| `make lib` | writes build/lib/guardsig_CORNER.lib for configs/ci.toml, reads every sigma entry back and cross-checks the Monte Carlo sigma against the sensitivity sigma; it stops before any simulation when an entry of grids/baseline.toml is stale and names `make grid` |
 | `make test` | runs the tests on two pytest-xdist workers |
-| `make figures` | compares the written pin capacitance and leakage with second simulations, and simulates one sigma entry again with fresh seeds |
+| `make figures` | compares the written pin capacitance and leakage with second simulations, simulates one sigma entry again with fresh seeds, and runs the centre point of every written arc alone against its tables |
 | `make diff` | diffs configs/ci.toml against configs/diff_corner.toml (hot_slow at 125 C) on clkinvkapwr_2 and isobufsrc_8, and writes the changed configuration's libraries under build/diff/corner |
 | `make release` | writes the release libraries of configs/baseline.toml with 200 samples on every cell to build/release/lib, reads them back, cross-checks them and copies them to release/ |
 | `make grid` | refines the indices of record and rewrites grids/baseline.toml, which is then committed |
@@ -19,6 +19,8 @@ guardsig is a regression bench that characterises a fixed sample of sky130_fd_sc
 In the CI run of commit addb023, on two cores pinned with `taskset -c 0,1` beside a CI run of the commit before the sensitivity stage on two other cores, `make lib` took 925 s on a fresh build folder, and the whole CI run 1,669 s against that commit's 1,559 s (doc/cost.rst, section 6). `make release` took 20.7 minutes with six workers at commit 74aa238, and 272 s with four workers at commit addb023, whose Monte Carlo decks came from the cache of an earlier release run.
 
 `JOBS=N` sets the number of ngspice workers, and the default of 0 takes one per core that the process may use. `make lib` characterises the three corners of configs/ci.toml on the indices of record in grids/baseline.toml. configs/ci.toml is the baseline with the Monte Carlo stage narrowed to a fixed list of cells (clkinvkapwr_2 and inputisolatch_1), so that CI stays within its time. Every cell gets its nominal tables, pin capacitance and leakage, and the listed cells get 50 samples and a sensitivity sigma on each arc's sigma grid, which `guardsig crosscheck` holds to each other with 50 samples of its own seeds. `CONFIG=configs/baseline.toml make lib` samples every cell. The release libraries under release/ come from `make release` and are judged with `signoff run signoff/release.toml`. lib/ holds the CI libraries, which signoff compares with the ones CI has just built.
+
+Every deck runs in the kit's own ngspice mode, which the configuration names (`simulator.behavior = "hsa"`). The runner writes it to .spiceinit beside each deck, and the deck names it in a comment under its title, so a deck copied out of build/run reproduces its value when run alone with that file.
 
 A run holds a lock on its build folder, so a second run on the same folder stops at once and names the first. Ctrl-C ends the running ngspice processes, keeps every finished result in the cache and exits with status 130.
 
@@ -46,7 +48,7 @@ The documents under doc/ are listed below.
 | doc/design_review.rst | review findings, their fixes and what covers each |
 | doc/lvf.rst | the sigma tables, their checks, sigma over mean at the centre of each sigma grid and the second simulation of one entry |
 | doc/sensitivity.rst | the sensitivity sigma, its variables, the cross-check with the derivation of its class figures, and the hand calculation of one sensitivity |
-| doc/diff.rst | the diff and its three example changes against the baseline, and the reltol fault |
+| doc/diff.rst | the diff and its four example changes against the baseline, and the reltol fault |
 | doc/reltol_sweep.rst | the reltol sweep from which the reltol fault takes its value |
 | doc/kit_median.rst | median error against the kit's tables at typical, delays and transitions apart |
 | doc/cost.rst | measured cost of the CI build and the release run, and the two-core estimate of a full CI run |
