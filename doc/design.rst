@@ -1085,8 +1085,9 @@ beside it.
        or 143. A second run on a locked build folder stops at once naming the
        holder, a lock of a dead process is taken over, and a garbled lock or
        a folder that cannot be written fails naming the path.
-     - tests/test_interrupt.py (each test and its child process set SIGINT to
-       its default, as a background job starts with it ignored),
+     - tests/test_interrupt.py and tests/test_corner_hash.py (each test and
+       child process sets SIGINT to its default, as a background job of a
+       non-interactive shell starts with it ignored),
        tests/test_buildlock.py, tests/test_runner.py
    * - A base configuration is merged down to the leaves, corners by name,
        and the four examples render exactly the decks of their complete

@@ -1,5 +1,5 @@
 .. --------------------------------------------------------------------------
-.. diff.rst   three kinds of change against the baseline
+.. diff.rst   four kinds of change against the baseline
 .. --------------------------------------------------------------------------
 
 =============
@@ -55,7 +55,7 @@ that the change leaves unchanged is served from the cache.
 2. Runs
 =======
 
-The three configurations below each name configs/baseline.toml as their
+The four configurations below each name configs/baseline.toml as their
 base and hold only the settings they change.
 
 .. list-table::
@@ -69,6 +69,9 @@ base and hold only the settings they change.
      - ``method = "trap"`` in place of gear
    * - configs/diff_corner.toml
      - hot_slow at 125 C in place of 150 C
+   * - configs/diff_behavior.toml
+     - ``behavior = "none"`` in place of the kit's hsa, so .spiceinit holds no
+       ngbehavior line
 
 The figures of sections 3 and 4 come from ``guardsig diff
 configs/baseline.toml configs/diff_KIND.toml --jobs 5 --out
@@ -78,6 +81,13 @@ configs/baseline.toml`` of the same commit. The ranked arcs and the counts
 of typical and hot_slow are those of the same runs at commit 6f9dcdf. At
 cold_fast the counts grew because isobufsrc_8 SLEEP to X is now kept there
 (doc/design.rst, section 3.1).
+
+The simulator mode was diffed by ``guardsig diff configs/baseline.toml
+configs/diff_behavior.toml --jobs 4 --out build/diff/behavior`` from the
+working tree committed as fa3544d (the files changed after the run started,
+freshdeck.py and the command functions of characterize.py, are not used by
+the diff), with nothing of either side in the cache. It simulated 59,203
+edges in 2,385 decks, 4,634 s of ngspice CPU, in 1,268 s on four workers.
 
 3. Moved and held entries
 =========================
@@ -168,12 +178,57 @@ counts entries at loads past B's max_capacitance of the pin.
      - 233
      - 0
      - 392
+   * - simulator mode
+     - cold_fast
+     - 1,604
+     - 3,316
+     - 371
+     - 205
+     - 21
+     - 188
+   * - simulator mode
+     - typical
+     - 0
+     - 3,708
+     - 400
+     - 176
+     - 3,708
+     - 168
+   * - simulator mode
+     - hot_slow
+     - 1
+     - 3,095
+     - 433
+     - 143
+     - 17
+     - 164
 
 The corners that a change leaves alone are held with every entry identical,
 because their decks are the same and come from the cache. The switch from
 gear to trapezoidal integration moves no entry. Its largest shift is 0.38 of
 its limit (isobufsrc_8 A to X cell_rise at cold_fast, +0.95 ps at 0.1225 ns
 and 0.6815 pF), and most entries differ in the last digits.
+
+Without the kit's mode every arc of every cell moved at cold_fast, by up
+to 3.4 % (inputiso1p_1 A to X cell_rise, +2.41 ps at 1.5 ns and
+15.95 fF). The point of DR31 in doc/design_review.rst is reproduced to the
+printed digit: inputiso1p_1 SLEEP to X cell_rise at 1.0753715 ns and
+15.944 fF is 0.1235121 ns with hsa and 0.1261441 ns without (+2.13 %),
+and its rise_transition 0.1549604 ns against 0.1591226 ns. At hot_slow one
+mean moved (clkinvkapwr_2 A to Y cell_rise at 1.5 ns and 0.5 fF, −1.06 %),
+and every typical mean is identical.
+
+The mode also changes which mismatch values a seed draws, so the sigmas
+moved at every corner, typical included, by −41 % to +55 % there. The
+diff's sigma limit of 2 % or 0.1 ps holds a change that keeps the draws,
+and a 50-sample sigma has a standard error of about 10 %, so a new
+sequence of draws moves most sigma entries past it. Over 300 seeds of
+clkinvkapwr_2 A to Y at typical at the centre of its index, the two modes
+gave sigmas within a ratio of 0.96 to 1.13 of each other, at most 2.2
+standard errors apart (tests/cases/mode_draws.py, run at fa3544d). Those
+runs show the same distribution drawn in another order, and a study of
+where the order comes from was not made. "Typical holds" is therefore true
+of the means alone.
 
 The mean shifts of the model-section change are shown below in units of
 their own limits, as written by the same run (mean_shift.png of
@@ -187,9 +242,12 @@ times their limit, most of them sf delays at the 1.5 ns slew.
 4. Ranked arcs
 ==============
 
-The six arcs that moved most under each change are listed below, with the
-entry of the largest mean shift and that of the largest sigma shift, each
-over its own limit.
+The six arcs that moved most under the model section and the corner
+definition are listed below, with the entry of the largest mean shift and
+that of the largest sigma shift, each over its own limit. The simulator
+options moved no entry. The ranking of the simulator mode is led by the
+sigma shifts of its new draws at every corner, and its mean shifts are
+given in section 3.
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +357,7 @@ inversion at 1.62 V was not studied.
 CI runs ``make diff``, the corner-definition case above narrowed to
 clkinvkapwr_2 and isobufsrc_8, after the libraries are written, and prints
 its summary and its stage line (edges and CPU). The full report of the
-three changes is the recorded run of section 2. tests/test_diffrun.py runs the same case on one cell at typical and
+four changes is the recorded run of section 2. tests/test_diffrun.py runs the same case on one cell at typical and
 hot_slow and requires every typical entry to be held with A and B identical,
 no typical deck to be simulated again, and hot_slow to move.
 

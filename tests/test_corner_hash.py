@@ -23,6 +23,15 @@ CHANGED  = ROOT / "configs" / "diff_corner.toml"
 RECORD   = ROOT / "grids" / "baseline.toml"
 
 
+# A background job of a non-interactive shell starts with SIGINT ignored,
+# which the runner keeps ignored, so the test sets the default itself.
+@pytest.fixture(autouse=True)
+def default_interrupt():
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    yield
+    signal.signal(signal.SIGINT, previous)
+
+
 class Interrupting(Recorder):
     """Made-up measures, and a SIGINT to this process at the first deck of a corner."""
 

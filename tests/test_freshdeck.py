@@ -344,6 +344,15 @@ def test_command_refuses_a_corner_never_written(tmp_path):
     assert "has no corner cold_fast" in result.output
 
 
+def test_command_refuses_a_garbled_figures_file(tmp_path):
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "characterize.json").write_text('{"corners": {"cold_fast": ')
+    result = invoke(build)
+    assert result.exit_code != 0
+    assert "is not JSON" in result.output and "characterize.json" in result.output
+
+
 # --------------------------------------------------------------------------
 # Simulation
 # --------------------------------------------------------------------------
