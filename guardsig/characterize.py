@@ -284,8 +284,7 @@ def characterize_corner(session: Session, build: Path, corner, indices, samples:
     remove_corner(build, name)
     try:
         outcome = run_corner(session, corner, indices=indices, samples=samples)
-        figures = write_corner(session, corner, outcome, build, span, command,
-                                             samples)
+        figures = write_corner(session, corner, outcome, build, span, command, samples)
     except Interrupted as error:
         figuresfile.record_failure(build, name, digest, str(error))
         raise

@@ -3,6 +3,7 @@
 # --------------------------------------------------------------------------
 
 import dataclasses
+import re
 import shutil
 from pathlib import Path
 
@@ -11,7 +12,7 @@ from click.testing import CliRunner
 
 from guardsig import characterize, cli, config as configuration, decks, record, refine
 from guardsig.runner import Runner, deck_key
-from guardsig.session import Session
+from guardsig.session import CharacterizeError, Session, Subsets
 
 ROOT      = Path(__file__).resolve().parents[1]
 BASELINE  = configuration.load(ROOT / "configs" / "baseline.toml")
@@ -19,11 +20,13 @@ COMMITTED = ROOT / "grids" / "baseline.toml"
 TWO_CELLS = ("sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_2")
 
 
-def hashes(config, build: Path, deck_keys: bool = False) -> dict:
+def hashes(config, build: Path, deck_keys: bool = False, corners=None) -> dict:
     """Record hash of every corner, cell and arc, or the keys of their search decks."""
     session = Session(config, build, Runner(build, jobs=1, progress=False))
     found = {}
     for corner in config.corners:
+        if corners is not None and corner.name not in corners:
+            continue
         subset = session.subset(corner.nominal)
         _, jobs = session.corner_jobs(corner, list(config.cells))
         for job in jobs:
@@ -40,6 +43,15 @@ def hashes(config, build: Path, deck_keys: bool = False) -> dict:
 @pytest.fixture(scope="module")
 def baseline(tmp_path_factory):
     return hashes(BASELINE, tmp_path_factory.mktemp("baseline"))
+
+
+# A template, window setting or constant shapes every corner alike, so
+# those cases hash the arcs of one corner.
+ONE = ("typical",)
+
+
+def of_one(found: dict) -> dict:
+    return {key: value for key, value in found.items() if key[0] in ONE}
 
 
 def edited_templates(tmp_path: Path, name: str) -> Path:
@@ -62,15 +74,15 @@ def with_mode(**changes):
 @pytest.mark.parametrize("name", ["sample.sp", "sensitivity.sp", "constraint.sp"])
 def test_template_of_no_recorded_deck_keeps_every_hash(baseline, tmp_path, monkeypatch, name):
     monkeypatch.setattr(refine, "TEMPLATE_FOLDER", edited_templates(tmp_path, name))
-    assert hashes(BASELINE, tmp_path / "build") == baseline
+    assert hashes(BASELINE, tmp_path / "build", corners=ONE) == of_one(baseline)
 
 
 @pytest.mark.parametrize("name", ["arc.sp", "window.sp"])
 def test_template_of_recorded_decks_changes_every_hash(baseline, tmp_path, monkeypatch, name):
     monkeypatch.setattr(refine, "TEMPLATE_FOLDER", edited_templates(tmp_path, name))
-    changed = hashes(BASELINE, tmp_path / "build")
-    assert changed.keys() == baseline.keys()
-    assert all(changed[key] != baseline[key] for key in baseline)
+    changed = hashes(BASELINE, tmp_path / "build", corners=ONE)
+    assert changed and changed.keys() == of_one(baseline).keys()
+    assert all(changed[key] != baseline[key] for key in changed)
 
 
 def test_missing_template_fails(tmp_path, monkeypatch):
@@ -105,16 +117,16 @@ def test_mode_changes_every_deck_key(tmp_path):
 def test_window_settings_change_every_hash(baseline, tmp_path, windows):
     config = dataclasses.replace(BASELINE,
                                  windows=dataclasses.replace(BASELINE.windows, **windows))
-    changed = hashes(config, tmp_path / "build")
-    assert all(changed[key] != baseline[key] for key in baseline)
+    changed = hashes(config, tmp_path / "build", corners=ONE)
+    assert changed and all(changed[key] != baseline[key] for key in changed)
 
 
 @pytest.mark.parametrize("name", ["START_S", "STEP_FLOOR_S", "COARSE_STEPS", "COUNT_FACTOR",
                                   "COUNT_MARGIN"])
 def test_step_and_count_constants_change_every_hash(baseline, tmp_path, monkeypatch, name):
     monkeypatch.setattr(decks, name, getattr(decks, name) * 2)
-    changed = hashes(BASELINE, tmp_path / "build")
-    assert all(changed[key] != baseline[key] for key in baseline)
+    changed = hashes(BASELINE, tmp_path / "build", corners=ONE)
+    assert changed and all(changed[key] != baseline[key] for key in changed)
 
 
 # --------------------------------------------------------------------------
@@ -155,3 +167,27 @@ def test_record_fresh_stops_on_stale_entries(tmp_path):
         assert f"{corner} {cell}/{arc}: the hash of its starting decks differs" in result.output
     assert "make grid" in result.output
     assert not (build / "cache").exists() and not list(build.rglob("*.lib"))
+
+
+# --------------------------------------------------------------------------
+# Subsets of one cell's devices
+# --------------------------------------------------------------------------
+
+def test_each_cell_gets_a_subset_of_its_own_devices(tmp_path):
+    session = Session(BASELINE, tmp_path, Runner(tmp_path, jobs=1, progress=False))
+    subsets = session.subset("tt")
+    latch = subsets.of("sky130_fd_sc_hd__lpflow_inputisolatch_1").read_text()
+    inverter = subsets.of("sky130_fd_sc_hd__lpflow_clkinvkapwr_2").read_text()
+    definition = re.compile(r"^\.subckt\s+sky130_fd_pr__special_nfet_01v8\s", re.M | re.I)
+    assert definition.search(latch) and not definition.search(inverter)
+    assert inverter.splitlines()[1] == \
+        "* devices sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt"
+    assert subsets.of(TWO_CELLS[0]) == subsets.of(TWO_CELLS[1])
+    assert session.subset("tt") is subsets
+
+
+def test_cell_without_a_subset_fails():
+    subsets = Subsets.whole("tt", Path("full.spice"), ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2"])
+    assert subsets.of("sky130_fd_sc_hd__lpflow_clkinvkapwr_2") == Path("full.spice")
+    with pytest.raises(CharacterizeError, match="section tt holds the devices of nokit_cell"):
+        subsets.of("nokit_cell")
