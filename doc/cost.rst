@@ -441,11 +441,13 @@ the 45 allowed.
 7. Simulator mode, record hash and fresh-deck check in CI
 =========================================================
 
-The CI run of b2aa787, on a clean clone with an empty HOME pinned to cores 0
-and 1, took 1,741 s and ended with SIGNOFF PASS. Short test runs on other,
-unpinned cores shared the machine for its first ten minutes. The run of
-a3e7dd8, alone on the same machine, took 1,506 s. The stages that differ are
-listed below.
+Two CI runs were made of this change, each on a clean clone with an empty
+HOME pinned to cores 0 and 1, and both ended with SIGNOFF PASS. The run of
+b2aa787 took 1,741 s while short test runs on other, unpinned cores shared
+the machine for its first ten minutes. The run of d2e629f, which differs
+from it in two test files and the documents, took 1,698 s alone on the
+machine. The run of a3e7dd8, alone on the same machine, took 1,506 s. The
+stages that differ are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -453,31 +455,38 @@ listed below.
    * - stage
      - a3e7dd8 (s)
      - b2aa787 (s)
+     - d2e629f (s)
    * - tests, two pytest-xdist workers
      - 395
      - 514
+     - 501
    * - ``make lib``
      - 877
      - 939
-   * - fresh-deck reproduction (48 edges in 24 decks, 6.6 s of ngspice CPU)
+     - 932
+   * - fresh-deck reproduction (48 edges in 24 decks)
      -
      - 5.6
+     - 4.6
    * - signoff's faults check
      - 105
      - 123
+     - 118
 
 The tests grew by the subset comparison at four more sections (about 26 s
-of CPU, one full-library load each), the record-hash tests and the
-fresh-deck tests. ``make lib`` simulated the same 6,954 nominal edges as
-before, with no stale entry, but took 471.5 s of ngspice CPU for them
-against 408.7 s. The decks differ only in their mode comment and in a model
-subset without the latch's device, so the difference was not studied
-further and may come from the shared machine. The fresh-deck check costs
-one single-point deck an arc and corner.
+of CPU, one full-library load each), the record-hash tests, the fresh-deck
+tests and the fourth example of tests/test_example_decks.py (42 s of CPU,
+because every entry of the changed mode is refined with made-up measures).
+``make lib`` simulated the same 6,954 nominal edges as before, with no
+stale entry, and took 443.0 s of ngspice CPU for them in the run of d2e629f
+(471.5 s in that of b2aa787) against 408.7 s. The decks differ only in
+their mode comment and in a model subset without the latch's device, so the
+difference was not studied further. The fresh-deck check costs one
+single-point deck an arc and corner, 5.1 s of ngspice CPU.
 
-Scaled by the 15.6 % of this run over a3e7dd8, the estimate of section 6
-comes to about 26.6 minutes on the machine of sections 2 and 3 and about
-45.0 minutes on the slowest measured machine, at the 45 allowed there. With
-the tests and the fresh-deck check added, the estimate of the whole plan
-comes to about 31.9 minutes, about 54 minutes scaled, and stays past the
-limit as ``plan:ci_budget``.
+Scaled by the 12.7 % of the run of d2e629f over a3e7dd8, the estimate of
+section 6 comes to about 25.9 minutes on the machine of sections 2 and 3
+and about 43.8 minutes on the slowest measured machine, within the 45
+allowed there. With the tests and the fresh-deck check added, the estimate
+of the whole plan comes to about 31.7 minutes, about 54 minutes scaled, and
+stays past the limit as ``plan:ci_budget``.

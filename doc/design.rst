@@ -665,13 +665,13 @@ The fresh-deck reproduction shows that a deck rendered and run alone gives
 the value in the table, so no input of a value is left outside its deck and
 the files it names. An arc that the library leaves out is listed and not
 run, and a library arc without a kit arc, a kit arc missing from the
-library, or a library of another corner or units fails. Run on the
-committed libraries of configs/ci.toml, the 24 decks passed with the
-largest error at 0.10 of its bound (hot_slow inputisolatch_1 SLEEP_B to Q
-fall_transition, −0.012 ps). The same check with ``behavior = "none"``
-failed on inputiso1p_1 SLEEP to X and A to X at cold_fast, cell_rise
-+0.55 ps and rise_transition +0.94 ps, against a bound of 0.1 ps
-(tests/test_freshdeck.py).
+library, or a library of another corner or units fails. In the CI run of
+d2e629f the 24 decks passed with the largest error at 0.10 of its bound
+(hot_slow inputisolatch_1 SLEEP_B to Q fall_transition, −0.012 ps). On
+the committed library of cold_fast, the same check with
+``behavior = "none"`` failed on inputiso1p_1 SLEEP to X and A to X,
+cell_rise +0.55 ps and rise_transition +0.94 ps, against a bound of
+0.1 ps (tests/test_freshdeck.py::test_mode_without_hsa_fails_on_sleep_to_x).
 
 3.10 Files
 ----------

@@ -10,7 +10,7 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .configbase import differences, resolve  # noqa: F401  (differences is read as config.differences)
+from .configbase import differences, resolve  # noqa: F401, read as config.differences
 from .errors import ConfigError
 from .names import TABLES
 
