@@ -58,7 +58,8 @@ def _merged_corners(path: Path, base_path: Path, base: list, changes: list) -> l
     return merged
 
 
-def resolve(path: Path, check, chain: tuple[Path, ...] = ()) -> tuple[dict, Path | None, dict | None]:
+def resolve(path: Path, check, chain: tuple[Path, ...] = ()
+            ) -> tuple[dict, Path | None, dict | None]:
     """The file's data merged into its bases, with its direct base and that base's data.
 
     check(path, data) refuses an unknown key of each file before the merge.

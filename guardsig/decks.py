@@ -443,7 +443,8 @@ def sensitivity_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Co
                   inputs=inputs, outputs=outputs, ports=" ".join(port.lower() for port in ports),
                   parameters=parameters, runs=rendered_runs)
     return Deck(name=name, text=text, includes=[Path(models), Path(copies), Path(netlist)],
-                expected=expected, init=simulator.init, may_fail=frozenset(may_miss), windows=windows)
+                expected=expected, init=simulator.init, may_fail=frozenset(may_miss),
+                windows=windows)
 
 
 # --------------------------------------------------------------------------

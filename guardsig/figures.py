@@ -445,6 +445,7 @@ def check(config: Config, libraries: dict[str, Path], runner: Runner,
           build: Path) -> tuple[list[Row], list[str]]:
     """Rows of every corner and cell, and the problems that stopped a comparison."""
     structures = read_cells(config.kit.liberty, config.cells)
+    devices = {cell: models.devices_of(config.kit.netlist, [cell]) for cell in config.cells}
     problems = []
     plans = []
     decks = []
@@ -457,13 +458,12 @@ def check(config: Config, libraries: dict[str, Path], runner: Runner,
         problems += written.problems
         if not written.cells:
             continue
+        subsets = models.cell_subsets(config.kit.models, corner.nominal, devices,
+                                      Path(build).resolve() / "models")
         for name, structure in structures.items():
             if name not in written.cells:
                 continue
-            subset = models.write_subset(config.kit.models, corner.nominal,
-                                         models.devices_of(config.kit.netlist, [name]),
-                                         Path(build).resolve() / "models")
-            bench = Bench(corner=corner, models=subset, netlist=config.kit.netlist,
+            bench = Bench(corner=corner, models=subsets[name], netlist=config.kit.netlist,
                           simulator=config.simulator, load_f=config.grid.load_min_pf * 1e-12)
             cell_decks = {}
             try:

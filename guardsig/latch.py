@@ -227,7 +227,8 @@ def constraint_deck(session: Session, context: CellContext, corner: Corner, subs
     if entry.kind == "pulse":
         names += ["q_before", "d_before"]
 
-    text = render("constraint.sp", part="deck", cell=context.cell, corner=corner, models=subset.of(context.cell),
+    text = render("constraint.sp", part="deck", cell=context.cell, corner=corner,
+                  models=subset.of(context.cell),
                   netlist=context.netlist, **simulator_lines(session.config.simulator),
                   supplies=context.supplies, ports=" ".join(port.lower() for port in context.ports),
                   load_f=number(session.config.grid.load_min_pf * 1e-12), entry=settings,

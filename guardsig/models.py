@@ -357,3 +357,13 @@ def write_subset(models_lib: Path, section: str, devices, out_dir: Path) -> Path
         Path(temporary).unlink(missing_ok=True)
         raise
     return target
+
+
+def cell_subsets(models_lib: Path, section: str, devices: dict[str, set[str]],
+                 out_dir: Path) -> dict[str, Path]:
+    """One subset per cell, given each cell's devices; cells with the same
+    devices share one file, and the section is read once a device set."""
+    written = {}
+    for group in {frozenset(names) for names in devices.values()}:
+        written[group] = write_subset(models_lib, section, group, out_dir)
+    return {cell: written[frozenset(names)] for cell, names in devices.items()}

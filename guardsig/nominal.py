@@ -263,7 +263,8 @@ def latch_leakage(session: Session, context: CellContext, corner: Corner, subset
     states = latch_states(structure, corner.vdd)
     deck = latch_leakage_deck(
         name=f"{corner.name}/{context.cell}/leakage", cell=context.cell, ports=context.ports,
-        corner=corner, models=subset.of(context.cell), netlist=context.netlist, simulator=session.config.simulator,
+        corner=corner, models=subset.of(context.cell), netlist=context.netlist,
+        simulator=session.config.simulator,
         supplies=context.supplies, data=pins.data, enable=pins.enable, output=pins.output,
         states=states, full_swing_s=session.full_swing(min(session.config.grid.slew_ns)))
     values = session.runner.run([deck], label=f"{corner.name} leakage")[0]

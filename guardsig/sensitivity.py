@@ -58,7 +58,8 @@ def one_deck(session: Session, cell: CellDecks, corner: Corner, subset: Subsets,
     suffix = "_retry" if retry is not None else ""
     return sensitivity_deck(
         name=f"{corner.name}/{context.cell}/sensitivity_{tag}{suffix}", cell=context.cell,
-        ports=context.ports, corner=corner, models=subset.of(context.cell), copies=cell.model.copies,
+        ports=context.ports, corner=corner, models=subset.of(context.cell),
+        copies=cell.model.copies,
         netlist=cell.model.netlist, simulator=session.config.simulator, supplies=context.supplies,
         thresholds=session.thresholds, arcs=cell.arcs, parameters=cell.model.parameters,
         runs=runs, step_fraction=session.config.sensitivity_step,

@@ -181,13 +181,8 @@ class Session:
 
     def subset(self, section: str) -> Subsets:
         if section not in self._subsets:
-            # cells with the same devices share one file, and the section is read once a set
-            written = {}
-            for devices in {frozenset(devices) for devices in self.devices.values()}:
-                written[devices] = models.write_subset(self.config.kit.models, section, devices,
-                                                       self.build / "models")
-            self._subsets[section] = Subsets(section, {cell: written[frozenset(devices)]
-                                                       for cell, devices in self.devices.items()})
+            self._subsets[section] = Subsets(section, models.cell_subsets(
+                self.config.kit.models, section, self.devices, self.build / "models"))
         return self._subsets[section]
 
     def full_swing(self, slew_ns: float) -> float:
