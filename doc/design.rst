@@ -117,8 +117,12 @@ num_threads=1``, and each rendered deck names those lines in a comment under
 its title, so a deck copied out of build/run can be run alone. The mode
 matters. The output pfet of inputiso1p_1 (pfet_01v8_hvt, W = 1.0 µm) lies
 on a bin boundary, and without the HSPICE flag ngspice selects the narrower
-bin. ``hs`` and ``hsa`` gave the same value at cold_fast, and ngspice's own
-mode, ``s3``, ``lt`` and ``ps`` all gave the narrower bin (section 3.9).
+bin. The fresh-deck check of section 3.9 was run on inputiso1p_1 SLEEP to
+X at cold_fast against the committed library, with configs/ci.toml's
+behavior replaced in turn, from the working tree committed as fa3544d.
+``hs`` and ``hsa`` gave cell_rise 0.07513534 ns against the written
+0.07513564 ns, and ngspice's own mode, ``s3``, ``lt`` and ``ps`` all gave
+0.07568346 ns, the narrower bin. The other values were not run.
 
 2.2 Configuration
 -----------------
@@ -375,9 +379,10 @@ the location of the kit and of the build folder does not enter the hash.
 Each deck includes its own cell's model subset (section 2.1), so a
 configuration that lists fewer cells finds the same hashes. When the hash
 took this form, the record was rebuilt whole by ``guardsig grid
-configs/baseline.toml`` (24,360 edges, 1,482 s of ngspice CPU on five
-workers), and every index, max_capacitance and worst midpoint came out
-exactly as before, only the hashes changed. ``--cell`` and ``--corner`` refine a part and
+configs/baseline.toml`` from the working tree committed as fa3544d
+(24,360 edges, 1,482 s of ngspice CPU on five workers), and every index,
+max_capacitance and worst midpoint came out exactly as before, only the
+hashes changed. ``--cell`` and ``--corner`` refine a part and
 keep the other entries. The grid build runs the refinement alone, without
 pin capacitance, leakage or constraints.
 
