@@ -225,7 +225,7 @@ and a 50-sample sigma has a standard error of about 10 %, so a new
 sequence of draws moves most sigma entries past it. Over 300 seeds of
 clkinvkapwr_2 A to Y at typical at the centre of its index, the two modes
 gave sigmas within a ratio of 0.96 to 1.13 of each other, at most 2.2
-standard errors apart (tests/cases/mode_draws.py, run at fa3544d). Those
+standard errors apart (tests/cases/mode_draws.py as committed in b2aa787, run on that tree). Those
 runs show the same distribution drawn in another order, and a study of
 where the order comes from was not made. "Typical holds" is therefore true
 of the means alone.
