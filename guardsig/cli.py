@@ -10,19 +10,17 @@ from pathlib import Path
 
 import click
 
-from . import bench as cost
-from . import characterize as corners_stage
-from . import config as configuration
-from . import diff as diff_stage
-from . import figures as figures_stage
-from . import buildlock, figuresfile, freshdeck, kit, lvfreport, readback, record
-from . import crosscheck as cross_stage
-from . import sigmacheck as sigma_stage
-from .diffreport import write_report
-from .errors import GuardsigError
-from .cost import Stage
-from .runner import Interrupted, Runner, ngspice_version, source_state
-from .session import Session, config_hash
+from .checks import figures as figures_stage, freshdeck, lvfreport, sigmacheck as sigma_stage
+from .core import config as configuration
+from .core.errors import GuardsigError
+from .diff import sides as diff_stage
+from .diff.report import write_report
+from .library import figuresfile, readback
+from .spice import buildlock
+from .spice.cost import Stage
+from .spice.runner import Interrupted, Runner, ngspice_version, source_state
+from .stages import bench as cost, characterize as corners_stage, crosscheck as cross_stage, record
+from .stages.session import Session, config_hash
 
 BUILD = click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
                      show_default=True, help="Folder for run folders, cache and libraries.")
@@ -143,12 +141,13 @@ def characterize(config_path, build, record_path, corners, jobs, pending, sample
                     f"{len(stale)} entries of {indices.path} are stale, and refining them here "
                     f"would cost far more than the recorded points:\n  " + "\n  ".join(stale)
                     + "\nrun make grid (guardsig grid) and commit the new record")
-            span = kit.shipped_span(config.kit.shipped)
+            # the shipped span is read before anything is simulated
+            session.span
             failed, unlisted = [], []
             made = f"{command} at commit {source_state()}"
             for corner in selected:
                 if not corners_stage.characterize_corner(session, build, corner, indices,
-                                                         samples, span, made, listed, unlisted):
+                                                         samples, made, listed, unlisted):
                     failed.append(corner.name)
             click.echo(f"simulated {runner.simulated} decks ({runner.edges} edges), "
                        f"{runner.cached} from the cache")
@@ -357,7 +356,7 @@ def diff(side_a, side_b, build, out, record_path, cells, corners, nominal, check
         with buildlock.hold(build, title):
             runner = runner_for(config_b, build, jobs, quiet)
             stage = Stage(runner)
-            result = diff_stage.run(side_a, config_b, build, runner,
+            result = diff_stage.run(side_a, Session(config_b, build, runner),
                                     record_path or default_record(side_a), cells, corners,
                                     nominal, out=out, command=title)
             summary = write_report(result, out, title, settings)

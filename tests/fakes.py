@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import runner
+from guardsig.spice import runner
 
 # a stand-in ngspice reads no initialisation file, but every deck names one
 INIT = "set num_threads=1\n"

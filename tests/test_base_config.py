@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config
-from guardsig.config import ConfigError
+from guardsig.core import config
+from guardsig.core.config import ConfigError
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = ROOT / "configs" / "baseline.toml"

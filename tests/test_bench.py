@@ -10,12 +10,12 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from guardsig import config as configuration
-from guardsig.bench import Usage, increments, instrument, load_only, parse_rusage
-from guardsig.benchreport import BenchError, fit_cost, median, read_record, reset_cost
 from guardsig.cli import bench
-from guardsig.runner import Deck, Window
-from guardsig.session import config_hash
+from guardsig.core import config as configuration
+from guardsig.spice.runner import Deck, Window
+from guardsig.stages.bench import Usage, increments, instrument, load_only, parse_rusage
+from guardsig.stages.benchreport import BenchError, fit_cost, median, read_record, reset_cost
+from guardsig.stages.session import config_hash
 
 BASELINE = Path(__file__).parent.parent / "configs" / "baseline.toml"
 

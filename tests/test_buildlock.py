@@ -11,9 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import buildlock
-from guardsig.buildlock import FolderError, LockError, check_writable, hold, holder_of
-from guardsig.errors import GuardsigError
+from guardsig.core.errors import GuardsigError
+from guardsig.spice import buildlock
+from guardsig.spice.buildlock import FolderError, LockError, check_writable, hold, holder_of
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 COMMAND    = "guardsig characterize configs/baseline.toml"
@@ -24,7 +24,7 @@ OTHER      = "guardsig characterize configs/other.toml"
 HOLDER = textwrap.dedent("""\
     import fcntl, sys, time
     from pathlib import Path
-    from guardsig import buildlock
+    from guardsig.spice import buildlock
     build, command, text = sys.argv[1], sys.argv[2], sys.argv[3]
     if text:
         handle = open(Path(build) / ".lock", "w")

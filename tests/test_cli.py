@@ -8,11 +8,11 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from guardsig import characterize as corners_stage
 from guardsig import cli
-from guardsig.config import load as load_config
-from guardsig.record import RecordError
-from guardsig.runner import Runner, RunError
+from guardsig.core.config import load as load_config
+from guardsig.spice.runner import RunError, Runner
+from guardsig.stages import characterize as corners_stage
+from guardsig.stages.record import RecordError
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = ROOT / "configs" / "baseline.toml"

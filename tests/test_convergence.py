@@ -11,12 +11,12 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config
-from guardsig.decks import START_S, ArcPoint, Estimate
-from guardsig.measure import parse_values
-from guardsig.names import output_tables
-from guardsig.runner import Deck, Runner, RunError
-from guardsig.session import Session
+from guardsig.core import config
+from guardsig.core.names import output_tables
+from guardsig.spice.decks import ArcPoint, Estimate, START_S
+from guardsig.spice.measure import parse_values
+from guardsig.spice.runner import Deck, RunError, Runner
+from guardsig.stages.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")

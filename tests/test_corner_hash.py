@@ -10,9 +10,10 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from guardsig import cli, figuresfile
-from guardsig import config as configuration
-from guardsig.session import config_hash
+from guardsig import cli
+from guardsig.core import config as configuration
+from guardsig.library import figuresfile
+from guardsig.stages.session import config_hash
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from test_deck_hashes import Recorder  # noqa: E402

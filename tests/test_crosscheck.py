@@ -8,9 +8,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from guardsig.crosscheck import (SENSITIVITY_KEYS, arc_kind, check_set, read_sensitivity,
-                                 window_edge)
-from guardsig.crossfigure import CrossCheckError
+from guardsig.stages.crosscheck import (SENSITIVITY_KEYS, arc_kind, check_set, read_sensitivity,
+                                        window_edge)
+from guardsig.stages.crossfigure import CrossCheckError
 
 CELL   = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 LABEL  = f"{CELL}/A->Y"

@@ -8,10 +8,10 @@ from statistics import NormalDist
 
 import pytest
 
-from guardsig.crosscheck import CrossCheck, summary
-from guardsig.crossfigure import (ClassFigure, CrossCheckError, Point, classes, derive, judge,
-                                  quantile, relative_error, verdict)
-from guardsig.statistics import Change, sensitivity_sigma
+from guardsig.core.sigmas import Change, sensitivity_sigma
+from guardsig.stages.crosscheck import CrossCheck, summary
+from guardsig.stages.crossfigure import (ClassFigure, CrossCheckError, Point, classes, derive,
+                                         judge, quantile, relative_error, verdict)
 
 PS     = 1e-3
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

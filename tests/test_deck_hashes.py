@@ -14,10 +14,12 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, latch, record
-from guardsig.characterize import run_corner
-from guardsig.runner import Runner, canonical_text
-from guardsig.session import Session
+from guardsig.core import config
+from guardsig.spice.runner import Runner, canonical_text
+from guardsig.stages import record
+from guardsig.stages.characterize import run_corner
+from guardsig.stages.latch import searches as latch
+from guardsig.stages.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = ROOT / "configs" / "baseline.toml"

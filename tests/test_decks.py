@@ -8,13 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from guardsig.config import Corner, Simulator
-from guardsig.decks import (COARSE_STEPS, START_S, STEP_FLOOR_S, ArcPoint, DeckError, Estimate,
-                            Thresholds, arc_deck, capacitance_deck, leakage_deck, ramp,
-                            missed_windows, window_span)
-from guardsig.logic import FunctionError, evaluate, sensitising_states, when_levels
-from guardsig.session import CharacterizeError, supplies_of
-from guardsig.structure import CellStructure
+from guardsig.core.config import Corner, Simulator
+from guardsig.kit.logic import FunctionError, evaluate, sensitising_states, when_levels
+from guardsig.kit.structure import CellStructure
+from guardsig.spice.decks import (ArcPoint, COARSE_STEPS, DeckError, Estimate, START_S,
+                                  STEP_FLOOR_S, Thresholds, arc_deck, capacitance_deck,
+                                  leakage_deck, missed_windows, ramp, window_span)
+from guardsig.stages.session import CharacterizeError, supplies_of
 
 CELL    = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
 PORTS   = ("A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X")

@@ -8,9 +8,9 @@ import math
 
 import pytest
 
-from guardsig import diff, diffreport
-from guardsig.diff import DiffError, compare
-from guardsig.diffreport import write_report
+from guardsig.diff import compare as diff, report as diffreport
+from guardsig.diff.compare import DiffError, compare
+from guardsig.diff.report import write_report
 
 PREFIX = "sky130_fd_sc_hd__lpflow_"
 CELL = PREFIX + "inputiso1p_1"

@@ -8,11 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import diffreport
-from guardsig.diff import DiffError, DiffResult, Row, compare
-from guardsig.difflib import CornerLibrary
-from guardsig.diffreport import (BINS, SPAN, bin_labels, bin_of, histogram, histogram_text,
-                                 summary_text, write_report)
+from guardsig.diff import report as diffreport
+from guardsig.diff.compare import DiffError, DiffResult, Row, compare
+from guardsig.diff.libraries_b import CornerLibrary
+from guardsig.diff.report import (BINS, SPAN, bin_labels, bin_of, histogram, histogram_text,
+                                  summary_text, write_report)
 
 CELL = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 CORNER = "typical"

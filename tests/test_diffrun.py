@@ -9,10 +9,15 @@ import shutil
 import pytest
 from click.testing import CliRunner
 
-from guardsig import cli, diff, liberty, readback, record
-from guardsig import config as configuration
-from guardsig.runner import Runner
-from guardsig.session import Session
+from guardsig import cli
+from guardsig.core import config as configuration
+from guardsig.diff import sides as diff
+from guardsig.diff.compare import DiffError
+from guardsig.library import readback
+from guardsig.library.arcs import read_tables
+from guardsig.spice.runner import Runner
+from guardsig.stages import record
+from guardsig.stages.session import Session
 from test_record import CELL, entry, small_config
 
 CORNERS = ("typical", "hot_slow")
@@ -87,7 +92,7 @@ def test_single_corner_change(side_a, tmp_path, monkeypatch):
         count = readback.readback(library, out / "lvf" / f"guardsig_{corner}.json")
         assert count == 4 * 9 * 2
         assert re.search(rf"guardsig_{corner}\.json +{count} sigma entries read back", summary)
-        tables = liberty.read_tables(library)
+        tables = read_tables(library)
         compared = {(row["cell"], row["arc"]) for row in entries if row["corner"] == corner}
         assert {(cell, f"{related}->{pin}") for cell, pins in tables.items()
                 for pin, arcs in pins.items() for related in arcs} == compared
@@ -95,8 +100,8 @@ def test_single_corner_change(side_a, tmp_path, monkeypatch):
         assert limits == {max_capacitance(library)}
 
     # typical is unchanged, so B's library holds A's tables
-    assert liberty.read_tables(out / "lib" / "guardsig_typical.lib") == \
-        liberty.read_tables(build / "lib" / "guardsig_typical.lib")
+    assert read_tables(out / "lib" / "guardsig_typical.lib") == \
+        read_tables(build / "lib" / "guardsig_typical.lib")
 
 
 def test_check_fails_naming_the_arc(side_a, tmp_path):
@@ -257,7 +262,7 @@ def test_complete_record_gives_every_arc(tmp_path):
 def test_record_lacking_one_arc_fails_naming_it(tmp_path):
     session = session_of(tmp_path)
     indices = record_of(tmp_path, entry(cell=TWO_ARCS, arc="A->X"))
-    with pytest.raises(diff.DiffError) as error:
+    with pytest.raises(DiffError) as error:
         diff.record_indices(session, indices, "typical", [TWO_ARCS])
     message = str(error.value)
     assert f"indices of record {tmp_path / 'grids.toml'} lack 1 arcs" in message
@@ -284,5 +289,5 @@ def test_arc_past_its_final_bound_is_not_compared(tmp_path, margin, compared):
 def test_every_arc_left_out_fails(tmp_path):
     session = session_of(tmp_path, listed=True)
     indices = record_of(tmp_path, entry(cell=TWO_ARCS, arc="A->X", margin=2.0))
-    with pytest.raises(diff.DiffError, match="leaves every arc at typical out"):
+    with pytest.raises(DiffError, match="leaves every arc at typical out"):
         diff.record_indices(session, indices, "typical", [TWO_ARCS])

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config
+from guardsig.core import config
 
 TESTS = Path(__file__).resolve().parent
 if str(TESTS) not in sys.path:

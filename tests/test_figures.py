@@ -11,18 +11,21 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from guardsig import config, decks, models, netlist, nominal
+from guardsig.checks.figures import (Bench, CAPACITANCE_SPREAD, FiguresError, GMIN_SWEEP,
+                                     LEAKAGE_SPREAD, capacitance_of, capacitance_rows, check,
+                                     converged_power, edge_verdict, factor_verdict, held_output,
+                                     leakage_rows, order_verdicts, pin_rc_deck, run_decks,
+                                     side_levels, state_power, storage_nodes, supply_op_deck,
+                                     table, when_state)
 from guardsig.cli import figures
-from guardsig.figures import (CAPACITANCE_SPREAD, GMIN_SWEEP, LEAKAGE_SPREAD, Bench,
-                              FiguresError, capacitance_of, capacitance_rows, check,
-                              converged_power, edge_verdict, factor_verdict, held_output,
-                              leakage_rows, order_verdicts, pin_rc_deck, run_decks, side_levels,
-                              state_power, storage_nodes, supply_op_deck, table, when_state)
-from guardsig.logic import FunctionError, evaluate
-from guardsig.runner import Deck, RunError, Runner
-from guardsig.session import Session, Subsets, supplies_of
-from guardsig.structure import CellStructure, PinStructure, SequentialStructure, read_cells
-from guardsig.written import WrittenCell, read_library
+from guardsig.core import config
+from guardsig.kit.logic import FunctionError, evaluate
+from guardsig.kit.structure import CellStructure, PinStructure, SequentialStructure, read_cells
+from guardsig.library.written import WrittenCell, read_library
+from guardsig.spice import decks, models, netlist
+from guardsig.spice.runner import Deck, RunError, Runner
+from guardsig.stages import nominal
+from guardsig.stages.session import Session, Subsets, supplies_of
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")

@@ -6,8 +6,8 @@ import json
 
 import pytest
 
-from guardsig import figuresfile
-from guardsig.figuresfile import FiguresError, corner_entry, record_corner, record_failure
+from guardsig.library import figuresfile
+from guardsig.library.figuresfile import FiguresError, corner_entry, record_corner, record_failure
 
 FIRST  = "1111111111111111"
 SECOND = "2222222222222222"

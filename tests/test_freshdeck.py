@@ -10,13 +10,14 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from guardsig import config, figuresfile
-from guardsig.freshdeck import (FreshDeckError, Row, allowed_error, centre, check, command,
-                                compare, fresh_folder, left_out_notes, plan_corner, plan_rows,
-                                read_arcs, worst)
-from guardsig.names import TABLES
-from guardsig.runner import Runner
-from guardsig.session import Session
+from guardsig.checks.freshdeck import (Row, allowed_error, centre, check, command,
+                                       compare, fresh_folder, plan_corner, plan_rows, worst)
+from guardsig.core import config
+from guardsig.core.names import TABLES
+from guardsig.library import figuresfile
+from guardsig.library.arcs import WrittenLibraryError, left_out_notes, read_arcs
+from guardsig.spice.runner import Runner
+from guardsig.stages.session import Session
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fakes import fresh_version, install_ngspice  # noqa: E402,F401
@@ -178,7 +179,7 @@ def test_committed_library_reads():
 
 
 def test_missing_library_fails(tmp_path):
-    with pytest.raises(FreshDeckError, match="cannot read library"):
+    with pytest.raises(WrittenLibraryError, match="cannot read library"):
         read_arcs(tmp_path / "guardsig_cold_fast.lib")
 
 
@@ -186,13 +187,13 @@ def test_unparsed_library_fails(tmp_path):
     path = tmp_path / LIBRARY.name
     text = LIBRARY.read_text()
     path.write_text(text[:len(text) // 2])
-    with pytest.raises(FreshDeckError, match="cannot parse library"):
+    with pytest.raises(WrittenLibraryError, match="cannot parse library"):
         read_arcs(path)
 
 
 def test_row_cut_short_fails(tmp_path):
     path = edited(tmp_path, ', 1.045168"', '"')
-    with pytest.raises(FreshDeckError) as error:
+    with pytest.raises(WrittenLibraryError) as error:
         read_arcs(path)
     assert f"cell {ISOLATION} pin X arc from A cell_rise" in str(error.value)
     assert "table row has 14 values for 15 loads" in str(error.value)
@@ -200,7 +201,7 @@ def test_row_cut_short_fails(tmp_path):
 
 def test_nan_value_fails(tmp_path):
     path = edited(tmp_path, "0.07513564,", "nan,")
-    with pytest.raises(FreshDeckError) as error:
+    with pytest.raises(WrittenLibraryError) as error:
         read_arcs(path)
     assert f"cell {ISOLATION} arc SLEEP->X cell_rise holds a value that is not a finite " \
         f"number" in str(error.value)
@@ -212,7 +213,7 @@ def test_missing_table_fails(tmp_path):
     group = text[start:end].replace("fall_transition (", "fall_transitoin (")
     path = tmp_path / LIBRARY.name
     path.write_text(text[:start] + group + text[end:])
-    with pytest.raises(FreshDeckError, match=f"cell {ISOLATION} arc SLEEP->X lacks "
+    with pytest.raises(WrittenLibraryError, match=f"cell {ISOLATION} arc SLEEP->X lacks "
                                              f"fall_transition"):
         read_arcs(path)
 
@@ -223,7 +224,7 @@ def test_missing_index_fails(tmp_path):
     end = text.index(");", start) + 2
     path = tmp_path / LIBRARY.name
     path.write_text(text[:start] + text[end:])
-    with pytest.raises(FreshDeckError, match="expected one index_2, found 0"):
+    with pytest.raises(WrittenLibraryError, match="expected one index_2, found 0"):
         read_arcs(path)
 
 

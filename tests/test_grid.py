@@ -8,8 +8,8 @@ import math
 import numpy as np
 import pytest
 
-from guardsig.grid import (Crossing, crossing_load, final_pass, geometric_axis, interpolate,
-                           max_capacitance, midpoints, refine)
+from guardsig.core.grid import (Crossing, crossing_load, final_pass, geometric_axis, interpolate,
+                                max_capacitance, midpoints, refine)
 
 
 # --------------------------------------------------------------------------

@@ -7,10 +7,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from guardsig import config, grid
-from guardsig.names import TABLES
-from guardsig.refine import grid_settings, next_index, wanted_points
-from guardsig.session import ArcJob, CellContext
+from guardsig.core import config, grid
+from guardsig.core.names import TABLES
+from guardsig.stages.refine import grid_settings, next_index, wanted_points
+from guardsig.stages.session import ArcJob, CellContext
 
 SETTINGS = SimpleNamespace(split_pct=2.5, split_ps=1.0, max_points=15,
                            final_pct=4.0, final_ps=1.6)

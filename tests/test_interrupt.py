@@ -14,8 +14,8 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import runner
-from guardsig.runner import Deck, Interrupted, Runner, deck_key
+from guardsig.spice import runner
+from guardsig.spice.runner import Deck, Interrupted, Runner, deck_key
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fakes import INIT, fresh_version, include, install_ngspice  # noqa: E402,F401
@@ -47,7 +47,7 @@ CHILD = textwrap.dedent("""\
     import signal
     import sys
     from pathlib import Path
-    from guardsig.runner import Deck, Interrupted, Runner
+    from guardsig.spice.runner import Deck, Interrupted, Runner
     signal.signal(signal.SIGINT, signal.default_int_handler)
     build, include, fast, count = Path(sys.argv[1]), Path(sys.argv[2]), int(sys.argv[3]), int(sys.argv[4])
     decks = [Deck(init="set num_threads=1\\n", name=f"typical/arc/{position}",

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, kit, structure
-from guardsig.config import Corner
+from guardsig.core import config
+from guardsig.core.config import Corner
+from guardsig.kit import conventions as kit, structure
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty"

@@ -11,12 +11,13 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, latch
-from guardsig.decks import render
-from guardsig.latch import Entry, Found
-from guardsig.measure import MeasureError, collect
-from guardsig.runner import Deck, Runner, RunError
-from guardsig.session import CharacterizeError, Session
+from guardsig.core import config
+from guardsig.spice.decks import render
+from guardsig.spice.measure import MeasureError, collect
+from guardsig.spice.runner import Deck, RunError, Runner
+from guardsig.stages.latch import searches as latch
+from guardsig.stages.latch.searches import Entry, Found
+from guardsig.stages.session import CharacterizeError, Session
 
 ROOT     = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")

@@ -12,11 +12,13 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, nominal
-from guardsig.measure import collect
-from guardsig.runner import Runner, RunError
-from guardsig.session import CharacterizeError, Session
-from guardsig.structure import SequentialStructure
+from guardsig.core import config
+from guardsig.kit.structure import SequentialStructure
+from guardsig.spice.measure import collect
+from guardsig.spice.runner import RunError, Runner
+from guardsig.stages import nominal
+from guardsig.stages.latch.states import latch_readout, latch_side_levels, latch_states
+from guardsig.stages.session import CharacterizeError, Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")
@@ -112,9 +114,9 @@ def test_q_off_its_level_fails(leakage, context, when, measure):
     position = state_position(context, when)
     changed = dict(raw)
     changed[f"s{position}_{measure}"] = CORNER.vdd / 2
-    states = nominal.latch_states(context.structure, CORNER.vdd)
+    states = latch_states(context.structure, CORNER.vdd)
     with pytest.raises(CharacterizeError, match=re.escape(f"leakage state {when} ends with Q")):
-        nominal.latch_readout(LATCH, "Q", states, changed, CORNER.vdd, 1.0)
+        latch_readout(LATCH, "Q", states, changed, CORNER.vdd, 1.0)
 
 
 @pytest.mark.parametrize("edit", ["missing", "garbled"])
@@ -166,12 +168,12 @@ def test_capacitance_of_data_and_enable(product, context, subset):
 
 def test_side_levels_follow_the_latch_group(context):
     structure = context.structure
-    assert nominal.latch_side_levels(structure, CORNER.vdd) == {
+    assert latch_side_levels(structure, CORNER.vdd) == {
         "D": [("SLEEP_B", CORNER.vdd)], "SLEEP_B": [("D", 0.0)]}
 
     latch = structure.sequential[0]
     swapped = dataclasses.replace(structure, sequential=[SequentialStructure(
         kind=latch.kind, names=latch.names,
         attributes=dict(latch.attributes, data_in="SLEEP_B", enable="D"))])
-    assert nominal.latch_side_levels(swapped, CORNER.vdd) == {
+    assert latch_side_levels(swapped, CORNER.vdd) == {
         "SLEEP_B": [("D", CORNER.vdd)], "D": [("SLEEP_B", 0.0)]}

@@ -12,9 +12,10 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, latch
-from guardsig.runner import Runner
-from guardsig.session import Session
+from guardsig.core import config
+from guardsig.spice.runner import Runner
+from guardsig.stages.latch import searches as latch
+from guardsig.stages.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")

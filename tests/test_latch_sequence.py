@@ -11,13 +11,13 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config
-from guardsig.decks import (START_S, ArcPoint, DeckError, EnableSequence, Thresholds, number,
-                            point_windows)
-from guardsig.measure import parse_values
-from guardsig.runner import Runner
-from guardsig.session import CharacterizeError, Session
-from guardsig.structure import SequentialStructure
+from guardsig.core import config
+from guardsig.kit.structure import SequentialStructure
+from guardsig.spice.decks import (ArcPoint, DeckError, EnableSequence, START_S, Thresholds, number,
+                                  point_windows)
+from guardsig.spice.measure import parse_values
+from guardsig.spice.runner import Runner
+from guardsig.stages.session import CharacterizeError, Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")

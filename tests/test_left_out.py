@@ -9,12 +9,15 @@ from types import SimpleNamespace
 import pytest
 from click.testing import CliRunner
 
-from guardsig import characterize, cli, config as configuration, liberty, nominal
-from guardsig.characterize import CornerOutcome
-from guardsig.grid import PointError
-from guardsig.names import output_tables
-from guardsig.nominal import LeftOut
-from guardsig.session import CharacterizeError
+from guardsig import cli
+from guardsig.core import config as configuration
+from guardsig.core.grid import PointError
+from guardsig.core.names import output_tables
+from guardsig.library import liberty
+from guardsig.stages import characterize, nominal
+from guardsig.stages.characterize import CornerOutcome
+from guardsig.stages.nominal import LeftOut
+from guardsig.stages.session import CharacterizeError
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = ROOT / "configs" / "baseline.toml"

@@ -12,11 +12,14 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from guardsig import config, kit, liberty
-from guardsig.names import SIGMA_TABLES, TABLES
-from guardsig.results import (CellResult, ConstraintArc, ConstraintTable, LeakageState,
-                              PinResult, Table, TimingArc)
-from guardsig.structure import read_cells
+from guardsig.core import config
+from guardsig.core.names import SIGMA_TABLES, TABLES
+from guardsig.kit import conventions as kit
+from guardsig.kit.structure import read_cells
+from guardsig.library import liberty
+from guardsig.library.arcs import read_tables
+from guardsig.library.results import (CellResult, ConstraintArc, ConstraintTable, LeakageState,
+                                      PinResult, Table, TimingArc)
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")
@@ -131,7 +134,7 @@ def plain(value):
 # --------------------------------------------------------------------------
 
 def test_round_trip(hot_library, cells):
-    tables = liberty.read_tables(hot_library)
+    tables = read_tables(hot_library)
     entries = []
     for cell in cells:
         for pin in cell.pins:
@@ -148,7 +151,7 @@ def test_round_trip(hot_library, cells):
 
 
 def test_read_tables_keys(hot_library):
-    tables = liberty.read_tables(hot_library)
+    tables = read_tables(hot_library)
     assert set(tables[PREFIX + "isobufsrc_8"]["X"]) == {"A", "SLEEP"}
     assert set(tables[PREFIX + "inputisolatch_1"]["Q"]) == {"D", "SLEEP_B"}
     assert set(tables[PREFIX + "clkinvkapwr_2"]["Y"]["A"]) == set(TABLES)
@@ -156,7 +159,7 @@ def test_read_tables_keys(hot_library):
 
 def test_read_tables_missing_file(tmp_path):
     with pytest.raises(liberty.LibertyError, match="nokit.*cannot read"):
-        liberty.read_tables(tmp_path / "nokit.lib")
+        read_tables(tmp_path / "nokit.lib")
 
 
 def test_read_tables_garbled(tmp_path, hot_library):
@@ -164,7 +167,7 @@ def test_read_tables_garbled(tmp_path, hot_library):
     path = tmp_path / "garbled.lib"
     path.write_text(text[:len(text) // 2])
     with pytest.raises(liberty.LibertyError, match=r"garbled\.lib: cannot parse"):
-        liberty.read_tables(path)
+        read_tables(path)
 
 
 def test_read_tables_short_row(tmp_path, hot_library):
@@ -177,7 +180,7 @@ def test_read_tables_short_row(tmp_path, hot_library):
                                  text[start:], count=1)
     path.write_text(text)
     with pytest.raises(liberty.LibertyError, match=r"short\.lib: cell .* pin X arc from A cell_rise"):
-        liberty.read_tables(path)
+        read_tables(path)
 
 
 # --------------------------------------------------------------------------
@@ -491,7 +494,7 @@ def test_sigma_groups_carry_the_table_comments(sigma_library):
 
 
 def test_sigma_round_trip(sigma_library, sigma_cells):
-    tables = liberty.read_tables(sigma_library)
+    tables = read_tables(sigma_library)
     entries = []
     for cell in sigma_cells:
         for pin in cell.pins:
@@ -512,7 +515,7 @@ def test_read_tables_sigma_type_default_and_unknown(tmp_path, sigma_library):
     text = sigma_library.read_text()
     path = tmp_path / "default.lib"
     path.write_text(text.replace("sigma_type : late;", "", 1))
-    tables = liberty.read_tables(path)
+    tables = read_tables(path)
     first = tables[CELLS[0]]["X"]["A"]
     assert ("ocv_sigma_cell_rise", "early_and_late") in first
     assert ("ocv_sigma_cell_rise", "late") not in first
@@ -520,14 +523,14 @@ def test_read_tables_sigma_type_default_and_unknown(tmp_path, sigma_library):
     path.write_text(text.replace("sigma_type : late;", "sigma_type : latest;", 1))
     with pytest.raises(liberty.LibertyError, match="arc from A ocv_sigma_cell_rise: unknown "
                                                    "sigma_type latest"):
-        liberty.read_tables(path)
+        read_tables(path)
 
 
 def test_mixed_nominal_only_and_sigma_arcs(tmp_path, header, structures, sigma_cells):
     mixed = copy.deepcopy(sigma_cells)
     mixed[1].pin("X").timing[1].sigma = {}
     path = write(tmp_path / "mixed.lib", header, structures, mixed, BASELINE.corner("typical"), [])
-    tables = liberty.read_tables(path)
+    tables = read_tables(path)
     assert set(tables[CELLS[1]]["X"]["SLEEP"]) == set(TABLES)
     assert len(tables[CELLS[1]]["X"]["A"]) == 12
 

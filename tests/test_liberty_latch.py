@@ -13,12 +13,16 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from guardsig import config, diff, kit, liberty
-from guardsig.names import SIGMA_TABLES, TABLES
-from guardsig.readback import ReadbackError, readback
-from guardsig.results import (CellResult, ConstraintArc, ConstraintTable, LeakageState,
-                              PinResult, Table, TimingArc)
-from guardsig.structure import read_cells
+from guardsig.core import config
+from guardsig.core.names import SIGMA_TABLES, TABLES
+from guardsig.diff import sides as diff
+from guardsig.kit import conventions as kit
+from guardsig.kit.structure import read_cells
+from guardsig.library import liberty
+from guardsig.library.arcs import read_tables
+from guardsig.library.readback import ReadbackError, readback
+from guardsig.library.results import (CellResult, ConstraintArc, ConstraintTable, LeakageState,
+                                      PinResult, Table, TimingArc)
 
 ROOT     = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")
@@ -287,7 +291,7 @@ def test_kit_without_pulse_template_fails(tmp_path, header, structures, cell):
 # --------------------------------------------------------------------------
 
 def test_one_dimensional_table_reads_back(library, cell):
-    tables = liberty.read_tables(library)[LATCH]
+    tables = read_tables(library)[LATCH]
     assert set(tables["Q"]["D"]) == set(tables["Q"]["SLEEP_B"]) == set(TABLES)
     assert set(tables["D"]["SLEEP_B"]) == {f"{timing_type}.{kind}"
                                            for timing_type in ("setup_falling", "hold_falling")

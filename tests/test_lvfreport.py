@@ -6,7 +6,7 @@ import random
 
 import pytest
 
-from guardsig.lvfreport import ReportError, centre_rows, plot_samples, table_text
+from guardsig.checks.lvfreport import ReportError, centre_rows, plot_samples, table_text
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

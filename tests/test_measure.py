@@ -4,7 +4,7 @@
 
 import pytest
 
-from guardsig.measure import MeasureError, check_window, collect, errors_in, parse_values
+from guardsig.spice.measure import MeasureError, check_window, collect, errors_in, parse_values
 
 # Lines as ngspice 45 prints them for a batch run with a control section
 CLEAN = """

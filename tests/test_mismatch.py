@@ -10,10 +10,11 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, mismatch
-from guardsig.netlist import subcircuit
-from guardsig.runner import Runner
-from guardsig.session import Session
+from guardsig.core import config
+from guardsig.spice import mismatch
+from guardsig.spice.netlist import subcircuit
+from guardsig.spice.runner import Runner
+from guardsig.stages.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")

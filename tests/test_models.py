@@ -13,10 +13,10 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config
-from guardsig.measure import collect
-from guardsig.models import (RANDOM_CALL, Library, ModelError, Statement, devices_of,
-                             read_statements, write_subset)
+from guardsig.core import config
+from guardsig.spice.measure import collect
+from guardsig.spice.models import (Library, ModelError, RANDOM_CALL, Statement, devices_of,
+                                   read_statements, write_subset)
 
 CASES = Path(__file__).parent / "cases" / "models"
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A"

@@ -7,10 +7,14 @@ import json
 import pytest
 from click.testing import CliRunner
 
-from guardsig import cli, config as configuration, liberty, readback, record
-from guardsig.characterize import run_corner
-from guardsig.runner import Runner
-from guardsig.session import CharacterizeError, Session
+from guardsig import cli
+from guardsig.core import config as configuration
+from guardsig.library import readback
+from guardsig.library.arcs import read_tables
+from guardsig.spice.runner import Runner
+from guardsig.stages import record
+from guardsig.stages.characterize import run_corner
+from guardsig.stages.session import CharacterizeError, Session
 from test_record import CELL, small_config
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -36,7 +40,7 @@ def built(tmp_path_factory):
 
 def test_every_arc_has_early_and_late_sigma_tables(built):
     _, _, _, build, _ = built
-    tables = liberty.read_tables(build / "lib" / "guardsig_typical.lib")
+    tables = read_tables(build / "lib" / "guardsig_typical.lib")
     arc = tables[CELL]["Y"]["A"]
     sigma = {key for key in arc if isinstance(key, tuple)}
     assert sigma == {(f"ocv_sigma_{table}", kind) for table in TABLES

@@ -5,8 +5,8 @@
 import pytest
 from liberty.types import EscapedString
 
-from guardsig.errors import GuardsigError
-from guardsig.names import SIGMA_TABLES, TABLES, output_edge, output_tables, plain, printed
+from guardsig.core.errors import GuardsigError
+from guardsig.core.names import SIGMA_TABLES, TABLES, output_edge, output_tables, plain, printed
 
 
 @pytest.mark.parametrize("edge, sense, tables", [

@@ -14,13 +14,15 @@ import numpy as np
 import pytest
 from click.testing import CliRunner
 
-from guardsig import config, kit, liberty
 from guardsig.cli import readback_command
-from guardsig.names import SIGMA_TABLES, TABLES
-from guardsig.readback import ReadbackError, readback
-from guardsig.results import CellResult, LeakageState, PinResult, Table, TimingArc
-from guardsig.structure import read_cells
-from guardsig.statistics import reduce_samples
+from guardsig.core import config
+from guardsig.core.names import SIGMA_TABLES, TABLES
+from guardsig.core.sigmas import reduce_samples
+from guardsig.kit import conventions as kit
+from guardsig.kit.structure import read_cells
+from guardsig.library import liberty
+from guardsig.library.readback import ReadbackError, readback
+from guardsig.library.results import CellResult, LeakageState, PinResult, Table, TimingArc
 from test_liberty import made_up_constraints
 
 ROOT = Path(__file__).resolve().parents[1]

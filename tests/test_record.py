@@ -10,11 +10,14 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from guardsig import cli, config as configuration, decks, record, refine
-from guardsig.grid import PointError
-from guardsig.nominal import sparse_axis
-from guardsig.runner import Runner, ngspice_version
-from guardsig.session import Session
+from guardsig import cli
+from guardsig.core import config as configuration
+from guardsig.core.grid import PointError
+from guardsig.spice import decks
+from guardsig.spice.runner import Runner, ngspice_version
+from guardsig.stages import record, refine
+from guardsig.stages.nominal import sparse_axis
+from guardsig.stages.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = ROOT / "configs" / "baseline.toml"

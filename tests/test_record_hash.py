@@ -10,9 +10,12 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from guardsig import characterize, cli, config as configuration, decks, record, refine
-from guardsig.runner import Runner, deck_key
-from guardsig.session import CharacterizeError, Session, Subsets
+from guardsig import cli
+from guardsig.core import config as configuration
+from guardsig.spice import decks
+from guardsig.spice.runner import Runner, deck_key
+from guardsig.stages import characterize, record, refine
+from guardsig.stages.session import CharacterizeError, Session, Subsets
 
 ROOT      = Path(__file__).resolve().parents[1]
 BASELINE  = configuration.load(ROOT / "configs" / "baseline.toml")

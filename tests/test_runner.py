@@ -10,9 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import runner
-from guardsig.measure import MeasureError
-from guardsig.runner import Cache, CacheError, Deck, Runner, RunError, Window, deck_key
+from guardsig.spice import runner
+from guardsig.spice.measure import MeasureError
+from guardsig.spice.runner import Cache, CacheError, Deck, RunError, Runner, Window, deck_key
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fakes import INIT, fresh_version, include, install_ngspice  # noqa: E402,F401

@@ -10,12 +10,13 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config
-from guardsig.decks import SEED_MAX, START_S, ArcPoint, DeckError, SampleArc, number, sample_deck
-from guardsig.montecarlo import sigma_axis
-from guardsig.names import EDGES, output_tables
-from guardsig.runner import Deck, Runner, RunError
-from guardsig.session import Session
+from guardsig.core import config
+from guardsig.core.names import EDGES, output_tables
+from guardsig.spice.decks import (ArcPoint, DeckError, SEED_MAX, START_S, SampleArc, number,
+                                  sample_deck)
+from guardsig.spice.runner import Deck, RunError, Runner
+from guardsig.stages.montecarlo import sigma_axis
+from guardsig.stages.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")

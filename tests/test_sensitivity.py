@@ -8,11 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config
-from guardsig.decks import ArcPoint, DeckError, SampleArc, SensitivityRun, sensitivity_deck
-from guardsig.runner import Runner
-from guardsig.sensitivity import cell_model
-from guardsig.session import Session
+from guardsig.core import config
+from guardsig.spice.decks import ArcPoint, DeckError, SampleArc, SensitivityRun, sensitivity_deck
+from guardsig.spice.runner import Runner
+from guardsig.stages.sensitivity import cell_model
+from guardsig.stages.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")

@@ -11,12 +11,12 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config
-from guardsig.decks import START_S, ArcPoint, SampleArc, SensitivityRun, sensitivity_deck
-from guardsig.netlist import subcircuit
-from guardsig.runner import Runner
-from guardsig.sensitivity import cell_model, window_values
-from guardsig.session import Session
+from guardsig.core import config
+from guardsig.spice.decks import ArcPoint, START_S, SampleArc, SensitivityRun, sensitivity_deck
+from guardsig.spice.netlist import subcircuit
+from guardsig.spice.runner import Runner
+from guardsig.stages.sensitivity import cell_model, window_values
+from guardsig.stages.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")

@@ -10,8 +10,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from guardsig import lvfreport, sensitivityreport
-from guardsig.sensitivityreport import ReportError, centre_keys, ratio_text, write
+from guardsig.checks import lvfreport, sensitivityreport
+from guardsig.checks.sensitivityreport import ReportError, centre_keys, ratio_text, write
 
 CELL   = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ARC    = "A->Y"

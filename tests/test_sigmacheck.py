@@ -8,10 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config as configuration
-from guardsig import record
-from guardsig.runner import Runner
-from guardsig.sigmacheck import SigmaCheckError, compare, library_entry, run
+from guardsig.checks.sigmacheck import SigmaCheckError, compare, library_entry, run
+from guardsig.core import config as configuration
+from guardsig.spice.runner import Runner
+from guardsig.stages import record
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -10,10 +10,11 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, nominal, record, refine
-from guardsig.nominal import interpolated, sparse_axis
-from guardsig.runner import Runner, ngspice_version
-from guardsig.session import CharacterizeError, Session
+from guardsig.core import config
+from guardsig.spice.runner import Runner, ngspice_version
+from guardsig.stages import nominal, record, refine
+from guardsig.stages.nominal import interpolated, sparse_axis
+from guardsig.stages.session import CharacterizeError, Session
 
 ROOT = Path(__file__).resolve().parents[1]
 BASELINE = config.load(ROOT / "configs" / "baseline.toml")

@@ -8,10 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from guardsig import config, record
-from guardsig.characterize import run_corner
-from guardsig.diff import sigma_cells
-from guardsig.session import Session
+from guardsig.core import config
+from guardsig.diff.sides import sigma_cells
+from guardsig.stages import record
+from guardsig.stages.characterize import run_corner
+from guardsig.stages.session import Session
 from test_deck_hashes import Recorder
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -17,10 +17,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from guardsig import config as configuration
-from guardsig import montecarlo, record, refine
-from guardsig.runner import Runner, ngspice_version
-from guardsig.session import Session
+from guardsig.core import config as configuration
+from guardsig.spice.runner import Runner, ngspice_version
+from guardsig.stages import montecarlo, record, refine
+from guardsig.stages.session import Session
 
 ROOT   = Path(__file__).resolve().parents[2]
 CELL   = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

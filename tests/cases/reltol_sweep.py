@@ -14,12 +14,13 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from guardsig import config as configuration
-from guardsig import liberty, record, refine
-from guardsig.characterize import run_corner
-from guardsig.names import TABLES
-from guardsig.runner import Runner
-from guardsig.session import Session
+from guardsig.core import config as configuration
+from guardsig.core.names import TABLES
+from guardsig.library.arcs import read_tables
+from guardsig.spice.runner import Runner
+from guardsig.stages import record, refine
+from guardsig.stages.characterize import run_corner
+from guardsig.stages.session import Session
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -150,7 +151,7 @@ def lines_of(headers: list[str], rows: list[list[str]]) -> list[str]:
 def committed_check(base: dict, path: Path, time_scale: float) -> str:
     """The baseline run against the committed library sample that the fault's
     diff reads; the sample prints seven significant digits."""
-    tables = liberty.read_tables(path)[CELL]
+    tables = read_tables(path)[CELL]
     largest, where = 0.0, None
     for pin, arcs in tables.items():
         for related, groups in arcs.items():

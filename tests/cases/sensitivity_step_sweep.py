@@ -15,10 +15,10 @@ import sys
 import time
 from pathlib import Path
 
-from guardsig import config as configuration
-from guardsig import nominal, record, refine, sensitivity
-from guardsig.runner import Runner, ngspice_version
-from guardsig.session import Session
+from guardsig.core import config as configuration
+from guardsig.spice.runner import Runner, ngspice_version
+from guardsig.stages import nominal, record, refine, sensitivity
+from guardsig.stages.session import Session
 
 ROOT = Path(__file__).resolve().parents[2]
 
