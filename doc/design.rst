@@ -809,11 +809,13 @@ one is an error naming the file. The build folder, and the folder that a
 command writes its report or record to, is checked for writing before the
 first simulation.
 
-SIGINT and SIGTERM cancel the queued decks, end the running ngspice
-processes, keep every finished cache entry and exit with status 130 or 143.
-A cache entry is written to a temporary name and renamed, so no partial
-entry is left. A corner's library and statistics are removed when the corner
-starts and written again when it ends, and build/characterize.json is
+SIGINT, SIGTERM and SIGHUP cancel the queued decks, end the running ngspice
+processes, keep every finished cache entry and exit with status 130, 143 or
+129. A cache entry is written to a temporary name and renamed, so no partial
+entry is left. The temporary files of a writer killed before its rename are
+removed when the next run takes the lock of the build folder, and their count
+is printed on one line. A corner's library and statistics are removed when
+the corner starts and written again when it ends, and build/characterize.json is
 rewritten by rename after every corner. Each corner's entry there carries the
 hash of the configuration that made it and its status, written or failed.
 sigmacheck, crosscheck, lvf-report, figures, freshdeck and bench refuse an
@@ -1085,14 +1087,17 @@ beside it.
        and without the kit's mode inputiso1p_1 SLEEP to X fails at
        cold_fast.
      - tests/test_config.py, tests/test_freshdeck.py
-   * - SIGINT and SIGTERM end the running ngspice processes within seconds,
-       keep every finished cache entry, leave no partial entry and exit 130
-       or 143. A second run on a locked build folder stops at once naming the
+   * - SIGINT, SIGTERM and SIGHUP end the running ngspice processes within
+       seconds, keep every finished cache entry, leave no partial entry and
+       exit 130, 143 or 129. The next holder of the lock removes the
+       temporary cache files of a killed writer and keeps every other file.
+       A second run on a locked build folder stops at once naming the
        holder, a lock of a dead process is taken over, and a garbled lock or
        a folder that cannot be written fails naming the path.
      - tests/test_interrupt.py and tests/test_corner_hash.py (each test and
        child process sets SIGINT to its default, as a background job of a
-       non-interactive shell starts with it ignored),
+       non-interactive shell starts with it ignored, and
+       tests/test_interrupt.py sets SIGHUP too, which nohup ignores),
        tests/test_buildlock.py, tests/test_runner.py
    * - A base configuration is merged down to the leaves, corners by name,
        and the four examples render exactly the decks of their complete

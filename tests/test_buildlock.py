@@ -2,6 +2,7 @@
 # test_buildlock.py   build folder lock and writable check
 # --------------------------------------------------------------------------
 
+import hashlib
 import os
 import re
 import subprocess
@@ -14,6 +15,7 @@ import pytest
 from guardsig.core.errors import GuardsigError
 from guardsig.spice import buildlock
 from guardsig.spice.buildlock import FolderError, LockError, check_writable, hold, holder_of
+from guardsig.spice.runner import Cache, Deck
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 COMMAND    = "guardsig characterize configs/baseline.toml"
@@ -37,6 +39,25 @@ HOLDER = textwrap.dedent("""\
         print("ready", flush=True)
         time.sleep(30)
 """)
+
+# The child holds the lock and is killed by its own SIGKILL in place of the
+# rename of its one cache entry, with the temporary file already written.
+KILLED_WRITER = textwrap.dedent("""\
+    import os, signal, sys
+    from pathlib import Path
+    from guardsig.spice import buildlock
+    from guardsig.spice.runner import Cache, Deck
+    build, key, command = Path(sys.argv[1]), sys.argv[2], sys.argv[3]
+    Path.replace = lambda source, target: os.kill(os.getpid(), signal.SIGKILL)
+    deck = Deck(name="typical/arc/0", text="", includes=[], expected=[], init="")
+    with buildlock.hold(build, command):
+        Cache(build / "cache").put(key, deck, {"p0_r_d": 1.25e-11})
+""")
+
+KEY      = hashlib.sha256(b"typical/arc/0").hexdigest()
+FINISHED = hashlib.sha256(b"typical/arc/1").hexdigest()
+VALUES   = {"p0_r_d": 1.25e-11}
+REMOVED  = "temporary cache file{} left by a killed run"
 
 
 @pytest.fixture
@@ -275,3 +296,107 @@ def test_lock_file_replaced_after_open(tmp_path, monkeypatch):
     with hold(build, COMMAND):
         assert path.read_text() == f"pid {os.getpid()} {COMMAND}\n"
     assert len(calls) == 2
+
+
+# --------------------------------------------------------------------------
+# Temporary cache files
+# --------------------------------------------------------------------------
+
+def finished_entry(build: Path) -> Path:
+    cache = Cache(build / "cache")
+    cache.put(FINISHED, Deck(name="typical/arc/1", text="", includes=[], expected=[], init=""),
+              VALUES)
+    return cache.path(FINISHED)
+
+
+def plant(build: Path, relative: str) -> Path:
+    path = build / relative
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text('{"deck": "typical/arc/0", "values": {"p0_r_d": 1.2')
+    return path
+
+
+def test_temporary_file_of_killed_writer_removed(tmp_path, capsys):
+    build = tmp_path / "build"
+    environment = dict(os.environ, PYTHONPATH=str(REPOSITORY))
+    child = subprocess.run([sys.executable, "-c", KILLED_WRITER, str(build), KEY, OTHER],
+                           env=environment, capture_output=True, text=True, timeout=30)
+    assert child.returncode == -9, child.stderr
+    left = [path for path in (build / "cache").rglob("*") if path.is_file()]
+    assert len(left) == 1 and re.fullmatch(rf"{KEY}\.tmp\d+\.\d+", left[0].name)
+    kept = finished_entry(build)
+
+    with hold(build, COMMAND):
+        assert not left[0].exists()
+        assert Cache(build / "cache").get(FINISHED, ["p0_r_d"]) == VALUES
+    error = capsys.readouterr().err
+    assert "taking over the lock of pid" in error
+    assert f"build folder {build}: removed 1 {REMOVED.format('')}\n" in error
+    assert kept.exists()
+
+
+def test_count_on_one_line(tmp_path, capsys):
+    build = tmp_path / "build"
+    first = plant(build, f"cache/{KEY[:2]}/{KEY}.tmp4242.1")
+    second = plant(build, f"cache/{FINISHED[:2]}/{FINISHED}.tmp4243.140213")
+    kept = finished_entry(build)
+    with hold(build, COMMAND):
+        pass
+    assert capsys.readouterr().err == f"build folder {build}: removed 2 {REMOVED.format('s')}\n"
+    assert not first.exists() and not second.exists()
+    assert Cache(build / "cache").get(FINISHED, ["p0_r_d"]) == VALUES and kept.exists()
+
+
+# each name is one step away from a temporary name of the cache
+@pytest.mark.parametrize("relative", [
+    pytest.param(f"cache/{KEY[:2]}/{KEY}.tmp",                id="no pid"),
+    pytest.param(f"cache/{KEY[:2]}/{KEY}.tmp4242",            id="no thread"),
+    pytest.param(f"cache/{KEY[:2]}/{KEY}.tmp4242.",           id="empty thread"),
+    pytest.param(f"cache/{KEY[:2]}/{KEY}.tmpx.1",             id="pid not a number"),
+    pytest.param(f"cache/{KEY[:2]}/{KEY}.tmp4242.1.json",     id="suffix after"),
+    pytest.param(f"cache/{KEY[:2]}/{KEY[:63]}.tmp4242.1",     id="key of 63 digits"),
+    pytest.param(f"cache/{KEY[:2]}/{KEY}0.tmp4242.1",         id="key of 65 digits"),
+    pytest.param(f"cache/{KEY[:2]}/{KEY.upper()}.tmp4242.1",  id="key in capitals"),
+    pytest.param(f"cache/{KEY[:2]}/notes.tmp4242.1",          id="not a key"),
+    pytest.param(f"cache/{FINISHED[:2]}/{KEY}.tmp4242.1",     id="folder of another key"),
+    pytest.param(f"cache/{KEY}.tmp4242.1",                    id="cache folder itself"),
+    pytest.param(f"cache/{KEY[:2]}/extra/{KEY}.tmp4242.1",    id="one folder deeper"),
+    pytest.param(f"run/worker1/{KEY}.tmp4242.1",              id="outside the cache"),
+])
+def test_name_like_a_temporary_one_kept(tmp_path, capsys, relative):
+    build = tmp_path / "build"
+    removed = plant(build, f"cache/{KEY[:2]}/{KEY}.tmp4242.1")
+    kept = plant(build, relative)
+    with hold(build, COMMAND):
+        pass
+    assert capsys.readouterr().err == f"build folder {build}: removed 1 {REMOVED.format('')}\n"
+    assert not removed.exists() and kept.exists()
+
+
+def test_temporary_file_kept_while_another_run_holds_the_lock(tmp_path, holder, capsys):
+    build = tmp_path / "build"
+    holder(build)
+    left = plant(build, f"cache/{KEY[:2]}/{KEY}.tmp4242.1")
+    with pytest.raises(LockError, match="is in use by pid"):
+        with hold(build, COMMAND):
+            pass
+    assert left.exists() and "removed" not in capsys.readouterr().err
+
+
+def test_temporary_file_that_cannot_be_removed(tmp_path):
+    # a folder under a temporary name, which unlink refuses for root as for anyone
+    build = tmp_path / "build"
+    left = build / "cache" / KEY[:2] / f"{KEY}.tmp4242.1"
+    left.mkdir(parents=True)
+    with pytest.raises(FolderError, match=re.escape(f"temporary cache file {left} cannot be "
+                                                    f"removed: Is a directory")):
+        with hold(build, COMMAND):
+            pass
+    assert left.is_dir() and not (build / ".lock").exists()
+
+
+def test_no_cache_folder_is_silent(tmp_path, capsys):
+    build = tmp_path / "build"
+    with hold(build, COMMAND):
+        pass
+    assert capsys.readouterr().err == "" and list(build.iterdir()) == []

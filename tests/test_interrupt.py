@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# test_interrupt.py   SIGINT and SIGTERM during a runner call
+# test_interrupt.py   SIGINT, SIGTERM and SIGHUP during a runner call
 # --------------------------------------------------------------------------
 
 import json
@@ -64,13 +64,16 @@ CHILD = textwrap.dedent("""\
 """)
 
 
-# A background job of a non-interactive shell starts with SIGINT ignored,
-# which the runner keeps ignored, so each test and child sets the default.
+# A background job of a non-interactive shell starts with SIGINT ignored, and
+# a job under nohup with SIGHUP ignored. The runner keeps an ignored signal
+# ignored, so each test and child sets the default.
 @pytest.fixture(autouse=True)
 def default_interrupt():
     previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    hangup = signal.signal(signal.SIGHUP, signal.SIG_DFL)
     yield
     signal.signal(signal.SIGINT, previous)
+    signal.signal(signal.SIGHUP, hangup)
 
 
 @pytest.fixture
@@ -132,7 +135,8 @@ def check_cache(build: Path, decks: list[Deck], fast: int) -> None:
 # --------------------------------------------------------------------------
 
 @pytest.mark.parametrize("trap", ["", "1"], ids=["ends on SIGTERM", "ignores SIGTERM"])
-@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM], ids=lambda number: number.name)
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM, signal.SIGHUP],
+                         ids=lambda number: number.name)
 def test_child_interrupted(fake, tmp_path, include, monkeypatch, number, trap):
     if trap:
         monkeypatch.setenv("FAKE_NGSPICE_TRAP", trap)
@@ -178,7 +182,8 @@ def test_interrupt_keeps_finished_entries(fake, tmp_path, include):
     decks = make_decks(include)
     build = tmp_path / "build"
     bench = Runner(build, jobs=WORKERS, progress=False)
-    before = {number: signal.getsignal(number) for number in (signal.SIGINT, signal.SIGTERM)}
+    before = {number: signal.getsignal(number)
+              for number in (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)}
 
     interrupt_after(fake, FAST + WORKERS)
     started = time.monotonic()
@@ -255,7 +260,8 @@ def test_run_killed_from_outside_is_a_failure(fake, tmp_path, include):
         bench.run(decks)
 
 
-@pytest.mark.parametrize("number, status", [(signal.SIGINT, 130), (signal.SIGTERM, 143)])
+@pytest.mark.parametrize("number, status", [(signal.SIGINT, 130), (signal.SIGTERM, 143),
+                                            (signal.SIGHUP, 129)])
 def test_exit_status(number, status):
     error = Interrupted(number, "interrupted")
     assert error.status == status and str(error) == "interrupted"
@@ -272,4 +278,18 @@ def test_ignored_signal_stays_ignored(fake, tmp_path, include, monkeypatch):
         assert signal.getsignal(signal.SIGINT) is signal.SIG_IGN
     finally:
         signal.signal(signal.SIGINT, previous)
+    assert seen[0][0] is signal.SIG_IGN and seen[0][1] == bench._interrupt
+
+
+def test_hangup_ignored_under_nohup_stays_ignored(fake, tmp_path, include, monkeypatch):
+    seen = []
+    bench = Runner(tmp_path / "build", jobs=1, progress=False)
+    monkeypatch.setattr(bench, "run_one", lambda deck: seen.append(
+        (signal.getsignal(signal.SIGHUP), signal.getsignal(signal.SIGTERM))) or {})
+    previous = signal.signal(signal.SIGHUP, signal.SIG_IGN)
+    try:
+        bench.run(make_decks(include, count=1))
+        assert signal.getsignal(signal.SIGHUP) is signal.SIG_IGN
+    finally:
+        signal.signal(signal.SIGHUP, previous)
     assert seen[0][0] is signal.SIG_IGN and seen[0][1] == bench._interrupt

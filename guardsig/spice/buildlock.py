@@ -13,6 +13,7 @@ import tempfile
 from pathlib import Path
 
 from ..core.errors import GuardsigError
+from .runner import CACHE_FOLDER, TEMPORARY
 
 LOCK_NAME = ".lock"
 HOLDER    = re.compile(r"^pid (\d+)(?: (.*))?$")
@@ -48,6 +49,33 @@ def check_writable(folder: Path, what: str) -> None:
         os.unlink(probe)
     except OSError as error:
         raise FolderError(f"{what} {folder} is not writable: {error.strerror}") from None
+
+
+# --------------------------------------------------------------------------
+# Cache entries of a killed writer
+# --------------------------------------------------------------------------
+
+def remove_unfinished(build: Path) -> int:
+    """Remove the temporary cache files that a writer killed before its rename
+    left behind, and return their number.
+
+    Only the holder of the lock may call this, as any other run on the folder
+    could be half way through writing one of them.
+    """
+    removed = 0
+    for path in sorted((Path(build) / CACHE_FOLDER).glob("*/*.tmp*")):
+        match = TEMPORARY.fullmatch(path.name)
+        if match is None or path.parent.name != match["key"][:2]:
+            continue
+        try:
+            path.unlink()
+        except FileNotFoundError:
+            continue
+        except OSError as error:
+            raise FolderError(f"temporary cache file {path} cannot be removed: "
+                              f"{error.strerror}") from None
+        removed += 1
+    return removed
 
 
 # --------------------------------------------------------------------------
@@ -136,6 +164,12 @@ def hold(build: Path, command: str):
             handle.flush()
         except OSError as error:
             raise LockError(f"lock file {path} cannot be written: {error.strerror}") from None
+
+        removed = remove_unfinished(build)
+        if removed:
+            sys.stderr.write(f"build folder {build}: removed {removed} temporary cache "
+                             f"file{'' if removed == 1 else 's'} left by a killed run\n")
+            sys.stderr.flush()
         yield path
     finally:
         # delete while the flock is still held, so no other run takes the old file

@@ -11,6 +11,7 @@ import json
 import math
 import os
 import queue
+import re
 import shutil
 import signal
 import subprocess
@@ -30,6 +31,10 @@ from .measure import MeasureError, check_window, collect, parse_values
 GRACE = 2.0     # SIGTERM to SIGKILL for a live ngspice run
 POLL  = 0.1     # main thread check of the interrupt flag
 
+# cache folder of a build folder, and the name Cache.put writes before its rename
+CACHE_FOLDER = "cache"
+TEMPORARY    = re.compile(r"(?P<key>[0-9a-f]{64})\.tmp\d+\.\d+")
+
 
 class RunError(GuardsigError):
     pass
@@ -40,7 +45,7 @@ class CacheError(GuardsigError):
 
 
 class Interrupted(GuardsigError):
-    """A run ended by SIGINT or SIGTERM, with every finished cache entry kept."""
+    """A run ended by SIGINT, SIGTERM or SIGHUP, with every finished cache entry kept."""
 
     def __init__(self, number: int, message: str):
         super().__init__(message)
@@ -254,7 +259,7 @@ class Runner:
         # cores this process may run on, which taskset or a CI runner can narrow
         self.jobs = jobs or len(os.sched_getaffinity(0)) or 1
         self.progress = progress
-        self.cache = Cache(self.build / "cache")
+        self.cache = Cache(self.build / CACHE_FOLDER)
         self._lock = threading.Lock()
         self._slots: queue.SimpleQueue[Path] = queue.SimpleQueue()
         for slot in range(1, self.jobs + 1):
@@ -384,7 +389,7 @@ class Runner:
             return {}
         # A signal ignored on entry stays ignored, as for a job started by nohup or with &.
         return {number: signal.signal(number, self._interrupt)
-                for number in (signal.SIGINT, signal.SIGTERM)
+                for number in (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
                 if signal.getsignal(number) is not signal.SIG_IGN}
 
     @staticmethod
