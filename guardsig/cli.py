@@ -380,7 +380,8 @@ def diff(side_a, side_b, build, out, record_path, cells, corners, nominal, check
 @click.argument("config_path", type=click.Path(path_type=Path))
 @BUILD
 @click.option("--lib", "library_folder", type=click.Path(path_type=Path), default=None,
-              help="Folder of the written libraries; BUILD/lib by default.")
+              help="Folder of the written libraries, BUILD/lib by default; each must carry "
+                   "the configuration hash of its corner in BUILD/characterize.json.")
 @click.option("--corner", "corners", multiple=True, help="Only these corners (repeatable).")
 @click.option("--jobs", type=int, default=None, help="Workers; default from the configuration.")
 @QUIET
@@ -397,12 +398,14 @@ def figures(config_path, build, library_folder, corners, jobs, quiet):
         config = configuration.load(config_path)
         selected = [config.corner(name) for name in corners] if corners else list(config.corners)
         folder = Path(library_folder) if library_folder else Path(build) / "lib"
+        libraries = {corner.name: folder / f"guardsig_{corner.name}.lib" for corner in selected}
         if library_folder is None:
             # libraries of the build folder must be this configuration's own
             for corner in selected:
                 figuresfile.corner_entry(figuresfile.path_of(build), corner.name,
                                          config_hash(config))
-        libraries = {corner.name: folder / f"guardsig_{corner.name}.lib" for corner in selected}
+        else:
+            figuresfile.match_libraries(libraries, figuresfile.path_of(build))
         config = dataclasses.replace(config, corners=tuple(selected))
         with buildlock.hold(build, f"guardsig figures {config_path}"):
             runner = runner_for(config, build, jobs, quiet)

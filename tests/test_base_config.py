@@ -118,7 +118,53 @@ def test_missing_base(folder):
 def test_garbled_base(folder):
     write(folder, "broken.toml", "[grid\n")
     path = write(folder, "changed.toml", 'base = "broken.toml"\n')
-    fails(path, str(folder.resolve() / "broken.toml"))
+    fails(path, str(folder.resolve() / "broken.toml"), f"the base named in {path}")
+
+
+def test_garbled_base_of_a_base_names_the_middle_file(folder):
+    write(folder, "broken.toml", "[grid\n")
+    middle = write(folder, "middle.toml", 'base = "broken.toml"\n')
+    path = write(folder, "changed.toml", 'base = "middle.toml"\n')
+    message = fails(path, str(folder.resolve() / "broken.toml"),
+                    f"the base named in {middle.resolve()}")
+    assert "changed.toml" not in message
+
+
+def test_garbled_file_over_a_sound_base_names_itself_alone(folder):
+    path = write(folder, "changed.toml", 'base = "baseline.toml"\n\n[grid\n')
+    message = fails(path, str(path))
+    assert "baseline.toml" not in message and "the base named in" not in message
+
+
+# a wrong type per key, as an edited base line and as a change over a sound base
+TYPE_ERRORS = {
+    "jobs": ("jobs = 0\n", 'jobs = "2"\n', 'jobs = "2"\n',
+             "key jobs must be of type int, not str"),
+    "corner": ("temp     = 150", 'temp     = "150"',
+               '[[corner]]\nname = "hot_slow"\ntemp = "150"\n',
+               'corner "hot_slow": key temp must be of type float, not str'),
+}
+
+
+@pytest.mark.parametrize("key", sorted(TYPE_ERRORS))
+def test_type_error_in_the_base_names_the_base(folder, key):
+    old, new, _, text = TYPE_ERRORS[key]
+    baseline = (folder / "baseline.toml").read_text()
+    assert baseline.count(old) == 1
+    base = write(folder, "typed.toml", baseline.replace(old, new))
+    path = write(folder, "changed.toml", 'base = "typed.toml"\n\n[grid]\nsplit_ps = 0.5\n')
+    message = fails(path, text)
+    assert message.startswith(f"{base.resolve()}:")
+    assert "changed.toml" not in message
+
+
+@pytest.mark.parametrize("key", sorted(TYPE_ERRORS))
+def test_type_error_in_the_child_names_the_child(folder, key):
+    _, _, change, text = TYPE_ERRORS[key]
+    path = write(folder, "changed.toml", 'base = "baseline.toml"\n\n' + change)
+    message = fails(path, text)
+    assert message.startswith(f"{path}:")
+    assert "baseline.toml" not in message
 
 
 def test_base_is_the_file_itself(folder):

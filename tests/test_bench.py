@@ -13,8 +13,11 @@ from click.testing import CliRunner
 from guardsig.cli import bench
 from guardsig.core import config as configuration
 from guardsig.spice.runner import Deck, Window
-from guardsig.stages.bench import Usage, increments, instrument, load_only, parse_rusage
-from guardsig.stages.benchreport import BenchError, fit_cost, median, read_record, reset_cost
+from guardsig.stages import bench as bench_stage
+from guardsig.stages.bench import (ArcSet, Probe, Timed, Timer, Usage, increments, instrument,
+                                   load_only, parse_rusage)
+from guardsig.stages.benchreport import (BenchError, fit_cost, median, read_record, reset_cost,
+                                         reset_difference, side_rows)
 from guardsig.stages.session import config_hash
 
 BASELINE = Path(__file__).parent.parent / "configs" / "baseline.toml"
@@ -316,3 +319,98 @@ def test_command_wrong_kit_fails(tmp_path):
                                         "--record", str(record)])
     assert result.exit_code == 1
     assert "nokit" in result.output
+
+
+# --------------------------------------------------------------------------
+# Missed windows in the timed decks
+# --------------------------------------------------------------------------
+
+CELL     = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
+ARC      = "A->X"
+MEASURES = ("p0_r_d", "p0_r_t", "p0_f_d", "p0_f_t")
+SOUND    = dict.fromkeys(MEASURES, 50e-12)
+
+
+def timed_probe(tag: str, reset: bool = False, windows: bool = True) -> Probe:
+    """A one-point probe of the side cell at typical, named as build_sets names its decks."""
+    deck = Deck(init="set num_threads=1\n", name=f"typical/{CELL}/{ARC}/{tag}", text="* t\n",
+                includes=[], expected=list(MEASURES) if windows else [],
+                windows=[Window(point=f"s0.01_l0.005 input {edge}", end_measure=f"p0_{edge[0]}_end",
+                                tstop=1e-9) for edge in ("rise", "fall")] if windows else [])
+    return Probe(("typical", CELL, ARC, tag), deck, reset=reset)
+
+
+def ran(probe: Probe, values: dict) -> Probe:
+    probe.runs.append(Timed(cpu=0.5, wall=0.5, usages=[Usage(0.1, 600, 1500)] * probe.edges,
+                            values=dict(values)))
+    return probe
+
+
+def reset_pair(shift_ps: float) -> ArcSet:
+    """An arc whose deck with reset moves p0_f_t by shift_ps."""
+    plain = ran(timed_probe("bench_l0"), SOUND)
+    reset = ran(timed_probe("bench_l0", reset=True), dict(SOUND, p0_f_t=50e-12 + shift_ps * 1e-12))
+    return ArcSet("typical", CELL, ARC, [0.005], ran(timed_probe("bench_fixed", windows=False), {}),
+                  [plain], [reset])
+
+
+def test_reset_difference_takes_the_largest_in_either_order():
+    small, large = reset_pair(2.0), reset_pair(-5.0)
+    assert reset_difference([small, large]) == pytest.approx(5.0, rel=1e-9)
+    assert reset_difference([large, small]) == pytest.approx(5.0, rel=1e-9)
+
+
+def test_side_rows_take_the_largest_difference_in_either_order():
+    for first, second in ((1e-12, 4e-12), (4e-12, 1e-12)):
+        point = dict(SOUND, p0_r_d=SOUND["p0_r_d"] + first, p0_f_t=SOUND["p0_f_t"] + second)
+        side = {ARC: {"product": [ran(timed_probe("bench_chunk0"), SOUND)],
+                      "subset_point": [ran(timed_probe("bench_point0"), point)],
+                      "full_point": [ran(timed_probe("bench_full0"), SOUND)]}}
+        rows = {row["way"]: row for row in side_rows(side)}
+        assert rows["subset_point"]["max_difference_ps"] == pytest.approx(4.0, rel=1e-9)
+        assert rows["full_point"]["max_difference_ps"] == 0.0
+
+
+# a missed measure in the first and in the second deck of each difference
+MISSED = {
+    "reset":        ("bench_l0", True),
+    "plain":        ("bench_l0", False),
+    "subset_point": ("bench_point0", False),
+    "product":      ("bench_chunk0", False),
+}
+
+
+def fake_sets(session, corners, slew_positions, side_cell, side_corner, folder):
+    fixed = timed_probe("bench_fixed", windows=False)
+    arc_set = ArcSet("typical", CELL, ARC, [0.005], fixed, [timed_probe("bench_l0")],
+                     [timed_probe("bench_l0", reset=True)])
+    side = {ARC: {"product": [timed_probe("bench_chunk0")],
+                  "subset_point": [timed_probe("bench_point0")],
+                  "full_point": [timed_probe("bench_full0")]}}
+    return [0.01], [arc_set], side
+
+
+@pytest.mark.parametrize("missed", sorted(MISSED))
+def test_command_names_a_missed_measure(tmp_path, monkeypatch, missed):
+    tag, reset = MISSED[missed]
+    cpu = {"bench_fixed": 0.2, "bench_l0": 0.5}
+
+    def fake_run(self, probe):
+        values = dict(SOUND) if probe.edges else {}
+        if probe.key[3] == tag and probe.reset == reset:
+            values["p0_r_d"] = None
+        return Timed(cpu=cpu.get(probe.key[3], 0.5) + 0.1 * probe.reset, wall=1.0,
+                     usages=[Usage(0.1, 600, 1500)] * probe.edges, values=values)
+
+    monkeypatch.setattr(bench_stage, "build_sets", fake_sets)
+    monkeypatch.setattr(bench_stage, "Session", lambda config, build, runner: None)
+    monkeypatch.setattr(Timer, "run", fake_run)
+    record = write(tmp_path, {"typical": ROW}, config_hash(configuration.load(BASELINE)))
+    result = CliRunner().invoke(bench, [str(BASELINE), "--build", str(tmp_path / "b"),
+                                        "--record", str(record), "--corner", "typical",
+                                        "--repeat", "1", "--quiet"])
+    assert result.exit_code == 1
+    assert isinstance(result.exception, SystemExit), result.exception
+    deck = f"typical/{CELL}/{ARC}/{tag}" + (" with reset" if reset else "")
+    assert f"deck {deck} (corner typical, cell {CELL}, arc {ARC}): measure p0_r_d is missing" \
+        in result.output

@@ -21,6 +21,7 @@ from guardsig.cli import figures
 from guardsig.core import config
 from guardsig.kit.logic import FunctionError, evaluate
 from guardsig.kit.structure import CellStructure, PinStructure, SequentialStructure, read_cells
+from guardsig.library import figuresfile
 from guardsig.library.written import WrittenCell, read_library
 from guardsig.spice import decks, models, netlist
 from guardsig.spice.runner import Deck, RunError, Runner
@@ -36,6 +37,7 @@ ISOLATION = PREFIX + "inputiso1p_1"
 BUFFER = PREFIX + "isobufsrc_8"
 LATCH = PREFIX + "inputisolatch_1"
 TYPICAL = BASELINE.corner("typical")
+SAMPLE_HASH = "4e8cde04bdb991ae"
 
 
 @pytest.fixture(scope="module")
@@ -466,6 +468,7 @@ def test_command_names_a_garbled_value(tmp_path, build):
     folder = tmp_path / "lib"
     folder.mkdir()
     edited(folder, "rise_capacitance : 0.004495572;", "rise_capacitance : garbled;")
+    figuresfile.record_corner(build, "typical", SAMPLE_HASH, {})
     result = CliRunner().invoke(figures, [str(one_cell_config(tmp_path, INVERTER)),
                                           "--build", str(build), "--lib", str(folder),
                                           "--corner", "typical", "--jobs", "1", "--quiet"])
@@ -473,6 +476,80 @@ def test_command_names_a_garbled_value(tmp_path, build):
     assert f"cell {INVERTER} pin A rise_capacitance is not a number ('garbled')" in result.output
     assert re.search(rf"typical\s+lpflow_clkinvkapwr_2\s+A\s+rise_capacitance\s+-\s+\S+ fF"
                      rf"\s+-\s+ERROR", result.output)
+
+
+# --------------------------------------------------------------------------
+# Libraries given apart against the figures file
+# --------------------------------------------------------------------------
+
+def given_library(tmp_path, old="", new=""):
+    """The sample library in a folder of its own, and a build folder beside it."""
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    if old:
+        edited(folder, old, new)
+    else:
+        (folder / "guardsig_typical.lib").write_text(SAMPLE.read_text())
+    return folder, tmp_path / "build"
+
+
+def refused(tmp_path, folder, build, *texts):
+    result = CliRunner().invoke(figures, [str(one_cell_config(tmp_path, INVERTER)),
+                                          "--build", str(build), "--lib", str(folder),
+                                          "--corner", "typical", "--jobs", "1", "--quiet"])
+    assert result.exit_code == 1, result.output
+    assert "simulated" not in result.output
+    for text in texts:
+        assert text in result.output
+    return result.output
+
+
+def test_library_of_the_figures_file_configuration_passes(tmp_path):
+    folder, build = given_library(tmp_path)
+    path = figuresfile.record_corner(build, "typical", SAMPLE_HASH, {})
+    figuresfile.match_libraries({"typical": folder / "guardsig_typical.lib"}, path)
+
+
+@pytest.mark.parametrize("library_hash, figures_hash", [(SAMPLE_HASH, "4e8cde04bdb991af"),
+                                                        ("4e8cde04bdb991af", SAMPLE_HASH)])
+def test_hashes_one_character_apart_are_refused(tmp_path, library_hash, figures_hash):
+    folder, build = given_library(tmp_path, f"configuration {SAMPLE_HASH} */\n/* corner",
+                                  f"configuration {library_hash} */\n/* corner")
+    path = figuresfile.record_corner(build, "typical", figures_hash, {})
+    refused(tmp_path, folder, build, f"library {folder / 'guardsig_typical.lib'} carries "
+            f"configuration hash {library_hash}, but figures file {path} holds {figures_hash}")
+
+
+def test_library_without_its_configuration_line_is_refused(tmp_path):
+    folder, build = given_library(tmp_path, f"/* configuration {SAMPLE_HASH} */\n/* corner",
+                                  "/* corner")
+    figuresfile.record_corner(build, "typical", SAMPLE_HASH, {})
+    refused(tmp_path, folder, build, f"library {folder / 'guardsig_typical.lib'} holds 0 "
+            f"configuration lines in its banner")
+
+
+def test_figures_entry_without_its_hash_is_refused(tmp_path):
+    folder, build = given_library(tmp_path)
+    build.mkdir()
+    path = figuresfile.path_of(build)
+    path.write_text('{"corners": {"typical": {"status": "written"}}}')
+    refused(tmp_path, folder, build, f"figures file {path}: corner typical lacks its status or "
+            f"configuration hash")
+
+
+def test_figures_file_without_the_corner_is_refused(tmp_path):
+    folder, build = given_library(tmp_path)
+    path = figuresfile.record_corner(build, "hot_slow", SAMPLE_HASH, {})
+    refused(tmp_path, folder, build, f"figures file {path} has no corner typical, so library "
+            f"{folder / 'guardsig_typical.lib'}")
+
+
+def test_garbled_figures_file_is_refused(tmp_path):
+    folder, build = given_library(tmp_path)
+    build.mkdir()
+    path = figuresfile.path_of(build)
+    path.write_text('{"corners": {"typical": ')
+    refused(tmp_path, folder, build, f"figures file {path} is not JSON")
 
 
 def test_failed_deck_is_named(runner):

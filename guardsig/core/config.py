@@ -219,25 +219,27 @@ def _unknown_keys(path: Path, data: dict, schema: dict, prefix: str = "", lead: 
                     _unknown_keys(path, item, kind[0], **_item(prefix + key, position, item))
 
 
-def _check(path: Path, data: dict, schema: dict, prefix: str = "", lead: str = "") -> None:
+def _check(path: Path, data: dict, schema: dict, prefix: str = "", lead: str = "",
+           partial: bool = False) -> None:
+    """Types of every key; partial leaves out the missing keys, as a file with a base may."""
     for key, kind in schema.items():
         name = f"{prefix}{key}"
         if key not in data:
-            if name in OPTIONAL:
+            if name in OPTIONAL or partial:
                 continue
             raise ConfigError(f"{path}: {lead}missing key {name}")
         value = data[key]
         if isinstance(kind, dict):
             if not isinstance(value, dict):
                 raise ConfigError(f"{path}: {lead}key {name} must be a table")
-            _check(path, value, kind, name + ".", lead)
+            _check(path, value, kind, name + ".", lead, partial)
         elif isinstance(kind, list):
             if not isinstance(value, list) or not value:
                 raise ConfigError(f"{path}: key {name} must be a non-empty array of tables")
             for position, item in enumerate(value):
                 if not isinstance(item, dict):
                     raise ConfigError(f"{path}: key {name}[{position}] must be a table")
-                _check(path, item, kind[0], **_item(name, position, item))
+                _check(path, item, kind[0], **_item(name, position, item), partial=partial)
         elif not _type_ok(value, kind):
             raise ConfigError(f"{path}: {lead}key {name} must be of type {kind.__name__}, "
                               f"not {type(value).__name__} {value!r}")
@@ -347,9 +349,14 @@ def _windows(path: Path, data: dict) -> Windows:
 # Loader
 # --------------------------------------------------------------------------
 
+def _own_keys(path: Path, data: dict) -> None:
+    _unknown_keys(path, data, SCHEMA)
+    _check(path, data, SCHEMA, partial=True)
+
+
 def load(path: str | Path) -> Config:
     path = Path(path)
-    data, base, base_raw = resolve(path, lambda where, data: _unknown_keys(where, data, SCHEMA))
+    data, base, base_raw = resolve(path, _own_keys)
     _check(path, data, SCHEMA)
 
     paths = {}

@@ -14,17 +14,18 @@ from .errors import ConfigError
 # Base configurations
 # --------------------------------------------------------------------------
 
-def _read(path: Path) -> dict:
+def _read(path: Path, named_by: Path | None = None) -> dict:
+    where = path if named_by is None else f"{path}, the base named in {named_by}"
     try:
         return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise ConfigError(f"{path}: no such configuration file") from None
+        raise ConfigError(f"{where}: no such configuration file") from None
     except OSError as error:
-        raise ConfigError(f"{path}: cannot read the file ({error.strerror})") from None
+        raise ConfigError(f"{where}: cannot read the file ({error.strerror})") from None
     except UnicodeDecodeError:
-        raise ConfigError(f"{path}: not UTF-8 text") from None
+        raise ConfigError(f"{where}: not UTF-8 text") from None
     except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from None
+        raise ConfigError(f"{where}: {error}") from None
 
 
 def _merged(base: dict, changes: dict) -> dict:
@@ -58,13 +59,14 @@ def _merged_corners(path: Path, base_path: Path, base: list, changes: list) -> l
     return merged
 
 
-def resolve(path: Path, check, chain: tuple[Path, ...] = ()
+def resolve(path: Path, check, chain: tuple[Path, ...] = (), named_by: Path | None = None
             ) -> tuple[dict, Path | None, dict | None]:
     """The file's data merged into its bases, with its direct base and that base's data.
 
-    check(path, data) refuses an unknown key of each file before the merge.
+    check(path, data) refuses an unknown key or a value of the wrong type in
+    each file before the merge, so that the message names the file holding it.
     """
-    data = _read(path)
+    data = _read(path, named_by)
     base = data.pop("base", None)
     check(path, data)
     if base is None:
@@ -83,7 +85,7 @@ def resolve(path: Path, check, chain: tuple[Path, ...] = ()
                           + " -> ".join(str(step) for step in cycle))
     if not base_path.is_file():
         raise ConfigError(f"{path}: key base names {base_path}, which is no configuration file")
-    base_data, _, _ = resolve(base_path, check, chain)
+    base_data, _, _ = resolve(base_path, check, chain, path)
 
     merged = _merged(base_data, {key: value for key, value in data.items() if key != "corner"})
     if "corner" in data:

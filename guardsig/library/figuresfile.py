@@ -4,8 +4,10 @@
 
 from __future__ import annotations
 
+import itertools
 import json
 import os
+import re
 from pathlib import Path
 
 from ..core.errors import GuardsigError
@@ -14,6 +16,8 @@ NAME     = "characterize.json"
 WRITTEN  = "written"
 FAILED   = "failed"
 STATUSES = (WRITTEN, FAILED)
+
+CONFIGURATION_LINE = re.compile(r"/\* configuration (\S+) \*/")
 
 
 class FiguresError(GuardsigError):
@@ -79,3 +83,46 @@ def corner_entry(path: Path, corner: str, config_hash: str) -> dict:
         raise FiguresError(f"figures file {path}: corner {corner} failed "
                            f"({entry.get('reason', 'no reason recorded')})")
     return entry
+
+
+# --------------------------------------------------------------------------
+# Libraries given apart from the build folder
+# --------------------------------------------------------------------------
+
+def library_hash(path: Path) -> str | None:
+    """Configuration hash in the banner of a written library, None where there is no file."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        return None
+    except (OSError, UnicodeDecodeError) as error:
+        raise FiguresError(f"library {path} cannot be read ({error})") from None
+
+    banner = itertools.takewhile(lambda line: line.startswith("/*"), text.splitlines())
+    found = [match.group(1) for line in banner if (match := CONFIGURATION_LINE.fullmatch(line))]
+    if len(found) != 1:
+        raise FiguresError(f"library {path} holds {len(found)} configuration lines in its "
+                           f"banner, not one, so it cannot be matched with a figures file")
+    return found[0]
+
+
+def match_libraries(libraries: dict[str, Path], path: Path) -> None:
+    """Refuse a library whose configuration hash is not its corner's in the figures file.
+
+    A missing library is passed over here, as reading it names it among the problems.
+    """
+    corners = load(path)
+    for corner, library in libraries.items():
+        written = library_hash(library)
+        if written is None:
+            continue
+        entry = corners.get(corner)
+        if entry is None:
+            raise FiguresError(f"figures file {path} has no corner {corner}, so library "
+                               f"{library} (configuration hash {written}) has no "
+                               f"characterisation to match")
+        if entry["config_hash"] != written:
+            raise FiguresError(f"library {library} carries configuration hash {written}, but "
+                               f"figures file {path} holds {entry['config_hash']} for corner "
+                               f"{corner}; give the --build folder that wrote the library")
+        corner_entry(path, corner, written)

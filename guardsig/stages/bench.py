@@ -27,7 +27,7 @@ from ..spice.measure import MeasureError, collect
 from ..spice.runner import Deck, Runner, ngspice_version, source_state
 from . import nominal, refine
 from .benchreport import (BenchError, arc_summary, column_rows, median, read_record, render_report,
-                          side_rows, spread)
+                          reset_difference, side_rows, spread)
 from .session import POINTS_PER_DECK, Session, Subsets, config_hash
 
 RUSAGE_MARK = "guardsig_rusage"
@@ -409,10 +409,7 @@ def measure(config_path, build, jobs, record, corner_names, slews, repeat, side_
     report["columns"] = [row for arc_set in arc_sets for row in column_rows(arc_set)]
     report["arcs"] = [arc_summary(arc_set) for arc_set in arc_sets]
     report["repeat_spread"] = spread(probes)
-    report["reset_max_difference_ps"] = max(
-        abs(reset.runs[0].values[name] - plain.runs[0].values[name]) * 1e12
-        for arc_set in arc_sets for plain, reset in zip(arc_set.plain, arc_set.reset)
-        for name in plain.deck.expected)
+    report["reset_max_difference_ps"] = reset_difference(arc_sets)
     report["side"] = {"cell": side_cell, "corner": side_corner, "rows": side_rows(side)}
     report["errors"] = [row["error"] for row in report["arcs"] if "error" in row]
 

@@ -20,6 +20,10 @@ class BenchError(GuardsigError):
     pass
 
 
+class MissedMeasure(BenchError):
+    """A measure of a timed deck whose window missed its edge."""
+
+
 # --------------------------------------------------------------------------
 # Cost arithmetic
 # --------------------------------------------------------------------------
@@ -124,6 +128,33 @@ def read_record(path: Path, corners: list[str], config_hash: str) -> dict[str, d
 
 
 # --------------------------------------------------------------------------
+# Measures of the timed runs
+# --------------------------------------------------------------------------
+
+def measured(probe, name: str) -> float:
+    """One measure of a probe's first run.
+
+    The timed decks size their windows from the sparse estimates and run no
+    retry, so a window that ends before its edge leaves its measure empty.
+    """
+    value = probe.runs[0].values.get(name)
+    if value is None:
+        corner, cell, arc = probe.key[:3]
+        deck = probe.deck.name + (" with reset" if probe.reset else "")
+        raise MissedMeasure(f"deck {deck} (corner {corner}, cell {cell}, arc {arc}): measure "
+                            f"{name} is missing, as its window missed the edge; the bench does "
+                            f"not retry a window sized from the sparse estimates")
+    return value
+
+
+def reset_difference(arc_sets) -> float:
+    """Largest change in ps of a measure between the decks with and without reset."""
+    return max(abs(measured(reset, name) - measured(plain, name)) * 1e12
+               for arc_set in arc_sets for plain, reset in zip(arc_set.plain, arc_set.reset)
+               for name in plain.deck.expected)
+
+
+# --------------------------------------------------------------------------
 # Report
 # --------------------------------------------------------------------------
 
@@ -196,9 +227,8 @@ def side_rows(side: dict) -> list[dict]:
 
 def _point_values(probe):
     """(point label, {d and t of each edge}) for every point of a deck."""
-    values = probe.runs[0].values
     labels = dict.fromkeys(window.point.rsplit(" input ", 1)[0] for window in probe.deck.windows)
-    return [(label, {suffix: values[f"p{position}_{suffix}"]
+    return [(label, {suffix: measured(probe, f"p{position}_{suffix}")
                      for suffix in ("r_d", "r_t", "f_d", "f_t")})
             for position, label in enumerate(labels)]
 
