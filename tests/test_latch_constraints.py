@@ -32,6 +32,22 @@ HOLD  = Entry("hold", "fall", 0.01, 0.5)
 PULSE = Entry("pulse", "rise", 1.5, None)
 SETUP_LABEL = latch.describe(LATCH, "typical", SETUP)
 
+# Of each kind and corner, the entry that moved most from 2.5 to 1.25 ps in
+# tests/cases/latch_step_sweep.json, the first in latch.entries() order of
+# equal moves. Every one moved one resolution but the pulses, which held.
+STEPS        = (latch.STEP_S, latch.STEP_S / 2)
+STEP_ENTRIES = [
+    ("cold_fast", Entry("setup", "rise", 1.5,  0.01)),
+    ("cold_fast", Entry("hold",  "rise", 0.01, 0.01)),
+    ("cold_fast", Entry("pulse", "rise", 0.01, None)),
+    ("typical",   Entry("setup", "rise", 0.01, 1.5)),
+    ("typical",   Entry("hold",  "rise", 0.01, 1.5)),
+    ("typical",   Entry("pulse", "rise", 0.01, None)),
+    ("hot_slow",  Entry("setup", "rise", 0.01, 0.01)),
+    ("hot_slow",  Entry("hold",  "rise", 0.01, 0.5)),
+    ("hot_slow",  Entry("pulse", "rise", 0.01, None)),
+]
+
 
 # --------------------------------------------------------------------------
 # Bench
@@ -56,6 +72,25 @@ def subset(session):
 @pytest.fixture(scope="module")
 def found(session, context, subset):
     return latch.search(session, context, TYPICAL, subset, [SETUP, PULSE])
+
+
+@pytest.fixture(scope="module")
+def step_searches(session):
+    """Searches of a corner's STEP_ENTRIES at both steps, run on first use."""
+    searched = {}
+
+    def at(corner_name: str) -> tuple[dict, dict]:
+        if corner_name not in searched:
+            corner = CONFIG.corner(corner_name)
+            context = session.cell_context(LATCH, corner)
+            subset = session.subset(corner.nominal)
+            chosen = [entry for name, entry in STEP_ENTRIES if name == corner_name]
+            searched[corner_name] = tuple(
+                latch.search(session, context, corner, subset, chosen, step_s=step)
+                for step in STEPS)
+        return searched[corner_name]
+
+    return at
 
 
 class CannedRunner:
@@ -224,12 +259,12 @@ def test_check_passes_at_a_setup_entry(session, context, subset, found):
     latch.check(session, context, TYPICAL, subset, {SETUP: found[SETUP]})
 
 
-def test_halved_step_moves_less_than_a_resolution(session, context, subset):
-    # the entry that moved most, by two resolutions, from 5 to 2.5 ps
-    coarse = latch.search(session, context, TYPICAL, subset, [HOLD])[HOLD]
-    fine = latch.search(session, context, TYPICAL, subset, [HOLD],
-                        step_s=latch.STEP_S / 2)[HOLD]
-    assert abs(fine.value_ns - coarse.value_ns) < coarse.resolution_ns
+@pytest.mark.parametrize("corner_name, entry", STEP_ENTRIES,
+                         ids=[f"{name}-{entry.tag}" for name, entry in STEP_ENTRIES])
+def test_halved_step_moves_at_most_a_resolution(step_searches, corner_name, entry):
+    coarse, fine = step_searches(corner_name)
+    latch.check_step(latch.describe(LATCH, corner_name, entry), coarse.get(entry),
+                     fine.get(entry))
 
 
 def test_probe_cut_short_fails(session, context, subset, monkeypatch):
@@ -238,6 +273,53 @@ def test_probe_cut_short_fails(session, context, subset, monkeypatch):
                                  probes=[("inside", 0.0)])
     with pytest.raises(RunError, match="error: .*hold_falling D fall.*: probe at 0 s stopped at"):
         session.runner.run([deck], label="cut short")
+
+
+# --------------------------------------------------------------------------
+# Step convergence read-out
+# --------------------------------------------------------------------------
+
+RESOLUTION = 8 / 2**13
+HOLD_LABEL = latch.describe(LATCH, "typical", HOLD)
+
+
+def hold_found(value_ns: float, resolution_ns: float = RESOLUTION) -> Found:
+    return Found(value_ns=value_ns, resolution_ns=resolution_ns, electrical_ns=value_ns,
+                 floor_ns=None, reference_delay_ns=None)
+
+
+@pytest.mark.parametrize("fine_first", [False, True])
+@pytest.mark.parametrize("move, passes", [
+    (0.0,    True),
+    (1.0,    True),
+    (1.0009, True),
+    (1.0011, False),
+    (2.0,    False),
+])
+def test_step_move_of_one_resolution_at_most(move, passes, fine_first):
+    low = hold_found(-0.2890625)
+    high = hold_found(-0.2890625 + move * RESOLUTION)
+    coarse, fine = (high, low) if fine_first else (low, high)
+    if passes:
+        assert latch.check_step(HOLD_LABEL, coarse, fine) == pytest.approx(move)
+    else:
+        with pytest.raises(CharacterizeError, match=f"{HOLD_LABEL}: moves {move:.4g} "
+                                                    f"resolutions .* more than one"):
+            latch.check_step(HOLD_LABEL, coarse, fine)
+
+
+@pytest.mark.parametrize("coarse, fine, message", [
+    (None,                        hold_found(-0.2890625), "no value from the coarse step"),
+    (hold_found(-0.2890625),      None,                   "no value from the fine step"),
+    (hold_found(math.nan),        hold_found(-0.2890625), "value_ns of the coarse step is nan"),
+    (hold_found(-0.2890625, 0.0), hold_found(-0.2890625, 0.0),
+     "resolution of the coarse step is 0 ns"),
+    (hold_found(-0.2890625),      hold_found(-0.2890625, RESOLUTION / 2),
+     "searched at resolutions 0.000976562 and 0.000488281 ns"),
+])
+def test_step_move_of_missing_or_garbled_values_fails(coarse, fine, message):
+    with pytest.raises(CharacterizeError, match=message):
+        latch.check_step(HOLD_LABEL, coarse, fine)
 
 
 # --------------------------------------------------------------------------

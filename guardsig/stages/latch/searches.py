@@ -346,6 +346,43 @@ def read_check(label: str, entry: Entry, found: Found, values: dict) -> str | No
 
 
 # --------------------------------------------------------------------------
+# Step convergence
+# --------------------------------------------------------------------------
+
+def step_move(label: str, coarse: Found | None, fine: Found | None) -> float:
+    """Move of an entry's value from a search at one step to a search at a
+    smaller step, in resolutions of the search."""
+    for name, found in (("coarse", coarse), ("fine", fine)):
+        if found is None:
+            raise CharacterizeError(f"{label}: no value from the {name} step")
+        for field in ("value_ns", "resolution_ns"):
+            value = getattr(found, field)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise CharacterizeError(f"{label}: {field} of the {name} step is {value!r}, "
+                                        f"not a finite number")
+        if found.resolution_ns <= 0:
+            raise CharacterizeError(f"{label}: resolution of the {name} step is "
+                                    f"{found.resolution_ns:g} ns, not positive")
+    if not math.isclose(coarse.resolution_ns, fine.resolution_ns, rel_tol=1e-9):
+        raise CharacterizeError(f"{label}: the two steps searched at resolutions "
+                                f"{coarse.resolution_ns:.6g} and {fine.resolution_ns:.6g} ns")
+    return abs(fine.value_ns - coarse.value_ns) / coarse.resolution_ns
+
+
+def check_step(label: str, coarse: Found | None, fine: Found | None) -> float:
+    """The move of step_move, which may be one resolution at most."""
+    move = step_move(label, coarse, fine)
+    # Found values are printed by ngspice, so a move of one resolution may
+    # read a little over it. The thousandth allowed is the slack of read_search.
+    if move > 1 + 1e-3:
+        raise CharacterizeError(f"{label}: moves {move:.4g} resolutions "
+                                f"({coarse.value_ns:.6g} to {fine.value_ns:.6g} ns), "
+                                f"more than one")
+    return move
+
+
+# --------------------------------------------------------------------------
 # Stage
 # --------------------------------------------------------------------------
 
