@@ -12,8 +12,9 @@ from guardsig.core.config import Corner, Simulator
 from guardsig.kit.logic import FunctionError, evaluate, sensitising_states, when_levels
 from guardsig.kit.structure import CellStructure
 from guardsig.spice.decks import (ArcPoint, COARSE_STEPS, DeckError, Estimate, START_S,
-                                  STEP_FLOOR_S, Thresholds, arc_deck, capacitance_deck,
-                                  leakage_deck, missed_windows, ramp, window_span)
+                                  STEP_FLOOR_S, Thresholds, arc_deck, missed_windows, ramp,
+                                  window_span)
+from guardsig.spice.pindecks import capacitance_deck, leakage_deck
 from guardsig.stages.session import CharacterizeError, supplies_of
 
 CELL    = "sky130_fd_sc_hd__lpflow_isobufsrc_8"

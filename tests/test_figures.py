@@ -23,7 +23,7 @@ from guardsig.kit.logic import FunctionError, evaluate
 from guardsig.kit.structure import CellStructure, PinStructure, SequentialStructure, read_cells
 from guardsig.library import figuresfile
 from guardsig.library.written import WrittenCell, read_library
-from guardsig.spice import decks, models, netlist
+from guardsig.spice import models, netlist, pindecks
 from guardsig.spice.runner import Deck, RunError, Runner
 from guardsig.stages import nominal
 from guardsig.stages.session import Session, Subsets, supplies_of
@@ -681,9 +681,9 @@ def test_written_leakage_holds_at_a_tenfold_lower_gmin(corner_name, build, runne
     context = bench.cell_context(INVERTER, corner)
     written, _ = nominal.leakage(bench, context, corner, subsets[corner_name])
 
-    gmin = decks.leakage_deck.__kwdefaults__["gmin"]
+    gmin = pindecks.leakage_deck.__kwdefaults__["gmin"]
     monkeypatch.setattr(nominal, "leakage_deck",
-                        functools.partial(decks.leakage_deck, gmin=gmin / 10))
+                        functools.partial(pindecks.leakage_deck, gmin=gmin / 10))
     lower, _ = nominal.leakage(bench, context, corner, subsets[corner_name])
     assert [state.when for state in written] == [state.when for state in lower]
     for state, moved in zip(written, lower):
@@ -694,7 +694,7 @@ def test_leakage_at_the_default_gmin_fails(build, runner, subsets, monkeypatch):
     bench = Session(BASELINE, build, runner)
     context = bench.cell_context(INVERTER, TYPICAL)
     monkeypatch.setattr(nominal, "leakage_deck",
-                        functools.partial(decks.leakage_deck, gmin=1e-12))
+                        functools.partial(pindecks.leakage_deck, gmin=1e-12))
     with pytest.raises(RunError, match="leakage state !A moves by more than 1 % from gmin "
                                        "1e-12 to 1e-13"):
         nominal.leakage(bench, context, TYPICAL, subsets["typical"])

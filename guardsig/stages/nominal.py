@@ -14,7 +14,7 @@ from ..core.names import TABLES
 from ..kit.logic import sensitising_states, when_levels
 from ..kit.structure import CellStructure
 from ..library.results import LeakageState
-from ..spice.decks import capacitance_deck, leakage_deck
+from ..spice.pindecks import capacitance_deck, leakage_deck
 from . import record
 from .latch.states import latch_leakage, latch_side_levels
 from .session import ArcJob, CellContext, CharacterizeError, Session, Subsets
