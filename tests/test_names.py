@@ -2,11 +2,15 @@
 # test_names.py   table names, edges and printed digits
 # --------------------------------------------------------------------------
 
+import re
+from pathlib import Path
+
 import pytest
 from liberty.types import EscapedString
 
 from guardsig.core.errors import GuardsigError
-from guardsig.core.names import SIGMA_TABLES, TABLES, output_edge, output_tables, plain, printed
+from guardsig.core.names import (SIGMA_TABLES, TABLES, output_edge, output_tables, plain, printed,
+                                 window_measures)
 
 
 @pytest.mark.parametrize("edge, sense, tables", [
@@ -40,3 +44,11 @@ def test_printed_digits():
 def test_plain_reads_quoted_and_bare_values():
     assert plain(EscapedString("A&!SLEEP")) == "A&!SLEEP"
     assert plain(1.5) == "1.5"
+
+
+def test_window_measures_are_those_of_the_window_template():
+    template = Path(__file__).resolve().parents[1] / "guardsig" / "spice" / "templates" / "window.sp"
+    measured = re.findall(r"^meas tran \{\{ window.name \}\}(_\w+) ", template.read_text(), re.M)
+    delay, transition = window_measures("p0_r")
+    assert (delay, transition) == ("p0_r_d", "p0_r_t")
+    assert measured == [delay.removeprefix("p0_r"), transition.removeprefix("p0_r")]

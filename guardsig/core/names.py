@@ -27,6 +27,11 @@ def plain(value) -> str:
     return value.value if isinstance(value, EscapedString) else str(value)
 
 
+def window_measures(window: str) -> tuple[str, str]:
+    """Delay and transition measure of one window of window.sp, in that order."""
+    return f"{window}_d", f"{window}_t"
+
+
 def output_edge(input_edge: str, sense: str) -> str:
     if sense not in SENSES:
         raise GuardsigError(f"timing_sense {sense} is not supported")

@@ -12,7 +12,7 @@ import jinja2
 
 from ..core.config import Corner, Simulator
 from ..core.errors import GuardsigError
-from ..core.names import EDGES, SENSES, output_edge
+from ..core.names import EDGES, SENSES, output_edge, window_measures
 from .runner import Deck, Window
 
 TEMPLATES = jinja2.Environment(
@@ -218,14 +218,14 @@ def point_windows(prefix: str, where: str, point: ArcPoint, sense: str, vdd: flo
             tstop=number(tstop), input_level=number(input_fraction * vdd),
             output_level=number(output_level), slew_from=number(slew_from),
             slew_to=number(slew_to)))
-        expected += [f"{window_name}_d", f"{window_name}_t"]
+        expected += window_measures(window_name)
         windows.append(Window(point=f"{where} input {input_edge}"
                                     + ("" if sequence is None else f" output {output}"),
                               end_measure=f"{window_name}_end", tstop=float(number(tstop)),
                               count=count))
         # a first window sized from an estimate may end before its edge
         if estimate is not None and retry is None:
-            may_miss |= {f"{window_name}_d", f"{window_name}_t"}
+            may_miss |= set(window_measures(window_name))
     return rendered, expected, windows, may_miss
 
 
@@ -234,7 +234,7 @@ def missed_windows(deck: Deck, values: dict) -> frozenset[str]:
     missed = set()
     for window in deck.windows:
         name = window.end_measure.removesuffix("_end")
-        if values.get(f"{name}_d") is None or values.get(f"{name}_t") is None:
+        if any(values.get(measure) is None for measure in window_measures(name)):
             missed.add(name)
     return frozenset(missed)
 

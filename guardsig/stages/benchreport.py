@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..core.errors import GuardsigError
+from ..core.names import window_measures
 from ..library import figuresfile
 
 RECORD_KEYS = ("workers", "wall_s", "ngspice_cpu_s", "python_cpu_s", "decks_simulated",
@@ -229,7 +230,7 @@ def _point_values(probe):
     """(point label, {d and t of each edge}) for every point of a deck."""
     labels = dict.fromkeys(window.point.rsplit(" input ", 1)[0] for window in probe.deck.windows)
     return [(label, {suffix: measured(probe, f"p{position}_{suffix}")
-                     for suffix in ("r_d", "r_t", "f_d", "f_t")})
+                     for edge in "rf" for suffix in window_measures(edge)})
             for position, label in enumerate(labels)]
 
 

@@ -7,7 +7,7 @@ from __future__ import annotations
 import math
 
 from ..core.config import Corner
-from ..core.names import EDGES, SIGMA_TABLES, SIGMA_TYPES, TABLES, output_tables
+from ..core.names import EDGES, SIGMA_TABLES, SIGMA_TYPES, TABLES, output_tables, window_measures
 from ..core.sigmas import Statistic, StatisticsError, reduce_samples
 from ..library.results import Table
 from ..spice.decks import ArcPoint, DeckError, SampleArc, sample_deck
@@ -105,7 +105,7 @@ def window_tables(session: Session, job: ArcJob, edge: str, prefix: str, values:
                   deck: Deck, slew: float, load: float) -> dict[str, float]:
     """Delay and transition of one window, in library units, by Liberty table."""
     name = f"{prefix}_{edge[0]}"
-    delay, transition = values.get(f"{name}_d"), values.get(f"{name}_t")
+    delay, transition = (values.get(measure) for measure in window_measures(name))
     if delay is None or transition is None:
         raise CharacterizeError(f"deck {deck.name}: no {name} measure at slew {slew:g} ns, "
                                 f"load {load:g} pF")

@@ -13,7 +13,7 @@ from pathlib import Path
 from ..core import grid
 from ..core.config import Config, Corner
 from ..core.errors import GuardsigError
-from ..core.names import EDGES, output_tables
+from ..core.names import EDGES, output_tables, window_measures
 from ..kit import conventions
 from ..kit.logic import sensitising_states
 from ..kit.structure import CellStructure, read_cells
@@ -271,8 +271,9 @@ class Session:
         result = {}
         for edge in EDGES:
             delay, transition = output_tables(edge, sense)
-            result[delay] = values[f"{prefix}_{edge[0]}_d"] / self.time_scale
-            result[transition] = (values[f"{prefix}_{edge[0]}_t"] / self.time_scale
+            delay_measure, transition_measure = window_measures(f"{prefix}_{edge[0]}")
+            result[delay] = values[delay_measure] / self.time_scale
+            result[transition] = (values[transition_measure] / self.time_scale
                                   / self.thresholds.derate)
         return result
 
