@@ -588,6 +588,18 @@ at 85562a5, the op deck without its .nodeset), which is why the state is set
 by a sequence. D's capacitance is
 taken with SLEEP_B high, SLEEP_B's with D low.
 
+SLEEP_B's windows start with SLEEP_B high, so the operating point is the
+open latch and Q follows D low. Before the rising edge the latch is closed by
+an edge of the same swing and left alone for 1 ns, rather than started from
+an operating point of the closed latch, which may settle in either state.
+Each window measures Q where the edge starts, and the read-out fails an edge
+whose Q is not within 10 % of the swing of 0 V. The second simulation's
+SLEEP_B decks do the same, the pin resting one 5 ns window through its
+resistor after the closing step. In the capacitance stage at the corners of
+configs/ci.toml, Q started within 2.2 µV of 0 V, and SLEEP_B's rise
+capacitance moved by at most 0.002 % from the plain operating point (hot_slow,
+1.2205000 to 1.2205247 fF); the fall and D figures did not move.
+
 3.8 Liberty writer
 ------------------
 

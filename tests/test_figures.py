@@ -11,12 +11,13 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from guardsig.checks.figures import (Bench, CAPACITANCE_SPREAD, FiguresError, GMIN_SWEEP,
-                                     LEAKAGE_SPREAD, capacitance_of, capacitance_rows, check,
-                                     converged_power, edge_verdict, factor_verdict, held_output,
-                                     leakage_rows, order_verdicts, pin_rc_deck, run_decks,
-                                     side_levels, state_power, storage_nodes, supply_op_deck,
-                                     table, when_state)
+from guardsig.checks.figuredecks import (EDGE_S, GMIN_SWEEP, HOLD_S, LEVEL_FRACTION, WINDOW_S,
+                                         Bench, FiguresError, capacitance_of, converged_power,
+                                         held_output, pin_rc_deck, run_decks, side_levels,
+                                         state_power, storage_nodes, supply_op_deck, when_state)
+from guardsig.checks.figures import (CAPACITANCE_SPREAD, LEAKAGE_SPREAD, capacitance_rows, check,
+                                     edge_verdict, factor_verdict, leakage_rows, order_verdicts,
+                                     table)
 from guardsig.cli import figures
 from guardsig.core import config
 from guardsig.kit.logic import FunctionError, evaluate
@@ -26,6 +27,7 @@ from guardsig.library.written import WrittenCell, read_library
 from guardsig.spice import models, netlist, pindecks
 from guardsig.spice.runner import Deck, RunError, Runner
 from guardsig.stages import nominal
+from guardsig.stages.latch.states import latch_held
 from guardsig.stages.session import Session, Subsets, supplies_of
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -320,6 +322,70 @@ def test_latch_state_off_its_level_is_an_error(structures, runner, subsets):
     rows = leakage_rows(corner.name, LATCH, written, {when: str(error.value)})
     assert (rows[0].item, rows[0].verdict) == (when, "ERROR")
     assert "so the op left the state" in rows[0].note
+
+
+# --------------------------------------------------------------------------
+# Latch enable capacitance
+# --------------------------------------------------------------------------
+
+def step_pwl(deck) -> list[float]:
+    found = re.search(r"^vstep step 0 pwl\((.*)\)$", deck.text, flags=re.M)
+    return [float(value) for value in found.group(1).split()]
+
+
+def test_enable_rc_deck_closes_the_latch_first(structures, subsets):
+    bench = latch_bench(TYPICAL, subsets)
+    rise = pin_rc_deck(bench, structures[LATCH], "SLEEP_B", "rise")
+    pairs = step_pwl(rise)
+    times, levels = pairs[::2], pairs[1::2]
+    assert levels == [TYPICAL.vdd, TYPICAL.vdd, 0.0, 0.0, TYPICAL.vdd]
+    hold = HOLD_S + EDGE_S + WINDOW_S
+    assert times[1:] == pytest.approx([HOLD_S, HOLD_S + EDGE_S, hold, hold + EDGE_S])
+    assert re.search(rf"^meas tran rc_held find v\(q\) at={hold:.6e}$", rise.text, flags=re.M)
+    assert f"rc_area integ rc_gap from={hold:.6e} to={hold - HOLD_S + WINDOW_S:.6e}" in rise.text
+    assert rise.expected == ["rc_area", "rc_residual", "rc_held"]
+
+    fall = pin_rc_deck(bench, structures[LATCH], "SLEEP_B", "fall")
+    assert step_pwl(fall)[1::2] == [TYPICAL.vdd, TYPICAL.vdd, 0.0]
+    assert f"rc_held find v(q) at={HOLD_S:.6e}" in fall.text
+    data = pin_rc_deck(bench, structures[LATCH], "D", "rise")
+    assert step_pwl(data)[1::2] == [0.0, 0.0, TYPICAL.vdd]
+    assert "rc_held" not in data.text and data.expected == ["rc_area", "rc_residual"]
+
+
+def test_enable_holds_q_before_the_step_at_typical(structures, runner, subsets):
+    held = latch_held(structures[LATCH], "SLEEP_B", TYPICAL.vdd, LEVEL_FRACTION)
+    deck = pin_rc_deck(latch_bench(TYPICAL, subsets), structures[LATCH], "SLEEP_B", "rise")
+    values = run_decks(runner, [deck])[deck.name]
+    assert abs(values["rc_held"]) < 1e-3
+    assert capacitance_of(deck, values, held) == pytest.approx(1.235e-15, rel=0.01)
+
+
+def made_up_rc(found) -> dict:
+    return {"rc_area": 2e-11, "rc_residual": 0.0, "rc_held": found}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_enable_q_limits_in_the_second_simulation(structures, subsets, sign):
+    held = latch_held(structures[LATCH], "SLEEP_B", TYPICAL.vdd, LEVEL_FRACTION)
+    deck = pin_rc_deck(latch_bench(TYPICAL, subsets), structures[LATCH], "SLEEP_B", "rise")
+    tolerance = LEVEL_FRACTION * TYPICAL.vdd
+    inside = capacitance_of(deck, made_up_rc(sign * (tolerance - 1e-6)), held)
+    assert inside == capacitance_of(deck, made_up_rc(0.0), held)
+    message = (f"deck typical/{LATCH}/SLEEP_B rise rc: Q at {sign * 0.18:g} V where the edge "
+               f"starts, not within 0.18 V of its set level 0 V")
+    with pytest.raises(FiguresError, match=re.escape(message)):
+        capacitance_of(deck, made_up_rc(sign * (tolerance + 1e-6)), held)
+
+
+@pytest.mark.parametrize("values", [{"rc_area": 2e-11, "rc_residual": 0.0},
+                                    made_up_rc(math.nan), made_up_rc(None)])
+def test_enable_q_missing_or_garbled_in_the_second_simulation(structures, subsets, values):
+    held = latch_held(structures[LATCH], "SLEEP_B", TYPICAL.vdd, LEVEL_FRACTION)
+    deck = pin_rc_deck(latch_bench(TYPICAL, subsets), structures[LATCH], "SLEEP_B", "fall")
+    with pytest.raises(FiguresError, match=re.escape(
+            f"deck typical/{LATCH}/SLEEP_B fall rc: Q was not measured where the edge starts")):
+        capacitance_of(deck, values, held)
 
 
 # --------------------------------------------------------------------------

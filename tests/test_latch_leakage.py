@@ -14,10 +14,13 @@ import pytest
 
 from guardsig.core import config
 from guardsig.kit.structure import SequentialStructure
+from guardsig.spice.decks import DeckError, START_S
 from guardsig.spice.measure import collect
 from guardsig.spice.runner import RunError, Runner
 from guardsig.stages import nominal
-from guardsig.stages.latch.states import latch_readout, latch_side_levels, latch_states
+from guardsig.stages.latch.decks import SETTLE_S, enable_lead, latch_capacitance_deck
+from guardsig.stages.latch.states import (Held, LATCH_LEVEL_FRACTION, check_held, latch_held,
+                                          latch_readout, latch_side_levels, latch_states)
 from guardsig.stages.session import CharacterizeError, Session
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,6 +67,17 @@ class Replaying(Runner):
 
     def simulate(self, deck):
         return self.output
+
+
+class Answering(Runner):
+    """A runner that answers every deck with made-up values."""
+
+    def __init__(self, build: Path, values: dict):
+        super().__init__(build, jobs=1, progress=False)
+        self.values = values
+
+    def run_one(self, deck):
+        return dict(self.values)
 
 
 @pytest.fixture(scope="module")
@@ -164,6 +178,129 @@ def test_capacitance_of_data_and_enable(product, context, subset):
     found = nominal.capacitance(product, context, CORNER, subset)
     assert sorted(found) == ["D", "SLEEP_B"]
     assert all(value > 0 and math.isfinite(value) for pair in found.values() for value in pair)
+
+
+@pytest.fixture(scope="module")
+def capacitance(product, context, subset):
+    found = nominal.capacitance(product, context, CORNER, subset)
+    deck, values = product.runner.kept[f"{CORNER.name}/{LATCH}/capacitance"]
+    return found, deck, values
+
+
+def pwl_of(text: str, source: str, window: str) -> list[float]:
+    """The levels and times that one window of the deck gives a source."""
+    part = text.split(f"* {window}\n")[1].split("\n\n")[0]
+    found = re.search(rf"^alter @{source}\[pwl\] = \[ (.*) \]$", part, re.MULTILINE)
+    return [float(value) for value in found.group(1).split()]
+
+
+def test_enable_held_at_its_level_before_each_edge(capacitance):
+    _, deck, values = capacitance
+    for edge in ("r", "f"):
+        assert abs(values[f"sleep_b_{edge}_held"]) < 1e-3, edge
+    assert [name for name in deck.expected if name.endswith("_held")] == \
+        ["sleep_b_r_held", "sleep_b_f_held"]
+
+    # the latch opens at the op and closes, and the measured edge follows a settle
+    rise = pwl_of(deck.text, "vsleep_b", "SLEEP_B rise")
+    times, levels = rise[::2], rise[1::2]
+    assert levels == [CORNER.vdd, CORNER.vdd, 0.0, 0.0, CORNER.vdd]
+    assert times[3] - times[2] == pytest.approx(SETTLE_S)
+    assert f"sleep_b_r_held find v(q) at={times[3]:.6e}" in deck.text
+    assert f"integ i(vsleep_b) from={times[3] - START_S:.6e}" in deck.text
+
+    fall = pwl_of(deck.text, "vsleep_b", "SLEEP_B fall")
+    assert fall[1::2] == [CORNER.vdd, CORNER.vdd, 0.0]
+    assert f"sleep_b_f_held find v(q) at={START_S:.6e}" in deck.text
+    assert pwl_of(deck.text, "vd", "D rise")[1::2] == [0.0, 0.0, CORNER.vdd]
+
+
+def answered(tmp_path, context, subset, values: dict) -> dict:
+    session = Session(SETTINGS, tmp_path, Answering(tmp_path, values))
+    return nominal.capacitance(session, context, CORNER, subset)
+
+
+@pytest.mark.parametrize("measure", ["sleep_b_r_held", "sleep_b_f_held"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_q_just_inside_the_tolerance_passes(capacitance, context, subset, tmp_path, measure,
+                                            sign):
+    found, _, values = capacitance
+    tolerance = LATCH_LEVEL_FRACTION * CORNER.vdd
+    changed = dict(values, **{measure: sign * (tolerance - 1e-6)})
+    assert answered(tmp_path, context, subset, changed) == found
+
+
+@pytest.mark.parametrize("measure, edge", [("sleep_b_r_held", "rise"),
+                                           ("sleep_b_f_held", "fall")])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_q_just_past_the_tolerance_fails(capacitance, context, subset, tmp_path, measure, edge,
+                                         sign):
+    _, _, values = capacitance
+    tolerance = LATCH_LEVEL_FRACTION * CORNER.vdd
+    changed = dict(values, **{measure: sign * (tolerance + 1e-6)})
+    message = (f"{LATCH} pin SLEEP_B {edge} at typical: Q at {sign * 0.18:g} V where the edge "
+               f"starts, not within 0.18 V of its set level 0 V")
+    with pytest.raises(CharacterizeError, match=re.escape(message)):
+        answered(tmp_path, context, subset, changed)
+
+
+@pytest.mark.parametrize("found", [None, math.nan])
+def test_missing_or_garbled_q_fails_the_readout(capacitance, context, subset, tmp_path, found):
+    _, _, values = capacitance
+    changed = dict(values, sleep_b_r_held=found)
+    with pytest.raises(CharacterizeError, match=re.escape(
+            f"{LATCH} pin SLEEP_B rise at typical: Q was not measured where the edge starts")):
+        answered(tmp_path, context, subset, changed)
+
+
+def test_missing_q_fails_the_run(capacitance, product, tmp_path):
+    _, deck, _ = capacitance
+    output = product.runner.outputs[deck.name]
+    line = re.search(r"^sleep_b_r_held\s*=.*$", output, re.MULTILINE)
+    assert line
+    runner = Replaying(tmp_path, output.replace(line.group(0), ""))
+    with pytest.raises(RunError, match="missing measure sleep_b_r_held"):
+        runner.run([deck])
+
+
+def test_held_level_names_the_enable_only(context):
+    structure = context.structure
+    assert latch_held(structure, "SLEEP_B", CORNER.vdd) == Held(
+        "Q", 0.0, LATCH_LEVEL_FRACTION * CORNER.vdd)
+    assert latch_held(structure, "D", CORNER.vdd) is None
+    combinational = dataclasses.replace(structure, sequential=[])
+    assert latch_held(combinational, "SLEEP_B", CORNER.vdd) is None
+
+
+@pytest.mark.parametrize("found, passes", [(1.8 - 0.18 + 1e-6, True), (1.8 - 0.18 - 1e-6, False),
+                                           (1.8 + 0.18 - 1e-6, True), (1.8 + 0.18 + 1e-6, False),
+                                           ("1.8", False), (True, False)])
+def test_held_limits_on_both_sides_of_a_high_level(found, passes):
+    held = Held("Q", 1.8, 0.18)
+    if passes:
+        check_held(held, "label", found)
+        return
+    with pytest.raises(CharacterizeError, match="^label: Q "):
+        check_held(held, "label", found)
+
+
+def test_capacitance_deck_of_an_enable_that_is_no_input_fails(context, subset):
+    with pytest.raises(DeckError, match="enable EN is not an input of"):
+        latch_capacitance_deck(
+            name="typical/latch/capacitance", cell=LATCH, ports=context.ports, corner=CORNER,
+            models=subset.of(LATCH), netlist=context.netlist, simulator=SETTINGS.simulator,
+            supplies=context.supplies, inputs=["D", "SLEEP_B"], outputs=["Q"],
+            side_levels=latch_side_levels(context.structure, CORNER.vdd), enable="EN",
+            output="Q", full_swing_s=0.2e-9, load_pf=0.0005)
+
+
+def test_enable_closes_before_its_rising_edge_only():
+    lead, start = enable_lead(1.8, "rise", 20e-12, 0.2e-9, 1e-9)
+    assert lead == [1.8, 20e-12, 1.8, 20e-12 + 0.2e-9, 0.0]
+    assert start == pytest.approx(1.22e-9)
+    assert enable_lead(1.8, "fall", 20e-12, 0.2e-9, 1e-9) == ([1.8], 20e-12)
+    with pytest.raises(DeckError, match="enable edge 'up' is neither rise nor fall"):
+        enable_lead(1.8, "up", 20e-12, 0.2e-9, 1e-9)
 
 
 def test_side_levels_follow_the_latch_group(context):

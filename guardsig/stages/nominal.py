@@ -16,7 +16,8 @@ from ..kit.structure import CellStructure
 from ..library.results import LeakageState
 from ..spice.pindecks import capacitance_deck, leakage_deck
 from . import record
-from .latch.states import latch_leakage, latch_side_levels
+from .latch.decks import latch_capacitance_deck
+from .latch.states import check_held, latch_held, latch_leakage, latch_side_levels
 from .session import ArcJob, CellContext, CharacterizeError, Session, Subsets
 
 CAPACITANCE_SLEW_NS = 0.122474
@@ -161,18 +162,27 @@ def capacitance(session: Session, context: CellContext, corner: Corner,
     """Rise and fall capacitance of every input pin, in library units."""
     structure = context.structure
     inputs = [pin.name for pin in structure.inputs]
-    outputs = [pin.name for pin in structure.outputs]
-    deck = capacitance_deck(
+    common = dict(
         name=f"{corner.name}/{context.cell}/capacitance", cell=context.cell,
         ports=context.ports, corner=corner, models=subset.of(context.cell), netlist=context.netlist,
         simulator=session.config.simulator, supplies=context.supplies, inputs=inputs,
-        outputs=outputs, side_levels=capacitance_sides(structure, corner.vdd),
+        outputs=[pin.name for pin in structure.outputs],
+        side_levels=capacitance_sides(structure, corner.vdd),
         full_swing_s=session.full_swing(CAPACITANCE_SLEW_NS),
         load_pf=session.config.grid.load_min_pf)
+    if structure.sequential:
+        pins = structure.latch_pins()
+        deck = latch_capacitance_deck(**common, enable=pins.enable, output=pins.output)
+    else:
+        deck = capacitance_deck(**common)
     values = session.runner.run([deck], label=f"{corner.name} capacitance")[0]
 
     result = {}
     for pin in inputs:
+        held = latch_held(structure, pin, corner.vdd)
+        for edge in ("rise", "fall"):
+            check_held(held, f"{context.cell} pin {pin} {edge} at {corner.name}",
+                       values.get(f"{pin.lower()}_{edge[0]}_held"))
         # The source delivers charge on a rising input, so its current is negative.
         rise = -values[f"{pin.lower()}_r_q"] / corner.vdd / session.cap_scale
         fall = values[f"{pin.lower()}_f_q"] / corner.vdd / session.cap_scale

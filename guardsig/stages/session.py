@@ -18,7 +18,8 @@ from ..kit import conventions
 from ..kit.logic import sensitising_states
 from ..kit.structure import CellStructure, read_cells
 from ..spice import models, netlist
-from ..spice.decks import ArcPoint, Estimate, Thresholds, arc_deck, missed_windows
+from ..spice.decks import (ArcPoint, EnableSequence, Estimate, Thresholds, arc_deck,
+                           missed_windows)
 from ..spice.runner import Deck, Runner
 from .latch.sequences import enable_sequence
 

@@ -36,6 +36,9 @@ delete all
 stop after {{ window.count }}
 tran {{ window.step }} {{ window.tstop }} 0 {{ window.step }}
 meas tran {{ window.name }}_q integ i(v{{ window.pin|lower }}) from={{ window.start }} to={{ window.tstop }}
+{% if window.held is defined %}
+meas tran {{ window.name }}_held find v({{ window.held.output|lower }}) at={{ window.held.at }}
+{% endif %}
 let {{ window.name }}_end = time[length(time)-1]
 let {{ window.name }}_points = length(time)
 print {{ window.name }}_end {{ window.name }}_points

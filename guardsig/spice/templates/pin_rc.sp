@@ -20,7 +20,7 @@ v{{ pin|lower }} {{ pin|lower }} 0 {{ level }}
 {% endfor %}
 
 * step through the series resistor
-vstep step 0 pwl(0 {{ start }} {{ hold }} {{ start }} {{ edge_end }} {{ final }})
+vstep step 0 pwl(0 {{ lead }} {{ hold }} {{ start }} {{ edge_end }} {{ final }})
 rseries step {{ pin|lower }} {{ ohms }}
 xdut {{ ports }} {{ cell }}
 
@@ -39,6 +39,9 @@ tran {{ step }} {{ tstop }} 0 {{ step }}
 let rc_gap = ({{ final }} - v({{ pin|lower }})) / ({{ final }} - {{ start }})
 meas tran rc_area integ rc_gap from={{ hold }} to={{ tstop }}
 meas tran rc_residual find rc_gap at={{ tstop }}
+{% if held %}
+meas tran rc_held find v({{ held.output|lower }}) at={{ hold }}
+{% endif %}
 let rc_end = time[length(time)-1]
 let rc_points = length(time)
 print rc_end rc_points

@@ -8,14 +8,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ...core.config import Corner, Simulator
-from ...spice.decks import DeckError, START_S, number, render, simulator_lines, window_count
+from ...spice.decks import (START_S, STEP_FLOOR_S, DeckError, number, render, simulator_lines,
+                            window_count)
 from ...spice.netlist import subcircuit
 from ...spice.runner import Deck, Window
 
 # The tail is long because a stack node between two off devices settles on
 # leakage alone. At typical one still moved by 0.33 V between 10 and 20 ms
 # after the data move, and every node by less than 1 uV between 0.1 and 0.2 s.
-SETTLE_S      = 1e-9      # closed latch left alone before the data move
+SETTLE_S      = 1e-9      # closed latch left alone before its next input move
 TAIL_S        = 0.2       # flat tail after the data move
 TAIL_STEPS    = 400       # largest step is the window over this
 EDGE_STEPS    = 20        # steps across one input edge
@@ -110,3 +111,69 @@ def latch_leakage_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: 
                   largest_step=number(largest_step), half=number(half))
     return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
                 init=simulator.init, windows=windows)
+
+
+# --------------------------------------------------------------------------
+# Pin capacitance
+# --------------------------------------------------------------------------
+
+def enable_lead(vdd: float, edge: str, start_s: float, swing_s: float,
+                settle_s: float = SETTLE_S) -> tuple[list[float], float]:
+    """Levels and times of an enable source from time 0 up to its measured
+    edge, and the time that edge starts.
+
+    The enable starts high, so the operating point is the open latch, which
+    sets the output from the data pin. Before a rising edge the latch is
+    closed by an edge of swing_s and left alone for settle_s, because an
+    operating point of the closed latch may settle in either state.
+    """
+    if edge == "fall":
+        return [vdd], start_s
+    if edge != "rise":
+        raise DeckError(f"enable edge {edge!r} is neither rise nor fall")
+    return [vdd, start_s, vdd, start_s + swing_s, 0.0], start_s + swing_s + settle_s
+
+
+def latch_capacitance_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
+                           models: Path, netlist: Path, simulator: Simulator,
+                           supplies: list[tuple[str, float]], inputs: list[str],
+                           outputs: list[str], side_levels: dict[str, list[tuple[str, float]]],
+                           enable: str, output: str, full_swing_s: float,
+                           load_pf: float) -> Deck:
+    """Charge drawn from each input source of a latch over one rising and one
+    falling swing, with the output measured where each enable edge starts.
+
+    Every window integrates from START_S before its measured edge, as the
+    capacitance deck of a cell without storage does.
+    """
+    if enable not in inputs:
+        raise DeckError(f"deck {name}: enable {enable} is not an input of {cell}")
+    vdd = corner.vdd
+    step = max(full_swing_s / 200, STEP_FLOOR_S)
+    windows, expected, deck_windows = [], [], []
+    for pin in inputs:
+        for edge, (old, new) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
+            window_name = f"{pin.lower()}_{edge[0]}"
+            lead, start = [old], START_S
+            if pin == enable:
+                lead, start = enable_lead(vdd, edge, START_S, full_swing_s)
+            tstop = start + full_swing_s + 1e-9
+            points = (0.0, *lead, start, old, start + full_swing_s, new)
+            window = dict(name=window_name, pin=pin, edge=edge, levels=side_levels[pin],
+                          pwl=" ".join(number(value) for value in points),
+                          count=window_count(tstop, step), step=number(step),
+                          tstop=number(tstop), start=number(start - START_S))
+            expected.append(f"{window_name}_q")
+            if pin == enable:
+                window["held"] = dict(output=output, at=number(start))
+                expected.append(f"{window_name}_held")
+            windows.append(window)
+            deck_windows.append(Window(point=f"{pin} {edge}", end_measure=f"{window_name}_end",
+                                       tstop=float(number(tstop)),
+                                       count=window_count(tstop, step)))
+    text = render("capacitance.sp", cell=cell, corner=corner, models=models, netlist=netlist,
+                  **simulator_lines(simulator), supplies=supplies, inputs=inputs,
+                  outputs=outputs, ports=" ".join(port.lower() for port in ports),
+                  load_f=number(load_pf * 1e-12), windows=windows)
+    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
+                init=simulator.init, windows=deck_windows)

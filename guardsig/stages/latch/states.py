@@ -4,7 +4,11 @@
 
 from __future__ import annotations
 
+import math
+from dataclasses import dataclass
+
 from ...core.config import Corner
+from ...core.errors import GuardsigError
 from ...kit.logic import when_levels
 from ...kit.structure import CellStructure
 from ...library.results import LeakageState
@@ -19,6 +23,45 @@ def latch_side_levels(structure: CellStructure, vdd: float) -> dict[str, list[tu
     """The data pin switches with the latch open, the enable with the data pin low."""
     pins = structure.latch_pins()
     return {pins.data: [(pins.enable, vdd)], pins.enable: [(pins.data, 0.0)]}
+
+
+@dataclass(frozen=True)
+class Held:
+    """A latch output, the level a sequence sets it to before an enable edge,
+    and the largest move from that level that still counts as held."""
+
+    output: str
+    level: float
+    tolerance: float
+
+
+def check_held(held: Held | None, label: str, found: float | None,
+               error: type[GuardsigError] = CharacterizeError) -> None:
+    """Fail an output measured where an edge starts that is missing or off its
+    set level; a pin without a held output passes."""
+    if held is None:
+        return
+    measured = isinstance(found, (int, float)) and not isinstance(found, bool)
+    if not measured or not math.isfinite(found):
+        raise error(f"{label}: {held.output} was not measured where the edge starts "
+                    f"(found {found!r})")
+    if abs(found - held.level) > held.tolerance:
+        raise error(f"{label}: {held.output} at {found:.4g} V where the edge starts, not "
+                    f"within {held.tolerance:.3g} V of its set level {held.level:g} V")
+
+
+def latch_held(structure: CellStructure, pin: str, vdd: float,
+               fraction: float = LATCH_LEVEL_FRACTION) -> Held | None:
+    """What a latch output holds where each capacitance edge of the enable
+    starts, the level of the data pin that the open latch passed; None for
+    any other pin."""
+    if not structure.sequential:
+        return None
+    pins = structure.latch_pins()
+    if pin != pins.enable:
+        return None
+    level = dict(latch_side_levels(structure, vdd)[pin])[pins.data]
+    return Held(pins.output, level, fraction * vdd)
 
 
 def latch_states(structure: CellStructure, vdd: float) -> list[LatchState]:
