@@ -36,7 +36,7 @@ source, with another configuration or with a second simulation.
 
    configs/NAME.toml + grids/NAME.toml + kit files
         |
-   deck templates (guardsig/decks/*.sp)
+   deck templates (guardsig/spice/templates/*.sp)
         |
    runner: worker pool, build/run/workerN, cache build/cache
         |
@@ -595,8 +595,9 @@ an operating point of the closed latch, which may settle in either state.
 Each window measures Q where the edge starts, and the read-out fails an edge
 whose Q is not within 10 % of the swing of 0 V. The second simulation's
 SLEEP_B decks do the same, the pin resting one 5 ns window through its
-resistor after the closing step. In the capacitance stage at the corners of
-configs/ci.toml, Q started within 2.2 µV of 0 V, and SLEEP_B's rise
+resistor after the closing step. In a run of the capacitance stage at the
+corners of configs/ci.toml on the tree committed as a77e7c5, Q started within
+2.2 µV of 0 V, and SLEEP_B's rise
 capacitance moved by at most 0.002 % from the plain operating point (hot_slow,
 1.2205000 to 1.2205247 fF); the fall and D figures did not move.
 
@@ -841,153 +842,168 @@ left.
 5. Code layout
 ==============
 
-The package has three layers, and imports run downward only. A command
-imports stages and shared modules. A stage imports shared modules and, where
-it builds on one, another stage. No shared module imports a stage, and
-nothing imports the command layer. The modules are listed below.
+The package is laid out in folders, one a layer, in the order of the data
+flow. Imports run downward only, as the table gives them. Within a folder a
+module may import another of the same folder, and no import forms a circle.
+No module passes 500 lines, and none has the name of a standard library
+module.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 66
+   :widths: 18 40 42
+
+   * - folder
+     - holds
+     - may import
+   * - cli.py
+     - every ``guardsig`` subcommand
+     - every folder
+   * - diff/
+     - comparison of two configurations, configuration B's libraries, the
+       diff report
+     - stages, library, core
+   * - checks/
+     - second simulations of written figures, the sigma check, the
+       fresh-deck reproduction, reports of the LVF data
+     - stages, library, spice, core
+   * - stages/
+     - the session, refinement, nominal points, the latch, Monte Carlo,
+       sensitivity, the cross-check, the corner assembly, the cost bench
+     - library, spice, kit, core
+   * - library/
+     - the Liberty writer and the reading of written libraries
+     - kit, core
+   * - spice/
+     - deck rendering and the templates, model subset, cell netlists,
+       runner and cache, build lock, measures, cost accounting
+     - core
+   * - kit/
+     - the kit's header conventions, cell structure, Liberty functions and
+       when strings
+     - core
+   * - core/
+     - configuration, grid arithmetic, sigmas, names, errors
+     - nothing of the package
+
+A folder that may not import kit/ gets the kit's structures from the
+session. The diff takes configuration B's session from the command, so it
+names no runner, and reads the shipped span and a corner's range flags
+from the session.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
 
    * - module
-     - layer
      - holds
-   * - cli.py
-     - command
-     - every ``guardsig`` subcommand
-   * - characterize.py
-     - stage
-     - one corner assembled from the stages, its library and statistics
-   * - refine.py
-     - stage
-     - refinement of the indices, for ``guardsig grid`` and stale entries
-   * - nominal.py
-     - stage
-     - recorded points, pin capacitance, leakage and arcs left out
-   * - latch.py
-     - stage
-     - setup, hold and pulse-width searches of a latch and their re-run
-   * - montecarlo.py
-     - stage
-     - Monte Carlo on the 3×3 sigma grid
-   * - sensitivity.py
-     - stage
-     - sensitivity sigma on the 3×3 sigma grid
-   * - crosscheck.py
-     - stage
-     - Monte Carlo at the crosscheck seeds on the check set, and its report
-   * - sigmacheck.py
-     - stage
-     - one sigma entry simulated again with fresh seeds
-   * - diff.py
-     - stage
-     - configuration B on A's indices, entry matching, moved and held
-   * - difflib.py
-     - stage
+   * - diff/compare.py
+     - entry matching, moved and held entries, the ranking
+   * - diff/sides.py
+     - side A from a written library or a configuration, configuration B
+       on A's indices, the whole diff run
+   * - diff/libraries_b.py
      - configuration B's libraries from a diff, read back
-   * - diffreport.py
-     - stage
+   * - diff/report.py
      - summary, ranked list, histograms and CSV of a diff
-   * - figures.py
-     - stage
-     - pin capacitance and leakage against second simulations
-   * - freshdeck.py
-     - stage
+   * - checks/figures.py
+     - verdicts and rows of pin capacitance and leakage against second
+       simulations
+   * - checks/figuredecks.py
+     - the series-resistor and operating-point decks of the second
+       simulations, their input states and the latch's storage nodes
+   * - checks/sigmacheck.py
+     - one sigma entry simulated again with fresh seeds
+   * - checks/freshdeck.py
      - the centre point of every written arc run alone, against the tables
-   * - lvfreport.py
-     - stage
+   * - checks/lvfreport.py
      - sigma table and sample plot for doc/
-   * - sensitivityreport.py
-     - stage
+   * - checks/sensitivityreport.py
      - sensitivity and cross-check tables and plot for doc/
-   * - bench.py
-     - stage
-     - cost per edge, reset and model load
-   * - benchreport.py
-     - stage
-     - cost arithmetic and the cost report of ``guardsig bench``
-   * - names.py
-     - shared
-     - the four table names, sigma types, printed digits and the Liberty
-       value helper
-   * - errors.py
-     - shared
-     - the base error class
-   * - config.py
-     - shared
-     - configuration reader and the simulator mode
-   * - configbase.py
-     - shared
-     - base configurations, their merge and the settings that differ
-   * - kit.py
-     - shared
-     - kit Liberty header, shipped span and LEF area
-   * - structure.py
-     - shared
-     - cell structure from the kit's Liberty
-   * - logic.py
-     - shared
-     - Boolean function and when-string parser
-   * - models.py
-     - shared
-     - model subset
-   * - netlist.py
-     - shared
-     - copy of a cell's subcircuit
-   * - decks.py, decks/\*.sp
-     - shared
-     - deck templates and their rendering, the enable sequence
-   * - latchdecks.py
-     - shared
-     - the latch's leakage deck and its internal nodes
-   * - session.py
-     - shared
-     - per-run set-up of the stages (kit header, cell contexts, arc jobs,
-       points run in decks of twelve)
-   * - runner.py
-     - shared
+   * - stages/session.py
+     - per-run set-up of the stages (kit header, structures, shipped span,
+       cell contexts, arc jobs, points run in decks of twelve)
+   * - stages/characterize.py
+     - one corner assembled from the stages, its library and statistics
+   * - stages/refine.py
+     - refinement of the indices, for ``guardsig grid`` and stale entries
+   * - stages/record.py
+     - indices of record and their hash
+   * - stages/nominal.py
+     - recorded points, pin capacitance, leakage and arcs left out
+   * - stages/latch/sequences.py
+     - the enable sequence of the latch's delay arcs
+   * - stages/latch/searches.py
+     - setup, hold and pulse-width searches, their re-run and read-out, and
+       the step convergence check
+   * - stages/latch/decks.py
+     - the latch's leakage and capacitance decks, the enable's lead-in and
+       the internal nodes
+   * - stages/latch/states.py
+     - the latch's leakage states, side levels, held output and their
+       read-outs
+   * - stages/montecarlo.py
+     - Monte Carlo on the 3×3 sigma grid
+   * - stages/sensitivity.py
+     - sensitivity sigma on the 3×3 sigma grid
+   * - stages/crosscheck.py
+     - Monte Carlo at the crosscheck seeds on the check set, and its report
+   * - stages/crossfigure.py
+     - classes, figures and verdicts of the cross-check
+   * - stages/bench.py, stages/benchreport.py
+     - cost per edge, reset and model load, and the cost report of
+       ``guardsig bench``
+   * - library/liberty.py
+     - Liberty writer
+   * - library/arcs.py
+     - tables, delay arcs and corner of a written library
+   * - library/readback.py
+     - sigma readback
+   * - library/written.py
+     - pin capacitance and leakage read back from a written library, and
+       the state in which a leakage group's when holds
+   * - library/results.py
+     - measured cells, pins, arcs and tables
+   * - library/figuresfile.py
+     - per-corner entries of build/characterize.json and their match with
+       given libraries
+   * - spice/decks.py, spice/templates/\*.sp
+     - deck templates and their rendering, the enable sequence's stimulus
+   * - spice/pindecks.py
+     - the pin capacitance and leakage decks
+   * - spice/runner.py
      - worker pool, cache by deck hash, interrupt and progress lines
-   * - cost.py
-     - shared
-     - edges, retried windows and CPU seconds of a stage
-   * - buildlock.py
-     - shared
-     - lock and write check of a build folder
-   * - figuresfile.py
-     - shared
-     - per-corner entries of build/characterize.json
-   * - measure.py
-     - shared
-     - ngspice output to named measures
-   * - statistics.py
-     - shared
-     - mean, sigma, early and late sigma, and the sensitivity sigma
-   * - mismatch.py
-     - shared
+   * - spice/buildlock.py
+     - lock and write check of a build folder, removal of a killed
+       writer's temporary cache files
+   * - spice/models.py
+     - model subset
+   * - spice/netlist.py
+     - copy of a cell's subcircuit
+   * - spice/mismatch.py
      - the kit's mismatch terms, the model copies, the cell copy and the
        device groups of the sensitivity decks
-   * - crossfigure.py
-     - shared
-     - classes, figures and verdicts of the cross-check
-   * - grid.py
-     - shared
+   * - spice/measure.py
+     - ngspice output to named measures
+   * - spice/cost.py
+     - edges, retried windows and CPU seconds of a stage
+   * - kit/conventions.py
+     - kit Liberty header, shipped span and LEF area
+   * - kit/structure.py
+     - cell structure from the kit's Liberty
+   * - kit/logic.py
+     - Boolean function and when-string parser
+   * - core/config.py, core/configbase.py
+     - configuration reader and the simulator mode, base configurations,
+       their merge and the settings that differ
+   * - core/grid.py
      - interpolation, axes, interval splitting and final pass
-   * - record.py
-     - shared
-     - indices of record and their hash
-   * - results.py
-     - shared
-     - measured cells, pins, arcs and tables
-   * - liberty.py
-     - shared
-     - Liberty writer and table reader
-   * - readback.py
-     - shared
-     - sigma readback
-   * - written.py
-     - shared
-     - pin capacitance and leakage read back from a written library
+   * - core/sigmas.py
+     - mean, sigma, early and late sigma, and the sensitivity sigma
+   * - core/names.py
+     - the four table names, sigma types, printed digits and the Liberty
+       value helper
+   * - core/errors.py
+     - the base error class
 
 The deck templates are arc.sp, sample.sp and sensitivity.sp, which share one
 window macro in window.sp, capacitance.sp, leakage.sp, and pin_rc.sp and supply_op.sp for the
@@ -1171,8 +1187,10 @@ beside it.
        get samples and ocv_sigma tables. The list must be non-empty, of cells
        of cells.names, without repeats, and hold the check entry's cell.
      - tests/test_subsample.py, tests/test_config.py
-   * - Every module belongs to one layer of section 5, imports run downward
-       only with no circle, and no module passes 520 lines.
+   * - The folders are the layers of section 5, every import follows its
+       table with no circle, a planted upward import in a copy fails, no
+       module has a standard library module's name, and none passes 500
+       lines.
      - tests/test_layout.py
    * - The sensitivity copy with every variable at 0 gives the printed values
        of the kit's netlist. Each cell's terms and variables equal a count

@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# decks.py   latch leakage decks that set their state by a sequence
+# decks.py   latch leakage and capacitance decks set by a sequence
 # --------------------------------------------------------------------------
 
 from __future__ import annotations

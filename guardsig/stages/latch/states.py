@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# states.py   the latch's leakage states, side levels and read-out
+# states.py   the latch's states, side levels, held output and read-outs
 # --------------------------------------------------------------------------
 
 from __future__ import annotations
