@@ -10,7 +10,8 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .configbase import differences, resolve  # noqa: F401, read as config.differences
+from .configbase import differences  # noqa: F401, read as config.differences
+from .configbase import named_by_holder, resolve
 from .errors import ConfigError
 from .names import TABLES
 
@@ -358,7 +359,13 @@ def load(path: str | Path) -> Config:
     path = Path(path)
     data, base, base_raw = resolve(path, _own_keys)
     _check(path, data, SCHEMA)
+    try:
+        return _settings(path, data, base, base_raw)
+    except ConfigError as error:
+        raise named_by_holder(error, path) from None
 
+
+def _settings(path: Path, data: dict, base: Path | None, base_raw: dict | None) -> Config:
     paths = {}
     for key in ("liberty", "shipped", "netlist", "models", "lef"):
         try:

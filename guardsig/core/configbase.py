@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -95,6 +96,39 @@ def resolve(path: Path, check, chain: tuple[Path, ...] = (), named_by: Path | No
         else:
             merged["corner"] = data["corner"]
     return merged, base_path, base_data
+
+
+# a message of a value check after the merge, "FILE: key NAME ..." or 'FILE: corner "NAME": KEY ...'
+CHECKED_KEY = re.compile(r'^(?P<path>.+?): (?:key (?P<key>[\w.]+)|corner "(?P<corner>[^"]+)": '
+                         r'(?P<corner_key>\w+) )')
+
+
+def holder(path: Path, key: str) -> Path:
+    """The file of a chain of bases that sets a dotted key (corners as
+    corner.NAME.KEY), the nearest to path first; path itself where none does."""
+    current = Path(path)
+    while True:
+        data = _read(current)
+        base = data.pop("base", None)
+        leaves = _leaves(data)
+        if any(name == key or name.startswith(key + ".") or key.startswith(name + ".")
+               for name in leaves):
+            return current
+        if not isinstance(base, str):
+            return Path(path)
+        current = (current.parent / base).resolve()
+
+
+def named_by_holder(error: ConfigError, path: Path) -> ConfigError:
+    """A value check's error naming the file that holds the key, not the file loaded."""
+    match = CHECKED_KEY.match(str(error))
+    if not match or match.group("path") != str(path):
+        return error
+    key = match.group("key") or f"corner.{match.group('corner')}.{match.group('corner_key')}"
+    found = holder(path, key)
+    if found == Path(path):
+        return error
+    return ConfigError(f"{found}{str(error)[len(str(path)):]}")
 
 
 def _leaves(data: dict, prefix: str = "") -> dict:
