@@ -17,7 +17,7 @@ from guardsig.core.names import TABLES
 from guardsig.library import figuresfile
 from guardsig.library.arcs import WrittenLibraryError, left_out_notes, read_arcs
 from guardsig.spice.runner import Runner
-from guardsig.stages.session import Session
+from guardsig.stages.session import Session, config_hash
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fakes import fresh_version, install_ngspice  # noqa: E402,F401
@@ -337,6 +337,36 @@ def test_command_refuses_a_corner_of_another_configuration(tmp_path):
     assert "corner cold_fast was written under configuration hash 0123456789abcdef" \
         in result.output
     assert not (build / "fresh").exists()
+
+
+def given_library(tmp_path, banner_hash):
+    """The committed cold_fast library in a folder of its own, its banner hash replaced."""
+    folder = tmp_path / "given"
+    folder.mkdir()
+    text = (ROOT / "lib" / "guardsig_cold_fast.lib").read_text()
+    written = figuresfile.library_hash(ROOT / "lib" / "guardsig_cold_fast.lib")
+    replaced = text.replace(f"/* configuration {written} */",
+                            "" if banner_hash is None else f"/* configuration {banner_hash} */", 1)
+    (folder / "guardsig_cold_fast.lib").write_text(replaced)
+    return folder
+
+
+def test_command_refuses_a_given_library_of_another_configuration(tmp_path):
+    expected = config_hash(CI)
+    other = expected[:-1] + ("0" if expected[-1] != "0" else "1")
+    folder = given_library(tmp_path, other)
+    result = invoke(tmp_path / "build", "--lib", str(folder))
+    assert result.exit_code != 0
+    assert f"library {folder / 'guardsig_cold_fast.lib'} carries configuration hash {other}, " \
+        f"not {expected} of {CI_PATH}" in result.output
+    assert not (tmp_path / "build" / "fresh").exists()
+
+
+def test_command_refuses_a_given_library_without_its_hash(tmp_path):
+    folder = given_library(tmp_path, None)
+    result = invoke(tmp_path / "build", "--lib", str(folder))
+    assert result.exit_code != 0
+    assert "holds 0 configuration lines in its banner" in result.output
 
 
 def test_command_refuses_a_corner_never_written(tmp_path):

@@ -286,6 +286,16 @@ def row_line(row: Row, time_scale: float) -> str:
 # Command
 # --------------------------------------------------------------------------
 
+def given_libraries(libraries: dict[str, Path], expected: str, config_path: Path) -> None:
+    """Refuse a given library written under another configuration, whose fresh
+    decks would differ from the ones that made its tables."""
+    for library in libraries.values():
+        written = figuresfile.library_hash(library)
+        if written is not None and written != expected:
+            raise FreshDeckError(f"library {library} carries configuration hash {written}, "
+                                 f"not {expected} of {config_path}")
+
+
 @click.command()
 @click.argument("config_path", type=click.Path(path_type=Path))
 @click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
@@ -315,6 +325,8 @@ def command(config_path, build, library_folder, corners, cells, jobs, quiet):
                 for corner in selected:
                     figuresfile.corner_entry(figuresfile.path_of(build), corner.name,
                                              config_hash(config))
+            else:
+                given_libraries(libraries, config_hash(config), config_path)
             fresh = fresh_folder(build)
             runner = Runner(fresh, jobs=config.jobs if jobs is None else jobs,
                             progress=not quiet)
