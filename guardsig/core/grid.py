@@ -28,13 +28,15 @@ def _axis(values, label: str, minimum: int = 1) -> np.ndarray:
         raise ValueError(f"{label} must be one-dimensional, got shape {axis.shape}")
     if axis.size < minimum:
         raise ValueError(f"{label} has {axis.size} points, at least {minimum} needed")
-    for k, value in enumerate(axis):
-        if not math.isfinite(value):
-            raise ValueError(f"{label}[{k}] is {value}")
-    for k in range(1, axis.size):
-        if axis[k] <= axis[k - 1]:
-            raise ValueError(f"{label} is not increasing at point {k} "
-                             f"({float(axis[k - 1])!r} then {float(axis[k])!r})")
+    finite = np.isfinite(axis)
+    if not finite.all():
+        k = int(np.argmin(finite))
+        raise ValueError(f"{label}[{k}] is {axis[k]}")
+    rising = np.diff(axis) > 0
+    if not rising.all():
+        k = int(np.argmin(rising)) + 1
+        raise ValueError(f"{label} is not increasing at point {k} "
+                         f"({float(axis[k - 1])!r} then {float(axis[k])!r})")
     return axis
 
 

@@ -112,10 +112,12 @@ def load_axes(session: Session, jobs: list[ArcJob], corner: Corner, subset: Subs
         job.index_2 = grid.geometric_axis(settings.load_min_pf, top, settings.start_loads)
 
 
-def estimate_at(session: Session, job: ArcJob, slew: float, load: float
-                ) -> tuple[Estimate, Estimate]:
-    """Window estimates at an off-grid point, interpolated from the arc's tables."""
-    values = {table: grid.interpolate(job.index_1, job.index_2, job.table(table), slew, load)
+def estimate_at(session: Session, job: ArcJob, slew: float, load: float,
+                tables: dict[str, list[list[float]]] | None = None) -> tuple[Estimate, Estimate]:
+    """Window estimates at an off-grid point, interpolated from the arc's tables,
+    which a caller estimating many points of one round passes in."""
+    tables = tables or {table: job.table(table) for table in TABLES}
+    values = {table: grid.interpolate(job.index_1, job.index_2, tables[table], slew, load)
               for table in TABLES}
 
     # 0.1 ps floor, because a window needs a positive transition to size its step
@@ -217,8 +219,12 @@ def refine_arcs(session: Session, jobs: list[ArcJob], corner: Corner, subset: Su
                            if point[0] in job.index_1 and point[1] in job.index_2]
             if not missing:
                 continue
-            estimates = {point: coarse_estimates.get((job.label, point))
-                         or estimate_at(session, job, *point) for point in missing}
+            estimates, tables = {}, None
+            for point in missing:
+                estimates[point] = coarse_estimates.get((job.label, point))
+                if estimates[point] is None:
+                    tables = tables or {table: job.table(table) for table in TABLES}
+                    estimates[point] = estimate_at(session, job, *point, tables)
             work.append((job, missing, estimates))
         tag = "grid" if round_number == 1 else f"round{round_number}"
         if work:
