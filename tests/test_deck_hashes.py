@@ -14,6 +14,7 @@ from pathlib import Path
 
 import pytest
 
+from guardsig.checks.figuredecks import Bench, decks_of_cell
 from guardsig.core import config
 from guardsig.spice.runner import Runner, canonical_text
 from guardsig.stages import record
@@ -36,6 +37,15 @@ STATE   = re.compile(r"^\* state (\S+)$", re.MULTILINE)
 # Runner that renders and records
 # --------------------------------------------------------------------------
 
+def digest_of(deck) -> str:
+    digest = hashlib.sha256()
+    digest.update(canonical_text(deck).encode())
+    digest.update(b"\0init\0" + deck.init.encode())
+    digest.update(b"\0expected\0" + "\0".join(deck.expected).encode())
+    digest.update(b"\0may_fail\0" + "\0".join(sorted(deck.may_fail)).encode())
+    return digest.hexdigest()
+
+
 class Recorder(Runner):
     """Keeps the canonical hash of every deck and answers with made-up measures.
 
@@ -49,13 +59,8 @@ class Recorder(Runner):
         self._record_lock = threading.Lock()
 
     def run_one(self, deck):
-        digest = hashlib.sha256()
-        digest.update(canonical_text(deck).encode())
-        digest.update(b"\0init\0" + deck.init.encode())
-        digest.update(b"\0expected\0" + "\0".join(deck.expected).encode())
-        digest.update(b"\0may_fail\0" + "\0".join(sorted(deck.may_fail)).encode())
         with self._record_lock:
-            self.hashes.append((deck.name, digest.hexdigest()))
+            self.hashes.append((deck.name, digest_of(deck)))
 
         values = latch_answers(deck)
         for position, name in enumerate(deck.expected):
@@ -132,13 +137,32 @@ def baseline_decks(build: Path) -> dict[str, list[list[str]]]:
     return found
 
 
+def second_decks(build: Path) -> dict[str, list[list[str]]]:
+    """Every deck (name, hash) of the figures check's second simulations of
+    the baseline, by corner, whatever a written library holds."""
+    settings = config.load(BASELINE)
+    session = Session(settings, build, Runner(build, jobs=1, progress=False))
+    found = {}
+    for corner in settings.corners:
+        subset = session.subset(corner.nominal)
+        decks = []
+        for name, structure in session.structures.items():
+            bench = Bench(corner=corner, models=subset.of(name), netlist=settings.kit.netlist,
+                          simulator=settings.simulator, load_f=settings.grid.load_min_pf * 1e-12)
+            decks += decks_of_cell(bench, structure).values()
+        found[corner.name] = sorted([deck.name, digest_of(deck)] for deck in decks)
+    return found
+
+
 def write_hashes() -> None:
     with tempfile.TemporaryDirectory() as folder:
         found = baseline_decks(Path(folder))
+        second = second_decks(Path(folder))
     HASHES.write_text(json.dumps({
         "generator": "tests/test_deck_hashes.py, run as a script",
         "samples": SAMPLES,
-        "corners": found}, indent=1) + "\n")
+        "corners": found,
+        "second": second}, indent=1) + "\n")
 
 
 # --------------------------------------------------------------------------
@@ -156,6 +180,15 @@ def test_every_baseline_deck_keeps_its_hash(tmp_path):
         missing = [name for name, digest in decks if digest not in set(now)]
         assert not missing, f"{corner}: {len(missing)} decks differ, first {missing[0]}"
         assert now == sorted(digest for _, digest in decks)
+
+
+def test_every_second_simulation_deck_keeps_its_hash(tmp_path):
+    recorded = json.loads(HASHES.read_text())["second"]
+    found = second_decks(tmp_path)
+    assert sorted(found) == sorted(recorded)
+    for corner, decks in recorded.items():
+        assert found[corner] == decks, f"{corner}: second simulation decks differ"
+
 
 if __name__ == "__main__":
     sys.exit(write_hashes())

@@ -234,6 +234,19 @@ def supply_op_deck(bench: Bench, structure: CellStructure, when: str) -> Deck:
                 init=bench.simulator.init)
 
 
+def decks_of_cell(bench: Bench, structure: CellStructure) -> dict:
+    """Series-resistor decks by (pin, edge) and op decks by when, of one cell."""
+    decks = {}
+    for pin in structure.inputs:
+        for edge in ("rise", "fall"):
+            decks[(pin.name, edge)] = pin_rc_deck(bench, structure, pin.name, edge)
+    for when in structure.leakage_when:
+        if when is None:
+            raise FiguresError(f"{structure.name}: the kit has a leakage_power without when")
+        decks[when] = supply_op_deck(bench, structure, when)
+    return decks
+
+
 def run_decks(runner: Runner, decks: list[Deck]) -> dict[str, dict | str]:
     """Values of every deck by name, or the message of its failure."""
     results = runner.run(decks, label="figures", keep_failures=True)

@@ -15,8 +15,8 @@ from ..library.written import WrittenCell, read_library
 from ..spice.runner import Runner
 from ..stages.latch.states import latch_held
 from ..stages.session import Session
-from .figuredecks import (Bench, FiguresError, LEVEL_FRACTION, capacitance_of, held_output,
-                          pin_rc_deck, run_decks, state_power, supply_op_deck)
+from .figuredecks import (Bench, FiguresError, LEVEL_FRACTION, capacitance_of, decks_of_cell,
+                          held_output, run_decks, state_power)
 
 FACTOR = 2.0
 
@@ -236,15 +236,8 @@ def check(config: Config, libraries: dict[str, Path], runner: Runner,
                 continue
             bench = Bench(corner=corner, models=subset.of(name), netlist=config.kit.netlist,
                           simulator=config.simulator, load_f=config.grid.load_min_pf * 1e-12)
-            cell_decks = {}
             try:
-                for pin in structure.inputs:
-                    for edge in ("rise", "fall"):
-                        cell_decks[(pin.name, edge)] = pin_rc_deck(bench, structure, pin.name, edge)
-                for when in structure.leakage_when:
-                    if when is None:
-                        raise FiguresError(f"{name}: the kit has a leakage_power without when")
-                    cell_decks[when] = supply_op_deck(bench, structure, when)
+                cell_decks = decks_of_cell(bench, structure)
             except GuardsigError as error:
                 problems.append(f"corner {corner.name}: {error}")
                 continue
