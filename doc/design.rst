@@ -574,6 +574,16 @@ because it no longer reaches the rail, and the message names which part
 failed. signoff simulates one grid point of each constraint, so this re-run
 is the project's own bound on every entry and corner.
 
+The probes' largest step of 2.5 ps was checked against 1.25 ps at all 42
+entries of each corner by tests/cases/latch_step_sweep.py, which wrote
+tests/cases/latch_step_sweep.json. It ran on the search code committed in
+e8835ad, before that commit was moved onto the package's folders. No entry
+moved by more than one resolution (0.98 ps). One resolution was the move of
+1 of 18 setup and 4 of 18 hold entries at cold_fast, 3 and 4 at typical and
+4 and 2 at hot_slow, and of no written pulse width. For each kind and corner
+the entry that moved most is searched at both steps in the tests, and a move
+past one resolution fails.
+
 Leakage is written for the kit's six when states, which name Q. Each state is
 set by a transient: the latch is opened with D at the state's Q level,
 closed where the state has SLEEP_B low, D is moved to the state's level, and
@@ -1062,9 +1072,10 @@ beside it.
        content and version, key kept when the build folder moves, garbled
        entry)
    * - Every deck of the baseline (every corner, cell, nominal, capacitance,
-       leakage and Monte Carlo sample deck) keeps the hash recorded in
-       tests/cases/deck_hashes.json, which the test file writes when it is
-       run as a script.
+       leakage, constraint, sensitivity and Monte Carlo sample deck, and the
+       series-resistor and operating-point decks of the figures check) keeps
+       the hash recorded in tests/cases/deck_hashes.json, which the test file
+       writes when it is run as a script.
      - tests/test_deck_hashes.py
    * - The record hash (section 3.2) is kept when the kit and the build
        folder move, when a template of no recorded deck changes and when the
@@ -1167,7 +1178,9 @@ beside it.
        disturbance of 9 % of the swing passes and 11 % fails, in ngspice on a
        synthetic Q. Every written value passes at itself and fails two
        resolutions outside, and a check that does otherwise fails naming the
-       entry. A missing or garbled value fails.
+       entry. A missing or garbled value fails. At the entry of each kind and
+       corner that moved most in the step sweep, halving the step moves the
+       value by one resolution at most.
      - tests/test_latch_constraints.py
    * - A separately written deck sweeps twenty offsets around the written
        setup (D rising) and hold (D falling) at 0.5 ns by 0.5 ns at typical,
@@ -1205,7 +1218,7 @@ beside it.
        given in both orders. One sensitivity lies within 25 % of a separately
        written deck that moves one device's threshold through a gate source,
        with the sign that a factor of 2 or a swapped edge would break.
-     - tests/test_statistics.py, tests/test_sensitivity_hand.py
+     - tests/test_sigmas.py, tests/test_sensitivity_hand.py
    * - The cross-check's figure, quantile, bands and ratio are held just inside
        and just past each bound, with the class's largest given in both
        orders. A zero Monte Carlo sigma fails at the largest member by the

@@ -337,7 +337,7 @@ named once before them.
        nonlinearity is reported apart. On the stored changes of both runs
        the worst difference came to 0.51 and 0.62 of its figure and every
        ratio lay between 0.74 and 1.38.
-     - tests/test_statistics.py::test_pure_curve_by_hand,
+     - tests/test_sigmas.py::test_pure_curve_by_hand,
        test_both_changes_up, test_both_changes_down, test_linear_pair,
        tests/test_crossfigure.py::test_figure_by_hand, and the cross-check
        of every CI run (doc/sensitivity.rst, section 3.3)

@@ -58,7 +58,7 @@ sum of squares of the slopes. Two figures of the curvature are written with
 each entry, the nonlinearity sqrt(Σ n_g·q_g²) and the shift of the mean
 Σ n_g·q_g. The draws hold a one-sided sigma to about 0.3 % of its value for a
 normal response and about 1.2 % for a strongly skewed one
-(tests/test_statistics.py, against integration over a fine grid of x).
+(tests/test_sigmas.py, against integration over a fine grid of x).
 
 The plan took the one-sided sigmas as sqrt(Σ n_g·max(a_g, b_g, 0)²) and
 sqrt(Σ n_g·max(−a_g, −b_g, 0)²), measured from the nominal value, and added
