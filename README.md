@@ -22,9 +22,9 @@ In the CI run of commit d2e629f, on two cores pinned with `taskset -c 0,1`, `mak
 
 Every deck runs in the kit's own ngspice mode, which the configuration names (`simulator.behavior = "hsa"`). The runner writes it to .spiceinit beside each deck, and the deck names it in a comment under its title, so a deck copied out of build/run reproduces its value when run alone with that file.
 
-A run holds a lock on its build folder, so a second run on the same folder stops at once and names the first. Ctrl-C ends the running ngspice processes, keeps every finished result in the cache and exits with status 130.
+A run holds a lock on its build folder, so a second run on the same folder stops at once and names the first. Ctrl-C ends the running ngspice processes, keeps every finished result in the cache and exits with status 130; SIGTERM and SIGHUP do the same with 143 and 129. The next run on the folder removes the temporary cache files of a run killed while writing one.
 
-The package installs one command, `guardsig`. Run it as `.venv/bin/guardsig`, or activate the environment with `. .venv/bin/activate` and run `guardsig`. Its subcommands are listed in doc/design.rst, section 4, and `guardsig SUBCOMMAND --help` gives their options.
+The package is laid out in one folder a layer (core, kit, spice, library, stages, checks and diff, with the commands in guardsig/cli.py), and imports run downward only (doc/design.rst, section 5). The package installs one command, `guardsig`. Run it as `.venv/bin/guardsig`, or activate the environment with `. .venv/bin/activate` and run `guardsig`. Its subcommands are listed in doc/design.rst, section 4, and `guardsig SUBCOMMAND --help` gives their options.
 
 ## 2. Requirements
 
