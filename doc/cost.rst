@@ -490,3 +490,68 @@ and about 43.8 minutes on the slowest measured machine, within the 45
 allowed there. With the tests and the fresh-deck check added, the estimate
 of the whole plan comes to about 31.7 minutes, about 54 minutes scaled, and
 stays past the limit as ``plan:ci_budget``.
+
+8. Layered package and carried repairs in CI
+============================================
+
+The package was moved into its layer folders and the repairs carried in
+closing notes were made in the commits from f65ce55 to acd4185. Three CI runs
+were made of them, each on a clean clone with an empty HOME, and all three
+ended with SIGNOFF PASS and faults 4 of 4. The run of 90cb27c had cores 0
+and 1 alone and took 1,898 s, with the tests at 589 s and ``make lib`` at
+1,006 s. The machine ran slower that day than in section 7: the cross-check
+simulated the same 1,800 edges as in section 6 with 139.5 s of ngspice CPU
+against 96.1 s.
+
+So that the change could be told from the machine, acd4185 on cores 0 and 1
+and ba56b82, the commit before the move, on cores 2 and 3 were then run at
+the same time, from clones made a second apart. Their stage lines are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - ba56b82, cores 2 and 3 (s)
+     - acd4185, cores 0 and 1 (s)
+   * - tests, two pytest-xdist workers
+     - 551
+     - 577
+   * - ``make lib``
+     - 1,054
+     - 1,057
+   * - cross-check (ngspice CPU)
+     - 126.9
+     - 136.8
+   * - fresh-deck reproduction
+     - 6.0
+     - 5.5
+   * - diff (ngspice CPU)
+     - 104.5
+     - 101.4
+   * - signoff's faults check
+     - 145
+     - 144
+   * - whole run
+     - 1,929
+     - 1,959
+
+The tests grew by 26 s on two workers, 124 tests more (1,634 against 1,510).
+The largest new ones are the halved-step searches of the latch at the entry
+of each constraint kind and corner that moved most (9 cases, about 50 s of
+CPU), the diff of the latch with its constraint stage (about 30 s) and the
+latch capacitance decks that set Q. Against them, refinement now takes an
+arc's tables once a round for its off-grid estimates, which brought the
+example-deck test of the mode change from 70 to 36 s on one core. ``make
+lib`` simulates the same decks as before apart from the latch's three
+capacitance decks, and took the same time.
+
+The run of acd4185 took 1.6 % more than that of ba56b82. ba56b82 took
+1,655 s alone on the machine of section 7, against 1,698 s for d2e629f. Scaled
+by both ratios, the estimate of section 6 comes to about 25.6 minutes on that
+machine and about 43.3 minutes on the slowest measured machine, within the 45
+allowed there. The estimate of the whole plan comes to about 31.4 minutes,
+about 53 minutes scaled, and stays past the limit as ``plan:ci_budget``.
+
+Before this change the tests ran on two pytest-xdist workers already. On one
+worker they had taken 600 s against 483 s on two in the run of addb023
+(section 6).
