@@ -136,31 +136,37 @@ def test_garbled_file_over_a_sound_base_names_itself_alone(folder):
     assert "baseline.toml" not in message and "the base named in" not in message
 
 
-# a wrong type per key, as an edited base line and as a change over a sound base
-TYPE_ERRORS = {
+# a wrong type checked before the merge and a value out of range checked after
+# it, as an edited base line and as a change over a sound base
+VALUE_ERRORS = {
     "jobs": ("jobs = 0\n", 'jobs = "2"\n', 'jobs = "2"\n',
              "key jobs must be of type int, not str"),
     "corner": ("temp     = 150", 'temp     = "150"',
                '[[corner]]\nname = "hot_slow"\ntemp = "150"\n',
                'corner "hot_slow": key temp must be of type float, not str'),
+    "load_min_pf": ("load_min_pf    = 0.0005", "load_min_pf    = -0.0005",
+                    "[grid]\nload_min_pf = -0.0005\n", "key grid.load_min_pf must be positive"),
+    "vdd": ("vdd      = 1.80", "vdd      = -1.80",
+            '[[corner]]\nname = "typical"\nvdd = -1.80\n',
+            'corner "typical": vdd must be positive'),
 }
 
 
-@pytest.mark.parametrize("key", sorted(TYPE_ERRORS))
-def test_type_error_in_the_base_names_the_base(folder, key):
-    old, new, _, text = TYPE_ERRORS[key]
+@pytest.mark.parametrize("key", sorted(VALUE_ERRORS))
+def test_value_error_in_the_base_names_the_base(folder, key):
+    old, new, _, text = VALUE_ERRORS[key]
     baseline = (folder / "baseline.toml").read_text()
     assert baseline.count(old) == 1
-    base = write(folder, "typed.toml", baseline.replace(old, new))
-    path = write(folder, "changed.toml", 'base = "typed.toml"\n\n[grid]\nsplit_ps = 0.5\n')
+    base = write(folder, "edited.toml", baseline.replace(old, new))
+    path = write(folder, "changed.toml", 'base = "edited.toml"\n\n[grid]\nsplit_ps = 0.5\n')
     message = fails(path, text)
     assert message.startswith(f"{base.resolve()}:")
     assert "changed.toml" not in message
 
 
-@pytest.mark.parametrize("key", sorted(TYPE_ERRORS))
-def test_type_error_in_the_child_names_the_child(folder, key):
-    _, _, change, text = TYPE_ERRORS[key]
+@pytest.mark.parametrize("key", sorted(VALUE_ERRORS))
+def test_value_error_in_the_child_names_the_child(folder, key):
+    _, _, change, text = VALUE_ERRORS[key]
     path = write(folder, "changed.toml", 'base = "baseline.toml"\n\n' + change)
     message = fails(path, text)
     assert message.startswith(f"{path}:")
@@ -230,43 +236,9 @@ def test_differences_of_a_corner_on_one_side(folder):
     assert config.differences(fewer, baseline)[-1] == ("jobs", None, 0)
 
 
-# --------------------------------------------------------------------------
-# Value errors after the merge
-# --------------------------------------------------------------------------
-
-# a value that passes the type check and fails the range check, as
-# (text in the baseline, bad text, the same change in a child, message)
-RANGE_ERRORS = {
-    "load_min_pf": ("load_min_pf    = 0.0005", "load_min_pf    = -0.0005",
-                    "[grid]\nload_min_pf = -0.0005\n", "key grid.load_min_pf must be positive"),
-    "vdd": ("vdd      = 1.80", "vdd      = -1.80",
-            '[[corner]]\nname = "typical"\nvdd = -1.80\n',
-            'corner "typical": vdd must be positive'),
-}
-
-
-@pytest.mark.parametrize("key", sorted(RANGE_ERRORS))
-def test_range_error_in_the_base_names_the_base(folder, key):
-    old, new, _, text = RANGE_ERRORS[key]
-    baseline = (folder / "baseline.toml").read_text()
-    assert baseline.count(old) == 1
-    base = write(folder, "ranged.toml", baseline.replace(old, new))
-    path = write(folder, "changed.toml", 'base = "ranged.toml"\n\n[grid]\nsplit_ps = 0.5\n')
-    message = fails(path, text)
-    assert message.startswith(f"{base.resolve()}:")
-    assert "changed.toml" not in message
-
-
-@pytest.mark.parametrize("key", sorted(RANGE_ERRORS))
-def test_range_error_in_the_child_names_the_child(folder, key):
-    _, _, change, text = RANGE_ERRORS[key]
-    path = write(folder, "changed.toml", 'base = "baseline.toml"\n\n' + change)
-    message = fails(path, text)
-    assert message.startswith(f"{path}:")
-    assert "baseline.toml" not in message
-
-
 def test_range_error_of_a_key_no_file_sets_names_the_file_loaded(tmp_path):
     error = config.ConfigError(f"{tmp_path / 'one.toml'}: key grid.nothing must be positive")
     write(tmp_path, "one.toml", "jobs = 0\n")
     assert config.named_by_holder(error, tmp_path / "one.toml") is error
+    other = config.ConfigError("a message that names no file and no key")
+    assert config.named_by_holder(other, tmp_path / "one.toml") is other

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..core.config import Corner, Simulator
@@ -15,14 +16,28 @@ from .runner import Deck, Window
 # Capacitance deck
 # --------------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class Lead:
+    """A source's levels and times from time 0 up to its measured edge, where
+    the edge starts, and the output held there."""
+
+    levels: tuple[float, ...]
+    start_s: float
+    held: str
+
+
 def capacitance_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Corner,
                      models: Path, netlist: Path, simulator: Simulator,
                      supplies: list[tuple[str, float]], inputs: list[str], outputs: list[str],
                      side_levels: dict[str, list[tuple[str, float]]], full_swing_s: float,
-                     load_pf: float) -> Deck:
-    """Charge drawn from each input source over one rising and one falling swing."""
+                     load_pf: float, leads: dict[tuple[str, str], Lead] | None = None) -> Deck:
+    """Charge drawn from each input source over one rising and one falling swing.
+
+    A pin and edge named in leads follows its lead-in first, and the output
+    it holds is measured where the edge starts. Every window integrates from
+    START_S before its edge.
+    """
     vdd = corner.vdd
-    tstop = START_S + full_swing_s + 1e-9
     step = max(full_swing_s / 200, STEP_FLOOR_S)
     windows = []
     expected = []
@@ -30,10 +45,20 @@ def capacitance_deck(*, name: str, cell: str, ports: tuple[str, ...], corner: Co
     for pin in inputs:
         for edge, levels in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
             window_name = f"{pin.lower()}_{edge[0]}"
-            windows.append(dict(name=window_name, pin=pin, edge=edge, levels=side_levels[pin],
-                                pwl=ramp(*levels, full_swing_s), count=window_count(tstop, step),
-                                step=number(step), tstop=number(tstop), start=number(0.0)))
+            lead = (leads or {}).get((pin, edge))
+            start = START_S if lead is None else lead.start_s
+            tstop = start + full_swing_s + 1e-9
+            pwl = ramp(*levels, full_swing_s) if lead is None else " ".join(
+                number(value) for value in (0.0, *lead.levels, start, levels[0],
+                                            start + full_swing_s, levels[1]))
+            window = dict(name=window_name, pin=pin, edge=edge, levels=side_levels[pin], pwl=pwl,
+                          count=window_count(tstop, step), step=number(step),
+                          tstop=number(tstop), start=number(start - START_S))
             expected.append(f"{window_name}_q")
+            if lead is not None:
+                window["held"] = dict(output=lead.held, at=number(start))
+                expected.append(f"{window_name}_held")
+            windows.append(window)
             deck_windows.append(Window(point=f"{pin} {edge}", end_measure=f"{window_name}_end",
                                        tstop=float(number(tstop)),
                                        count=window_count(tstop, step)))

@@ -8,9 +8,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ...core.config import Corner, Simulator
-from ...spice.decks import (START_S, STEP_FLOOR_S, DeckError, number, render, simulator_lines,
-                            window_count)
+from ...spice.decks import DeckError, START_S, number, render, simulator_lines, window_count
 from ...spice.netlist import subcircuit
+from ...spice.pindecks import Lead, capacitance_deck
 from ...spice.runner import Deck, Window
 
 # The tail is long because a stack node between two off devices settles on
@@ -140,40 +140,15 @@ def latch_capacitance_deck(*, name: str, cell: str, ports: tuple[str, ...], corn
                            outputs: list[str], side_levels: dict[str, list[tuple[str, float]]],
                            enable: str, output: str, full_swing_s: float,
                            load_pf: float) -> Deck:
-    """Charge drawn from each input source of a latch over one rising and one
-    falling swing, with the output measured where each enable edge starts.
-
-    Every window integrates from START_S before its measured edge, as the
-    capacitance deck of a cell without storage does.
-    """
+    """The capacitance deck of a latch, whose enable edges follow their lead-in
+    and measure the output where each starts."""
     if enable not in inputs:
         raise DeckError(f"deck {name}: enable {enable} is not an input of {cell}")
-    vdd = corner.vdd
-    step = max(full_swing_s / 200, STEP_FLOOR_S)
-    windows, expected, deck_windows = [], [], []
-    for pin in inputs:
-        for edge, (old, new) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
-            window_name = f"{pin.lower()}_{edge[0]}"
-            lead, start = [old], START_S
-            if pin == enable:
-                lead, start = enable_lead(vdd, edge, START_S, full_swing_s)
-            tstop = start + full_swing_s + 1e-9
-            points = (0.0, *lead, start, old, start + full_swing_s, new)
-            window = dict(name=window_name, pin=pin, edge=edge, levels=side_levels[pin],
-                          pwl=" ".join(number(value) for value in points),
-                          count=window_count(tstop, step), step=number(step),
-                          tstop=number(tstop), start=number(start - START_S))
-            expected.append(f"{window_name}_q")
-            if pin == enable:
-                window["held"] = dict(output=output, at=number(start))
-                expected.append(f"{window_name}_held")
-            windows.append(window)
-            deck_windows.append(Window(point=f"{pin} {edge}", end_measure=f"{window_name}_end",
-                                       tstop=float(number(tstop)),
-                                       count=window_count(tstop, step)))
-    text = render("capacitance.sp", cell=cell, corner=corner, models=models, netlist=netlist,
-                  **simulator_lines(simulator), supplies=supplies, inputs=inputs,
-                  outputs=outputs, ports=" ".join(port.lower() for port in ports),
-                  load_f=number(load_pf * 1e-12), windows=windows)
-    return Deck(name=name, text=text, includes=[Path(models), Path(netlist)], expected=expected,
-                init=simulator.init, windows=deck_windows)
+    leads = {}
+    for edge in ("rise", "fall"):
+        levels, start = enable_lead(corner.vdd, edge, START_S, full_swing_s)
+        leads[(enable, edge)] = Lead(levels=tuple(levels), start_s=start, held=output)
+    return capacitance_deck(name=name, cell=cell, ports=ports, corner=corner, models=models,
+                            netlist=netlist, simulator=simulator, supplies=supplies,
+                            inputs=inputs, outputs=outputs, side_levels=side_levels,
+                            full_swing_s=full_swing_s, load_pf=load_pf, leads=leads)
