@@ -8,7 +8,7 @@
 # that moves most, and writes the same to tests/cases/latch_step_sweep.json.
 # Of entries that move alike the first in latch.entries() order is named.
 # Run from the repository root:
-#   PYTHONPATH=. .venv/bin/python tests/cases/latch_step_sweep.py --build /tmp/latch_step_sweep
+#   PYTHONPATH=. .venv/bin/python tests/cases/latch_step_sweep.py --build build/latch_step_sweep
 
 from __future__ import annotations
 
@@ -60,7 +60,7 @@ def largest(rows: list[dict], kind: str) -> dict:
 
 def main() -> int:
     parser = argparse.ArgumentParser(description="latch constraint searches at two steps")
-    parser.add_argument("--build", type=Path, default=Path("/tmp/latch_step_sweep"))
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / "latch_step_sweep")
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args()
 
