@@ -545,6 +545,13 @@ example-deck test of the mode change from 70 to 36 s on one core. ``make
 lib`` simulates the same decks as before apart from the latch's three
 capacitance decks, and took the same time.
 
+The head of the change, 57abfeb, then ran alone on cores 0 and 1 in 2,023 s,
+with the tests at 608 s (1,634 tests), ``make lib`` at 1,093 s and the
+faults check at 138 s, and ended with SIGNOFF PASS. It differs from acd4185
+in no deck and no test, so its 64 s more came from the machine: ``make lib``
+simulated the same decks in 1,006 s in the run of 90cb27c and in 1,093 s in
+this one.
+
 The run of acd4185 took 1.6 % more than that of ba56b82. ba56b82 took
 1,655 s alone on the machine of section 7, against 1,698 s for d2e629f. Scaled
 by both ratios, the estimate of section 6 comes to about 25.6 minutes on that
