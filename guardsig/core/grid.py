@@ -193,6 +193,16 @@ def _error(table: str, slew: float, load: float, measured: float, interpolated: 
     return PointError(table, slew, load, measured, interpolated, absolute, relative, allowed)
 
 
+def point_error(table: str, slew: float, load: float, measured: float, interpolated: float,
+                bound_pct: float, bound_ps: float) -> PointError:
+    """A measured value against its interpolation, allowed bound_pct of the
+    measured value or bound_ps, whichever is larger; values in ns."""
+    return _error(table, _number(slew, "slew"), _number(load, "load"),
+                  _number(measured, "measured"), _number(interpolated, "interpolated"),
+                  _number(bound_pct, "bound_pct", positive=True),
+                  _number(bound_ps, "bound_ps", positive=True))
+
+
 def _flag(flags: dict[int, PointError], interval: int, error: PointError):
     held = flags.get(interval)
     if held is None or error.margin > held.margin:
