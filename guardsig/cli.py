@@ -20,6 +20,7 @@ from .spice import buildlock
 from .spice.cost import Stage
 from .spice.runner import Interrupted, Runner, ngspice_version, source_state
 from .stages import bench as cost, characterize as corners_stage, crosscheck as cross_stage, record
+from .stages.latch import tables as latch_tables
 from .stages.session import Session, config_hash
 
 BUILD = click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
@@ -181,7 +182,7 @@ def grid_command(config_path, build, record_path, corners, cells, jobs, quiet):
             raise configuration.ConfigError(f"{config_path}: {', '.join(unknown)} is not among "
                                             f"the cells")
         chosen = list(cells) or list(config.cells)
-        kept = []
+        kept, kept_constraints = [], []
         if corners or cells:
             previous = record.read(record_path)
             if previous.ngspice != ngspice_version():
@@ -190,8 +191,10 @@ def grid_command(config_path, build, record_path, corners, cells, jobs, quiet):
             names = {corner.name for corner in selected}
             kept = [entry for entry in previous.entries.values()
                     if entry.corner not in names or entry.cell not in chosen]
+            kept_constraints = [entry for entry in previous.constraints.values()
+                                if entry.corner not in names or entry.cell not in chosen]
         buildlock.check_writable(record_path.parent, "folder of the indices of record")
-        entries = []
+        entries, constraints = [], []
         with buildlock.hold(build, f"guardsig grid {config_path}"):
             session = Session(config, build, runner_for(config, build, jobs, quiet))
             for corner in selected:
@@ -200,12 +203,23 @@ def grid_command(config_path, build, record_path, corners, cells, jobs, quiet):
                 for label, omitted in outcome.left_out.items():
                     click.echo(f"{corner.name} {label}: would be left out, {omitted.reason}",
                                err=True)
-                click.echo(f"{corner.name}: {len(outcome.entries)} arcs refined; "
-                           f"{Stage.line(outcome.stages['nominal'])}")
+                for cell, result in outcome.constraints:
+                    for table in result.tables:
+                        constraints.append(latch_tables.record_entry(corner.name, cell, table))
+                        click.echo(f"{corner.name} {cell} {table.label}: "
+                                   f"{len(table.index_1)}"
+                                   + (f" by {len(table.index_2)}" if table.index_2 else "")
+                                   + f" points, worst midpoint {table.worst.margin:.2f} of "
+                                   f"the final bound")
+                click.echo(f"{corner.name}: {len(outcome.entries)} arcs and "
+                           f"{sum(len(result.tables) for _, result in outcome.constraints)} "
+                           f"constraint tables refined; {Stage.line(outcome.stages['nominal'])}")
         command = f"guardsig grid {config_path}" + "".join(f" --corner {name}" for name in corners) \
             + "".join(f" --cell {name}" for name in cells)
-        record.write(record_path, ngspice_version(), kept + entries, command)
-        click.echo(f"wrote {record_path} ({len(kept) + len(entries)} entries)")
+        record.write(record_path, ngspice_version(), kept + entries, command,
+                     kept_constraints + constraints)
+        click.echo(f"wrote {record_path} ({len(kept) + len(entries)} entries, "
+                   f"{len(kept_constraints) + len(constraints)} constraint tables)")
     except GuardsigError as error:
         fail(error)
 

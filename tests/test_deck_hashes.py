@@ -31,6 +31,7 @@ SAMPLES = 50
 SUPPLY  = re.compile(r"^vvpwr vpwr 0 (\S+)$", re.MULTILINE)
 BRACKET = {name: re.compile(rf"^let {name} = (\S+)$", re.MULTILINE) for name in ("low", "high")}
 STATE   = re.compile(r"^\* state (\S+)$", re.MULTILINE)
+PREFIX  = re.compile(r"^e\d+_")
 
 
 # --------------------------------------------------------------------------
@@ -88,9 +89,18 @@ class Recorder(Runner):
 def latch_answers(deck) -> dict[str, float]:
     """Answers that the latch's read-outs accept: a search whose bracket ends
     disagree and closes at its passing end, a check that holds, and each
-    leakage state's output at the level its when names."""
+    leakage state's output at the level its when names. In a deck of many
+    entries each entry answers under its prefix (e0_, e1_ and on)."""
     vdd = float(SUPPLY.search(deck.text).group(1)) if SUPPLY.search(deck.text) else 0.0
+    rising = "/pulse_rise" in deck.name
+    answers = dict(pass_high=1.0, pass_low=0.0, ample=1.0, inside=1.0, outside=0.0,
+                   reference=1e-10, q_before=0.0 if rising else vdd,
+                   d_before=vdd if rising else 0.0)
     values = {}
+    for name in deck.expected:
+        base = PREFIX.sub("", name)
+        if base != name and base in answers:
+            values[name] = answers[base]
     if "pass_high" in deck.expected:
         low, high = (float(BRACKET[name].search(deck.text).group(1)) for name in ("low", "high"))
         values.update(pass_high=1.0, pass_low=0.0, high=high,
@@ -98,8 +108,7 @@ def latch_answers(deck) -> dict[str, float]:
     if "inside" in deck.expected:
         values.update(ample=1.0, inside=1.0, outside=0.0)
     if "q_before" in deck.expected:
-        rising = "/pulse_rise_" in deck.name
-        values.update(q_before=0.0 if rising else vdd, d_before=vdd if rising else 0.0)
+        values.update(q_before=answers["q_before"], d_before=answers["d_before"])
     values["reference"] = 1e-10
     for position, when in enumerate(STATE.findall(deck.text)):
         level = vdd if "Q" in when.split("&") else 0.0

@@ -18,7 +18,7 @@ from guardsig.library.arcs import read_tables
 from guardsig.library.results import (CellResult, ConstraintArc, ConstraintTable, LeakageState,
                                       PinResult, Table, TimingArc)
 from guardsig.spice.runner import Runner
-from guardsig.stages.latch import searches as latch
+from guardsig.stages.latch import batches, searches as latch, tables as latch_tables
 from guardsig.stages.latch.searches import Entry
 from guardsig.stages.session import CharacterizeError, Session
 
@@ -115,7 +115,7 @@ def run(tmp_path_factory):
     b = config_b()
     build = folder / "build"
     searches, checks = [], []
-    search, check = latch.search, latch.check
+    search, check = latch.search, batches.check
 
     def searched(session, context, corner, subset, entries, **options):
         found = search(session, context, corner, subset, entries, **options)
@@ -133,11 +133,16 @@ def run(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(latch, "CONSTRAINT_SLEWS_NS", FASTEST)
         patch.setattr(latch, "search", searched)
-        patch.setattr(latch, "check", checked)
+        patch.setattr(batches, "check", checked)
         result = diff.run(side_a, Session(b, build, Runner(build, jobs=JOBS, progress=False)),
                           folder / "no_record.toml", (LATCH,), (CORNER,), False,
                           out=folder / "report", command="guardsig diff (test)")
     return side_a, b, result, searches, checks
+
+
+def kit_entries() -> list[Entry]:
+    return [entry for kind, edge in latch_tables.TABLES
+            for entry in latch_tables.table_entries(latch_tables.starting(kind, edge))]
 
 
 def constraint_tables(library: Path) -> dict:
@@ -171,7 +176,7 @@ def test_constraints_are_those_of_b_searches(run):
     assert [(found_config, corner, cell) for found_config, corner, cell, _ in searches] == \
         [(b, b.corner(CORNER), LATCH)]
     (_, _, _, found), = searches
-    assert {entry.tag for entry in found} == {entry.tag for entry in latch.entries()
+    assert {entry.tag for entry in found} == {entry.tag for entry in kit_entries()
                                              if entry.related_ns in FASTEST
                                              and entry.constrained_ns in (None, *FASTEST)}
     slew = FASTEST[0]
@@ -237,7 +242,7 @@ def test_garbled_or_missing_search_value_fails(tmp_path, changes, dropped, messa
     corner = b.corner(CORNER)
     jobs = session.arc_jobs(session.cell_context(LATCH, corner), corner)
     out = tmp_path / "report"
-    count = len(latch.entries())
+    count = len(kit_entries())
     with pytest.raises(CharacterizeError) as error:
         difflib.write(session, corner, jobs, {}, {}, 0, out, "test")
     text = str(error.value)

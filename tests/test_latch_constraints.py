@@ -7,6 +7,7 @@ from __future__ import annotations
 import copy
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -15,7 +16,7 @@ from guardsig.core import config
 from guardsig.spice.decks import render
 from guardsig.spice.measure import MeasureError, collect
 from guardsig.spice.runner import Deck, RunError, Runner
-from guardsig.stages.latch import searches as latch
+from guardsig.stages.latch import batches, searches as latch, tables
 from guardsig.stages.latch.searches import Entry, Found
 from guardsig.stages.session import CharacterizeError, Session
 
@@ -33,7 +34,7 @@ PULSE = Entry("pulse", "rise", 1.5, None)
 SETUP_LABEL = latch.describe(LATCH, "typical", SETUP)
 
 # Of each kind and corner, the entry that moved most from 2.5 to 1.25 ps in
-# tests/cases/latch_step_sweep.json, the first in latch.entries() order of
+# tests/cases/latch_step_sweep.json, the first in the sweep's order of
 # equal moves. Every one moved one resolution but the pulses, which held.
 STEPS        = (latch.STEP_S, latch.STEP_S / 2)
 STEP_ENTRIES = [
@@ -94,13 +95,15 @@ def step_searches(session):
 
 
 class CannedRunner:
-    """Hands every deck the same printed values."""
+    """Hands every deck the same printed values, under each entry's prefix in
+    a deck of many entries."""
 
     def __init__(self, values: dict):
         self.values = values
 
     def run(self, decks, label=""):
-        return [dict(self.values) for _ in decks]
+        return [{name: self.values[re.sub(r"^e\d+_", "", name)] for name in deck.expected
+                 if re.sub(r"^e\d+_", "", name) in self.values} for deck in decks]
 
 
 def canned(session, values: dict):
@@ -256,7 +259,7 @@ def test_q_differs_from_d_before_the_pulse(session, corner_name, edge):
 
 
 def test_check_passes_at_a_setup_entry(session, context, subset, found):
-    latch.check(session, context, TYPICAL, subset, {SETUP: found[SETUP]})
+    batches.check(session, context, TYPICAL, subset, {SETUP: found[SETUP]})
 
 
 @pytest.mark.parametrize("corner_name, entry", STEP_ENTRIES,
@@ -338,7 +341,7 @@ def test_check_fails_on_a_wrong_probe(session, context, subset, inside, outside,
     fake = canned(session, {"reference": 2.5e-10, "ample": 1.0, "inside": inside,
                             "outside": outside})
     with pytest.raises(CharacterizeError) as error:
-        latch.check(fake, context, TYPICAL, subset, {SETUP: WRITTEN})
+        batches.check(fake, context, TYPICAL, subset, {SETUP: WRITTEN})
     assert f"{SETUP_LABEL}: {message}" in str(error.value)
 
 
@@ -347,26 +350,29 @@ def test_pulse_check_names_the_part_that_failed(session, context, subset):
               "q_before": 0.0, "d_before": 1.8}
     at_floor = Found(value_ns=2.5, resolution_ns=0.000732, electrical_ns=0.178,
                      floor_ns=2.5, reference_delay_ns=0.28)
-    latch.check(canned(session, values), context, TYPICAL, subset, {PULSE: at_floor})
+    batches.check(canned(session, values), context, TYPICAL, subset, {PULSE: at_floor})
 
     electrical = dataclasses.replace(at_floor, value_ns=2.7, electrical_ns=2.7)
     with pytest.raises(CharacterizeError, match="outside 2.69854 ns passed electrically and "
                                                 "is at least the floor 2.5 ns"):
-        latch.check(canned(session, values), context, TYPICAL, subset, {PULSE: electrical})
+        batches.check(canned(session, values), context, TYPICAL, subset, {PULSE: electrical})
 
 
 # --------------------------------------------------------------------------
 # Liberty groups
 # --------------------------------------------------------------------------
 
+STARTING = [tables.starting(kind, edge) for kind, edge in tables.TABLES]
+
+
 def test_constraint_arcs_by_pin(context):
     found = {entry: Found(value_ns=10 * entry.related_ns + (entry.constrained_ns or 0)
-                          + (0.5 if entry.edge == "fall" else 0), resolution_ns=0.001,
-                          electrical_ns=0.0, floor_ns=None, reference_delay_ns=None)
-             for entry in latch.entries()}
-    found = {entry: value for entry, value in found.items()
-             if entry.kind != "pulse" or entry.edge == "rise"}
-    arcs = latch.constraint_arcs(context, found, time_scale=1e-9)
+                          + (0.5 if entry.edge == "fall" else 0)
+                          - (1.0 if entry.kind == "pulse" and entry.edge == "fall" else 0),
+                          resolution_ns=0.001, electrical_ns=0.0, floor_ns=None,
+                          reference_delay_ns=None)
+             for table in STARTING for entry in tables.table_entries(table)}
+    arcs = tables.constraint_arcs(context, STARTING, found, time_scale=1e-9)
     setup, hold = arcs["D"]
     assert (setup.timing_type, hold.timing_type) == ("setup_falling", "hold_falling")
     assert setup.related_pin == "SLEEP_B"
@@ -379,7 +385,7 @@ def test_constraint_arcs_by_pin(context):
 
     del found[Entry("hold", "rise", 0.5, 0.01)]
     with pytest.raises(CharacterizeError, match="hold_rise_r0.5_c0.01"):
-        latch.constraint_arcs(context, found)
+        tables.constraint_arcs(context, STARTING, found)
 
 
 def pulse_found(rise_ns: float, fall_ns: float) -> dict:
@@ -395,7 +401,7 @@ def pulse_found(rise_ns: float, fall_ns: float) -> dict:
 @pytest.mark.parametrize("rise_ns, fall_ns, kept", [(0.057, 0.168, "fall"),
                                                     (0.168, 0.057, "rise")])
 def test_wider_of_the_two_pulses_is_written(rise_ns, fall_ns, kept):
-    chosen = latch.written(pulse_found(rise_ns, fall_ns))
+    chosen = tables.written([tables.starting("pulse", "rise")], pulse_found(rise_ns, fall_ns))
     assert sorted(entry.edge for entry in chosen) == [kept] * 3
     assert all(value.value_ns == 0.168 for value in chosen.values())
 
@@ -404,4 +410,4 @@ def test_pulse_without_its_partner_fails():
     found = pulse_found(0.057, 0.168)
     del found[Entry("pulse", "rise", 0.5, None)]
     with pytest.raises(CharacterizeError, match="pulse width at 0.5 ns needs"):
-        latch.written(found)
+        tables.written([tables.starting("pulse", "rise")], found)

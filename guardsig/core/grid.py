@@ -334,6 +334,34 @@ def final_pass(index_1, index_2,
     return worst
 
 
+def refine_axis(index, measured: Sequence, midpoint_values: Sequence, bound_pct: float,
+                bound_ps: float, max_points: int, table: str) -> Refinement:
+    """Split every interval of a one-axis table whose midpoint misses the bound,
+    ranked by margin; the interpolation is OpenSTA's linear one."""
+    axis = _axis(index, "index", minimum=2)
+    values = _axis_values(measured, axis.size, f"{table} values")
+    centres = _axis_values(midpoint_values, axis.size - 1, f"{table} midpoint values")
+    bound_pct = _number(bound_pct, "bound_pct", positive=True)
+    bound_ps = _number(bound_ps, "bound_ps", positive=True)
+    if isinstance(max_points, bool) or not isinstance(max_points, (int, np.integer)) \
+            or max_points < axis.size:
+        raise ValueError(f"max_points {max_points!r} is not an integer of at least "
+                         f"{axis.size}, the current index")
+
+    flags: dict[int, PointError] = {}
+    worst = None
+    for k, (x, value) in enumerate(zip(midpoints(axis), centres)):
+        lower, upper, fraction = _segment(axis, x)
+        lookup = float((1 - fraction) * values[lower] + fraction * values[upper])
+        error = _error(table, x, 0.0, float(value), lookup, bound_pct, bound_ps)
+        if worst is None or error.margin > worst.margin:
+            worst = error
+        if error.out:
+            flags[k] = error
+    points, misses = _choose(axis, flags, max_points, "index_1")
+    return Refinement(points, [], len(points) > axis.size, worst, misses)
+
+
 # --------------------------------------------------------------------------
 # Load limits
 # --------------------------------------------------------------------------

@@ -41,9 +41,11 @@ def cells_of(session: Session, corner: Corner, jobs: list[ArcJob],
     for job in jobs:
         by_cell.setdefault(job.cell.cell, []).append(job)
 
-    # a latch's library needs its constraint groups, which the diff does not compare
-    constraints = characterize.latch_constraints(
-        session, {cell: cell_jobs[0].cell for cell, cell_jobs in by_cell.items()}, corner, subset)
+    # A latch's library needs its constraint groups, which the diff does not
+    # compare, so they are searched on the kit's slews and never refined.
+    constraints, _ = characterize.latch_constraints(
+        session, {cell: cell_jobs[0].cell for cell, cell_jobs in by_cell.items()}, corner, subset,
+        None, refine_stale=False)
     results = []
     for cell, cell_jobs in by_cell.items():
         context = cell_jobs[0].cell

@@ -18,7 +18,7 @@ from ..library.results import CellResult, PinResult, Table, TimingArc
 from ..spice.cost import Stage
 from ..spice.runner import Interrupted, ngspice_version
 from . import montecarlo, nominal, record, refine, sensitivity
-from .latch import searches
+from .latch import tables as latch_tables
 from .session import ArcJob, CellContext, CharacterizeError, Session, Subsets, config_hash
 
 
@@ -35,6 +35,7 @@ class CornerOutcome:
     sensitivity: list[dict] = field(default_factory=list)
     variables: list[dict] = field(default_factory=list)
     stages: dict[str, dict] = field(default_factory=dict)
+    constraints: list[latch_tables.Outcome] = field(default_factory=list)
 
 
 # --------------------------------------------------------------------------
@@ -80,17 +81,23 @@ def cell_result(session: Session, context: CellContext, jobs: list[ArcJob], corn
 
 
 def latch_constraints(session: Session, contexts: dict[str, CellContext], corner: Corner,
-                      subset: Subsets) -> dict[str, dict]:
-    """Constraint groups of every latch among the cells, each written value re-run."""
-    constraints = {}
+                      subset: Subsets, indices: record.Record | None = None,
+                      refine_stale: bool = True) -> tuple[dict[str, dict], list]:
+    """Constraint groups of every latch among the cells on their recorded
+    indices, each written value re-run, and the outcome of each latch."""
+    constraints, outcomes = {}, []
     for cell, context in contexts.items():
         if not context.structure.sequential:
             continue
-        found = searches.search(session, context, corner, subset, searches.entries())
-        found = searches.written(found)
-        searches.check(session, context, corner, subset, found)
-        constraints[cell] = searches.constraint_arcs(context, found, session.time_scale)
-    return constraints
+        outcome = latch_tables.characterize(session, context, corner, subset, indices,
+                                            refine_stale)
+        missed = latch_tables.out_of_bound(outcome.tables)
+        if missed:
+            raise CharacterizeError(f"{cell} at {corner.name}: constraint tables past the "
+                                    f"final bound between grid points: " + "; ".join(missed))
+        constraints[cell] = outcome.arcs
+        outcomes.append((cell, outcome))
+    return constraints, outcomes
 
 
 # --------------------------------------------------------------------------
@@ -125,7 +132,8 @@ def run_corner(session: Session, corner: Corner, cells: list[str] | None = None,
     # setup, hold and pulse width of the latches, each written value re-run
     stages = {}
     stage = Stage(session.runner)
-    constraints = latch_constraints(session, contexts, corner, subset)
+    constraints, constraint_outcomes = latch_constraints(session, contexts, corner, subset,
+                                                         indices)
     if constraints:
         stages["constraints"] = stage.figures()
 
@@ -166,7 +174,8 @@ def run_corner(session: Session, corner: Corner, cells: list[str] | None = None,
             "mean": value.mean, "sigma": value.sigma, "early": value.early,
             "late": value.late}),
         samples=montecarlo.entry_rows(raw, lambda values: {"values": values}),
-        sensitivity=sensitivity.entry_rows(sigma), variables=sensitivity.variable_rows(models))
+        sensitivity=sensitivity.entry_rows(sigma), variables=sensitivity.variable_rows(models),
+        constraints=constraint_outcomes)
 
 
 def grid_corner(session: Session, corner: Corner, cells: list[str]) -> CornerOutcome:
@@ -178,10 +187,13 @@ def grid_corner(session: Session, corner: Corner, cells: list[str]) -> CornerOut
     refine.load_axes(session, jobs, corner, subset)
     misses = refine.refine_arcs(session, jobs, corner, subset)
     left_out = nominal.left_out_of(session, jobs, corner)
+    constraints = [(cell, latch_tables.Outcome({}, latch_tables.grid_tables(
+                        session, context, corner, subset), 0, []))
+                   for cell, context in contexts.items() if context.structure.sequential]
     return CornerOutcome(
         cells=[], misses=misses, left_out=left_out, stages={"nominal": stage.figures()},
         entries=[nominal.record_entry(session, job) for job in jobs],
-        stale={job.label: (job.stale, job.edges) for job in jobs})
+        stale={job.label: (job.stale, job.edges) for job in jobs}, constraints=constraints)
 
 
 # --------------------------------------------------------------------------
@@ -252,6 +264,13 @@ def stale_entries(session: Session, corners: list[Corner], indices: record.Recor
         refine.classify(session, jobs, corner, session.subset(corner.nominal), indices,
                         ngspice_version())
         found += [f"{corner.name} {job.label}: {job.stale}" for job in jobs if job.stale]
+        subset = session.subset(corner.nominal)
+        for cell in session.config.cells:
+            context = session.cell_context(cell, corner)
+            if context.structure.sequential:
+                found += [f"{corner.name} {cell}/{table.label}: {table.stale}" for table in
+                          latch_tables.classify(session, context, corner, subset, indices)
+                          if table.stale]
     return found
 
 
@@ -305,6 +324,15 @@ def characterize_corner(session: Session, build: Path, corner, indices, samples:
                f"{outcome.gmin_move[0]:.3%} from gmin 1e-18 to 1e-19 S "
                f"({outcome.gmin_move[1]})")
     if "constraints" in outcome.stages:
+        for cell, result in outcome.constraints:
+            sizes = ", ".join(f"{table.label} {len(table.index_1)}"
+                              + (f"x{len(table.index_2)}" if table.index_2 else "")
+                              for table in result.tables)
+            stale = [f"{table.label} ({table.stale})" for table in result.tables if table.stale]
+            click.echo(f"{name}: {cell} constraint tables {sizes}; {result.seeded} entries "
+                       f"from seeds, {len(result.moved)} of them searched again over the "
+                       f"full bracket" + (f"; refined again: {', '.join(stale)}" if stale
+                                          else ""))
         click.echo(f"{name}: constraint stage (setup, hold and pulse width by bisection, each "
                    f"value re-run inside and outside) {Stage.line(outcome.stages['constraints'])}")
     if "montecarlo" in outcome.stages:

@@ -89,7 +89,7 @@ else
   alter @v{{ e.enable }}[pwl] = [ 0 {{ e.vdd }} $&close_start {{ e.vdd }} $&close_end 0 $&pulse_start 0 $&top {{ e.vdd }} $&fall_start {{ e.vdd }} $&pulse_end 0 ]
 end
 {% endmacro %}
-{% macro probe(e, c) %}
+{% macro probe(e, c, prefix="") %}
 {% if e.kind == "pulse" %}
 {{ pulse_edges(e) }}
 {%- else %}
@@ -112,8 +112,8 @@ end
 if measuring
 {{ reference_delay(c) | indent(2, first=true) }}
 {%- if e.kind == "pulse" %}
-  meas tran q_before find v({{ e.output }}) at=$&pulse_start
-  meas tran d_before find v({{ e.data }}) at=$&pulse_start
+  meas tran {{ prefix }}q_before find v({{ e.output }}) at=$&pulse_start
+  meas tran {{ prefix }}d_before find v({{ e.data }}) at=$&pulse_start
 {% endif %}
 end
 {% endif %}
@@ -155,6 +155,32 @@ set num_threads=1
 * print gives a negative value one digit less than a positive one by default
 set numdgt=12
 save v({{ entry.output }}) v({{ entry.data }}) v({{ entry.enable }})
+{% if part == "batch" %}
+{% if entry.delay %}
+let measuring = 0
+let reference = 0
+{% endif %}
+{% for item in items %}
+
+* {{ item.prefix }} {{ item.entry.title }}
+{% if item.measure %}
+let measuring = 1
+{% endif %}
+{% for probe_point in item.probes %}
+let trial = {{ probe_point.value }}
+{{ probe(item.entry, item.criterion, item.prefix) }}
+let {{ item.prefix }}{{ probe_point.name }} = $verdict_text
+{% if loop.first and item.measure %}
+let reference = $reference_text
+let measuring = 0
+{% endif %}
+{% endfor %}
+{% if item.entry.delay %}
+let {{ item.prefix }}reference = reference
+{% endif %}
+print {{ item.names | join(" ") }}
+{% endfor %}
+{% else %}
 {% if entry.delay %}
 let measuring = 1
 let reference = 0
@@ -213,6 +239,7 @@ let measuring = 0
 {% endif %}
 {% endfor %}
 print {{ "reference " if entry.delay }}{{ probes | map(attribute="name") | join(" ") }}
+{% endif %}
 {% endif %}
 .endc
 .end

@@ -11,7 +11,6 @@ from pathlib import Path
 from ...core.config import Corner
 from ...core.errors import GuardsigError
 from ...kit.structure import ArcStructure
-from ...library.results import ConstraintArc, ConstraintTable
 from ...spice.decks import START_S, Thresholds, number, render, simulator_lines, window_count
 from ...spice.runner import Deck
 from ..session import CellContext, CharacterizeError, Session, Subsets
@@ -64,33 +63,8 @@ class Found:
     reference_delay_ns: float | None
 
 
-def entries() -> list[Entry]:
-    found = [Entry(kind, edge, related, constrained)
-             for kind in ("setup", "hold") for edge in EDGES
-             for related in CONSTRAINT_SLEWS_NS for constrained in CONSTRAINT_SLEWS_NS]
-    found += [Entry("pulse", edge, related, None)
-              for edge in EDGES for related in CONSTRAINT_SLEWS_NS]
-    return found
-
-
 def data_edge(entry: Entry) -> str:
     return entry.edge
-
-
-def written(found: dict[Entry, "Found"]) -> dict[Entry, "Found"]:
-    """The entries whose values are written: every setup and hold, and of the
-    two pulses of each slew (D rising and D falling) the wider."""
-    chosen = {entry: value for entry, value in found.items() if entry.kind != "pulse"}
-    for related in CONSTRAINT_SLEWS_NS:
-        pulses = [entry for entry in found if entry.kind == "pulse"
-                  and entry.related_ns == related]
-        if len(pulses) != len(EDGES):
-            raise CharacterizeError(f"pulse width at {related:g} ns needs a search with D "
-                                    f"rising and one with D falling, found "
-                                    f"{[entry.edge for entry in pulses]}")
-        widest = max(pulses, key=lambda entry: found[entry].value_ns)
-        chosen[widest] = found[widest]
-    return chosen
 
 
 def bracket_s(entry: Entry, related_swing: float) -> tuple[float, float]:
@@ -173,14 +147,20 @@ def criterion_values(entry: Entry, output: str, vdd: float, pct: float,
                 beyond="gt" if rising else "lt", short="lt" if rising else "gt")
 
 
-def constraint_deck(session: Session, context: CellContext, corner: Corner, subset: Subsets,
-                    entry: Entry, probes: list[tuple[str, float]] | None = None,
-                    step_s: float = STEP_S) -> Deck:
-    """The bisection deck of one entry, or with probes a deck of those trials only."""
+@dataclass(frozen=True)
+class ProbeSettings:
+    """Template values of one entry's probes and its full bracket in seconds."""
+
+    settings: dict
+    criterion: dict
+    bracket: tuple[float, float]
+
+
+def probe_settings(session: Session, context: CellContext, corner: Corner, entry: Entry,
+                   step_s: float = STEP_S) -> ProbeSettings:
     data, enable, output = latch_pins(context)
     vdd = corner.vdd
     thresholds = session.thresholds
-    label = describe(context.cell, corner.name, entry)
     rising = data_edge(entry) == "rise"
     old, new = (0.0, vdd) if rising else (vdd, 0.0)
     related_swing = session.full_swing(entry.related_ns)
@@ -188,7 +168,8 @@ def constraint_deck(session: Session, context: CellContext, corner: Corner, subs
     pct = degrade_pct(context, entry.kind)
     delay = entry.kind != "hold"
 
-    settings = dict(kind=entry.kind, label=label, title=title(entry), data=data.lower(),
+    settings = dict(kind=entry.kind, label=describe(context.cell, corner.name, entry),
+                    title=title(entry), data=data.lower(),
                     enable=enable.lower(), output=output.lower(), vdd=number(vdd),
                     old=number(old), new=number(new), start=number(START_S),
                     settle=number(SETTLE_S), step=number(step_s), delay=delay,
@@ -211,6 +192,17 @@ def constraint_deck(session: Session, context: CellContext, corner: Corner, subs
                         close_fraction=number(1 - thresholds.input_fall))
         longest = START_S + high + data_swing + related_swing + 2 * SETTLE_S
     settings["count"] = window_count(longest, step_s)
+    criterion = criterion_values(entry, output.lower(), vdd, pct, thresholds)
+    return ProbeSettings(settings, criterion, (low, high))
+
+
+def constraint_deck(session: Session, context: CellContext, corner: Corner, subset: Subsets,
+                    entry: Entry, probes: list[tuple[str, float]] | None = None,
+                    step_s: float = STEP_S) -> Deck:
+    """The bisection deck of one entry, or with probes a deck of those trials only."""
+    probe = probe_settings(session, context, corner, entry, step_s)
+    low, high = probe.bracket
+    delay = entry.kind != "hold"
 
     names = ["reference"] if delay else []
     if probes is None:
@@ -231,9 +223,9 @@ def constraint_deck(session: Session, context: CellContext, corner: Corner, subs
                   models=subset.of(context.cell),
                   netlist=context.netlist, **simulator_lines(session.config.simulator),
                   supplies=context.supplies, ports=" ".join(port.lower() for port in context.ports),
-                  load_f=number(session.config.grid.load_min_pf * 1e-12), entry=settings,
-                  criterion=criterion_values(entry, output.lower(), vdd, pct, thresholds),
-                  probes=rendered_probes, low=number(low), high=number(high), halvings=HALVINGS)
+                  load_f=number(session.config.grid.load_min_pf * 1e-12), entry=probe.settings,
+                  criterion=probe.criterion, probes=rendered_probes, low=number(low),
+                  high=number(high), halvings=HALVINGS)
     return Deck(name=name, text=text, includes=[subset.of(context.cell), Path(context.netlist)],
                 expected=names, init=session.config.simulator.init, probes=count)
 
@@ -249,7 +241,7 @@ def _number(label: str, values: dict, name: str) -> float:
     return float(value)
 
 
-def _flag(label: str, values: dict, name: str) -> bool:
+def flag(label: str, values: dict, name: str) -> bool:
     value = _number(label, values, name)
     if value not in (0.0, 1.0):
         raise CharacterizeError(f"{label}: {name} is {value:g}, not a verdict of 0 or 1")
@@ -261,18 +253,20 @@ def _verdict(passed: bool) -> str:
 
 
 def read_search(label: str, entry: Entry, values: dict, vdd: float,
-                bracket: tuple[float, float], floor_ns: float | None = None) -> Found:
-    """The found value of one entry's search from its printed values."""
+                bracket: tuple[float, float], floor_ns: float | None = None,
+                resolution: float | None = None) -> Found:
+    """The found value of one entry's search from its printed values; a
+    seeded search gives its own bracket and the full bracket's resolution."""
     low_end, high_end = bracket
-    high_passed = _flag(label, values, "pass_high")
-    low_passed = _flag(label, values, "pass_low")
+    high_passed = flag(label, values, "pass_high")
+    low_passed = flag(label, values, "pass_low")
     if not high_passed or low_passed:
         how = "agree" if high_passed == low_passed else "are reversed"
         raise CharacterizeError(f"{label}: the bracket ends {how}: {high_end / NS:+g} ns "
                                 f"{_verdict(high_passed)} and {low_end / NS:+g} ns "
                                 f"{_verdict(low_passed)}")
 
-    resolution = resolution_s(bracket)
+    resolution = resolution or resolution_s(bracket)
     low, high = _number(label, values, "low"), _number(label, values, "high")
     slack = 1e-3 * resolution
     if not (low_end - slack <= low < high <= high_end + slack) \
@@ -316,10 +310,10 @@ def read_check(label: str, entry: Entry, found: Found, values: dict) -> str | No
     """What went wrong in one entry's check, or None."""
     try:
         if entry.kind != "hold":
-            if _number(label, values, "reference") <= 0 or not _flag(label, values, "ample"):
+            if _number(label, values, "reference") <= 0 or not flag(label, values, "ample"):
                 return f"{label}: the reference probe gave no delay"
-        inside = _flag(label, values, "inside")
-        outside = _flag(label, values, "outside")
+        inside = flag(label, values, "inside")
+        outside = flag(label, values, "outside")
     except CharacterizeError as error:
         return str(error)
 
@@ -406,66 +400,3 @@ def search(session: Session, context: CellContext, corner: Corner, subset: Subse
         raise CharacterizeError(f"{len(problems)} of {len(entries)} constraint searches "
                                 f"failed:\n" + "\n".join(problems))
     return found
-
-
-def check(session: Session, context: CellContext, corner: Corner, subset: Subsets,
-          found: dict[Entry, Found], step_s: float = STEP_S) -> None:
-    """Every written value run again at itself, where it must pass, and just outside."""
-    chosen = list(found)
-    decks = []
-    for entry in chosen:
-        bracket = bracket_s(entry, session.full_swing(entry.related_ns))
-        decks.append(constraint_deck(session, context, corner, subset, entry,
-                                     probes=check_probes(entry, found[entry], bracket),
-                                     step_s=step_s))
-    results = session.runner.run(decks, label=f"{corner.name} constraint check")
-
-    problems = []
-    for entry, values in zip(chosen, results):
-        problem = read_check(describe(context.cell, corner.name, entry), entry, found[entry],
-                             values)
-        if problem is not None:
-            problems.append(f"  {problem}")
-    if problems:
-        raise CharacterizeError(f"{len(problems)} of {len(chosen)} written constraints do not "
-                                f"hold on their re-run:\n" + "\n".join(problems))
-
-
-def constraint_arcs(context: CellContext, found: dict[Entry, Found],
-                    time_scale: float = NS) -> dict[str, list[ConstraintArc]]:
-    """Constraint groups by pin name, values in library time units, from the
-    written entries (one pulse of each slew)."""
-    missing = [entry.tag for entry in entries() if entry.kind != "pulse" and entry not in found]
-    for related in CONSTRAINT_SLEWS_NS:
-        pulses = [entry for entry in found if entry.kind == "pulse"
-                  and entry.related_ns == related]
-        if len(pulses) != 1:
-            missing.append(f"one pulse at {related:g} ns (found {len(pulses)})")
-    if missing:
-        raise CharacterizeError(f"{context.cell}: no constraint found for {', '.join(missing)}")
-
-    def value(entry: Entry) -> float:
-        return found[entry].value_ns * NS / time_scale
-
-    data, enable, _ = latch_pins(context)
-    slews = list(CONSTRAINT_SLEWS_NS)
-    arcs: dict[str, list[ConstraintArc]] = {data: [], enable: []}
-    for kind in ("setup", "hold"):
-        group = timing_group(context, kind)
-        tables = {edge: ConstraintTable(index_1=slews, index_2=slews, values=[
-            [value(Entry(kind, edge, related, constrained)) for constrained in slews]
-            for related in slews]) for edge in EDGES}
-        arcs[data].append(ConstraintArc(related_pin=group.related_pin,
-                                        timing_type=group.timing_type,
-                                        rise_constraint=tables["rise"],
-                                        fall_constraint=tables["fall"],
-                                        related_output_pin=group.related_output_pin))
-
-    group = timing_group(context, "pulse")
-    pulses = {entry.related_ns: entry for entry in found if entry.kind == "pulse"}
-    pulse = ConstraintTable(index_1=slews, index_2=[],
-                            values=[[value(pulses[related]) for related in slews]])
-    arcs[enable].append(ConstraintArc(related_pin=group.related_pin,
-                                      timing_type=group.timing_type, rise_constraint=pulse,
-                                      related_output_pin=group.related_output_pin))
-    return arcs
