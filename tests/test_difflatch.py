@@ -222,7 +222,7 @@ class CannedRunner:
     def __init__(self, values: dict):
         self.values = values
 
-    def run(self, decks, label=""):
+    def run(self, decks, label="", keep_failures=False):
         return [dict(self.values) for _ in decks]
 
 

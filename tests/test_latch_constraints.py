@@ -101,7 +101,7 @@ class CannedRunner:
     def __init__(self, values: dict):
         self.values = values
 
-    def run(self, decks, label=""):
+    def run(self, decks, label="", keep_failures=False):
         return [{name: self.values[re.sub(r"^e\d+_", "", name)] for name in deck.expected
                  if re.sub(r"^e\d+_", "", name) in self.values} for deck in decks]
 

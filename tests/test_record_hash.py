@@ -164,10 +164,15 @@ def test_record_fresh_stops_on_stale_entries(tmp_path):
                                            "--record", str(COMMITTED), "--record-fresh",
                                            "--jobs", "1", "--quiet"])
     assert result.exit_code != 0
-    entries = record.read(COMMITTED).entries
-    assert f"{len(entries)} entries of {COMMITTED} are stale" in result.output
+    committed = record.read(COMMITTED)
+    entries, constraints = committed.entries, committed.constraints
+    assert constraints
+    assert f"{len(entries) + len(constraints)} entries of {COMMITTED} are stale" in result.output
     for corner, cell, arc in entries:
         assert f"{corner} {cell}/{arc}: the hash of its starting decks differs" in result.output
+    for corner, cell, group, table in constraints:
+        assert f"{corner} {cell}/{group}.{table}: the hash of its starting decks differs" \
+            in result.output
     assert "make grid" in result.output
     assert not (build / "cache").exists() and not list(build.rglob("*.lib"))
 

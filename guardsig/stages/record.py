@@ -147,6 +147,22 @@ def _axis(value, where: str, name: str) -> list[float]:
     return axis
 
 
+def _worst_error(where: str, numbers: dict) -> tuple[float, float]:
+    """Error and allowed error of a worst midpoint in ns, each recorded figure
+    checked against the others."""
+    absolute = abs(numbers["measured"] - numbers["interpolated"])
+    allowed = numbers["allowed_ps"] / 1000
+    if allowed <= 0:
+        raise RecordError(f"{where}: worst.allowed_ps {numbers['allowed_ps']} is not positive")
+    if not math.isclose(absolute * 1000, numbers["error_ps"], rel_tol=1e-6, abs_tol=1e-9):
+        raise RecordError(f"{where}: worst.error_ps {numbers['error_ps']} does not match "
+                          f"measured less interpolated ({absolute * 1000} ps)")
+    if not math.isclose(absolute / allowed, numbers["margin"], rel_tol=1e-6, abs_tol=1e-9):
+        raise RecordError(f"{where}: worst.margin {numbers['margin']} does not match "
+                          f"error_ps over allowed_ps ({absolute / allowed})")
+    return absolute, allowed
+
+
 def _entry(path: Path, position: int, table) -> Entry:
     if not isinstance(table, dict):
         raise RecordError(f"{path}: entry {position + 1} is not a table")
@@ -176,12 +192,7 @@ def _entry(path: Path, position: int, table) -> Entry:
                for name in WORST_KEYS if name != "table"}
     if worst["table"] not in TABLES:
         raise RecordError(f"{where}: worst.table {worst['table']!r} is not a timing table")
-    absolute = abs(numbers["measured"] - numbers["interpolated"])
-    allowed = numbers["allowed_ps"] / 1000
-    if allowed <= 0 or not math.isclose(absolute * 1000, numbers["error_ps"], rel_tol=1e-6,
-                                        abs_tol=1e-9):
-        raise RecordError(f"{where}: worst.error_ps {numbers['error_ps']} does not match "
-                          f"measured less interpolated ({absolute * 1000} ps)")
+    absolute, allowed = _worst_error(where, numbers)
     relative = absolute / abs(numbers["measured"]) if numbers["measured"] else math.inf
     error = PointError(table=worst["table"], slew=numbers["slew"], load=numbers["load"],
                        measured=numbers["measured"], interpolated=numbers["interpolated"],
@@ -241,12 +252,7 @@ def _constraint(path: Path, position: int, table) -> ConstraintEntry:
                           + (f"lacks {', '.join(missing)}" if missing
                              else f"has unknown key {', '.join(unknown)}"))
     numbers = {name: _float(worst[name], where, f"worst.{name}") for name in expected}
-    absolute = abs(numbers["measured"] - numbers["interpolated"])
-    allowed = numbers["allowed_ps"] / 1000
-    if allowed <= 0 or not math.isclose(absolute * 1000, numbers["error_ps"], rel_tol=1e-6,
-                                        abs_tol=1e-9):
-        raise RecordError(f"{where}: worst.error_ps {numbers['error_ps']} does not match "
-                          f"measured less interpolated ({absolute * 1000} ps)")
+    absolute, allowed = _worst_error(where, numbers)
     relative = absolute / abs(numbers["measured"]) if numbers["measured"] else math.inf
     error = PointError(table=f"{table['group']}.{table['table']}", slew=numbers["related"],
                        load=numbers.get("constrained", 0.0), measured=numbers["measured"],

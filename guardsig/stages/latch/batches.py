@@ -33,9 +33,11 @@ class Item:
 # --------------------------------------------------------------------------
 
 def lattice(session: Session, entry: Entry) -> tuple[float, float]:
-    """Failing end of the full bracket and its resolution, in seconds."""
+    """Failing end of the full bracket and its resolution, in seconds, with
+    the ends as the full search's deck prints them."""
     bracket = searches.bracket_s(entry, session.full_swing(entry.related_ns))
-    return bracket[0], searches.resolution_s(bracket)
+    printed = (float(number(bracket[0])), float(number(bracket[1])))
+    return printed[0], searches.resolution_s(printed)
 
 
 def seeded_bracket(session: Session, entry: Entry, seed_ns: float) -> tuple[float, float]:
@@ -70,7 +72,7 @@ def shares_reference(previous: Entry | None, entry: Entry) -> bool:
 # --------------------------------------------------------------------------
 
 def batch_deck(session: Session, context: CellContext, corner: Corner, subset: Subsets,
-               name: str, items: list[Item]) -> Deck:
+               name: str, items: list[Item], step_s: float = searches.STEP_S) -> Deck:
     """One deck that runs the probes of every item in turn."""
     if not items:
         raise CharacterizeError(f"{name}: no entries to run")
@@ -81,7 +83,7 @@ def batch_deck(session: Session, context: CellContext, corner: Corner, subset: S
     rendered, expected, count = [], [], 0
     for position, item in enumerate(items):
         prefix = f"e{position}_"
-        probe = searches.probe_settings(session, context, corner, item.entry)
+        probe = searches.probe_settings(session, context, corner, item.entry, step_s)
         names = [prefix + probe_name for probe_name, _ in item.probes]
         if item.entry.kind != "hold":
             names.insert(0, prefix + "reference")
@@ -104,8 +106,27 @@ def batch_deck(session: Session, context: CellContext, corner: Corner, subset: S
                   ports=" ".join(port.lower() for port in context.ports),
                   load_f=number(session.config.grid.load_min_pf * 1e-12), entry=header,
                   items=rendered)
-    return Deck(name=name, text=text, includes=[subset.of(context.cell), Path(context.netlist)],
+    return Deck(name=name + ("" if step_s == searches.STEP_S else "/half_step"), text=text,
+                includes=[subset.of(context.cell), Path(context.netlist)],
                 expected=expected, init=session.config.simulator.init, probes=count)
+
+
+def run_batches(session: Session, context: CellContext, corner: Corner, subset: Subsets,
+                names: list[str], batches: list[list[Item]], label: str) -> list[dict]:
+    """Run every batch deck; one that ngspice fails runs once more at half the
+    step, as a failed full search does."""
+    decks = [batch_deck(session, context, corner, subset, name, items)
+             for name, items in zip(names, batches)]
+    results = session.runner.run(decks, label=label, keep_failures=True)
+    failed = [position for position, values in enumerate(results) if isinstance(values, str)]
+    if failed:
+        again = session.runner.run(
+            [batch_deck(session, context, corner, subset, names[position], batches[position],
+                        searches.STEP_S / 2) for position in failed],
+            label=f"{label} at half the step")
+        for position, values in zip(failed, again):
+            results[position] = values
+    return results
 
 
 def item_values(position: int, item: Item, values: dict) -> dict:
@@ -134,7 +155,7 @@ def search(session: Session, context: CellContext, corner: Corner, subset: Subse
     """Every entry searched in the bracket of its seed; the entries whose
     bracket ends agree are searched again over the full bracket. Also gives
     the entries that were."""
-    decks, batches = [], []
+    names, batches = [], []
     for entries in by_table(seeds).values():
         items, previous = [], None
         for entry in ordered(entries):
@@ -144,10 +165,10 @@ def search(session: Session, context: CellContext, corner: Corner, subset: Subse
                 entry, session.full_swing(entry.related_ns))[1])] if measure else []
             items.append(Item(entry, ample + [("pass_high", high), ("pass_low", low)], measure))
             previous = entry
-        decks.append(batch_deck(session, context, corner, subset,
-                                table_name(corner, context, entries[0], "seeded"), items))
+        names.append(table_name(corner, context, entries[0], "seeded"))
         batches.append(items)
-    results = session.runner.run(decks, label=f"{corner.name} seeded constraints")
+    results = run_batches(session, context, corner, subset, names, batches,
+                          f"{corner.name} seeded constraints")
 
     found, moved, problems = {}, [], []
     for items, values in zip(batches, results):
@@ -185,7 +206,7 @@ def check(session: Session, context: CellContext, corner: Corner, subset: Subset
           found: dict[Entry, Found]) -> None:
     """Every written value run again at itself, where it must pass, and just
     outside, in a second deck of each table."""
-    decks, batches = [], []
+    names, batches = [], []
     for entries in by_table(found).values():
         items, previous = [], None
         for entry in ordered(entries):
@@ -196,10 +217,10 @@ def check(session: Session, context: CellContext, corner: Corner, subset: Subset
                 probes = [probe for probe in probes if probe[0] != "ample"]
             items.append(Item(entry, probes, measure))
             previous = entry
-        decks.append(batch_deck(session, context, corner, subset,
-                                table_name(corner, context, entries[0], "check"), items))
+        names.append(table_name(corner, context, entries[0], "check"))
         batches.append(items)
-    results = session.runner.run(decks, label=f"{corner.name} constraint check")
+    results = run_batches(session, context, corner, subset, names, batches,
+                          f"{corner.name} constraint check")
 
     problems, ample = [], None
     for items, values in zip(batches, results):

@@ -382,15 +382,28 @@ def check_step(label: str, coarse: Found | None, fine: Found | None) -> float:
 
 def search(session: Session, context: CellContext, corner: Corner, subset: Subsets,
            entries: list[Entry], step_s: float = STEP_S) -> dict[Entry, Found]:
+    """Each entry bisected over its full bracket. A deck that ngspice fails
+    runs once more at half the step, because at a few points a probe's last
+    step before the window end fell below ngspice's smallest step."""
     decks = [constraint_deck(session, context, corner, subset, entry, step_s=step_s)
              for entry in entries]
-    results = session.runner.run(decks, label=f"{corner.name} constraints")
+    results = session.runner.run(decks, label=f"{corner.name} constraints", keep_failures=True)
+    failed = [entry for entry, values in zip(entries, results) if isinstance(values, str)]
+    if failed and step_s == STEP_S:
+        retried = iter(session.runner.run(
+            [constraint_deck(session, context, corner, subset, entry, step_s=step_s / 2)
+             for entry in failed], label=f"{corner.name} constraints at half the step",
+            keep_failures=True))
+        results = [next(retried) if isinstance(values, str) else values for values in results]
 
     found, problems = {}, []
     for entry, values in zip(entries, results):
         related_swing = session.full_swing(entry.related_ns)
         floor_ns = related_swing / NS if entry.kind == "pulse" else None
         try:
+            if isinstance(values, str):
+                raise CharacterizeError(f"{describe(context.cell, corner.name, entry)}: "
+                                        f"{values}")
             found[entry] = read_search(describe(context.cell, corner.name, entry), entry,
                                        values, corner.vdd, bracket_s(entry, related_swing),
                                        floor_ns)
