@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from guardsig.core.grid import (Crossing, crossing_load, final_pass, geometric_axis, interpolate,
-                                max_capacitance, midpoints, refine)
+                                max_capacitance, midpoints, point_error, refine, refine_axis)
 
 
 # --------------------------------------------------------------------------
@@ -571,3 +571,179 @@ def test_final_pass_missing_midpoint_fails():
     case["slew_midpoints"]["cell_rise"][0][0] = float("nan")
     with pytest.raises(ValueError, match="is nan"):
         judge(case)
+
+
+# --------------------------------------------------------------------------
+# point_error
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("measured", [0.5, -0.5])
+@pytest.mark.parametrize("share, out", [(0.9999, False), (1.0001, True)])
+def test_point_error_percentage_just_inside_and_past(measured, share, out):
+    # 4 % of 0.5 ns is 20 ps, above the 1 ps floor; a negative setup value
+    # is allowed the same
+    error = point_error("setup_falling.rise_constraint", 0.255, 0.75, measured,
+                        measured - share * 0.02, 4.0, 1.0)
+    assert error.allowed == pytest.approx(0.02, rel=1e-12)
+    assert error.absolute == pytest.approx(share * 0.02, rel=1e-9)
+    assert error.margin == pytest.approx(share, rel=1e-9)
+    assert error.out is out
+    assert (error.slew, error.load) == (0.255, 0.75)
+
+
+@pytest.mark.parametrize("share, out", [(0.9999, False), (1.0001, True)])
+def test_point_error_picoseconds_just_inside_and_past(share, out):
+    # 4 % of 1.2 ps is 0.048 ps, so the 1.6 ps floor is in charge
+    error = point_error("hold_falling.fall_constraint", 0.255, 0.75, 0.0012,
+                        0.0012 + share * 0.0016, 4.0, 1.6)
+    assert error.allowed == pytest.approx(0.0016, rel=1e-12)
+    assert error.margin == pytest.approx(share, rel=1e-9)
+    assert error.out is out
+
+
+@pytest.mark.parametrize("position, value, match", [
+    ("measured",     None,     "measured must be a number, got None"),
+    ("measured",     "x",      "measured must be a number, got 'x'"),
+    ("measured",     math.nan, "measured is nan"),
+    ("interpolated", math.inf, "interpolated is inf"),
+    ("interpolated", True,     "interpolated must be a number, got True"),
+    ("slew",         "x",      "slew must be a number, got 'x'"),
+    ("load",         None,     "load must be a number, got None"),
+    ("bound_pct",    0.0,      "bound_pct must be positive, got 0.0"),
+    ("bound_pct",    math.nan, "bound_pct is nan"),
+    ("bound_ps",     -1.0,     "bound_ps must be positive, got -1.0"),
+    ("bound_ps",     None,     "bound_ps must be a number, got None"),
+])
+def test_point_error_garbled_input(position, value, match):
+    arguments = dict(slew=0.255, load=0.75, measured=0.5, interpolated=0.49, bound_pct=4.0,
+                     bound_ps=1.6)
+    arguments[position] = value
+    with pytest.raises(ValueError, match=match):
+        point_error("setup_falling.rise_constraint", **arguments)
+
+
+# --------------------------------------------------------------------------
+# refine_axis
+# --------------------------------------------------------------------------
+
+AXIS           = [0.01, 0.2, 0.5, 1.5]
+AXIS_VALUES    = [0.12, 0.15, 0.23, 0.47]
+AXIS_MIDPOINTS = [0.105, 0.35, 1.0]
+AXIS_LOOKUPS   = [0.135, 0.19, 0.35]
+PULSE          = "min_pulse_width.rise_constraint"
+
+
+def axis_run(centres, bound_pct=4.0, bound_ps=1.0, max_points=21, index=AXIS,
+             values=AXIS_VALUES):
+    return refine_axis(index, values, centres, bound_pct, bound_ps, max_points, PULSE)
+
+
+def axis_with_relative(interval, relative, centres=AXIS_LOOKUPS):
+    # measured m with |m - p| = relative * |m|, p the linear value
+    centres = list(centres)
+    centres[interval] = centres[interval] / (1 - relative)
+    return centres
+
+
+def test_axis_linear_table_is_kept():
+    result = axis_run(AXIS_LOOKUPS)
+    assert result.split is False
+    assert result.index_1 == AXIS and result.index_2 == []
+    assert result.misses == []
+    assert result.worst.absolute < 1e-15
+
+
+@pytest.mark.parametrize("interval", [0, 1, 2])
+def test_axis_lookup_at_each_midpoint(interval):
+    # a 1 ps offset stays in bound and makes its midpoint the worst
+    centres = list(AXIS_LOOKUPS)
+    centres[interval] += 0.001
+    result = axis_run(centres)
+    assert result.split is False
+    assert result.worst.table == PULSE
+    assert (result.worst.slew, result.worst.load) == pytest.approx((AXIS_MIDPOINTS[interval], 0.0))
+    assert result.worst.interpolated == pytest.approx(AXIS_LOOKUPS[interval], abs=1e-15)
+    assert result.worst.measured == pytest.approx(AXIS_LOOKUPS[interval] + 0.001, abs=1e-15)
+
+
+@pytest.mark.parametrize("interval", [0, 2])
+def test_axis_percentage_just_past_and_inside(interval):
+    past = axis_run(axis_with_relative(interval, 0.04 * 1.0001), bound_ps=0.001)
+    assert past.split is True
+    assert past.index_1 == pytest.approx(sorted(AXIS + [AXIS_MIDPOINTS[interval]]), abs=1e-15)
+    assert past.worst.margin == pytest.approx(1.0001, rel=1e-9)
+
+    inside = axis_run(axis_with_relative(interval, 0.04 * 0.9999), bound_ps=0.001)
+    assert inside.split is False
+    assert inside.index_1 == AXIS
+    assert inside.worst.margin == pytest.approx(0.9999, rel=1e-9)
+
+
+@pytest.mark.parametrize("interval", [0, 2])
+def test_axis_picoseconds_just_past_and_inside(interval):
+    # 0.001 % of 0.35 ns is 3.5 fs, so the 1 ps floor is in charge
+    for share, split in ((1.0001, True), (0.9999, False)):
+        centres = list(AXIS_LOOKUPS)
+        centres[interval] -= share * 0.001
+        result = axis_run(centres, bound_pct=0.001, bound_ps=1.0)
+        assert result.split is split
+        assert result.worst.margin == pytest.approx(share, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, last", [(0.05, 0.06), (0.06, 0.05)])
+def test_axis_one_place_goes_to_the_larger_margin(first, last):
+    centres = axis_with_relative(2, last, axis_with_relative(0, first))
+    result = axis_run(centres, bound_ps=0.001, max_points=5)
+    kept, missed = (0, 2) if first > last else (2, 0)
+    assert result.split is True
+    assert result.index_1 == pytest.approx(sorted(AXIS + [AXIS_MIDPOINTS[kept]]), abs=1e-15)
+    assert result.worst.slew == pytest.approx(AXIS_MIDPOINTS[kept])
+    assert result.worst.margin == pytest.approx(0.06 / 0.04, rel=1e-9)
+
+    miss, = result.misses
+    assert (miss.axis, miss.interval) == ("index_1", missed)
+    assert (miss.low, miss.high) == (AXIS[missed], AXIS[missed + 1])
+    assert miss.error.margin == pytest.approx(0.05 / 0.04, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, last", [(0.02, 0.03), (0.03, 0.02)])
+def test_axis_worst_is_the_larger_margin_in_either_order(first, last):
+    centres = axis_with_relative(2, last, axis_with_relative(0, first))
+    result = axis_run(centres, bound_ps=0.001)
+    assert result.split is False
+    assert result.worst.slew == pytest.approx(AXIS_MIDPOINTS[0 if first > last else 2])
+    assert result.worst.margin == pytest.approx(0.03 / 0.04, rel=1e-9)
+
+
+def test_axis_full_index_lists_every_flagged_interval():
+    centres = axis_with_relative(2, 0.05, axis_with_relative(0, 0.06))
+    result = axis_run(centres, bound_ps=0.001, max_points=4)
+    assert result.split is False
+    assert result.index_1 == AXIS
+    assert [(miss.interval, miss.low) for miss in result.misses] == [(0, 0.01), (2, 0.5)]
+
+
+@pytest.mark.parametrize("changes, match", [
+    ({"values": AXIS_VALUES[:3]},
+     rf"{PULSE} values has shape \(3,\), expected \(4,\)"),
+    ({"centres": AXIS_LOOKUPS + [0.4]},
+     rf"{PULSE} midpoint values has shape \(4,\), expected \(3,\)"),
+    ({"values": [0.12, 0.15, math.nan, 0.47]}, rf"{PULSE} values\[2\] is nan"),
+    ({"centres": [0.135, math.nan, 0.35]}, rf"{PULSE} midpoint values\[1\] is nan"),
+    ({"values": None}, rf"{PULSE} values has shape \(\)"),
+    ({"centres": [0.135, "x", 0.35]}, rf"{PULSE} midpoint values is not a list of numbers"),
+    ({"index": [0.01, 0.5, 0.2, 1.5]}, "index is not increasing at point 2"),
+    ({"index": [0.01, 0.2, 0.5, math.nan]}, r"index\[3\] is nan"),
+    ({"index": [0.5], "values": [0.2], "centres": []}, "index has 1 points, at least 2"),
+    ({"max_points": 3}, "max_points 3 is not an integer of at least 4"),
+    ({"max_points": 21.0}, "max_points 21.0 is not an integer"),
+    ({"bound_pct": 0.0}, "bound_pct must be positive"),
+    ({"bound_ps": -1.0}, "bound_ps must be positive"),
+    ({"bound_ps": math.nan}, "bound_ps is nan"),
+])
+def test_axis_garbled_input(changes, match):
+    arguments = dict(centres=AXIS_LOOKUPS, bound_pct=4.0, bound_ps=1.0, max_points=21,
+                     index=AXIS, values=AXIS_VALUES)
+    arguments.update(changes)
+    with pytest.raises(ValueError, match=match):
+        axis_run(**arguments)

@@ -187,6 +187,222 @@ def test_missing_or_garbled_count_fails(tmp_path, line):
 
 
 # --------------------------------------------------------------------------
+# Constraint entries
+# --------------------------------------------------------------------------
+
+LATCH       = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+RELATED     = [0.01, 0.255, 0.5, 1.5]
+CONSTRAINED = [0.01, 0.5, 1.5]
+
+
+def constraint(group="setup_falling", table="rise_constraint", corner="typical", margin=0.5):
+    pulse = group == "min_pulse_width"
+    rows, columns = (2, len(RELATED)) if pulse else (len(RELATED), len(CONSTRAINED))
+    seeds = [[-0.2 + 0.1 * i + 0.01 * j for j in range(columns)] for i in range(rows)]
+    worst = PointError(f"{group}.{table}", 0.255, 0.0 if pulse else 0.75, -0.1,
+                       -0.1 - margin * 0.0016, margin * 0.0016, margin * 0.016, 0.0016)
+    return record.ConstraintEntry(corner=corner, cell=LATCH, group=group, table=table,
+                                  hash="cd" * 32, index_1=list(RELATED),
+                                  index_2=[] if pulse else list(CONSTRAINED), seeds=seeds,
+                                  worst=worst)
+
+
+def constraints():
+    return [constraint(), constraint("hold_falling", "fall_constraint", margin=1.2),
+            constraint("min_pulse_width", margin=0.8)]
+
+
+def write_constraints(path, written=None):
+    record.write(path, "ngspice-45", [entry()], "guardsig grid case.toml",
+                 constraints() if written is None else written)
+    return path.read_text()
+
+
+def edit_constraint(text, group, change):
+    """The text with change applied to the [[constraint]] table of group."""
+    blocks = text.split("[[constraint]]\n")
+    for k in range(1, len(blocks)):
+        if f'group   = "{group}"' in blocks[k]:
+            blocks[k] = change(blocks[k])
+    return "[[constraint]]\n".join(blocks)
+
+
+def test_constraints_write_and_read_back(tmp_path):
+    path = tmp_path / "grids" / "case.toml"
+    written = constraints()
+    record.write(path, "ngspice-45", [entry(), entry(corner="hot_slow", margin=1.2)],
+                 "guardsig grid case.toml", written)
+    assert re.search(r"^entries = 2\nconstraints = 3$", path.read_text(), re.M)
+
+    read = record.read(path)
+    assert set(read.entries) == {("typical", CELL, "A->Y"), ("hot_slow", CELL, "A->Y")}
+    assert len(read.constraints) == 3
+    for original in written:
+        again = read.constraint(*original.key)
+        assert (again.hash, again.index_1, again.index_2, again.seeds) == \
+            (original.hash, original.index_1, original.index_2, original.seeds)
+        assert again.worst.table == f"{original.group}.{original.table}"
+        for name in ("slew", "load", "measured", "interpolated", "absolute", "allowed",
+                     "margin"):
+            assert getattr(again.worst, name) == \
+                pytest.approx(getattr(original.worst, name), rel=1e-12)
+        assert again.worst.out == original.worst.out
+
+    pulse = read.constraint("typical", LATCH, "min_pulse_width", "rise_constraint")
+    assert pulse.index_2 == [] and len(pulse.seeds) == 2 and pulse.worst.load == 0.0
+    assert pulse.seed_list() == pulse.seeds[0] + pulse.seeds[1]
+    assert read.constraint("typical", LATCH, "min_pulse_width", "fall_constraint") is None
+    assert read.constraint("hot_slow", LATCH, "setup_falling", "rise_constraint") is None
+
+
+def test_record_without_constraints_reads(tmp_path):
+    path = tmp_path / "case.toml"
+    text = write_constraints(path, [])
+    assert re.search(r"^constraints = 0$", text, re.M)
+    path.write_text(re.sub(r"^constraints = 0\n", "", text, flags=re.M))
+    read = record.read(path)
+    assert read.constraints == {}
+    assert read.constraint("typical", LATCH, "setup_falling", "rise_constraint") is None
+    assert read.lookup("typical", CELL, "A->Y") is not None
+
+
+@pytest.mark.parametrize("line, names", [
+    ("constraints = 4",    "4"),
+    ("constraints = 2",    "2"),
+    ("constraints = -1",   "-1"),
+    ('constraints = "3"',  "'3'"),
+    ("constraints = true", "True"),
+    ("",                   "0"),
+])
+def test_constraint_count_that_differs_fails(tmp_path, line, names):
+    path = tmp_path / "case.toml"
+    path.write_text(re.sub(r"^constraints = 3$", line, write_constraints(path), flags=re.M))
+    with pytest.raises(record.RecordError,
+                       match=f"holds 3 constraint tables where its header names {names}; "):
+        record.read(path)
+
+
+def test_record_cut_between_constraints_fails(tmp_path):
+    path = tmp_path / "case.toml"
+    text = write_constraints(path)
+    path.write_text(text[:text.rindex("[[constraint]]")])
+    with pytest.raises(record.RecordError,
+                       match="holds 2 constraint tables where its header names 3"):
+        record.read(path)
+
+
+def substituted(pattern, new):
+    def change(block):
+        block, count = re.subn(pattern, new, block, flags=re.M)
+        assert count == 1
+        return block
+    return change
+
+
+def without(pattern):
+    return substituted(pattern, "")
+
+
+def replaced(old, new):
+    def change(block):
+        assert old in block
+        return block.replace(old, new, 1)
+    return change
+
+
+# hold_falling is constraint 1, min_pulse_width 2 and setup_falling 3
+@pytest.mark.parametrize("group, change, message", [
+    ("hold_falling", without(r"^hash    = .*\n"), "missing hash"),
+    ("hold_falling", without(r"^seeds   = \[\n(    .*\n)*\]\n"), "missing seeds"),
+    ("setup_falling", replaced("corner  = ", "step    = 0.0025\ncorner  = "),
+     "unknown key step"),
+    ("min_pulse_width", replaced('"rise_constraint"', '"fall_constraint"'),
+     "min_pulse_width fall_constraint is not a constraint table that is written"),
+    ("setup_falling", replaced('"setup_falling"', '"recovery_rising"'),
+     "recovery_rising rise_constraint is not a constraint table that is written"),
+    ("hold_falling", replaced('"cdcd', '"CDcd'), "hash is not a SHA-256 digest"),
+    ("setup_falling", replaced("[0.01, 0.255, 0.5, 1.5]", "[0.01, 0.5, 0.255, 1.5]"),
+     "index_1 does not increase at point 2"),
+    ("setup_falling", without(r"^    \[.*\],\n(?=\]\n)"), "seeds must be 4 rows of 3 numbers"),
+    ("setup_falling", replaced("    [-0.2, ", "    [-0.2, 0.5, "),
+     "seeds must be 4 rows of 3 numbers"),
+    ("min_pulse_width", replaced("seeds   = [\n", "seeds   = [\n    [0.1, 0.2, 0.3, 0.4],\n"),
+     "seeds must be 2 rows of 4 numbers"),
+    ("setup_falling", replaced("    [-0.2, ", '    ["x", '),
+     r"seeds\[0\]\[0\] is not a number \('x'\)"),
+    ("hold_falling", replaced("    [-0.2, ", "    [true, "),
+     r"seeds\[0\]\[0\] is not a number \(True\)"),
+    ("min_pulse_width", replaced("    [-0.2, ", "    [nan, "), r"seeds\[0\]\[0\] is nan"),
+    ("hold_falling", substituted(r"^error_ps .*$", "error_ps     = 0.2"),
+     "worst.error_ps 0.2 does not match measured less interpolated"),
+    ("min_pulse_width", replaced("index_2 = []", "index_2 = [0.01, 0.5]"),
+     r"a pulse table has no index_2, so index_2 = \[\]"),
+    ("min_pulse_width", replaced("related      = 0.255\n",
+                                 "related      = 0.255\nconstrained  = 0.75\n"),
+     "worst midpoint result has unknown key constrained"),
+    ("setup_falling", without(r"^constrained  = .*\n"),
+     "worst midpoint result lacks constrained"),
+])
+def test_garbled_constraint_names_it(tmp_path, group, change, message):
+    path = tmp_path / "case.toml"
+    path.write_text(edit_constraint(write_constraints(path), group, change))
+    position = {"hold_falling": 1, "min_pulse_width": 2, "setup_falling": 3}[group]
+    with pytest.raises(record.RecordError, match=message) as caught:
+        record.read(path)
+    assert f"{path}: constraint {position} (typical/{LATCH}/" in str(caught.value)
+
+
+def test_constraint_without_allowance_fails(tmp_path):
+    path = tmp_path / "case.toml"
+    path.write_text(edit_constraint(write_constraints(path), "setup_falling",
+                                    substituted(r"^allowed_ps .*$", "allowed_ps   = 0.0")))
+    with pytest.raises(record.RecordError) as caught:
+        record.read(path)
+    assert f"{path}: constraint 3 (typical/{LATCH}/setup_falling/rise_constraint)" in \
+        str(caught.value)
+
+
+@pytest.mark.xfail(strict=True, reason="record._constraint reads worst.margin as a number but "
+                   "never checks it against error_ps over allowed_ps, so a margin that "
+                   "disagrees is accepted and replaced by the computed one")
+def test_constraint_margin_that_does_not_match_fails(tmp_path):
+    path = tmp_path / "case.toml"
+    path.write_text(edit_constraint(write_constraints(path), "hold_falling",
+                                    substituted(r"^margin .*$", "margin       = 7.0")))
+    with pytest.raises(record.RecordError, match="margin"):
+        record.read(path)
+
+
+def test_constraint_twice_fails(tmp_path):
+    path = tmp_path / "case.toml"
+    write_constraints(path, constraints() + [constraint(margin=0.9)])
+    with pytest.raises(record.RecordError,
+                       match=f"constraint 4 \\(typical/{LATCH}/setup_falling/rise_constraint\\) "
+                             f"recorded twice"):
+        record.read(path)
+
+
+@pytest.mark.parametrize("pulse, rows, columns, rows_of", [
+    (False, 4, 3, [[0, 1, 2], [3, 4, 5], [6, 7, 8], [9, 10, 11]]),
+    (True,  4, 0, [[0, 1, 2, 3], [4, 5, 6, 7]]),
+])
+def test_seed_rows_in_entry_order(pulse, rows, columns, rows_of):
+    count = sum(len(row) for row in rows_of)
+    assert record.seed_rows(pulse, rows, columns, list(range(count))) == rows_of
+
+
+@pytest.mark.parametrize("pulse, rows, columns, count, match", [
+    (False, 4, 3, 11, "11 seeds for a table of 4 by 3"),
+    (False, 4, 3, 13, "13 seeds for a table of 4 by 3"),
+    (True,  4, 0, 7,  "7 seeds for a table of 2 by 4"),
+    (True,  4, 3, 12, "12 seeds for a table of 2 by 4"),
+])
+def test_seed_rows_that_do_not_fit_fail(pulse, rows, columns, count, match):
+    with pytest.raises(record.RecordError, match=match):
+        record.seed_rows(pulse, rows, columns, [0.1] * count)
+
+
+# --------------------------------------------------------------------------
 # Hash
 # --------------------------------------------------------------------------
 
