@@ -45,7 +45,8 @@ def test_seeds_on_the_boundary_give_the_full_search(bench):
     assert moved == []
     for entry in ENTRIES:
         assert found[entry].value_ns == pytest.approx(full[entry].value_ns, abs=1e-9), entry.tag
-        assert found[entry].resolution_ns == pytest.approx(full[entry].resolution_ns, rel=1e-12)
+        # the full search takes its resolution from the bracket before it is printed
+        assert found[entry].resolution_ns == pytest.approx(full[entry].resolution_ns, rel=1e-6)
         if entry.kind != "hold":
             assert found[entry].reference_delay_ns == pytest.approx(
                 full[entry].reference_delay_ns, rel=1e-9), entry.tag

@@ -13,6 +13,7 @@ import pytest
 
 from guardsig.core import config, grid
 from guardsig.core.grid import PointError
+from guardsig.spice.decks import number
 from guardsig.spice.runner import Runner, ngspice_version
 from guardsig.stages import record
 from guardsig.stages.latch import batches, searches, tables
@@ -108,7 +109,8 @@ def test_seeded_bracket_is_one_resolution_on_the_lattice(session, entry, start_n
 
 def test_seeded_bracket_of_a_pulse_at_the_smallest_slew(session):
     entry = Entry("pulse", "rise", 0.01, None)
-    start, end = searches.bracket_s(entry, session.full_swing(0.01))
+    # the lattice of the ends as the full search's deck prints them
+    start, end = (float(number(end)) for end in searches.bracket_s(entry, session.full_swing(0.01)))
     resolution = (end - start) / 2**13
     assert start > -2e-11
     seed_ns = (start + (100 + 1 / 3) * resolution) / NS

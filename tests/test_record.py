@@ -356,20 +356,19 @@ def test_constraint_without_allowance_fails(tmp_path):
     path = tmp_path / "case.toml"
     path.write_text(edit_constraint(write_constraints(path), "setup_falling",
                                     substituted(r"^allowed_ps .*$", "allowed_ps   = 0.0")))
-    with pytest.raises(record.RecordError) as caught:
+    with pytest.raises(record.RecordError, match="worst.allowed_ps 0.0 is not positive") \
+            as caught:
         record.read(path)
     assert f"{path}: constraint 3 (typical/{LATCH}/setup_falling/rise_constraint)" in \
         str(caught.value)
 
 
-@pytest.mark.xfail(strict=True, reason="record._constraint reads worst.margin as a number but "
-                   "never checks it against error_ps over allowed_ps, so a margin that "
-                   "disagrees is accepted and replaced by the computed one")
 def test_constraint_margin_that_does_not_match_fails(tmp_path):
     path = tmp_path / "case.toml"
     path.write_text(edit_constraint(write_constraints(path), "hold_falling",
                                     substituted(r"^margin .*$", "margin       = 7.0")))
-    with pytest.raises(record.RecordError, match="margin"):
+    with pytest.raises(record.RecordError, match="worst.margin 7.0 does not match error_ps "
+                                                  "over allowed_ps"):
         record.read(path)
 
 
