@@ -386,6 +386,16 @@ hashes changed. ``--cell`` and ``--corner`` refine a part and
 keep the other entries. The grid build runs the refinement alone, without
 pin capacitance, leakage or constraints.
 
+The latch's constraint tables are recorded as ``[[constraint]]`` entries of
+the same file, one per corner, cell, timing group and table, under a count
+``constraints`` in its header. Each entry holds the table's index, the
+values found on it when it was refined (its seeds, in ns), the worst
+midpoint or cell centre and the hash of its starting decks, the full
+searches of the table at the kit's three slews together with the
+constraint method string, grid.final_pct, grid.final_ps and
+``grid.EXTENDED_POINTS``. A stale entry is refined again in characterize
+and listed by ``--record-fresh`` as a delay entry is (section 3.7).
+
 3.3 Windows and time steps
 --------------------------
 
@@ -514,11 +524,12 @@ are taken from the latch group, never from the cell's name.
      - SLEEP_B
      - setup_falling, hold_falling
      - a bisection of the D edge's offset from the closing SLEEP_B edge,
-       3×3 of SLEEP_B slew by D slew, 0.01, 0.5 and 1.5 ns
+       SLEEP_B slew by D slew, on the indices of record
    * - SLEEP_B
      - SLEEP_B
      - min_pulse_width
-     - a bisection of the width of a high SLEEP_B pulse, 3 SLEEP_B slews
+     - a bisection of the width of a high SLEEP_B pulse by SLEEP_B slew, on
+       the indices of record
 
 At the start of a transient with SLEEP_B low the latch's DC state follows D,
 so an enable edge with D held still never moves Q. Every window of the
@@ -569,10 +580,74 @@ and the full swing (2.5 ns at 1.5 ns).
 
 Every written value is run again in a second deck of the same template at
 the value, where it must pass, and two resolutions outside it on the same
-edge, where it must fail. A pulse written at its floor fails outside
+edge, where it must fail. A seeded setup or hold value was found by a full
+bisection when the record was written, so its seeded deck is its second
+deck and runs the probe two resolutions outside beside the two of its
+bracket. Pulse widths and values searched over the full bracket are run
+again in a deck of checks of their own, one deck a table. A pulse written at its floor fails outside
 because it no longer reaches the rail, and the message names which part
 failed. signoff simulates one grid point of each constraint, so this re-run
 is the project's own bound on every entry and corner.
+
+Each constraint table starts on the kit's slews, 0.01, 0.5 and 1.5 ns on
+both axes, and is refined as a delay table is (section 3.1). Every interval
+midpoint and cell centre is searched and compared with the table's
+bilinear value, and intervals past the final bound (grid.final_pct or
+grid.final_ps, 80 % of the specification's 5 % or 2 ps) are split, ranked
+by margin, up to ``grid.EXTENDED_POINTS`` on an axis. A pulse table is
+judged at the midpoints of its one axis on its written value, the wider of
+the two data senses and at least the full swing. The kit's three slews
+cannot follow the D rise tables, which run from about −270 ps to +360 ps at
+hot_slow and bend most at small SLEEP_B slews, so those tables need the most
+points. The indices below were written by ``guardsig grid`` at 73df946.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - cold_fast
+     - typical
+     - hot_slow
+   * - setup_falling rise_constraint
+     - 9 × 14
+     - 9 × 9
+     - 11 × 11
+   * - setup_falling fall_constraint
+     - 8 × 5
+     - 7 × 4
+     - 4 × 4
+   * - hold_falling rise_constraint
+     - 8 × 14
+     - 9 × 9
+     - 11 × 10
+   * - hold_falling fall_constraint
+     - 7 × 5
+     - 7 × 7
+     - 5 × 4
+   * - min_pulse_width rise_constraint
+     - 9
+     - 7
+     - 7
+
+Refinement costs several times the final tables, so it runs in ``guardsig
+grid`` and the entries are recorded with the values found on them (section
+3.2). characterize searches each recorded point in a bracket one resolution
+wide, on the lattice of the full −4 to +4 ns bracket (for a pulse, of its
+own full bracket), whose passing end is the recorded value. Where the pass
+and fail boundary has not moved, the two probes find the value that the
+full bisection finds. An entry whose bracket ends agree is searched again
+over the full bracket, so a recorded value places a bracket and never
+becomes a written one. The entries of one table run in one deck, and the
+setup entries of one D slew share one reference delay, because the
+reference D edge lies 4 ns before the closing edge and Q has crossed
+before that edge starts. At hot_slow, 952 entries seeded from full
+searches gave the same values to every digit and none was searched again.
+
+A search, seeded or full, or a check whose deck ngspice fails runs once
+more at half the step. At cold_fast the pulse search at 0.0482812 ns failed
+with ngspice's "Timestep too small" at its window end on a probe after
+earlier ones of the same deck. The same deck ran at 1.25 and 2.4 ps and
+closed on the same bracket.
 
 The probes' largest step of 2.5 ps was checked against 1.25 ps at all 42
 entries of each corner by tests/cases/latch_step_sweep.py, which wrote
@@ -628,10 +703,10 @@ left out is named in a comment of its output pin with the reason.
 Constraint groups are written on the input pin that the kit puts them on,
 with the kit's related_pin, timing_type, related_output_pin and
 violation_delay_degrade_pct. Setup and hold hold rise_constraint and
-fall_constraint (the D edge) on the template constraint_3_3, whose variables
-are related_pin_transition and constrained_pin_transition as in the kit's
-constraint templates, and min_pulse_width holds rise_constraint on the 1-D
-template constraint_3. The writer refuses a cell whose measured constraint
+fall_constraint (the D edge), each on its own index and on a template
+constraint_R_C of its shape, whose variables are related_pin_transition and
+constrained_pin_transition as in the kit's constraint templates.
+min_pulse_width holds rise_constraint on the 1-D template constraint_N. The writer refuses a cell whose measured constraint
 groups differ from the kit's, a non-finite value, and a pulse width that is
 not positive. Negative setup and hold values are written as they are.
 
@@ -943,8 +1018,13 @@ from the session.
    * - stages/latch/sequences.py
      - the enable sequence of the latch's delay arcs
    * - stages/latch/searches.py
-     - setup, hold and pulse-width searches, their re-run and read-out, and
-       the step convergence check
+     - setup, hold and pulse-width searches over the full bracket, their
+       read-out, and the step convergence check
+   * - stages/latch/batches.py
+     - seeded searches and the written-value checks, one deck a table
+   * - stages/latch/tables.py
+     - constraint indices of record, their refinement and the written
+       constraint groups
    * - stages/latch/decks.py
      - the latch's leakage and capacitance decks, the enable's lead-in and
        the internal nodes
@@ -1182,6 +1262,27 @@ beside it.
        corner that moved most in the step sweep, halving the step moves the
        value by one resolution at most.
      - tests/test_latch_constraints.py
+   * - Setup and hold of D rise at hot_slow are searched at 0.255 by 0.255 ns,
+       at 0.1 by 0.3 ns, which no split reaches, and at 1.4 by 1.4 ns in the
+       last interval, and the tables of lib/ and release/ give each within 5 %
+       or 2 ps.
+     - tests/test_constraint_between.py
+   * - Seeded on the values of full bisections, five entries at typical (two
+       setup entries of one D slew, a hold and two pulses) give the same
+       values, resolutions and reference delays, and none is searched again.
+       Seeds 50 ps early or late are searched again over the full bracket
+       and give the same values.
+     - tests/test_latch_seeded.py
+   * - A seeded bracket is one resolution wide on the printed lattice of the
+       full bracket with its passing end nearest the seed, and a seed outside
+       it or garbled fails. A pulse is written at the wider search given in
+       both orders. A bilinear table is not split and a missed midpoint or
+       centre is. A one-axis table is split past its bound and not within
+       it, and with room for one point keeps the larger of two margins
+       given in both orders. A constraint entry of record reads back, and a
+       wrong count, key, group, shape, seed, error or margin fails naming
+       the entry.
+     - tests/test_latch_tables.py, tests/test_grid.py, tests/test_record.py
    * - A separately written deck sweeps twenty offsets around the written
        setup (D rising) and hold (D falling) at 0.5 ns by 0.5 ns at typical,
        and the pass/fail boundary lies within two resolutions of the value on

@@ -341,6 +341,12 @@ named once before them.
        test_both_changes_up, test_both_changes_down, test_linear_pair,
        tests/test_crossfigure.py::test_figure_by_hand, and the cross-check
        of every CI run (doc/sensitivity.rst, section 3.3)
+   * - DR35
+     - Latch setup and hold tables on the kit's three slews missed 5 % or 2 ps
+       between grid points (hot_slow hold D rise, 9.3 ps, optimistic).
+     - high
+     - Constraint axes refined as delay axes are.
+     - tests/test_constraint_between.py
 
 DR32 was found by the cross-check's first CI and release runs, not by a
 review, and changes architecture section 7 and the figure of section 8. One

@@ -345,6 +345,34 @@ def test_check_fails_on_a_wrong_probe(session, context, subset, inside, outside,
     assert f"{SETUP_LABEL}: {message}" in str(error.value)
 
 
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("pass_high, pass_low, outside, gave", [
+    (1.0, 0.0, 0.0, None),
+    (1.0, 0.0, 1.0, "passes outside at"),
+    (0.0, 0.0, 0.0, "moved"),
+    (1.0, 1.0, 1.0, "moved"),
+])
+def test_seeded_deck_holds_the_check(session, context, subset, monkeypatch, kind, pass_high,
+                                     pass_low, outside, gave):
+    entry = Entry(kind, "rise", 0.5, 0.5)
+    seed_ns = -0.1953125
+    fake = canned(session, {"reference": 2.5e-10, "ample": 1.0, "pass_high": pass_high,
+                            "pass_low": pass_low, "outside": outside})
+    monkeypatch.setattr(latch, "search", lambda *arguments, **options: {entry: WRITTEN})
+    if gave == "passes outside at":
+        with pytest.raises(CharacterizeError,
+                           match=f"{latch.describe(LATCH, 'typical', entry)}: {gave}"):
+            batches.search(fake, context, TYPICAL, subset, {entry: seed_ns})
+        return
+
+    seeded = batches.search(fake, context, TYPICAL, subset, {entry: seed_ns})
+    moved = gave == "moved"
+    assert seeded.moved == ([entry] if moved else [])
+    assert seeded.checked == (set() if moved else {entry})
+    assert seeded.found[entry].value_ns == pytest.approx(WRITTEN.value_ns if moved else seed_ns,
+                                                         abs=1e-9)
+
+
 def test_pulse_check_names_the_part_that_failed(session, context, subset):
     values = {"reference": 2.8e-10, "ample": 1.0, "inside": 1.0, "outside": 1.0,
               "q_before": 0.0, "d_before": 1.8}

@@ -41,8 +41,10 @@ def bench(tmp_path_factory):
 def test_seeds_on_the_boundary_give_the_full_search(bench):
     session, context, subset, full = bench
     seeds = {entry: full[entry].electrical_ns for entry in ENTRIES}
-    found, moved = batches.search(session, context, CORNER, subset, seeds)
-    assert moved == []
+    seeded = batches.search(session, context, CORNER, subset, seeds)
+    found = seeded.found
+    assert seeded.moved == []
+    assert seeded.checked == {entry for entry in ENTRIES if entry.kind != "pulse"}
     for entry in ENTRIES:
         assert found[entry].value_ns == pytest.approx(full[entry].value_ns, abs=1e-9), entry.tag
         # the full search takes its resolution from the bracket before it is printed
@@ -57,7 +59,8 @@ def test_seeds_on_the_boundary_give_the_full_search(bench):
 def test_seeds_off_the_boundary_search_again(bench, sign):
     session, context, subset, full = bench
     seeds = {entry: full[entry].electrical_ns + sign * OFF_PS / 1000 for entry in ENTRIES}
-    found, moved = batches.search(session, context, CORNER, subset, seeds)
-    assert sorted(entry.tag for entry in moved) == sorted(entry.tag for entry in ENTRIES)
-    assert {entry: value.value_ns for entry, value in found.items()} == \
+    seeded = batches.search(session, context, CORNER, subset, seeds)
+    assert sorted(entry.tag for entry in seeded.moved) == sorted(entry.tag for entry in ENTRIES)
+    assert seeded.checked == set()
+    assert {entry: value.value_ns for entry, value in seeded.found.items()} == \
         {entry: pytest.approx(full[entry].value_ns, abs=1e-9) for entry in ENTRIES}

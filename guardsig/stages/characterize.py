@@ -331,8 +331,9 @@ def characterize_corner(session: Session, build: Path, corner, indices, samples:
             stale = [f"{table.label} ({table.stale})" for table in result.tables if table.stale]
             click.echo(f"{name}: {cell} constraint tables {sizes}; {result.seeded} entries "
                        f"from seeds, {len(result.moved)} of them searched again over the "
-                       f"full bracket" + (f"; refined again: {', '.join(stale)}" if stale
-                                          else ""))
+                       f"full bracket; {result.checked_in_seeded} written values checked in "
+                       f"their seeded decks" + (f"; refined again: {', '.join(stale)}"
+                                                if stale else ""))
         click.echo(f"{name}: constraint stage (setup, hold and pulse width by bisection, each "
                    f"value re-run inside and outside) {Stage.line(outcome.stages['constraints'])}")
     if "montecarlo" in outcome.stages:

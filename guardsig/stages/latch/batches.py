@@ -150,27 +150,51 @@ def by_table(entries) -> dict[tuple[str, str], list[Entry]]:
 # Seeded search
 # --------------------------------------------------------------------------
 
+@dataclass
+class Seeded:
+    found: dict[Entry, Found]
+    moved: list[Entry]                   # searched again over the full bracket
+    checked: set[Entry]                  # run outside their value in the seeded deck
+
+
+def seeded_probes(session: Session, entry: Entry, seed_ns: float,
+                  measure: bool) -> list[tuple[str, float]]:
+    """The reference probe where it is measured, both ends of the seeded
+    bracket and, for setup and hold, the check's probe two resolutions outside."""
+    low, high = seeded_bracket(session, entry, seed_ns)
+    probes = [("ample", searches.bracket_s(entry, session.full_swing(entry.related_ns))[1])] \
+        if measure else []
+    probes += [("pass_high", high), ("pass_low", low)]
+    if entry.kind != "pulse":
+        probes.append(("outside", high - searches.OUTSIDE * (high - low)))
+    return probes
+
+
 def search(session: Session, context: CellContext, corner: Corner, subset: Subsets,
-           seeds: dict[Entry, float]) -> tuple[dict[Entry, Found], list[Entry]]:
+           seeds: dict[Entry, float]) -> Seeded:
     """Every entry searched in the bracket of its seed; the entries whose
-    bracket ends agree are searched again over the full bracket. Also gives
-    the entries that were."""
+    bracket ends agree are searched again over the full bracket.
+
+    A seed is the value that a full bisection found when the record was
+    written, so the seeded deck of a setup or hold entry is the second deck
+    of its value, and it runs the check's probes (at the value and two
+    resolutions outside) with the search's.
+    """
     names, batches = [], []
     for entries in by_table(seeds).values():
         items, previous = [], None
         for entry in ordered(entries):
-            low, high = seeded_bracket(session, entry, seeds[entry])
             measure = entry.kind != "hold" and not shares_reference(previous, entry)
-            ample = [("ample", searches.bracket_s(
-                entry, session.full_swing(entry.related_ns))[1])] if measure else []
-            items.append(Item(entry, ample + [("pass_high", high), ("pass_low", low)], measure))
+            items.append(Item(entry, seeded_probes(session, entry, seeds[entry], measure),
+                              measure))
             previous = entry
         names.append(table_name(corner, context, entries[0], "seeded"))
         batches.append(items)
     results = run_batches(session, context, corner, subset, names, batches,
                           f"{corner.name} seeded constraints")
 
-    found, moved, problems = {}, [], []
+    outcome = Seeded({}, [], set())
+    problems, ample = [], None
     for items, values in zip(batches, results):
         for position, item in enumerate(items):
             entry = item.entry
@@ -179,23 +203,35 @@ def search(session: Session, context: CellContext, corner: Corner, subset: Subse
             own.update(low=trials["pass_low"], high=trials["pass_high"])
             label = searches.describe(context.cell, corner.name, entry)
             related_swing = session.full_swing(entry.related_ns)
+            if item.measure:
+                ample = own.get("ample")
+            elif entry.kind != "hold":
+                own["ample"] = ample
             try:
                 if not searches.flag(label, own, "pass_high") \
                         or searches.flag(label, own, "pass_low"):
-                    moved.append(entry)
+                    outcome.moved.append(entry)
                     continue
-                found[entry] = searches.read_search(
+                found = searches.read_search(
                     label, entry, own, corner.vdd, (own["low"], own["high"]),
                     related_swing / NS if entry.kind == "pulse" else None,
                     resolution=lattice(session, entry)[1])
             except CharacterizeError as error:
                 problems.append(f"  {error}")
+                continue
+            outcome.found[entry] = found
+            if "outside" in trials:
+                problem = searches.read_check(label, entry, found,
+                                              dict(own, inside=own["pass_high"]))
+                if problem is not None:
+                    problems.append(f"  {problem}")
+                outcome.checked.add(entry)
     if problems:
         raise CharacterizeError(f"{len(problems)} of {len(seeds)} seeded constraint searches "
-                                f"failed:\n" + "\n".join(problems))
-    if moved:
-        found.update(searches.search(session, context, corner, subset, moved))
-    return found, moved
+                                f"failed or do not hold:\n" + "\n".join(problems))
+    if outcome.moved:
+        outcome.found.update(searches.search(session, context, corner, subset, outcome.moved))
+    return outcome
 
 
 # --------------------------------------------------------------------------

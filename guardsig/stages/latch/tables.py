@@ -196,13 +196,14 @@ class Outcome:
     tables: list[TableIndex]
     seeded: int
     moved: list[Entry]
+    checked_in_seeded: int = 0
 
 
 def characterize(session: Session, context: CellContext, corner: Corner, subset: Subsets,
                  indices: record.Record | None, refine_stale: bool = True) -> Outcome:
     """Every table searched on its recorded index from its seeds, a stale one
     refined first or, without refine_stale, searched on the kit's slews; then
-    each written value run again."""
+    each written value run again, where its seeded deck has not done so."""
     tables = classify(session, context, corner, subset, indices)
     stale = [table for table in tables if table.stale]
 
@@ -215,15 +216,18 @@ def characterize(session: Session, context: CellContext, corner: Corner, subset:
                                      [entry for table in stale for entry in table_entries(table)]))
     seeds = {entry: seed for table in tables if not table.stale
              for entry, seed in table.seeds.items()}
-    moved = []
+    moved, checked = [], set()
     if seeds:
-        seeded, moved = batches.search(session, context, corner, subset, seeds)
-        found.update(seeded)
+        seeded = batches.search(session, context, corner, subset, seeds)
+        found.update(seeded.found)
+        moved, checked = seeded.moved, seeded.checked
 
     chosen = written(tables, found)
-    batches.check(session, context, corner, subset, chosen)
+    unchecked = {entry: value for entry, value in chosen.items() if entry not in checked}
+    if unchecked:
+        batches.check(session, context, corner, subset, unchecked)
     return Outcome(constraint_arcs(context, tables, found, session.time_scale), tables,
-                   len(seeds), moved)
+                   len(seeds), moved, len(chosen) - len(unchecked))
 
 
 def out_of_bound(tables: list[TableIndex]) -> list[str]:
