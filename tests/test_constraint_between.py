@@ -28,10 +28,6 @@ BOUND_PCT, BOUND_PS = 5.0, 2.0
 # interval on both axes, the second a point that no split ever reaches, the
 # third lies in the last interval of both axes.
 POINTS = [(0.255, 0.255), (0.1, 0.3), (1.4, 1.4)]
-MISSING = pytest.mark.xfail(strict=True, reason="the kit's three slews cannot follow the bend "
-                                                "of the D rise tables at hot_slow")
-CASES   = [pytest.param(*point, marks=MISSING) if point == POINTS[0] else point
-           for point in POINTS]
 GROUPS = [("hold", "hold_falling"), ("setup", "setup_falling")]
 
 
@@ -48,7 +44,7 @@ def searched(tmp_path_factory):
 
 @pytest.mark.parametrize("folder", ["lib", "release"])
 @pytest.mark.parametrize("kind, group", GROUPS)
-@pytest.mark.parametrize("related, constrained", CASES)
+@pytest.mark.parametrize("related, constrained", POINTS)
 def test_written_table_holds_between_grid_points(searched, folder, kind, group, related,
                                                  constrained):
     table = read_tables(ROOT / folder / f"guardsig_{CORNER.name}.lib")[LATCH]["D"]["SLEEP_B"][
