@@ -640,8 +640,10 @@ over the full bracket, so a recorded value places a bracket and never
 becomes a written one. The entries of one table run in one deck, and the
 setup entries of one D slew share one reference delay, because the
 reference D edge lies 4 ns before the closing edge and Q has crossed
-before that edge starts. At hot_slow, 952 entries seeded from full
-searches gave the same values to every digit and none was searched again.
+before that edge starts. At hot_slow, 952 entries seeded with the values
+of their full searches, run through the seeded search of 1bd9b5e, came to
+the same lattice points and none was searched again. tests/test_latch_seeded.py
+holds five such entries at typical.
 
 A search, seeded or full, or a check whose deck ngspice fails runs once
 more at half the step. At cold_fast the pulse search at 0.0482812 ns failed
