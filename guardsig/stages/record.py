@@ -123,6 +123,19 @@ class Record:
         return (self.constraints or {}).get((corner, cell, group, table))
 
 
+def stale_reason(indices: Record | None, entry, digest: str, version: str) -> str | None:
+    """Why a delay or constraint entry of the record cannot be used, or None."""
+    if indices is None:
+        return "no indices of record given"
+    if entry is None:
+        return f"no entry in {indices.path}"
+    if indices.ngspice != version:
+        return f"recorded with {indices.ngspice}, running {version}"
+    if entry.hash != digest:
+        return "the hash of its starting decks differs"
+    return None
+
+
 def _where(path: Path, position: int, table: dict) -> str:
     names = [str(table.get(name, "?")) for name in ("corner", "cell", "arc")]
     return f"{path}: entry {position + 1} ({'/'.join(names)})"

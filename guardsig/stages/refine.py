@@ -77,17 +77,9 @@ def classify(session: Session, jobs: list[ArcJob], corner: Corner, subset: Subse
     """Take each arc's index from the record, or mark it stale with the reason."""
     for job in jobs:
         job.hash = input_hash(session, job, corner, subset)
-        if indices is None:
-            job.stale = "no indices of record given"
-            continue
-        entry = indices.lookup(corner.name, job.cell.cell, job.arc)
-        if entry is None:
-            job.stale = f"no entry in {indices.path}"
-        elif indices.ngspice != version:
-            job.stale = f"recorded with {indices.ngspice}, running {version}"
-        elif entry.hash != job.hash:
-            job.stale = "the hash of its starting decks differs"
-        else:
+        entry = None if indices is None else indices.lookup(corner.name, job.cell.cell, job.arc)
+        job.stale = record.stale_reason(indices, entry, job.hash, version)
+        if job.stale is None:
             job.index_1, job.index_2 = list(entry.index_1), list(entry.index_2)
             job.final = entry.worst
 

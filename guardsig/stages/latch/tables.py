@@ -105,15 +105,8 @@ def classify(session: Session, context: CellContext, corner: Corner, subset: Sub
         table.hash = input_hash(session, context, corner, subset, kind, edge)
         entry = None if indices is None else \
             indices.constraint(corner.name, context.cell, table.group, table.table)
-        if indices is None:
-            table.stale = "no indices of record given"
-        elif entry is None:
-            table.stale = f"no entry in {indices.path}"
-        elif indices.ngspice != ngspice_version():
-            table.stale = f"recorded with {indices.ngspice}, running {ngspice_version()}"
-        elif entry.hash != table.hash:
-            table.stale = "the hash of its starting decks differs"
-        else:
+        table.stale = record.stale_reason(indices, entry, table.hash, ngspice_version())
+        if table.stale is None:
             table.index_1, table.index_2 = list(entry.index_1), list(entry.index_2)
             table.worst = entry.worst
             table.seeds = dict(zip(table_entries(table), entry.seed_list()))
