@@ -594,7 +594,10 @@ both axes, and is refined as a delay table is (section 3.1). Every interval
 midpoint and cell centre is searched and compared with the table's
 bilinear value, and intervals past the final bound (grid.final_pct or
 grid.final_ps, 80 % of the specification's 5 % or 2 ps) are split, ranked
-by margin, up to ``grid.EXTENDED_POINTS`` on an axis. A pulse table is
+by margin, up to ``grid.EXTENDED_POINTS`` on an axis. There is no first
+pass at grid.split_pct or grid.split_ps, because 1 ps is about the search's
+resolution of 0.98 ps, and a trial of it at hot_slow went on splitting after
+890 searches. A pulse table is
 judged at the midpoints of its one axis on its written value, the wider of
 the two data senses and at least the full swing. The kit's three slews
 cannot follow the D rise tables, which run from about −270 ps to +360 ps at
@@ -644,6 +647,10 @@ before that edge starts. At hot_slow, 952 entries seeded with the values
 of their full searches, run through the seeded search of 1bd9b5e, came to
 the same lattice points and none was searched again. tests/test_latch_seeded.py
 holds five such entries at typical.
+
+The diff writes configuration B's library with the latch's constraint
+groups searched on the kit's three slews and never refined, because it
+does not compare them.
 
 A search, seeded or full, or a check whose deck ngspice fails runs once
 more at half the step. At cold_fast the pulse search at 0.0482812 ns failed
@@ -856,8 +863,8 @@ below with the make target that runs each.
      - does
      - make
    * - ``grid CONFIG``
-     - refines every arc's index from the starting grid and writes the indices
-       of record
+     - refines every arc's index and every latch constraint table from the
+       starting grid and writes the indices of record
      - ``make grid``
    * - ``characterize CONFIG``
      - simulates the recorded points of every cell, the constraint searches

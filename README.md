@@ -14,9 +14,9 @@ guardsig is a regression bench that characterises a fixed sample of sky130_fd_sc
 | `make figures` | compares the written pin capacitance and leakage with second simulations, simulates one sigma entry again with fresh seeds, and runs the centre point of every written arc alone against its tables |
 | `make diff` | diffs configs/ci.toml against configs/diff_corner.toml (hot_slow at 125 C) on clkinvkapwr_2 and isobufsrc_8, and writes the changed configuration's libraries under build/diff/corner |
 | `make release` | writes the release libraries of configs/baseline.toml with 200 samples on every cell to build/release/lib, reads them back, cross-checks them and copies them to release/ |
-| `make grid` | refines the indices of record and rewrites grids/baseline.toml, which is then committed |
+| `make grid` | refines the indices of record, the latch's constraint tables among them, and rewrites grids/baseline.toml, which is then committed |
 
-In the CI runs of commits acd4185 and ba56b82, made side by side on cores pinned with `taskset -c 0,1` and `taskset -c 2,3`, `make lib` took 1,057 and 1,054 s on a fresh build folder, and the whole CI run 1,959 and 1,929 s (doc/cost.rst, section 8). `make release` took about 25 minutes with eight workers at commit 9766608, with 19 of the 3,716 decks of its characterisation from the cache.
+In the CI runs of commits acd4185 and ba56b82, made side by side on cores pinned with `taskset -c 0,1` and `taskset -c 2,3`, `make lib` took 1,057 and 1,054 s on a fresh build folder, and the whole CI run 1,959 and 1,929 s (doc/cost.rst, section 8). `make release` took about 25 minutes with eight workers at commit 7b4d62f, with 740 of its 3,497 decks from the cache of a `make lib` build folder copied in, the latch's constraint decks among them.
 
 `JOBS=N` sets the number of ngspice workers, and the default of 0 takes one per core that the process may use. `make lib` characterises the three corners of configs/ci.toml on the indices of record in grids/baseline.toml. configs/ci.toml is the baseline with the Monte Carlo stage narrowed to a fixed list of cells (clkinvkapwr_2 and inputisolatch_1), so that CI stays within its time. Every cell gets its nominal tables, pin capacitance and leakage, and the listed cells get 50 samples and a sensitivity sigma on each arc's sigma grid, which `guardsig crosscheck` holds to each other with 50 samples of its own seeds. `CONFIG=configs/baseline.toml make lib` samples every cell. The release libraries under release/ come from `make release` and are judged with `signoff run signoff/release.toml`. lib/ holds the CI libraries, which signoff compares with the ones CI has just built.
 
@@ -34,9 +34,9 @@ Sign-off is the machine's `signoff` command, which the project uses and does not
 
 ## 3. State
 
-The bench characterises five cells of the sample (lpflow_inputiso1p_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4, lpflow_clkinvkapwr_2 and the latch lpflow_inputisolatch_1) at cold_fast, typical and hot_slow. Each library holds the nominal delay and transition tables of every kept arc on its index of record, the pin capacitance, leakage, max_capacitance and area of each cell, the latch's setup, hold and minimum pulse width tables, and for each sampled cell the ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition tables, early and late, from the kit's mismatch sections. Each sampled arc also gets a sensitivity sigma from a copy of its cell with one variable per device group and mismatch term, and the cross-check holds Monte Carlo sigma at fresh seeds to it at two points of every arc and edge. The release libraries under release/ (commit 9766608, 200 samples) sample every cell, their cross-check passed, and `signoff run signoff/release.toml` ended with SIGNOFF PASS on them; against those of addb023 only the latch's SLEEP_B rise capacitance and the configuration hash changed; no release is cut while signoff/pending holds a row, so they were not judged with `--release`. The CI libraries under lib/ sample clkinvkapwr_2 and the latch. The header conventions and the cell structure, including the KAPWR pg_pin, are the kit's. Tables built at cold_fast and hot_slow are flagged as outside the span of the kit's shipped corners. `guardsig diff` compares two configurations, or a written library and a configuration, entry by entry. The planted faults sigma_variance, early_late, reltol and mismatch_off are applied by signoff to copies of the project.
+The bench characterises five cells of the sample (lpflow_inputiso1p_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4, lpflow_clkinvkapwr_2 and the latch lpflow_inputisolatch_1) at cold_fast, typical and hot_slow. Each library holds the nominal delay and transition tables of every kept arc on its index of record, the pin capacitance, leakage, max_capacitance and area of each cell, the latch's setup, hold and minimum pulse width tables, and for each sampled cell the ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition tables, early and late, from the kit's mismatch sections. Each sampled arc also gets a sensitivity sigma from a copy of its cell with one variable per device group and mismatch term, and the cross-check holds Monte Carlo sigma at fresh seeds to it at two points of every arc and edge. The release libraries under release/ (commit 7b4d62f, 200 samples) sample every cell, their cross-check passed, and `signoff run signoff/release.toml` ended with SIGNOFF PASS on them; against those of 9766608 only the latch's setup, hold and pulse-width tables changed, now on their refined indices of record, and every sigma table is the same to every digit; no release is cut while signoff/pending holds a row, so they were not judged with `--release`. The CI libraries under lib/ sample clkinvkapwr_2 and the latch. The header conventions and the cell structure, including the KAPWR pg_pin, are the kit's. Tables built at cold_fast and hot_slow are flagged as outside the span of the kit's shipped corners. `guardsig diff` compares two configurations, or a written library and a configuration, entry by entry. The planted faults sigma_variance, early_late, reltol and mismatch_off are applied by signoff to copies of the project.
 
-Every part of the mission that is not built, and every arc left out of a library with its measured error, stands as a row of signoff/pending. The libraries of commit 9766608 keep every arc and constraint of the five cells at every corner, so the list holds parts not built and the unmet two-core estimate of the whole plan.
+Every part of the mission that is not built, and every arc left out of a library with its measured error, stands as a row of signoff/pending. The libraries of commit 7b4d62f keep every arc and constraint of the five cells at every corner, so the list holds parts not built and the unmet two-core estimate of the whole plan.
 
 ## 4. Documents
 
