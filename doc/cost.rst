@@ -562,3 +562,66 @@ about 53 minutes scaled, and stays past the limit as ``plan:ci_budget``.
 Before this change the tests ran on two pytest-xdist workers already. On one
 worker they had taken 600 s against 483 s on two in the run of addb023
 (section 6).
+
+9. Refined latch constraint tables in CI
+========================================
+
+The latch's constraint tables gained the points of their indices of record
+in the commits from 47c68f3 to 84b4cd2, so CI now searches 331, 253 and
+281 constraint entries at cold_fast, typical and hot_slow where it searched
+42 at each. Each entry is searched from its recorded value in a bracket
+one resolution wide, with the check's probe two resolutions outside, one
+deck a table (doc/design.rst, section 3.7). So that the change could be
+told from the machine, 84b4cd2 on cores 0 and 1 and 7150c0c, the head
+before the change, on cores 2 and 3 were run at the same time as
+``.ci/run`` on clean clones with an empty HOME. Both ended with SIGNOFF
+PASS and faults 4 of 4. Their stage lines are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - 7150c0c, cores 2 and 3
+     - 84b4cd2, cores 0 and 1
+   * - tests, two pytest-xdist workers (s)
+     - 669 (1,634 tests)
+     - 722 (1,813 tests)
+   * - constraints at cold_fast (edges, ngspice CPU s)
+     - 729, 138.4
+     - 1,039, 165.8
+   * - constraints at typical (edges, ngspice CPU s)
+     - 729, 125.9
+     - 793, 114.3
+   * - constraints at hot_slow (edges, ngspice CPU s)
+     - 729, 142.0
+     - 879, 122.7
+   * - ``make lib`` (s)
+     - 1,230
+     - 1,202
+   * - signoff's faults check (s)
+     - 179
+     - 169
+   * - whole run (s)
+     - 2,292
+     - 2,300
+
+The constraint stages took 402.8 s of ngspice CPU against 406.3 s. A
+seeded entry needs two probes beside its check's one, against fifteen
+probes of a full search and two or three of a check, and a probe near the
+boundary costs more than one at the ends of the full bracket, so seven
+times the entries cost the same. The tests grew by 53 s, of which the
+searches between grid points and the seeded searches against full
+bisections are the new simulation. The whole run took 0.35 % more than that
+of 7150c0c, which simulates the same decks as acd4185. Scaled from the
+estimate of section 8, the CI run comes to about 43.5 minutes on the
+slowest measured machine, within the 45 allowed there. Both runs were
+slower than those of section 8, 2,292 s against 1,854 s for 7150c0c alone,
+so the machine of this run was slower.
+
+Refinement itself runs in ``guardsig grid``. In ``make grid`` on the tree of
+5582acd the three corner stages took 136.5, 107.5 and 88.4 s of wall time on
+seven workers, with the constraint searches from the cache of earlier runs.
+From an empty cache, a trial script outside the repository that split the
+tables by the same rules with the search decks of 47c68f3 took 351 s at
+typical (848 searches) and 493 s at cold_fast (1,126 searches) on seven
+workers.

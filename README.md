@@ -16,7 +16,7 @@ guardsig is a regression bench that characterises a fixed sample of sky130_fd_sc
 | `make release` | writes the release libraries of configs/baseline.toml with 200 samples on every cell to build/release/lib, reads them back, cross-checks them and copies them to release/ |
 | `make grid` | refines the indices of record, the latch's constraint tables among them, and rewrites grids/baseline.toml, which is then committed |
 
-In the CI runs of commits acd4185 and ba56b82, made side by side on cores pinned with `taskset -c 0,1` and `taskset -c 2,3`, `make lib` took 1,057 and 1,054 s on a fresh build folder, and the whole CI run 1,959 and 1,929 s (doc/cost.rst, section 8). `make release` took about 25 minutes with eight workers at commit 7b4d62f, with 740 of its 3,497 decks from the cache of a `make lib` build folder copied in, the latch's constraint decks among them.
+In the CI runs of commits 84b4cd2 and 7150c0c, made side by side on cores pinned with `taskset -c 0,1` and `taskset -c 2,3`, `make lib` took 1,202 and 1,230 s on a fresh build folder, and the whole CI run 2,300 and 2,292 s (doc/cost.rst, section 9). `make release` took about 25 minutes with eight workers at commit 7b4d62f, with 740 of its 3,497 decks from the cache of a `make lib` build folder copied in, the latch's constraint decks among them.
 
 `JOBS=N` sets the number of ngspice workers, and the default of 0 takes one per core that the process may use. `make lib` characterises the three corners of configs/ci.toml on the indices of record in grids/baseline.toml. configs/ci.toml is the baseline with the Monte Carlo stage narrowed to a fixed list of cells (clkinvkapwr_2 and inputisolatch_1), so that CI stays within its time. Every cell gets its nominal tables, pin capacitance and leakage, and the listed cells get 50 samples and a sensitivity sigma on each arc's sigma grid, which `guardsig crosscheck` holds to each other with 50 samples of its own seeds. `CONFIG=configs/baseline.toml make lib` samples every cell. The release libraries under release/ come from `make release` and are judged with `signoff run signoff/release.toml`. lib/ holds the CI libraries, which signoff compares with the ones CI has just built.
 
