@@ -567,7 +567,7 @@ worker they had taken 600 s against 483 s on two in the run of addb023
 ========================================
 
 The latch's constraint tables gained the points of their indices of record
-in the commits from 47c68f3 to 84b4cd2, so CI now searches 331, 253 and
+in the commits from ccf4fc5 to 84b4cd2, so CI now searches 331, 253 and
 281 constraint entries at cold_fast, typical and hot_slow where it searched
 42 at each. Each entry is searched from its recorded value in a bracket
 one resolution wide, with the check's probe two resolutions outside, one
@@ -622,6 +622,6 @@ Refinement itself runs in ``guardsig grid``. In ``make grid`` on the tree of
 5582acd the three corner stages took 136.5, 107.5 and 88.4 s of wall time on
 seven workers, with the constraint searches from the cache of earlier runs.
 From an empty cache, a trial script outside the repository that split the
-tables by the same rules with the search decks of 47c68f3 took 351 s at
+tables by the same rules with the full-search decks of ccf4fc5 took 351 s at
 typical (848 searches) and 493 s at cold_fast (1,126 searches) on seven
 workers.
